@@ -1,0 +1,53 @@
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES := rx_term bias ctle_stage sampler ring ring_dac clkbuf retime_ff
+NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
+RTL := $(wildcard rtl/*.sv)
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all netlist rtl test lane signoff check plots clean
+
+all: netlist rtl
+
+# NETLISTS
+# Several xschem runs at once need undo in memory, and a HOME with .xschem in it.
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+		-o $(CURDIR)/build/netlist/tmp_$* $<
+	@test -s build/netlist/tmp_$*/$*.spice || { echo "xschem wrote no netlist for $*"; exit 1; }
+	grep -v '^\.end$$' build/netlist/tmp_$*/$*.spice > $@
+	@rm -rf build/netlist/tmp_$*
+
+# LOGIC
+rtl: build/rtl/lint.ok
+
+build/rtl/lint.ok: $(RTL)
+	@mkdir -p build/rtl
+	verilator --lint-only -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL --top-module rx_datapath $(RTL)
+	iverilog -g2012 -o build/rtl/rx_datapath.vvp $(RTL)
+	touch $@
+
+# TESTS
+test: netlist rtl
+	$(PYTHON) -m pytest -q tests
+
+# LANE
+lane: netlist rtl
+	signoff sim signoff/rx.toml lane --corner tt
+
+# SIGN-OFF
+signoff: netlist rtl
+	signoff run signoff/rx.toml
+
+check: test signoff
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+plots: netlist
+	$(PYTHON) -m rx.channel --plot doc/channel_loss.png
+
+clean:
+	rm -rf build
