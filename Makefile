@@ -26,8 +26,8 @@ rtl: build/rtl/lint.ok
 
 build/rtl/lint.ok: $(RTL)
 	@mkdir -p build/rtl
-	verilator --lint-only -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL --top-module rx_datapath $(RTL)
-	iverilog -g2012 -o build/rtl/rx_datapath.vvp $(RTL)
+	verilator --lint-only -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL --top-module rx_digital_path $(RTL)
+	iverilog -g2012 -o build/rtl/rx_digital_path.vvp $(RTL)
 	touch $@
 
 # TESTS

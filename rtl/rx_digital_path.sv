@@ -1,0 +1,72 @@
+// Data path from retimed samples to 16-bit words: deser, dynamic sampling window, packer.
+module rx_digital_path (
+  input  logic        clk_r,
+  input  logic        reset,
+  input  logic [9:0]  d,
+  output logic        clk_word,
+  output logic [15:0] word,
+  output logic        valid,
+  output logic [15:0] err_count
+);
+
+  // RESET
+  // Asserted at once, released on the second rising edge of clk_r.
+  logic [1:0] reset_sync;
+  logic       rst;
+
+  always_ff @(posedge clk_r or posedge reset)
+    if (reset) reset_sync <= 2'b11;
+    else       reset_sync <= {reset_sync[0], 1'b0};
+
+  assign rst = reset_sync[1];
+
+  // DATA PATH
+  logic [39:0] group;
+  logic        group_valid;
+  logic [15:0] bits;
+  logic [4:0]  count;
+  logic [4:0]  errors;
+  logic        bits_valid;
+
+  deser u_deser (
+    .clk_r,
+    .rst,
+    .d,
+    .clk_word,
+    .group,
+    .group_valid
+  );
+
+  dsw u_dsw (
+    .clk         (clk_word),
+    .rst,
+    .group,
+    .group_valid,
+    .bits,
+    .count,
+    .errors,
+    .valid       (bits_valid)
+  );
+
+  packer u_packer (
+    .clk   (clk_word),
+    .rst,
+    .bits,
+    .count,
+    .word,
+    .valid
+  );
+
+  // ERROR COUNT
+  // Saturating count of flagged windows
+  logic [16:0] err_sum;
+
+  assign err_sum = 17'(err_count) + 17'(errors);
+
+  always_ff @(posedge clk_word or posedge rst)
+    if (rst)              err_count <= '0;
+    else if (!bits_valid) err_count <= err_count;
+    else if (err_sum[16]) err_count <= 16'hffff;
+    else                  err_count <= err_sum[15:0];
+
+endmodule

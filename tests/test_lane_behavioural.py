@@ -1,0 +1,16 @@
+import pytest
+
+from rx import lane, spice
+
+
+@pytest.mark.parametrize("ppm, phase", [(1000.0, 0.0), (-2000.0, 0.5)])
+def test_behavioural_lane_carries_prbs7(tmp_path, ppm, phase):
+    result, _ = lane.behavioural(tmp_path, ppm=ppm, phase=phase)
+    assert result.errors == 0
+    assert result.bits_checked == 127
+
+
+def test_lane_refuses_missing_leaves(monkeypatch):
+    monkeypatch.setattr(spice, "netlist_text", lambda: ".subckt ring vbp vbn en\n.ends\n")
+    with pytest.raises(spice.SimulationError, match="missing"):
+        lane.check_cells(spice.netlist_text())
