@@ -1,0 +1,176 @@
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rx import sampler, spice
+from rx.sampler import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+VDD = 1.8
+
+
+def step_wave(levels, width=1e-9):
+    """Piecewise-constant wave holding each level for one width, with 10 ps edges."""
+    time, wave = [], []
+    for k, level in enumerate(levels):
+        time += [k * width + 10e-12, (k + 1) * width]
+        wave += [level, level]
+    return np.array([0.0] + time), np.array([levels[0]] + wave)
+
+
+# DECISIONS
+def test_decisions_read_levels():
+    time, q = step_wave([0, VDD, VDD, 0])
+    assert list(sampler.decisions(time, q, VDD, np.array([0.5e-9, 1.5e-9, 2.5e-9, 3.5e-9]))) == [0, 1, 1, 0]
+
+
+def test_decisions_fail_mid_rail():
+    time, q = step_wave([0, 0.9, VDD])
+    with pytest.raises(MeasurementError, match="undecided"):
+        sampler.decisions(time, q, VDD, np.array([1.5e-9]))
+
+
+def test_decisions_fail_on_garbled_wave():
+    time, q = step_wave([0, VDD])
+    q[2] = np.nan
+    with pytest.raises(MeasurementError):
+        sampler.decisions(time, q, VDD, np.array([0.5e-9]))
+    with pytest.raises(MeasurementError):
+        sampler.decisions(time[:-1], q, VDD, np.array([0.5e-9]))
+    with pytest.raises(MeasurementError, match="outside"):
+        sampler.decisions(time, np.zeros_like(time), VDD, np.array([5e-9]))
+
+
+def test_majority_of_sixteen():
+    assert sampler.majority([1] * 9 + [0] * 7) == 1
+    assert sampler.majority([1] * 7 + [0] * 9) == 0
+    # a tie is not a majority of ones
+    assert sampler.majority([1] * 8 + [0] * 8) == 0
+    with pytest.raises(MeasurementError):
+        sampler.majority([])
+
+
+# TRIP POINT
+def bisect(threshold, sign=1):
+    """Decisions a binary search would see around a known trip point."""
+    v, inputs, bits = 0.0, [], []
+    for step in range(10):
+        bit = int(sign * (v - threshold) > 0)
+        inputs.append(v)
+        bits.append(bit)
+        v += -0.128 / 2 ** (step + 1) if bit else 0.128 / 2 ** (step + 1)
+    return np.array(inputs), np.array(bits)
+
+
+@pytest.mark.parametrize("threshold", [-0.0417, 0.0123, 0.0891])
+def test_trip_point_known_answer(threshold):
+    inputs, bits = bisect(threshold)
+    assert sampler.trip_point(inputs, bits) == pytest.approx(threshold, abs=0.2e-3)
+
+
+def test_trip_point_catches_reversed_polarity():
+    inputs, bits = bisect(0.02, sign=-1)
+    with pytest.raises(MeasurementError):
+        sampler.trip_point(inputs, bits)
+    inputs = np.array([-0.01, 0.01])
+    with pytest.raises(MeasurementError, match="does not follow"):
+        sampler.trip_point(inputs, np.array([1, 0]))
+
+
+def test_trip_point_fails_on_bad_input():
+    with pytest.raises(MeasurementError):
+        sampler.trip_point([0.0, 0.01], [1])
+    with pytest.raises(MeasurementError, match="one-sided"):
+        sampler.trip_point([0.0, 0.01], [1, 1])
+
+
+def test_memory_check():
+    inputs = np.array([-0.02, 0.02, 0.0001])
+    sampler.check_memory(inputs, [0, 1, 0], [0, 1, 1], 0.0)
+    with pytest.raises(MeasurementError, match="remembers"):
+        sampler.check_memory(inputs, [0, 1, 0], [1, 1, 0], 0.0)
+
+
+# SEARCH AND STEP
+def test_search_code_from_votes():
+    assert sampler.search_code([1, 0, 0, 0, 0, 0]) == 32
+    assert sampler.search_code([0, 1, 1, 0, 1, 1]) == 27
+    assert sampler.search_code([1, 1, 1, 1, 1, 1]) == 63
+    with pytest.raises(MeasurementError):
+        sampler.search_code([1, 0, 1])
+    with pytest.raises(MeasurementError):
+        sampler.search_code([1, 0, 1, 0, 2, 0])
+
+
+def test_search_converges_on_model_sampler():
+    # trip point rises 2.5 mV a code, input offset -17 mV: balance near code 32 + 6.8
+    def trip(code):
+        return -17e-3 + 2.5e-3 * (code - 32)
+    code = 0
+    votes = []
+    for step in range(6):
+        bit = 1 << (5 - step)
+        trial = code | bit
+        votes.append(int(trip(trial) < 0))
+        code = trial if votes[-1] else code
+    assert sampler.search_code(votes) == code
+    assert abs(trip(code)) <= 2.5e-3
+
+
+def test_trim_step_known_answer_and_sign():
+    assert sampler.trim_step([16, 32, 48], [-40.0, 0.5, 40.0]) == pytest.approx(2.5, abs=0.02)
+    assert sampler.trim_step([48, 16], [40.0, -40.0]) == pytest.approx(2.5)
+    assert sampler.trim_step([16, 48], [40.0, -40.0]) == pytest.approx(-2.5)
+    with pytest.raises(MeasurementError):
+        sampler.trim_step([32], [1.0])
+
+
+# TIMING AND ENERGY
+def test_resolution_time_known_answer():
+    time = np.linspace(0, 4e-9, 4001)
+    clk = np.where((time > 1e-9) & (time < 2e-9), VDD, 0.0)
+    q = np.clip((time - 1.2e-9) / 100e-12, 0, 1) * VDD
+    # q reaches 90% 290 ps after the clock crossing at 1 ns
+    delay = sampler.resolution_time(time, clk, q, VDD, [1e-9], [1])
+    assert delay[0] == pytest.approx(290e-12, abs=2e-12)
+    with pytest.raises(MeasurementError):
+        sampler.resolution_time(time, clk, q, VDD, [1e-9], [0])
+
+
+def test_energy_known_answer():
+    time = np.linspace(0, 10e-9, 1001)
+    current = np.full_like(time, 100e-6)
+    assert sampler.energy(time, current, VDD, 0, 10e-9, 5) == pytest.approx(0.36e-12)
+    with pytest.raises(MeasurementError):
+        sampler.energy(time, current, VDD, 20e-9, 30e-9, 5)
+
+
+def test_garbled_waveform_file_fails(tmp_path):
+    (tmp_path / "wave.txt").write_text("0 1 2\n1e-9 nan\n")
+    with pytest.raises(spice.SimulationError):
+        sampler._read_waves(tmp_path)
+    with pytest.raises(spice.SimulationError):
+        sampler._read_waves(tmp_path / "missing")
+
+
+# SIMULATION
+@pytest.fixture(scope="module")
+def netlist():
+    result = subprocess.run(["make", "-s", "build/netlist/sampler.spice"], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return ROOT / "build" / "netlist" / "sampler.spice"
+
+
+def test_offset_moves_up_with_code(netlist, tmp_path):
+    low, high = sampler.measure_offsets(tmp_path, [16, 48], corner="tt")
+    # code up raises the trip point by at least 1.5 mV and at most 4 mV a code
+    assert 1.5 * 32 < high - low < 4 * 32
+
+
+def test_calibration_cancels_known_offset(netlist, tmp_path):
+    # +20 mV at the input needs the trip point near +20 mV: about 7 codes above mid at 2.6 mV a code
+    code = sampler.find_trim(tmp_path, corner="tt", vdiff=0.02)
+    assert 36 <= code <= 42
