@@ -44,7 +44,9 @@ def header_text(corner=None):
         return Path(os.environ["SIGNOFF_HEADER"]).read_text()
     corner = corner or corner_name()
     c = CORNERS[corner]
-    parts = ["parameters_fet_" + c["process"], "parameters_res_nom", "parameters_cap_nom",
+    level = {"typical": "nom", "high": "high", "low": "low"}
+    parts = ["parameters_fet_" + c["process"], "parameters_res_" + level[c["res"]],
+             "parameters_cap_" + level[c["cap"]],
              "models_global", "models_fet", "models_bjt", "models_diodes",
              "models_resistors", "models_capacitors"]
     lines = [f"* {corner}", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0",

@@ -1,0 +1,89 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -500 -60 0 0 {name=p1 lab=iref}
+C {opin.sym} -500 -40 0 0 {name=p2 lab=vbn}
+C {opin.sym} -500 -20 0 0 {name=p3 lab=vbp_dac}
+C {ipin.sym} -500 0 0 0 {name=p4 lab=en}
+C {iopin.sym} -500 20 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -500 40 0 0 {name=p6 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.5 W=2 nf=1 mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l7 lab=iref}
+C {lab_pin.sym} -20 0 0 0 {name=l8 lab=iref}
+C {lab_pin.sym} 20 30 0 1 {name=l9 lab=vss}
+C {lab_pin.sym} 20 0 0 1 {name=l10 lab=vss}
+T {two units take the 20 uA} 110 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=M2 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -130 0 1 {name=l11 lab=iref}
+C {lab_pin.sym} 180 -100 0 0 {name=l12 lab=en}
+C {lab_pin.sym} 220 -70 0 1 {name=l13 lab=vbn}
+C {lab_pin.sym} 220 -100 0 1 {name=l14 lab=vss}
+T {pass, no dc current} 310 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M3 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 70 0 1 {name=l15 lab=vbn}
+C {lab_pin.sym} 180 100 0 0 {name=l16 lab=enb}
+C {lab_pin.sym} 220 130 0 1 {name=l17 lab=vss}
+C {lab_pin.sym} 220 100 0 1 {name=l18 lab=vss}
+T {holds vbn at vss when off} 310 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 100 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 70 0 0 {name=l19 lab=vbn}
+C {lab_pin.sym} 400 130 0 0 {name=l20 lab=vss}
+T {0.8 pF against kickback} 510 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=M4 L=0.5 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 70 0 1 {name=l21 lab=vbp_dac}
+C {lab_pin.sym} 680 100 0 0 {name=l22 lab=vbn}
+C {lab_pin.sym} 720 130 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 720 100 0 1 {name=l24 lab=vss}
+T {unit, 10 uA} 810 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -100 0 0 {name=M5 L=0.5 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -130 0 1 {name=l25 lab=vdd}
+C {lab_pin.sym} 680 -100 0 0 {name=l26 lab=vbp_dac}
+C {lab_pin.sym} 720 -70 0 1 {name=l27 lab=vbp_dac}
+C {lab_pin.sym} 720 -100 0 1 {name=l28 lab=vdd}
+T {unit pfet diode} 810 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -100 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -130 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} 980 -100 0 0 {name=l30 lab=en}
+C {lab_pin.sym} 1020 -70 0 1 {name=l31 lab=vbp_dac}
+C {lab_pin.sym} 1020 -100 0 1 {name=l32 lab=vdd}
+T {holds vbp_dac at vdd when off} 1110 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 100 0 0 {name=C2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1000 70 0 0 {name=l33 lab=vdd}
+C {lab_pin.sym} 1000 130 0 0 {name=l34 lab=vbp_dac}
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 270 0 1 {name=l35 lab=vdd}
+C {lab_pin.sym} -20 300 0 0 {name=l36 lab=en}
+C {lab_pin.sym} 20 330 0 1 {name=l37 lab=enb}
+C {lab_pin.sym} 20 300 0 1 {name=l38 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 420 0 0 {name=M8 L=0.15 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 390 0 1 {name=l39 lab=enb}
+C {lab_pin.sym} -20 420 0 0 {name=l40 lab=en}
+C {lab_pin.sym} 20 450 0 1 {name=l41 lab=vss}
+C {lab_pin.sym} 20 420 0 1 {name=l42 lab=vss}

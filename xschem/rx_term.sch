@@ -1,0 +1,86 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -40 0 0 {name=p1 lab=padp}
+C {iopin.sym} -400 -20 0 0 {name=p2 lab=padn}
+C {iopin.sym} -400 0 0 0 {name=p3 lab=vcm}
+C {iopin.sym} -400 20 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -400 40 0 0 {name=p5 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=R1
+W=5
+L=1.8
+model=res_high_po
+spiceprefix=X
+mult=4}
+C {lab_pin.sym} 0 -230 0 0 {name=l6 lab=padp}
+C {lab_pin.sym} 0 -170 0 0 {name=l7 lab=vcm}
+C {lab_pin.sym} -20 -200 0 0 {name=l8 lab=vss}
+T {4 x W=5 L=1.8, 50.0 ohm with heads at tt} 110 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R2
+W=5
+L=1.8
+model=res_high_po
+spiceprefix=X
+mult=4}
+C {lab_pin.sym} 0 -30 0 0 {name=l9 lab=padn}
+C {lab_pin.sym} 0 30 0 0 {name=l10 lab=vcm}
+C {lab_pin.sym} -20 0 0 0 {name=l11 lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 400 -200 0 0 {name=R3
+W=1
+L=4
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 400 -230 0 0 {name=l12 lab=vdd}
+C {lab_pin.sym} 400 -170 0 0 {name=l13 lab=vcm}
+C {lab_pin.sym} 380 -200 0 0 {name=l14 lab=vss}
+T {8.5k over 21.6k sets vcm 1.25 V at 65 uA} 510 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 400 0 0 0 {name=R4
+W=1
+L=10.2
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 400 -30 0 0 {name=l15 lab=vcm}
+C {lab_pin.sym} 400 30 0 0 {name=l16 lab=vss}
+C {lab_pin.sym} 380 0 0 0 {name=l17 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {lab_pin.sym} 400 170 0 0 {name=l18 lab=vcm}
+C {lab_pin.sym} 400 230 0 0 {name=l19 lab=vss}
+T {3.6 pF, 21 ns with the divider} 510 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 800 -200 0 0 {name=D1
+model=diode_pd2nw_05v5
+area=40
+perim=84
+spiceprefix=X
+}
+C {lab_pin.sym} 800 -170 0 0 {name=l20 lab=padp}
+C {lab_pin.sym} 800 -230 0 0 {name=l21 lab=vdd}
+T {2 strips 1 x 20 um, 84 um edge, 30 fF} 910 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 800 0 0 0 {name=D2
+model=diode_pw2nd_05v5
+area=40
+perim=84
+spiceprefix=X
+}
+C {lab_pin.sym} 800 30 0 0 {name=l22 lab=vss}
+C {lab_pin.sym} 800 -30 0 0 {name=l23 lab=padp}
+C {sky130_fd_pr/diode.sym} 1100 -200 0 0 {name=D3
+model=diode_pd2nw_05v5
+area=40
+perim=84
+spiceprefix=X
+}
+C {lab_pin.sym} 1100 -170 0 0 {name=l24 lab=padn}
+C {lab_pin.sym} 1100 -230 0 0 {name=l25 lab=vdd}
+C {sky130_fd_pr/diode.sym} 1100 0 0 0 {name=D4
+model=diode_pw2nd_05v5
+area=40
+perim=84
+spiceprefix=X
+}
+C {lab_pin.sym} 1100 30 0 0 {name=l26 lab=vss}
+C {lab_pin.sym} 1100 -30 0 0 {name=l27 lab=padn}
