@@ -47,7 +47,7 @@ def code_sources(name, value, width, vdd_node):
     """Tie each code bit to the supply or ground: the codes are static in this bench."""
     lines = []
     for k, bit in enumerate(bits_of(value, width)):
-        lines.append(f"r{name}{k} {name}[{k}] {vdd_node if bit else 0} 1")
+        lines.append(f"r{name}{k} {name}{k} {vdd_node if bit else 0} 1")
     return lines
 
 
@@ -63,25 +63,28 @@ def lane_deck(codes, transmitter, stop, vdd):
               "* ring enable through a real edge",
               f"ven en_source 0 pwl(0 0 2n 0 2.1n {vdd})",
               "ren en_source en 100",
-              "rcal cal_en 0 1"]
+              "rcal cal_en 0 1",
+              "* the bias wait of bring-up has passed",
+              "rbias_en bias_en code_high 1"]
     lines += code_sources("band", band, 4, "code_high")
     lines += code_sources("fine", fine, 9, "code_high")
     for k, trim in enumerate(trims):
         for j, bit in enumerate(bits_of(trim, 6)):
-            lines.append(f"rtrim{6 * k + j} trim[{6 * k + j}] {'code_high' if bit else 0} 1")
+            lines.append(f"rtrim{6 * k + j} trim{6 * k + j} {'code_high' if bit else 0} 1")
     lines.append(transmitter)
-    band_nodes = " ".join(f"band[{k}]" for k in range(3, -1, -1))
-    fine_nodes = " ".join(f"fine[{k}]" for k in range(8, -1, -1))
-    trim_nodes = " ".join(f"trim[{k}]" for k in range(59, -1, -1))
-    d_nodes = " ".join(f"d[{k}]" for k in range(9, -1, -1))
+    # Control commands reject bracketed names, so the bench's own nodes have none.
+    band_nodes = " ".join(f"band{k}" for k in range(3, -1, -1))
+    fine_nodes = " ".join(f"fine{k}" for k in range(8, -1, -1))
+    trim_nodes = " ".join(f"trim{k}" for k in range(59, -1, -1))
+    d_nodes = " ".join(f"d{k}" for k in range(9, -1, -1))
     lines += ["* LANE",
-              f"xlane padp padn iref {band_nodes} {fine_nodes}\n+ {trim_nodes}\n+ cal_en en {d_nodes} clk_r vdd 0 rx_lane",
+              f"xlane padp padn iref {band_nodes} {fine_nodes}\n+ {trim_nodes}\n+ cal_en bias_en en {d_nodes} clk_r vdd 0 rx_lane",
               "* the RTL's clock input",
               "cclk_load clk_r 0 10f"]
-    d_vectors = " ".join(f"v(d[{k}])" for k in range(10))
+    d_vectors = " ".join(f"v(d{k})" for k in range(10))
     lines += [".control",
               "set wr_singlescale",
-              f"tran 5p {stop:.4g} 0 5p",
+              f"tran 20p {stop:.4g} 0 20p",
               f"wrdata lane.txt v(clk_r) {d_vectors} v(xlane.outp) v(xlane.outn) i(vsupply) i(vcodes)",
               ".endc",
               ".end"]
@@ -101,7 +104,7 @@ def behavioural(folder, ppm=PPM, ring_mhz=500.0, phase=0.0):
              (ROOT / "bench/ctle_behavioural.spice").read_text(),
              "vterm vcm 0 1.25", "rtermp padp vcm 50", "rtermn padn vcm 50",
              "xctle padp padn outp outn ctle_behavioural",
-             ".control", "set wr_singlescale", f"tran 5p {stop:.4g} 0 5p",
+             ".control", "set wr_singlescale", f"tran 20p {stop:.4g} 0 20p",
              "wrdata behavioural.txt v(outp) v(outn)", ".endc", ".end"]
     spice.run("\n".join(lines) + "\n", folder, "behavioural", timeout=600)
     t, (outp, outn) = spice.read_table(Path(folder) / "behavioural.txt", 2)
@@ -175,5 +178,5 @@ if __name__ == "__main__":
         sys.exit("usage: python3 -m rx.lane model|lane")
     try:
         sys.exit(main(sys.argv[1]))
-    except spice.SimulationError as error:
-        sys.exit(f"lane: {error}")
+    except (spice.SimulationError, ValueError, RuntimeError) as error:
+        sys.exit(f"lane: {type(error).__name__}: {error}")

@@ -14,7 +14,8 @@ LOAD_FF = 15
 # TRANSIENT
 T_ENABLE = 1e-9
 T_SETTLE = 8e-9
-T_STOP = 20e-9
+# Long enough for four periods of the slowest code with the wire estimate (about 290 MHz at ff)
+T_STOP = 24e-9
 T_STEP = 10e-12
 
 
@@ -49,6 +50,16 @@ def bias_text(cells):
             "ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0\n")
 
 
+def ring_wires_text():
+    """The ring's wire estimate as the lane has it, taken from spice/rx_lane.spice."""
+    text = (spice.ROOT / "spice" / "rx_lane.spice").read_text()
+    start = text.find(".subckt ring_wires")
+    end = text.find(".ends ring_wires", start)
+    if start < 0 or end < 0:
+        raise spice.SimulationError("spice/rx_lane.spice has no ring_wires subcircuit")
+    return text[start:end + len(".ends ring_wires")]
+
+
 def deck(band, fine, corner=None, t_stop=T_STOP, step=T_STEP):
     """bias, ring_dac and ring, each phase loaded by two clkbufs as in the lane."""
     cells = spice.netlist_text()
@@ -63,7 +74,10 @@ def deck(band, fine, corner=None, t_stop=T_STOP, step=T_STEP):
              f"ven en 0 pwl(0 0 {T_ENABLE} 0 {T_ENABLE + 50e-12} {{vsup}})",
              bias_text(cells),
              f"xdac {_codes(band, fine)} vbp_dac vbp vbn vdd 0 ring_dac",
-             f"xring vbp vbn en {phases} vdd 0 ring"]
+             f"xring vbp vbn en {phases} vdd 0 ring",
+             # The lane's wire estimate moves the ring by about 20 %, so the search carries it too.
+             ring_wires_text(),
+             f"xring_wires {phases} 0 ring_wires"]
     # LOADS
     # Clock buffer k takes phase k and its complement; the second buffer stands for the retimer or a dummy.
     for k in range(PHASES):
