@@ -46,8 +46,11 @@ check: test signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+# The eye comes from the last make lane, whose run folder signoff keeps.
+LANE_RUN := build/signoff/rx.sim.lane/spec/lane/tt
 plots: netlist
 	$(PYTHON) -m rx.channel --plot doc/channel_loss.png
+	$(PYTHON) -m rx.plot eye $(LANE_RUN) doc/eye_tt.png
 
 clean:
 	rm -rf build

@@ -167,7 +167,8 @@ def main(bench):
     say("eye_crossings", crossings)
     say("energy_pj_per_bit", energy)
     say("ring_mhz", ring_hz / 1e6)
-    say("offset_ppm", ((1 / ui) / (2 * ring_hz) - 1) * 1e6)
+    # positive when the data runs faster than two bits a ring period
+    say("offset_ppm", measure.ppm(1 / ui, 2 * ring_hz))
     say("simulated_bits", (stop - PREAMBLE_START) / ui)
     say("cpu_s_per_bit", cpu / ((stop - PREAMBLE_START) / ui))
     return 0

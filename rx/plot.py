@@ -17,7 +17,7 @@ def eye(lane_folder, path, ui, t_start, t_stop, title):
     grid = np.arange(t_start, t_stop, ui / 100)
     wave = np.interp(grid, t, vdiff)
     phase = ((grid - t_start) % (2 * ui)) / ui
-    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=80)
     breaks = np.where(np.diff(phase) < 0)[0] + 1
     for piece_t, piece_v in zip(np.split(phase, breaks), np.split(wave, breaks)):
         axes.plot(piece_t, piece_v * 1e3, color="tab:blue", linewidth=0.5, alpha=0.5)
@@ -30,6 +30,21 @@ def eye(lane_folder, path, ui, t_start, t_stop, title):
     figure.savefig(path)
 
 
+def lane_eye(folder, path):
+    """The eye of a lane run, over the PRBS7 block that the lane script sent."""
+    from rx import lane, tx
+
+    ui = lane.UI_NOMINAL / (1 + lane.PPM * 1e-6)
+    _, _, start, stop = tx.transmitter(start=lane.PREAMBLE_START, ui=ui, swing=lane.SWING,
+                                       tail_bits=lane.TAIL_BITS)
+    eye(folder, path, ui, start, stop,
+        "CTLE output at the samplers, tt, schematic lane, PRBS7 at +1000 ppm")
+
+
 if __name__ == "__main__":
-    folder, out, ui, start, stop = sys.argv[1:6]
-    eye(folder, out, float(ui), float(start), float(stop), " ".join(sys.argv[6:]))
+    if len(sys.argv) != 4 or sys.argv[1] != "eye":
+        sys.exit("usage: python3 -m rx.plot eye LANE_RUN_FOLDER OUT.png")
+    try:
+        lane_eye(sys.argv[2], sys.argv[3])
+    except spice.SimulationError as error:
+        sys.exit(f"plot: {error}")

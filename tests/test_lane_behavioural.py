@@ -14,3 +14,11 @@ def test_lane_refuses_missing_leaves(monkeypatch):
     monkeypatch.setattr(spice, "netlist_text", lambda: ".subckt ring vbp vbn en\n.ends\n")
     with pytest.raises(spice.SimulationError, match="missing"):
         lane.check_cells(spice.netlist_text())
+
+
+def test_code_bits_are_least_significant_first():
+    assert lane.bits_of(6, 4) == [0, 1, 1, 0]
+    lines = lane.code_sources("band", 9, 4, "code_high")
+    assert lines[0].split()[1:3] == ["band0", "code_high"]
+    assert lines[1].split()[1:3] == ["band1", "0"]
+    assert lines[3].split()[1:3] == ["band3", "code_high"]

@@ -21,7 +21,74 @@ time and no add/drop FIFO.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from schematic netlists (no block is drawn or extracted yet), through the lane
+bench `python3 -m rx.lane lane`, the script that `signoff run signoff/rx.toml` runs at each
+corner. Corners are tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff
+(1.89 V, -40 °C, low). The lane sends a preamble of 21 bits, the 127-bit PRBS7 and 24 tail bits
+at +1000 ppm from nominal, 172 bits simulated in all. A run this short proves no low error rate.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| errors in the PRBS7 block | 0 | 0 | 0 | 0 |
+| bits compared | 127 | 127 | 127 | at least 127 |
+| flagged windows | 0 | 0 | 0 | |
+| eye width at the sampler inputs (UI) | 0.925 | 0.883 | 0.957 | at least 0.55 at ss |
+| energy (pJ/bit) | 8.19 | 7.61 | 8.85 | at most 32 at tt (stretch 18) |
+| ring band and fine codes | 12, 199 | 13, 295 | 11, 202 | |
+| ring frequency in the lane (MHz) | 499.56 | 499.55 | 499.56 | |
+| effective offset of the data (ppm) | +1882 | +1909 | +1891 | |
+| sampler trim code | 31 | 30 | 31 | |
+| CPU seconds a simulated bit | 4.7 | 6.4 | 6.9 | budget about 1 |
+
+- The energy covers the CTLE, samplers and trim, ring and DAC, clock buffers, retimer and bias,
+  from the lane's supply and the 20 uA reference over the PRBS7 block.
+- The effective offset is larger than the +1000 ppm sent, because the ring runs about 900 ppm
+  slower in the lane than on the code that the search found on the ring alone.
+- The row prbs_corners asks for the extracted ring. The ring is not drawn yet, so the lane at ss
+  and ff still runs its schematic, and that part stays open in `signoff/pending`.
+- The CPU cost is over its budget of about one second a bit and is listed as open.
+
+![eye at the sampler inputs, tt](doc/eye_tt.png)
+
+The eye is the differential CTLE output over the PRBS7 block of the tt lane run. The channel
+has 14 dB of loss at 500 MHz between 50 ohm ports, with 200 fF at each end.
+
+![channel loss](doc/channel_loss.png)
+
+Block figures from each block's own bench (schematic):
+
+| Block | Figure | tt | ss | ff |
+|---|---|---|---|---|
+| CTLE (`python3 -m rx.frontend --eye --load capacitors`) | boost DC to 500 MHz (dB) | 15.0 | 14.7 | 15.7 |
+| | output swing (mVppd) | 479 | 461 | 557 |
+| | supply current (mA) | 2.30 | 2.28 | 2.33 |
+| sampler (`python3 -m rx.sampler`) | trim step (mV) | 2.63 | 2.15 | 2.98 |
+| | trim range (mV) | -82 to +84 | -68 to +69 | -92 to +92 |
+| | clock to settled output for 10 mV (ps) | 231 | 307 | 177 |
+| retime_ff (`python3 -m rx.retime`) | clock to q, rising and falling (ps) | 104, 149 | 134, 189 | 84, 124 |
+| ring with wire estimate (`rx.ring`) | range over all codes (MHz) | to 593 | to 544 | 292 to 630 |
+
+The CTLE and sampler rows at ss and ff were run before the model header took the kit's resistor
+and capacitor corners. With them, the CTLE's swing at ss and its boost at ff move out of their
+budgets (listed as ctle_corners in `signoff/pending`).
+
+## Ports of rx_lane
+
+| Port | Direction | Function |
+|---|---|---|
+| padp, padn | in | differential input at the pads, terminated 2 x 50 ohm to an internal 1.25 V |
+| iref | in | 20 uA reference current from outside the IP |
+| band[3:0], fine[8:0] | in | ring frequency codes |
+| trim[59:0] | in | sampler offset trims, six bits a sampler, code 32 at mid-range |
+| cal_en | in | opens the first CTLE stage's tail so that the samplers see zero differential |
+| bias_en | in | turns on the bias, raised before the bias wait of bring-up |
+| en | in | releases the ring's start-up clamp once the bias has settled |
+| d[9:0] | out | retimed samples, sample 0 earliest, changing on the falling edge of clk_r |
+| clk_r | out | buffered ring phase 0 at 500 MHz |
+| vdd, vss | supply | 1.8 V +-5 % |
+
+bias_en is a port that the plan did not have. The plan's single enable released the ring before
+its starving DAC had settled (see `doc/failures.rst`).
 
 ## Tools
 
@@ -74,3 +141,7 @@ starts from its enable, the transmitter sends a preamble and the 127-bit PRBS7 a
 through the channel, and the retimed d[9:0] is sampled on each rising edge of clk_r and fed to
 the RTL in Icarus. The recovered bits are aligned with those sent and compared. The script exits
 non-zero on a missing netlist, a failed simulation or a garbled waveform file.
+
+## Continuous integration
+
+`.ci/run` installs the Python packages, makes `$HOME/.xschem` and calls `make check`. CI_TIME
