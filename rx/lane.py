@@ -1,6 +1,5 @@
 import os
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -44,7 +43,7 @@ def bits_of(value, width):
 
 
 def code_sources(name, value, width, vdd_node):
-    """Tie each code bit to the supply or ground: the codes are static in this bench."""
+    """The codes are static in this bench, so each bit is tied to the supply or to ground."""
     lines = []
     for k, bit in enumerate(bits_of(value, width)):
         lines.append(f"r{name}{k} {name}{k} {vdd_node if bit else 0} 1")
@@ -91,6 +90,25 @@ def lane_deck(codes, transmitter, stop, vdd):
     return "\n".join(lines) + "\n"
 
 
+# CALIBRATION COMMON MODE
+def calibration_common_mode(folder, vdd):
+    """CTLE output common mode with cal_en high, where offset calibration runs the samplers."""
+    lines = ["front end in calibration mode", spice.header_text(), spice.netlist_text(),
+             (ROOT / "spice/ctle.spice").read_text(),
+             f"vsupply vdd 0 {vdd}", "iref vdd iref 20u",
+             "xterm padp padn vcm vdd 0 rx_term",
+             "xbias iref vbn vbp_dac vdd vdd 0 bias",
+             "xctle padp padn outp outn vbn vdd vdd 0 ctle",
+             "* ten sampler inputs at rest",
+             "cloadp outp 0 150f", "cloadn outn 0 150f",
+             ".control", "op", "print v(outp) v(outn)", ".endc", ".end"]
+    log = spice.run("\n".join(lines) + "\n", folder, "calibration", timeout=300)
+    values = spice.measures(log)
+    if "v(outp)" not in values or "v(outn)" not in values:
+        raise spice.SimulationError(f"{folder}: no CTLE output levels in the log")
+    return (values["v(outp)"] + values["v(outn)"]) / 2
+
+
 # BEHAVIOURAL LANE
 def behavioural(folder, ppm=PPM, ring_mhz=500.0, phase=0.0):
     """Channel, stand-in CTLE, ideal samplers on ideal phases, then the RTL and the comparison."""
@@ -122,19 +140,19 @@ def behavioural(folder, ppm=PPM, ring_mhz=500.0, phase=0.0):
 def main(bench):
     from rx import compare, measure, ring, rtl, sampler, tx
 
-    started = os.times()
     folder = run_folder()
     folder.mkdir(parents=True, exist_ok=True)
     vdd = spice.supply()
     netlist = spice.netlist_text()
     check_cells(netlist)
-    spice.header_text()
 
     band, fine, ring_mhz = ring.find_codes(folder / "ring", target_mhz=500.0)
     say("band", band)
     say("fine", fine)
     say("ring_search_mhz", ring_mhz)
-    trim = sampler.find_trim(folder / "sampler")
+    common_mode = calibration_common_mode(folder / "calibration", vdd)
+    say("calibration_common_mode_v", common_mode)
+    trim = sampler.find_trim(folder / "sampler", vcm=common_mode)
     say("trim_code", trim)
     if bench == "model":
         return 0
