@@ -21,9 +21,10 @@ time and no add/drop FIFO.
 
 ## Results
 
-All figures come from schematic netlists (no block is drawn or extracted yet), through the lane
-bench `python3 -m rx.lane lane`, the script that `signoff run signoff/rx.toml` runs at each
-corner. Corners are tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff
+All figures come from schematic netlists (no block is drawn or extracted yet). The lane figures
+are those of the lane bench in the last clean-clone run of `.ci/run`, whose
+`signoff run signoff/rx.toml` ran `python3 -m rx.lane lane` at each corner and ended in SIGNOFF
+OPEN. Corners are tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff
 (1.89 V, -40 °C, low). The lane sends a preamble of 21 bits, the 127-bit PRBS7 and 24 tail bits
 at +1000 ppm from nominal, 172 bits simulated in all. A run this short proves no low error rate.
 
@@ -37,8 +38,9 @@ at +1000 ppm from nominal, 172 bits simulated in all. A run this short proves no
 | ring band and fine codes | 12, 199 | 13, 295 | 11, 202 | |
 | ring frequency in the lane (MHz) | 499.56 | 499.55 | 499.56 | |
 | effective offset of the data (ppm) | +1882 | +1909 | +1891 | |
+| CTLE common mode in calibration (V) | 1.483 | 1.341 | 1.618 | |
 | sampler trim code | 31 | 30 | 31 | |
-| CPU seconds a simulated bit | 4.7 | 6.4 | 6.9 | budget about 1 |
+| CPU seconds a simulated bit | 4.3 | 5.8 | 6.4 | budget about 1 |
 
 - The energy covers the CTLE, samplers and trim, ring and DAC, clock buffers, retimer and bias,
   from the lane's supply and the 20 uA reference over the PRBS7 block.
@@ -144,4 +146,7 @@ non-zero on a missing netlist, a failed simulation or a garbled waveform file.
 
 ## Continuous integration
 
-`.ci/run` installs the Python packages, makes `$HOME/.xschem` and calls `make check`. CI_TIME
+`.ci/run` installs the Python packages, makes `$HOME/.xschem` and calls `make check`. The last
+clean-clone run with an empty HOME took 1267 s of wall time on 8 cores. The unit tests took 49 s
+(188 passed), and `signoff run` took the rest, with the lane at ff (about 21 minutes) as the
+longest bench. signoff runs the six bench runs (two benches at three corners) at once.
