@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from rx import spice
+from rx.tx import prbs7
 
 UI = 1e-9
 SAMPLERS = 10
@@ -255,15 +256,6 @@ def run_term(corner, folder):
 
 
 # EYE
-def prbs7(count, seed=0x7F):
-    state, bits = seed, []
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits.append(bit)
-    return bits
-
-
 def eye_deck(corner, bits, load="auto", swing=0.8, edge=50e-12):
     """PRBS from a 50 ohm transmitter, AC-coupled, through the channel into the front end.
 
