@@ -1,10 +1,13 @@
 Design failures
 ===============
 
-Each failure met while building the lane, with its cause and the fix taken.
+Each failure met while building the lane, with its cause and the fix taken. Every figure here
+comes from a schematic simulation, in the bench named at the head of its section.
 
 Channel
 -------
+
+Bench: ``python3 -m rx.channel`` and ``tests/test_channel.py``.
 
 - The first ladder (30 cm in 48 sections) was 1.5 dB off the continuous line at 2 GHz, because
   the error of a lumped ladder grows with the delay of each section. The line is now 20 cm in 56
@@ -42,6 +45,8 @@ Retimer and measurements
 Sampler
 -------
 
+Bench: ``python3 -m rx.sampler`` at tt, ss and ff.
+
 - The SR latch loaded the StrongARM outputs by an amount that depended on the held state, so the
   sampler repeated its last decision for inputs up to about 10 mV. The StrongARM outputs now
   drive the bottom nfet of each NAND stack, which leaves about 1.5 mV.
@@ -66,6 +71,8 @@ Sampler
 Clock
 -----
 
+Bench: ``python3 -m rx.ring`` at tt, ss and ff.
+
 - A strong latch (half the switch size) with narrow starve devices let the switches, not the
   starve current, set the delay. Frequency rose only as the 0.3 to 0.6 power of current and
   spread by +-17 % over corners at fixed current. The switches are now W=4/2 with a latch a
@@ -81,15 +88,25 @@ Clock
 Front end
 ---------
 
+Bench: ``python3 -m rx.frontend`` at tt, ss and ff.
+
 - The vcm divider gave 1.206 V instead of 1.25 V, because the heads and voltage coefficient of
   res_xhigh_po are not in a sheet-resistance estimate. The lower resistor is now 10.2 um long.
 - The swing reached 613 mVppd at ff, because stage gain rises at -40 °C. The loads are now 2.0 um
   long (530 ohm), giving 557 mVppd.
+- The bias and vcm current read 115 uA instead of 95 uA, because the bench added the 20 uA
+  reference again although vdd already supplies it. The extra term is gone.
+- Once the sampler was netlisted, its static current landed in the bias figure, because the
+  samplers shared the bench's vdd. They now have their own supply in that bench.
+- The eye bench with ten clocked samplers cost 9 CPU seconds a bit. It runs one PRBS7 period plus
+  30 settling bits, and corner checks use capacitors in place of the samplers.
 - A DC-coupled drive into the channel aborted with "timestep too small", because the source's
   0 V level fought the 1.25 V vcm. The bench transmitter is AC-coupled, as the architecture has.
 
 Lane
 ----
+
+Bench: ``python3 -m rx.lane lane`` at tt, and short cuts of its deck.
 
 - The first lane run had 5 ps as the largest time step and needed about 15 Newton iterations a
   point, so 1 ns took 36 CPU seconds. With the step left to the truncation error (20 ps at most)
