@@ -26,8 +26,10 @@ rtl: build/rtl/lint.ok
 
 build/rtl/lint.ok: $(RTL)
 	@mkdir -p build/rtl
+	verilator --lint-only -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL --top-module rx_digital $(RTL)
 	verilator --lint-only -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL --top-module rx_digital_path $(RTL)
-	iverilog -g2012 -o build/rtl/rx_digital_path.vvp $(RTL)
+	iverilog -g2012 -s rx_digital -o build/rtl/rx_digital.vvp $(RTL)
+	iverilog -g2012 -s rx_digital_path -o build/rtl/rx_digital_path.vvp $(RTL)
 	touch $@
 
 # TESTS

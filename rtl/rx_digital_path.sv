@@ -58,15 +58,14 @@ module rx_digital_path (
   );
 
   // ERROR COUNT
-  // Saturating count of flagged windows
+  // Saturating count of flagged windows. An unknown sum holds the count in simulation.
   logic [16:0] err_sum;
 
   assign err_sum = 17'(err_count) + 17'(errors);
 
   always_ff @(posedge clk_word or posedge rst)
-    if (rst)              err_count <= '0;
-    else if (!bits_valid) err_count <= err_count;
-    else if (err_sum[16]) err_count <= 16'hffff;
-    else                  err_count <= err_sum[15:0];
+    if (rst)                             err_count <= '0;
+    else if (bits_valid && !err_sum[16]) err_count <= err_sum[15:0];
+    else if (bits_valid && err_sum[16])  err_count <= 16'hffff;
 
 endmodule

@@ -10,7 +10,7 @@ SOURCES = ("deser.sv", "dsw.sv", "packer.sv", "rx_digital_path.sv")
 MAX_WORDS = 1 << 20
 WORDS_PER_GROUP = 4
 # Zero words after the last sample word, enough to push the last real bits out of the packer
-FLUSH_WORDS = 64
+FLUSH_WORDS = 96
 
 # Reset is released after a falling edge of clk_r and the synchroniser lets the logic go
 # at the second rising edge after it, so the first sample word is driven for the third.
@@ -26,6 +26,7 @@ module bench;
   logic        valid;
   logic [15:0] err_count;
   int          words;
+  int          unknown;
 
   rx_digital_path dut (.clk_r, .reset, .d, .clk_word, .word, .valid, .err_count);
 
@@ -33,12 +34,13 @@ module bench;
 
   initial begin
     if (!$value$plusargs("words=%%d", words)) $fatal(1, "no +words");
+    if (!$value$plusargs("unknown=%%d", unknown)) unknown = 0;
     $readmemh("samples.hex", samples, 0, words - 1);
     repeat (8) @(negedge clk_r);
     reset = 1'b0;
     repeat (2) @(negedge clk_r);
     for (int i = 0; i < words; i++) begin
-      d = samples[i];
+      d = (i < unknown) ? 'x : samples[i];
       @(negedge clk_r);
     end
     d = '0;
@@ -60,7 +62,8 @@ class RtlError(RuntimeError):
 
 @dataclass
 class Run:
-    bits: list        # bits of the groups read wholly from the given samples, word[0] first
+    bits: list        # bits of the groups read wholly from the given samples, word[0] first,
+                      # None for a bit of a word with an unknown bit when unknown words were driven
     errors: int       # flagged windows in those groups
     words: list       # every valid word, flush included
     groups: list      # (bit count, error count) of every group the window logic finished
@@ -107,8 +110,11 @@ def _hex(field, what):
     return int(field, 16)
 
 
-def parse_output(text):
-    """Words, groups and the final error count from the bench's lines."""
+def parse_output(text, unknown_words=False):
+    """Words, groups and the final error count from the bench's lines.
+
+    With unknown_words, a valid word with an unknown bit is kept as None.
+    """
     words, groups, end = [], [], None
     for line in text.splitlines():
         if line.startswith("W "):
@@ -119,7 +125,10 @@ def parse_output(text):
             if valid not in "01" or group_valid not in "01":
                 raise RtlError(f"unknown valid: {line!r}")
             if valid == "1":
-                words.append(_hex(word, "word"))
+                if unknown_words and re.search(r"[xXzZ]", word):
+                    words.append(None)
+                else:
+                    words.append(_hex(word, "word"))
             if group_valid == "1":
                 groups.append((_hex(count, "bit count"), _hex(errors, "error count")))
         elif line.startswith("END"):
@@ -154,23 +163,29 @@ class Bench:
     def close(self):
         self._folder.cleanup()
 
-    def run(self, samples):
-        """Run the RTL top on sample words (bit k is sample k, sample 0 the earliest)."""
+    def run(self, samples, unknown=0):
+        """Run the RTL top on sample words (bit k is sample k, sample 0 the earliest).
+
+        The first `unknown` words are driven unknown instead of their samples.
+        """
         words_in = check_words(samples)
+        if isinstance(unknown, bool) or not isinstance(unknown, numbers.Integral) \
+                or not 0 <= unknown <= len(words_in):
+            raise ValueError(f"unknown word count {unknown!r} is not 0 to {len(words_in)}")
         folder = Path(self._folder.name)
         (folder / "samples.hex").write_text("".join(f"{w:03x}\n" for w in words_in))
         result = subprocess.run(
-            ["vvp", "-n", str(self.image), f"+words={len(words_in)}"],
+            ["vvp", "-n", str(self.image), f"+words={len(words_in)}", f"+unknown={int(unknown)}"],
             cwd=folder, capture_output=True, text=True, timeout=120 + len(words_in) // 100)
         if result.returncode != 0:
             raise RtlError(f"vvp failed ({result.returncode}):\n{result.stderr}{result.stdout}")
         if result.stderr.strip():
             raise RtlError(f"vvp wrote to stderr:\n{result.stderr}")
-        return collect(words_in, result.stdout)
+        return collect(words_in, result.stdout, unknown_words=unknown > 0)
 
 
-def collect(words_in, text):
-    words_out, groups, err_count = parse_output(text)
+def collect(words_in, text, unknown_words=False):
+    words_out, groups, err_count = parse_output(text, unknown_words)
     # A group is read wholly from the given samples when the next group's first word exists.
     real_groups = (len(words_in) - 1) // WORDS_PER_GROUP
     if len(groups) < real_groups:
@@ -180,7 +195,7 @@ def collect(words_in, text):
     if err_count != min(sum(e for _, e in groups), 0xffff):
         raise RtlError(f"err_count {err_count} disagrees with the groups' errors")
     total = sum(count for count, _ in groups)
-    stream = [(word >> k) & 1 for word in words_out for k in range(16)]
+    stream = [None if word is None else (word >> k) & 1 for word in words_out for k in range(16)]
     wanted = sum(count for count, _ in groups[:real_groups])
     if len(stream) < wanted or len(stream) > total:
         raise RtlError(f"words carry {len(stream)} bits, groups gave {total}, {wanted} needed")

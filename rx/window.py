@@ -12,6 +12,9 @@ ROWS = {
     (0, 4): (1, 4, False),
     (0, 2): (1, 2, True),
 }
+# Any other row, by its last edge. A last edge at e4 after another edge is most often the
+# closing edge of a lone bit that ISI pulled early, so the next start goes one sample past it.
+OTHER_MOVE = {1: 6, 2: 6, 3: 4, 4: 5}
 
 SAMPLES_PER_UI = 5
 SAMPLES_PER_WORD = 10
@@ -38,9 +41,9 @@ def decide(prev, w):
     if found in ROWS:
         read, move, error = ROWS[found]
     else:
-        # Any other: w2, flagged, moved onto the last edge
+        # Any other: w2, flagged, moved by the last edge
         read, error = 2, True
-        move = 6 if found[-1] in (1, 2) else 4
+        move = OTHER_MOVE[found[-1]]
     return w[read], move, error
 
 

@@ -30,6 +30,19 @@ def assert_same(samples, result):
     return expected
 
 
+def assert_sent(sent, got, head=2, tail=3):
+    """The sent bits from head on, but for the last tail, appear in the recovered bits in
+    order with no bit lost, added or wrong."""
+    want, have = text(sent[head:]), text(got)
+    offset = have.find(want[:32])
+    assert offset >= 0, "the first sent bits are not in the recovered bits"
+    checked = min(len(want), len(have) - offset)
+    assert checked >= len(want) - tail, f"recovered bits end {len(want) - checked} bits early"
+    mismatch = next((i for i in range(checked) if have[offset + i] != want[i]), None)
+    assert mismatch is None, f"recovered bits depart from the sent bits at sent bit {head + mismatch}"
+    return checked
+
+
 def pad_words(samples, level=0, multiple=SAMPLES_PER_GROUP):
     return list(samples) + [level] * (-len(samples) % multiple)
 
@@ -61,9 +74,12 @@ ROWS = [
     # Any other, last edge e3 or e4
     (0, (0, 0, 0, 1, 1), (3,), 0, 4, True),
     (0, (1, 1, 1, 0, 0), (0, 3), 1, 4, True),
-    (0, (0, 1, 1, 1, 0), (1, 4), 1, 4, True),
-    (1, (1, 1, 0, 1, 0), (2, 3, 4), 0, 4, True),
-    (0, (1, 0, 1, 0, 1), (0, 1, 2, 3, 4), 1, 4, True),
+    (1, (1, 1, 0, 1, 1), (2, 3), 0, 4, True),
+    # Any other, last edge e4 after another edge
+    (0, (0, 1, 1, 1, 0), (1, 4), 1, 5, True),
+    (0, (0, 0, 1, 1, 0), (2, 4), 1, 5, True),
+    (1, (1, 1, 0, 1, 0), (2, 3, 4), 0, 5, True),
+    (0, (1, 0, 1, 0, 1), (0, 1, 2, 3, 4), 1, 5, True),
 ]
 
 
@@ -77,7 +93,33 @@ def test_rows_cover_table():
     listed = {edges for _, _, edges, _, _, _ in ROWS}
     assert set(window.ROWS) <= listed
     others = [(e, m) for _, _, e, _, m, _ in ROWS if e not in window.ROWS]
-    assert {m for _, m in others} == {4, 6}
+    assert {m for _, m in others} == {4, 5, 6}
+
+
+# Table 1 of the method's article, section 3: edges -> (sample read, next start). Case 4
+# reads D1[1] as the article's text gives it.
+ARTICLE = {
+    (0,): (2, 5),       # case 1
+    (1,): (3, 6),       # case 2
+    (4,): (1, 4),       # case 3
+    (0, 4): (1, 4),     # case 4
+    (): (2, 5),         # case 5
+}
+
+
+def test_every_pattern_against_the_article():
+    for x in itertools.product((0, 1), repeat=6):
+        prev, w = x[0], x[1:]
+        found = window.edges(prev, w)
+        bit, move, error = window.decide(prev, w)
+        if found in ARTICLE:
+            read, expected_move = ARTICLE[found]
+            assert (bit, move, error) == (w[read], expected_move, False), x
+        elif found == (0, 2):
+            assert (bit, move, error) == (w[1], 2, True), x
+        else:
+            assert error and bit == w[2], x
+            assert move == {1: 6, 2: 6, 3: 4, 4: 5}[found[-1]], x
 
 
 def test_sequence_by_hand():
@@ -110,6 +152,16 @@ def test_moves_and_starts_per_slot():
     for x in itertools.product((0, 1), repeat=8):
         if window.edges(x[0], x[1:6]) == (0, 2):
             assert window.decide(x[2], x[3:8])[1] >= 4
+
+
+def test_at_most_two_starts_per_slot():
+    # Every sample pattern long enough for three windows, from every slot phase
+    most = 0
+    for phase in range(5):
+        for x in itertools.product((0, 1), repeat=10):
+            starts = [w.start for w in window.windows(x, start=phase + 1, prev=0) if w.start < 6]
+            most = max(most, len(starts))
+    assert most == 2
 
 
 # STREAM GENERATOR
@@ -156,7 +208,7 @@ def test_rtl_random(bench, ppm, seed):
     result = bench.run(window.to_words(samples))
     expected = assert_same(samples, result)
     assert len(result.bits) > 5900
-    # The model itself recovers the data without a slip or a flag
+    # The sent bits, without a slip or a flag
     assert result.bits == bits[:len(result.bits)]
     assert result.errors == 0
     if ppm < 0:
@@ -190,46 +242,158 @@ TAIL = [1, 1, 0, 0, 1, 0, 1, 1]
 def test_lone_bit_aligned(bench):
     # Grid set by the preamble's edges, the bit swept over every slot phase and slot of a
     # group (40 shifts) and over a sample (10 phases), both polarities
-    pieces = []
+    pieces, wanted = [], []
     for lone, shift, step in itertools.product((1, 0), range(SAMPLES_PER_GROUP), range(10)):
         body = [1 - lone] * 4 + [lone] + [1 - lone] * 4
         bits = PREAMBLE + body + TAIL
         samples = window.sample_stream(bits, phase=shift + step / 10, lone_width=2.8)
         got, _ = window.recover(samples)
-        assert text(PREAMBLE[-4:] + body + TAIL[:4]) in text(got), (lone, shift, step)
+        wanted.append(text(PREAMBLE[-4:] + body + TAIL[:4]))
+        assert wanted[-1] in text(got), (lone, shift, step)
         pieces += pad_words(samples, samples[-1])
-    assert_same(pieces, bench.run(window.to_words(pieces)))
+    # A group and a word more, so that the RTL reads the last piece whole
+    pieces += [pieces[-1]] * (SAMPLES_PER_GROUP + 10)
+    result = bench.run(window.to_words(pieces))
+    assert_same(pieces, result)
+    # The RTL's own bits hold every piece's sent bits in order
+    have, at = text(result.bits), 0
+    for index, piece in enumerate(wanted):
+        at = have.find(piece, at)
+        assert at >= 0, f"piece {index} not in the RTL's bits"
+        at += len(piece)
+
+
+def lone_start_cases():
+    for shift, step in itertools.product(range(5), range(10)):
+        bits = [0] * 4 + [1] + [0] * 4 + TAIL
+        samples = pad_words(window.sample_stream(bits, phase=shift + step / 10, lone_width=2.8))
+        # A group and a word more, so that the RTL reads the whole case
+        yield shift, step, bits, samples + [samples[-1]] * (SAMPLES_PER_GROUP + 10)
 
 
 def test_lone_bit_start_phase(bench):
     # No edge before the bit, so the start phase after reset sets the grid
     landings, rows = set(), set()
-    for shift, step in itertools.product(range(5), range(10)):
-        bits = [0] * 4 + [1] + [0] * 4 + TAIL
-        samples = pad_words(window.sample_stream(bits, phase=shift + step / 10, lone_width=2.8))
+    for shift, step, bits, samples in lone_start_cases():
         landing = samples.index(1) % 5
         landings.add(landing)
-        got, _ = window.recover(samples)
         rows |= {w.edges for w in window.windows(samples)}
-        # A lead edge at e3 is read as "any other" (w2, before the bit) and the bit is lost
+        result = bench.run(window.to_words(samples))
+        assert_same(samples, result)
         if landing != 3:
-            assert text([0] * 4 + [1] + [0] * 4 + TAIL[:4]) in text(got), (shift, step)
-        assert_same(samples, bench.run(window.to_words(samples)))
+            assert text(bits[:13]) in text(result.bits), (shift, step)
     assert landings == {0, 1, 2, 3, 4}
     assert (0, 2) in rows
 
 
-@pytest.mark.parametrize("ppm", [2000, -2000])
-def test_lone_bits_drifting(bench, ppm):
+@pytest.mark.xfail(strict=True, reason="a lone bit that is the first edge after reset and lands "
+                   "at e3 is read as any other (w2, before the bit) and lost")
+def test_lone_bit_first_edge_at_e3():
+    lost = [(shift, step) for shift, step, bits, samples in lone_start_cases()
+            if samples.index(1) % 5 == 3 and text(bits[:13]) not in text(window.recover(samples)[0])]
+    assert not lost, lost
+
+
+def lone_bit_stream(ppm, seed=17, count=3000):
     # Lone bits after runs of four in random data, drifting over every phase
-    rng = np.random.default_rng(17)
+    rng = np.random.default_rng(seed)
     bits = []
-    while len(bits) < 3000:
+    while len(bits) < count:
         level = int(rng.integers(0, 2))
         bits += [level] * 4 + [1 - level] + [level] * 5 + [int(b) for b in rng.integers(0, 2, 4)]
     samples = window.sample_stream(bits, ppm=ppm, jitter_ui=0.03, seed=ppm & 0xff, lone_width=2.8)
+    return bits, samples
+
+
+@pytest.mark.parametrize("ppm", [2000, -2000])
+def test_lone_bits_drifting(bench, ppm):
+    bits, samples = lone_bit_stream(ppm)
     result = bench.run(window.to_words(samples))
     assert_same(samples, result)
+    assert assert_sent(bits, result.bits, tail=24) > 2900
+
+
+# SECOND LONE BIT AFTER AN EARLY CLOSING EDGE
+# Two lone 1s 2.8 samples wide, runs of 4 to 6 between them, 20 phases over a UI
+SECOND_HEAD = [1, 0, 1, 1, 0, 0, 1, 1, 1, 0, 0, 0]
+SECOND_TAIL = [1, 1, 0, 0, 1, 0, 1, 1]
+
+
+def second_lone_cases():
+    for gap, ppm, phase in itertools.product((4, 5, 6), (0, 2000, -2000), range(20)):
+        bits = SECOND_HEAD + [0] * gap + [1] + [0] * gap + [1] + [0] * gap + SECOND_TAIL
+        yield (gap, ppm, phase), bits, window.sample_stream(bits, ppm=ppm, phase=phase / 4,
+                                                            lone_width=2.8)
+
+
+def test_second_lone_bit_by_hand():
+    # Window at 80 sees e2 and e4 and reads the first lone bit. Its closing edge came about
+    # 1.1 samples early, so the next start goes one past it and the window at 105 reads
+    # the second lone bit.
+    bits = SECOND_HEAD + [0] * 4 + [1] + [0] * 4 + [1] + [0] * 4 + SECOND_TAIL
+    samples = window.sample_stream(bits, lone_width=2.8)
+    found = {w.start: w for w in window.windows(samples)}
+    assert found[80].edges == (2, 4) and found[80].bit == 1 and found[80].move == 5
+    assert found[105].bit == 1
+    assert text(bits) in text(window.recover(samples)[0])
+
+
+def test_second_lone_bit_model():
+    lost = [case for case, bits, samples in second_lone_cases()
+            if text(bits[2:-3]) not in text(window.recover(samples)[0])]
+    assert not lost, f"{len(lost)} of 180 cases lose a bit: {lost[:5]}"
+
+
+def test_second_lone_bit_rtl(bench):
+    pieces, wanted = [], []
+    for case, bits, samples in second_lone_cases():
+        pieces += pad_words(samples, samples[-1])
+        wanted.append(text(bits[2:-3]))
+    pieces += [pieces[-1]] * (SAMPLES_PER_GROUP + 10)
+    result = bench.run(window.to_words(pieces))
+    assert_same(pieces, result)
+    have, at = text(result.bits), 0
+    for index, piece in enumerate(wanted):
+        at = have.find(piece, at)
+        assert at >= 0, f"case {index} not in the RTL's bits"
+        at += len(piece)
+
+
+# LONG RUNS
+@pytest.mark.parametrize("run, ppm", [(7, 2000), (7, -2000), (31, 2000), (31, -2000)])
+def test_long_runs(bench, run, ppm):
+    rng = np.random.default_rng(run)
+    bits = []
+    while len(bits) < 2000:
+        level = int(rng.integers(0, 2))
+        bits += [level] * run + [1 - level] + [int(b) for b in rng.integers(0, 2, 6)]
+    samples = window.sample_stream(bits, ppm=ppm, jitter_ui=0.03, seed=run + 3)
+    result = bench.run(window.to_words(samples))
+    assert_same(samples, result)
+    assert assert_sent(bits, result.bits, tail=24) > 1900
+    assert result.errors == 0
+
+
+# UNKNOWN SAMPLES AFTER RESET
+@pytest.mark.parametrize("unknown", [1, 6, 13])
+def test_unknown_samples_after_reset(bench, unknown):
+    bits = window.random_bits(2200, 21)
+    samples = window.sample_stream(bits, ppm=-2000, jitter_ui=0.03, seed=22)
+    words = window.to_words(samples)[:406]
+    result = bench.run(words, unknown=unknown)
+    # Groups, counts and err_count stay defined (collect rejects anything else), and every
+    # word from the fourth after the unknown samples is clean
+    clean = 16 * ((10 * unknown) // 16 + 4)
+    assert None not in result.bits[clean:]
+    assert len(result.bits) - clean > 550
+    tail = result.bits[clean:]
+    start = text(bits).find(text(tail[:32]))
+    assert start >= 0
+    assert_sent(bits[start:], tail, head=0, tail=len(bits) - start - len(tail))
+    with pytest.raises(ValueError):
+        bench.run(words, unknown=407)
+    with pytest.raises(ValueError):
+        bench.run(words, unknown=-1)
 
 
 # FINDING 4: SLOT PHASE 4 SEES E1 ONLY AND MOVES BY 6
@@ -322,6 +486,18 @@ def test_parse_output_failures():
             rtl.parse_output(garbled)
     # An X on a word without valid is ignored
     assert rtl.parse_output("W 0 xxxx 0 00 00\nEND 0000\n") == ([], [], 0)
+
+
+def test_parse_output_unknown_words():
+    # Allowed only as a whole valid word; valid, counts and err_count must still be known
+    text_out = "W 1 00x0 1 08 00\nW 1 00ff 1 08 00\nEND 0000\n"
+    assert rtl.parse_output(text_out, unknown_words=True) == ([None, 0xff], [(8, 0), (8, 0)], 0)
+    with pytest.raises(rtl.RtlError):
+        rtl.parse_output(text_out)
+    for garbled in ["W x 00ff 1 08 00\nEND 0000\n", "W 1 00ff 1 0x 00\nEND 0000\n",
+                    "W 1 00ff 1 08 00\nEND 00x0\n"]:
+        with pytest.raises(rtl.RtlError):
+            rtl.parse_output(garbled, unknown_words=True)
 
 
 def test_collect_checks_counts():

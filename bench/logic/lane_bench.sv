@@ -1,0 +1,92 @@
+// All logic against a ring clock set by the cocotb test and a sampler bank of known offsets.
+`timescale 1fs/1fs
+module lane_bench;
+  localparam longint FIRST_EDGE_FS = 1_000_001;
+
+  logic        ref_clk = 1'b0;
+  logic        clk_r   = 1'b0;
+  logic        reset   = 1'b0;   // raised by the test, so that every asynchronous reset sees an edge
+  logic [63:0] period_fs = 64'd2_000_000;   // ring period, written by the test
+  logic        ring_stopped = 1'b0;         // ring that never starts
+
+  // APB
+  logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+  logic [7:0]  paddr = '0;
+  logic [31:0] pwdata = '0;
+  logic [31:0] prdata;
+  logic        pready, pslverr;
+
+  // LANE
+  logic [9:0]  d = '0;
+  logic [3:0]  band;
+  logic [8:0]  fine;
+  logic [59:0] trim;
+  logic        cal_en, bias_en, en;
+  logic        clk_word;
+  logic [15:0] word;
+  logic        valid;
+
+  always #4_000_000 ref_clk = ~ref_clk;
+
+  // RING
+  // Runs only while en is high, as the ring's start-up clamp does.
+  logic [63:0] cycle_fs;
+
+  initial begin
+    #(FIRST_EDGE_FS);
+    forever begin
+      wait (en && !ring_stopped);
+      cycle_fs = period_fs;
+      clk_r = 1'b1;
+      #(cycle_fs / 2);
+      clk_r = 1'b0;
+      #(cycle_fs - cycle_fs / 2);
+    end
+  end
+
+  // SAMPLERS
+  // In calibration a decision is 1 when offset - step * (trim - 32) plus noise of 1 mV rms is above 0.
+  // Otherwise, with data_on, every bit of a PRBS7 stream is five samples, and inject flips the next bit.
+  logic [319:0] offsets_uv = '0;          // ten signed 32-bit offsets in uV
+  logic [31:0]  step_uv    = 32'd2500;
+  logic         inject     = 1'b0;
+  logic         data_on    = 1'b0;        // d stays 0 outside calibration unless set
+  integer       seed       = 1;
+  logic [6:0]   prbs       = 7'h7f;
+  int           injected   = 0;
+
+  function automatic logic next_bit();
+    logic value;
+    value = prbs[6] ^ prbs[5];
+    prbs  = {prbs[5:0], value};
+    if (inject) begin
+      inject   = 1'b0;
+      injected = injected + 1;
+      return ~value;
+    end
+    return value;
+  endfunction
+
+  always @(negedge clk_r) begin
+    if (cal_en) begin
+      for (int k = 0; k < 10; k++) begin
+        int level;
+        level = $signed(offsets_uv[32 * k +: 32]) - $signed(step_uv) * (int'(trim[6 * k +: 6]) - 32)
+                + $dist_normal(seed, 0, 1000);
+        d[k] <= level > 0;
+      end
+    end else if (data_on) begin
+      logic first, second;
+      first  = next_bit();
+      second = next_bit();
+      d <= {{5{second}}, {5{first}}};
+    end else d <= '0;
+  end
+
+  rx_digital u_rx (
+    .ref_clk, .reset,
+    .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
+    .clk_r, .d, .band, .fine, .trim, .cal_en, .bias_en, .en,
+    .clk_word, .word, .valid
+  );
+endmodule

@@ -1,0 +1,177 @@
+import cocotb
+import numpy as np
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.utils import get_sim_time
+
+import curves
+from rx import fll
+from rx.train import Ring
+
+TOPLEVEL = "fll_bench"
+FIRST_EDGE_FS = 24_000_001
+LOCK_PPM = 600
+TARGET_MHZ = 500.0
+SUPPLY_DRIFT = 0.02         # assumed ring drift from 1.71 V to 1.89 V
+TEMPERATURE_DRIFT = -0.03   # assumed ring drift from -40 C to 125 C
+
+
+async def run_loop(dut, frequency, stop_us, drift=False):
+    """The RTL loop from its start to stop_us, and the model over the same time. Returns both
+    as lists of (count, band, fine, state after the window)."""
+    dut.clock_on.value, dut.enable.value = 0, 0
+    dut.rst.value, dut.word_rst.value = 1, 1
+    await Timer(100, unit="ns")
+    ring = Ring(dut.period_fs, dut.band, dut.fine, frequency, fll.word_period_fs, drift)
+    cocotb.start_soon(ring.follow_codes())
+    await FallingEdge(dut.ref_clk)
+    dut.clock_on.value = 1
+    clock_fs = get_sim_time("fs")
+    for _ in range(8):
+        await FallingEdge(dut.ref_clk)
+    dut.rst.value, dut.word_rst.value = 0, 0
+    for _ in range(8):
+        await FallingEdge(dut.ref_clk)
+    dut.enable.value = 1
+    await RisingEdge(dut.ref_clk)
+    start_fs = get_sim_time("fs")
+    ring.start(start_fs)
+
+    windows = []
+
+    async def record():
+        while True:
+            await dut.u_fll.snapshot.value_change
+            await ReadOnly()
+            if get_sim_time("fs") == start_fs:
+                continue
+            windows.append((int(dut.count.value), int(dut.band.value), int(dut.fine.value),
+                            int(dut.state.value)))
+
+    cocotb.start_soon(record())
+    await Timer(round(stop_us * 1e9), unit="fs")
+
+    trace = fll.simulate(frequency, stop_us, first_edge_fs=clock_fs + FIRST_EDGE_FS - start_fs)
+    model = list(zip(trace.count.tolist(), np.append(trace.band[1:], -1).tolist(),
+                     np.append(trace.fine[1:], -1).tolist(), np.append(trace.state[1:], -1).tolist()))
+    return windows, model[:len(windows)], trace
+
+
+def check_match(dut, windows, model):
+    assert len(windows) == len(model) and len(windows) > 10, f"{len(windows)} windows, model {len(model)}"
+    for index, (rtl, ours) in enumerate(zip(windows[:-1], model[:-1])):
+        assert rtl == ours, f"window {index}: RTL (count, band, fine, state) {rtl}, model {ours}"
+    dut._log.info(f"{len(windows)} windows identical in RTL and model")
+
+
+def check_lock(dut, trace, after_us, within_ppm=LOCK_PPM):
+    """Every window after after_us in tracking, with the ring within within_ppm of 500 MHz."""
+    late = trace.time_us > after_us
+    assert np.all(trace.state[late] == fll.TRACK), f"not tracking after {after_us} us: {trace.state[late]}"
+    error = np.abs(trace.ring_mhz[late] / TARGET_MHZ - 1) * 1e6
+    dut._log.info(f"lock at {trace.lock_us()} us, worst error after {after_us} us {error.max():.0f} ppm")
+    assert error.max() < within_ppm
+
+
+def nearest_band(values):
+    return int(np.argmin(np.abs(values[:, fll.MID_FINE] - TARGET_MHZ)))
+
+
+# MODEL AGAINST RTL
+@cocotb.test()
+async def model_matches_rtl_with_drift(dut):
+    values = curves.table(**curves.CORNERS["tt"])
+    frequency = curves.ramp(values, 120.0, 300.0, 0.004)
+    windows, model, _ = await run_loop(dut, frequency, 500, drift=True)
+    check_match(dut, windows, model)
+
+
+# ACQUISITION
+async def acquire(dut, values, band):
+    windows, model, trace = await run_loop(dut, curves.lookup(values), 400)
+    check_match(dut, windows, model)
+    assert trace.band[-1] == band, f"band {trace.band[-1]}, nearest {band}"
+    assert trace.lock_us() is not None and trace.lock_us() <= 330 - fll.BIAS_WAIT_US
+    check_lock(dut, trace, trace.lock_us())
+
+
+@cocotb.test()
+async def acquisition_tt(dut):
+    values = curves.table(**curves.CORNERS["tt"])
+    await acquire(dut, values, nearest_band(values))
+
+
+@cocotb.test()
+async def acquisition_ss(dut):
+    values = curves.table(**curves.CORNERS["ss"])
+    await acquire(dut, values, nearest_band(values))
+
+
+@cocotb.test()
+async def acquisition_ff(dut):
+    values = curves.table(**curves.CORNERS["ff"])
+    await acquire(dut, values, nearest_band(values))
+
+
+@cocotb.test()
+async def nearest_band_just_above_target(dut):
+    """500 MHz 0.05 % below f(9, 256): band 9, not band 8 below it."""
+    await acquire(dut, curves.near_below(9), 9)
+
+
+@cocotb.test()
+async def nearest_band_next_one_up(dut):
+    """500 MHz 0.95 band step above f(6, 256): band 7, not band 6."""
+    await acquire(dut, curves.step_above(6), 7)
+
+
+# TRACKING
+# The ramps run at 3 ppm/us, well inside the loop's reach of one 270 ppm step a 32.8 us window.
+# The RTL runs 1.5 ms of each ramp against the model, bit for bit, and the model alone runs the
+# whole ramp, since the two make the same decisions.
+RAMP_PPM_PER_US = 3.0
+SEGMENT_US = 1500.0
+
+
+async def ramp(dut, total):
+    values = curves.table(**curves.CORNERS["tt"])
+    start_us = 300.0
+    length_us = abs(total) * 1e6 / RAMP_PPM_PER_US
+    frequency = curves.ramp(values, start_us, length_us, total)
+    windows, model, trace = await run_loop(dut, frequency, start_us + SEGMENT_US, drift=True)
+    check_match(dut, windows, model)
+    check_lock(dut, trace, trace.lock_us())
+    whole = fll.simulate(frequency, start_us + length_us + 200)
+    check_lock(dut, whole, whole.lock_us())
+    dut._log.info(f"model: fine from {whole.fine[whole.time_us > start_us][0]} to {whole.fine[-1]} "
+                  f"over {length_us:.0f} us")
+
+
+@cocotb.test()
+async def tracking_supply_ramp(dut):
+    """1.71 V to 1.89 V, the ring drifting by an assumed +2 %."""
+    await ramp(dut, SUPPLY_DRIFT)
+
+
+@cocotb.test()
+async def tracking_temperature_ramp(dut):
+    """-40 C to 125 C, the ring drifting by an assumed -3 %."""
+    await ramp(dut, TEMPERATURE_DRIFT)
+
+
+@cocotb.test()
+async def band_moves_at_fine_rail(dut):
+    """A drift of -4.5 % at 8 ppm/us runs fine into its top rail: the loop moves one band up,
+    searches fine again and tracks within 600 ppm once the drift stops."""
+    values = curves.table(9, 0.49, 0.055, 8)
+    start_us, length_us = 300.0, 5600.0
+    frequency = curves.ramp(values, start_us, length_us, -0.045)
+    windows, model, trace = await run_loop(dut, frequency, start_us + length_us + 400, drift=True)
+    check_match(dut, windows, model)
+    before = trace.time_us < start_us
+    assert trace.band[-1] == trace.band[before][-1] + 1
+    moved = np.flatnonzero(np.diff(trace.band))[-1]
+    searching = trace.state[moved + 1:] == fll.FINE
+    excursion = np.abs(trace.ring_mhz[moved + 1:] / TARGET_MHZ - 1).max() * 1e6
+    dut._log.info(f"band move at {trace.time_us[moved]:.0f} us, fine searched again over "
+                  f"{searching.sum()} windows, largest error then {excursion:.0f} ppm")
+    check_lock(dut, trace, start_us + length_us + 200)

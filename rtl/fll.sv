@@ -1,0 +1,223 @@
+// Frequency loop: counts clk_word against ref_clk and sets the ring's band and fine codes.
+module fll (
+  input  logic        ref_clk,
+  input  logic        rst,          // ref_clk domain
+  input  logic        clk_word,
+  input  logic        word_rst,     // clk_word domain
+  input  logic        enable,
+  output logic [3:0]  band,
+  output logic [8:0]  fine,
+  output logic        locked,
+  output logic [2:0]  state,
+  output logic [15:0] count
+);
+
+  localparam logic [2:0] IDLE       = 3'd0;
+  localparam logic [2:0] BAND       = 3'd1;
+  localparam logic [2:0] BAND_CHECK = 3'd2;
+  localparam logic [2:0] FINE       = 3'd3;
+  localparam logic [2:0] TRACK      = 3'd4;
+
+  localparam logic [12:0] BAND_WINDOW      = 13'd1024;
+  localparam logic [12:0] FINE_HIGH_WINDOW = 13'd2048;
+  localparam logic [12:0] FINE_LOW_WINDOW  = 13'd4096;
+  localparam logic signed [16:0] DEAD_BAND = 17'sd2;
+  localparam logic [3:0]  START_BAND       = 4'd8;
+  localparam logic [8:0]  MID_FINE         = 9'd256;
+
+  // GRAY COUNTER ON CLK_WORD
+  logic [15:0] word_count;
+  logic [15:0] word_gray;
+  logic [15:0] word_next;
+
+  assign word_next = word_count + 16'd1;
+
+  always_ff @(posedge clk_word or posedge word_rst)
+    if (word_rst) begin
+      word_count <= '0;
+      word_gray  <= '0;
+    end else begin
+      word_count <= word_next;
+      word_gray  <= word_next ^ (word_next >> 1);
+    end
+
+  // SYNCHRONISER INTO REF_CLK
+  logic [15:0] gray_synced;
+  logic [15:0] sampled;
+
+  sync_level #(.WIDTH(16)) u_gray (.clk(ref_clk), .rst, .in(word_gray), .out(gray_synced));
+
+  for (genvar i = 0; i < 16; i++) begin : gray_to_binary
+    assign sampled[i] = ^gray_synced[15:i];
+  end
+
+  // WINDOW
+  logic [12:0] timer;
+  logic [12:0] window;
+  logic [15:0] snapshot;
+  logic [15:0] measured;
+  logic        window_end;
+
+  assign measured   = sampled - snapshot;
+  assign window_end = (state != IDLE) && (timer == '0);
+
+  // ERRORS
+  logic signed [16:0] error;         // count minus window length
+  logic        [16:0] error_size;
+  logic               slow;          // count at or below the target
+
+  assign error      = $signed({1'b0, measured}) - $signed({4'b0, window});
+  assign error_size = error[16] ? 17'(-error) : 17'(error);
+  assign slow       = error[16] || (error == '0);
+
+  // SEARCH AND TRACKING
+  logic [3:0]  bit_index;
+  logic [3:0]  low_band;
+  logic [3:0]  high_band;
+  logic [16:0] low_error;
+  logic [16:0] high_error;
+  logic        has_low;
+  logic        has_high;
+  logic [3:0]  band_result;
+  logic [3:0]  nearest;
+
+  assign band_result = slow ? band : (band & ~(4'd1 << bit_index));
+
+  always_comb begin
+    logic [3:0]  low_b, high_b;
+    logic [16:0] low_e, high_e;
+    logic        low_v, high_v;
+    low_b  = low_band;  low_e  = low_error;  low_v  = has_low;
+    high_b = high_band; high_e = high_error; high_v = has_high;
+    if (slow) begin
+      low_b = band; low_e = error_size; low_v = 1'b1;
+    end else begin
+      high_b = band; high_e = error_size; high_v = 1'b1;
+    end
+    nearest = (low_v && (!high_v || low_e <= high_e)) ? low_b : high_b;
+  end
+
+  always_ff @(posedge ref_clk or posedge rst)
+    if (rst) begin
+      state      <= IDLE;
+      band       <= START_BAND;
+      fine       <= MID_FINE;
+      locked     <= 1'b0;
+      timer      <= '0;
+      window     <= BAND_WINDOW;
+      snapshot   <= '0;
+      count      <= '0;
+      bit_index  <= 4'd3;
+      low_band   <= '0;
+      high_band  <= '0;
+      low_error  <= '0;
+      high_error <= '0;
+      has_low    <= 1'b0;
+      has_high   <= 1'b0;
+    end else if (!enable) begin
+      state  <= IDLE;
+      band   <= START_BAND;
+      fine   <= MID_FINE;
+      locked <= 1'b0;
+      timer  <= '0;
+    end else if (state == IDLE) begin
+      state     <= BAND;
+      band      <= START_BAND;
+      fine      <= MID_FINE;
+      bit_index <= 4'd3;
+      has_low   <= 1'b0;
+      has_high  <= 1'b0;
+      window    <= BAND_WINDOW;
+      timer     <= BAND_WINDOW - 13'd1;
+      snapshot  <= sampled;
+    end else if (!window_end) begin
+      timer <= timer - 13'd1;
+    end else begin
+      snapshot <= sampled;
+      count    <= measured;
+      timer    <= window - 13'd1;
+      case (state)
+
+        // Band by successive approximation at mid-code fine, remembering the nearest below and above
+        BAND: begin
+          if (slow) begin
+            low_band  <= band;
+            low_error <= error_size;
+            has_low   <= 1'b1;
+          end else begin
+            high_band  <= band;
+            high_error <= error_size;
+            has_high   <= 1'b1;
+          end
+          if (bit_index != 0) begin
+            band      <= band_result | (4'd1 << (bit_index - 4'd1));
+            bit_index <= bit_index - 4'd1;
+          end else if (band_result == '0 && !has_low && !slow) begin
+            // Band 0 is the only band the search did not measure
+            state <= BAND_CHECK;
+            band  <= '0;
+          end else begin
+            state     <= FINE;
+            band      <= nearest;
+            bit_index <= 4'd8;
+            window    <= FINE_HIGH_WINDOW;
+            timer     <= FINE_HIGH_WINDOW - 13'd1;
+          end
+        end
+
+        BAND_CHECK: begin
+          state     <= FINE;
+          band      <= (error_size <= high_error) ? 4'd0 : high_band;
+          bit_index <= 4'd8;
+          window    <= FINE_HIGH_WINDOW;
+          timer     <= FINE_HIGH_WINDOW - 13'd1;
+        end
+
+        FINE: begin
+          if (bit_index != 0) begin
+            fine      <= (slow ? fine : (fine & ~(9'd1 << bit_index))) | (9'd1 << (bit_index - 4'd1));
+            bit_index <= bit_index - 4'd1;
+            window    <= (bit_index > 4'd4) ? FINE_HIGH_WINDOW : FINE_LOW_WINDOW;
+            timer     <= ((bit_index > 4'd4) ? FINE_HIGH_WINDOW : FINE_LOW_WINDOW) - 13'd1;
+          end else begin
+            fine   <= slow ? fine : (fine & ~9'd1);
+            state  <= TRACK;
+            window <= FINE_LOW_WINDOW;
+            timer  <= FINE_LOW_WINDOW - 13'd1;
+          end
+        end
+
+        // Lock is the first tracking window inside the dead band. At a fine rail the band moves
+        // by one and fine is searched again around mid-code.
+        TRACK: begin
+          if (error < DEAD_BAND && error > -DEAD_BAND) locked <= 1'b1;
+          if (error >= DEAD_BAND) begin
+            if (fine != '0) fine <= fine - 9'd1;
+            else if (band != '0) begin
+              band      <= band - 4'd1;
+              fine      <= MID_FINE;
+              state     <= FINE;
+              locked    <= 1'b0;
+              bit_index <= 4'd8;
+              window    <= FINE_HIGH_WINDOW;
+              timer     <= FINE_HIGH_WINDOW - 13'd1;
+            end
+          end else if (error <= -DEAD_BAND) begin
+            if (fine != '1) fine <= fine + 9'd1;
+            else if (band != '1) begin
+              band      <= band + 4'd1;
+              fine      <= MID_FINE;
+              state     <= FINE;
+              locked    <= 1'b0;
+              bit_index <= 4'd8;
+              window    <= FINE_HIGH_WINDOW;
+              timer     <= FINE_HIGH_WINDOW - 13'd1;
+            end
+          end
+        end
+
+        default: state <= IDLE;
+      endcase
+    end
+
+endmodule

@@ -1,0 +1,126 @@
+// APB-lite register block on ref_clk.
+module regs (
+  input  logic        ref_clk,
+  input  logic        rst,
+
+  // APB
+  input  logic        psel,
+  input  logic        penable,
+  input  logic        pwrite,
+  input  logic [7:0]  paddr,
+  input  logic [31:0] pwdata,
+  output logic [31:0] prdata,
+  output logic        pready,
+  output logic        pslverr,
+
+  // CONTROL
+  output logic        enable,
+  output logic        restart,
+  output logic        prbs_enable,
+  output logic        prbs_select,
+  output logic        band_override,
+  output logic        fine_override,
+  output logic        trim_override,
+  output logic [3:0]  override_band,
+  output logic [8:0]  override_fine,
+  output logic [59:0] override_trim,
+
+  // STATUS, all in the ref_clk domain already
+  input  logic [2:0]  state,
+  input  logic        locked,
+  input  logic [1:0]  cause,
+  input  logic [9:0]  cal_fail,
+  input  logic [3:0]  band,
+  input  logic [8:0]  fine,
+  input  logic [59:0] trim,
+  input  logic [15:0] window_errors,
+  input  logic [15:0] prbs_errors,
+  input  logic [15:0] fll_count,
+  input  logic [2:0]  fll_state
+);
+
+  localparam logic [7:0] CONTROL            = 8'h00;
+  localparam logic [7:0] STATUS             = 8'h04;
+  localparam logic [7:0] CODES              = 8'h08;
+  localparam logic [7:0] OVERRIDE_CODES     = 8'h0c;
+  localparam logic [7:0] TRIM_LOW           = 8'h10;
+  localparam logic [7:0] TRIM_HIGH          = 8'h14;
+  localparam logic [7:0] OVERRIDE_TRIM_LOW  = 8'h18;
+  localparam logic [7:0] OVERRIDE_TRIM_HIGH = 8'h1c;
+  localparam logic [7:0] WINDOW_ERRORS      = 8'h20;
+  localparam logic [7:0] PRBS_ERRORS        = 8'h24;
+  localparam logic [7:0] FLL_COUNT          = 8'h28;
+
+  logic write;
+  logic known;
+
+  assign write  = psel && penable && pwrite;
+  assign pready = 1'b1;
+
+  always_comb
+    case (paddr)
+      CONTROL, STATUS, CODES, OVERRIDE_CODES, TRIM_LOW, TRIM_HIGH, OVERRIDE_TRIM_LOW,
+      OVERRIDE_TRIM_HIGH, WINDOW_ERRORS, PRBS_ERRORS, FLL_COUNT: known = 1'b1;
+      default: known = 1'b0;
+    endcase
+
+  assign pslverr = psel && penable && !known;
+
+  // WRITE
+  always_ff @(posedge ref_clk or posedge rst)
+    if (rst) begin
+      enable        <= 1'b0;
+      restart       <= 1'b0;
+      prbs_enable   <= 1'b0;
+      prbs_select   <= 1'b0;
+      band_override <= 1'b0;
+      fine_override <= 1'b0;
+      trim_override <= 1'b0;
+      override_band <= 4'd8;
+      override_fine <= 9'd256;
+      override_trim <= {10{6'd32}};
+    end else begin
+      restart <= 1'b0;
+      if (write)
+        case (paddr)
+          CONTROL: begin
+            enable        <= pwdata[0];
+            restart       <= pwdata[1];
+            prbs_enable   <= pwdata[4];
+            prbs_select   <= pwdata[5];
+            band_override <= pwdata[8];
+            fine_override <= pwdata[9];
+            trim_override <= pwdata[10];
+          end
+          OVERRIDE_CODES: begin
+            override_band <= pwdata[3:0];
+            override_fine <= pwdata[16:8];
+          end
+          OVERRIDE_TRIM_LOW:  override_trim[29:0]  <= pwdata[29:0];
+          OVERRIDE_TRIM_HIGH: override_trim[59:30] <= pwdata[29:0];
+          default: ;
+        endcase
+    end
+
+  // READ
+  always_comb begin
+    prdata = '0;
+    if (psel)
+      case (paddr)
+        CONTROL:            prdata = {21'd0, trim_override, fine_override, band_override,
+                                      2'd0, prbs_select, prbs_enable, 3'd0, enable};
+        STATUS:             prdata = {6'd0, cal_fail, 6'd0, cause, 3'd0, locked, 1'b0, state};
+        CODES:              prdata = {15'd0, fine, 4'd0, band};
+        OVERRIDE_CODES:     prdata = {15'd0, override_fine, 4'd0, override_band};
+        TRIM_LOW:           prdata = {2'd0, trim[29:0]};
+        TRIM_HIGH:          prdata = {2'd0, trim[59:30]};
+        OVERRIDE_TRIM_LOW:  prdata = {2'd0, override_trim[29:0]};
+        OVERRIDE_TRIM_HIGH: prdata = {2'd0, override_trim[59:30]};
+        WINDOW_ERRORS:      prdata = {16'd0, window_errors};
+        PRBS_ERRORS:        prdata = {16'd0, prbs_errors};
+        FLL_COUNT:          prdata = {13'd0, fll_state, fll_count};
+        default:            prdata = '0;
+      endcase
+  end
+
+endmodule

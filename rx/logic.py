@@ -1,0 +1,106 @@
+import argparse
+import os
+import re
+import resource
+import sys
+import time
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH_DIR = ROOT / "bench" / "logic"
+RTL_DIR = ROOT / "rtl"
+# Modules that do not name their toplevel in a TOPLEVEL line
+KNOWN_TOPLEVELS = {"test_window": "rx_digital_path"}
+TOPLEVEL_LINE = re.compile(r'^TOPLEVEL\s*=\s*"(\w+)"', re.M)
+
+
+def toplevel_of(module_path):
+    match = TOPLEVEL_LINE.search(module_path.read_text())
+    if match:
+        return match.group(1)
+    return KNOWN_TOPLEVELS.get(module_path.stem)
+
+
+def read_results(path):
+    """(tests, names of failed tests) from a cocotb results file."""
+    root = ElementTree.parse(path).getroot()
+    tests, failed = 0, []
+    for case in root.iter("testcase"):
+        tests += 1
+        if case.find("failure") is not None or case.find("error") is not None:
+            failed.append(case.get("name", "?"))
+    return tests, failed
+
+
+def run_module(module_path, folder):
+    """Build and run one cocotb module. Returns (tests, failed names); a module that cannot
+    build or run, or runs no test, counts as one failed test."""
+    from cocotb_tools.runner import get_runner
+
+    name = module_path.stem
+    toplevel = toplevel_of(module_path)
+    if toplevel is None:
+        return 1, [f"{name} (no toplevel)"]
+    folder.mkdir(parents=True, exist_ok=True)
+    results = folder / "results.xml"
+    results.unlink(missing_ok=True)
+    sources = sorted(RTL_DIR.glob("*.sv")) + sorted(BENCH_DIR.glob("*.sv"))
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=sources, hdl_toplevel=toplevel, build_dir=folder, always=True,
+                     timescale=("1fs", "1fs"), log_file=folder / "build.log")
+    except (SystemExit, Exception) as error:
+        print(f"{name}: build failed ({error}), see {folder / 'build.log'}")
+        return 1, [f"{name} (build)"]
+    try:
+        runner.test(test_module=name, hdl_toplevel=toplevel, build_dir=folder, test_dir=folder,
+                    results_xml=str(results), log_file=folder / "test.log")
+    except (SystemExit, Exception) as error:
+        print(f"{name}: run failed ({error}), see {folder / 'test.log'}")
+    try:
+        tests, failed = read_results(results)
+    except (OSError, ElementTree.ParseError) as error:
+        print(f"{name}: no readable results ({error}), see {folder / 'test.log'}")
+        return 1, [f"{name} (run)"]
+    if tests == 0:
+        return 1, [f"{name} (no tests)"]
+    return tests, [f"{name}.{test}" for test in failed]
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Run every cocotb module of the logic bench.")
+    parser.add_argument("modules", nargs="*", help="module names (default: every test_*.py)")
+    args = parser.parse_args()
+
+    base = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
+    paths = sorted(BENCH_DIR.glob("test_*.py"))
+    if args.modules:
+        paths = [p for p in paths if p.stem in args.modules]
+    if not paths:
+        print(f"no cocotb modules in {BENCH_DIR}")
+        return 1
+    for entry in (str(ROOT), str(BENCH_DIR)):
+        if entry not in sys.path:
+            sys.path.insert(0, entry)
+
+    total, failures = 0, []
+    for path in paths:
+        started = time.time()
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        tests, failed = run_module(path, base / path.stem)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        print(f"{path.stem}: {tests} tests, {len(failed)} failed, {cpu:.1f} CPU s, {time.time() - started:.1f} s")
+        total += tests
+        failures += failed
+
+    for name in failures:
+        print(f"FAILED {name}")
+    print(f"failures = {len(failures)}")
+    print(f"tests = {total}")
+    return 0 if total else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
