@@ -87,6 +87,22 @@ def eye_figures(time, diff, ui=UI, start=0.0):
     }
 
 
+def drop_repeated_points(time, *columns):
+    """Drop rows that repeat the previous time with the same values, to within 1 uV.
+
+    ngspice writes a time point again after cutting its step there. A repeated time with
+    other values is garbled and fails.
+    """
+    time = np.asarray(time, dtype=float)
+    columns = [np.asarray(column, dtype=float) for column in columns]
+    repeated = np.concatenate([[False], np.diff(time) == 0])
+    for column in columns:
+        if np.any(np.abs(column[repeated] - column[np.nonzero(repeated)[0] - 1]) > 1e-6):
+            raise MeasurementError("a repeated time point carries other values")
+    keep = ~repeated
+    return (time[keep], *[column[keep] for column in columns])
+
+
 # DECKS
 def sampler_load(load="auto", clocked=False):
     """Ten sampler inputs on outp and outn.
@@ -117,14 +133,17 @@ def sampler_load(load="auto", clocked=False):
     return row + "\n".join(lines) + "\n", "sampler, clocked" if clocked else "sampler, static clocks"
 
 
-def front_end(corner, extra, load="auto", clocked=False):
+def front_end(corner, extra, load="auto", clocked=False, calibration=False):
     load, kind = sampler_load(load, clocked)
+    cal_level = "{vdd}" if calibration else "0"
     deck = (f"* rx front end, {corner}\n" + spice.header_text(corner) + spice.netlist_text() + "\n"
             + CTLE.read_text() + "\n"
             + "vdd vdd 0 {vdd}\nvss vss 0 0\n"
             + "vctle vdd vdd_ctle 0\nvsampler vdd vdd_sampler 0\n"
             + f"iref vdd iref {IREF:g}\n"
-            + "ven en 0 {vdd}\nvcal cal_en 0 0\n"
+            # the logic drives en and cal_en through a gate's output resistance
+            + f"ven en_drive 0 {{vdd}}\nren en_drive en 1k\n"
+            + f"vcal cal_drive 0 {cal_level}\nrcal cal_drive cal_en 1k\n"
             + "xterm padp padn vcm vdd vss rx_term\n"
             + "xbias iref vbn vbp_dac en vdd vss bias\n"
             + "xctle padp padn outp outn vbn cal_en vdd_ctle vss ctle\n"
@@ -248,6 +267,19 @@ def run_ac(corner, folder, load="auto"):
     return figures, kind
 
 
+def calibration_common_mode(folder, corner=None):
+    """Common mode at the sampler inputs with cal_en high, where offset calibration runs."""
+    netlist = spice.netlist_text().lower()
+    missing = [cell for cell in ("rx_term", "bias", "ctle_stage") if f".subckt {cell} " not in netlist]
+    if missing:
+        raise spice.SimulationError(f"the cells lack {', '.join(missing)}, so the calibration common mode cannot run")
+    deck, _ = front_end(corner, ".control\nop\nprint v(outp) v(outn)\n.endc\n.end\n", load="capacitors",
+                        calibration=True)
+    log = spice.run(deck, folder, "calibration", timeout=300)
+    point = op_values(log, ["v(outp)", "v(outn)"])
+    return (point["v(outp)"] + point["v(outn)"]) / 2
+
+
 def run_term(corner, folder):
     log = spice.run(term_deck(corner), folder, f"term_{corner}", timeout=300)
     point = op_values(log, ["-0.01/i(vpad)", "v(vcm)", "-2*imag(i(vpad))/(2*pi*500e6)"])
@@ -292,6 +324,7 @@ def run_eye(corner, folder, load="auto", settle=30):
     deck, kind = eye_deck(corner, prbs7(settle + 127), load)
     spice.run(deck, folder, f"eye_{corner}", timeout=3600)
     time, (diff, pad) = spice.read_table(Path(folder) / "eye.txt", 2)
+    time, diff, pad = drop_repeated_points(time, diff, pad)
     figures = eye_figures(time, diff, start=settle * UI)
     figures["pad_eye_height"] = eye_figures(time, pad, start=settle * UI)["eye_height"]
     return figures, kind

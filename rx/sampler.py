@@ -1,4 +1,5 @@
 import argparse
+import os
 import re
 import sys
 from pathlib import Path
@@ -31,6 +32,13 @@ STEP_CODES = (16, 32, 48)
 RANGE_CODES = (0, 63)
 # Codes just below the three major carries, for the largest steps
 CARRY_CODES = (15, 31, 47)
+TIME_STEP = 10e-12
+# Resolution step and cycles of the offset bench
+RESOLUTION_INPUT = 0.01
+RESOLUTION_CYCLES = 10
+# The first resolution cycles follow the +64 mV preset, so they are not timed
+RESOLUTION_SKIP = 2
+BENCH_TIME_STEP = 20e-12
 
 
 class MeasurementError(RuntimeError):
@@ -209,12 +217,12 @@ def _search_cycle(segment, step):
     return segment * (1 + SEARCH_STEPS * (SETTLE_CYCLES + 1)) + (step + 1) * (SETTLE_CYCLES + 1)
 
 
-def _control(events, end):
+def _control(events, end, step=TIME_STEP):
     """Stop after each event's cycle, run its lines, resume: one transient with feedback."""
     lines = []
     for k, (cycle, actions) in enumerate(events):
         stop = f"stop when time > {sample_time(cycle) + 20e-12:.5e}"
-        lines += [stop, f"tran 10p {end:.5e}"] if k == 0 else ["delete all", stop, "resume"]
+        lines += [stop, f"tran {step:.3e} {end:.5e}"] if k == 0 else ["delete all", stop, "resume"]
         lines += actions
     lines += ["delete all", "resume"]
     return lines
@@ -282,8 +290,9 @@ def measure_offsets(folder, codes, vcm=1.3, corner=None, name="offset"):
             raise MeasurementError(f"trim code {code} was not applied during its search")
         bits = decisions(time, q, vdd, instants)
         trip = trip_point(sample(time, vdiff, edges), bits)
-        settling = decisions(time, q, vdd, instants - PERIOD)
-        check_memory(sample(time, vdiff, edges), bits, settling, trip)
+        # The first step's settling cycle follows a trim change, so it is not a memory test
+        settling = decisions(time, q, vdd, instants[1:] - PERIOD)
+        check_memory(sample(time, vdiff, edges[1:]), bits[1:], settling, trip)
         offsets.append(trip * 1e3)
     return offsets
 
@@ -315,22 +324,9 @@ def _calibration_events(vdd):
     return events
 
 
-def find_trim(folder, vcm=1.3, corner=None, vdiff=0.0):
-    """Offset calibration as offset_cal does it: six majority votes of 16 at zero input from mid-code.
-
-    vdiff adds a known input difference, for checking the search itself.
-    """
-    _, vdd = _corner_values(corner)
+def _calibration_code(time, q, trims, vdd, log):
+    """Trim code from the calibration's waveform, checked against the votes the simulation logged."""
     window = SETTLE_CYCLES + VOTES
-    cycles = 1 + BITS * window + 1
-    end = sample_time(cycles - 1) + 0.1e-9
-    control = _control(_calibration_events(vdd), end) + [_waves()]
-    deck = _deck("sampler offset calibration", corner, cycles, MID_CODE, vcm,
-                 (f"dc {vcm + vdiff / 2}", f"dc {vcm - vdiff / 2}"), "\n".join(control))
-    log = spice.run(deck, folder, "find_trim", timeout=300)
-    time, q, clk, applied_input, trims, _, _ = _read_waves(folder)
-    if np.max(np.abs(applied_input - vdiff)) > 1e-6:
-        raise MeasurementError("calibration input differs from the one asked for")
     votes = []
     code = MID_CODE
     for step in range(BITS):
@@ -349,6 +345,25 @@ def find_trim(folder, vcm=1.3, corner=None, vdiff=0.0):
     if logged != votes:
         raise MeasurementError(f"votes in the simulation {logged} differ from the waveform {votes}")
     return search_code(votes)
+
+
+def find_trim(folder, vcm=1.3, corner=None, vdiff=0.0):
+    """Offset calibration as offset_cal does it: six majority votes of 16 at zero input from mid-code.
+
+    vdiff adds a known input difference, for checking the search itself.
+    """
+    _, vdd = _corner_values(corner)
+    window = SETTLE_CYCLES + VOTES
+    cycles = 1 + BITS * window + 1
+    end = sample_time(cycles - 1) + 0.1e-9
+    control = _control(_calibration_events(vdd), end) + [_waves()]
+    deck = _deck("sampler offset calibration", corner, cycles, MID_CODE, vcm,
+                 (f"dc {vcm + vdiff / 2}", f"dc {vcm - vdiff / 2}"), "\n".join(control))
+    log = spice.run(deck, folder, "find_trim", timeout=300)
+    time, q, clk, applied_input, trims, _, _ = _read_waves(folder)
+    if np.max(np.abs(applied_input - vdiff)) > 1e-6:
+        raise MeasurementError("calibration input differs from the one asked for")
+    return _calibration_code(time, q, trims, vdd, log)
 
 
 # RESOLUTION AND ENERGY
@@ -380,12 +395,154 @@ def resolution(folder, vcm=1.3, vdiff=0.01, corner=None, code=MID_CODE):
             "clock_energy_pj": clock * 1e12}
 
 
+# BENCH
+CALIBRATION_END = 1 + BITS * (SETTLE_CYCLES + VOTES) - 1
+# Each searched decision follows a decision at a preset input well past the trip point, so that
+# the search after a 0 and the search after a 1 each see one known history.
+PRESET = SEARCH_SPAN / 2
+
+
+def _bench_cycles():
+    """Counted cycles of the search after a 0, the search after a 1 and the resolution cycles.
+
+    Every counted search cycle follows one preset cycle; the first search follows the last
+    calibration cycle.
+    """
+    after_zero = [CALIBRATION_END + 2 * (step + 1) for step in range(SEARCH_STEPS)]
+    after_one = [after_zero[-1] + 2 * (step + 1) for step in range(SEARCH_STEPS)]
+    timed = list(range(after_one[-1] + 1, after_one[-1] + 1 + RESOLUTION_CYCLES))
+    return after_zero, after_one, timed
+
+
+def _inputs(vcm, value="v"):
+    return [f"let vp = {vcm} + {value} / 2", f"let vn = {vcm} - {value} / 2",
+            "alter Vinp dc = $&vp", "alter Vinn dc = $&vn"]
+
+
+def _alternate(cycle, vcm):
+    """Input for a resolution cycle: the resolution step above the trip point on even cycles."""
+    sign = 1 if cycle % 2 == 0 else -1
+    return [f"let v = trip + {sign * RESOLUTION_INPUT}"] + _inputs(vcm)
+
+
+def _bench_events(vcm, vdd):
+    """Calibration, then a bisection of the trip point after a 0 and one after a 1, both at the
+    found code, then an input alternating by the resolution step about their mean."""
+    events = _calibration_events(vdd)
+    last_cycle, last_actions = events[-1]
+    events[-1] = (last_cycle, last_actions + ["let v = 0"] + _inputs(vcm, f"{-PRESET}"))
+    after_zero, after_one, timed = _bench_cycles()
+    for name, cycles, preset in (("z", after_zero, -PRESET), ("o", after_one, PRESET)):
+        for step, cycle in enumerate(cycles):
+            events.append((cycle - 1, _inputs(vcm)))
+            delta = SEARCH_SPAN / 2 ** (step + 1)
+            actions = [f"meas tran {name}_{step} find v(q) at={sample_time(cycle):.5e}",
+                       f"if {name}_{step} gt {vdd / 2}", f"let v = v - {delta}", "else",
+                       f"let v = v + {delta}", "end"]
+            if step < SEARCH_STEPS - 1:
+                actions += _inputs(vcm, f"{preset}")
+            elif name == "z":
+                actions += ["let trip_zero = v", "let v = 0"] + _inputs(vcm, f"{PRESET}")
+            else:
+                actions += ["let trip = (trip_zero + v) / 2"] + _alternate(timed[0], vcm)
+            events.append((cycle, actions))
+    for cycle in timed[:-1]:
+        events.append((cycle, _alternate(cycle + 1, vcm)))
+    return events
+
+
+def _trip_after(time, q, vdiff, cycles, vdd, preset_bit):
+    """Trip point of a search whose every decision follows a preset decision of preset_bit."""
+    instants = np.array([sample_time(n) for n in cycles])
+    presets = decisions(time, q, vdd, instants - PERIOD)
+    if np.any(presets != preset_bit):
+        raise MeasurementError(f"a preset decision was not {preset_bit}: the preset input does not"
+                               " reach past the trip point")
+    bits = decisions(time, q, vdd, instants)
+    return trip_point(sample(time, vdiff, instants - SAMPLE_DELAY), bits), instants
+
+
+def offset_bench(folder, vcm, corner=None):
+    """One mismatch sample: calibration as offset_cal does it, then the residual offset after a
+    0 and after a 1, and the resolution time, all in one transient so that nothing is redrawn."""
+    _, vdd = _corner_values(corner)
+    after_zero, after_one, timed = _bench_cycles()
+    cycles = timed[-1] + 1
+    end = edge_time(cycles)
+    control = ["let v = 0"] + _control(_bench_events(vcm, vdd), end, BENCH_TIME_STEP) + [_waves()]
+    deck = _deck("sampler offset bench", corner, cycles, MID_CODE, vcm, (f"dc {vcm}", f"dc {vcm}"),
+                 "\n".join(control))
+    log = spice.run(deck, folder, "offset_bench", timeout=600)
+    time, q, clk, vdiff, trims, _, _ = _read_waves(folder)
+    return bench_figures(time, q, clk, vdiff, trims, vdd, log)
+
+
+def bench_figures(time, q, clk, vdiff, trims, vdd, log):
+    """Code, residual offset, hysteresis and resolution from the bench's one transient.
+
+    The residual offset is the larger magnitude of the two trip points, after a 0 and after a 1.
+    """
+    after_zero, after_one, timed = _bench_cycles()
+    calibration = np.array([sample_time(n) for n in range(1, CALIBRATION_END + 1)])
+    if np.max(np.abs(sample(time, vdiff, calibration))) > 1e-6:
+        raise MeasurementError("the input was not zero during calibration")
+    code = _calibration_code(time, q, trims, vdd, log)
+
+    trips = []
+    for cycles, preset_bit in ((after_zero, 0), (after_one, 1)):
+        trip, instants = _trip_after(time, q, vdiff, cycles, vdd, preset_bit)
+        if np.any(_codes_at(trims, time, instants, vdd) != code):
+            raise MeasurementError(f"a residual search did not run at the found code {code}")
+        trips.append(trip)
+    centre = 0.5 * (trips[0] + trips[1])
+
+    edges = np.array([edge_time(n) for n in timed[RESOLUTION_SKIP:]])
+    if np.any(_codes_at(trims, time, edges + SAMPLE_DELAY, vdd) != code):
+        raise MeasurementError(f"the resolution cycles did not run at the found code {code}")
+    overdrive = sample(time, vdiff, edges) - centre
+    if np.any(np.abs(np.abs(overdrive) - RESOLUTION_INPUT) > 1.5 * SEARCH_SPAN / 2 ** SEARCH_STEPS):
+        raise MeasurementError("the resolution input is not the resolution step from the trip point")
+    expected = (overdrive > 0).astype(int)
+    if np.all(expected == expected[0]) or list(decisions(time, q, vdd, edges + SAMPLE_DELAY)) != list(expected):
+        raise MeasurementError("the sampler did not follow the input alternating about its trip point")
+    delays = resolution_time(time, clk, q, vdd, edges, expected)
+    return {"residual_offset_mv": max(abs(trips[0]), abs(trips[1])) * 1e3,
+            "trip_after_zero_mv": trips[0] * 1e3, "trip_after_one_mv": trips[1] * 1e3,
+            "hysteresis_mv": abs(trips[1] - trips[0]) * 1e3, "trim_code": code,
+            "t_res_ps": float(delays.max() * 1e12)}
+
+
+def bench(folder):
+    """The offset_after_trim sample that signoff runs: signoff's header, cells and seed."""
+    from rx import frontend
+
+    start = os.times()
+    vcm = frontend.calibration_common_mode(folder / "calibration")
+    figures = offset_bench(folder / "offset", vcm)
+    spent = os.times()
+    figures["calibration_common_mode_v"] = vcm
+    figures["cpu_s"] = (spent.children_user + spent.children_system) - (start.children_user + start.children_system)
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="sampler figures at one corner")
+    parser.add_argument("mode", nargs="?", choices=["bench"],
+                        help="bench: one mismatch sample in signoff's folder, with its header and cells")
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
     parser.add_argument("--folder", default="/tmp/rx_work/sampler")
     parser.add_argument("--vcm", type=float, default=1.3)
     args = parser.parse_args(argv)
+    if args.mode == "bench":
+        try:
+            figures = bench(Path(os.environ.get("SIGNOFF_DIR", args.folder)))
+        except (spice.SimulationError, MeasurementError) as error:
+            print(f"sampler bench failed: {error}", file=sys.stderr)
+            return 1
+        print(f"* schematic, corner {spice.corner_name()}, seed {os.environ.get('SIGNOFF_SEED', 'none')}")
+        for key, value in figures.items():
+            print(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}")
+        return 0
     folder = Path(args.folder) / args.corner
     codes = STEP_CODES + RANGE_CODES + CARRY_CODES
     trips = dict(zip(codes, measure_offsets(folder / "offsets", codes, args.vcm, args.corner)))

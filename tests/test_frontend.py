@@ -121,3 +121,33 @@ def test_garbled_table_fails(tmp_path):
         spice.read_table(path, 1)
     with pytest.raises(spice.SimulationError):
         spice.read_table(tmp_path / "absent.txt", 1)
+
+
+# CALIBRATION COMMON MODE
+def test_calibration_common_mode_needs_the_front_end_cells(tmp_path, monkeypatch):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt sampler inp inn clk t5 t4 t3 t2 t1 t0 q qb vdd vss\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    with pytest.raises(spice.SimulationError, match="ctle_stage"):
+        frontend.calibration_common_mode(tmp_path, "tt")
+
+
+def test_calibration_deck_raises_cal_en():
+    normal, _ = frontend.front_end("tt", "", load="capacitors")
+    calibration, _ = frontend.front_end("tt", "", load="capacitors", calibration=True)
+    assert "vcal cal_drive 0 0\n" in normal
+    assert "vcal cal_drive 0 {vdd}\n" in calibration
+
+
+def test_repeated_time_points():
+    time = np.array([0.0, 1.0, 1.0, 1.0, 2.0])
+    values = np.array([0.1, 0.2, 0.2, 0.2, 0.3])
+    kept_time, kept = frontend.drop_repeated_points(time, values)
+    assert list(kept_time) == [0.0, 1.0, 2.0]
+    assert list(kept) == [0.1, 0.2, 0.3]
+    with pytest.raises(frontend.MeasurementError, match="repeated"):
+        frontend.drop_repeated_points(time, np.array([0.1, 0.2, 0.2001, 0.2, 0.3]))
+    # a time running backwards is left for eye_figures to refuse
+    backwards, _ = frontend.drop_repeated_points(np.array([0.0, 2.0, 1.0]), np.zeros(3))
+    with pytest.raises(frontend.MeasurementError):
+        frontend.eye_figures(backwards, np.zeros(3))

@@ -174,3 +174,126 @@ def test_calibration_cancels_known_offset(netlist, tmp_path):
     # +20 mV at the input needs the trip point near +20 mV: about 7 codes above mid at 2.6 mV a code
     code = sampler.find_trim(tmp_path, corner="tt", vdiff=0.02)
     assert 36 <= code <= 42
+
+
+# BENCH
+def behavioural_bench(offset, step, delay=200e-12, vdd=VDD, invert=False, wrong_vote=False, hysteresis=0.0):
+    """The bench's transient for a sampler whose trip point is offset + step * (code - 32),
+    raised by half the hysteresis after a 0 and lowered by it after a 1.
+
+    q settles delay after each clock edge; inputs and codes follow the bench's own schedule.
+    """
+    after_zero, after_one, timed = sampler._bench_cycles()
+    cycles = timed[-1] + 1
+    window = sampler.SETTLE_CYCLES + sampler.VOTES
+
+    def decide(vdiff, code, previous):
+        trip = offset + step * (code - sampler.MID_CODE) + (hysteresis / 2 if previous == 0 else -hysteresis / 2)
+        return int((vdiff > trip) != invert)
+
+    def alternate(cycle):
+        return trip + (sampler.RESOLUTION_INPUT if cycle % 2 == 0 else -sampler.RESOLUTION_INPUT)
+
+    codes, inputs, decided, log = [], [], [], []
+    code, next_input, v, previous = sampler.MID_CODE, 0.0, 0.0, 0
+    for n in range(cycles):
+        codes.append(code)
+        inputs.append(next_input)
+        decided.append(decide(next_input, code, previous))
+        previous = decided[-1]
+        if 1 <= n <= sampler.CALIBRATION_END and (n - 1) % window == window - 1:
+            index = (n - 1) // window
+            vote = int(sum(decided[n - sampler.VOTES + 1:n + 1]) > sampler.VOTES / 2)
+            log.append(f"vote {index} {vote ^ wrong_vote if index == 2 else vote}")
+            bit = 1 << (sampler.BITS - 1 - index)
+            code = code if vote else code & ~bit
+            if bit > 1:
+                code |= bit >> 1
+            if n == sampler.CALIBRATION_END:
+                v, next_input = 0.0, -sampler.PRESET
+            continue
+        for cycles_of, preset in ((after_zero, -sampler.PRESET), (after_one, sampler.PRESET)):
+            if n + 1 in cycles_of:
+                next_input = v
+            if n in cycles_of:
+                k = cycles_of.index(n)
+                v += -sampler.SEARCH_SPAN / 2 ** (k + 1) if decided[-1] else sampler.SEARCH_SPAN / 2 ** (k + 1)
+                next_input = preset
+                if k == sampler.SEARCH_STEPS - 1 and cycles_of is after_zero:
+                    trip_zero, v, next_input = v, 0.0, sampler.PRESET
+                elif k == sampler.SEARCH_STEPS - 1:
+                    trip = (trip_zero + v) / 2
+                    next_input = alternate(n + 1)
+        if n in timed[:-1]:
+            next_input = alternate(n + 1)
+
+    time, q, clk, vdiff, trims = [], [], [], [], [[] for _ in range(sampler.BITS)]
+    level = decided[0]
+    for n in range(cycles):
+        edge = sampler.edge_time(n)
+        points = [edge - 0.275e-9, edge - 25e-12, edge + 25e-12, edge + delay - 20e-12, edge + delay,
+                  edge + 1.0e-9, edge + 1.71e-9]
+        for t in points:
+            time.append(t)
+            clk.append(vdd if edge < t < edge + 1.0e-9 else 0.0)
+            clk[-1] = vdd if t == edge + 25e-12 else (0.0 if t == edge - 25e-12 else clk[-1])
+            new = decided[n] if t >= edge + delay else level
+            q.append(vdd * new if t != edge + delay - 20e-12 else vdd * level)
+            vdiff.append(inputs[n])
+            for k in range(sampler.BITS):
+                trims[k].append(vdd * ((codes[n] >> k) & 1))
+        level = decided[n]
+    time = np.array([0.0] + time)
+    arrays = [np.array([a[0]] + a) for a in (q, clk, vdiff)]
+    return (time, *arrays, [np.array([t[0]] + t) for t in trims], vdd, "\n".join(log) + "\n")
+
+
+@pytest.mark.parametrize("offset, step", [(0.0071, 0.003), (-0.0213, 0.0025), (0.0302, 0.0038)])
+def test_bench_finds_code_and_residual(offset, step):
+    figures = sampler.bench_figures(*behavioural_bench(offset, step))
+    expected = int(np.clip(np.floor(32 - offset / step), 0, 63))
+    assert abs(figures["trim_code"] - expected) <= 1
+    trip = offset + step * (figures["trim_code"] - 32)
+    assert figures["residual_offset_mv"] == pytest.approx(abs(trip) * 1e3, abs=0.2)
+    assert figures["residual_offset_mv"] <= step * 1e3 + 0.2
+    assert figures["hysteresis_mv"] == pytest.approx(0, abs=0.3)
+
+
+@pytest.mark.parametrize("hysteresis", [0.002, 0.006])
+def test_bench_reads_hysteresis_and_takes_the_worse_trip(hysteresis):
+    figures = sampler.bench_figures(*behavioural_bench(0.0071, 0.003, hysteresis=hysteresis))
+    trip = 0.0071 + 0.003 * (figures["trim_code"] - 32)
+    assert figures["hysteresis_mv"] == pytest.approx(hysteresis * 1e3, abs=0.3)
+    assert figures["trip_after_zero_mv"] > figures["trip_after_one_mv"]
+    worst = max(abs(trip + hysteresis / 2), abs(trip - hysteresis / 2))
+    assert figures["residual_offset_mv"] == pytest.approx(worst * 1e3, abs=0.3)
+
+
+def test_bench_reads_resolution_delay():
+    fast = sampler.bench_figures(*behavioural_bench(0.005, 0.003, delay=150e-12))
+    slow = sampler.bench_figures(*behavioural_bench(0.005, 0.003, delay=300e-12))
+    assert fast["t_res_ps"] == pytest.approx(150, abs=15)
+    assert slow["t_res_ps"] == pytest.approx(300, abs=15)
+
+
+def test_bench_residual_is_a_magnitude():
+    figures = sampler.bench_figures(*behavioural_bench(0.0071, 0.003))
+    assert figures["residual_offset_mv"] >= 0
+    assert figures["residual_offset_mv"] == pytest.approx(
+        max(abs(figures["trip_after_zero_mv"]), abs(figures["trip_after_one_mv"])))
+
+
+def test_bench_fails_on_reversed_sampler():
+    with pytest.raises(MeasurementError):
+        sampler.bench_figures(*behavioural_bench(0.0071, 0.003, invert=True))
+
+
+def test_bench_fails_when_logged_votes_disagree():
+    with pytest.raises(MeasurementError, match="votes"):
+        sampler.bench_figures(*behavioural_bench(0.0071, 0.003, wrong_vote=True))
+
+
+def test_bench_fails_on_missing_votes():
+    time, q, clk, vdiff, trims, vdd, log = behavioural_bench(0.0071, 0.003)
+    with pytest.raises(MeasurementError, match="votes"):
+        sampler.bench_figures(time, q, clk, vdiff, trims, vdd, log.splitlines()[0])

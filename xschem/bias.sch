@@ -18,35 +18,35 @@ C {lab_pin.sym} 20 -30 0 1 {name=l7 lab=iref}
 C {lab_pin.sym} -20 0 0 0 {name=l8 lab=iref}
 C {lab_pin.sym} 20 30 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l10 lab=vss}
-T {two units take the 20 uA} 110 -20 0 0 0.2 0.2 {}
+T {two units take the 20 uA, vref sets the DAC reference only} 110 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=M2 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -130 0 1 {name=l11 lab=iref}
 C {lab_pin.sym} 180 -100 0 0 {name=l12 lab=en}
-C {lab_pin.sym} 220 -70 0 1 {name=l13 lab=vbn}
+C {lab_pin.sym} 220 -70 0 1 {name=l13 lab=vref}
 C {lab_pin.sym} 220 -100 0 1 {name=l14 lab=vss}
 T {pass, no dc current} 310 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M3 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 70 0 1 {name=l15 lab=vbn}
+C {lab_pin.sym} 220 70 0 1 {name=l15 lab=vref}
 C {lab_pin.sym} 180 100 0 0 {name=l16 lab=enb}
 C {lab_pin.sym} 220 130 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 220 100 0 1 {name=l18 lab=vss}
-T {holds vbn at vss when off} 310 80 0 0 0.2 0.2 {}
+T {holds vref at vss when off} 310 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 100 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 70 0 0 {name=l19 lab=vbn}
+C {lab_pin.sym} 400 70 0 0 {name=l19 lab=vref}
 C {lab_pin.sym} 400 130 0 0 {name=l20 lab=vss}
-T {0.8 pF against kickback} 510 80 0 0 0.2 0.2 {}
+T {0.8 pF keeps the DAC reference quiet} 510 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=M4 L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 70 0 1 {name=l21 lab=vbp_dac}
-C {lab_pin.sym} 680 100 0 0 {name=l22 lab=vbn}
+C {lab_pin.sym} 680 100 0 0 {name=l22 lab=vref}
 C {lab_pin.sym} 720 130 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 720 100 0 1 {name=l24 lab=vss}
 T {unit, 10 uA} 810 80 0 0 0.2 0.2 {}
@@ -87,3 +87,47 @@ C {lab_pin.sym} 20 390 0 1 {name=l39 lab=enb}
 C {lab_pin.sym} -20 420 0 0 {name=l40 lab=en}
 C {lab_pin.sym} 20 450 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 20 420 0 1 {name=l42 lab=vss}
+T {CTLE BIAS
+The CTLE tails take a current set by a res_high_po resistor, the type of the CTLE's loads,
+so that the tail current times the load stays put over the resistor corners.} 0 550 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 750 0 0 {name=M9 L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 720 0 1 {name=lM9t lab=vdd}
+C {lab_pin.sym} -20 750 0 0 {name=lM9g lab=enb}
+C {lab_pin.sym} 20 780 0 1 {name=lM9u lab=rtop}
+C {lab_pin.sym} 20 750 0 1 {name=lM9b lab=vdd}
+T {switch, 10 mV drop at 20 uA} 110 730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 900 0 0 {name=R1
+W=0.35
+L=49.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 0 870 0 0 {name=lr1a lab=rtop}
+C {lab_pin.sym} 0 930 0 0 {name=lr1b lab=vbn}
+C {lab_pin.sym} -20 900 0 0 {name=lr1c lab=vss}
+T {about 52k, 20 uA at tt into the diode} 110 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1050 0 0 {name=M10 L=0.5 W=2 nf=1 mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1020 0 1 {name=lM10t lab=vbn}
+C {lab_pin.sym} -20 1050 0 0 {name=lM10g lab=vbn}
+C {lab_pin.sym} 20 1080 0 1 {name=lM10u lab=vss}
+C {lab_pin.sym} 20 1050 0 1 {name=lM10b lab=vss}
+T {diode, two units like M1, so vbn keeps its level at tt} 110 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1050 0 0 {name=M11 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1020 0 1 {name=lM11t lab=vbn}
+C {lab_pin.sym} 280 1050 0 0 {name=lM11g lab=enb}
+C {lab_pin.sym} 320 1080 0 1 {name=lM11u lab=vss}
+C {lab_pin.sym} 320 1050 0 1 {name=lM11b lab=vss}
+T {holds vbn at vss when off} 410 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1050 0 0 {name=C3 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 1020 0 0 {name=lc3a lab=vbn}
+C {lab_pin.sym} 600 1080 0 0 {name=lc3b lab=vss}
+T {0.8 pF against the tails' kickback} 710 1030 0 0 0.2 0.2 {}

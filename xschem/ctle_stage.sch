@@ -14,17 +14,17 @@ C {iopin.sym} -600 40 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -600 60 0 0 {name=p8 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 0 -300 0 0 {name=R1
 W=2
-L=2.0
+L=1.75
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 0 -330 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 0 -270 0 0 {name=l10 lab=outp}
 C {lab_pin.sym} -20 -300 0 0 {name=l11 lab=vss}
-T {530 ohm, 0.3 V drop keeps CM above 1.2 V at ss} 110 -320 0 0 0.2 0.2 {}
+T {about 490 ohm, sets the swing within 300 to 600 mVppd over the kit corners} 110 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 -300 0 0 {name=R2
 W=2
-L=2.0
+L=1.75
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -58,10 +58,10 @@ C {lab_pin.sym} 150 20 0 0 {name=l23 lab=sp}
 C {lab_pin.sym} 150 80 0 0 {name=l24 lab=sn}
 C {lab_pin.sym} 130 50 0 0 {name=l25 lab=vss}
 T {1.0k sets DC gain near -3.5 dB a stage} 260 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 150 200 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 200 0 0 {name=C1 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 150 170 0 0 {name=l26 lab=sp}
 C {lab_pin.sym} 150 230 0 0 {name=l27 lab=sn}
-T {0.97 pF, zero near 160 MHz} 260 180 0 0 0.2 0.2 {}
+T {1.01 pF, zero near 155 MHz. The boost spans 13.4 to 16.7 dB over the kit corners} 260 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 350 0 0 {name=M3 L=0.5 W=2 nf=1 mult=60
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -14,7 +14,8 @@ C {iopin.sym} -400 -220 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 -190 0 0 {name=p8 lab=vss}
 T {StrongARM latch, clk high evaluates, clk low resets. q is high when inp > inn.
 Trim is offset binary, code 32 at mid. Each code step up raises the trip point
-(inp - inn where q flips) by about 2.6 mV at tt, so codes 0 to 63 span about +-83 mV.
+(inp - inn where q flips) by about 3.2 mV at tt at the calibration common mode of 1.51 V,
+so codes 0 to 63 span about -98 to +102 mV.
 Bit k moves varactor capacitance between xp and xn. Bits 0 to 3 switch pairs of nfet
 varactors (L=0.5) whose widths differ by 2^k x 0.1 um, bits 4 and 5 one varactor a side.
 A varactor is large with its source and drain low, so trim[k] high loads xp.
@@ -82,7 +83,7 @@ C {lab_pin.sym} 780 -50 0 0 {name=l26 lab=outn}
 C {lab_pin.sym} 820 -20 0 1 {name=l27 lab=outp}
 C {lab_pin.sym} 820 -50 0 1 {name=l28 lab=vdd}
 T {matches M6} 860 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 150 -50 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 150 -50 0 0 {name=M8 L=0.15 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -90,8 +91,9 @@ C {lab_pin.sym} 170 -80 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 130 -50 0 0 {name=l30 lab=clk}
 C {lab_pin.sym} 170 -20 0 1 {name=l31 lab=outn}
 C {lab_pin.sym} 170 -50 0 1 {name=l32 lab=vdd}
-T {W=1 resets outn in 1 ns} 210 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1050 -50 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1
+T {W=3 resets outn fully in the 1 ns reset half: at W=1 the last decision
+left 6 mV of hysteresis at tt, at W=3 about 3 mV} 210 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1050 -50 0 0 {name=M9 L=0.15 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -100,7 +102,7 @@ C {lab_pin.sym} 1030 -50 0 0 {name=l34 lab=clk}
 C {lab_pin.sym} 1070 -20 0 1 {name=l35 lab=outp}
 C {lab_pin.sym} 1070 -50 0 1 {name=l36 lab=vdd}
 T {matches M8} 1110 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 150 250 0 0 {name=M10 L=0.15 W=1.0 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 150 250 0 0 {name=M10 L=0.15 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -108,8 +110,8 @@ C {lab_pin.sym} 170 220 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 130 250 0 0 {name=l38 lab=clk}
 C {lab_pin.sym} 170 280 0 1 {name=l39 lab=xp}
 C {lab_pin.sym} 170 250 0 1 {name=l40 lab=vdd}
-T {W=1.0 resets xp and its trim load} 210 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1050 250 0 0 {name=M11 L=0.15 W=1.0 nf=1 mult=1
+T {W=3 resets xp and its trim load fully, see M8} 210 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1050 250 0 0 {name=M11 L=0.15 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -128,8 +130,8 @@ C {lab_pin.sym} 1420 -80 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 1380 -50 0 0 {name=l46 lab=outn}
 C {lab_pin.sym} 1420 -20 0 1 {name=l47 lab=q}
 C {lab_pin.sym} 1420 -50 0 1 {name=l48 lab=vdd}
-T {W=3 for q rise in 60 ps} 1460 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1650 -50 0 0 {name=M13 L=0.15 W=3 nf=1 mult=1
+T {W=3 for q rise in 60 ps, more adds hysteresis} 1460 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1650 -50 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -137,8 +139,8 @@ C {lab_pin.sym} 1670 -80 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 1630 -50 0 0 {name=l50 lab=qb}
 C {lab_pin.sym} 1670 -20 0 1 {name=l51 lab=q}
 C {lab_pin.sym} 1670 -50 0 1 {name=l52 lab=vdd}
-T {W=3 keeps the stack symmetric} 1710 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1650 100 0 0 {name=M14 L=0.15 W=2 nf=1 mult=1
+T {W=1 only holds q, and lets q fall fast} 1710 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1650 100 0 0 {name=M14 L=0.15 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -146,8 +148,8 @@ C {lab_pin.sym} 1670 70 0 1 {name=l53 lab=q}
 C {lab_pin.sym} 1630 100 0 0 {name=l54 lab=qb}
 C {lab_pin.sym} 1670 130 0 1 {name=l55 lab=sq}
 C {lab_pin.sym} 1670 100 0 1 {name=l56 lab=vss}
-T {W=2 x 2 in series} 1710 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1650 250 0 0 {name=M15 L=0.15 W=2 nf=1 mult=1
+T {W=3 x 2 in series, q falls within 300 ps at ss} 1710 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1650 250 0 0 {name=M15 L=0.15 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -164,7 +166,7 @@ C {lab_pin.sym} 1980 -50 0 0 {name=l62 lab=outp}
 C {lab_pin.sym} 2020 -20 0 1 {name=l63 lab=qb}
 C {lab_pin.sym} 2020 -50 0 1 {name=l64 lab=vdd}
 T {matches M12} 2060 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2250 -50 0 0 {name=M17 L=0.15 W=3 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2250 -50 0 0 {name=M17 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -173,7 +175,7 @@ C {lab_pin.sym} 2230 -50 0 0 {name=l66 lab=q}
 C {lab_pin.sym} 2270 -20 0 1 {name=l67 lab=qb}
 C {lab_pin.sym} 2270 -50 0 1 {name=l68 lab=vdd}
 T {matches M13} 2310 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2250 100 0 0 {name=M18 L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2250 100 0 0 {name=M18 L=0.15 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -182,7 +184,7 @@ C {lab_pin.sym} 2230 100 0 0 {name=l70 lab=q}
 C {lab_pin.sym} 2270 130 0 1 {name=l71 lab=sqb}
 C {lab_pin.sym} 2270 100 0 1 {name=l72 lab=vss}
 T {matches M14} 2310 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2250 250 0 0 {name=M19 L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2250 250 0 0 {name=M19 L=0.15 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
