@@ -1,3 +1,6 @@
+import contextlib
+import importlib
+import math
 import os
 import sys
 from pathlib import Path
@@ -9,10 +12,32 @@ from rx import spice
 ROOT = spice.ROOT
 UI_NOMINAL = 1e-9
 PPM = 1000.0
+RING_NOMINAL_MHZ = 500.0
 PREAMBLE_START = 6e-9
-TAIL_BITS = 24
+# Eight alternating bits give the window logic its edges and the run of five ones marks the
+# start of the PRBS7 block on a waveform. The logic counts a bit only once the group of four
+# words holding it and the next word exist, so the tail covers the latency from the pads to d
+# and up to one group more: at tt the last 9 tail bits were spare, and a group is 8 bits.
+PREAMBLE = (1, 0) * 4 + (1,) * 5
+TAIL_BITS = 18
 # 0.8 Vppd launched into the matched channel, so the sources swing twice that
 SWING = 1.6
+
+# TRANSIENT
+# A longer maximum step moves the ring's frequency by thousands of ppm, so it stays at 20 ps.
+TRAN_STEP = 20e-12
+TRAN_MAX = 20e-12
+# With the default vntol of 1 uV the lane took about eight Newton iterations a time point, and
+# half as many with 10 uV, which is under 0.5 % of a trim step and moves none of the figures.
+OPTIONS = ".option klu vntol=1e-5"
+# Wall-clock limit of the lane's transient, at least twice its cost at the slowest corner here
+LANE_TIMEOUT = 2400
+
+BAND_BITS, FINE_BITS, TRIM_BITS, SAMPLERS = 4, 9, 6, 10
+
+
+class LaneError(RuntimeError):
+    pass
 
 
 def say(name, value):
@@ -50,6 +75,37 @@ def code_sources(name, value, width, vdd_node):
     return lines
 
 
+def _code(value, width, what):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+        raise LaneError(f"{what} is not an integer: {value!r}")
+    if not 0 <= value < 1 << width:
+        raise LaneError(f"{what} {value} is outside 0 to {(1 << width) - 1}")
+    return int(value)
+
+
+def check_codes(codes):
+    """Band, fine and ten trims as plain integers, or a LaneError that names the bad one."""
+    if not isinstance(codes, dict):
+        raise LaneError(f"codes must be a dict with band, fine and trims, got {codes!r}")
+    for key in ("band", "fine", "trims"):
+        if key not in codes:
+            raise LaneError(f"codes have no {key}")
+    trims = codes["trims"]
+    if isinstance(trims, (str, bytes)) or not hasattr(trims, "__len__") or len(trims) != SAMPLERS:
+        raise LaneError(f"trims must hold {SAMPLERS} codes, got {trims!r}")
+    return {"band": _code(codes["band"], BAND_BITS, "band"),
+            "fine": _code(codes["fine"], FINE_BITS, "fine"),
+            "trims": [_code(trim, TRIM_BITS, f"trim {k}") for k, trim in enumerate(trims)]}
+
+
+def check_eye(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
+        raise LaneError(f"{what} is not a number: {value!r}")
+    if not (math.isfinite(value) and 0 < value <= 1):
+        raise LaneError(f"{what} must lie in (0, 1] UI, got {value}")
+    return float(value)
+
+
 # LANE DECK
 def lane_deck(codes, transmitter, stop, vdd):
     band, fine, trims = codes["band"], codes["fine"], codes["trims"]
@@ -65,11 +121,11 @@ def lane_deck(codes, transmitter, stop, vdd):
               "rcal cal_en 0 1",
               "* the bias wait of bring-up has passed",
               "rbias_en bias_en code_high 1"]
-    lines += code_sources("band", band, 4, "code_high")
-    lines += code_sources("fine", fine, 9, "code_high")
+    lines += code_sources("band", band, BAND_BITS, "code_high")
+    lines += code_sources("fine", fine, FINE_BITS, "code_high")
     for k, trim in enumerate(trims):
-        for j, bit in enumerate(bits_of(trim, 6)):
-            lines.append(f"rtrim{6 * k + j} trim{6 * k + j} {'code_high' if bit else 0} 1")
+        for j, bit in enumerate(bits_of(trim, TRIM_BITS)):
+            lines.append(f"rtrim{TRIM_BITS * k + j} trim{TRIM_BITS * k + j} {'code_high' if bit else 0} 1")
     lines.append(transmitter)
     # Control commands reject bracketed names, so the bench's own nodes have none.
     band_nodes = " ".join(f"band{k}" for k in range(3, -1, -1))
@@ -80,45 +136,173 @@ def lane_deck(codes, transmitter, stop, vdd):
               f"xlane padp padn iref {band_nodes} {fine_nodes}\n+ {trim_nodes}\n+ cal_en bias_en en {d_nodes} clk_r vdd 0 rx_lane",
               "* the RTL's clock input",
               "cclk_load clk_r 0 10f"]
-    d_vectors = " ".join(f"v(d{k})" for k in range(10))
+    if OPTIONS:
+        lines.append(OPTIONS)
+    vectors = ("v(clk_r) " + " ".join(f"v(d{k})" for k in range(10))
+               + " v(xlane.outp) v(xlane.outn) i(vsupply) i(vcodes)")
     lines += [".control",
               "set wr_singlescale",
-              f"tran 20p {stop:.4g} 0 20p",
-              f"wrdata lane.txt v(clk_r) {d_vectors} v(xlane.outp) v(xlane.outn) i(vsupply) i(vcodes)",
+              f"save {vectors}",
+              f"tran {TRAN_STEP:.4g} {stop:.4g} 0 {TRAN_MAX:.4g}",
+              f"wrdata lane.txt {vectors}",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
 
 
-# CALIBRATION COMMON MODE
-def calibration_common_mode(folder, vdd):
-    """CTLE output common mode with cal_en high, where offset calibration runs the samplers."""
-    lines = ["front end in calibration mode", spice.header_text(), spice.netlist_text(),
-             (ROOT / "spice/ctle.spice").read_text(),
-             f"vsupply vdd 0 {vdd}", "iref vdd iref 20u",
-             "xterm padp padn vcm vdd 0 rx_term",
-             "xbias iref vbn vbp_dac vdd vdd 0 bias",
-             "xctle padp padn outp outn vbn vdd vdd 0 ctle",
-             "* ten sampler inputs at rest",
-             "cloadp outp 0 150f", "cloadn outn 0 150f",
-             ".control", "op", "print v(outp) v(outn)", ".endc", ".end"]
-    log = spice.run("\n".join(lines) + "\n", folder, "calibration", timeout=300)
-    values = spice.measures(log)
-    if "v(outp)" not in values or "v(outn)" not in values:
-        raise spice.SimulationError(f"{folder}: no CTLE output levels in the log")
-    return (values["v(outp)"] + values["v(outn)"]) / 2
+# TRANSISTOR LANE
+def transmission(ppm=PPM):
+    """The bench's transmitter, and the time the lane deck stops."""
+    from rx import tx
+
+    ui = UI_NOMINAL / (1 + ppm * 1e-6)
+    sent = tx.transmitter(start=PREAMBLE_START, ui=ui, swing=SWING, preamble=PREAMBLE,
+                          tail_bits=TAIL_BITS)
+    return sent, sent.prbs_stop + TAIL_BITS * ui
+
+
+def lane(folder, codes, model_eye_ui):
+    """Run the transistor lane on the given codes and print its figures; returns them too."""
+    from rx import compare, measure, rtl
+
+    codes = check_codes(codes)
+    model_eye_ui = check_eye(model_eye_ui, "model eye width")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = spice.supply()
+    check_cells(spice.netlist_text())
+
+    sent, stop = transmission()
+    ui = sent.period
+    before = os.times()
+    spice.run(lane_deck(codes, sent.text, stop, vdd), folder, "lane", timeout=LANE_TIMEOUT)
+    after = os.times()
+    cpu = (after.children_user + after.children_system) - (before.children_user + before.children_system)
+
+    t, columns = spice.read_table(folder / "lane.txt", 15)
+    clock, d, outp, outn, i_supply, i_codes = columns[0], columns[1:11], columns[11], columns[12], columns[13], columns[14]
+
+    ring_mhz = measure.frequency_mhz(t, clock, vdd / 2, t_start=PREAMBLE_START)
+    words = measure.sample_at_edges(t, clock, d, vdd / 2)
+    bits, window_errors = rtl.recover(words)
+    result = compare.compare(bits, sent)
+
+    eye, crossings = measure.eye_width_ui(t, outp - outn, ui, sent.prbs_start, sent.prbs_stop)
+    energy = measure.energy_pj_per_bit(t, i_supply + i_codes, vdd, sent.prbs_start, sent.prbs_stop, 1 / ui)
+    simulated_bits = (stop - PREAMBLE_START) / ui
+    figures = {
+        "band": codes["band"],
+        "fine": codes["fine"],
+        **{f"trim{k}": trim for k, trim in enumerate(codes["trims"])},
+        "errors": result.errors,
+        "bits_checked": result.bits_checked,
+        "window_flags": window_errors,
+        "eye_width_ui": eye,
+        "eye_crossings": crossings,
+        "model_eye_width_ui": model_eye_ui,
+        "eye_agreement_pct": measure.agreement_pct(model_eye_ui, eye),
+        "energy_pj_per_bit": energy,
+        "ring_mhz": ring_mhz,
+        "ring_error_ppm": abs(measure.ppm(ring_mhz, RING_NOMINAL_MHZ)),
+        # positive when the data runs faster than two bits a ring period
+        "offset_ppm": measure.ppm(1 / ui, 2 * ring_mhz * 1e6),
+        "time_points": t.size,
+        "simulated_bits": simulated_bits,
+        "cpu_s": cpu,
+        "cpu_s_per_bit": cpu / simulated_bits,
+    }
+    for name, value in figures.items():
+        say(name, value)
+    return figures
+
+
+# CODES FROM THE MODEL AND THE LOGIC
+MODEL_FIGURES = ("table_mhz", "offsets_mv", "trim_step_mv", "eye_width_ui")
+TRAIN_FIGURES = ("band", "fine", "trims", "cal_fail")
+
+
+def step(module, function):
+    """A step of another block's code; a module or function that is missing fails by name."""
+    try:
+        loaded = importlib.import_module(module)
+    except ModuleNotFoundError as error:
+        if error.name is not None and module.startswith(error.name):
+            raise LaneError(f"{module} is not built, so the lane has no codes to run on") from error
+        raise
+    if not callable(getattr(loaded, function, None)):
+        raise LaneError(f"{module} has no {function}()")
+    return getattr(loaded, function)
+
+
+def require(figures, names, source):
+    if not isinstance(figures, dict):
+        raise LaneError(f"{source} returned {type(figures).__name__}, not a dict of figures")
+    missing = [name for name in names if name not in figures or figures[name] is None]
+    if missing:
+        raise LaneError(f"{source} gave no {', '.join(missing)}")
+    return figures
+
+
+def failed_samplers(cal_fail):
+    """Indices of the samplers whose calibration failed, from a bit mask or a list of flags."""
+    if isinstance(cal_fail, (bool, np.bool_)):
+        raise LaneError(f"cal_fail must be a 10-bit mask or {SAMPLERS} flags, got {cal_fail!r}")
+    if isinstance(cal_fail, (int, np.integer)):
+        if not 0 <= cal_fail < 1 << SAMPLERS:
+            raise LaneError(f"cal_fail {cal_fail} is not a {SAMPLERS}-bit mask")
+        return [k for k in range(SAMPLERS) if (cal_fail >> k) & 1]
+    flags = list(cal_fail) if isinstance(cal_fail, (list, tuple, np.ndarray)) else []
+    if len(flags) != SAMPLERS or any(flag not in (0, 1) for flag in flags):
+        raise LaneError(f"cal_fail must be a 10-bit mask or {SAMPLERS} flags, got {cal_fail!r}")
+    return [k for k, flag in enumerate(flags) if flag]
+
+
+def quietly(name, folder, function, *args):
+    """Run a step with its printed figures kept in its own log, so that only the lane's reach signoff."""
+    folder.mkdir(parents=True, exist_ok=True)
+    log = folder / "figures.log"
+    with open(log, "w") as stream, contextlib.redirect_stdout(stream):
+        try:
+            return function(*args)
+        except Exception as error:
+            raise LaneError(f"{name} failed: {type(error).__name__}: {error} (log {log})") from error
+
+
+def codes_from_logic(folder):
+    """The model's figures at this corner, then the fll and offset_cal RTL trained on them."""
+    run_model = step("rx.model", "run")
+    train = step("rx.train", "train")
+
+    model = require(quietly("rx.model.run", folder / "model", run_model, folder / "model"),
+                    MODEL_FIGURES, "rx.model.run")
+    trained = require(quietly("rx.train.train", folder / "train", train, model["table_mhz"],
+                              model["offsets_mv"], model["trim_step_mv"], folder / "train"),
+                      TRAIN_FIGURES, "rx.train.train")
+    failed = failed_samplers(trained["cal_fail"])
+    if failed:
+        raise LaneError("offset calibration failed on sampler " + ", ".join(map(str, failed))
+                        + ", so bring-up would stop in its error state")
+    return check_codes(trained), check_eye(model["eye_width_ui"], "rx.model.run eye_width_ui")
+
+
+# MAIN
+def main(bench):
+    if bench != "lane":
+        raise LaneError(f"unknown bench {bench!r}; the model bench is python3 -m rx.model")
+    folder = run_folder()
+    folder.mkdir(parents=True, exist_ok=True)
+    codes, model_eye = codes_from_logic(folder)
+    lane(folder, codes, model_eye)
+    return 0
 
 
 # BEHAVIOURAL LANE
 def behavioural(folder, ppm=PPM, ring_mhz=500.0, phase=0.0):
     """Channel, stand-in CTLE, ideal samplers on ideal phases, then the RTL and the comparison."""
-    from rx import compare, rtl, tx
+    from rx import compare, rtl
 
-    ui = UI_NOMINAL / (1 + ppm * 1e-6)
-    transmitter, sent, prbs_start, prbs_stop = tx.transmitter(start=PREAMBLE_START, ui=ui,
-                                                              swing=SWING, tail_bits=TAIL_BITS)
-    stop = prbs_stop + TAIL_BITS * ui
-    lines = ["behavioural rx lane", transmitter, (ROOT / "bench/channel.spice").read_text(),
+    sent, stop = transmission(ppm)
+    lines = ["behavioural rx lane", sent.text, (ROOT / "bench/channel.spice").read_text(),
              (ROOT / "bench/ctle_behavioural.spice").read_text(),
              "vterm vcm 0 1.25", "rtermp padp vcm 50", "rtermn padn vcm 50",
              "xctle padp padn outp outn ctle_behavioural",
@@ -136,66 +320,12 @@ def behavioural(folder, ppm=PPM, ring_mhz=500.0, phase=0.0):
     return compare.compare(bits, sent), flags
 
 
-# MAIN
-def main(bench):
-    from rx import compare, measure, ring, rtl, sampler, tx
-
-    folder = run_folder()
-    folder.mkdir(parents=True, exist_ok=True)
-    vdd = spice.supply()
-    netlist = spice.netlist_text()
-    check_cells(netlist)
-
-    band, fine, ring_mhz = ring.find_codes(folder / "ring", target_mhz=500.0)
-    say("band", band)
-    say("fine", fine)
-    say("ring_search_mhz", ring_mhz)
-    common_mode = calibration_common_mode(folder / "calibration", vdd)
-    say("calibration_common_mode_v", common_mode)
-    trim = sampler.find_trim(folder / "sampler", vcm=common_mode)
-    say("trim_code", trim)
-    if bench == "model":
-        return 0
-
-    codes = {"band": band, "fine": fine, "trims": [trim] * 10}
-    ui = UI_NOMINAL / (1 + PPM * 1e-6)
-    transmitter, sent, prbs_start, prbs_stop = tx.transmitter(start=PREAMBLE_START, ui=ui,
-                                                              swing=SWING, tail_bits=TAIL_BITS)
-    stop = prbs_stop + TAIL_BITS * ui
-    before = os.times()
-    spice.run(lane_deck(codes, transmitter, stop, vdd), folder, "lane", timeout=3600)
-    after = os.times()
-    cpu = (after.children_user + after.children_system) - (before.children_user + before.children_system)
-
-    t, columns = spice.read_table(folder / "lane.txt", 15)
-    clock, d, outp, outn, i_supply, i_codes = columns[0], columns[1:11], columns[11], columns[12], columns[13], columns[14]
-
-    ring_hz = measure.frequency_mhz(t, clock, vdd / 2, t_start=PREAMBLE_START) * 1e6
-    words = measure.sample_at_edges(t, clock, d, vdd / 2)
-    bits, window_errors = rtl.recover(words)
-    result = compare.compare(bits, sent)
-
-    eye, crossings = measure.eye_width_ui(t, outp - outn, ui, prbs_start, prbs_stop)
-    energy = measure.energy_pj_per_bit(t, i_supply + i_codes, vdd, prbs_start, prbs_stop, 1 / ui)
-
-    say("errors", result.errors)
-    say("bits_checked", result.bits_checked)
-    say("window_flags", window_errors)
-    say("eye_width_ui", eye)
-    say("eye_crossings", crossings)
-    say("energy_pj_per_bit", energy)
-    say("ring_mhz", ring_hz / 1e6)
-    # positive when the data runs faster than two bits a ring period
-    say("offset_ppm", measure.ppm(1 / ui, 2 * ring_hz))
-    say("simulated_bits", (stop - PREAMBLE_START) / ui)
-    say("cpu_s_per_bit", cpu / ((stop - PREAMBLE_START) / ui))
-    return 0
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "lane"):
-        sys.exit("usage: python3 -m rx.lane model|lane")
+    if len(sys.argv) != 2 or sys.argv[1] != "lane":
+        sys.exit("usage: python3 -m rx.lane lane")
     try:
         sys.exit(main(sys.argv[1]))
-    except (spice.SimulationError, ValueError, RuntimeError) as error:
+    except (LaneError, spice.SimulationError, ValueError, RuntimeError) as error:
         sys.exit(f"lane: {type(error).__name__}: {error}")

@@ -49,8 +49,7 @@ def crossings(t, v, threshold=0.0, direction=0):
 
 
 # EYE
-def eye_width_ui(t, vdiff, ui, t_start, t_stop):
-    """Eye width at 0 V in UI and the number of crossings it rests on."""
+def _eye_crossings(t, vdiff, ui, t_start, t_stop):
     t, (vdiff,) = _waveform(t, vdiff)
     if not ui > 0:
         raise MeasureError(f"unit interval must be positive, got {ui}")
@@ -59,10 +58,40 @@ def eye_width_ui(t, vdiff, ui, t_start, t_stop):
     times = times[(times >= t_start) & (times <= t_stop)]
     if times.size < MIN_CROSSINGS:
         raise MeasureError(f"{times.size} crossings in the window, need at least {MIN_CROSSINGS}")
+    return t, vdiff, times
+
+
+def _widest_gap(times, ui):
+    """Start and length of the widest empty arc of the folded UI, in UI, wrap included."""
     phase = np.sort(np.mod(times, ui) / ui)
-    # The eye is the widest empty arc of the folded UI, wrap included
     gaps = np.diff(np.concatenate([phase, [phase[0] + 1.0]]))
-    return float(gaps.max()), int(times.size)
+    widest = int(np.argmax(gaps))
+    return float(phase[widest]), float(gaps[widest])
+
+
+def eye_width_ui(t, vdiff, ui, t_start, t_stop):
+    """Eye width at 0 V in UI and the number of crossings it rests on."""
+    _, _, times = _eye_crossings(t, vdiff, ui, t_start, t_stop)
+    return _widest_gap(times, ui)[1], int(times.size)
+
+
+def eye_opening(t, vdiff, ui, t_start, t_stop):
+    """Width, centre phase and height of the eye at 0 V.
+
+    The centre is the middle of the widest empty arc, as a phase of t in UI. The height is the
+    lowest positive level less the highest negative one, read once a UI at the centre. Levels are
+    told apart by their sign, so a bit read wrong narrows the height but never makes it negative.
+    """
+    t, vdiff, times = _eye_crossings(t, vdiff, ui, t_start, t_stop)
+    start, width = _widest_gap(times, ui)
+    centre = np.mod(start + width / 2, 1.0)
+    first = t_start + np.mod(centre * ui - t_start, ui)
+    levels = np.interp(np.arange(first, t_stop, ui), t, vdiff)
+    ones, zeros = levels[levels > 0], levels[levels < 0]
+    if ones.size == 0 or zeros.size == 0:
+        raise MeasureError("the eye holds only one level at its centre")
+    return {"width_ui": width, "centre_ui": float(centre), "height": float(ones.min() - zeros.max()),
+            "crossings": int(times.size)}
 
 
 # ENERGY
@@ -114,3 +143,18 @@ def ppm(f, f_nominal):
     if not (np.isfinite(f) and np.isfinite(f_nominal) and f_nominal > 0):
         raise MeasureError(f"bad frequencies {f} and {f_nominal}")
     return (f / f_nominal - 1.0) * 1e6
+
+
+# AGREEMENT
+def agreement_pct(model, reference):
+    """Distance of a model figure from the reference figure, in percent of the reference."""
+    values = []
+    for name, value in (("model", model), ("reference", reference)):
+        if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, float, np.integer, np.floating)):
+            raise MeasureError(f"{name} figure is not a number: {value!r}")
+        if not np.isfinite(value):
+            raise MeasureError(f"{name} figure is not finite: {value}")
+        values.append(float(value))
+    if not values[1] > 0:
+        raise MeasureError(f"reference figure must be positive, got {values[1]}")
+    return 100.0 * abs(values[0] - values[1]) / values[1]

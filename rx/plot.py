@@ -32,12 +32,10 @@ def eye(lane_folder, path, ui, t_start, t_stop, title):
 
 def lane_eye(folder, path):
     """The eye of a lane run, over the PRBS7 block that the lane script sent."""
-    from rx import lane, tx
+    from rx import lane
 
-    ui = lane.UI_NOMINAL / (1 + lane.PPM * 1e-6)
-    _, _, start, stop = tx.transmitter(start=lane.PREAMBLE_START, ui=ui, swing=lane.SWING,
-                                       tail_bits=lane.TAIL_BITS)
-    eye(folder, path, ui, start, stop,
+    sent, _ = lane.transmission()
+    eye(folder, path, sent.period, sent.prbs_start, sent.prbs_stop,
         "CTLE output at the samplers, tt, schematic lane, PRBS7 at +1000 ppm")
 
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rx.measure import (MeasureError, crossings, energy_pj_per_bit, eye_width_ui,
+from rx.measure import (MeasureError, agreement_pct, crossings, energy_pj_per_bit, eye_opening, eye_width_ui,
                         frequency_mhz, ppm, sample_at_edges)
 
 UI = 1e-9 / (1 + 1000e-6)
@@ -107,6 +107,48 @@ def test_eye_garbled_input():
         eye_width_ui(backwards, v, UI, 0.0, t[-1])
     with pytest.raises(MeasureError):
         eye_width_ui(t, v, 0.0, 0.0, t[-1])
+
+
+def _wrapped(phase, expected):
+    return min(abs(phase - expected), 1 - abs(phase - expected))
+
+
+def test_eye_opening_known_answer():
+    t, v = eye_case(0.2, 0.5)
+    eye = eye_opening(t, v, UI, 0.0, t[-1])
+    assert eye["width_ui"] == pytest.approx(0.8, abs=1e-6)
+    # crossings at 0.4 to 0.6 UI, so the centre is at 0 UI and the levels are flat there
+    assert _wrapped(eye["centre_ui"], 0.0) < 1e-6
+    assert eye["height"] == pytest.approx(0.4, abs=1e-6)
+    assert eye["crossings"] == 100
+    t, v = eye_case(0.2, 0.0)
+    assert _wrapped(eye_opening(t, v, UI, 0.0, t[-1])["centre_ui"], 0.5) < 1e-6
+
+
+@pytest.mark.parametrize("weak_first", [True, False])
+def test_eye_opening_takes_the_worst_levels(weak_first):
+    # one weak one (0.12) and one weak zero (-0.15) among 0.2 levels, early or late in the run
+    edges = jittered_edges(100, 0.2, 0.5)
+    levels = [0.2 * (-1) ** k for k in range(edges.size + 1)]
+    weak = (10, 11) if weak_first else (90, 91)
+    for index in weak:
+        levels[index] = 0.12 if levels[index] > 0 else -0.15
+    t, v = nrz(edges, levels)
+    assert eye_opening(t, v, UI, 0.0, t[-1])["height"] == pytest.approx(0.27, abs=1e-6)
+
+
+def test_eye_opening_garbled_input():
+    t, v = eye_case(0.2, 0.5)
+    bad = v.copy()
+    bad[200] = np.inf
+    with pytest.raises(MeasureError):
+        eye_opening(t, bad, UI, 0.0, t[-1])
+    with pytest.raises(MeasureError):
+        eye_opening(t, v, -UI, 0.0, t[-1])
+    with pytest.raises(MeasureError):
+        eye_opening(t, np.full(t.size, 0.2), UI, 0.0, t[-1])
+    with pytest.raises(MeasureError):
+        eye_opening(t[:-3], v, UI, 0.0, t[-4])
 
 
 # ENERGY
@@ -235,3 +277,25 @@ def test_frequency_garbled_input():
         frequency_mhz(t[:-1], v, 0.0, 0.0)
     with pytest.raises(MeasureError):
         frequency_mhz(t, v, 2.0, 0.0)
+
+
+# AGREEMENT
+def test_agreement_known_answers():
+    assert agreement_pct(0.8, 1.0) == pytest.approx(20.0)
+    assert agreement_pct(0.75, 0.6) == pytest.approx(25.0)
+    assert agreement_pct(0.6, 0.6) == 0.0
+
+
+def test_agreement_is_relative_to_the_reference():
+    # Swapped arguments give a different answer, so the order is caught
+    assert agreement_pct(1.0, 0.8) == pytest.approx(25.0)
+    assert agreement_pct(0.8, 1.0) == pytest.approx(20.0)
+    assert agreement_pct(0.9, 0.45) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("model, reference", [(0.8, 0.0), (0.8, -0.5), (float("nan"), 0.8),
+                                              (0.8, float("inf")), (None, 0.8), ("0.8", 0.8),
+                                              (True, 0.8)])
+def test_agreement_garbled_input(model, reference):
+    with pytest.raises(MeasureError):
+        agreement_pct(model, reference)
