@@ -1,115 +1,95 @@
 import argparse
+import functools
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import brentq, nnls
+from scipy.optimize import brentq, minimize_scalar, nnls
 
 from rx import spice
 
 DECK = spice.ROOT / "bench" / "channel.spice"
 
-# PER-UNIT-LENGTH LINE
-# Each line of the pair is a 50 ohm line over ground (odd mode of a loosely coupled pair),
-# so the 100 ohm differential S21 equals the S21 of one line between 50 ohm ports.
-LENGTH = 0.20  # m
-SECTIONS = 56
-INDUCTANCE = 330e-9  # H/m, external, at high frequency
-CAPACITANCE = 132e-12  # F/m at 1 GHz
-RESISTANCE_DC = 20.0  # ohm/m
-LOSS_TANGENT = 0.02
+# TRACE
+# Each line of the pair is a 50 ohm stripline over its planes (odd mode of a loosely coupled
+# pair), so the 100 ohm differential S21 equals the S21 of one line between 50 ohm ports.
+IMPEDANCE = 50.0  # ohm at 1 GHz, lossless part
+PERMITTIVITY = 4.0  # relative, at 1 GHz
+LOSS_TANGENT = 0.02  # at 1 GHz
+# Wideband Debye dielectric between 10^4 and 10^12 rad/s, so that loss and delay are causal
+DEBYE_LOW = 4.0
+DEBYE_HIGH = 12.0
+WIDTH = 0.1e-3  # m
+THICKNESS = 18e-6  # m, half-ounce copper
+CONDUCTIVITY = 5.8e7  # S/m
 PAD = 200e-15  # F on each line at each end
 PORT = 50.0  # ohm, single-ended
 TARGET_FREQUENCY = 500e6
 TARGET_LOSS = 14.0  # dB
+LIGHT = 299792458.0
+MU0 = 4e-7 * np.pi
 
-# Corner frequencies of the skin cells (parallel R-L) and dielectric branches (series R-C)
-SKIN_CORNERS = (4e6, 30e6, 200e6, 1.4e9, 10e9, 70e9)
-DIELECTRIC_CORNERS = (25e6, 200e6, 1.6e9, 13e9)
-FIT_BAND = (5e6, 6e9)
+# FITTED LOSS
+# Constant-resistance bridged-T sections carry the loss with the delay taken out, and an ideal
+# T line behind them carries a short delay. Each section is two 50 ohm resistors in series, a
+# bridge Z across them and its dual R0^2 / Z from their midpoint to ground, so it is 50 ohm at
+# both ports at every frequency and passes 1 / (1 + Z / R0).
+SECTIONS = 3
+CELL_CORNERS = tuple(float(f"{c:.3g}") for c in np.logspace(5, 10, 10))
+FIT_BAND = (1e5, 4e9)
+FIT_POINTS = 600
+INDUCTANCE_UNIT = 1e-9
+# The line's own delay (about 21 ns) is not simulated: a pure delay changes nothing that a blind
+# receiver sees, and each simulated ns costs the transistor lane about 5 CPU seconds.
+DELAY = 1.0e-9
 
 
 class ChannelError(RuntimeError):
     pass
 
 
-@dataclass
-class Section:
-    """Element values of one ladder section of one line."""
-    resistance: float
-    inductance: float
-    skin_resistance: tuple
-    skin_inductance: tuple
-    capacitance: float
-    dielectric_resistance: tuple
-    dielectric_capacitance: tuple
-
-    def series(self, frequency):
-        """Z = R + jwL + sum over cells of jwLk Rk / (Rk + jwLk)."""
-        jw = 2j * np.pi * np.asarray(frequency, dtype=float)
-        z = self.resistance + jw * self.inductance
-        for r, l in zip(self.skin_resistance, self.skin_inductance):
-            z = z + jw * l * r / (r + jw * l)
-        return z
-
-    def shunt(self, frequency):
-        """Y = jwC + sum over branches of jwCj / (1 + jwRjCj)."""
-        jw = 2j * np.pi * np.asarray(frequency, dtype=float)
-        y = jw * self.capacitance
-        for r, c in zip(self.dielectric_resistance, self.dielectric_capacitance):
-            y = y + jw * c / (1 + jw * r * c)
-        return y
+# REFERENCE LINE
+def permittivity(frequency):
+    """Complex relative permittivity (eps' - j eps''), eps' and tan d as given at 1 GHz."""
+    def shape(w):
+        return np.log10((10 ** DEBYE_HIGH + 1j * w) / (10 ** DEBYE_LOW + 1j * w)) / (DEBYE_HIGH - DEBYE_LOW)
+    at_1ghz = shape(2 * np.pi * 1e9)
+    spread = -LOSS_TANGENT * PERMITTIVITY / at_1ghz.imag
+    high = PERMITTIVITY - spread * at_1ghz.real
+    return high + spread * shape(2 * np.pi * np.asarray(frequency, dtype=float))
 
 
-# FIT OF THE LOSS BRANCHES
-def _fit_frequencies():
-    return np.logspace(np.log10(FIT_BAND[0]), np.log10(FIT_BAND[1]), 300)
+def internal_impedance(frequency):
+    """Strip carrying current on both faces: R_dc at low frequency, skin effect above."""
+    frequency = np.asarray(frequency, dtype=float)
+    depth = 1 / np.sqrt(np.pi * frequency * MU0 * CONDUCTIVITY)
+    x = (1 + 1j) * THICKNESS / (2 * depth)
+    return (1 + 1j) / (2 * WIDTH * CONDUCTIVITY * depth) / np.tanh(x)
 
 
-def skin_weights():
-    """Cell resistances (per unit of the skin coefficient) fitting sqrt(f) (1 + j)."""
-    frequency = _fit_frequencies()
-    cells = np.array([(1j * frequency / corner) / (1 + 1j * frequency / corner)
-                      for corner in SKIN_CORNERS]).T
-    scale = np.sqrt(2 * frequency)
-    target = np.sqrt(frequency) * (1 + 1j) / scale
-    matrix = cells / scale[:, None]
-    weights, _ = nnls(np.vstack([matrix.real, matrix.imag]), np.concatenate([target.real, target.imag]))
-    return weights
+def resistance_dc():
+    return 1 / (CONDUCTIVITY * WIDTH * THICKNESS)
 
 
-def dielectric_weights():
-    """Branch conductances (per unit of 2 pi C tan d) fitting G = w C tan d."""
-    frequency = _fit_frequencies()
-    branches = np.array([(frequency / corner) ** 2 / (1 + (frequency / corner) ** 2)
-                         for corner in DIELECTRIC_CORNERS]).T
-    weights, _ = nnls(branches / frequency[:, None], np.ones_like(frequency))
-    return weights
+def per_metre(frequency):
+    """Series Z and shunt Y per metre of the reference line."""
+    frequency = np.asarray(frequency, dtype=float)
+    jw = 2j * np.pi * frequency
+    delay = np.sqrt(PERMITTIVITY) / LIGHT
+    inductance = IMPEDANCE * delay
+    capacitance = delay / IMPEDANCE
+    return internal_impedance(frequency) + jw * inductance, jw * capacitance * permittivity(frequency) / PERMITTIVITY
 
 
-def _round(value):
-    return float(f"{value:.6g}")
+def characteristic_impedance(frequency):
+    z, y = per_metre(frequency)
+    return np.sqrt(z / y)
 
 
-def section(skin_coefficient):
-    """One section from the per-unit-length values; skin_coefficient in ohm/m/sqrt(Hz)."""
-    dx = LENGTH / SECTIONS
-    skin_r = [skin_coefficient * w for w in skin_weights()]
-    skin_l = [r / (2 * np.pi * corner) for r, corner in zip(skin_r, SKIN_CORNERS)]
-    g = [2 * np.pi * CAPACITANCE * LOSS_TANGENT * w for w in dielectric_weights()]
-    diel_c = [gj / (2 * np.pi * corner) for gj, corner in zip(g, DIELECTRIC_CORNERS)]
-    # The branches add capacitance below their corners, so the plain C is set for 132 pF/m at 1 GHz.
-    extra = sum(c / (1 + (1e9 / corner) ** 2) for c, corner in zip(diel_c, DIELECTRIC_CORNERS))
-    return Section(
-        resistance=_round(RESISTANCE_DC * dx),
-        inductance=_round(INDUCTANCE * dx),
-        skin_resistance=tuple(_round(r * dx) for r in skin_r),
-        skin_inductance=tuple(_round(l * dx) for l in skin_l),
-        capacitance=_round((CAPACITANCE - extra) * dx),
-        dielectric_resistance=tuple(_round(1 / (gj * dx)) for gj in g),
-        dielectric_capacitance=tuple(_round(c * dx) for c in diel_c),
-    )
+def propagation(frequency):
+    z, y = per_metre(frequency)
+    return np.sqrt(z * y)
 
 
 # ABCD CASCADE
@@ -132,106 +112,230 @@ def _s21(abcd, port=PORT):
     return 2 / (a + b / port + c * port + d)
 
 
-def ladder_abcd(frequency, values):
-    """Pad, half shunt, then (series, shunt) sections, the last shunt halved, pad."""
-    frequency = np.asarray(frequency, dtype=float)
-    z = values.series(frequency)
-    y = values.shunt(frequency)
-    jw = 2j * np.pi * frequency
-    abcd = _shunt(jw * PAD + y / 2)
-    for index in range(SECTIONS):
-        abcd = _chain(abcd, _series(z))
-        tail = y / 2 + jw * PAD if index == SECTIONS - 1 else y
-        abcd = _chain(abcd, _shunt(tail))
-    return abcd
+def _input_impedance(abcd, load=PORT):
+    a, b, c, d = abcd
+    return (a * load + b) / (c * load + d)
 
 
-def line_abcd(frequency, values):
-    """Distributed line with the same per-unit-length Z and Y, for the ladder's accuracy."""
+def _ideal_line(frequency, delay):
+    angle = 2 * np.pi * np.asarray(frequency, dtype=float) * delay
+    return (np.cos(angle) + 0j, 1j * IMPEDANCE * np.sin(angle), 1j * np.sin(angle) / IMPEDANCE, np.cos(angle) + 0j)
+
+
+def reference_abcd(frequency, length, pads=True):
+    """Pad, distributed line, pad."""
     frequency = np.asarray(frequency, dtype=float)
-    z = values.series(frequency) * SECTIONS
-    y = values.shunt(frequency) * SECTIONS
-    gamma = np.sqrt(z * y)
-    impedance = np.sqrt(z / y)
-    line = (np.cosh(gamma), impedance * np.sinh(gamma), np.sinh(gamma) / impedance, np.cosh(gamma))
-    jw = 2j * np.pi * frequency
-    return _chain(_chain(_shunt(jw * PAD), line), _shunt(jw * PAD))
+    gamma = propagation(frequency) * length
+    z0 = characteristic_impedance(frequency)
+    line = (np.cosh(gamma), z0 * np.sinh(gamma), np.sinh(gamma) / z0, np.cosh(gamma))
+    pad = _shunt(2j * np.pi * frequency * PAD * pads)
+    return _chain(_chain(pad, line), pad)
+
+
+def s21_reference(frequency, length=None):
+    return _s21(reference_abcd(frequency, length or design().length))
+
+
+# SECTIONS
+@dataclass
+class Section:
+    """Element values of one bridged-T section."""
+    length: float  # m of reference line that the sections stand for
+    delay_removed: float  # s
+    inductance: float  # in the bridge, H
+    cell_resistance: tuple  # parallel R-L cells in series in the bridge, ohm
+    cell_inductance: tuple  # H
+    cell_corner: tuple  # Hz
+
+    def bridge(self, frequency):
+        """Z = jwL + sum over cells of jwLk Rk / (Rk + jwLk)."""
+        jw = 2j * np.pi * np.asarray(frequency, dtype=float)
+        z = jw * self.inductance + 0j * jw
+        for r, l in zip(self.cell_resistance, self.cell_inductance):
+            z = z + jw * l * r / (r + jw * l)
+        return z
+
+    def shunt(self, frequency):
+        """Admittance of the dual arm, Z / R0^2: a capacitor and series R-C branches."""
+        return self.bridge(frequency) / PORT ** 2
+
+    @property
+    def capacitance(self):
+        return self.inductance / PORT ** 2
+
+    @property
+    def branch_resistance(self):
+        return tuple(PORT ** 2 / r for r in self.cell_resistance)
+
+    @property
+    def branch_capacitance(self):
+        return tuple(l / PORT ** 2 for l in self.cell_inductance)
+
+
+def section_abcd(frequency, values):
+    """Bridged T from its Y parameters: the T of two R0 and the shunt arm, plus the bridge."""
+    bridge = values.bridge(frequency)
+    arm = 1 / values.shunt(frequency)
+    z11, z12 = PORT + arm, arm
+    det = z11 * z11 - z12 * z12
+    y11 = z11 / det + 1 / bridge
+    y12 = -z12 / det - 1 / bridge
+    a = -y11 / y12
+    return (a, -1 / y12, -(y11 * y11 - y12 * y12) / y12, a)
+
+
+def channel_abcd(frequency, values=None, delay=DELAY, pads=True):
+    """Pad, SECTIONS bridged-T sections, T line, pad."""
+    values = values or design()
+    frequency = np.asarray(frequency, dtype=float)
+    pad = _shunt(2j * np.pi * frequency * PAD * pads + 0j)
+    abcd = pad
+    section = section_abcd(frequency, values)
+    for _ in range(SECTIONS):
+        abcd = _chain(abcd, section)
+    return _chain(_chain(abcd, _ideal_line(frequency, delay)), pad)
 
 
 def s21_model(frequency, values=None):
-    return _s21(ladder_abcd(frequency, values or design()))
+    return _s21(channel_abcd(frequency, values))
 
 
-def s21_line(frequency, values=None):
-    return _s21(line_abcd(frequency, values or design()))
+def port_impedances(frequency, values=None, pads=True):
+    """Impedance looking into each end with the other end on 50 ohm."""
+    a, b, c, d = channel_abcd(frequency, values, pads=pads)
+    return (a * PORT + b) / (c * PORT + d), (d * PORT + b) / (c * PORT + a)
+
+
+def _round(value):
+    return float(f"{value:.6g}")
+
+
+def _cells(frequency):
+    jw = 2j * np.pi * frequency
+    columns = [jw * INDUCTANCE_UNIT] + [(1j * frequency / c) / (1 + 1j * frequency / c) for c in CELL_CORNERS]
+    return np.array(columns).T
+
+
+def _fit(length, delay_removed):
+    """Least-squares bridge values for the reference line's S21 with the delay out.
+
+    The exponent A comes from the line's S21 between 50 ohm ports, not from gamma l, because
+    below 10 MHz its |Z0| leaves 50 ohm and the mismatch adds loss. SECTIONS sections of
+    1 / (1 + Z / R0) give exp(-A) for Z = R0 (exp(A / SECTIONS) - 1). The error is weighted by
+    its effect on S21, so frequencies that the line has already lost weigh little.
+    """
+    frequency = np.logspace(np.log10(FIT_BAND[0]), np.log10(FIT_BAND[1]), FIT_POINTS)
+    s21 = _s21(reference_abcd(frequency, length, pads=False)) * np.exp(2j * np.pi * frequency * delay_removed)
+    exponent = -np.log(np.abs(s21)) - 1j * np.unwrap(np.angle(s21))
+    target = PORT * (np.exp(exponent / SECTIONS) - 1)
+    weight = np.abs(s21) / np.abs(PORT * np.exp(exponent / SECTIONS))
+    matrix = _cells(frequency) * weight[:, None]
+    goal = target * weight
+    values, residual = nnls(np.vstack([matrix.real, matrix.imag]), np.concatenate([goal.real, goal.imag]))
+    return values, residual
+
+
+def _section(length):
+    """Fit at the delay that leaves the smallest residual."""
+    tau = length * np.sqrt(np.real(permittivity(1e12))) / LIGHT
+    best = minimize_scalar(lambda extra: _fit(length, tau + extra * 1e-9)[1], bounds=(0.0, 1.5),
+                           method="bounded", options={"xatol": 1e-3})
+    delay_removed = tau + best.x * 1e-9
+    values, _ = _fit(length, delay_removed)
+    resistance = [_round(r) for r in values[1:]]
+    return Section(
+        length=length,
+        delay_removed=delay_removed,
+        inductance=_round(values[0] * INDUCTANCE_UNIT),
+        cell_resistance=tuple(r for r in resistance if r > 0),
+        cell_inductance=tuple(_round(r / (2 * np.pi * c)) for r, c in zip(resistance, CELL_CORNERS) if r > 0),
+        cell_corner=tuple(c for r, c in zip(resistance, CELL_CORNERS) if r > 0),
+    )
+
+
+@functools.lru_cache(maxsize=1)
+def design():
+    """Sections whose loss is TARGET_LOSS at TARGET_FREQUENCY, for the length of line that gives it."""
+    def error(length):
+        return loss_db(s21_model(TARGET_FREQUENCY, _section(length))) - TARGET_LOSS
+    length = brentq(error, 0.5, 10.0, xtol=1e-4)
+    return _section(length)
 
 
 def loss_db(s21):
     return -20 * np.log10(np.abs(s21))
 
 
-def skin_coefficient():
-    """Skin coefficient that gives the target loss at 500 MHz."""
-    def error(k):
-        return loss_db(_s21(ladder_abcd(TARGET_FREQUENCY, section(k)))) - TARGET_LOSS
-    return _round(brentq(error, 1e-4, 0.2, xtol=1e-9))
-
-
-def design():
-    return section(skin_coefficient())
-
-
 # DECK
+def count_elements(text, name="channel"):
+    """Devices in subcircuit name with every instance expanded."""
+    bodies, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1]
+            bodies[current] = []
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current:
+            bodies[current].append(words)
+    if name not in bodies:
+        raise ChannelError(f"no subcircuit {name}")
+
+    def count(cell):
+        return sum(count(words[-1]) if words[0][0].lower() == "x" else 1 for words in bodies[cell])
+    return count(name)
+
+
+ELEMENTS_BEFORE = 2598  # the 56-section ladder this one replaced
+
+
 def deck_text(values=None):
     values = values or design()
-    k = skin_coefficient()
-    z0 = np.sqrt(INDUCTANCE / CAPACITANCE)
-    delay = np.sqrt(INDUCTANCE * CAPACITANCE) * LENGTH
-    lines = [
-        "* channel: differential board trace, RLGC ladder",
-        "* Written by python3 -m rx.channel --write bench/channel.spice; edit rx/channel.py, not this file.",
-        "*",
-        f"* Each line: {LENGTH * 100:g} cm, {SECTIONS} sections, 50 ohm over ground, {PAD * 1e15:g} fF pad at each end.",
-        "* Per unit length:",
-        f"*   L = {INDUCTANCE * 1e9:g} nH/m external, C = {CAPACITANCE * 1e12:g} pF/m at 1 GHz"
-        f" (Z0 {z0:.1f} ohm, delay {delay * 1e9:.2f} ns)",
-        f"*   R = {RESISTANCE_DC:g} ohm/m + {k:g} ohm/m/sqrt(Hz) x sqrt(f) (1 + j)",
-        f"*   G = 2 pi f C tan d, tan d = {LOSS_TANGENT:g}",
-        f"*   loss {TARGET_LOSS:g} dB at {TARGET_FREQUENCY / 1e6:g} MHz between 50 ohm ports (100 ohm differential)",
-        "* The series loss is far above that of a plain FR4 stripline of this length. The 14 dB of a",
-        "* longer trace is put into 20 cm so that the ladder stays short; the dielectric keeps FR4's tan d.",
-        "* Skin cells (parallel R-L) at " + ", ".join(f"{c / 1e6:g}" for c in SKIN_CORNERS) + " MHz.",
-        "* Dielectric branches (series R-C) at " + ", ".join(f"{c / 1e6:g}" for c in DIELECTRIC_CORNERS)
-        + " MHz.",
-        "",
-        ".subckt channel inp inn outp outn",
-    ]
+    body = [".subckt channel inp inn outp outn"]
     for side, start, end in (("p", "inp", "outp"), ("n", "inn", "outn")):
-        lines.append(f"* LINE {side.upper()}")
-        lines.append(f"Cpad{side}1 {start} 0 {PAD:g}")
-        lines.append(f"X{side}h0 {start} channel_shunt_half")
+        body.append(f"* LINE {side.upper()}")
+        body.append(f"Cpad{side}1 {start} 0 {PAD:g}")
         for index in range(SECTIONS):
             left = start if index == 0 else f"{side}{index}"
-            right = end if index == SECTIONS - 1 else f"{side}{index + 1}"
-            lines.append(f"X{side}s{index + 1} {left} {right} channel_series")
-            if index < SECTIONS - 1:
-                lines.append(f"X{side}y{index + 1} {right} channel_shunt")
-        lines.append(f"X{side}h1 {end} channel_shunt_half")
-        lines.append(f"Cpad{side}2 {end} 0 {PAD:g}")
-    lines += [".ends channel", "", "* SECTION", ".subckt channel_series a b",
-              f"Rdc a m0 {values.resistance:g}", f"Lext m0 m1 {values.inductance:g}"]
-    cells = len(values.skin_resistance)
-    for index, (r, l) in enumerate(zip(values.skin_resistance, values.skin_inductance)):
-        right = "b" if index == cells - 1 else f"m{index + 2}"
-        lines += [f"Rskin{index + 1} m{index + 1} {right} {r:g}", f"Lskin{index + 1} m{index + 1} {right} {l:g}"]
-    lines.append(".ends channel_series")
-    for name, share in (("channel_shunt", 1.0), ("channel_shunt_half", 0.5)):
-        lines += ["", f".subckt {name} a", f"Cline a 0 {_round(values.capacitance * share):g}"]
-        for index, (r, c) in enumerate(zip(values.dielectric_resistance, values.dielectric_capacitance)):
-            lines += [f"Rdiel{index + 1} a d{index + 1} {_round(r / share):g}",
-                      f"Cdiel{index + 1} d{index + 1} 0 {_round(c * share):g}"]
-        lines.append(f".ends {name}")
-    return "\n".join(lines) + "\n"
+            body.append(f"X{side}{index + 1} {left} {side}{index + 1} channel_section")
+        body.append(f"T{side} {side}{SECTIONS} 0 {end} 0 z0={IMPEDANCE:g} td={DELAY:g} rel=10")
+        body.append(f"Cpad{side}2 {end} 0 {PAD:g}")
+    body += [".ends channel", "", "* SECTION", ".subckt channel_section a b",
+             f"Rleft a m {PORT:g}", f"Rright m b {PORT:g}", "* bridge",
+             f"Lbridge a c1 {values.inductance:g}"]
+    cells = len(values.cell_resistance)
+    for index, (r, l) in enumerate(zip(values.cell_resistance, values.cell_inductance)):
+        right = "b" if index == cells - 1 else f"c{index + 2}"
+        body += [f"Rcell{index + 1} c{index + 1} {right} {r:g}", f"Lcell{index + 1} c{index + 1} {right} {l:g}"]
+    body += ["* dual arm", f"Carm m 0 {_round(values.capacitance):g}"]
+    for index, (r, c) in enumerate(zip(values.branch_resistance, values.branch_capacitance)):
+        body += [f"Rarm{index + 1} m d{index + 1} {_round(r):g}", f"Carm{index + 1} d{index + 1} 0 {_round(c):g}"]
+    body.append(".ends channel_section")
+    count = count_elements("\n".join(body))
+    z0 = np.abs(characteristic_impedance(np.array([10e6, 2e9])))
+    header = [
+        "* channel: differential board trace, fitted loss and a T line",
+        "* Written by python3 -m rx.channel --write bench/channel.spice; edit rx/channel.py, not this file.",
+        "*",
+        f"* Each line stands for {values.length:.3f} m of {IMPEDANCE:g} ohm stripline, {WIDTH * 1e3:g} mm wide"
+        f" in {THICKNESS * 1e6:g} um copper,",
+        f"* eps {PERMITTIVITY:g} and tan d {LOSS_TANGENT:g} at 1 GHz (wideband Debye), |Z0| {z0[0]:.1f} ohm"
+        f" at 10 MHz and {z0[1]:.1f} ohm at 2 GHz,",
+        f"* {PAD * 1e15:g} fF of pad at each end: {TARGET_LOSS:g} dB at {TARGET_FREQUENCY / 1e6:g} MHz"
+        " between 50 ohm ports (100 ohm differential).",
+        f"* The line's delay of {values.delay_removed * 1e9:.2f} ns is taken out. {SECTIONS} constant-resistance"
+        " bridged-T sections carry the loss,",
+        "* their bridges parallel R-L cells at " + ", ".join(f"{c / 1e6:.3g}" for c in values.cell_corner)
+        + f" MHz, and a T line of {DELAY * 1e9:g} ns follows.",
+        f"* The sections have no DC resistance (the trace has {resistance_dc() * values.length:.1f} ohm) and no DC"
+        " path to ground.",
+        f"* {count} elements; the 56-section ladder before had {ELEMENTS_BEFORE}.",
+        "",
+    ]
+    return "\n".join(header + body) + "\n"
 
 
 # NGSPICE BENCHES
@@ -248,8 +352,10 @@ def _ports_text(source_p, source_n):
     ])
 
 
-def s21_ngspice(folder, step=10e6, stop=20e9):
-    """Differential S21 from an ngspice .ac run, on a linear grid from 0 (the .op point) to stop."""
+def s21_ngspice(folder, step=10e6, stop=20e9, impedance=False):
+    """Differential S21 from an ngspice .ac run, on a linear grid from 0 (the .op point) to stop.
+
+    With impedance, also the differential input impedance at inp, inn (pads included)."""
     count = int(round(stop / step))
     deck = "\n".join([
         "channel s21",
@@ -261,7 +367,9 @@ def s21_ngspice(folder, step=10e6, stop=20e9):
         "print s21dc",
         f"ac lin {count} {step:g} {stop:g}",
         "let s21 = 2*(v(outp)-v(outn))",
-        "wrdata s21.txt s21",
+        # half the differential input impedance, one line's
+        "let zin = 50*(v(inp)-v(inn))/(v(sp)-v(inp)-v(sn)+v(inn))",
+        "wrdata s21.txt s21 zin",
         ".endc",
         ".end",
     ]) + "\n"
@@ -269,11 +377,15 @@ def s21_ngspice(folder, step=10e6, stop=20e9):
     values = spice.measures(log)
     if "s21dc" not in values:
         raise ChannelError(f"{folder}: no DC point in the s21 log")
-    frequency, (real, imag) = spice.read_table(Path(folder) / "s21.txt", 2)
+    frequency, (real, imag, zin_real, zin_imag) = spice.read_table(Path(folder) / "s21.txt", 4)
     expected = step * np.arange(1, count + 1)
     if len(frequency) != count or not np.allclose(frequency, expected, rtol=1e-6):
         raise ChannelError(f"{folder}: s21.txt holds {len(frequency)} points, expected {count}")
-    return np.concatenate([[0.0], frequency]), np.concatenate([[values["s21dc"]], real + 1j * imag])
+    frequency = np.concatenate([[0.0], frequency])
+    s21 = np.concatenate([[values["s21dc"]], real + 1j * imag])
+    if impedance:
+        return frequency, s21, np.concatenate([[np.nan], zin_real + 1j * zin_imag])
+    return frequency, s21
 
 
 def pulse_spectrum(frequency, width=1e-9, edge=20e-12, start=1e-9):
@@ -327,11 +439,11 @@ def plot(path, folder):
     import matplotlib.pyplot as plt
 
     frequency, s21 = s21_ngspice(folder, step=10e6, stop=3e9)
-    model = s21_model(frequency[1:])
+    reference = s21_reference(frequency[1:])
     at = np.argmin(np.abs(frequency - TARGET_FREQUENCY))
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    axes.semilogx(frequency[1:] / 1e9, -loss_db(s21[1:]), label="ngspice .ac")
-    axes.semilogx(frequency[1:] / 1e9, -loss_db(model), "--", label="ABCD cascade")
+    axes.semilogx(frequency[1:] / 1e9, -loss_db(s21[1:]), label="fitted deck, ngspice .ac")
+    axes.semilogx(frequency[1:] / 1e9, -loss_db(reference), "--", label=f"{design().length:.2f} m line")
     axes.plot(frequency[at] / 1e9, -loss_db(s21[at]), "o", color="black")
     axes.annotate(f"{-loss_db(s21[at]):.2f} dB at 500 MHz", (frequency[at] / 1e9, -loss_db(s21[at])),
                   textcoords="offset points", xytext=(-150, -8))

@@ -1,0 +1,503 @@
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from rx import link, spice
+
+ROOT = spice.ROOT
+TARGET_MHZ = 500.0
+LOCK_PPM = 600.0
+# ngspice runs at a time
+MAX_RUNS = 2
+
+# SOURCE
+# 0.8 Vppd launched into the matched channel, so the two sources swing twice that
+SWING = 1.6
+COMMON = 0.9
+EDGE = 50e-12  # 20-80 %, raised cosine as the lane's transmitter
+LEAD = 1e-9
+HOLD = 20e-9
+RISE = LEAD + HOLD
+STEP = 10e-12
+SETTLE_BEFORE = 1e-9
+LOAD_FREQUENCY = 500e6
+
+# SAMPLER
+TRIM_CODES = (16, 32, 48)
+MID_CODE = 32
+TRIM_MAX = 63
+
+# LOOP
+ACQUIRE_STOP_US = 1500.0
+# The ring must be seen to stay locked for this long after the acquisition time
+STAY_US = 500.0
+# Ramps start once the loop has had its whole time-out, run one way, hold and run back.
+RAMP_START_US = 700.0
+RAMP_HOLD_US = 500.0
+SUPPLY_RAMP = (1.71, 1.89)
+SUPPLY_RAMP_US = 100_000.0  # 1.8 V/s
+TEMPERATURE_RAMP = (-40.0, 125.0)
+TEMPERATURE_RAMP_US = 100_000.0  # 1650 C/s
+
+# Four whole periods after the ring's settling time, for a ring down to 400 MHz (419 MHz at ss and -40 C)
+DRIFT_STOP = 18e-9
+
+# LINK
+BITS = 1_000_000
+PPM = 2000.0
+SEED = 2024
+EYE_PPM = 1000.0
+EYE_START = 6e-9
+EYE_TAIL_BITS = 24
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def run_folder():
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"])
+    return ROOT / "build" / "model" / spice.corner_name()
+
+
+def check_cells(netlist):
+    missing = [cell for cell in spice.LEAVES if f".subckt {cell} " not in netlist.lower()]
+    if missing:
+        raise spice.SimulationError("leaf netlists missing: " + ", ".join(missing) + " (run make netlist)")
+
+
+# CHANNEL AND CTLE STEP RESPONSE
+def _edge_points(centre, before, after, points=9):
+    """Raised-cosine edge from before to after, centred on its 50 % point."""
+    ramp = EDGE / 0.4097
+    phase = np.linspace(0.0, 1.0, points)
+    shape = (1 - np.cos(np.pi * phase)) / 2
+    return [(centre - ramp / 2 + p * ramp, before + (after - before) * s) for p, s in zip(phase, shape)]
+
+
+def source_text(rise=RISE, hold=HOLD):
+    """Both sources through 50 ohm and the lane's 100 nF coupling: down to -1 at LEAD, up at rise,
+    down again hold later.
+
+    The coupling holds the pads at the termination's level at the operating point, so the
+    source starts at zero and goes to -1 first. Started at -1, the step would swing the pads a
+    whole step above that level, where balanced data never takes them.
+    """
+    level = ([(0.0, 0.0)] + _edge_points(LEAD, 0.0, -1.0) + _edge_points(rise, -1.0, 1.0)
+             + _edge_points(rise + hold, 1.0, -1.0))
+    lines = []
+    for name, sign in (("p", 1), ("n", -1)):
+        pairs = " ".join(f"{t:.6e} {COMMON + sign * SWING / 4 * v:.6f}" for t, v in level)
+        lines += [f"vtx{name} tx{name} 0 pwl({pairs})", f"rtx{name} tx{name} tx{name}_drive 50",
+                  f"ctx{name} tx{name}_drive ch{name} 100n"]
+    return "\n".join(lines)
+
+
+def front_end_text(vdd):
+    return "\n".join([
+        spice.header_text(), spice.netlist_text(), (ROOT / "spice" / "ctle.spice").read_text(),
+        "* SUPPLIES AND BIAS",
+        f"vdd vdd 0 {vdd}", "vss vss 0 0", "vctle vdd vdd_ctle 0", "vsampler vdd vdd_sampler 0",
+        "* 20 uA from outside the IP",
+        "iref vdd iref 20u",
+        "* enables held by 1k to the rails, as a logic output holds them",
+        "ren vdd en 1k", "rcal cal_en vss 1k",
+        "* FRONT END",
+        "xterm padp padn vcm vdd vss rx_term",
+        "xbias iref vbn vbp_dac en vdd vss bias",
+        "xctle padp padn outp outn vbn cal_en vdd_ctle vss ctle"])
+
+
+def sampler_load_deck(vdd):
+    """The ten drawn samplers behind AC meters on the CTLE outputs, half in reset, half evaluating."""
+    from rx import frontend
+
+    load, kind = frontend.sampler_load("sampler", clocked=False)
+    lines = load.splitlines()
+    samplers = [line for line in lines if line.lower().startswith("xsampler")]
+    if kind != "sampler, static clocks" or len(samplers) != link.PHASES:
+        raise ModelError(f"unexpected sampler load from rx.frontend: {kind}")
+    # the row wire stays on the CTLE outputs, outside the meters
+    load = "\n".join(line.replace(" outp outn ", " sp sn ", 1) if line in samplers else line for line in lines)
+    deck = ["model bench: sampler input load", front_end_text(vdd),
+            "* pads held at the termination's own level",
+            "ccplp padp 0 1p", "ccpln padn 0 1p",
+            "vmeterp outp sp dc 0 ac 0.5", "vmetern outn sn dc 0 ac -0.5",
+            load,
+            ".control", f"ac lin 1 {LOAD_FREQUENCY:g} {LOAD_FREQUENCY:g}",
+            # ngspice's source current runs from its positive node through it, into the samplers
+            "let loadp = imag(i(vmeterp)/v(sp))/(2*pi*frequency)",
+            "let loadn = imag(i(vmetern)/v(sn))/(2*pi*frequency)",
+            "print loadp loadn",
+            ".endc", ".end"]
+    return "\n".join(deck) + "\n"
+
+
+def measure_sampler_load(folder, vdd):
+    """Capacitance a side of the ten samplers' inputs at the CTLE's operating point (F)."""
+    log = spice.run(sampler_load_deck(vdd), folder, "sampler_load", timeout=600)
+    values = []
+    for name in ("loadp", "loadn"):
+        # an AC vector prints as real,imaginary
+        found = re.findall(rf"^{name}\s*=\s*([^,\s]+)(?:,(\S+))?", log, re.MULTILINE)
+        if len(found) != 1:
+            raise ModelError(f"{folder}: {name} missing from the log")
+        try:
+            values.append(float(found[0][0]))
+        except ValueError as error:
+            raise ModelError(f"{folder}: garbled {name} in the log") from error
+    if not all(np.isfinite(values)) or not all(1e-15 < v < 1e-12 for v in values):
+        raise ModelError(f"{folder}: sampler load of {values} F is out of range")
+    return float(np.mean(values))
+
+
+def response_deck(vdd, load_capacitance, rise=RISE, hold=HOLD, step=STEP):
+    """The front end loaded by the samplers' measured input capacitance and the row wire.
+
+    The drawn samplers cost ten times the CPU in a transient, so their load is measured apart.
+    """
+    from rx import frontend
+
+    stop = rise + 2 * hold
+    lines = ["model bench: channel and CTLE step response", front_end_text(vdd),
+             (ROOT / "bench" / "channel.spice").read_text(),
+             "* TRANSMITTER AND CHANNEL",
+             source_text(rise, hold),
+             "xchannel chp chn padp padn channel",
+             "* TEN SAMPLER INPUTS AND THE ROW WIRE",
+             f"csamplersp outp vss {load_capacitance:.4g}", f"csamplersn outn vss {load_capacitance:.4g}",
+             f"crowp outp vss {frontend.ROW_WIRE:g}", f"crown outn vss {frontend.ROW_WIRE:g}",
+             ".control", "set wr_singlescale",
+             f"tran {step:g} {stop:g} 0 {step:g}",
+             "wrdata response.txt v(outp)-v(outn) (v(outp)+v(outn))/2",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measure_response(folder, vdd):
+    """Step response at the sampler inputs, the CTLE output common mode and the sampler load."""
+    load = measure_sampler_load(Path(folder) / "load", vdd)
+    spice.run(response_deck(vdd, load), folder, "response", timeout=1800)
+    time, (diff, common) = spice.read_table(Path(folder) / "response.txt", 2)
+    stop = RISE + 2 * HOLD
+    if time[-1] < 0.999 * stop:
+        raise ModelError(f"{folder}: transient stopped at {time[-1]:g} s of {stop:g} s")
+    response = link.step_from_edges(time, diff, RISE, RISE + HOLD, before=SETTLE_BEFORE)
+    settled = time >= RISE + HOLD - 5e-9
+    return response, float(np.mean(common[settled])), load
+
+
+# SAMPLER
+def calibrated_offset(trip_mid_mv, step_mv):
+    """Code that a trim search lands on and the offset left, from the trip point at mid-code and the step."""
+    if not np.isfinite(trip_mid_mv) or not np.isfinite(step_mv) or abs(step_mv) < 1e-3:
+        raise ModelError(f"bad sampler figures: trip {trip_mid_mv} mV, step {step_mv} mV")
+    code = int(np.clip(np.round(MID_CODE - trip_mid_mv / step_mv), 0, TRIM_MAX))
+    return code, trip_mid_mv + step_mv * (code - MID_CODE)
+
+
+def measure_sampler(folder, vcm):
+    from rx import sampler
+
+    trips = sampler.measure_offsets(folder, TRIM_CODES, vcm=vcm)
+    if len(trips) != len(TRIM_CODES) or not np.all(np.isfinite(trips)):
+        raise ModelError(f"sampler offsets garbled: {trips}")
+    step = sampler.trim_step(TRIM_CODES, trips)
+    trip_mid = trips[TRIM_CODES.index(MID_CODE)]
+    code, residual = calibrated_offset(trip_mid, step)
+    return {"trim_step_mv": step, "offset_mid_mv": trip_mid, "trim_code": code, "residual_mv": residual}
+
+
+# RING
+def check_table(table):
+    table = np.asarray(table, dtype=float)
+    if table.shape != (16, 512):
+        raise ModelError(f"ring table has shape {table.shape}, expected (16, 512)")
+    if not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise ModelError("ring table holds a frequency that is not a positive number")
+    return table
+
+
+def check_phases(phases, ring_mhz):
+    phases = np.asarray(phases, dtype=float)
+    period_ps = 1e6 / ring_mhz
+    if phases.shape != (10,) or not np.all(np.isfinite(phases)):
+        raise ModelError(f"ring phase offsets have shape {phases.shape}, expected ten numbers")
+    if phases[0] != 0 or np.any(np.diff(phases) <= 0) or phases[-1] >= period_ps:
+        raise ModelError(f"ring phase offsets out of order: {phases}")
+    return phases
+
+
+def _ring():
+    from rx import ring
+
+    missing = [name for name in ("current_to_frequency", "dac_currents", "log_interp", "find_code",
+                                 "phase_offsets_ps") if not hasattr(ring, name)]
+    if missing:
+        raise ModelError("rx.ring lacks " + ", ".join(missing))
+    return ring
+
+
+def ring_table(folder, vdd=None, temp=None):
+    """rx.ring's table (every band and fine code, MHz), its transients two at a time.
+
+    rx.ring.frequency_table runs three transients at once, one more than this bench may, so its
+    two steps are called here. The DAC currents come from the cache that current_to_frequency
+    fills, to avoid a second sweep of every code.
+    """
+    ring = _ring()
+    current, mhz = ring.current_to_frequency(folder, vdd=vdd, temp=temp, workers=MAX_RUNS)
+    if hasattr(ring, "_cached_currents"):
+        currents = ring._cached_currents(folder, None, vdd, temp)
+    else:
+        currents = ring.dac_currents(folder, vdd=vdd, temp=temp)
+    return check_table(ring.log_interp(currents, current, mhz))
+
+
+def measure_ring(folder):
+    ring = _ring()
+    table = ring_table(folder / "table")
+    band, fine = (int(v) for v in ring.find_code(table, TARGET_MHZ))
+    phases = check_phases(ring.phase_offsets_ps(folder / "phases", band, fine), table[band, fine])
+    return table, band, fine, phases
+
+
+def code_frequency(folder, band, fine, vdd, temp):
+    """Ring frequency in MHz at one code, supply and temperature, from an rx.ring transient."""
+    ring = _ring()
+    time, plus, minus, _, _, _ = ring.simulate(folder, band, fine, vdd=vdd, temp=temp, t_stop=DRIFT_STOP)
+    return 1e-6 / ring.period(time, plus, minus, ring.T_SETTLE)
+
+
+def drift_tables(folder, table, band, fine, vdd, temp):
+    """Tables along each ramp: the corner's table scaled by the ring's own change at the locked code.
+
+    A whole table at each end of each ramp would cost four DAC sweeps and 24 transients, so
+    the supply and temperature are taken to scale every code alike, which holds over the few
+    fine codes and one band that tracking visits.
+    """
+    from concurrent.futures import ThreadPoolExecutor
+
+    conditions = list(dict.fromkeys([(vdd, temp)] + [(v, temp) for v in SUPPLY_RAMP]
+                                    + [(vdd, t) for t in TEMPERATURE_RAMP]))
+    with ThreadPoolExecutor(MAX_RUNS) as pool:
+        found = list(pool.map(lambda c: code_frequency(folder, band, fine, *c), conditions))
+    mhz = dict(zip(conditions, found))
+    if not all(np.isfinite(v) and v > 0 for v in found):
+        raise ModelError(f"ring frequencies along the ramps are garbled: {mhz}")
+    supply = {v: table * mhz[v, temp] / mhz[vdd, temp] for v in set(SUPPLY_RAMP) | {vdd}}
+    temperature = {t: table * mhz[vdd, t] / mhz[vdd, temp] for t in set(TEMPERATURE_RAMP) | {temp}}
+    return supply, temperature, mhz
+
+
+# LOOP
+def settle_us(trace, target=TARGET_MHZ, limit_ppm=LOCK_PPM, stay_us=STAY_US):
+    """Time from the loop's start after which every count window's ring stays within limit_ppm."""
+    time = np.asarray(trace.time_us, dtype=float)
+    ring_mhz = np.asarray(trace.ring_mhz, dtype=float)
+    if time.size == 0 or time.shape != ring_mhz.shape or not np.all(np.isfinite(ring_mhz)):
+        raise ModelError("loop trace is empty or garbled")
+    outside = np.flatnonzero(np.abs(ring_mhz / target - 1) * 1e6 > limit_ppm)
+    # window k runs from time[k - 1] to time[k]
+    settled = 0.0 if outside.size == 0 else float(time[outside[-1]])
+    if time[-1] - settled < stay_us:
+        raise ModelError(f"the ring is not within {limit_ppm:g} ppm for {stay_us:g} us by the end of the run"
+                         f" ({time[-1]:g} us)")
+    return settled
+
+
+def acquire(table):
+    from rx import fll
+
+    trace = fll.simulate(lambda band, fine, t_us: table[band, fine], ACQUIRE_STOP_US)
+    return fll.BIAS_WAIT_US + settle_us(trace), trace
+
+
+def ramp_value(t_us, start, end, duration):
+    """Condition at t_us: start, up to end over duration, held, back over duration."""
+    up = np.clip((t_us - RAMP_START_US) / duration, 0.0, 1.0)
+    down = np.clip((t_us - RAMP_START_US - duration - RAMP_HOLD_US) / duration, 0.0, 1.0)
+    return start + (end - start) * (up - down)
+
+
+def ramp_frequency(tables, start, end, duration):
+    """frequency(band, fine, t_us) along a ramp, linear between the tables at their conditions."""
+    points = sorted(tables)
+    stack = np.array([tables[p] for p in points])
+
+    def frequency(band, fine, t_us):
+        return float(np.interp(ramp_value(t_us, start, end, duration), points, stack[:, band, fine]))
+    return frequency
+
+
+def drift_error_ppm(tables, start, end, duration):
+    """Largest ring error after the first lock along a ramp, in ppm of the target."""
+    from rx import fll
+
+    frequency = ramp_frequency(tables, start, end, duration)
+    stop = RAMP_START_US + 2 * duration + RAMP_HOLD_US + 200.0
+    trace = fll.simulate(frequency, stop)
+    lock = trace.lock_us()
+    if lock is None:
+        raise ModelError(f"the loop never locked on the ramp from {start:g} to {end:g}")
+    after = np.flatnonzero(np.asarray(trace.time_us) > lock)
+    ring_mhz = list(np.asarray(trace.ring_mhz)[after])
+    # the ring just after each code change, at the end of the window that made it
+    for k in after[:-1]:
+        ring_mhz.append(frequency(int(trace.band[k + 1]), int(trace.fine[k + 1]), float(trace.time_us[k])))
+    ring_mhz = np.array(ring_mhz)
+    if ring_mhz.size == 0:
+        raise ModelError("no count window after lock on the ramp")
+    return float(np.max(np.abs(ring_mhz / TARGET_MHZ - 1)) * 1e6), trace
+
+
+# EYE
+def eye_width(response):
+    """The lane's eye measure on the model's wave for the lane's own stimulus (PRBS7 at +1000 ppm)."""
+    from rx import measure, tx
+
+    ui = link.UI / (1 + EYE_PPM * 1e-6)
+    sent = tx.transmitter(start=EYE_START, ui=ui, swing=SWING, tail_bits=EYE_TAIL_BITS)
+    stop = sent.prbs_stop + EYE_TAIL_BITS * ui
+    time, wave = link.eye_wave(response, sent.bits, np.array(sent.starts), stop)
+    return measure.eye_width_ui(time, wave, ui, sent.prbs_start, sent.prbs_stop)
+
+
+# BENCH
+def run(folder, corner=None, bits=BITS, ramps=True, report=say):
+    """Measure what the model reads at the corner, run the model and return its figures."""
+    if corner is not None:
+        os.environ["SIGNOFF_CORNER"] = corner
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd, temp = spice.supply(), spice.temperature()
+    check_cells(spice.netlist_text())
+    figures = {}
+
+    def keep(name, value):
+        figures[name] = value
+        report(name, value)
+
+    response, common_mode, load = measure_response(folder / "response", vdd)
+    keep("sampler_load_ff", load * 1e15)
+    keep("ctle_common_mode_v", common_mode)
+    keep("step_mv", response.settled * 1e3)
+
+    sampler_figures = measure_sampler(folder / "sampler", common_mode)
+    keep("trim_step_mv", sampler_figures["trim_step_mv"])
+    keep("offset_mid_mv", sampler_figures["offset_mid_mv"])
+    keep("trim_code", sampler_figures["trim_code"])
+    keep("residual_offset_mv", abs(sampler_figures["residual_mv"]))
+    offsets_mv = [sampler_figures["residual_mv"]] * link.PHASES
+
+    table, band, fine, phases = measure_ring(folder / "ring")
+    ring_mhz = float(table[band, fine])
+    keep("band", band)
+    keep("fine", fine)
+    keep("ring_mhz", ring_mhz)
+    spacing = np.diff(np.concatenate([phases, [1e6 / ring_mhz]]))
+    keep("spacing_min_ps", float(spacing.min()))
+    keep("spacing_max_ps", float(spacing.max()))
+
+    acquire_us, trace = acquire(table)
+    keep("acquire_us", acquire_us)
+    keep("loop_band", int(trace.band[-1]))
+    keep("loop_fine", int(trace.fine[-1]))
+
+    if ramps:
+        supply, temperature, mhz = drift_tables(folder / "ring" / "drift", table, band, fine, vdd, temp)
+        for (value_v, value_c), value in mhz.items():
+            keep(f"ring_{value_v:g}v_{value_c:g}c_mhz", value)
+        error, _ = drift_error_ppm(supply, *SUPPLY_RAMP, SUPPLY_RAMP_US)
+        keep("supply_ramp_v_per_s", (SUPPLY_RAMP[1] - SUPPLY_RAMP[0]) / SUPPLY_RAMP_US * 1e6)
+        keep("drift_supply_ppm", error)
+        error, _ = drift_error_ppm(temperature, *TEMPERATURE_RAMP, TEMPERATURE_RAMP_US)
+        keep("temperature_ramp_c_per_s", (TEMPERATURE_RAMP[1] - TEMPERATURE_RAMP[0]) / TEMPERATURE_RAMP_US * 1e6)
+        keep("drift_temperature_ppm", error)
+
+    offsets_v = np.array(offsets_mv) * 1e-3
+    compared, margins = [], []
+    for name, ppm in (("plus", PPM), ("minus", -PPM)):
+        result = link.simulate(response, ring_mhz, phases, offsets_v, ppm, bit_count=bits, seed=SEED)
+        keep(f"errors_{name}_2000ppm", result.errors)
+        keep(f"window_flags_{name}", result.flags)
+        # positive when the data runs faster than two bits a ring period
+        keep(f"offset_{name}_ppm", ((1 + ppm * 1e-6) * 1e3 / (2 * ring_mhz) - 1) * 1e6)
+        compared.append(result.bits)
+        margins.append(result.margin_ui)
+    keep("bits", min(compared))
+    keep("margin_ui", min(margins))
+    keep("margin_ps", min(margins) * link.UI * 1e12)
+
+    eye, crossings = eye_width(response)
+    keep("eye_width_ui", eye)
+    keep("eye_crossings", crossings)
+
+    figures.update({"table_mhz": table, "phases_ps": phases, "offsets_mv": offsets_mv, "response": response})
+    return figures
+
+
+# TRAINING PLOT
+def training_plot(path, table):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from rx import fll
+
+    acquire_us, trace = acquire(table)
+    time = np.asarray(trace.time_us) + fll.BIAS_WAIT_US
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axes.step(np.concatenate([[fll.BIAS_WAIT_US], time]), np.concatenate([[trace.ring_mhz[0]], trace.ring_mhz]),
+              where="pre", label="ring, loop model")
+    axes.axhspan(TARGET_MHZ * (1 - LOCK_PPM * 1e-6), TARGET_MHZ * (1 + LOCK_PPM * 1e-6), color="tab:green",
+                 alpha=0.3, label="500 MHz +-600 ppm")
+    axes.axvline(acquire_us, color="black", linewidth=0.8)
+    axes.annotate(f"{acquire_us:.0f} us", (acquire_us, TARGET_MHZ), textcoords="offset points", xytext=(4, 10))
+    axes.set_xlim(0, 700)
+    axes.set_xlabel("time from bias_en (us)")
+    axes.set_ylabel("ring frequency (MHz)")
+    axes.set_title(f"frequency loop from cold, {spice.corner_name()}, measured ring table (model)", fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    return acquire_us
+
+
+def cpu_seconds():
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m rx.model")
+    parser.add_argument("--training-plot", metavar="PNG", help="plot the loop's training from cold and stop")
+    args = parser.parse_args(argv)
+    errors = (spice.SimulationError, ModelError, link.LinkError, ValueError, RuntimeError, OSError)
+    try:
+        folder = run_folder()
+        if args.training_plot:
+            table, _, _, _ = measure_ring(folder / "ring")
+            say("acquire_us", training_plot(args.training_plot, table))
+            return 0
+        print(f"* model (estimate), corner {spice.corner_name()}: 0.03 UI rms random jitter on the data edges,"
+              " channel ISI, no noise, sampler offsets as trimmed without mismatch", flush=True)
+        run(folder)
+        say("cpu_s", cpu_seconds())
+    except errors as error:
+        print(f"model: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
