@@ -1,4 +1,5 @@
 import contextlib
+import functools
 import importlib
 import math
 import os
@@ -273,7 +274,8 @@ def codes_from_logic(folder):
     run_model = step("rx.model", "run")
     train = step("rx.train", "train")
 
-    model = require(quietly("rx.model.run", folder / "model", run_model, folder / "model"),
+    model = require(quietly("rx.model.run", folder / "model", functools.partial(run_model, ramps=False),
+                             folder / "model"),
                     MODEL_FIGURES, "rx.model.run")
     trained = require(quietly("rx.train.train", folder / "train", train, model["table_mhz"],
                               model["offsets_mv"], model["trim_step_mv"], folder / "train"),

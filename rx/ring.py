@@ -1,29 +1,59 @@
+import os
 import re
+import resource
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from rx import spice
+from rx import ring_dac_sch, spice
 
 BANDS = 16
 FINE_BITS = 9
+FINES = 1 << FINE_BITS
 FINE_MID = 256
 PHASES = 10
 LOAD_FF = 15
+TARGET_MHZ = 500.0
+GAP_LOW_MHZ, GAP_HIGH_MHZ = 450.0, 550.0
+
+# The ring's control current: the DAC's output nfet diode (vbn), one ring starve unit.
+CONTROL_DEVICE = "x" + ring_dac_sch.CONTROL_DEVICE.lower()
+CONTROL_SAVE = f"@m.xdac.{CONTROL_DEVICE}.msky130_fd_pr__nfet_01v8[id]"
+
+# Codes whose transients give the current-to-frequency curve, lowest to highest current.
+CURVE_CODES = [(0, 0), (3, 256), (6, 256), (9, 256), (12, 256), (15, 511)]
+
+# Fixed-seed mismatch samples of ring_dac for the fine step.
+MISMATCH_SEEDS = list(range(101, 109))
+
+# Crossed corners the specification's ranges allow, outside CI: process, vdd, temp, res, cap.
+CROSSED = {
+    "ss_cold": ("ss", 1.71, -40, "high", "high"),
+    "ff_hot_low": ("ff", 1.71, 125, "low", "low"),
+    "ss_rc_low": ("ss", 1.71, 125, "low", "low"),
+    "ff_rc_high": ("ff", 1.89, -40, "high", "high"),
+}
 
 # TRANSIENT
 T_ENABLE = 1e-9
 T_SETTLE = 8e-9
-# Long enough for four periods of the slowest code with the wire estimate (about 290 MHz at ff)
+# Long enough for four periods of the slowest code with the wire estimate
 T_STOP = 24e-9
 T_STEP = 10e-12
-
-
+# The two halves of the ring pull into antiphase slowly at ss and -40 C (an alternating spacing
+# error of 27 ps at 10 ns, 8 ps at 22 ns), so the spacing runs twice as long and reads the end.
+T_SPACING_STOP = 48e-9
 class MeasurementError(RuntimeError):
     pass
 
 
-def _vdd(corner):
+def _vdd(corner, vdd=None):
+    if vdd is not None:
+        return float(vdd)
+    if corner in CROSSED:
+        return CROSSED[corner][1]
     return spice.CORNERS[corner]["vdd"] if corner else spice.supply()
 
 
@@ -32,10 +62,47 @@ def _has_cell(cells, name):
 
 
 def _codes(band, fine):
-    if not 0 <= band < BANDS or not 0 <= fine < 1 << FINE_BITS:
+    if not 0 <= band < BANDS or not 0 <= fine < FINES:
         raise ValueError(f"code out of range: band {band}, fine {fine}")
     bits = [band >> j & 1 for j in range(3, -1, -1)] + [fine >> j & 1 for j in range(FINE_BITS - 1, -1, -1)]
     return " ".join("vdd" if bit else "0" for bit in bits)
+
+
+def header(corner=None, temp=None, seed=None):
+    """The corner's model header; temp overrides .temp, seed turns mismatch on with that seed."""
+    text = crossed_header(corner) if corner in CROSSED else spice.header_text(corner)
+    if temp is not None:
+        text, count = re.subn(r"^\.temp\s+\S+", f".temp {temp}", text, flags=re.MULTILINE)
+        if count == 0:
+            text += f".temp {temp}\n"
+    if seed is not None:
+        text, switches = re.subn(r"^\.param\s+MC_MM_SWITCH\s*=\s*\S+", ".param MC_MM_SWITCH=1", text,
+                                 flags=re.MULTILINE | re.IGNORECASE)
+        text, seeds = re.subn(r"^\.option\s+seed\s*=\s*\S+", f".option seed={int(seed)}", text,
+                              flags=re.MULTILINE | re.IGNORECASE)
+        if switches == 0:
+            raise spice.SimulationError("model header has no MC_MM_SWITCH parameter to turn mismatch on")
+        if seeds == 0:
+            text += f".option seed={int(seed)}\n"
+    return text
+
+
+def crossed_header(name):
+    """A header built from rx.spice's pieces for a crossed corner of CROSSED."""
+    process, vdd, temp, res, cap = CROSSED[name]
+    level = {"typical": "nom", "high": "high", "low": "low"}
+    base = spice.CORNERS[process]
+    text = spice.header_text(process)
+    replacements = [(f"parameters_res_{level[base['res']]}", f"parameters_res_{level[res]}"),
+                    (f"parameters_cap_{level[base['cap']]}", f"parameters_cap_{level[cap]}"),
+                    (f"res_{base['res']}__cap_{base['cap']}", f"res_{res}__cap_{cap}")]
+    for old, new in replacements:
+        if old not in text:
+            raise spice.SimulationError(f"header of {process} has no {old}")
+        text = text.replace(old, new)
+    text = re.sub(r"^\.temp\s+\S+", f".temp {temp}", text, flags=re.MULTILINE)
+    text = re.sub(r"^\.param vdd=\S+", f".param vdd={vdd}", text, flags=re.MULTILINE)
+    return text.replace(f"* {process}\n", f"* {name}: {process} {vdd} V {temp} C res {res} cap {cap}\n", 1)
 
 
 def bias_text(cells):
@@ -50,8 +117,17 @@ def bias_text(cells):
             "ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0\n")
 
 
+# Outside CI, RING_WIRE_FF replaces the lane's wire estimate (fF a phase) to size the range.
+WIRE_OVERRIDE = "RING_WIRE_FF"
+
+
 def ring_wires_text():
     """The ring's wire estimate as the lane has it, taken from spice/rx_lane.spice."""
+    if os.environ.get(WIRE_OVERRIDE):
+        value = float(os.environ[WIRE_OVERRIDE])
+        nodes = " ".join(f"ph[{k}]" for k in range(PHASES - 1, -1, -1))
+        caps = "\n".join(f"cwire{k} ph[{k}] vss {value}f" for k in range(PHASES))
+        return f".subckt ring_wires {nodes} vss\n{caps}\n.ends ring_wires"
     text = (spice.ROOT / "spice" / "rx_lane.spice").read_text()
     start = text.find(".subckt ring_wires")
     end = text.find(".ends ring_wires", start)
@@ -60,26 +136,116 @@ def ring_wires_text():
     return text[start:end + len(".ends ring_wires")]
 
 
-def deck(band, fine, corner=None, t_stop=T_STOP, step=T_STEP):
-    """bias, ring_dac and ring, each phase loaded by two clkbufs as in the lane."""
+def _cells(*names):
     cells = spice.netlist_text()
-    for cell in ("ring", "ring_dac", "clkbuf"):
+    for cell in names:
         if not _has_cell(cells, cell):
             raise spice.SimulationError(f"netlist has no {cell} cell")
-    vsup = _vdd(corner)
+    return cells
+
+
+def run(deck_text, folder, name):
+    """spice.run's checks with an init that leaves out HSPICE compatibility: the DAC's sweep
+    converges in about 17 Newton steps a point instead of 28 (results agree to 4 ppm)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n")
+    (folder / f"{name}.sp").write_text(deck_text)
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                                timeout=1800)
+    except subprocess.TimeoutExpired as error:
+        raise spice.SimulationError(f"{folder / name}.sp: ngspice ran past 1800 s") from error
+    text = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(text)
+    fatal = [line for line in text.splitlines()
+             if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()
+             or "could not find a valid modelname" in line.lower() or "timestep too small" in line.lower()]
+    if result.returncode != 0 or fatal:
+        raise spice.SimulationError(f"{folder / name}.sp: ngspice failed (exit {result.returncode}): "
+                                    + "; ".join(fatal[:3]))
+    return text
+
+
+# DAC OPERATING POINTS
+def gray(index):
+    return index ^ (index >> 1)
+
+
+def dac_deck(band_low, band_count, corner=None, vdd=None, temp=None, seed=None):
+    """One dc sweep over the fine codes (Gray order) of bands band_low .. band_low + band_count - 1."""
+    cells = _cells("ring_dac")
+
+    def bit(expression, k):
+        return f"(floor(({expression})/{2 ** k}) - 2*floor(({expression})/{2 ** (k + 1)}))"
+
+    index = "v(code)"
+    fine = f"({index} - {FINES}*floor({index}/{FINES}))"
+    band = f"(floor({index}/{FINES}) + {band_low})"
+    sources = []
+    for k in range(4):
+        sources.append(f"bb{k} band[{k}] 0 v = {{vsup}} * {bit(band, k)}")
+    for k in range(FINE_BITS):
+        value = bit(fine, k) if k == FINE_BITS - 1 else f"abs({bit(fine, k)} - {bit(fine, k + 1)})"
+        sources.append(f"bf{k} fine[{k}] 0 v = {{vsup}} * {value}")
+    ports = " ".join([f"band[{k}]" for k in range(3, -1, -1)] + [f"fine[{k}]" for k in range(FINE_BITS - 1, -1, -1)])
+    points = band_count * FINES
+    lines = [f"* ring_dac operating points, bands {band_low} to {band_low + band_count - 1}",
+             header(corner, temp, seed), cells, f".param vsup={_vdd(corner, vdd)}",
+             "vdd vdd 0 {vsup}", "vcode code 0 0.5", bias_text(cells), *sources,
+             f"xdac {ports} vbp_dac vbp vbn vdd 0 ring_dac",
+             ".control", f"save {CONTROL_SAVE}", f"dc vcode 0.5 {points - 0.5} 1",
+             "set wr_singlescale", f"wrdata current.txt {CONTROL_SAVE}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_currents(path, band_count):
+    """Currents of a Gray-order sweep file as (band_count, 512), fine in binary order."""
+    index, (current,) = spice.read_table(path, 1)
+    if len(current) != band_count * FINES:
+        raise spice.SimulationError(f"{path}: {len(current)} points, expected {band_count * FINES}")
+    if not np.allclose(index, np.arange(len(current)) + 0.5):
+        raise spice.SimulationError(f"{path}: sweep points out of order")
+    if np.any(current <= 0):
+        raise spice.SimulationError(f"{path}: control current not positive")
+    table = np.empty((band_count, FINES))
+    order = np.array([gray(i) for i in range(FINES)])
+    for b in range(band_count):
+        table[b, order] = current[b * FINES:(b + 1) * FINES]
+    return table
+
+
+def dac_currents(folder, corner=None, vdd=None, temp=None, seed=None, bands=None):
+    """The ring's control current in amps at every band and fine code, shape (16, 512).
+
+    corner None is signoff's corner ($SIGNOFF_HEADER) or rx.spice's default; vdd and temp override
+    supply and temperature; seed runs a mismatch sample. bands (low, count) limits the sweep."""
+    band_low, band_count = bands if bands is not None else (0, BANDS)
+    if not (0 <= band_low and band_count > 0 and band_low + band_count <= BANDS):
+        raise ValueError(f"bands out of range: {bands}")
+    name = f"dac_{corner or 'signoff'}_v{vdd}_t{temp}_s{seed}_b{band_low}_{band_count}"
+    run_folder = Path(folder) / name
+    run(dac_deck(band_low, band_count, corner, vdd, temp, seed), run_folder, "dac")
+    return read_currents(run_folder / "current.txt", band_count)
+
+
+# TRANSIENTS
+def deck(band, fine, corner=None, t_stop=T_STOP, step=T_STEP, vdd=None, temp=None):
+    """bias, ring_dac and ring, each phase loaded by two clkbufs and the lane's wire estimate."""
+    cells = _cells("ring", "ring_dac", "clkbuf")
+    vsup = _vdd(corner, vdd)
     phases = " ".join(f"p{k}" for k in range(PHASES - 1, -1, -1))
-    lines = [f"* ring bench band {band} fine {fine}", spice.header_text(corner), cells,
+    lines = [f"* ring bench band {band} fine {fine}", header(corner, temp), cells,
              f".param vsup={vsup}",
              "vdd vdd 0 {vsup}", "vbuf vbuf 0 {vsup}",
              f"ven en 0 pwl(0 0 {T_ENABLE} 0 {T_ENABLE + 50e-12} {{vsup}})",
              bias_text(cells),
              f"xdac {_codes(band, fine)} vbp_dac vbp vbn vdd 0 ring_dac",
              f"xring vbp vbn en {phases} vdd 0 ring",
-             # The lane's wire estimate moves the ring by about 20 %, so the search carries it too.
              ring_wires_text(),
              f"xring_wires {phases} 0 ring_wires"]
     # LOADS
-    # Clock buffer k takes phase k and its complement; the second buffer stands for the retimer or a dummy.
+    # Clock buffer k takes phase k and its complement; the second buffer stands for the retimer.
     for k in range(PHASES):
         for name in ("c", "d"):
             lines.append(f"x{name}{k} p{k} p{(k + 5) % PHASES} {name}{k} vbuf 0 clkbuf")
@@ -90,12 +256,11 @@ def deck(band, fine, corner=None, t_stop=T_STOP, step=T_STEP):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, band, fine, corner=None):
+def simulate(folder, band, fine, corner=None, vdd=None, temp=None, t_stop=T_STOP):
     """Run the bench; return time, ring pair (p0, p5), ten clkbuf outputs, supply currents."""
-    folder = Path(folder)
-    name = f"ring_b{band}_f{fine}"
-    run_folder = folder / name
-    spice.run(deck(band, fine, corner), run_folder, name)
+    name = f"ring_{corner or 'signoff'}_v{vdd}_t{temp}_b{band}_f{fine}" + ("" if t_stop == T_STOP else f"_{t_stop * 1e9:g}ns")
+    run_folder = Path(folder) / name
+    spice.run(deck(band, fine, corner, t_stop=t_stop, vdd=vdd, temp=temp), run_folder, "ring")
     return read_wave(run_folder / "wave.txt")
 
 
@@ -151,96 +316,280 @@ def spacing(time, outputs, level, t_start):
     return float(gaps.min()), float(gaps.max())
 
 
+
+
+
+def rising_offsets(time, outputs, level, t_start):
+    """Rising-edge times of each output relative to output 0, in [0, period), in output order.
+
+    Uses the last rising edge of output 0 that every other output follows within one period."""
+    edges = [crossings(time, wave, level) for wave in outputs]
+    edges = [e[e >= t_start] for e in edges]
+    if any(len(e) < 2 for e in edges):
+        raise MeasurementError("too few clock edges for phase offsets")
+    period_s = float(np.mean(np.diff(edges[0])))
+    for reference in edges[0][::-1]:
+        offsets = []
+        for e in edges:
+            later = e[(e >= reference) & (e < reference + period_s * 1.0001)]
+            if len(later) == 0:
+                break
+            offsets.append(later[0] - reference)
+        else:
+            return np.array(offsets)
+    raise MeasurementError("no full cycle of clock edges")
+
+
+def late_start(time, plus, minus, cycles=2.5):
+    """Start of the last few cycles: a ring that starts slowly (ss at -40 C) is still settling at
+    T_SETTLE, and its first cycles there would be read as phase spacing errors."""
+    period_s = period(time, plus, minus, T_SETTLE)
+    return max(T_SETTLE, float(time[-1]) - cycles * period_s)
+
+
 def average_current(time, current, t_start):
     keep = time >= t_start
     return float(np.trapezoid(current[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
 
+# FIGURES FROM TABLES (pure functions)
+def log_interp(x, xs, ys):
+    """Interpolate y(x) linearly in log x and log y, extending the end segments."""
+    xs, ys = np.asarray(xs, float), np.asarray(ys, float)
+    if xs.ndim != 1 or xs.shape != ys.shape or len(xs) < 2 or np.any(np.diff(xs) <= 0) or np.any(ys <= 0):
+        raise MeasurementError("curve must be two increasing positive arrays of equal length")
+    lx, ly, q = np.log(xs), np.log(ys), np.log(np.asarray(x, float))
+    inside = np.interp(q, lx, ly)
+    low = ly[0] + (q - lx[0]) * (ly[1] - ly[0]) / (lx[1] - lx[0])
+    high = ly[-1] + (q - lx[-1]) * (ly[-1] - ly[-2]) / (lx[-1] - lx[-2])
+    return np.exp(np.where(q < lx[0], low, np.where(q > lx[-1], high, inside)))
+
+
+def find_code(table, target_mhz=TARGET_MHZ):
+    """(band, fine) whose frequency in table (16 x 512, MHz) is nearest the target."""
+    table = np.asarray(table, float)
+    if table.ndim != 2 or table.shape[1] != FINES or not np.all(np.isfinite(table)):
+        raise ValueError(f"table must be finite with {FINES} fine codes a band, got shape {table.shape}")
+    band, fine = np.unravel_index(int(np.argmin(np.abs(table - target_mhz))), table.shape)
+    return int(band), int(fine)
+
+
+def fine_steps_ppm(table):
+    """Relative step between adjacent fine codes in ppm, shape (bands, 511); negative is a reversal."""
+    table = np.asarray(table, float)
+    return (table[:, 1:] / table[:, :-1] - 1) * 1e6
+
+
+def fine_step_ppm(table):
+    """Largest step magnitude between adjacent fine codes, every band and code."""
+    return float(np.abs(fine_steps_ppm(table)).max())
+
+
+def reversals(table):
+    """Number of adjacent fine codes where the value falls."""
+    return int(np.count_nonzero(np.diff(np.asarray(table, float), axis=1) < 0))
+
+
+def tune_gap_ppm(table, low=GAP_LOW_MHZ, high=GAP_HIGH_MHZ):
+    """Largest gap between neighbouring reachable frequencies from low to high, in ppm.
+
+    An edge of the window that no code reaches counts as a reachable point, so a range that
+    stops short of the window shows the whole missing part as a gap."""
+    values = np.sort(np.asarray(table, float).ravel())
+    points = list(values[(values > low) & (values < high)])
+    below, above = values[values <= low], values[values >= high]
+    points = [below[-1] if below.size else low] + points + [above[0] if above.size else high]
+    points = np.array(points)
+    return float((points[1:] / points[:-1] - 1).max() * 1e6)
+
+
+def band_spacing_pct(table, fine=FINE_MID):
+    """Largest relative step between neighbouring bands at one fine code, in percent."""
+    column = np.asarray(table, float)[:, fine]
+    return float((column[1:] / column[:-1] - 1).max() * 100)
+
+
+def fine_reach_pct(table, fine=FINE_MID):
+    """How far fine's ends pass the neighbouring bands' mid-codes, the worst band, in percent.
+
+    Positive means that from any band's mid-code fine reaches the next band's mid-code up and the
+    previous one's down, so one band step is always covered."""
+    table = np.asarray(table, float)
+    up = table[:-1, -1] / table[1:, fine] - 1
+    down = table[:-1, fine] / table[1:, 0] - 1
+    return float(min(up.min(), down.min()) * 100)
+
+
+def bands_covering(table, target_mhz=TARGET_MHZ):
+    """Bands whose fine range reaches the target."""
+    table = np.asarray(table, float)
+    return [b for b in range(table.shape[0]) if table[b].min() <= target_mhz <= table[b].max()]
+
 
 # BENCH FUNCTIONS
-def frequency(folder, band, fine, corner=None):
-    """Ring frequency in MHz at one code, after start-up by en."""
-    time, plus, minus, _, _, _ = simulate(folder, band, fine, corner)
-    return 1e-6 / period(time, plus, minus, T_SETTLE)
+_CACHE = {}
+
+
+def _cached_currents(folder, corner, vdd, temp):
+    key = (str(folder), corner, vdd, temp)
+    if key not in _CACHE:
+        _CACHE[key] = dac_currents(folder, corner, vdd, temp)
+    return _CACHE[key]
+
+
+def _frequency(args):
+    folder, band, fine, corner, vdd, temp = args
+    time_s, plus, minus, _, _, _ = simulate(folder, band, fine, corner, vdd, temp)
+    return 1e-6 / period(time_s, plus, minus, T_SETTLE)
+
+
+def current_to_frequency(folder, corner=None, vdd=None, temp=None, workers=3):
+    """(current_a, mhz): the control current and ring frequency at CURVE_CODES, both increasing."""
+    currents = _cached_currents(folder, corner, vdd, temp)
+    with ThreadPoolExecutor(workers) as pool:
+        mhz = list(pool.map(_frequency, [(folder, b, f, corner, vdd, temp) for b, f in CURVE_CODES]))
+    current = np.array([currents[b, f] for b, f in CURVE_CODES])
+    mhz = np.array(mhz)
+    if np.any(np.diff(current) <= 0) or np.any(np.diff(mhz) <= 0):
+        raise MeasurementError(f"current-to-frequency curve not increasing: {current} A, {mhz} MHz")
+    return current, mhz
+
+
+def frequency_table(folder, corner=None, vdd=None, temp=None):
+    """Ring frequency in MHz at every band and fine code, shape (16, 512)."""
+    current, mhz = current_to_frequency(folder, corner, vdd, temp)
+    return log_interp(_cached_currents(folder, corner, vdd, temp), current, mhz)
+
+
+def phase_offsets_ps(folder, band, fine, corner=None):
+    """Rising-edge times of the ten sampling clocks in ps after phase 0's, in phase order."""
+    time_s, plus, minus, outputs, _, _ = simulate(folder, band, fine, corner, t_stop=T_SPACING_STOP)
+    return rising_offsets(time_s, outputs, _vdd(corner) / 2, late_start(time_s, plus, minus)) * 1e12
 
 
 def phase_spacing(folder, band, fine, corner=None):
     """Smallest and largest adjacent phase spacing in ps at the clkbuf outputs."""
-    time, _, _, outputs, _, _ = simulate(folder, band, fine, corner)
-    low, high = spacing(time, outputs, _vdd(corner) / 2, T_SETTLE)
+    time_s, plus, minus, outputs, _, _ = simulate(folder, band, fine, corner, t_stop=T_SPACING_STOP)
+    low, high = spacing(time_s, outputs, _vdd(corner) / 2, late_start(time_s, plus, minus))
     return low * 1e12, high * 1e12
 
 
-def currents(folder, band, fine, corner=None):
-    """Average supply current in uA of ring and DAC, and of one clkbuf."""
-    time, _, _, _, ring, buffers = simulate(folder, band, fine, corner)
-    return (average_current(time, ring, T_SETTLE) * 1e6,
-            average_current(time, buffers, T_SETTLE) * 1e6 / (2 * PHASES))
-
-
-def find_codes(folder, target_mhz=500.0, corner=None):
-    """Band nearest the target with fine at mid-code, then a binary search of fine."""
-    seen = {}
-
-    def measure(band, fine):
-        if (band, fine) not in seen:
-            seen[band, fine] = frequency(folder, band, fine, corner)
-        return seen[band, fine]
-
-    low, high = 0, BANDS - 1
-    if measure(low, FINE_MID) > target_mhz:
-        band = low
-    else:
-        # largest band at or below the target, then the nearer of it and the next
-        while low < high:
-            middle = (low + high + 1) // 2
-            if measure(middle, FINE_MID) <= target_mhz:
-                low = middle
-            else:
-                high = middle - 1
-        band = low
-        if band + 1 < BANDS and (abs(measure(band + 1, FINE_MID) - target_mhz)
-                                 < abs(measure(band, FINE_MID) - target_mhz)):
-            band += 1
-    fine = 0
-    for bit in range(FINE_BITS - 1, -1, -1):
-        trial = fine | 1 << bit
-        if measure(band, trial) <= target_mhz:
-            fine = trial
-    if measure(band, fine) < target_mhz and fine + 1 < 1 << FINE_BITS:
-        if abs(measure(band, fine + 1) - target_mhz) < abs(measure(band, fine) - target_mhz):
-            fine += 1
-    return band, fine, measure(band, fine)
-
-
 # CHARACTERISATION
-def characterise(folder, corner, full=True):
-    """Print the ring figures at one corner; full adds every band and the fine step."""
-    folder = Path(folder) / corner
-    if full:
-        for band in range(BANDS):
-            print(f"band {band:2d} fine {FINE_MID}: {frequency(folder, band, FINE_MID, corner):.2f} MHz", flush=True)
-    ends = {(band, fine): frequency(folder, band, fine, corner) for band in (0, BANDS - 1) for fine in (0, 511)}
-    for (band, fine), value in ends.items():
-        print(f"band {band:2d} fine {fine}: {value:.2f} MHz", flush=True)
-    print(f"range = {ends[0, 0]:.1f} to {ends[BANDS - 1, 511]:.1f} MHz")
-    if full:
-        for band in (0, 7, BANDS - 1):
-            low, high = frequency(folder, band, FINE_MID - 16, corner), frequency(folder, band, FINE_MID + 16, corner)
-            print(f"band {band:2d} fine step near mid-code = {(high / low - 1) / 32 * 1e6:.0f} ppm", flush=True)
-    band, fine, value = find_codes(folder, 500.0, corner)
-    print(f"500 MHz code: band {band} fine {fine} at {value:.3f} MHz", flush=True)
-    low, high = phase_spacing(folder, band, fine, corner)
-    print(f"spacing_min_ps = {low:.1f}\nspacing_max_ps = {high:.1f}")
-    ring_ua, buffer_ua = currents(folder, band, fine, corner)
-    print(f"ring and DAC current = {ring_ua:.1f} uA\none clkbuf current = {buffer_ua:.1f} uA")
+def _cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def characterise(folder, corner=None, seeds=MISMATCH_SEEDS, workers=3):
+    """Print the ring's figures at one corner as `name = number`."""
+    folder = Path(folder)
+    start = _cpu_seconds()
+    with ThreadPoolExecutor(workers) as pool:
+        table_job = pool.submit(dac_currents, folder, corner)
+        curve_jobs = [pool.submit(_frequency, (folder, b, f, corner, None, None)) for b, f in CURVE_CODES]
+        currents = table_job.result()
+        mhz = np.array([job.result() for job in curve_jobs])
+    curve_current = np.array([currents[b, f] for b, f in CURVE_CODES])
+    if np.any(np.diff(curve_current) <= 0) or np.any(np.diff(mhz) <= 0):
+        raise MeasurementError(f"current-to-frequency curve not increasing: {curve_current} A, {mhz} MHz")
+    for (b, f), i, m in zip(CURVE_CODES, curve_current, mhz):
+        print(f"# curve band {b} fine {f}: {i * 1e6:.3f} uA, {m:.2f} MHz")
+    table = log_interp(currents, curve_current, mhz)
+    band, fine = find_code(table)
+    covering = bands_covering(table) or [band]
+    low_band, count = min(covering), max(covering) - min(covering) + 1
+
+    def sample(seed):
+        return dac_currents(folder, corner, seed=seed, bands=(low_band, count))
+
+    with ThreadPoolExecutor(workers) as pool:
+        spacing_job = pool.submit(simulate, folder, band, fine, corner, t_stop=T_SPACING_STOP)
+        samples = list(pool.map(sample, seeds))
+        time_s, plus, minus, outputs, ring_current, buffer_current = spacing_job.result()
+    low, high = spacing(time_s, outputs, _vdd(corner) / 2, late_start(time_s, plus, minus))
+    worst = fine_step_ppm(table)
+    sample_reversals = 0
+    for currents_sample in samples:
+        worst = max(worst, fine_step_ppm(log_interp(currents_sample, curve_current, mhz)))
+        sample_reversals += reversals(currents_sample)
+    steps = fine_steps_ppm(table)
+    figures = {
+        "tune_low_mhz": table.min(), "tune_high_mhz": table.max(),
+        "tune_gap_ppm": tune_gap_ppm(table),
+        "fine_step_ppm": worst, "fine_step_nominal_ppm": fine_step_ppm(table),
+        "fine_step_mean_ppm": steps.mean(),
+        "fine_step_samples": len(seeds),
+        "fine_step_seed_first": min(seeds) if seeds else 0, "fine_step_seed_last": max(seeds) if seeds else 0,
+        "fine_step_band_low": low_band, "fine_step_band_high": low_band + count - 1,
+        "fine_reversals": reversals(currents), "fine_reversals_top_band": reversals(currents[-1:]),
+        "fine_reversals_samples": sample_reversals,
+        "band_spacing_max_pct": band_spacing_pct(table),
+        "fine_range_min_pct": float(((table[:, -1] / table[:, 0]) - 1).min() * 100),
+        "fine_reach_min_pct": fine_reach_pct(table),
+        "code_500_band": band, "code_500_fine": fine, "code_500_mhz": table[band, fine],
+        "spacing_min_ps": low * 1e12, "spacing_max_ps": high * 1e12,
+        "ring_dac_current_ua": average_current(time_s, ring_current, T_SETTLE) * 1e6,
+        "clkbuf_current_ua": average_current(time_s, buffer_current, T_SETTLE) * 1e6 / (2 * PHASES),
+        "dac_current_min_ua": currents.min() * 1e6, "dac_current_max_ua": currents.max() * 1e6,
+        "cpu_seconds": _cpu_seconds() - start,
+    }
+    print(f"# mismatch samples of ring_dac: seeds {', '.join(map(str, seeds))}, "
+          f"bands {low_band} to {low_band + count - 1}, every fine code")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+    return figures
+
+
+def short(folder, corner=None, vdd=None, temp=None):
+    """Code range and the 500 MHz code's spacing only (crossed corners)."""
+    table = frequency_table(folder, corner, vdd, temp)
+    band, fine = find_code(table)
+    time_s, plus, minus, outputs, _, _ = simulate(folder, band, fine, corner, vdd, temp, T_SPACING_STOP)
+    low, high = spacing(time_s, outputs, _vdd(corner, vdd) / 2, late_start(time_s, plus, minus))
+    return {"tune_low_mhz": table.min(), "tune_high_mhz": table.max(), "tune_gap_ppm": tune_gap_ppm(table),
+            "code_500_band": band, "code_500_fine": fine, "spacing_min_ps": low * 1e12, "spacing_max_ps": high * 1e12}
+
+
+def plot(path, folder, corners=("tt", "ss", "ff")):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    with ThreadPoolExecutor(3) as pool:
+        tables = dict(zip(corners, pool.map(lambda c: frequency_table(Path(folder) / c, c), corners)))
+    figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=90)
+    codes = np.arange(BANDS * FINES) / FINES
+    for corner, table in tables.items():
+        axis.plot(codes, table.ravel(), lw=1, label=corner)
+    axis.axhspan(GAP_LOW_MHZ, GAP_HIGH_MHZ, color="0.9", zorder=0)
+    axis.axhline(TARGET_MHZ, color="k", lw=0.5)
+    axis.set_xlabel("band + fine / 512")
+    axis.set_ylabel("ring frequency (MHz)")
+    axis.set_title("ring frequency against code, lane loads and 4 fF a phase", fontsize=9)
+    axis.set_xticks(range(0, BANDS + 1, 2))
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    for corner, table in tables.items():
+        print(f"{corner}: {table.min():.1f} to {table.max():.1f} MHz, 500 MHz at {find_code(table)}")
 
 
 if __name__ == "__main__":
     import argparse
 
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
-    parser.add_argument("--folder", default="/tmp/rx_work/clock/bench")
-    parser.add_argument("--short", action="store_true", help="ends of the range and the 500 MHz code only")
+    parser.add_argument("--corner", choices=sorted(spice.CORNERS) + sorted(CROSSED), help="default: signoff's corner")
+    parser.add_argument("--folder", help="default: $SIGNOFF_DIR or /tmp/rx_work/clock/bench")
+    parser.add_argument("--plot", metavar="PNG", help="draw frequency against code at tt, ss and ff")
+    parser.add_argument("--short", action="store_true", help="code range and the 500 MHz spacing only")
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--temp", type=float)
     arguments = parser.parse_args()
-    characterise(arguments.folder, arguments.corner, full=not arguments.short)
+    folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR") or "/tmp/rx_work/clock/bench")
+    if arguments.plot:
+        plot(arguments.plot, folder)
+    elif arguments.short:
+        for name, value in short(folder, arguments.corner, arguments.vdd, arguments.temp).items():
+            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    else:
+        characterise(folder, arguments.corner)

@@ -116,3 +116,252 @@ def test_code_bits_in_port_order():
         ring._codes(16, 0)
     with pytest.raises(ValueError):
         ring._codes(0, 512)
+
+
+# PHASE OFFSETS
+def test_phase_offsets_in_order():
+    time, outputs = clocks()
+    offsets = ring.rising_offsets(time, outputs, 0.9, 5e-9)
+    assert offsets == pytest.approx(np.arange(ring.PHASES) * 200e-12, abs=3e-12)
+
+
+def test_phase_offsets_show_a_late_phase_and_a_swap():
+    delays = np.zeros(ring.PHASES)
+    delays[4] = 30e-12
+    time, outputs = clocks(delays=delays)
+    offsets = ring.rising_offsets(time, outputs, 0.9, 5e-9)
+    assert offsets[4] == pytest.approx(830e-12, abs=3e-12)
+    outputs[3], outputs[4] = outputs[4], outputs[3]
+    offsets = ring.rising_offsets(time, outputs, 0.9, 5e-9)
+    assert offsets[3] == pytest.approx(830e-12, abs=3e-12) and offsets[4] == pytest.approx(600e-12, abs=3e-12)
+
+
+def test_phase_offsets_need_edges():
+    time, outputs = clocks()
+    outputs[2] = np.zeros_like(time)
+    with pytest.raises(ring.MeasurementError):
+        ring.rising_offsets(time, outputs, 0.9, 5e-9)
+
+
+# TABLES
+def test_log_interp_follows_a_power_law_and_extends_it():
+    xs, ys = np.array([1.0, 2.0, 4.0]), np.array([1.0, 2 ** 0.5, 2.0])
+    assert ring.log_interp(3.0, xs, ys) == pytest.approx(3 ** 0.5, rel=1e-9)
+    assert ring.log_interp(8.0, xs, ys) == pytest.approx(8 ** 0.5, rel=1e-9)
+    assert ring.log_interp(0.5, xs, ys) == pytest.approx(0.5 ** 0.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("xs, ys", [([1, 1, 2], [1, 2, 3]), ([1, 2], [1, -1]), ([1, 2, 3], [1, 2])])
+def test_log_interp_rejects_bad_curves(xs, ys):
+    with pytest.raises(ring.MeasurementError):
+        ring.log_interp(1.5, xs, ys)
+
+
+def table_of(steps_ppm, start=400.0, bands=2):
+    """A table whose fine steps in ppm are given; band b starts 5 % above band b - 1."""
+    steps = np.ones(ring.FINES - 1) * 250e-6
+    for index, value in steps_ppm.items():
+        steps[index] = value * 1e-6
+    row = start * np.concatenate([[1.0], np.cumprod(1 + steps)])
+    return np.array([row * 1.05 ** b for b in range(bands)])
+
+
+def test_fine_step_picks_the_largest_in_either_order():
+    assert ring.fine_step_ppm(table_of({255: 500, 15: 300})) == pytest.approx(500, abs=1e-3)
+    assert ring.fine_step_ppm(table_of({255: 300, 15: 500})) == pytest.approx(500, abs=1e-3)
+    assert ring.fine_step_ppm(table_of({})) == pytest.approx(250, abs=1e-3)
+
+
+def test_a_reversal_counts_by_magnitude_and_as_a_reversal():
+    table = table_of({100: -600})
+    assert ring.fine_step_ppm(table) == pytest.approx(600, abs=1e-3)
+    assert ring.reversals(table) == 2
+    assert ring.reversals(table_of({})) == 0
+
+
+def test_find_code_nearest_either_side():
+    table = table_of({}, start=480.0)
+    band, fine = ring.find_code(table, 500.0)
+    assert abs(table[band, fine] - 500) == pytest.approx(np.abs(table - 500).min())
+    assert ring.find_code(np.full((2, ring.FINES), 600.0) - np.arange(ring.FINES) * 0.1, 560.0) == (0, 400)
+    with pytest.raises(ValueError):
+        ring.find_code(np.ones((2, 10)))
+
+
+def test_tune_gap_even_and_with_a_hole():
+    values = 440.0 * 1.0003 ** np.arange(1000)
+    assert ring.tune_gap_ppm(values[None, :]) == pytest.approx(300, abs=1)
+    holed = values[(values < 480) | (values > 490)]
+    assert ring.tune_gap_ppm(holed[None, :]) == pytest.approx((values[values > 490][0] / values[values < 480][-1] - 1) * 1e6, rel=1e-6)
+
+
+def test_tune_gap_counts_an_uncovered_edge():
+    values = np.linspace(440.0, 500.0, 5000)
+    assert ring.tune_gap_ppm(values[None, :]) == pytest.approx((550 / 500 - 1) * 1e6, rel=1e-6)
+    values = np.linspace(520.0, 600.0, 5000)
+    assert ring.tune_gap_ppm(values[None, :]) == pytest.approx((520 / 450 - 1) * 1e6, rel=1e-6)
+
+
+def test_band_spacing_and_bands_covering():
+    table = table_of({}, start=470.0, bands=3)
+    assert ring.band_spacing_pct(table) == pytest.approx(5.0, abs=1e-6)
+    table[2] *= 1.02
+    assert ring.band_spacing_pct(table) == pytest.approx(7.1, abs=1e-6)
+    assert ring.bands_covering(table, 500.0) == [0, 1]
+
+
+# DAC SWEEP
+def test_gray_order_changes_one_bit():
+    codes = [ring.gray(i) for i in range(ring.FINES)]
+    assert sorted(codes) == list(range(ring.FINES))
+    assert all(bin(a ^ b).count("1") == 1 for a, b in zip(codes, codes[1:]))
+
+
+def write_sweep(path, currents):
+    index = np.arange(currents.size) + 0.5
+    np.savetxt(path, np.column_stack([index, currents]))
+
+
+def test_read_currents_reorders_gray(tmp_path):
+    truth = 20e-6 * (1 + np.arange(2 * ring.FINES).reshape(2, ring.FINES) * 1e-4)
+    order = np.array([ring.gray(i) for i in range(ring.FINES)])
+    write_sweep(tmp_path / "c.txt", np.concatenate([truth[b, order] for b in range(2)]))
+    assert np.allclose(ring.read_currents(tmp_path / "c.txt", 2), truth)
+
+
+def test_read_currents_rejects_bad_files(tmp_path):
+    write_sweep(tmp_path / "short.txt", np.ones(100) * 1e-5)
+    with pytest.raises(spice.SimulationError):
+        ring.read_currents(tmp_path / "short.txt", 1)
+    write_sweep(tmp_path / "negative.txt", -np.ones(ring.FINES) * 1e-5)
+    with pytest.raises(spice.SimulationError):
+        ring.read_currents(tmp_path / "negative.txt", 1)
+    (tmp_path / "garbled.txt").write_text("0.5 1e-5\n1.5 oops\n")
+    with pytest.raises(spice.SimulationError):
+        ring.read_currents(tmp_path / "garbled.txt", 1)
+    with pytest.raises(spice.SimulationError):
+        ring.read_currents(tmp_path / "missing.txt", 1)
+
+
+FAKE_HEADER = "* tt\n.param MC_MM_SWITCH=0\n.option seed=1\n.temp 27\n"
+
+
+@pytest.fixture
+def fake_kit(monkeypatch):
+    monkeypatch.setattr(spice, "header_text", lambda corner=None: FAKE_HEADER)
+    monkeypatch.setattr(spice, "netlist_text", lambda: ".subckt ring_dac a b\n.ends\n.subckt bias a\n.ends\n")
+
+
+def test_header_mismatch_and_temperature(fake_kit):
+    text = ring.header("tt", temp=85, seed=7)
+    assert ".param MC_MM_SWITCH=1" in text and ".option seed=7" in text and ".temp 85" in text
+    assert "MC_MM_SWITCH=0" not in text and ".temp 27" not in text
+    assert ring.header("tt") == FAKE_HEADER
+
+
+def test_header_without_mismatch_switch_fails(monkeypatch):
+    monkeypatch.setattr(spice, "header_text", lambda corner=None: "* bare\n.temp 27\n")
+    with pytest.raises(spice.SimulationError):
+        ring.header("tt", seed=3)
+
+
+def _evaluate_sources(deck_text, index):
+    """Evaluate the code sources of a DAC deck at one sweep index: {node: 0 or 1}."""
+    import re
+    values = {}
+    for line in deck_text.splitlines():
+        match = re.match(r"b[bf]\d+ (\S+) 0 v = \{vsup\} \* (.*)$", line)
+        if match:
+            expression = match.group(2).replace("v(code)", repr(index + 0.5))
+            values[match.group(1)] = eval(expression, {"floor": np.floor, "abs": abs})
+    return values
+
+
+@pytest.mark.parametrize("index", [0, 1, 2, 3, 255, 256, 511, 512, 700, 1023])
+def test_dac_deck_drives_gray_fine_and_binary_band(fake_kit, index):
+    deck = ring.dac_deck(5, 2, "tt")
+    bits = _evaluate_sources(deck, index)
+    fine = ring.gray(index % ring.FINES)
+    band = 5 + index // ring.FINES
+    assert [bits[f"fine[{k}]"] for k in range(9)] == [fine >> k & 1 for k in range(9)]
+    assert [bits[f"band[{k}]"] for k in range(4)] == [band >> k & 1 for k in range(4)]
+    assert "dc vcode 0.5 1023.5 1" in deck
+
+
+# SCHEMATIC
+def _on_units(devices, band, fine):
+    """Units of the band ladder and of the fine array that reach vss through on switches."""
+    level = {f"band[{k}]": band >> k & 1 for k in range(4)}
+    level.update({f"fine[{k}]": fine >> k & 1 for k in range(9)})
+    parent = {}
+
+    def find(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            node = parent[node]
+        return node
+
+    for name, kind, w, l, mult, d, g, s, body, note in devices:
+        if g in level and level[g]:
+            parent[find(d)] = find(s)
+    ground = find("vss")
+    band_units = sum(m for _, _, _, _, m, d, g, s, _, _ in devices if d == "pb" and g == "nr" and find(s) == ground)
+    fine_units = sum(m for _, _, _, _, m, d, g, s, _, _ in devices if d == "pf" and g == "nf" and find(s) == ground)
+    return band_units, fine_units
+
+
+def test_dac_switch_networks_decode_every_code():
+    from rx import ring_dac_sch
+    devices = ring_dac_sch.devices()
+    for fine in range(ring.FINES):
+        assert _on_units(devices, 0, fine)[1] == fine
+    previous = 0
+    for band in range(ring.BANDS):
+        units = _on_units(devices, band, 0)[0]
+        assert units == ring_dac_sch.band_units(band)
+        assert units > previous and (previous == 0 or units / previous - 1 <= 0.061)
+        previous = units
+
+
+def test_schematic_file_matches_its_generator_and_keeps_its_ports():
+    from rx import ring_dac_sch
+    text = (spice.ROOT / "xschem" / "ring_dac.sch").read_text()
+    assert text == ring_dac_sch.schematic()
+    ports = [line.split("lab=")[1].rstrip("}") for line in text.splitlines() if "pin.sym}" in line and "lab_pin" not in line]
+    assert ports == ["band[3:0]", "fine[8:0]", "iref", "vbp", "vbn", "vdd", "vss"]
+
+
+def test_fine_reach_both_ways():
+    table = table_of({}, start=470.0, bands=3)
+    # fine spans about 13.6 %, band steps 5 %: the top reaches the next mid-code with room
+    reach = ring.fine_reach_pct(table)
+    expected = min((table[0, -1] / table[1, 256] - 1), (table[0, 256] / table[1, 0] - 1)) * 100
+    assert reach == pytest.approx(expected) and reach > 0
+    table[2] *= 1.10
+    assert ring.fine_reach_pct(table) < 0
+
+
+def test_wire_override(monkeypatch):
+    monkeypatch.setenv(ring.WIRE_OVERRIDE, "10")
+    text = ring.ring_wires_text()
+    assert text.count(" 10.0f") == ring.PHASES and text.startswith(".subckt ring_wires ph[9]")
+    monkeypatch.delenv(ring.WIRE_OVERRIDE)
+    assert "4f" in ring.ring_wires_text()
+
+
+def test_crossed_headers_swap_rescap_temperature_and_supply():
+    text = ring.crossed_header("ss_rc_low")
+    assert "parameters_fet_ss" in text and "parameters_res_low" in text and "parameters_cap_low" in text
+    assert "res_low__cap_low.spice" in text and "res_high" not in text
+    assert ".temp 125" in text and ring._vdd("ss_rc_low") == 1.71
+    text = ring.crossed_header("ff_rc_high")
+    assert "corners/ff.spice" in text and "res_high__cap_high__lin" in text and ".temp -40" in text
+    assert ring._vdd("ff_rc_high") == 1.89
+    text = ring.crossed_header("ss_cold")
+    assert "res_high__cap_high.spice" in text and ".temp -40" in text
+
+
+def test_late_start_skips_a_slow_start():
+    time, plus, minus = ring_pair(500e6, stop=24e-9)
+    assert ring.late_start(time, plus, minus) == pytest.approx(24e-9 - 2.5 * 2e-9, abs=2e-12)
+    assert ring.late_start(time, plus, minus, cycles=20) == ring.T_SETTLE
