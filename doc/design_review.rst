@@ -24,24 +24,27 @@ First review
      - high
      - New window row. With e0 and e2 only the bit is w1, the window is flagged, and the next
        start is s+2 on the bit's closing edge.
-     - ``tests/test_window.py`` holds the sequential model and the RTL to the row, with the lone
-       bit 2.8 samples wide after a run of four swept over a sample and every start phase at
-       +-2000 ppm. The model rows ber_plus and ber_minus do not exist yet.
+     - ``tests/test_window.py`` and the logic bench's window module hold the model and the RTL
+       to the row and compare both with the sent bits, with the lone bit 2.8 samples wide after
+       a run of four swept over a sample and every start phase at +-2000 ppm. Until the third
+       review the test compared the RTL with the model only (row 14). ber_plus and ber_minus
+       in the model bench.
    * - 2
      - The rule samples 0.4 to 0.6 UI after the edge it saw. With 0.65 UI of eye at ss, phase
        error and 0.03 UI rms jitter on both edges, hundreds of errors in 10^6 bits are expected.
      - high
      - Eye budget of 0.80 UI at every corner, so the CTLE leaves at most 0.20 UI of crossing
        spread. The limit of 0.55 UI at ss is unchanged.
-     - The lane prints ``eye_width_ui`` at every corner (row eye_width_slow at ss). The model's
-       margin figure and ber rows are not built yet.
+     - The lane prints ``eye_width_ui`` at every corner (row eye_width_slow at ss). The model
+       bench prints ``margin_ui`` and the rows ber_plus and ber_minus at every corner.
    * - 3
      - An 8-bit fine code of 300 ppm spans only 1.28 band steps, so with fine held at mid-code
        during the band search 500 MHz can fall outside fine's reach.
      - high
      - Fine is 9 bits, mean step 270 ppm, band spacing at most 5.5 %, band search at fine 256.
-     - The lane's code search uses these codes at each corner. Logic bench cases and the ring
-       rows fine_step and tune_gap are not built yet.
+     - Logic bench cases ``nearest_band_*`` with 500 MHz 0.05 % below f(b, 256) and 0.95 band
+       step above. Ring bench rows fine_step and tune_gap, and its figure
+       ``fine_reach_min_pct``. Row acquisition at every corner.
    * - 4
      - At -2000 ppm a window at slot phase 4 that sees e1 only moves by 6 and skips the next
        slot. A five-valued carry cannot say "no start", so the RTL repeats a bit.
@@ -49,7 +52,8 @@ First review
      - Six-valued carry between slots (phase 0 to 4, or no start), a 6:1 select a slot, slots
        composed in pairs.
      - ``tests/test_window.py``, RTL against the sequential model bit for bit at +-2000 ppm
-       with jitter, and the slot-phase-4 case. flow_setup is not built yet.
+       with jitter, and the slot-phase-4 case. The timing of the six-valued carry loop in
+       ``flow/estimate.sh dsw`` (row 15). flow_setup is not built yet.
    * - 5
      - Benches repeating characterisation and faults rerun at every corner filled 8 cores for
        about 28 minutes before any build.
@@ -62,13 +66,13 @@ First review
        up to 490 ppm, not 450 ppm.
      - low
      - Clock buffer budget 4 pJ/bit, lane total 15 pJ/bit, lock error budget +-490 ppm.
-     - Row energy at tt from the lane. The acquisition row is not built yet.
+     - Row energy at tt from the lane. Row acquisition in the model bench.
 
 Second review
 -------------
 
 Three more cases were found by reading the plan and the specification. Nothing was simulated
-for them. Each holds for the plan as written.
+for them when they were found.
 
 .. list-table::
    :header-rows: 1
@@ -89,8 +93,9 @@ for them. Each holds for the plan as written.
      - The band search keeps the band nearest 500 MHz, and fine's range is sized for drift
        after lock over the full supply and temperature range. Tracking keeps working after
        lock, and the model runs a supply and temperature ramp after acquisition.
-     - The lane's code search already picks the band nearest 500 MHz. The fll, its drift
-       sizing and the model's ramp are not built yet (``fll`` in ``signoff/pending``).
+     - fll keeps the band nearest 500 MHz (logic bench ``nearest_band_*``). The model bench
+       runs a supply and a temperature ramp after lock and prints the largest ring error. The
+       ramps still leave 600 ppm at each band move (``fll_drift`` in ``signoff/pending``).
    * - 8
      - The fine-step row is judged on a perfectly matched DAC. In a binary-weighted 9-bit DAC
        the carry from 255 to 256 has a step sigma of about 22.6 unit sigmas, so with 2 % unit
@@ -98,7 +103,9 @@ for them. Each holds for the plan as written.
      - medium
      - The ring bench adds fixed-seed mismatch samples of ring_dac by operating point around
        the major carries of each band and reports the worst step as fine_step.
-     - Not built yet (``ring_bench`` and row fine_step in ``signoff/pending``).
+     - The ring bench runs eight fixed-seed mismatch samples of ring_dac by operating point over
+       every fine code of the bands that reach 500 MHz, and reports the worst step as
+       fine_step (row 12).
    * - 9
      - Bring-up has no defined response to a calibration that finishes with a sampler out of
        trim range. The search ends at a rail and sets cal_fail, the 50 us time-out never fires,
@@ -106,4 +113,100 @@ for them. Each holds for the plan as written.
      - medium
      - offset_cal always signals done. Any cal_fail bit then sends bring-up to its error state,
        with cal_fail[9:0] readable in regs. The logic bench runs that case.
-     - Not built yet (``offset_cal`` and ``bringup`` in ``signoff/pending``).
+     - Logic bench ``calibration_fails``: samplers at +100 and -95 mV end in the error state
+       with cal_fail read over APB.
+
+Third review
+------------
+
+The first transistor lane was reviewed with its netlists, waveforms, RTL and tests, and each
+case below was shown by simulation of what had landed. The fixes were taken and each case is
+kept as a test or a bench figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The ring's own node capacitance is about 18 fF and each added fF a phase adds about
+       0.085 ns. At ss the top code gave 544 MHz with the 4 fF estimate and 427 MHz with the
+       10 fF that a drawn node will have. The band DAC spanned 2.08:1.
+     - high
+     - The band ladder spans 2.26:1 (2.58:1 with fine), and the ring's devices are twice as
+       wide. The range is 372.6 to 749.4 MHz at ss with the lane's estimate, and 311.5 to
+       633.6 MHz with 10 fF a phase, where 500 MHz sits at band 11.
+     - Ring bench rows tune_low and tune_high at every corner. ``RING_WIRE_FF=10 python3 -m
+       rx.ring --short --corner ss`` outside CI.
+   * - 11
+     - At ss, band 13, the W=0.42 L=0.5 nfet switch of fine[8] carried at most 1.13 uA of the
+       2.78 uA its bit needed. Current fell 4 % from fine 255 to 256, and 500 MHz was crossed
+       three times in one band.
+     - high
+     - Every switch is an nfet at the source of its units with a full-swing gate, sized to the
+       units it carries, so it never limits them.
+     - Ring bench figure ``fine_reversals_top_band`` (every code of band 15 at the corner by
+       operating point), 0 at tt, ss and ff. The decode test in ``tests/test_ring.py``.
+   * - 12
+     - The unit pfet (W=0.42 L=1) had about 12 to 15 % sigma of current, so the step 255 to
+       256 had a sigma of about 850 ppm and each 15 to 16 carry exceeded 400 ppm with a
+       probability of about 24 %.
+     - high
+     - Fine is proportional to the band. Units are nfets of W=0.42 L=16, fine[4:0] binary and
+       fine[8:5] fifteen unary segments of 32 units, so no carry changes more than 63 units.
+     - Ring bench row fine_step, worst over eight mismatch samples (seeds 101 to 108):
+       315.9, 279.0 and 354.8 ppm at tt, ss and ff. Figure ``fine_reversals_samples``.
+   * - 13
+     - Two lone bits narrowed to 2.8 samples in ``101100111000 0000 1 0000 1 0000 11001011``
+       at 0 ppm: the first window moved 4 onto the early closing edge, and the second lone bit
+       was read as 0. 30 of 180 cases lost a bit.
+     - high
+     - An unlisted window whose last edge is e4 moves by 5. A slot still holds at most two
+       starts. 0 of 180 cases lose a bit, in the model and in the RTL.
+     - ``test_second_lone_bit_model``, ``test_second_lone_bit_rtl``,
+       ``test_every_pattern_against_the_article``, ``test_at_most_two_starts_per_slot``, logic
+       bench ``second_lone_bit``.
+   * - 14
+     - The drifting lone-bit test compared the RTL with the model only, so it passed while bits
+       were lost at +-2000 ppm. Row 1 named it as cover.
+     - high
+     - Every window test that recovers data compares with the sent bits as well as the model.
+       Three tests of RTL structure compare with the model only and say why.
+     - ``test_lone_bits_drifting``, ``test_lone_bit_aligned``, ``test_long_runs``, the logic
+       bench's window module.
+   * - 15
+     - dsw's stage 2 gave carry_q to bits[7] at 13.7 ns, 6.0 ns over the 8 ns period, in an
+       unsized estimate at ss_100C_1v60.
+     - high
+     - Slot tables are joined in pairs, quads and the whole group, one select a stage. The
+       loop is one AND-OR on a one-hot carry, and packing has two stages of its own. Worst
+       slack +1.84 ns, loop 4.80 ns.
+     - ``flow/estimate.sh dsw`` and ``tests/test_estimate.py`` now. flow_setup later.
+   * - 16
+     - An unknown d for six words after reset froze carry_q at X for ever, and carry values 6
+       and 7 indexed past the table.
+     - medium
+     - A checked one-hot carry restarts at phase 0 when it is unknown or illegal, and an
+       unknown or impossible group count gives an empty group.
+     - ``test_unknown_samples_after_reset``, logic bench ``unknown_samples_after_reset`` and
+       ``illegal_and_unknown_carry``, row reset_unknown.
+   * - 17
+     - The channel's Z0 magnitude was 170 ohm at 10 MHz, 101 ohm at 100 MHz and 76 ohm at
+       500 MHz, because 14 dB had been put into 20 cm.
+     - medium
+     - The channel is a 3.2 m 50 ohm stripline. Its loss, delay taken out, is fitted by three
+       constant-resistance sections ahead of a 1 ns ideal line, 126 elements in place of 2,598.
+     - ``test_line_impedance_near_50_ohm``, ``test_port_impedances_near_50_ohm`` and
+       ``test_pulse_matches_s21_ifft`` in ``tests/test_channel.py``.
+   * - 18
+     - CI failed on a 2.0 GHz machine. The lane at ff passed its 40 minute time-out, with the
+       tt lane at 8.9 CPU s a bit.
+     - high
+     - The lane deck saves only what it writes, runs KLU with a node tolerance of 10 uV and
+       sends 158 bits. The tt lane went from 12.2 to 3.1 CPU s a bit on one shared machine with
+       no figure moved. Time-outs are at least twice the measured times.
+     - The CPU sum that ``.ci/run`` prints, recorded in the README.

@@ -23,6 +23,11 @@ Bench: ``python3 -m rx.channel`` and ``tests/test_channel.py``.
   defined, so a length sweep always used the first values. They are now read at call time.
 - ``set wr_vecnames off`` still sets the variable in ngspice, so wrdata wrote a header row. Our
   decks leave it unset.
+- The 20 cm line's impedance was 170 ohm at 10 MHz and 76 ohm at 500 MHz. The channel is now a
+  3.2 m 50 ohm stripline whose loss is fitted with the delay taken out. A first fit with matched
+  RLGC sections kept 50 ohm at each section but left a reflection of 0.31 at 2 GHz from the
+  lumped image impedance. Constant-resistance bridged-T sections are 50 ohm at every frequency.
+
 
 Logic
 -----
@@ -33,6 +38,29 @@ Logic
   integers. It now accepts any integer type and rejects bool and float.
 - Verilator flagged the window logic's valid output as unused at the top. It now gates the
   error counter.
+- The window rule moved an unlisted window ending on e4 by 4, onto the closing edge of a lone
+  bit that ISI had pulled about 1.1 samples early. The next lone bit four bits later then showed
+  e3 only and was read as 0, in 30 of 180 cases. Such a window now moves by 5.
+- The drifting lone-bit test compared the RTL with the model only, so it passed while the model
+  lost 9 and 20 bits at +2000 and -2000 ppm. Window tests now compare with the sent bits.
+- dsw's stage 2 ran the carry chain, the count and the shift in one cycle, 13.66 ns against
+  8 ns in the unsized estimate (``flow/estimate.sh dsw``). Our first pipelines then failed on
+  fanout, with a binary carry decoding into 101 gates (-2.35 ns). Each stage now joins tables
+  with one select, and the carry is one-hot.
+- Three copies of the one-hot carry, meant to share its fanout, were merged by Yosys because they
+  hold the same value. We dropped them and keep a fanout of 54.
+- An unknown carry, once the carry itself fell back, still gave one unknown count, which froze
+  the packer's fill at X. dsw's last stage now gives an empty group for an impossible count. An
+  X guard in the packer cost up to 6 ns of slack, so it was not kept.
+- The loop reported lock as soon as tracking began, even with fine at a rail and the ring far
+  off, so a ring that could not reach 500 MHz went on to calibrate (logic bench
+  ``frequency_time_out``). Lock is now set only on a tracking window inside the dead band.
+- With reset high from time 0, Icarus saw no edge and the clk_word domain stayed unknown in the
+  training harness. The benches raise reset from 0.
+- Tracking makes one fine step a window, so ramps at 10 ppm/us left the ring 3,865 and
+  7,195 ppm off in the logic bench. The bench's ramps run at 3 ppm/us, and the loop's reach of
+  about 8 ppm/us is recorded.
+
 
 Retimer and measurements
 ------------------------
@@ -67,6 +95,16 @@ Bench: ``python3 -m rx.sampler`` at tt, ss and ff.
 - In an ngspice control block ``>`` redirects output, so a comparison needs ``gt``.
 - An ideal ramp clock source takes back the charge it delivered, so clock energy read near zero.
   The bench reports the delivered charge times vdd.
+- The sampler kept about 6 mV of its last decision at tt (8.5 mV at ff), from an incomplete
+  reset by W=1 pfets in the 1 ns reset phase, so single bisections snapped to their own search
+  points (sampler bench). The reset pfets are W=3, leaving 2.25 to 3.75 mV, and the bench
+  searches the trip point after a 0 and after a 1 and reports the worse.
+- The resolution time at ss was 304 ps against a budget of 300 ps. The SR latch's keepers are
+  W=1 and its nfet stacks W=3, giving 276 ps.
+- Three trims with fewer devices were built to cut the lane's cost. One inverter a bit made the
+  range depend on what drives trim[k], because varactor kickback moves a weakly held node.
+  Minimum-size varactor units gave steps of 6 to 7 mV near mid-code. The trim is unchanged.
+
 
 Clock
 -----
@@ -84,6 +122,20 @@ Bench: ``python3 -m rx.ring`` at tt, ss and ff.
   steps (5.33 % at ff).
 - ngspice's control commands reject bracketed node names, so ``v(ph[0])`` fails. Bench nodes have
   plain names, and the subcircuit ports keep their buses.
+- The review's ring reached only 544 MHz at ss with 4 fF of wire a phase. The band ladder now
+  spans 2.26:1 and the ring's devices are twice as wide. Doubling only the ring's inverters made
+  it slower (396 against 491 MHz at 45 uA, ss, 10 fF).
+- Band switches of one minimum width, carrying up to 92 units, put band 8 below band 7 (28.3
+  against 29.1 uA). Switches now scale with the units they carry.
+- DAC switches at L=0.15 sent every operating point of the code sweep at -40 C into gmin
+  stepping, about 49 minutes a table. At L=0.18 the sweep needs none.
+- ``set ngbehavior=hsa`` made each operating point take about 28 Newton steps. The ring bench
+  writes its own .spiceinit without it, and results agree within 4 ppm.
+- Phase spacing read from 8 ns caught a ring still settling at ss and -40 C. It is now read at
+  the end of a 48 ns run. The ring's halves never lock at that crossed corner
+  (``ring_cold_slow`` in ``signoff/pending``).
+- A ``.option`` line placed before a deck's title line is ignored.
+
 
 Front end
 ---------
@@ -102,6 +154,14 @@ Bench: ``python3 -m rx.frontend`` at tt, ss and ff.
   30 settling bits, and corner checks use capacitors in place of the samplers.
 - A DC-coupled drive into the channel aborted with "timestep too small", because the source's
   0 V level fought the 1.25 V vcm. The bench transmitter is AC-coupled, as the architecture has.
+- With the kit's resistor corners the CTLE's swing reached 699 mVppd at ss and its boost fell to
+  12.9 dB at ff, because a fixed tail current into poly loads makes the gain follow the resistor.
+  The tails now take a current set by a res_high_po resistor, the loads are about 490 ohm and the
+  degeneration 1.01 pF, giving 568 mVppd at ss and 13.55 dB at ff.
+- The front-end eye at ss stopped on "timestep too small" at the branch of the ideal enable
+  sources. en and cal_en are now driven through 1 kohm. ngspice then writes some time points
+  twice, and the bench drops a repeat only when its values agree.
+
 
 Lane
 ----
@@ -121,3 +181,24 @@ Bench: ``python3 -m rx.lane lane`` at tt, and short cuts of its deck.
 - The model header swapped only the legacy resistor and capacitor files at ss and ff, so the
   kit's poly resistors and MIM capacitors stayed typical. It now includes the high and low
   parameter files, as signoff's header does.
+- The deck saved every node. Saving only the 15 vectors it writes cut 3 % (lane short deck, tt).
+- With the default node tolerance of 1 uV the lane needed 7.8 Newton iterations a time point,
+  most of its cost. A tolerance of 10 uV and the KLU solver cut the short deck from 388 to
+  135 CPU s with the ring within 21 ppm and every crossing within 1.5 ps. With the old RLGC
+  ladder the same settings made the lane slower (34,414 against 19,844 iterations), so they
+  hold only with the fitted channel.
+- BSIM4 bypass cut 19 % but moved the ring by +29,200 ppm, and a 50 ps largest step moved it by
+  -2,430 ppm and cost more in rejected points. Neither was taken.
+
+Model
+-----
+
+Bench: ``python3 -m rx.model`` at tt, ss and ff.
+
+- The first step-response deck loaded the CTLE with ten drawn samplers and ran for more than 6
+  CPU minutes. The samplers' input load is now measured by one .ac and carried as capacitance.
+- The first step source rested at -1 while the coupling held the pads at the termination's
+  level, which pushed the pads 0.3 V above it. The source now settles 20 ns before the step.
+- An AC value printed by ngspice as "-1.12e-13,0.0" (real and imaginary parts) was read as one
+  float and stopped the lane bench inside the model. The sampler load is now read as its real
+  part, and a value missing from the log fails.
