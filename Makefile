@@ -5,9 +5,18 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 RTL := $(wildcard rtl/*.sv)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all netlist rtl test lane signoff check plots clean
+.PHONY: all deps netlist rtl test lane signoff check plots estimate tolerance clean
 
 all: netlist rtl
+
+# PYTHON PACKAGES
+# Every entry point installs what the project imports, so a fresh machine needs no other step.
+deps: build/deps.ok
+
+build/deps.ok: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # NETLISTS
 # Several xschem runs at once need undo in memory, and a HOME with .xschem in it.
@@ -33,15 +42,15 @@ build/rtl/lint.ok: $(RTL)
 	touch $@
 
 # TESTS
-test: netlist rtl
+test: deps netlist rtl
 	$(PYTHON) -m pytest -q tests
 
 # LANE
-lane: netlist rtl
+lane: deps netlist rtl
 	signoff sim signoff/rx.toml lane --corner tt
 
 # SIGN-OFF
-signoff: netlist rtl
+signoff: deps netlist rtl
 	signoff run signoff/rx.toml
 
 check: test signoff
@@ -50,9 +59,24 @@ check: test signoff
 
 # The eye comes from the last make lane, whose run folder signoff keeps.
 LANE_RUN := build/signoff/rx.sim.lane/spec/lane/tt
-plots: netlist
+plots: deps netlist
 	$(PYTHON) -m rx.channel --plot doc/channel_loss.png
 	$(PYTHON) -m rx.plot eye $(LANE_RUN) doc/eye_tt.png
+	$(PYTHON) -m rx.ring --plot doc/ring_codes.png
+	$(PYTHON) -m rx.model --training-plot doc/training.png
+
+# LONG RUNS
+# Not part of CI. Their output is kept in build/ and recorded in the README, failures too.
+estimate: rtl
+	flow/estimate.sh dsw
+	flow/estimate.sh packer
+
+tolerance: deps netlist
+	@mkdir -p build/tolerance
+	$(PYTHON) -m rx.tolerance frequency > build/tolerance/frequency.txt 2>&1; \
+		status=$$?; cat build/tolerance/frequency.txt; exit $$status
+	$(PYTHON) -m rx.tolerance jitter > build/tolerance/jitter.txt 2>&1; \
+		status=$$?; cat build/tolerance/jitter.txt; exit $$status
 
 clean:
 	rm -rf build
