@@ -24,6 +24,7 @@ module fll (
   localparam logic signed [16:0] DEAD_BAND = 17'sd2;
   localparam logic [3:0]  START_BAND       = 4'd8;
   localparam logic [8:0]  MID_FINE         = 9'd256;
+  localparam logic [12:0] FINE_FULL_SCALE  = 13'd3584;   // fine LSB is 1/3584 of the band current
 
   // GRAY COUNTER ON CLK_WORD
   logic [15:0] word_count;
@@ -69,6 +70,62 @@ module fll (
   assign error      = $signed({1'b0, measured}) - $signed({4'b0, window});
   assign error_size = error[16] ? 17'(-error) : 17'(error);
   assign slow       = error[16] || (error == '0);
+
+  // BAND MOVE
+  // units(b) / units(b + 1) upward and units(b) / units(b - 1) downward, 16 fractional bits,
+  // from the ring DAC's band ladder
+  function automatic logic [16:0] move_ratio(input logic up, input logic [3:0] from);
+    case ({up, from})
+      {1'b1, 4'd0}: move_ratio = 17'd61854;
+      {1'b1, 4'd1}: move_ratio = 17'd62050;
+      {1'b1, 4'd2}: move_ratio = 17'd62226;
+      {1'b1, 4'd3}: move_ratio = 17'd61791;
+      {1'b1, 4'd4}: move_ratio = 17'd61994;
+      {1'b1, 4'd5}: move_ratio = 17'd62175;
+      {1'b1, 4'd6}: move_ratio = 17'd62339;
+      {1'b1, 4'd7}: move_ratio = 17'd62007;
+      {1'b1, 4'd8}: move_ratio = 17'd61961;
+      {1'b1, 4'd9}: move_ratio = 17'd62146;
+      {1'b1, 4'd10}: move_ratio = 17'd62313;
+      {1'b1, 4'd11}: move_ratio = 17'd61884;
+      {1'b1, 4'd12}: move_ratio = 17'd61895;
+      {1'b1, 4'd13}: move_ratio = 17'd62087;
+      {1'b1, 4'd14}: move_ratio = 17'd62259;
+      {1'b0, 4'd1}: move_ratio = 17'd69437;
+      {1'b0, 4'd2}: move_ratio = 17'd69218;
+      {1'b0, 4'd3}: move_ratio = 17'd69022;
+      {1'b0, 4'd4}: move_ratio = 17'd69508;
+      {1'b0, 4'd5}: move_ratio = 17'd69281;
+      {1'b0, 4'd6}: move_ratio = 17'd69078;
+      {1'b0, 4'd7}: move_ratio = 17'd68897;
+      {1'b0, 4'd8}: move_ratio = 17'd69266;
+      {1'b0, 4'd9}: move_ratio = 17'd69317;
+      {1'b0, 4'd10}: move_ratio = 17'd69111;
+      {1'b0, 4'd11}: move_ratio = 17'd68926;
+      {1'b0, 4'd12}: move_ratio = 17'd69404;
+      {1'b0, 4'd13}: move_ratio = 17'd69391;
+      {1'b0, 4'd14}: move_ratio = 17'd69177;
+      {1'b0, 4'd15}: move_ratio = 17'd68985;
+      default: move_ratio = '0;
+    endcase
+  endfunction
+
+  // Fine code after a band move that keeps units(b) x (3584 + fine). It depends on band and fine
+  // alone, which hold for a whole window, so the product has the window's length to settle and
+  // is registered for the next window end. fine[8] picks the direction, since a move starts only
+  // at fine 511 (up) or 0 (down).
+  logic [28:0] move_product;
+  logic [12:0] move_scaled;
+  logic [8:0]  moved_fine;
+
+  assign move_product = 29'(move_ratio(fine[8], band)) * 29'(FINE_FULL_SCALE + 13'(fine));
+  assign move_scaled  = 13'((move_product + 29'd32768) >> 16);
+
+  always_ff @(posedge ref_clk or posedge rst)
+    if (rst)                                            moved_fine <= MID_FINE;
+    else if (move_scaled < FINE_FULL_SCALE)             moved_fine <= '0;
+    else if (move_scaled > FINE_FULL_SCALE + 13'd511)   moved_fine <= '1;
+    else                                                moved_fine <= 9'(move_scaled - FINE_FULL_SCALE);
 
   // SEARCH AND TRACKING
   logic [3:0]  bit_index;
@@ -188,30 +245,20 @@ module fll (
         end
 
         // Lock is the first tracking window inside the dead band. At a fine rail the band moves
-        // by one and fine is searched again around mid-code.
+        // by one and fine jumps to the code of equal DAC current, and tracking goes on.
         TRACK: begin
           if (error < DEAD_BAND && error > -DEAD_BAND) locked <= 1'b1;
           if (error >= DEAD_BAND) begin
             if (fine != '0) fine <= fine - 9'd1;
             else if (band != '0) begin
-              band      <= band - 4'd1;
-              fine      <= MID_FINE;
-              state     <= FINE;
-              locked    <= 1'b0;
-              bit_index <= 4'd8;
-              window    <= FINE_HIGH_WINDOW;
-              timer     <= FINE_HIGH_WINDOW - 13'd1;
+              band <= band - 4'd1;
+              fine <= moved_fine;
             end
           end else if (error <= -DEAD_BAND) begin
             if (fine != '1) fine <= fine + 9'd1;
             else if (band != '1) begin
-              band      <= band + 4'd1;
-              fine      <= MID_FINE;
-              state     <= FINE;
-              locked    <= 1'b0;
-              bit_index <= 4'd8;
-              window    <= FINE_HIGH_WINDOW;
-              timer     <= FINE_HIGH_WINDOW - 13'd1;
+              band <= band + 4'd1;
+              fine <= moved_fine;
             end
           end
         end

@@ -2,6 +2,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from rx.ring_dac_sch import band_units
+
 # BRING-UP CONSTANTS
 REF_MHZ = 125.0
 BIAS_WAIT_US = 10
@@ -18,6 +20,9 @@ MID_FINE = 256
 BANDS = 16
 FINE_CODES = 512
 COUNT_MODULO = 1 << 16
+# The ring DAC's control current is units(band) x (1 + fine / FINE_FULL_SCALE) LSB currents.
+FINE_FULL_SCALE = 3584
+RATIO_BITS = 16
 # The count passes two flops into ref_clk, so a window's count is that of the clock two cycles earlier.
 SYNC_CYCLES = 2
 # The ring's frequency is taken again at every code change and every DRIFT_STEP_US.
@@ -45,6 +50,20 @@ def ref_period_fs(ref_mhz):
     if abs(period - round(period)) > 1e-6 or round(period) % 2:
         raise ValueError(f"ref_clk of {ref_mhz} MHz has no even period in femtoseconds")
     return round(period)
+
+
+# BAND MOVE
+def move_ratio(band, up):
+    """units(band) / units(band +- 1) with RATIO_BITS fractional bits, rounded, as in the RTL's table."""
+    other = band_units(band + 1 if up else band - 1)
+    return (2 * band_units(band) * (1 << RATIO_BITS) + other) // (2 * other)
+
+
+def moved_fine(band, fine, up):
+    """Fine code in the band above (up) or below that keeps units(band) x (FINE_FULL_SCALE + fine)."""
+    product = move_ratio(band, up) * (FINE_FULL_SCALE + fine)
+    scaled = (product + (1 << RATIO_BITS - 1)) >> RATIO_BITS
+    return min(max(scaled - FINE_FULL_SCALE, 0), FINE_CODES - 1)
 
 
 class RingClock:
@@ -126,16 +145,15 @@ class Loop:
 
         elif self.state == TRACK:
             # locked from the first window inside the dead band; at a fine rail, one band over
-            # and fine searched again
+            # at the fine code of equal DAC current, and tracking goes on
             if abs(error) < DEAD_BAND:
                 self.locked = True
             step = -1 if error >= DEAD_BAND else 1 if error <= -DEAD_BAND else 0
             if step and 0 <= self.fine + step < FINE_CODES:
                 self.fine += step
             elif step and 0 <= self.band + step < BANDS:
+                self.fine = moved_fine(self.band, self.fine, step > 0)
                 self.band += step
-                self.locked = False
-                self._start_fine()
 
 
 @dataclass

@@ -1,4 +1,6 @@
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -102,3 +104,75 @@ def test_tracking_follows_drift_with_the_right_sign():
 def test_negative_frequency_fails():
     with pytest.raises(ValueError):
         fll.simulate(lambda band, fine, t_us: -1.0, 50)
+
+
+# BAND MOVE
+UNITS = [168, 178, 188, 198, 210, 222, 234, 246, 260, 275, 290, 305, 323, 342, 361, 380]
+
+
+def dac_table(band_of_500, fine_of_500, exponent=0.8):
+    current = np.array(UNITS)[:, None] * (3584 + np.arange(512))[None, :]
+    return 500.0 * (current / current[band_of_500, fine_of_500]) ** exponent
+
+
+def test_band_ladder_is_the_dac_ladder():
+    assert [fll.band_units(band) for band in range(16)] == UNITS
+
+
+def test_move_ratios_match_the_rtl_table():
+    source = (Path(__file__).resolve().parent.parent / "rtl" / "fll.sv").read_text()
+    entries = re.findall(r"\{1'b([01]), 4'd(\d+)\}: move_ratio = 17'd(\d+);", source)
+    table = {(up == "1", int(band)): int(ratio) for up, band, ratio in entries}
+    assert len(table) == 30
+    for band in range(16):
+        if band < 15:
+            assert table[True, band] == fll.move_ratio(band, True)
+        if band > 0:
+            assert table[False, band] == fll.move_ratio(band, False)
+    # 275 / 290 and 290 / 275 with 16 fractional bits
+    assert fll.move_ratio(9, True) == 62146 and fll.move_ratio(10, False) == 69111
+
+
+def test_moved_fine_keeps_the_dac_current():
+    # 275 x 4095 / 290 - 3584 = 299.2 and 290 x 3584 / 275 - 3584 = 195.5
+    assert fll.moved_fine(9, 511, True) == 299
+    assert fll.moved_fine(10, 0, False) == 196
+    assert fll.moved_fine(0, 511, True) == 281 and fll.moved_fine(1, 0, False) == 213
+    # half a code, and 4095 x 2^-17 for the ratio's rounding
+    tolerance = 0.5 + 4095 / 2 ** 17
+    for band in range(15):
+        for fine in range(512):
+            up = fll.moved_fine(band, fine, True)
+            down = fll.moved_fine(band + 1, fine, False)
+            before_up = UNITS[band] * (3584 + fine)
+            before_down = UNITS[band + 1] * (3584 + fine)
+            if 0 < up < 511:
+                assert abs(UNITS[band + 1] * (3584 + up) - before_up) <= tolerance * UNITS[band + 1]
+            if 0 < down < 511:
+                assert abs(UNITS[band] * (3584 + down) - before_down) <= tolerance * UNITS[band]
+    # past the rails the code clamps
+    assert fll.moved_fine(0, 0, True) == 0
+    assert fll.moved_fine(15, 511, False) == 511
+
+
+@pytest.mark.parametrize("drift, band, rail", [(-0.035, 10, 511), (0.035, 8, 0)])
+def test_band_move_keeps_tracking(drift, band, rail):
+    values = dac_table(9, 355 if drift < 0 else 155)
+
+    def ramped(b, f, t_us):
+        share = min(max((t_us - 300) / 7000, 0.0), 1.0)
+        return float(values[b, f]) * (1 + drift * share)
+
+    trace = fll.simulate(ramped, 7700)
+    lock = trace.lock_us()
+    after = trace.time_us > lock
+    assert trace.band[trace.time_us < 300][-1] == 9 and trace.band[-1] == band
+    assert np.all(trace.state[after] == fll.TRACK) and np.all(trace.locked[after])
+    moved = np.flatnonzero(np.diff(trace.band))[-1]
+    assert trace.fine[moved] == rail
+    assert trace.fine[moved + 1] == fll.moved_fine(9, rail, drift < 0)
+    at = trace.time_us[moved]
+    step = ramped(band, trace.fine[moved + 1], at) / ramped(9, rail, at) - 1
+    assert abs(step) < 120e-6
+    assert np.all(np.abs(trace.ring_mhz[after] / 500 - 1) < 1000e-6)
+    assert np.all(np.abs(trace.ring_mhz[trace.time_us > 7500] / 500 - 1) < 600e-6)

@@ -1,5 +1,7 @@
 import numpy as np
 
+from rx.ring_dac_sch import band_units
+
 # Stand-in ring curves until the ring bench's measured tables exist. Bands are a constant ratio
 # apart, and fine steps are 270 ppm on average with a seeded DNL of +-30 % (largest 351 ppm).
 
@@ -41,6 +43,14 @@ def near_below(band=9, spacing=0.055, seed=6):
 def step_above(band=6, spacing=0.055, seed=7):
     """500 MHz 0.95 band step above f(band, 256), so the band above is nearer."""
     return table(band, 0.95, spacing, seed)
+
+
+# DAC LADDER
+def dac_table(band_of_500, fine_of_500, exponent=0.8):
+    """(16, 512) table in MHz from the ring DAC's current units(band) x (3584 + fine), with the
+    ring's frequency a power of that current and 500 MHz at (band_of_500, fine_of_500)."""
+    current = np.array([band_units(band) for band in range(16)])[:, None] * (3584 + np.arange(512))[None, :]
+    return 500.0 * (current / current[band_of_500, fine_of_500]) ** exponent
 
 
 def lookup(values):

@@ -158,20 +158,37 @@ async def tracking_temperature_ramp(dut):
     await ramp(dut, TEMPERATURE_DRIFT)
 
 
+# BAND MOVE
+# The stand-in ring follows the DAC's current, so the fine code of equal current in the next band
+# gives the same frequency. At 5 ppm/us the loop lags the drift by about 800 ppm, which is why the
+# excursion limit sits above the tracking aim. A fine search after the move would cost 2 %.
+MOVE_RATE_PPM_PER_US = 5.0
+MOVE_STEP_PPM = 120         # half a fine LSB of band 10, 112 ppm of frequency, and rounding
+MOVE_EXCURSION_PPM = 1000
+
+
 @cocotb.test()
 async def band_moves_at_fine_rail(dut):
-    """A drift of -4.5 % at 8 ppm/us runs fine into its top rail: the loop moves one band up,
-    searches fine again and tracks within 600 ppm once the drift stops."""
-    values = curves.table(9, 0.49, 0.055, 8)
-    start_us, length_us = 300.0, 5600.0
-    frequency = curves.ramp(values, start_us, length_us, -0.045)
+    """A drift of -3.5 % runs fine into its top rail in band 9: the loop moves to band 10 at fine
+    299, the code of equal DAC current, and goes on tracking without a search."""
+    values = curves.dac_table(9, 355)
+    start_us, total = 300.0, -0.035
+    length_us = abs(total) * 1e6 / MOVE_RATE_PPM_PER_US
+    frequency = curves.ramp(values, start_us, length_us, total)
     windows, model, trace = await run_loop(dut, frequency, start_us + length_us + 400, drift=True)
     check_match(dut, windows, model)
     before = trace.time_us < start_us
-    assert trace.band[-1] == trace.band[before][-1] + 1
+    assert trace.band[before][-1] == 9 and trace.band[-1] == 10, f"bands {trace.band[before][-1]} to {trace.band[-1]}"
     moved = np.flatnonzero(np.diff(trace.band))[-1]
-    searching = trace.state[moved + 1:] == fll.FINE
+    # 275 x (3584 + 511) / 290 - 3584 = 299.2
+    assert trace.fine[moved] == 511 and trace.fine[moved + 1] == 299, \
+        f"fine {trace.fine[moved]} to {trace.fine[moved + 1]}"
+    after_lock = trace.time_us > trace.lock_us()
+    assert np.all(trace.state[after_lock] == fll.TRACK) and np.all(trace.locked[after_lock])
+    at = trace.time_us[moved]
+    step = abs(frequency(10, 299, at) / frequency(9, 511, at) - 1) * 1e6
     excursion = np.abs(trace.ring_mhz[moved + 1:] / TARGET_MHZ - 1).max() * 1e6
-    dut._log.info(f"band move at {trace.time_us[moved]:.0f} us, fine searched again over "
-                  f"{searching.sum()} windows, largest error then {excursion:.0f} ppm")
+    dut._log.info(f"band move at {at:.0f} us, ring step {step:.0f} ppm, largest error after it {excursion:.0f} ppm")
+    assert step < MOVE_STEP_PPM
+    assert excursion < MOVE_EXCURSION_PPM
     check_lock(dut, trace, start_us + length_us + 200)
