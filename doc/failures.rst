@@ -57,6 +57,11 @@ Logic
   ``frequency_time_out``). Lock is now set only on a tracking window inside the dead band.
 - With reset high from time 0, Icarus saw no edge and the clk_word domain stayed unknown in the
   training harness. The benches raise reset from 0.
+- At a fine rail the loop moved one band and searched fine again from mid-code, so the ring was
+  up to 2.4 % off for about 210 us. The model's temperature ramp after lock left 600 ppm by
+  20,063 ppm at tt (model bench). The loop now sets fine at once to the code of equal DAC
+  current from the band ladder's unit ratios, which gives 898 ppm. The schematic's band ratios
+  are 520 to 680 ppm below the unit ratios, which is what remains (``fll_drift``).
 - Tracking makes one fine step a window, so ramps at 10 ppm/us left the ring 3,865 and
   7,195 ppm off in the logic bench. The bench's ramps run at 3 ppm/us, and the loop's reach of
   about 8 ppm/us is recorded.

@@ -9,70 +9,178 @@ The receiver never locks a clock to the data. A free-running ring at 500 MHz giv
 sample a bit with the dynamic sampling window method ("The Design and Simulation of
 Single-bit-data Blind Oversampling Data-recovery Circuit for USB2.0 Interface", section 3 and
 table 1). Each window of five samples yields zero, one or two bits, so the lane needs no lock
-time and no add/drop FIFO.
+time and no add/drop FIFO. A frequency loop holds the ring at 500 MHz against a 125 MHz
+reference, and bring-up trains the loop and the samplers' offset trims by itself.
 
 ```
- bench                      rx_lane (transistors)                                    rx_digital_path (RTL)
+ bench                      rx_lane (transistors)                                    rx_digital (RTL)
  PRBS7, 50 ohm -> channel -> rx_term -> ctle (2 stages) -> 10 x sampler -> retimer -> deser 1:2:2 -> dsw -> packer -> word[15:0], valid
  0.8 Vppd         14 dB     ESD, 2x50 ohm  about 15 dB       StrongARM, trim   2 steps     clk_r = phase 0, clk_word = clk_r / 4
-                                                                 ^ 10 phases
+                                                                 ^ 10 phases             fll (clk_word against ref_clk) -> band, fine
                   bias (iref 20 uA) -> ring_dac (band 4 bits, fine 9 bits) -> ring (5 stages) -> 20 x clkbuf
+                                                                                          offset_cal -> trim[59:0], cal_en
+                                                                                          bringup, prbs_check, regs (APB on ref_clk)
 ```
 
 ## Results
 
-All figures come from schematic netlists (no block is drawn or extracted yet). The lane figures
-are those of the lane bench in the last clean-clone run of `.ci/run`, whose
-`signoff run signoff/rx.toml` ran `python3 -m rx.lane lane` at each corner and ended in SIGNOFF
-OPEN. Corners are tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff
-(1.89 V, -40 °C, low). The lane sends a preamble of 21 bits, the 127-bit PRBS7 and 24 tail bits
-at +1000 ppm from nominal, 172 bits simulated in all. A run this short proves no low error rate.
+All transistor figures come from schematic netlists, with junction areas and estimated wire
+loads. No block is drawn or extracted yet. Model figures are estimates. Corners are tt (1.80 V,
+27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low).
+
+The figures below come from the clean-clone run of `.ci/run` recorded at the end of this page,
+whose `signoff run signoff/rx.toml` ran every bench at each corner and ended in SIGNOFF OPEN.
+
+### Lane (lane bench, transistors)
+
+The transmitter sends a preamble of 13 bits, the 127-bit PRBS7 and 18 tail bits at +1000 ppm,
+158 bits simulated in all. The codes come from the fll and offset_cal RTL trained on the model at
+the same corner. A run this short proves no low error rate.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | errors in the PRBS7 block | 0 | 0 | 0 | 0 |
 | bits compared | 127 | 127 | 127 | at least 127 |
-| flagged windows | 0 | 0 | 0 | |
-| eye width at the sampler inputs (UI) | 0.925 | 0.883 | 0.957 | at least 0.55 at ss |
-| energy (pJ/bit) | 8.19 | 7.61 | 8.85 | at most 32 at tt (stretch 18) |
-| ring band and fine codes | 12, 199 | 13, 295 | 11, 202 | |
-| ring frequency in the lane (MHz) | 499.56 | 499.55 | 499.56 | |
-| effective offset of the data (ppm) | +1882 | +1909 | +1891 | |
-| CTLE common mode in calibration (V) | 1.483 | 1.341 | 1.618 | |
-| sampler trim code | 31 | 30 | 31 | |
-| CPU seconds a simulated bit | 4.3 | 5.8 | 6.4 | budget about 1 |
+| flagged windows | 0 | 2 | 0 | |
+| band and fine codes from the logic | 5, 316 | 5, 315 | 4, 339 | |
+| sampler trim codes from the logic | 31 on all ten | 31 on all ten | 31 on all ten | |
+| ring frequency in the lane (MHz) | 499.882 | 499.834 | 499.920 | |
+| ring error against 500 MHz (ppm) | 237 | 332 | 159 | |
+| effective offset of the data (ppm) | +1237 | +1333 | +1159 | |
+| eye width at the sampler inputs (UI) | 0.911 | 0.842 | 0.955 | at least 0.55 at ss |
+| eye width of the model, same stimulus (UI) | 0.915 | 0.850 | 0.955 | |
+| eye agreement (%) | 0.46 | 0.96 | 0.01 | at most 20 |
+| energy (pJ/bit) | 8.87 | 7.58 | 10.54 | at most 32 at tt (stretch 18) |
+| CPU seconds a simulated bit | 3.07 | 3.03 | 3.60 | budget about 1 |
 
 - The energy covers the CTLE, samplers and trim, ring and DAC, clock buffers, retimer and bias,
   from the lane's supply and the 20 uA reference over the PRBS7 block.
-- The effective offset is larger than the +1000 ppm sent, because the ring runs about 900 ppm
-  slower in the lane than on the code that the search found on the ring alone.
-- The row prbs_corners asks for the extracted ring. The ring is not drawn yet, so the lane at ss
-  and ff still runs its schematic, and that part stays open in `signoff/pending`.
-- The CPU cost is over its budget of about one second a bit and is listed as open.
+- The flagged windows at ss fall before the first bit reaches the samplers, where their inputs
+  sit at zero differential.
+- prbs_corners asks for the extracted ring. The ring is not drawn yet, so the lane at ss and ff
+  runs its schematic with a wire estimate, and the drawn ring stays open in `signoff/pending`.
+
+### Ring (ring bench, transistors)
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| lowest frequency over all codes (MHz) | 364.8 | 372.6 | 375.9 | at most 450 |
+| highest frequency over all codes (MHz) | 788.0 | 749.4 | 855.0 | at least 550 |
+| largest gap from 450 to 550 MHz (ppm) | 220 | 203 | 235 | at most 400 |
+| largest fine step, worst of 8 mismatch samples (ppm) | 316 | 279 | 355 | at most 400 |
+| mean fine step near 500 MHz, no mismatch (ppm) | 213 | 193 | 227 | |
+| fine codes where the DAC current falls, top band and samples | 0 | 0 | 0 | |
+| largest band step (%) | 5.20 | 4.87 | 5.42 | |
+| smallest and largest phase spacing at 500 MHz (ps) | 196.9, 205.0 | 197.1, 205.2 | 198.0, 203.6 | 175 to 225 |
+| CPU seconds | 387 | 373 | 491 | |
+
+The mismatch samples are seeds 101 to 108, over every fine code of the bands that reach 500 MHz.
+With 10 fF of wire a phase in place of the lane's 4 fF, the range at ss is 311.5 to 633.6 MHz and
+500 MHz sits at band 11 (`RING_WIRE_FF=10 python3 -m rx.ring --short --corner ss`, run once
+outside CI).
+
+### Sampler (sampler bench, transistors, 24 fixed-seed mismatch samples at tt)
+
+| Figure | Least | Greatest | Limit |
+|---|---|---|---|
+| residual offset after trim (mV) | 1.375 | 6.875 (seed 8) | at most 12 |
+| hysteresis (mV) | 2.25 | 3.75 | |
+| trim code found | 26 | 36 | |
+| resolution time for 10 mV (ps) | 210.8 | 213.6 | |
+
+### Model (model bench, estimates)
+
+Every figure here is an estimate from the model, with 0.03 UI rms Gaussian jitter on the data
+edges and channel ISI assumed, no noise and no sampler mismatch. The model reads the front end's
+step response, the sampler and the ring as measured at the same corner.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| acquisition from cold (us) | 157.5 | 157.5 | 157.5 | at most 500 |
+| errors at +2000 ppm in 1,000,060 bits | 0 | 0 | 0 | 0 |
+| errors at -2000 ppm in 1,000,060 bits | 0 | 0 | 0 | 0 |
+| flagged windows at +2000 and -2000 ppm | 15, 5 | 1004, 629 | 0, 0 | |
+| smallest sampling margin (UI) | 0.163 | 0.112 | 0.255 | |
+| largest ring error after lock, supply ramp at 1.8 V/s (ppm) | 347 | 330 | 751 | |
+| largest ring error after lock, temperature ramp of 165 °C in 100 ms (ppm) | 898 | 1002 | 802 | |
+| CPU seconds | 471 | 514 | 519 | |
+
+At a fine rail the loop moves one band and sets fine to the code of equal DAC current. The
+schematic's band ratios are 520 to 680 ppm below the ratios of unit counts that the loop uses,
+so the ring leaves 600 ppm after a move on the ramps. This is listed as open (fll_drift).
+
+### Logic
+
+| Figure | Value | Limit |
+|---|---|---|
+| logic bench failures (`python3 -m rx.logic`, 29 cocotb tests) | 0 | 0 |
+| outputs unknown after reset (`python3 -m rx.reset`) | 0 | 0 |
+
+The logic bench runs the loop on stand-in ring curves, not yet on the ring bench's tables.
 
 ![eye at the sampler inputs, tt](doc/eye_tt.png)
 
-The eye is the differential CTLE output over the PRBS7 block of the tt lane run. The channel
-has 14 dB of loss at 500 MHz between 50 ohm ports, with 200 fF at each end.
+The eye is the differential CTLE output over the PRBS7 block of a tt lane run.
 
 ![channel loss](doc/channel_loss.png)
 
-Block figures from each block's own bench (schematic):
+The channel stands for a 3.2 m, 50 ohm board trace (skin effect, a causal dielectric with a loss
+tangent of 0.02, 200 fF of pad and ESD capacitance at each end) with 14 dB of loss at 500 MHz
+between 50 ohm ports. Its loss, with the delay taken out, is fitted by three constant-resistance
+bridged-T sections ahead of a 1 ns ideal line, 126 elements in all. The deck is 50 ohm at both
+ends within 1 % up to 2 GHz. The line's own 21 ns of delay is not simulated, because a blind
+receiver does not see it.
+
+![ring frequency against code at tt, ss and ff](doc/ring_codes.png)
+
+![frequency loop from cold at tt](doc/training.png)
+
+The training trace is the loop's bit-exact model (rx/fll.py) on the ring table that the model
+bench measured at tt.
+
+### Block benches
+
+Figures from each block's own bench, schematic, at the corner's calibration common mode.
 
 | Block | Figure | tt | ss | ff |
 |---|---|---|---|---|
-| CTLE (`python3 -m rx.frontend --eye --load capacitors`) | boost DC to 500 MHz (dB) | 15.0 | 14.7 | 15.7 |
-| | output swing (mVppd) | 479 | 461 | 557 |
-| | supply current (mA) | 2.30 | 2.28 | 2.33 |
-| sampler (`python3 -m rx.sampler`) | trim step (mV) | 2.63 | 2.15 | 2.98 |
-| | trim range (mV) | -82 to +84 | -68 to +69 | -92 to +92 |
-| | clock to settled output for 10 mV (ps) | 231 | 307 | 177 |
+| CTLE (`python3 -m rx.frontend --eye --load capacitors`) | boost DC to 500 MHz (dB) | 15.45 | 16.81 | 13.55 |
+| | output swing (mVppd) | 432 | 568 | 316 |
+| | supply current (mA) | 2.29 | 1.86 | 2.87 |
+| | output common mode (V) | 1.517 | 1.442 | 1.590 |
+| termination (`python3 -m rx.frontend`) | differential (ohm) | 99.97 | 117.8 | 84.5 |
+| sampler (rx.sampler's trip-point and resolution measures, no mismatch) | mean trim step, codes 16 to 48 (mV) | 3.26 | 2.81 | 3.45 |
+| | trim range (mV) | -104 to +104 | -88 to +90 | -110 to +112 |
+| | resolution time for 10 mV (ps) | 211.4 | 276.0 | 171.1 |
+| | hysteresis (mV) | 3.25 | 1.25 | 5.0 |
 | retime_ff (`python3 -m rx.retime`) | clock to q, rising and falling (ps) | 104, 149 | 134, 189 | 84, 124 |
-| ring with wire estimate (`rx.ring`) | range over all codes (MHz) | to 593 | to 544 | 292 to 630 |
 
-The CTLE and sampler rows at ss and ff were run before the model header took the kit's resistor
-and capacitor corners. With them, the CTLE's swing at ss and its boost at ff move out of their
-budgets (listed as ctle_corners in `signoff/pending`).
+These include the kit's resistor and capacitor corners. The CTLE's tails take a current set by a
+poly resistor, so its gain no longer follows the resistor corner. The termination does, and is
+listed as open. The retime_ff row was run before the resistor and capacitor corners were in the
+header, and retime_ff has no resistor or capacitor.
+
+### Crossed corners
+
+Each block's shortest bench was run once outside CI at the crossings that the specification's
+ranges allow. The locked corners stay as they are, and each miss is listed in `signoff/pending`.
+
+| Block and figure | ss, 1.71 V, -40 °C, passives high | ff, 1.71 V, 125 °C, passives low | ss, 1.71 V, 125 °C, passives low | ff, 1.89 V, -40 °C, passives high | Budget |
+|---|---|---|---|---|---|
+| ring range (MHz) | 309 to 667 | 421 to 869 (miss) | 372.6 to 749.4 | 375.9 to 855.0 | 380 to 650 |
+| ring phase spacing (ps) | 169.8, 235.1 (miss) | 198.7, 203.1 | 197.1, 205.2 | 198.0, 203.6 | 175 to 225 |
+| CTLE boost (dB) | 17.46 (miss) | 12.79 (miss) | 12.52 (miss) | 18.55 (miss) | 15 +-2 |
+| CTLE swing (mVppd) | 611 (miss) | 254 (miss) | 253 (miss) | 747 (miss) | 300 to 600 |
+| CTLE output common mode (V) | 1.459 | 1.446 | 1.450 | 1.585 | at least 1.2 |
+| termination (ohm) | 111.0 | 89.6 | 89.3 | 111.4 | |
+| sampler trim range (mV) | -91 to +92 | -98 to +100 | -88 to +92 | -110 to +112 | +-60 |
+| sampler resolution time (ps) | 252.0 | 228.8 | 275.7 | 171.1 | 300 |
+| retime_ff clock to q, rising and falling (ps) | 128, 195 | 101, 142 | 134, 189 | 84, 124 | 250 |
+
+The ring has no kit resistor or capacitor in its path, so the passives do not move it. At ff and
+125 °C its lowest code is inside the 450 MHz limit but above the 380 MHz budget. At ss and
+-40 °C the ring's two halves do not lock, and the spacing drifts apart over 40 ns. The CTLE's boost rests on the degeneration's RC zero,
+which moves with the passives independently of the process, so holding it needs a boost trim.
 
 ## Ports of rx_lane
 
@@ -92,25 +200,110 @@ budgets (listed as ctle_corners in `signoff/pending`).
 bias_en is a port that the plan did not have. The plan's single enable released the ring before
 its starving DAC had settled (see `doc/failures.rst`).
 
+## The clock
+
+The ring is five pseudo-differential current-starved stages, and ring_dac sets its starving
+current. The band current is a ladder of 169 nA nfet units that follows a geometric one, 28.5 to
+64.4 uA (2.26:1) with every step at most 6.1 % of current. Fine adds a current proportional to
+the band's, 1/3584 of it a code, so the step in ppm is the same in every band. fine[4:0] are
+binary and fine[8:5] are fifteen unary segments of 32 units, so no carry changes more than 63
+units. Every switch is an nfet at the source of its units with a full-swing gate, so no switch
+limits a unit's current. ring_dac has 108 devices, written into `xschem/ring_dac.sch` by
+`python3 -m rx.ring_dac_sch`, which holds the reasons for the sizes.
+
+The ring bench measures the DAC's current at all 8192 codes by operating point, the ring's
+frequency on a few transients along that current, and the phase spacing at the 500 MHz code with
+the lane's loads. It runs eight fixed-seed mismatch samples of ring_dac (seeds 101 to 108) over
+every fine code of the bands that reach 500 MHz.
+
+## The logic
+
+rx_digital holds all of the receiver's logic: the data path (deser, dsw, packer), the frequency
+loop (fll), offset calibration (offset_cal), bring-up, a PRBS checker and an APB-lite register
+block. After enable, bring-up raises bias_en, waits 10 us, releases the ring with en and starts
+the loop. The loop searches the band nearest 500 MHz with fine at mid-code, then fine by binary
+search, and then tracks by single fine steps. Calibration then opens the CTLE's first stage
+(cal_en) and searches each sampler's trim on the majority of 16 decisions. A loop time-out, a
+calibration time-out or any sampler whose search ends at a rail stops bring-up in its error
+state, whose cause and cal_fail flags STATUS reports.
+
+| Step | Windows | Time (us) |
+|---|---|---|
+| bias wait | | 10 |
+| band search | 4 x 1024 | 32.8 |
+| fine search | 5 x 2048, 4 x 4096 | 213.0 |
+| first tracking window (lock) | 1 x 4096 | 32.8 |
+| total to lock | | 288.6 |
+
+These times are from the RTL in the logic bench on a stand-in ring curve. The model's
+acquisition figure counts until the ring stays within 600 ppm, which comes earlier than the lock
+flag.
+
+dsw computes every slot's decision for every start phase, then joins the slot tables in pairs,
+quads and the whole group, one 6:1 select a stage. The carry from group to group is one-hot, and
+its loop is one AND-OR of six. An unknown or illegal carry restarts at phase 0. The data path's
+latency is about 11.5 clk_word cycles (92 ns). An unsized Yosys and OpenSTA estimate at
+ss_100C_1v60 and 8 ns (`make estimate`) gives a worst slack of +1.84 ns, the carry loop at
+4.80 ns, and 1052 flip-flops in 55,865 um2 of cells. The placed flow has not been run.
+
+### Ports of rx_digital
+
+| Port | Direction | Clock | Function |
+|---|---|---|---|
+| ref_clk | in | | 125 MHz reference |
+| reset | in | async | active high, released through a synchroniser in each domain |
+| psel, penable, pwrite, paddr[7:0], pwdata[31:0] | in | ref_clk | APB-lite |
+| prdata[31:0], pready, pslverr | out | ref_clk | prdata is 0 unless psel, pready is always 1, pslverr flags an unmapped address |
+| clk_r, d[9:0] | in | clk_r | ring phase 0 and retimed samples, d[k] from sampler k |
+| band[3:0], fine[8:0] | out | ref_clk | ring codes, from the loop or the override |
+| trim[59:0] | out | clk_word | sampler k in trim[6k+5:6k] |
+| cal_en, bias_en, en | out | ref_clk | bring-up controls to the lane |
+| clk_word, word[15:0], valid | out | clk_word | clk_r / 4, and the recovered bits with the first in word[0] |
+
+### Registers
+
+| Address | Name | Fields |
+|---|---|---|
+| 0x00 | CONTROL (read and write) | [0] enable, [1] restart (write 1), [4] prbs_enable, [5] prbs_select, [8] band override, [9] fine override, [10] trim override |
+| 0x04 | STATUS | [2:0] state (idle, bias, fll, cal, run, error), [4] locked, [9:8] cause (none, fll time-out, cal time-out, cal failed), [25:16] cal_fail |
+| 0x08 | CODES | [3:0] band, [16:8] fine as driven to the lane |
+| 0x0C | OVERRIDE_CODES (read and write) | same layout as CODES |
+| 0x10, 0x14 | TRIM_LOW, TRIM_HIGH | samplers 0 to 4 and 5 to 9 |
+| 0x18, 0x1C | OVERRIDE_TRIM_LOW, OVERRIDE_TRIM_HIGH (read and write) | same layout |
+| 0x20 | WINDOW_ERRORS | flagged windows of the data path |
+| 0x24 | PRBS_ERRORS | PRBS error count |
+| 0x28 | FLL_COUNT | [15:0] last count, [18:16] loop state |
+
+The loop's Gray count reaches ref_clk through two flip-flops. Calibration start and the PRBS
+controls reach clk_word through two flip-flops each. The calibration result with the trims and
+both error counts reach ref_clk by handshake.
+
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice,
-xschem, Icarus Verilog, Verilator and the SKY130 kit under `$PDK_ROOT`. Only a run whose last
-line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that
-failed is on the list of open items in `signoff/pending`, which CI prints.
+xschem, Icarus Verilog, Verilator, Yosys, OpenSTA and the SKY130 kit under `$PDK_ROOT`. Only a run
+whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that
+everything that failed is on the list of open items in `signoff/pending`, which CI prints.
 
-Python packages are in `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb).
+Python packages are in `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb). Every make
+target that runs Python installs them first.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make lane` | netlists the leaves and runs the whole transistor lane at tt through `signoff sim signoff/rx.toml lane --corner tt`, printing its figures |
-| `make check` | builds everything from source, runs the unit tests and `signoff run signoff/rx.toml`; `.ci/run` calls it |
+| `make check` | installs the Python packages, builds everything from source, runs the unit tests and `signoff run signoff/rx.toml`. `.ci/run` calls it |
+| `make lane` | installs the Python packages, netlists the leaves and runs the lane bench at tt through `signoff sim signoff/rx.toml lane --corner tt` |
 | `make netlist` | netlists every xschem leaf into `build/netlist/` |
-| `make rtl` | lints the RTL in Verilator and compiles it in Icarus |
+| `make rtl` | lints the RTL in Verilator and compiles both tops in Icarus |
 | `make test` | the unit tests alone (`pytest tests`) |
-| `make plots` | the channel loss plot |
+| `make plots` | channel loss, lane eye, ring codes and training plots |
+| `make estimate` | the unsized timing estimate of dsw and packer |
+| `make tolerance` | the model's frequency-offset and jitter tolerance sweeps (long, not in CI) |
+| `python3 -m rx.logic [module]` | the logic bench, or one of its cocotb modules |
+| `python3 -m rx.reset` | the reset test of rx_digital in Icarus |
+| `python3 -m rx.ring --short --corner NAME` | the ring's range and spacing at one corner, crossed corners included |
+| `python3 -m rx.channel --write bench/channel.spice` | regenerates the channel deck |
 
 ## Layout of the repository
 
@@ -118,35 +311,68 @@ Python packages are in `requirements.txt` (numpy, scipy, matplotlib, pytest, coc
 |---|---|
 | `xschem/` | leaf cells: rx_term, bias, ctle_stage, sampler, ring, ring_dac, clkbuf, retime_ff |
 | `spice/` | hand-written parents, ctle and rx_lane, with their wire estimates |
-| `bench/` | the channel and the stand-in CTLE of the behavioural lane |
-| `rtl/` | deser, dsw, packer and their top, rx_digital_path |
+| `rtl/` | deser, dsw, packer, rx_digital_path, fll, offset_cal, bringup, prbs_check, regs, their synchronisers and the top rx_digital |
+| `bench/` | the channel, the stand-in CTLE of the behavioural lane, and the cocotb logic bench in `bench/logic/` |
+| `flow/` | the timing estimate |
 | `rx/` | the Python model, the lane script, the block benches and the measurements |
 | `tests/` | unit tests, with our own inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `doc/` | design review, design failures and plots |
 
-## The lane script
+## The benches
 
-`python3 -m rx.lane model|lane` serves the two benches of `signoff/rx.toml`. At the corner that
-signoff gives it, it reads the leaves through `$SIGNOFF_NETLIST` and the models through
-`$SIGNOFF_HEADER`, then measures the blocks it needs.
+| Bench | Command | What it runs |
+|---|---|---|
+| ring | `python3 -m rx.ring` | range, gap, fine step over mismatch samples and phase spacing of bias, ring_dac, ring and clock buffers |
+| sampler | `python3 -m rx.sampler bench` | one mismatch sample: offset calibration as offset_cal runs it at the calibration common mode, then the trip point after a 0 and after a 1, and the resolution time |
+| model | `python3 -m rx.model` | the blocks that the model reads, then the loop from cold and along supply and temperature ramps, and 10^6 bits at +2000 and -2000 ppm |
+| lane | `python3 -m rx.lane lane` | the model's steps, the fll and offset_cal RTL trained on the model, then the whole transistor lane on those codes |
+| logic | `python3 -m rx.logic` | every cocotb module in `bench/logic/` around the model |
+| reset | `python3 -m rx.reset` | rx_digital in Icarus after reset, with d unknown at first |
 
-- The ring's band and fine codes come from a search on the ring's simulated frequency: the band
-  nearest 500 MHz at fine 256, then a binary search of fine. The frequency loop (fll) is not
-  built yet, and it will replace this search.
-- The sampler trim comes from the same six-step search that offset calibration will run, on one
-  sampler with zero differential input. All ten samplers get that code, since the bench has no
-  mismatch.
+The lane bench runs the model without its ramps, then `rx.train.train` brings the fll and
+offset_cal RTL up in Icarus on the model's ring table and sampler offsets. The ring starts from
+its enable, the transmitter sends a preamble of 13 bits, the 127-bit PRBS7 and 18 tail bits at
++1000 ppm through the channel, and the retimed d[9:0] is sampled on each rising edge of clk_r and
+fed to the data path RTL in Icarus. The recovered bits are aligned with those sent and compared.
+The script prints the ring's error against 500 MHz and the model eye's agreement with the lane's,
+and exits non-zero on a missing module, figure or netlist, a failed calibration, a failed
+simulation or a garbled waveform file.
 
-The model bench stops there. The lane bench then simulates the whole transistor lane: the ring
-starts from its enable, the transmitter sends a preamble and the 127-bit PRBS7 at +1000 ppm
-through the channel, and the retimed d[9:0] is sampled on each rising edge of clk_r and fed to
-the RTL in Icarus. The recovered bits are aligned with those sent and compared. The script exits
-non-zero on a missing netlist, a failed simulation or a garbled waveform file.
+The model samples the channel and CTLE step response on the ten measured phases with the
+trimmed offsets, with 0.03 UI rms Gaussian jitter on every data edge, recovers the bits by the
+window rule and compares them with those sent. It has no noise and no sampler mismatch. 10^6
+bits prove no low error rate.
+
+## Lane cost
+
+The lane holds 1,210 BSIM4 devices, 440 of them in the samplers' trim path, and its cost is
+device evaluation. We measured each change on the first 40 ns of the tt lane deck, on one
+machine shared with other runs, so only rows run at the same time compare.
+
+| Change | CPU s, 40 ns deck | Effect on the figures | Taken |
+|---|---|---|---|
+| save only the 15 vectors written | 400 to 388 | none | yes |
+| node tolerance 1 uV to 10 uV | 388 to 175 | ring -28 ppm, crossings within 0.4 ps | yes |
+| KLU in place of Sparse | 388 to 293 | ring -17 ppm, crossings within 1.4 ps | yes |
+| both of these | 388 to 135 | ring -21 ppm, energy +0.01 %, crossings within 1.5 ps | yes |
+| preamble 21 to 13 bits, tail 24 to 18 bits | 172 to 158 bits | 0 errors in 127 bits | yes |
+| BSIM4 bypass | 428 to 348 | ring +29,200 ppm | no |
+| largest step 20 ps to 50 ps | 388 to 421 | ring -2,430 ppm, more rejected points | no |
+| abstol 1e-10 | 388 to 396 | none | no |
+
+The whole tt lane went from 2100 to 487 CPU s (12.2 to 3.1 CPU s a simulated bit) on the same
+machine, with the same errors, eye, energy and ring frequency. The node tolerance and KLU help
+only with the fitted channel: with the old RLGC ladder they made the lane slower.
 
 ## Continuous integration
 
-`.ci/run` installs the Python packages, makes `$HOME/.xschem` and calls `make check`. The last
-clean-clone run with an empty HOME took 1267 s of wall time on 8 cores. The unit tests took 49 s
-(188 passed), and `signoff run` took the rest, with the lane at ff (about 21 minutes) as the
-longest bench. signoff runs the six bench runs (two benches at three corners) at once.
+`.ci/run` checks the tools, installs the Python packages, makes `$HOME/.xschem` and calls
+`make check`. At its end it prints the wall time and the CPU time of every process it waited for.
+
+The last clean-clone run with an empty HOME took 1095 s of wall time and 102.6 CPU minutes on 8
+cores and exited 0. The unit tests took 66 s (408 passed, 1 listed miss), and `signoff run
+signoff/rx.toml` ended in SIGNOFF OPEN with 19 of 23 rows met and only the four flow rows failing,
+each listed in `signoff/pending`. signoff runs every bench at every corner at once, and the
+sampler bench's 24 samples at tt. The longest benches are the lane (the model's steps, then a
+transient of 8 to 9.5 CPU minutes a corner) and the model (about 8.5 CPU minutes a corner). Each bench's time-out is at least twice what it took here.
