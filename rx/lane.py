@@ -41,21 +41,12 @@ class LaneError(RuntimeError):
     pass
 
 
-def say(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
+say = spice.say
+check_cells = spice.check_leaves
 
 
 def run_folder():
-    if os.environ.get("SIGNOFF_DIR"):
-        return Path(os.environ["SIGNOFF_DIR"])
-    return ROOT / "build" / "lane" / spice.corner_name()
-
-
-def check_cells(netlist):
-    missing = [cell for cell in spice.LEAVES if f".subckt {cell} " not in netlist.lower()]
-    if missing:
-        raise spice.SimulationError("leaf netlists missing: " + ", ".join(missing)
-                                    + " (run make netlist)")
+    return spice.run_folder("lane")
 
 
 def parents():

@@ -59,20 +59,11 @@ class ModelError(RuntimeError):
     pass
 
 
-def say(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
+say = spice.say
 
 
 def run_folder():
-    if os.environ.get("SIGNOFF_DIR"):
-        return Path(os.environ["SIGNOFF_DIR"])
-    return ROOT / "build" / "model" / spice.corner_name()
-
-
-def check_cells(netlist):
-    missing = [cell for cell in spice.LEAVES if f".subckt {cell} " not in netlist.lower()]
-    if missing:
-        raise spice.SimulationError("leaf netlists missing: " + ", ".join(missing) + " (run make netlist)")
+    return spice.run_folder("model")
 
 
 # CHANNEL AND CTLE STEP RESPONSE
@@ -380,7 +371,7 @@ def run(folder, corner=None, bits=BITS, ramps=True, report=say):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd, temp = spice.supply(), spice.temperature()
-    check_cells(spice.netlist_text())
+    spice.check_leaves(spice.netlist_text())
     figures = {}
 
     def keep(name, value):

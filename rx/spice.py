@@ -73,6 +73,24 @@ def netlist_text():
     return "\n".join(text)
 
 
+def say(name, value):
+    """Print a figure as signoff reads it."""
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def run_folder(bench):
+    """signoff's run folder when it runs us, else one of our own for the bench and corner."""
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"])
+    return ROOT / "build" / bench / corner_name()
+
+
+def check_leaves(netlist):
+    missing = [cell for cell in LEAVES if f".subckt {cell} " not in netlist.lower()]
+    if missing:
+        raise SimulationError("leaf netlists missing: " + ", ".join(missing) + " (run make netlist)")
+
+
 def run(deck, folder, name="run", timeout=1800):
     """Run one ngspice deck in batch mode in its own folder; return the log text."""
     folder = Path(folder)

@@ -70,6 +70,31 @@ def recover(samples, start=0, prev=0, end=None):
     return bits, errors
 
 
+class LostBitsError(ValueError):
+    pass
+
+
+def bits_text(bits):
+    return "".join(map(str, bits))
+
+
+def sent_bits_followed(sent, got, head=2, tail=3):
+    """Sent bits found in order in the recovered ones, from head on and but for the last tail.
+
+    Any bit lost, added or wrong raises LostBitsError."""
+    want, have = bits_text(sent[head:]), bits_text(got)
+    offset = have.find(want[:32])
+    if offset < 0:
+        raise LostBitsError("the first sent bits are not in the recovered bits")
+    checked = min(len(want), len(have) - offset)
+    if checked < len(want) - tail:
+        raise LostBitsError(f"recovered bits end {len(want) - checked} bits early")
+    mismatch = next((i for i in range(checked) if have[offset + i] != want[i]), None)
+    if mismatch is not None:
+        raise LostBitsError(f"recovered bits depart from the sent bits at sent bit {head + mismatch}")
+    return checked
+
+
 # STREAM GENERATOR
 def random_bits(count, seed):
     return [int(b) for b in np.random.default_rng(seed).integers(0, 2, count)]

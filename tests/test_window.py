@@ -30,17 +30,7 @@ def assert_same(samples, result):
     return expected
 
 
-def assert_sent(sent, got, head=2, tail=3):
-    """The sent bits from head on, but for the last tail, appear in the recovered bits in
-    order with no bit lost, added or wrong."""
-    want, have = text(sent[head:]), text(got)
-    offset = have.find(want[:32])
-    assert offset >= 0, "the first sent bits are not in the recovered bits"
-    checked = min(len(want), len(have) - offset)
-    assert checked >= len(want) - tail, f"recovered bits end {len(want) - checked} bits early"
-    mismatch = next((i for i in range(checked) if have[offset + i] != want[i]), None)
-    assert mismatch is None, f"recovered bits depart from the sent bits at sent bit {head + mismatch}"
-    return checked
+assert_sent = window.sent_bits_followed
 
 
 def pad_words(samples, level=0, multiple=SAMPLES_PER_GROUP):
@@ -508,3 +498,22 @@ def test_collect_checks_counts():
         rtl.collect(words_in, "END 0000\n")
     with pytest.raises(rtl.RtlError, match="err_count"):
         rtl.collect(words_in, "W 1 ffff 1 08 01\nW 0 0000 1 08 00\nEND 0000\n")
+
+
+# SENT BITS CHECK
+def test_sent_bits_followed_counts_and_catches():
+    sent = window.random_bits(80, seed=5)
+    got = [1, 0, 1] + sent[2:]
+    assert window.sent_bits_followed(sent, got) == 78
+    assert window.sent_bits_followed(sent, got[:-3]) == 75
+    with pytest.raises(window.LostBitsError, match="end 4 bits early"):
+        window.sent_bits_followed(sent, got[:-4])
+    lost = got[:50] + got[51:]
+    with pytest.raises(window.LostBitsError, match="depart"):
+        window.sent_bits_followed(sent, lost)
+    wrong = list(got)
+    wrong[60] ^= 1
+    with pytest.raises(window.LostBitsError, match="at sent bit 59"):
+        window.sent_bits_followed(sent, wrong)
+    with pytest.raises(window.LostBitsError, match="first sent bits"):
+        window.sent_bits_followed(sent, [0] * 80)

@@ -95,17 +95,7 @@ class Bench:
 
 
 # CHECKS
-def check_sent(sent, got, head=2, tail=3):
-    """The sent bits from head on, but for the last tail, follow in the recovered bits with
-    no bit lost, added or wrong. Returns the number of sent bits checked."""
-    want, have = text(sent[head:]), text(got)
-    offset = have.find(want[:32])
-    assert offset >= 0, "the first sent bits are not in the recovered bits"
-    checked = min(len(want), len(have) - offset)
-    assert checked >= len(want) - tail, f"recovered bits end {len(want) - checked} bits early"
-    mismatch = next((i for i in range(checked) if have[offset + i] != want[i]), None)
-    assert mismatch is None, f"recovered bits depart from the sent bits at sent bit {head + mismatch}"
-    return checked
+check_sent = window.sent_bits_followed
 
 
 def check_model(samples, got):
