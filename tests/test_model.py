@@ -6,8 +6,8 @@ import pytest
 from rx import fll, link, model, spice
 
 # STAND-IN RING
-# Bands 5.5 % apart, fine 270 ppm a code, 500 MHz inside band 9; the clock engineer's rx.ring
-# gives the measured table with the same shape.
+# Bands 5.5 % apart, fine 270 ppm a code, 500 MHz inside band 9. The ring bench's measured table
+# has the same shape.
 BAND_RATIO = 1.055
 FINE_PPM = 270e-6
 
