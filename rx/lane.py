@@ -213,19 +213,6 @@ MODEL_FIGURES = ("table_mhz", "offsets_mv", "trim_step_mv", "eye_width_ui")
 TRAIN_FIGURES = ("band", "fine", "trims", "cal_fail")
 
 
-def step(module, function):
-    """A step of another block's code; a module or function that is missing fails by name."""
-    try:
-        loaded = importlib.import_module(module)
-    except ModuleNotFoundError as error:
-        if error.name is not None and module.startswith(error.name):
-            raise LaneError(f"{module} is not built, so the lane has no codes to run on") from error
-        raise
-    if not callable(getattr(loaded, function, None)):
-        raise LaneError(f"{module} has no {function}()")
-    return getattr(loaded, function)
-
-
 def require(figures, names, source):
     if not isinstance(figures, dict):
         raise LaneError(f"{source} returned {type(figures).__name__}, not a dict of figures")
@@ -236,16 +223,10 @@ def require(figures, names, source):
 
 
 def failed_samplers(cal_fail):
-    """Indices of the samplers whose calibration failed, from a bit mask or a list of flags."""
-    if isinstance(cal_fail, (bool, np.bool_)):
-        raise LaneError(f"cal_fail must be a 10-bit mask or {SAMPLERS} flags, got {cal_fail!r}")
-    if isinstance(cal_fail, (int, np.integer)):
-        if not 0 <= cal_fail < 1 << SAMPLERS:
-            raise LaneError(f"cal_fail {cal_fail} is not a {SAMPLERS}-bit mask")
-        return [k for k in range(SAMPLERS) if (cal_fail >> k) & 1]
+    """Indices of the samplers whose calibration failed, from ten 0/1 flags."""
     flags = list(cal_fail) if isinstance(cal_fail, (list, tuple, np.ndarray)) else []
-    if len(flags) != SAMPLERS or any(flag not in (0, 1) for flag in flags):
-        raise LaneError(f"cal_fail must be a 10-bit mask or {SAMPLERS} flags, got {cal_fail!r}")
+    if len(flags) != SAMPLERS or any(isinstance(flag, (bool, np.bool_)) or flag not in (0, 1) for flag in flags):
+        raise LaneError(f"cal_fail must be {SAMPLERS} flags of 0 or 1, got {cal_fail!r}")
     return [k for k, flag in enumerate(flags) if flag]
 
 
@@ -262,13 +243,14 @@ def quietly(name, folder, function, *args):
 
 def codes_from_logic(folder):
     """The model's figures at this corner, then the fll and offset_cal RTL trained on them."""
-    run_model = step("rx.model", "run")
-    train = step("rx.train", "train")
+    # Looked up at run time, so that the tests can stand in for both.
+    model_bench = importlib.import_module("rx.model")
+    training = importlib.import_module("rx.train")
 
-    model = require(quietly("rx.model.run", folder / "model", functools.partial(run_model, ramps=False),
-                             folder / "model"),
+    model = require(quietly("rx.model.run", folder / "model", functools.partial(model_bench.run, ramps=False),
+                            folder / "model"),
                     MODEL_FIGURES, "rx.model.run")
-    trained = require(quietly("rx.train.train", folder / "train", train, model["table_mhz"],
+    trained = require(quietly("rx.train.train", folder / "train", training.train, model["table_mhz"],
                               model["offsets_mv"], model["trim_step_mv"], folder / "train"),
                       TRAIN_FIGURES, "rx.train.train")
     failed = failed_samplers(trained["cal_fail"])

@@ -231,27 +231,16 @@ def check_phases(phases, ring_mhz):
 def _ring():
     from rx import ring
 
-    missing = [name for name in ("current_to_frequency", "dac_currents", "log_interp", "find_code",
-                                 "phase_offsets_ps") if not hasattr(ring, name)]
+    missing = [name for name in ("frequency_table", "find_code", "phase_offsets_ps", "simulate", "period")
+               if not hasattr(ring, name)]
     if missing:
         raise ModelError("rx.ring lacks " + ", ".join(missing))
     return ring
 
 
 def ring_table(folder, vdd=None, temp=None):
-    """rx.ring's table (every band and fine code, MHz), its transients two at a time.
-
-    rx.ring.frequency_table runs three transients at once, one more than this bench may, so its
-    two steps are called here. The DAC currents come from the cache that current_to_frequency
-    fills, to avoid a second sweep of every code.
-    """
-    ring = _ring()
-    current, mhz = ring.current_to_frequency(folder, vdd=vdd, temp=temp, workers=MAX_RUNS)
-    if hasattr(ring, "_cached_currents"):
-        currents = ring._cached_currents(folder, None, vdd, temp)
-    else:
-        currents = ring.dac_currents(folder, vdd=vdd, temp=temp)
-    return check_table(ring.log_interp(currents, current, mhz))
+    """rx.ring's table (every band and fine code, MHz), its transients MAX_RUNS at a time."""
+    return check_table(_ring().frequency_table(folder, vdd=vdd, temp=temp, workers=MAX_RUNS))
 
 
 def measure_ring(folder):

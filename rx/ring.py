@@ -1,7 +1,6 @@
 import os
 import re
 import resource
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -145,26 +144,9 @@ def _cells(*names):
 
 
 def run(deck_text, folder, name):
-    """spice.run's checks with an init that leaves out HSPICE compatibility: the DAC's sweep
-    converges in about 17 Newton steps a point instead of 28 (results agree to 4 ppm)."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n")
-    (folder / f"{name}.sp").write_text(deck_text)
-    try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=1800)
-    except subprocess.TimeoutExpired as error:
-        raise spice.SimulationError(f"{folder / name}.sp: ngspice ran past 1800 s") from error
-    text = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(text)
-    fatal = [line for line in text.splitlines()
-             if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()
-             or "could not find a valid modelname" in line.lower() or "timestep too small" in line.lower()]
-    if result.returncode != 0 or fatal:
-        raise spice.SimulationError(f"{folder / name}.sp: ngspice failed (exit {result.returncode}): "
-                                    + "; ".join(fatal[:3]))
-    return text
+    """The DAC's sweep converges in about 17 Newton steps a point without HSPICE compatibility,
+    against 28 with it, and the results agree to 4 ppm."""
+    return spice.run(deck_text, folder, name, hspice=False)
 
 
 # DAC OPERATING POINTS
@@ -454,9 +436,9 @@ def current_to_frequency(folder, corner=None, vdd=None, temp=None, workers=3):
     return current, mhz
 
 
-def frequency_table(folder, corner=None, vdd=None, temp=None):
+def frequency_table(folder, corner=None, vdd=None, temp=None, workers=3):
     """Ring frequency in MHz at every band and fine code, shape (16, 512)."""
-    current, mhz = current_to_frequency(folder, corner, vdd, temp)
+    current, mhz = current_to_frequency(folder, corner, vdd, temp, workers)
     return log_interp(_cached_currents(folder, corner, vdd, temp), current, mhz)
 
 

@@ -91,11 +91,15 @@ def check_leaves(netlist):
         raise SimulationError("leaf netlists missing: " + ", ".join(missing) + " (run make netlist)")
 
 
-def run(deck, folder, name="run", timeout=1800):
-    """Run one ngspice deck in batch mode in its own folder; return the log text."""
+def run(deck, folder, name="run", timeout=1800, hspice=True):
+    """Run one ngspice deck in batch mode in its own folder; return the log text.
+
+    hspice=False leaves out HSPICE compatibility, which costs operating-point sweeps of many
+    codes about 28 Newton steps a point instead of 17."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+    init = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+    (folder / ".spiceinit").write_text(init + ("set ngbehavior=hsa\n" if hspice else ""))
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"

@@ -7,7 +7,7 @@ from rx import lane
 
 MODEL = {"band": 12, "fine": 199, "table_mhz": [[480.0, 520.0]] * 16, "offsets_mv": [1.0] * 10,
          "trim_step_mv": 2.6, "eye_width_ui": 0.88}
-TRAINED = {"band": 12, "fine": 201, "trims": [31, 30, 32, 31, 31, 33, 29, 31, 31, 32], "cal_fail": 0}
+TRAINED = {"band": 12, "fine": 201, "trims": [31, 30, 32, 31, 31, 33, 29, 31, 31, 32], "cal_fail": [0] * 10}
 
 
 @pytest.fixture
@@ -51,26 +51,6 @@ def test_main_refuses_the_old_model_mode(logic):
         lane.main("model")
 
 
-@pytest.mark.parametrize("name", ["rx.model", "rx.train"])
-def test_missing_module_fails_by_name(logic, monkeypatch, name):
-    monkeypatch.setitem(sys.modules, name, None)
-    with pytest.raises((lane.LaneError, ImportError), match=name.replace(".", r"\.")):
-        lane.main("lane")
-
-
-def test_module_not_built_fails_by_name(monkeypatch):
-    monkeypatch.delitem(sys.modules, "rx.nothing_here", raising=False)
-    with pytest.raises(lane.LaneError, match="rx.nothing_here is not built"):
-        lane.step("rx.nothing_here", "run")
-
-
-def test_missing_function_fails(logic):
-    _, model, _ = logic
-    del model.run
-    with pytest.raises(lane.LaneError, match="no run"):
-        lane.main("lane")
-
-
 @pytest.mark.parametrize("figure", ["table_mhz", "offsets_mv", "trim_step_mv", "eye_width_ui"])
 def test_missing_model_figure_fails(logic, figure):
     _, model, _ = logic
@@ -87,7 +67,7 @@ def test_missing_trained_figure_fails(logic, figure):
         lane.main("lane")
 
 
-@pytest.mark.parametrize("cal_fail, failed", [(1 << 3, "3"), ([0] * 9 + [1], "9"), (0b101, "0, 2")])
+@pytest.mark.parametrize("cal_fail, failed", [([0, 0, 0, 1] + [0] * 6, "3"), ([0] * 9 + [1], "9"), ([1, 0, 1] + [0] * 7, "0, 2")])
 def test_calibration_failure_stops_the_lane(logic, cal_fail, failed):
     calls, _, train = logic
     train.train = lambda *args: dict(TRAINED, cal_fail=cal_fail)
@@ -106,7 +86,7 @@ def test_garbled_model_eye_fails(logic, eye):
 
 # CODES
 def test_codes_pass_through():
-    codes = lane.check_codes({"band": 15, "fine": 511, "trims": [0] * 9 + [63], "cal_fail": 0})
+    codes = lane.check_codes({"band": 15, "fine": 511, "trims": [0] * 9 + [63], "cal_fail": [0] * 10})
     assert codes == {"band": 15, "fine": 511, "trims": [0] * 9 + [63]}
 
 
@@ -127,7 +107,7 @@ def test_garbled_codes_fail(codes):
         lane.check_codes(codes)
 
 
-@pytest.mark.parametrize("cal_fail", [1 << 10, -1, [0] * 9, [0] * 9 + [2], True, 0.0, "0", None])
+@pytest.mark.parametrize("cal_fail", [0, 1 << 3, [0] * 9, [0] * 9 + [2], [True] + [0] * 9, True, 0.0, "0", None])
 def test_garbled_cal_fail_fails(cal_fail):
     with pytest.raises(lane.LaneError):
         lane.failed_samplers(cal_fail)

@@ -48,8 +48,11 @@ def stand_in_ring(scale_per_volt=0.0, scale_per_degree=0.0, nominal=(1.8, 27.0))
         up = up[time[up] >= start]
         return (time[up[-1]] - time[up[0]]) / (up.size - 1)
 
-    return types.SimpleNamespace(dac_currents=dac_currents, current_to_frequency=current_to_frequency,
-                                 log_interp=log_interp, find_code=find_code, simulate=simulate,
+    def frequency_table(folder, vdd=None, temp=None, workers=3):
+        current, mhz = current_to_frequency(folder, vdd, temp, workers)
+        return log_interp(dac_currents(folder, vdd, temp), current, mhz)
+
+    return types.SimpleNamespace(frequency_table=frequency_table, find_code=find_code, simulate=simulate,
                                  period=period, T_SETTLE=8e-9,
                                  phase_offsets_ps=lambda folder, band, fine: np.arange(10) * 200.0)
 
