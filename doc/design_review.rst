@@ -113,7 +113,7 @@ for them when they were found.
      - medium
      - offset_cal always signals done. Any cal_fail bit then sends bring-up to its error state,
        with cal_fail[9:0] readable in regs. The logic bench runs that case.
-     - Logic bench ``calibration_fails``: samplers at +100 and -95 mV end in the error state
+     - Logic bench ``calibration_cannot_succeed``: samplers at +100 and -95 mV end in the error state
        with cal_fail read over APB.
 
 Third review
@@ -185,7 +185,8 @@ kept as a test or a bench figure.
      - Slot tables are joined in pairs, quads and the whole group, one select a stage. The
        loop is one AND-OR on a one-hot carry, and packing has two stages of its own. Worst
        slack +1.84 ns, loop 4.80 ns.
-     - ``flow/estimate.sh dsw`` and ``tests/test_estimate.py`` now. flow_setup later.
+     - ``make estimate`` (``flow/estimate.sh dsw``), run by hand, not in CI.
+       ``tests/test_estimate.py`` holds the script itself to a known answer. flow_setup later.
    * - 16
      - An unknown d for six words after reset froze carry_q at X for ever, and carry values 6
        and 7 indexed past the table.
@@ -193,7 +194,9 @@ kept as a test or a bench figure.
      - A checked one-hot carry restarts at phase 0 when it is unknown or illegal, and an
        unknown or impossible group count gives an empty group.
      - ``test_unknown_samples_after_reset``, logic bench ``unknown_samples_after_reset`` and
-       ``illegal_and_unknown_carry``, row reset_unknown.
+       ``illegal_and_unknown_carry``. Each fails with the fix undone. The reset test
+       (reset_unknown) does not: with the carry stuck at X the packer gives empty groups, so
+       every output stays defined while no word comes out.
    * - 17
      - The channel's Z0 magnitude was 170 ohm at 10 MHz, 101 ohm at 100 MHz and 76 ohm at
        500 MHz, because 14 dB had been put into 20 cm.

@@ -65,6 +65,16 @@ Logic
 - Tracking makes one fine step a window, so ramps at 10 ppm/us left the ring 3,865 and
   7,195 ppm off in the logic bench. The bench's ramps run at 3 ppm/us, and the loop's reach of
   about 8 ppm/us is recorded.
+- A Gray decode written as a loop made the loop's cocotb bench about three times slower in
+  Icarus (4.9 against 1.75 s for 500 us). The decode is now part-select reductions in a
+  generate block.
+- The trims read back over APB as 0 before the ring ran, because the handshake crossing had no
+  value until its first transfer. It now takes a reset value.
+- The lone-bit sweeps lost their last piece to the RTL runner, which counts only groups whose
+  next word exists. The tests now pad a group and a word.
+- The first test of the equal-current band move allowed 0.51 LSB, but the 16-bit fixed-point
+  ratio adds up to 0.03 code (band 4 at fine 218 gives 0.514). The bound is now 0.5 plus
+  4095 / 2^17.
 
 
 Retimer and measurements
@@ -109,6 +119,10 @@ Bench: ``python3 -m rx.sampler`` at tt, ss and ff.
 - Three trims with fewer devices were built to cut the lane's cost. One inverter a bit made the
   range depend on what drives trim[k], because varactor kickback moves a weakly held node.
   Minimum-size varactor units gave steps of 6 to 7 mV near mid-code. The trim is unchanged.
+- The offset measure's memory check compared the settling cycle just after a trim change with
+  the counted one, and failed at ss. The check now starts at the second step.
+- One ff run of the offset bench wrote a truncated number ("9.9498483985e") into its wave
+  file. The script failed as it should and a rerun was clean. The cause was not found.
 
 
 Clock

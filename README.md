@@ -112,8 +112,8 @@ so the ring leaves 600 ppm after a move on the ramps. This is listed as open (fl
 ### Tolerance (model, estimates)
 
 `make tolerance` runs the full frequency-offset and jitter tolerance sweeps, and no full run is
-recorded yet. One short run of the same sweeps in rx/tolerance.py was made at tt with 10^5 bits a
-point, on the ring frequency (500.02 MHz), phases and trimmed offset that the model bench
+recorded yet. One short run of the sweeps in rx/tolerance.py, called from a script that is not kept in the
+repository, was made at tt with 10^5 bits a point, on the ring frequency (500.02 MHz), phases and trimmed offset that the model bench
 measured, with 0.03 UI rms random jitter and channel ISI. 10^5 bits a point prove no low error
 rate.
 
@@ -136,7 +136,8 @@ The logic bench runs the loop on stand-in ring curves, not yet on the ring bench
 
 ![eye at the sampler inputs, tt](doc/eye_tt.png)
 
-The eye is the differential CTLE output over the PRBS7 block of a tt lane run.
+The eye is the differential CTLE output over the PRBS7 block of the tt lane (schematic) in the
+clean-clone CI run below, drawn by `python3 -m rx.plot eye`.
 
 ![channel loss](doc/channel_loss.png)
 
@@ -147,12 +148,17 @@ bridged-T sections ahead of a 1 ns ideal line, 126 elements in all. The deck is 
 ends within 1 % up to 2 GHz. The line's own 21 ns of delay is not simulated, because a blind
 receiver does not see it.
 
+The loss plot is drawn from the channel deck by `python3 -m rx.channel --plot`.
+
 ![ring frequency against code at tt, ss and ff](doc/ring_codes.png)
+
+The ring's curves come from `python3 -m rx.ring --plot` (schematic, with the lane's loads and
+wire estimate).
 
 ![frequency loop from cold at tt](doc/training.png)
 
-The training trace is the loop's bit-exact model (rx/fll.py) on the ring table that the model
-bench measured at tt.
+The training trace is the loop's bit-exact model (rx/fll.py) on the ring table measured at tt
+on the schematic, drawn by `python3 -m rx.model --training-plot doc/training.png`.
 
 ### Block benches
 
@@ -165,7 +171,7 @@ Figures from each block's own bench, schematic, at the corner's calibration comm
 | | supply current (mA) | 2.29 | 1.86 | 2.87 |
 | | output common mode (V) | 1.517 | 1.442 | 1.590 |
 | termination (`python3 -m rx.frontend`) | differential (ohm) | 99.97 | 117.8 | 84.5 |
-| sampler (rx.sampler's trip-point and resolution measures, no mismatch) | mean trim step, codes 16 to 48 (mV) | 3.26 | 2.81 | 3.45 |
+| sampler (rx.sampler's trip-point and resolution measures, no mismatch, called from a script not kept in the repository) | mean trim step, codes 16 to 48 (mV) | 3.26 | 2.81 | 3.45 |
 | | trim range (mV) | -104 to +104 | -88 to +90 | -110 to +112 |
 | | resolution time for 10 mV (ps) | 211.4 | 276.0 | 171.1 |
 | | hysteresis (mV) | 3.25 | 1.25 | 5.0 |
@@ -173,13 +179,15 @@ Figures from each block's own bench, schematic, at the corner's calibration comm
 
 These include the kit's resistor and capacitor corners. The CTLE's tails take a current set by a
 poly resistor, so its gain no longer follows the resistor corner. The termination does, and is
-listed as open. The retime_ff row was run before the resistor and capacitor corners were in the
-header, and retime_ff has no resistor or capacitor.
+listed as open. The retime_ff row comes from an earlier run of its bench, made before the resistor
+and capacitor corners were in the header. retime_ff has no resistor or capacitor.
 
 ### Crossed corners
 
 Each block's shortest bench was run once outside CI at the crossings that the specification's
-ranges allow. The locked corners stay as they are, and each miss is listed in `signoff/pending`.
+ranges allow, all on schematics. The ring's figures come from `python3 -m rx.ring --short
+--corner NAME`. The others come from a script that called rx.frontend's, rx.sampler's and
+rx.retime's measures at each crossing, which is not kept in the repository. The locked corners stay as they are, and each miss is listed in `signoff/pending`.
 
 | Block and figure | ss, 1.71 V, -40 °C, passives high | ff, 1.71 V, 125 °C, passives low | ss, 1.71 V, 125 °C, passives low | ff, 1.89 V, -40 °C, passives high | Budget |
 |---|---|---|---|---|---|
@@ -363,8 +371,9 @@ bits prove no low error rate.
 ## Lane cost
 
 The lane holds 1,210 BSIM4 devices, 440 of them in the samplers' trim path, and its cost is
-device evaluation. We measured each change on the first 40 ns of the tt lane deck, on one
-machine shared with other runs, so only rows run at the same time compare.
+device evaluation. We measured each change on the first 40 ns of the tt lane deck (schematic),
+on one machine shared with other runs, so only rows run at the same time compare. The scripts
+that cut and timed the deck are not kept in the repository.
 
 | Change | CPU s, 40 ns deck | Effect on the figures | Taken |
 |---|---|---|---|
