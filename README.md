@@ -51,7 +51,7 @@ the same corner. A run this short proves no low error rate.
 | eye width of the model, same stimulus (UI) | 0.915 | 0.850 | 0.955 | |
 | eye agreement (%) | 0.46 | 0.96 | 0.01 | at most 20 |
 | energy (pJ/bit) | 8.87 | 7.58 | 10.54 | at most 32 at tt (stretch 18) |
-| CPU seconds a simulated bit | 2.99 | 2.86 | 3.48 | budget about 1 |
+| CPU seconds a simulated bit | 2.73 | 2.53 | 3.05 | budget about 1 |
 
 - The energy covers the CTLE, samplers and trim, ring and DAC, clock buffers, retimer and bias,
   from the lane's supply and the 20 uA reference over the PRBS7 block.
@@ -72,7 +72,7 @@ the same corner. A run this short proves no low error rate.
 | fine codes where the DAC current falls, top band and samples | 0 | 0 | 0 | |
 | largest band step (%) | 5.20 | 4.87 | 5.42 | |
 | smallest and largest phase spacing at 500 MHz (ps) | 196.9, 205.0 | 197.1, 205.2 | 198.0, 203.6 | 175 to 225 |
-| CPU seconds | 425 | 425 | 534 | |
+| CPU seconds | 362 | 368 | 466 | |
 
 The mismatch samples are seeds 101 to 108, over every fine code of the bands that reach 500 MHz.
 With 10 fF of wire a phase in place of the lane's 4 fF, the range at ss is 311.5 to 633.6 MHz and
@@ -103,7 +103,7 @@ step response, the sampler and the ring as measured at the same corner.
 | smallest sampling margin (UI) | 0.163 | 0.112 | 0.255 | |
 | largest ring error after lock, supply ramp at 1.8 V/s (ppm) | 347 | 330 | 751 | |
 | largest ring error after lock, temperature ramp of 165 °C in 100 ms (ppm) | 898 | 1002 | 802 | |
-| CPU seconds | 465 | 472 | 483 | |
+| CPU seconds | 442 | 468 | 485 | |
 
 At a fine rail the loop moves one band and sets fine to the code of equal DAC current. The
 schematic's band ratios are 520 to 680 ppm below the ratios of unit counts that the loop uses,
@@ -395,8 +395,8 @@ only with the fitted channel: with the old RLGC ladder they made the lane slower
 `.ci/run` checks the tools, installs the Python packages, makes `$HOME/.xschem` and calls
 `make check`. At its end it prints the wall time and the CPU time of every process it waited for.
 
-The last clean-clone run with an empty HOME took 1133 s of wall time and 105.0 CPU minutes on 8
-cores and exited 0. The unit tests took 60 s (409 passed, 1 listed miss), and `signoff run
+The last clean-clone run with an empty HOME took 981 s of wall time and 93.8 CPU minutes on 8
+cores and exited 0. The unit tests took 55 s (406 passed, 1 listed miss), and `signoff run
 signoff/rx.toml` ended in SIGNOFF OPEN with 19 of 23 rows met and only the four flow rows failing,
 each listed in `signoff/pending`. signoff runs every bench at every corner at once, and the
 sampler bench's 24 samples at tt. The longest benches are the lane (the model's steps, then a
