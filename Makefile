@@ -60,10 +60,10 @@ check: test signoff
 # The eye comes from the last make lane, whose run folder signoff keeps.
 LANE_RUN := build/signoff/rx.sim.lane/spec/lane/tt
 plots: deps netlist
-	$(PYTHON) -m rx.channel --plot doc/channel_loss.png
+	$(PYTHON) -m rx.model.channel --plot doc/channel_loss.png
 	$(PYTHON) -m rx.plot eye $(LANE_RUN) doc/eye_tt.png
-	$(PYTHON) -m rx.ring --plot doc/ring_codes.png
-	$(PYTHON) -m rx.model --training-plot doc/training.png
+	$(PYTHON) -m rx.bench.ring --plot doc/ring_codes.png
+	$(PYTHON) -m rx.bench.model --training-plot doc/training.png
 
 # LONG RUNS
 # Not part of CI. Their output is kept in build/ and recorded in the README, failures too.
@@ -73,9 +73,9 @@ estimate: rtl
 
 tolerance: deps netlist
 	@mkdir -p build/tolerance
-	$(PYTHON) -m rx.tolerance frequency > build/tolerance/frequency.txt 2>&1; \
+	$(PYTHON) -m rx.bench.tolerance frequency > build/tolerance/frequency.txt 2>&1; \
 		status=$$?; cat build/tolerance/frequency.txt; exit $$status
-	$(PYTHON) -m rx.tolerance jitter > build/tolerance/jitter.txt 2>&1; \
+	$(PYTHON) -m rx.bench.tolerance jitter > build/tolerance/jitter.txt 2>&1; \
 		status=$$?; cat build/tolerance/jitter.txt; exit $$status
 
 clean:

@@ -1,5 +1,5 @@
 * channel: differential board trace, fitted loss and a T line
-* Written by python3 -m rx.channel --write bench/channel.spice; edit rx/channel.py, not this file.
+* Written by python3 -m rx.model.channel --write bench/channel.spice; edit rx/model/channel.py, not this file.
 *
 * Each line stands for 3.223 m of 50 ohm stripline, 0.1 mm wide in 18 um copper,
 * eps 4 and tan d 0.02 at 1 GHz (wideband Debye), |Z0| 52.1 ohm at 10 MHz and 50.6 ohm at 2 GHz,

@@ -141,7 +141,7 @@ kept as a test or a bench figure.
        wide. The range is 372.6 to 749.4 MHz at ss with the lane's estimate, and 311.5 to
        633.6 MHz with 10 fF a phase, where 500 MHz sits at band 11.
      - Ring bench rows tune_low and tune_high at every corner. ``RING_WIRE_FF=10 python3 -m
-       rx.ring --short --corner ss`` outside CI.
+       rx.bench.ring --short --corner ss`` outside CI.
    * - 11
      - At ss, band 13, the W=0.42 L=0.5 nfet switch of fine[8] carried at most 1.13 uA of the
        2.78 uA its bit needed. Current fell 4 % from fine 255 to 256, and 500 MHz was crossed

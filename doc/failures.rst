@@ -7,7 +7,7 @@ comes from a schematic simulation, in the bench named at the head of its section
 Channel
 -------
 
-Bench: ``python3 -m rx.channel`` and ``tests/test_channel.py``.
+Bench: ``python3 -m rx.model.channel`` and ``tests/test_channel.py``.
 
 - The first ladder (30 cm in 48 sections) was 1.5 dB off the continuous line at 2 GHz, because
   the error of a lumped ladder grows with the delay of each section. The line is now 20 cm in 56
@@ -88,7 +88,7 @@ Retimer and measurements
 Sampler
 -------
 
-Bench: ``python3 -m rx.sampler`` at tt, ss and ff.
+Bench: ``python3 -m rx.bench.sampler`` at tt, ss and ff.
 
 - The SR latch loaded the StrongARM outputs by an amount that depended on the held state, so the
   sampler repeated its last decision for inputs up to about 10 mV. The StrongARM outputs now
@@ -128,7 +128,7 @@ Bench: ``python3 -m rx.sampler`` at tt, ss and ff.
 Clock
 -----
 
-Bench: ``python3 -m rx.ring`` at tt, ss and ff.
+Bench: ``python3 -m rx.bench.ring`` at tt, ss and ff.
 
 - A strong latch (half the switch size) with narrow starve devices let the switches, not the
   starve current, set the delay. Frequency rose only as the 0.3 to 0.6 power of current and
@@ -159,7 +159,7 @@ Bench: ``python3 -m rx.ring`` at tt, ss and ff.
 Front end
 ---------
 
-Bench: ``python3 -m rx.frontend`` at tt, ss and ff.
+Bench: ``python3 -m rx.bench.frontend`` at tt, ss and ff.
 
 - The vcm divider gave 1.206 V instead of 1.25 V, because the heads and voltage coefficient of
   res_xhigh_po are not in a sheet-resistance estimate. The lower resistor is now 10.2 um long.
@@ -185,7 +185,7 @@ Bench: ``python3 -m rx.frontend`` at tt, ss and ff.
 Lane
 ----
 
-Bench: ``python3 -m rx.lane lane`` at tt, and short cuts of its deck.
+Bench: ``python3 -m rx.bench.lane lane`` at tt, and short cuts of its deck.
 
 - The first lane run had 5 ps as the largest time step and needed about 15 Newton iterations a
   point, so 1 ns took 36 CPU seconds. With the step left to the truncation error (20 ps at most)
@@ -212,7 +212,7 @@ Bench: ``python3 -m rx.lane lane`` at tt, and short cuts of its deck.
 Model
 -----
 
-Bench: ``python3 -m rx.model`` at tt, ss and ff.
+Bench: ``python3 -m rx.bench.model`` at tt, ss and ff.
 
 - The first step-response deck loaded the CTLE with ten drawn samplers and ran for more than 6
   CPU minutes. The samplers' input load is now measured by one .ac and carried as capacitance.

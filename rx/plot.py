@@ -32,7 +32,7 @@ def eye(lane_folder, path, ui, t_start, t_stop, title):
 
 def lane_eye(folder, path):
     """The eye of a lane run, over the PRBS7 block that the lane script sent."""
-    from rx import lane
+    from rx.bench import lane
 
     sent, _ = lane.transmission()
     eye(folder, path, sent.period, sent.prbs_start, sent.prbs_stop,

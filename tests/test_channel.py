@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from rx import channel, spice
+from rx import spice
+from rx.model import channel
 
 
 @pytest.fixture(scope="module")
@@ -23,7 +24,7 @@ def test_deck_matches_model():
     # Values are compared to 1e-5 so that a last-digit change in the fit is not a failure.
     deck = _tokens(channel.DECK.read_text())
     model = _tokens(channel.deck_text())
-    assert len(deck) == len(model), "run python3 -m rx.channel --write bench/channel.spice"
+    assert len(deck) == len(model), "run python3 -m rx.model.channel --write bench/channel.spice"
     for ours, theirs in zip(deck, model):
         try:
             assert float(ours) == pytest.approx(float(theirs), rel=1e-5)

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from rx import compare, tx
+from rx.measure import compare
+from rx.model import tx
 
 
 @pytest.fixture

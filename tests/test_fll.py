@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rx import fll
+from rx.model import fll
 
 
 def table(band_of_500, offset_in_steps, spacing=0.055, step_ppm=270.0):
@@ -18,6 +18,13 @@ def table(band_of_500, offset_in_steps, spacing=0.055, step_ppm=270.0):
 
 def lookup(values):
     return lambda band, fine, t_us: float(values[band, fine])
+
+
+def test_ring_period_of_500_mhz():
+    assert fll.period_fs(500.0) == 2_000_000
+    assert fll.period_fs(250.0) == 4_000_000
+    with pytest.raises(ValueError):
+        fll.period_fs(0.0)
 
 
 def test_word_period_of_500_mhz():

@@ -1,7 +1,9 @@
 import numpy as np
 import pytest
 
-from rx import frontend, spice
+from rx import spice
+from rx.bench import frontend
+from rx.measure.waveform import MeasureError
 
 UI = 1e-9
 
@@ -39,7 +41,7 @@ def test_response_loss_gives_negative_boost():
     (np.logspace(5, 10, 5), np.array([1, 1, 0, 1, 1])),
 ])
 def test_response_garbled_fails(freq, gain):
-    with pytest.raises(frontend.MeasurementError):
+    with pytest.raises(MeasureError):
         frontend.response_figures(freq, gain)
 
 
@@ -89,15 +91,15 @@ def test_eye_garbled_fails():
     time, diff = nrz(prbs_levels(), 0.3 * UI, 0.1 * UI)
     broken = diff.copy()
     broken[500] = np.nan
-    with pytest.raises(frontend.MeasurementError):
+    with pytest.raises(MeasureError):
         frontend.eye_figures(time, broken)
-    with pytest.raises(frontend.MeasurementError):
+    with pytest.raises(MeasureError):
         frontend.eye_figures(time[::-1], diff)
-    with pytest.raises(frontend.MeasurementError):
+    with pytest.raises(MeasureError):
         frontend.eye_figures(time[:5000], diff[:5000])
-    with pytest.raises(frontend.MeasurementError):
+    with pytest.raises(MeasureError):
         frontend.eye_figures(time, np.full_like(diff, 0.2))
-    with pytest.raises(frontend.MeasurementError):
+    with pytest.raises(MeasureError):
         frontend.eye_figures(time, diff[:-1])
 
 
@@ -135,8 +137,8 @@ def test_calibration_common_mode_needs_the_front_end_cells(tmp_path, monkeypatch
 def test_calibration_deck_raises_cal_en():
     normal, _ = frontend.front_end("tt", "", load="capacitors")
     calibration, _ = frontend.front_end("tt", "", load="capacitors", calibration=True)
-    assert "vcal cal_drive 0 0\n" in normal
-    assert "vcal cal_drive 0 {vdd}\n" in calibration
+    assert "rcal cal_en vss 1k\n" in normal and "rcal cal_en vdd" not in normal
+    assert "rcal cal_en vdd 1k\n" in calibration and "rcal cal_en vss" not in calibration
 
 
 def test_repeated_time_points():
@@ -145,9 +147,9 @@ def test_repeated_time_points():
     kept_time, kept = frontend.drop_repeated_points(time, values)
     assert list(kept_time) == [0.0, 1.0, 2.0]
     assert list(kept) == [0.1, 0.2, 0.3]
-    with pytest.raises(frontend.MeasurementError, match="repeated"):
+    with pytest.raises(MeasureError, match="repeated"):
         frontend.drop_repeated_points(time, np.array([0.1, 0.2, 0.2001, 0.2, 0.3]))
     # a time running backwards is left for eye_figures to refuse
     backwards, _ = frontend.drop_repeated_points(np.array([0.0, 2.0, 1.0]), np.zeros(3))
-    with pytest.raises(frontend.MeasurementError):
+    with pytest.raises(MeasureError):
         frontend.eye_figures(backwards, np.zeros(3))

@@ -1,6 +1,7 @@
 import pytest
 
-from rx import lane, spice
+from rx import spice
+from rx.bench import lane
 
 
 @pytest.mark.parametrize("ppm, phase", [(1000.0, 0.0), (-2000.0, 0.5)])

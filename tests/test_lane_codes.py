@@ -3,7 +3,7 @@ import types
 
 import pytest
 
-from rx import lane
+from rx.bench import lane
 
 MODEL = {"band": 12, "fine": 199, "table_mhz": [[480.0, 520.0]] * 16, "offsets_mv": [1.0] * 10,
          "trim_step_mv": 2.6, "eye_width_ui": 0.88}
@@ -12,10 +12,10 @@ TRAINED = {"band": 12, "fine": 201, "trims": [31, 30, 32, 31, 31, 33, 29, 31, 31
 
 @pytest.fixture
 def logic(monkeypatch, tmp_path):
-    """Stand-ins for rx.model and rx.train that record their calls, and a lane that records its codes."""
+    """Stand-ins for rx.bench.model and rx.bench.train that record their calls, and a lane that records its codes."""
     calls = {}
-    model = types.ModuleType("rx.model")
-    train = types.ModuleType("rx.train")
+    model = types.ModuleType("rx.bench.model")
+    train = types.ModuleType("rx.bench.train")
 
     def run(folder, ramps=True):
         calls["model"] = folder
@@ -27,8 +27,8 @@ def logic(monkeypatch, tmp_path):
         return dict(TRAINED)
 
     model.run, train.train = run, fit
-    monkeypatch.setitem(sys.modules, "rx.model", model)
-    monkeypatch.setitem(sys.modules, "rx.train", train)
+    monkeypatch.setitem(sys.modules, "rx.bench.model", model)
+    monkeypatch.setitem(sys.modules, "rx.bench.train", train)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(lane, "lane", lambda folder, codes, eye: calls.update(lane=(folder, codes, eye)))
     return calls, model, train
@@ -47,7 +47,7 @@ def test_main_runs_model_then_logic_then_lane(logic, tmp_path):
 
 
 def test_main_refuses_the_old_model_mode(logic):
-    with pytest.raises(lane.LaneError, match="rx.model"):
+    with pytest.raises(lane.LaneError, match="rx.bench.model"):
         lane.main("model")
 
 
@@ -55,7 +55,7 @@ def test_main_refuses_the_old_model_mode(logic):
 def test_missing_model_figure_fails(logic, figure):
     _, model, _ = logic
     model.run = lambda folder, ramps=True: {key: value for key, value in MODEL.items() if key != figure}
-    with pytest.raises(lane.LaneError, match=f"rx.model.run gave no {figure}"):
+    with pytest.raises(lane.LaneError, match=f"rx.bench.model.run gave no {figure}"):
         lane.main("lane")
 
 
@@ -63,7 +63,7 @@ def test_missing_model_figure_fails(logic, figure):
 def test_missing_trained_figure_fails(logic, figure):
     _, _, train = logic
     train.train = lambda *args: {key: value for key, value in TRAINED.items() if key != figure}
-    with pytest.raises(lane.LaneError, match=f"rx.train.train gave no {figure}"):
+    with pytest.raises(lane.LaneError, match=f"rx.bench.train.train gave no {figure}"):
         lane.main("lane")
 
 
@@ -136,7 +136,7 @@ def test_failing_step_is_named(logic):
         raise ValueError("could not convert string to float")
 
     model.run = broken
-    with pytest.raises(lane.LaneError, match="rx.model.run failed: ValueError"):
+    with pytest.raises(lane.LaneError, match="rx.bench.model.run failed: ValueError"):
         lane.main("lane")
 
 

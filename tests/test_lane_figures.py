@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from rx import lane, spice
+from rx import spice
+from rx.bench import lane
 
 RING_MHZ = 500.0 * (1 - 400e-6)
 LATENCY = 2.3e-9

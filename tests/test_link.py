@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rx import link, window
+from rx.model import link, window
 
 PHASES_PS = np.arange(10) * 200.0
 

@@ -3,7 +3,7 @@ from xml.etree.ElementTree import ParseError
 
 import pytest
 
-from rx import logic
+from rx.bench import logic
 
 CASES = Path(__file__).parent / "cases"
 

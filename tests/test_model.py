@@ -3,20 +3,14 @@ import types
 import numpy as np
 import pytest
 
-from rx import fll, link, model, spice
+from rx import spice
+from rx.bench import model
+from rx.model import link, loop
+
+from standin import ring_table
+
 
 # STAND-IN RING
-# Bands 5.5 % apart, fine 270 ppm a code, 500 MHz inside band 9. The ring bench's measured table
-# has the same shape.
-BAND_RATIO = 1.055
-FINE_PPM = 270e-6
-
-
-def ring_table(scale=1.0):
-    band = 440.0 * BAND_RATIO ** np.arange(16)
-    return scale * band[:, None] * (1 + FINE_PPM * (np.arange(512)[None, :] - 256))
-
-
 def find_code(table, target):
     index = np.argmin(np.abs(table - target))
     return divmod(int(index), table.shape[1])
@@ -43,17 +37,11 @@ def stand_in_ring(scale_per_volt=0.0, scale_per_degree=0.0, nominal=(1.8, 27.0))
         plus = np.sin(2 * np.pi * mhz * 1e6 * time)
         return time, plus, -plus, None, None, None
 
-    def period(time, plus, minus, start):
-        up = np.flatnonzero((plus[:-1] - minus[:-1] < 0) & (plus[1:] - minus[1:] >= 0))
-        up = up[time[up] >= start]
-        return (time[up[-1]] - time[up[0]]) / (up.size - 1)
-
     def frequency_table(folder, vdd=None, temp=None, workers=3):
         current, mhz = current_to_frequency(folder, vdd, temp, workers)
         return log_interp(dac_currents(folder, vdd, temp), current, mhz)
 
     return types.SimpleNamespace(frequency_table=frequency_table, find_code=find_code, simulate=simulate,
-                                 period=period, T_SETTLE=8e-9,
                                  phase_offsets_ps=lambda folder, band, fine: np.arange(10) * 200.0)
 
 
@@ -95,69 +83,6 @@ def test_table_and_phase_checks():
         model.check_phases(np.arange(10) * 250.0, 500.0)
 
 
-# LOOP
-def _trace(times, ring_mhz):
-    return types.SimpleNamespace(time_us=np.array(times, float), ring_mhz=np.array(ring_mhz, float))
-
-
-def test_settle_known_answers():
-    times = np.arange(1, 101) * 10.0
-    ring_mhz = np.where(times <= 300, 480.0, 500.1)
-    assert model.settle_us(_trace(times, ring_mhz)) == pytest.approx(300.0)
-    # a late excursion moves the time, whichever comes first
-    late = ring_mhz.copy()
-    late[39] = 501.0
-    assert model.settle_us(_trace(times, late)) == pytest.approx(400.0)
-    early = ring_mhz.copy()
-    early[10] = 520.0
-    assert model.settle_us(_trace(times, early)) == pytest.approx(300.0)
-    assert model.settle_us(_trace(times, np.full(times.size, 499.8))) == 0.0
-
-
-def test_settle_fails_when_never_within():
-    times = np.arange(1, 101) * 10.0
-    with pytest.raises(model.ModelError):
-        model.settle_us(_trace(times, np.full(times.size, 480.0)))
-    ring_mhz = np.where(times <= 700, 480.0, 500.0)
-    with pytest.raises(model.ModelError):
-        model.settle_us(_trace(times, ring_mhz))
-    with pytest.raises(model.ModelError):
-        model.settle_us(_trace([], []))
-
-
-def test_acquisition_on_stand_in_table():
-    acquire_us, trace = model.acquire(ring_table())
-    assert fll.BIAS_WAIT_US < acquire_us < 500
-    assert abs(trace.ring_mhz[-1] / 500 - 1) < 600e-6
-
-
-def test_ramp_value_shape():
-    duration = 1000.0
-    start = model.RAMP_START_US
-    assert model.ramp_value(0.0, 1.71, 1.89, duration) == pytest.approx(1.71)
-    assert model.ramp_value(start + duration / 2, 1.71, 1.89, duration) == pytest.approx(1.80)
-    assert model.ramp_value(start + duration + 1, 1.71, 1.89, duration) == pytest.approx(1.89)
-    later = start + 2 * duration + model.RAMP_HOLD_US + 1
-    assert model.ramp_value(later, 1.71, 1.89, duration) == pytest.approx(1.71)
-
-
-def test_ramp_frequency_interpolates_tables():
-    tables = {1.71: ring_table(0.98), 1.80: ring_table(1.0), 1.89: ring_table(1.03)}
-    frequency = model.ramp_frequency(tables, 1.71, 1.89, 1000.0)
-    assert frequency(9, 100, 0.0) == pytest.approx(ring_table(0.98)[9, 100])
-    middle = model.RAMP_START_US + 750.0
-    assert frequency(9, 100, middle) == pytest.approx(ring_table(1.0)[9, 100] * (1 + 0.03 * 0.5))
-
-
-def test_gentle_ramp_is_tracked_and_steep_one_is_not(monkeypatch):
-    monkeypatch.setattr(model, "RAMP_HOLD_US", 100.0)
-    tables = {1.71: ring_table(0.99), 1.89: ring_table(1.01)}
-    gentle, _ = model.drift_error_ppm(tables, 1.71, 1.89, 5000.0)
-    assert gentle < 600
-    steep, _ = model.drift_error_ppm(tables, 1.71, 1.89, 200.0)
-    assert steep > 600
-
-
 # EYE
 def test_eye_width_of_clean_response():
     eye, crossings = model.eye_width(rc_response())
@@ -171,17 +96,17 @@ def test_eye_width_of_clean_response():
 # WHOLE BENCH ON STAND-INS
 @pytest.fixture
 def stand_ins(monkeypatch, tmp_path):
-    monkeypatch.setattr(model, "measure_response", lambda folder, vdd: (rc_response(), 1.3, 150e-15))
+    monkeypatch.setattr(model, "measure_response", lambda folder: (rc_response(), 1.3, 150e-15))
     monkeypatch.setattr(model, "measure_sampler", lambda folder, vcm: {
         "trim_step_mv": 2.6, "offset_mid_mv": 3.0, "trim_code": 31, "residual_mv": 0.4})
     monkeypatch.setattr(spice, "netlist_text", lambda: "\n".join(f".subckt {c} a b" for c in spice.LEAVES))
     monkeypatch.setattr(model, "SUPPLY_RAMP_US", 10000.0)
     monkeypatch.setattr(model, "TEMPERATURE_RAMP_US", 20000.0)
-    monkeypatch.setattr(model, "RAMP_HOLD_US", 100.0)
-    import rx
-    monkeypatch.setattr(rx, "ring", stand_in_ring(0.05, -0.0002), raising=False)
+    monkeypatch.setattr(loop, "RAMP_HOLD_US", 100.0)
+    import rx.bench
+    monkeypatch.setattr(rx.bench, "ring", stand_in_ring(0.05, -0.0002), raising=False)
     import sys
-    monkeypatch.setitem(sys.modules, "rx.ring", rx.ring)
+    monkeypatch.setitem(sys.modules, "rx.bench.ring", rx.bench.ring)
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     return tmp_path
@@ -219,7 +144,7 @@ def test_main_fails_on_a_failed_simulation(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(spice, "netlist_text", lambda: "\n".join(f".subckt {c} a b" for c in spice.LEAVES))
 
-    def failed(folder, vdd):
+    def failed(folder):
         raise spice.SimulationError("ngspice failed")
     monkeypatch.setattr(model, "measure_response", failed)
     assert model.main([]) != 0
@@ -227,11 +152,11 @@ def test_main_fails_on_a_failed_simulation(monkeypatch, tmp_path):
 
 def test_garbled_response_file_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", lambda deck, folder, name, timeout: "")
-    monkeypatch.setattr(model, "response_deck", lambda vdd, load: "")
-    monkeypatch.setattr(model, "measure_sampler_load", lambda folder, vdd: 150e-15)
+    monkeypatch.setattr(model, "response_deck", lambda load: "")
+    monkeypatch.setattr(model, "measure_sampler_load", lambda folder: 150e-15)
     (tmp_path / "response.txt").write_text("0 1 2\n1e-9 x 3\n")
     with pytest.raises(spice.SimulationError):
-        model.measure_response(tmp_path, 1.8)
+        model.measure_response(tmp_path)
 
 
 @pytest.mark.parametrize("log, expected", [
@@ -246,9 +171,9 @@ def test_garbled_response_file_fails(tmp_path, monkeypatch):
 ])
 def test_sampler_load_from_log(monkeypatch, tmp_path, log, expected):
     monkeypatch.setattr(spice, "run", lambda deck, folder, name, timeout: log)
-    monkeypatch.setattr(model, "sampler_load_deck", lambda vdd: "")
+    monkeypatch.setattr(model, "sampler_load_deck", lambda: "")
     if expected is None:
         with pytest.raises(model.ModelError):
-            model.measure_sampler_load(tmp_path, 1.8)
+            model.measure_sampler_load(tmp_path)
     else:
-        assert model.measure_sampler_load(tmp_path, 1.8) == pytest.approx(expected)
+        assert model.measure_sampler_load(tmp_path) == pytest.approx(expected)

@@ -1,6 +1,6 @@
 import pytest
 
-from rx import reset
+from rx.bench import reset
 
 WIDTH = sum(bits for _, bits in reset.OUTPUTS)
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rx.retime import STOP, BenchError, boundary, capture, edge_near, pwl
+from rx.bench.retime import STOP, BenchError, boundary, capture, edge_near, pwl
 
 VDD = 1.8
 

@@ -4,8 +4,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rx import sampler, spice
-from rx.sampler import MeasurementError
+from rx import spice
+from rx.bench import sampler
+from rx.bench.sampler import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.8

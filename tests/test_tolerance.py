@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from rx import link, tolerance
+from rx.bench import tolerance
+from rx.model import link
 
 
 def test_frequency_sweep_stops_at_first_failure_each_way():

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rx import train
+from rx.bench import train
 
 
 def test_trims_unpack_sampler_by_sampler():
@@ -14,13 +14,6 @@ def test_trims_unpack_sampler_by_sampler():
 def test_status_fields():
     status = train.decode_status((0x201 << 16) | (3 << 8) | (1 << 4) | 5)
     assert status == dict(state=5, locked=1, cause=3, cal_fail=0x201)
-
-
-def test_ring_period_of_500_mhz():
-    assert train.ring_period_fs(500.0) == 2_000_000
-    assert train.ring_period_fs(250.0) == 4_000_000
-    with pytest.raises(ValueError):
-        train.ring_period_fs(0.0)
 
 
 def test_inputs_are_checked():

@@ -4,7 +4,8 @@ import shutil
 import numpy as np
 import pytest
 
-from rx import rtl, window
+from rx import rtl
+from rx.model import window
 
 SAMPLES_PER_GROUP = 40
 
@@ -284,20 +285,9 @@ def test_lone_bit_first_edge_at_e3():
     assert not lost, lost
 
 
-def lone_bit_stream(ppm, seed=17, count=3000):
-    # Lone bits after runs of four in random data, drifting over every phase
-    rng = np.random.default_rng(seed)
-    bits = []
-    while len(bits) < count:
-        level = int(rng.integers(0, 2))
-        bits += [level] * 4 + [1 - level] + [level] * 5 + [int(b) for b in rng.integers(0, 2, 4)]
-    samples = window.sample_stream(bits, ppm=ppm, jitter_ui=0.03, seed=ppm & 0xff, lone_width=2.8)
-    return bits, samples
-
-
 @pytest.mark.parametrize("ppm", [2000, -2000])
 def test_lone_bits_drifting(bench, ppm):
-    bits, samples = lone_bit_stream(ppm)
+    bits, samples = window.lone_bit_stream(ppm)
     result = bench.run(window.to_words(samples))
     assert_same(samples, result)
     assert assert_sent(bits, result.bits, tail=24) > 2900

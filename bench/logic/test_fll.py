@@ -4,8 +4,8 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 import curves
-from rx import fll
-from rx.train import Ring
+from rx.model import fll
+from rx.bench.train import Ring
 
 TOPLEVEL = "fll_bench"
 FIRST_EDGE_FS = 24_000_001

@@ -3,7 +3,7 @@ import numpy as np
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 import curves
-from rx.train import (CAL_FAILED, CODES, CONTROL, ERROR, FLL_TIMEOUT, OVERRIDE_CODES, OVERRIDE_TRIM_HIGH,
+from rx.bench.train import (CAL_FAILED, CODES, CONTROL, ERROR, FLL_TIMEOUT, OVERRIDE_CODES, OVERRIDE_TRIM_HIGH,
                       OVERRIDE_TRIM_LOW, PRBS_ERRORS, RUN, STATUS, TRIM_HIGH, TRIM_LOW, WINDOW_ERRORS,
                       apb_read, apb_write, bring_up, decode_status, decode_trims)
 

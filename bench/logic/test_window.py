@@ -8,7 +8,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge
 from cocotb.types import LogicArray
 
-from rx import window
+from rx.model import window
 
 ROOT = Path(__file__).resolve().parents[2]
 TOPLEVEL = "rx_digital_path"
@@ -132,16 +132,6 @@ def random_stream(ppm, seed, count=4000):
     return bits, window.sample_stream(bits, ppm=ppm, jitter_ui=0.03, seed=seed + 100)
 
 
-def lone_bit_stream(ppm, seed=17, count=3000):
-    # Lone bits 2.8 samples wide after runs of four, drifting over every phase
-    rng = np.random.default_rng(seed)
-    bits = []
-    while len(bits) < count:
-        level = int(rng.integers(0, 2))
-        bits += [level] * 4 + [1 - level] + [level] * 5 + [int(b) for b in rng.integers(0, 2, 4)]
-    return bits, window.sample_stream(bits, ppm=ppm, jitter_ui=0.03, seed=ppm & 0xff, lone_width=2.8)
-
-
 def run_stream(length, ppm, count=3000):
     rng = np.random.default_rng(length)
     bits = []
@@ -188,7 +178,7 @@ async def window_minus_2000_ppm(dut):
 
 @cocotb.test()
 async def lone_bits_plus_2000_ppm(dut):
-    bits, samples = lone_bit_stream(2000)
+    bits, samples = window.lone_bit_stream(2000)
     bench = await recover(dut, samples)
     check_model(samples, bench.bits())
     assert check_sent(bits, bench.bits()) > 2990
@@ -196,7 +186,7 @@ async def lone_bits_plus_2000_ppm(dut):
 
 @cocotb.test()
 async def lone_bits_minus_2000_ppm(dut):
-    bits, samples = lone_bit_stream(-2000)
+    bits, samples = window.lone_bit_stream(-2000)
     bench = await recover(dut, samples)
     check_model(samples, bench.bits())
     assert check_sent(bits, bench.bits()) > 2990

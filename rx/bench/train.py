@@ -5,9 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
-from rx import fll
+from rx.model import fll
+from rx.spice import ROOT
 
-ROOT = Path(__file__).resolve().parent.parent
 RTL_DIR = ROOT / "rtl"
 BENCH_DIR = ROOT / "bench" / "logic"
 LANE_BENCH = "lane_bench"
@@ -35,14 +35,6 @@ NO_CAUSE, FLL_TIMEOUT, CAL_TIMEOUT, CAL_FAILED = range(4)
 
 class TrainError(RuntimeError):
     pass
-
-
-def ring_period_fs(ring_mhz):
-    """Ring (clk_r) period in femtoseconds, even."""
-    ring_mhz = float(ring_mhz)
-    if not np.isfinite(ring_mhz) or ring_mhz <= 0:
-        raise ValueError(f"ring frequency must be positive, got {ring_mhz}")
-    return 2 * round(5e8 / ring_mhz)
 
 
 def decode_status(value):
@@ -145,7 +137,7 @@ async def bring_up(dut, frequency, offsets_mv, trim_step_mv, seed=1, stop_us=STO
     dut.step_uv.value = round(float(trim_step_mv) * 1000)
     dut.seed.value = int(seed)
     dut.data_on.value = 0
-    ring = Ring(dut.period_fs, dut.band, dut.fine, frequency, ring_period_fs, drift)
+    ring = Ring(dut.period_fs, dut.band, dut.fine, frequency, fll.period_fs, drift)
     cocotb.start_soon(ring.follow_codes())
 
     await Timer(10, unit="ns")
@@ -255,7 +247,7 @@ def train(table_mhz, offsets_mv, trim_step_mv, folder, seed=1):
     try:
         runner.build(sources=sources(), hdl_toplevel=LANE_BENCH, build_dir=folder / "build",
                      timescale=("1fs", "1fs"), always=True, log_file=folder / "build.log")
-        runner.test(test_module="rx.train", hdl_toplevel=LANE_BENCH, build_dir=folder / "build",
+        runner.test(test_module="rx.bench.train", hdl_toplevel=LANE_BENCH, build_dir=folder / "build",
                     test_dir=folder, results_xml=str(folder / "results.xml"), log_file=folder / "test.log",
                     extra_env={CONFIG_ENV: str(config)})
     except (SystemExit, Exception) as error:

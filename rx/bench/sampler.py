@@ -514,7 +514,7 @@ def bench_figures(time, q, clk, vdiff, trims, vdd, log):
 
 def bench(folder):
     """The offset_after_trim sample that signoff runs: signoff's header, cells and seed."""
-    from rx import frontend
+    from rx.bench import frontend
 
     start = os.times()
     vcm = frontend.calibration_common_mode(folder / "calibration")

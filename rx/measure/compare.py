@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rx import tx
+from rx.model import tx
 
 MIN_OVERLAP = 64
 # A stream that no alignment (even with one slip) matches to better than 80% is not our PRBS7.
@@ -56,7 +56,7 @@ def _overlap(offset, length, block):
 def compare(recovered, sent, block=None, min_overlap=MIN_OVERLAP):
     """Align recovered bits with the sent list and count errors over the PRBS7 block only.
 
-    sent is a bit list with block (first index, end index), or an rx.tx Transmission.
+    sent is a bit list with block (first index, end index), or an rx.model.tx Transmission.
     """
     if block is None:
         if not hasattr(sent, "block"):
@@ -134,8 +134,8 @@ def read_recovered(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m rx.compare")
-    parser.add_argument("sent", help="JSON written by rx.tx Transmission.save")
+    parser = argparse.ArgumentParser(prog="python3 -m rx.measure.compare")
+    parser.add_argument("sent", help="JSON written by rx.model.tx Transmission.save")
     parser.add_argument("recovered", help="text file of 0 and 1")
     args = parser.parse_args(argv)
     try:

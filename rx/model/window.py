@@ -136,6 +136,18 @@ def sample_stream(bits, ppm=0.0, jitter_ui=0.0, seed=1, phase=0.0, lone_width=No
     return [int(v) for v in np.asarray(bits)[index]]
 
 
+
+def lone_bit_stream(ppm, seed=17, count=3000):
+    """Bits and samples of lone bits 2.8 samples wide after runs of four, in random data.
+
+    The lone bits drift over every sampling phase."""
+    rng = np.random.default_rng(seed)
+    bits = []
+    while len(bits) < count:
+        level = int(rng.integers(0, 2))
+        bits += [level] * 4 + [1 - level] + [level] * 5 + [int(b) for b in rng.integers(0, 2, 4)]
+    return bits, sample_stream(bits, ppm=ppm, jitter_ui=0.03, seed=ppm & 0xff, lone_width=2.8)
+
 def to_words(samples):
     if len(samples) % SAMPLES_PER_WORD:
         raise ValueError("sample count is not a whole number of words")

@@ -7,7 +7,8 @@ import time
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from rx.spice import ROOT
+
 BENCH_DIR = ROOT / "bench" / "logic"
 RTL_DIR = ROOT / "rtl"
 # Modules that do not name their toplevel in a TOPLEVEL line

@@ -6,7 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from rx.spice import ROOT
+
 RTL_DIR = ROOT / "rtl"
 UNKNOWN_CYCLES = 200      # clk_r cycles of unknown d after reset is released
 SETTLE_US = 2             # from the release of reset to the first check

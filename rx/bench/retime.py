@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from rx import spice
-from rx.measure import MeasureError, crossings, energy_pj_per_bit
+from rx.measure.waveform import MeasureError, crossings, energy_pj_per_bit
 
 PERIOD = 2e-9
 RAMP = 50e-12

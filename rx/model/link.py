@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from rx import window
+from rx.model import window
 
 UI = 1e-9
 PHASES = 10
@@ -159,7 +159,7 @@ def sample_times(count, ring_mhz, phases_ps, start=0.0):
 
 # WINDOW RULE
 class _Probe(tuple):
-    """A window that notes which of its samples rx.window.decide reads."""
+    """A window that notes which of its samples rx.model.window.decide reads."""
 
     def __getitem__(self, index):
         self.read.append(index)
@@ -167,7 +167,7 @@ class _Probe(tuple):
 
 
 def _table():
-    """Read sample, move and flag for each 6-bit history (prev, w0..w4), from rx.window.decide."""
+    """Read sample, move and flag for each 6-bit history (prev, w0..w4), from rx.model.window.decide."""
     read = np.zeros(64, dtype=np.int64)
     move = np.zeros(64, dtype=np.int64)
     flag = np.zeros(64, dtype=np.int64)
@@ -177,7 +177,7 @@ def _table():
         w.read = []
         bit, step, error = window.decide(history[0], w)
         if len(w.read) != 1 or w[w.read[0]] != bit:
-            raise LinkError(f"cannot tell which sample rx.window.decide reads for history {history}")
+            raise LinkError(f"cannot tell which sample rx.model.window.decide reads for history {history}")
         read[code], move[code], flag[code] = w.read[0], step, int(error)
     return read, move, flag
 
@@ -185,7 +185,7 @@ def _table():
 def recover(samples, start=0, prev=0):
     """The window rule over a sample array: bits, flags, and the sample index each bit was read at.
 
-    Same windows as rx.window.recover, built from rx.window.decide for every history.
+    Same windows as rx.model.window.recover, built from rx.model.window.decide for every history.
     """
     x = np.asarray(samples, dtype=np.int64)
     if x.ndim != 1 or x.size < 6 or np.any((x != 0) & (x != 1)):
@@ -355,6 +355,6 @@ def simulate(response, ring_mhz, phases_ps, offsets_v, ppm, bit_count=1_000_000,
 
 # EYE
 def eye_wave(response, bits, starts, stop, step=5e-12):
-    """The received wave on a fine grid, for rx.measure.eye_width_ui."""
+    """The received wave on a fine grid, for rx.measure.waveform.eye_width_ui."""
     time = np.arange(0.0, stop, step)
     return time, waveform(response, bits, starts, time)

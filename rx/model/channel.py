@@ -318,7 +318,7 @@ def deck_text(values=None):
     z0 = np.abs(characteristic_impedance(np.array([10e6, 2e9])))
     header = [
         "* channel: differential board trace, fitted loss and a T line",
-        "* Written by python3 -m rx.channel --write bench/channel.spice; edit rx/channel.py, not this file.",
+        "* Written by python3 -m rx.model.channel --write bench/channel.spice; edit rx/model/channel.py, not this file.",
         "*",
         f"* Each line stands for {values.length:.3f} m of {IMPEDANCE:g} ohm stripline, {WIDTH * 1e3:g} mm wide"
         f" in {THICKNESS * 1e6:g} um copper,",
@@ -458,7 +458,7 @@ def plot(path, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m rx.channel")
+    parser = argparse.ArgumentParser(prog="python3 -m rx.model.channel")
     parser.add_argument("--write", metavar="DECK", help="write the channel subcircuit")
     parser.add_argument("--plot", metavar="PNG", help="plot |S21| from an ngspice .ac run")
     parser.add_argument("--folder", default=str(spice.ROOT / "build" / "channel"), help="run folder")

@@ -37,12 +37,17 @@ IDLE, BAND, BAND_CHECK, FINE, TRACK = range(5)
 STATE_NAMES = ("idle", "band", "band_check", "fine", "track")
 
 
-def word_period_fs(ring_mhz):
-    """clk_word period (four ring periods) in femtoseconds, rounded to an even number."""
+def period_fs(ring_mhz, periods=1):
+    """periods ring periods in femtoseconds, rounded to an even number."""
     ring_mhz = float(ring_mhz)
     if not np.isfinite(ring_mhz) or ring_mhz <= 0:
         raise ValueError(f"ring frequency must be positive, got {ring_mhz}")
-    return 2 * round(2e9 / ring_mhz)
+    return 2 * round(periods * 5e8 / ring_mhz)
+
+
+def word_period_fs(ring_mhz):
+    """clk_word period (four ring periods) in femtoseconds, rounded to an even number."""
+    return period_fs(ring_mhz, 4)
 
 
 def ref_period_fs(ref_mhz):

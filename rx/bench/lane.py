@@ -145,7 +145,7 @@ def lane_deck(codes, transmitter, stop, vdd):
 # TRANSISTOR LANE
 def transmission(ppm=PPM):
     """The bench's transmitter, and the time the lane deck stops."""
-    from rx import tx
+    from rx.model import tx
 
     ui = UI_NOMINAL / (1 + ppm * 1e-6)
     sent = tx.transmitter(start=PREAMBLE_START, ui=ui, swing=SWING, preamble=PREAMBLE,
@@ -155,7 +155,8 @@ def transmission(ppm=PPM):
 
 def lane(folder, codes, model_eye_ui):
     """Run the transistor lane on the given codes and print its figures; returns them too."""
-    from rx import compare, measure, rtl
+    from rx import rtl
+    from rx.measure import compare, waveform
 
     codes = check_codes(codes)
     model_eye_ui = check_eye(model_eye_ui, "model eye width")
@@ -174,13 +175,13 @@ def lane(folder, codes, model_eye_ui):
     t, columns = spice.read_table(folder / "lane.txt", 15)
     clock, d, outp, outn, i_supply, i_codes = columns[0], columns[1:11], columns[11], columns[12], columns[13], columns[14]
 
-    ring_mhz = measure.frequency_mhz(t, clock, vdd / 2, t_start=PREAMBLE_START)
-    words = measure.sample_at_edges(t, clock, d, vdd / 2)
+    ring_mhz = waveform.frequency_mhz(t, clock, vdd / 2, t_start=PREAMBLE_START)
+    words = waveform.sample_at_edges(t, clock, d, vdd / 2)
     bits, window_errors = rtl.recover(words)
     result = compare.compare(bits, sent)
 
-    eye, crossings = measure.eye_width_ui(t, outp - outn, ui, sent.prbs_start, sent.prbs_stop)
-    energy = measure.energy_pj_per_bit(t, i_supply + i_codes, vdd, sent.prbs_start, sent.prbs_stop, 1 / ui)
+    eye, crossings = waveform.eye_width_ui(t, outp - outn, ui, sent.prbs_start, sent.prbs_stop)
+    energy = waveform.energy_pj_per_bit(t, i_supply + i_codes, vdd, sent.prbs_start, sent.prbs_stop, 1 / ui)
     simulated_bits = (stop - PREAMBLE_START) / ui
     figures = {
         "band": codes["band"],
@@ -192,12 +193,12 @@ def lane(folder, codes, model_eye_ui):
         "eye_width_ui": eye,
         "eye_crossings": crossings,
         "model_eye_width_ui": model_eye_ui,
-        "eye_agreement_pct": measure.agreement_pct(model_eye_ui, eye),
+        "eye_agreement_pct": waveform.agreement_pct(model_eye_ui, eye),
         "energy_pj_per_bit": energy,
         "ring_mhz": ring_mhz,
-        "ring_error_ppm": abs(measure.ppm(ring_mhz, RING_NOMINAL_MHZ)),
+        "ring_error_ppm": abs(waveform.ppm(ring_mhz, RING_NOMINAL_MHZ)),
         # positive when the data runs faster than two bits a ring period
-        "offset_ppm": measure.ppm(1 / ui, 2 * ring_mhz * 1e6),
+        "offset_ppm": waveform.ppm(1 / ui, 2 * ring_mhz * 1e6),
         "time_points": t.size,
         "simulated_bits": simulated_bits,
         "cpu_s": cpu,
@@ -244,26 +245,26 @@ def quietly(name, folder, function, *args):
 def codes_from_logic(folder):
     """The model's figures at this corner, then the fll and offset_cal RTL trained on them."""
     # Looked up at run time, so that the tests can stand in for both.
-    model_bench = importlib.import_module("rx.model")
-    training = importlib.import_module("rx.train")
+    model_bench = importlib.import_module("rx.bench.model")
+    training = importlib.import_module("rx.bench.train")
 
-    model = require(quietly("rx.model.run", folder / "model", functools.partial(model_bench.run, ramps=False),
+    model = require(quietly("rx.bench.model.run", folder / "model", functools.partial(model_bench.run, ramps=False),
                             folder / "model"),
-                    MODEL_FIGURES, "rx.model.run")
-    trained = require(quietly("rx.train.train", folder / "train", training.train, model["table_mhz"],
+                    MODEL_FIGURES, "rx.bench.model.run")
+    trained = require(quietly("rx.bench.train.train", folder / "train", training.train, model["table_mhz"],
                               model["offsets_mv"], model["trim_step_mv"], folder / "train"),
-                      TRAIN_FIGURES, "rx.train.train")
+                      TRAIN_FIGURES, "rx.bench.train.train")
     failed = failed_samplers(trained["cal_fail"])
     if failed:
         raise LaneError("offset calibration failed on sampler " + ", ".join(map(str, failed))
                         + ", so bring-up would stop in its error state")
-    return check_codes(trained), check_eye(model["eye_width_ui"], "rx.model.run eye_width_ui")
+    return check_codes(trained), check_eye(model["eye_width_ui"], "rx.bench.model.run eye_width_ui")
 
 
 # MAIN
 def main(bench):
     if bench != "lane":
-        raise LaneError(f"unknown bench {bench!r}; the model bench is python3 -m rx.model")
+        raise LaneError(f"unknown bench {bench!r}; the model bench is python3 -m rx.bench.model")
     folder = run_folder()
     folder.mkdir(parents=True, exist_ok=True)
     codes, model_eye = codes_from_logic(folder)
@@ -274,7 +275,8 @@ def main(bench):
 # BEHAVIOURAL LANE
 def behavioural(folder, ppm=PPM, ring_mhz=500.0, phase=0.0):
     """Channel, stand-in CTLE, ideal samplers on ideal phases, then the RTL and the comparison."""
-    from rx import compare, rtl
+    from rx import rtl
+    from rx.measure import compare
 
     sent, stop = transmission(ppm)
     lines = ["behavioural rx lane", sent.text, (ROOT / "bench/channel.spice").read_text(),
@@ -299,7 +301,7 @@ def behavioural(folder, ppm=PPM, ring_mhz=500.0, phase=0.0):
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] != "lane":
-        sys.exit("usage: python3 -m rx.lane lane")
+        sys.exit("usage: python3 -m rx.bench.lane lane")
     try:
         sys.exit(main(sys.argv[1]))
     except (LaneError, spice.SimulationError, ValueError, RuntimeError) as error:

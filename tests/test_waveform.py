@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rx.measure import (MeasureError, agreement_pct, crossings, energy_pj_per_bit, eye_opening, eye_width_ui,
+from rx.measure.waveform import (MeasureError, agreement_pct, crossings, energy_pj_per_bit, eye_opening, eye_width_ui,
                         frequency_mhz, ppm, sample_at_edges)
 
 UI = 1e-9 / (1 + 1000e-6)

@@ -5,7 +5,9 @@ from pathlib import Path
 import numpy as np
 
 from rx import spice
-from rx.tx import prbs7
+from rx.measure import waveform
+from rx.measure.waveform import MeasureError
+from rx.model.tx import prbs7
 
 UI = 1e-9
 SAMPLERS = 10
@@ -17,25 +19,21 @@ CHANNEL = spice.ROOT / "bench" / "channel.spice"
 CTLE = spice.ROOT / "spice" / "ctle.spice"
 
 
-class MeasurementError(ValueError):
-    pass
-
-
 # MEASUREMENTS
 def response_figures(freq, gain, corner_hz=500e6):
     """DC gain, gain at corner_hz, boost and peak of a magnitude response (linear)."""
     freq = np.asarray(freq, dtype=float)
     gain = np.asarray(gain, dtype=float)
     if freq.ndim != 1 or freq.shape != gain.shape or freq.size < 3:
-        raise MeasurementError("response needs matching frequency and gain vectors of 3 or more points")
+        raise MeasureError("response needs matching frequency and gain vectors of 3 or more points")
     if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(gain))):
-        raise MeasurementError("response holds a value that is not finite")
+        raise MeasureError("response holds a value that is not finite")
     if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
-        raise MeasurementError("frequencies must be positive and rising")
+        raise MeasureError("frequencies must be positive and rising")
     if np.any(gain <= 0):
-        raise MeasurementError("gain magnitude must be positive")
+        raise MeasureError("gain magnitude must be positive")
     if freq[0] > 1e6 or freq[-1] < corner_hz:
-        raise MeasurementError(f"response must span 1 MHz or less to {corner_hz:g} Hz")
+        raise MeasureError(f"response must span 1 MHz or less to {corner_hz:g} Hz")
     decibels = 20 * np.log10(gain)
     at_corner = float(np.interp(np.log10(corner_hz), np.log10(freq), decibels))
     peak = int(np.argmax(decibels))
@@ -49,41 +47,18 @@ def response_figures(freq, gain, corner_hz=500e6):
 
 
 def eye_figures(time, diff, ui=UI, start=0.0):
-    """Width, height and swing of a differential NRZ eye from time start on."""
+    """Width, crossing spread, height, centre and swing of a differential NRZ eye from start on."""
     time = np.asarray(time, dtype=float)
     diff = np.asarray(diff, dtype=float)
-    if time.ndim != 1 or time.shape != diff.shape:
-        raise MeasurementError("eye needs matching time and voltage vectors")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(diff))) or np.any(np.diff(time) <= 0):
-        raise MeasurementError("eye waveform is garbled (not finite or time not rising)")
-    keep = time >= start
-    time, diff = time[keep], diff[keep]
-    if time.size < 2 or time[-1] - time[0] < 8 * ui:
-        raise MeasurementError("eye needs at least 8 UI of waveform after the start")
-    sign = np.sign(diff)
-    edges = np.nonzero(sign[:-1] * sign[1:] < 0)[0]
-    if edges.size < 4:
-        raise MeasurementError("eye waveform has fewer than 4 crossings")
-    t0, t1, v0, v1 = time[edges], time[edges + 1], diff[edges], diff[edges + 1]
-    crossings = t0 - v0 * (t1 - t0) / (v1 - v0)
-    phases = np.sort(np.mod(crossings, ui))
-    # smallest arc holding every crossing, found from the largest empty gap
-    gaps = np.diff(np.concatenate([phases, [phases[0] + ui]]))
-    widest = int(np.argmax(gaps))
-    spread = ui - float(gaps[widest])
-    centre = np.mod(phases[widest] + gaps[widest] / 2, ui)
-    first = time[0] + np.mod(centre - time[0], ui)
-    sample_times = np.arange(first, time[-1], ui)
-    samples = np.interp(sample_times, time, diff)
-    ones, zeros = samples[samples > 0], samples[samples < 0]
-    if ones.size == 0 or zeros.size == 0:
-        raise MeasurementError("eye holds only one level at its centre")
+    stop = float(time[-1]) if time.size else start
+    opening = waveform.eye_opening(time, diff, ui, start, stop)
+    after = diff[time >= start]
     return {
-        "eye_width_ui": float(gaps[widest]) / ui,
-        "crossing_spread_ui": spread / ui,
-        "eye_height": float(ones.min() - zeros.max()),
-        "swing_ppd": float(diff.max() - diff.min()),
-        "eye_centre_ui": float(centre) / ui,
+        "eye_width_ui": opening["width_ui"],
+        "crossing_spread_ui": 1.0 - opening["width_ui"],
+        "eye_height": opening["height"],
+        "swing_ppd": float(after.max() - after.min()),
+        "eye_centre_ui": opening["centre_ui"],
     }
 
 
@@ -98,7 +73,7 @@ def drop_repeated_points(time, *columns):
     repeated = np.concatenate([[False], np.diff(time) == 0])
     for column in columns:
         if np.any(np.abs(column[repeated] - column[np.nonzero(repeated)[0] - 1]) > 1e-6):
-            raise MeasurementError("a repeated time point carries other values")
+            raise MeasureError("a repeated time point carries other values")
     keep = ~repeated
     return (time[keep], *[column[keep] for column in columns])
 
@@ -134,21 +109,23 @@ def sampler_load(load="auto", clocked=False):
 
 
 def front_end(corner, extra, load="auto", clocked=False, calibration=False):
-    load, kind = sampler_load(load, clocked)
-    cal_level = "{vdd}" if calibration else "0"
-    deck = (f"* rx front end, {corner}\n" + spice.header_text(corner) + spice.netlist_text() + "\n"
-            + CTLE.read_text() + "\n"
-            + "vdd vdd 0 {vdd}\nvss vss 0 0\n"
-            + "vctle vdd vdd_ctle 0\nvsampler vdd vdd_sampler 0\n"
-            + f"iref vdd iref {IREF:g}\n"
-            # the logic drives en and cal_en through a gate's output resistance
-            + f"ven en_drive 0 {{vdd}}\nren en_drive en 1k\n"
-            + f"vcal cal_drive 0 {cal_level}\nrcal cal_drive cal_en 1k\n"
-            + "xterm padp padn vcm vdd vss rx_term\n"
-            + "xbias iref vbn vbp_dac en vdd vss bias\n"
-            + "xctle padp padn outp outn vbn cal_en vdd_ctle vss ctle\n"
-            + load + extra)
-    return deck, kind
+    """The front end with extra appended. corner None takes signoff's header when it runs us.
+
+    load None leaves the sampler inputs to the caller."""
+    load, kind = ("", "none") if load is None else sampler_load(load, clocked)
+    lines = [f"* rx front end, {corner or spice.corner_name()}", spice.header_text(corner), spice.netlist_text(),
+             CTLE.read_text(),
+             "* SUPPLIES AND BIAS",
+             "vdd vdd 0 {vdd}", "vss vss 0 0", "vctle vdd vdd_ctle 0", "vsampler vdd vdd_sampler 0",
+             "* 20 uA from outside the IP",
+             "iref vdd iref 20u",
+             "* enables held by 1k to the rails, as a logic output holds them",
+             "ren vdd en 1k", f"rcal cal_en {'vdd' if calibration else 'vss'} 1k",
+             "* FRONT END",
+             "xterm padp padn vcm vdd vss rx_term",
+             "xbias iref vbn vbp_dac en vdd vss bias",
+             "xctle padp padn outp outn vbn cal_en vdd_ctle vss ctle"]
+    return "\n".join(lines) + "\n" + load + extra, kind
 
 
 AC_POINTS = ["v(outp)", "v(outn)", "v(xctle.midp)", "v(vcm)", "v(vbn)", "i(vctle)", "i(vsampler)", "i(vdd)"]
@@ -157,23 +134,27 @@ AC_POINTS = ["v(outp)", "v(outn)", "v(xctle.midp)", "v(vcm)", "v(vbn)", "i(vctle
 CAL_POINTS = ["v(outp)-v(outn)", "(v(outp)+v(outn))/2", "i(vctle)"]
 
 
+AC_SOURCE = ("vsrc src 0 dc 0 ac 1\n"
+             "esrcp srcp 0 src 0 0.5\nesrcn srcn 0 src 0 -0.5\n"
+             "rsrcp srcp acp 50\nrsrcn srcn acn 50\n"
+             "ccplp acp padp 1u\nccpln acn padn 1u\n")
+
+
 def ac_deck(corner, load="auto"):
-    source = ("vsrc src 0 dc 0 ac 1\n"
-              "esrcp srcp 0 src 0 0.5\nesrcn srcn 0 src 0 -0.5\n"
-              "rsrcp srcp acp 50\nrsrcn srcn acn 50\n"
-              "ccplp acp padp 1u\nccpln acn padn 1u\n")
     control = (".control\nset wr_singlescale\nset wr_vecnames=0\n"
                "op\n"
                + "".join(f"print {name}\n" for name in AC_POINTS) +
                "ac dec 40 1e5 10e9\n"
                "let gain = mag((v(outp)-v(outn))/(v(padp)-v(padn)))\n"
                "wrdata ac_gain.txt gain\n"
-               f"alter vcal dc = {spice.CORNERS[corner]['vdd']}\n"
-               "echo CALIBRATION MODE\n"
-               "op\n"
-               + "".join(f"print {name}\n" for name in CAL_POINTS) +
                ".endc\n.end\n")
-    return front_end(corner, source + control, load)
+    return front_end(corner, AC_SOURCE + control, load)
+
+
+def calibration_deck(corner, load="auto"):
+    """The AC deck's circuit with cal_en high, at its operating point."""
+    control = ".control\nop\n" + "".join(f"print {name}\n" for name in CAL_POINTS) + ".endc\n.end\n"
+    return front_end(corner, AC_SOURCE + control, load, calibration=True)
 
 
 def term_deck(corner):
@@ -244,12 +225,9 @@ def op_values(log, names):
 
 def run_ac(corner, folder, load="auto"):
     deck, kind = ac_deck(corner, load)
-    log = spice.run(deck, folder, f"ac_{corner}", timeout=600)
-    if log.count("CALIBRATION MODE") != 1:
-        raise spice.SimulationError("calibration operating point missing from the log")
-    normal, calibration = log.split("CALIBRATION MODE")
-    point = op_values(normal, AC_POINTS)
-    cal = op_values(calibration, CAL_POINTS)
+    point = op_values(spice.run(deck, folder, f"ac_{corner}", timeout=600), AC_POINTS)
+    deck, _ = calibration_deck(corner, load)
+    cal = op_values(spice.run(deck, folder, f"calibration_{corner}", timeout=300), CAL_POINTS)
     freq, (gain,) = spice.read_table(Path(folder) / "ac_gain.txt", 1)
     figures = response_figures(freq, gain)
     figures.update({
@@ -348,7 +326,7 @@ def main(argv=None):
             eye, eye_kind = run_eye(args.corner, folder, args.load)
             figures.update(eye)
             kind += f"; eye load: {eye_kind}"
-    except (spice.SimulationError, MeasurementError) as error:
+    except (spice.SimulationError, MeasureError) as error:
         print(f"front-end bench failed: {error}", file=sys.stderr)
         return 1
     print(f"* schematic, corner {args.corner}, AC load: {kind}")

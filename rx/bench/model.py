@@ -6,11 +6,13 @@ from pathlib import Path
 
 import numpy as np
 
-from rx import link, spice
+from rx import spice
+from rx.bench import frontend
+from rx.measure import clock
+from rx.model import link, loop
+from rx.model.loop import LOCK_PPM, TARGET_MHZ
 
 ROOT = spice.ROOT
-TARGET_MHZ = 500.0
-LOCK_PPM = 600.0
 # ngspice runs at a time
 MAX_RUNS = 2
 
@@ -31,13 +33,7 @@ TRIM_CODES = (16, 32, 48)
 MID_CODE = 32
 TRIM_MAX = 63
 
-# LOOP
-ACQUIRE_STOP_US = 1500.0
-# The ring must be seen to stay locked for this long after the acquisition time
-STAY_US = 500.0
-# Ramps start once the loop has had its whole time-out, run one way, hold and run back.
-RAMP_START_US = 700.0
-RAMP_HOLD_US = 500.0
+# RAMPS
 SUPPLY_RAMP = (1.71, 1.89)
 SUPPLY_RAMP_US = 100_000.0  # 1.8 V/s
 TEMPERATURE_RAMP = (-40.0, 125.0)
@@ -93,49 +89,32 @@ def source_text(rise=RISE, hold=HOLD):
     return "\n".join(lines)
 
 
-def front_end_text(vdd):
-    return "\n".join([
-        spice.header_text(), spice.netlist_text(), (ROOT / "spice" / "ctle.spice").read_text(),
-        "* SUPPLIES AND BIAS",
-        f"vdd vdd 0 {vdd}", "vss vss 0 0", "vctle vdd vdd_ctle 0", "vsampler vdd vdd_sampler 0",
-        "* 20 uA from outside the IP",
-        "iref vdd iref 20u",
-        "* enables held by 1k to the rails, as a logic output holds them",
-        "ren vdd en 1k", "rcal cal_en vss 1k",
-        "* FRONT END",
-        "xterm padp padn vcm vdd vss rx_term",
-        "xbias iref vbn vbp_dac en vdd vss bias",
-        "xctle padp padn outp outn vbn cal_en vdd_ctle vss ctle"])
-
-
-def sampler_load_deck(vdd):
+def sampler_load_deck():
     """The ten drawn samplers behind AC meters on the CTLE outputs, half in reset, half evaluating."""
-    from rx import frontend
-
     load, kind = frontend.sampler_load("sampler", clocked=False)
     lines = load.splitlines()
     samplers = [line for line in lines if line.lower().startswith("xsampler")]
     if kind != "sampler, static clocks" or len(samplers) != link.PHASES:
-        raise ModelError(f"unexpected sampler load from rx.frontend: {kind}")
+        raise ModelError(f"unexpected sampler load from rx.bench.frontend: {kind}")
     # the row wire stays on the CTLE outputs, outside the meters
     load = "\n".join(line.replace(" outp outn ", " sp sn ", 1) if line in samplers else line for line in lines)
-    deck = ["model bench: sampler input load", front_end_text(vdd),
-            "* pads held at the termination's own level",
-            "ccplp padp 0 1p", "ccpln padn 0 1p",
-            "vmeterp outp sp dc 0 ac 0.5", "vmetern outn sn dc 0 ac -0.5",
-            load,
-            ".control", f"ac lin 1 {LOAD_FREQUENCY:g} {LOAD_FREQUENCY:g}",
-            # ngspice's source current runs from its positive node through it, into the samplers
-            "let loadp = imag(i(vmeterp)/v(sp))/(2*pi*frequency)",
-            "let loadn = imag(i(vmetern)/v(sn))/(2*pi*frequency)",
-            "print loadp loadn",
-            ".endc", ".end"]
-    return "\n".join(deck) + "\n"
+    extra = ["* pads held at the termination's own level",
+             "ccplp padp 0 1p", "ccpln padn 0 1p",
+             "vmeterp outp sp dc 0 ac 0.5", "vmetern outn sn dc 0 ac -0.5",
+             load,
+             ".control", f"ac lin 1 {LOAD_FREQUENCY:g} {LOAD_FREQUENCY:g}",
+             # ngspice's source current runs from its positive node through it, into the samplers
+             "let loadp = imag(i(vmeterp)/v(sp))/(2*pi*frequency)",
+             "let loadn = imag(i(vmetern)/v(sn))/(2*pi*frequency)",
+             "print loadp loadn",
+             ".endc", ".end"]
+    deck, _ = frontend.front_end(None, "\n".join(extra) + "\n", load=None)
+    return deck
 
 
-def measure_sampler_load(folder, vdd):
+def measure_sampler_load(folder):
     """Capacitance a side of the ten samplers' inputs at the CTLE's operating point (F)."""
-    log = spice.run(sampler_load_deck(vdd), folder, "sampler_load", timeout=600)
+    log = spice.run(sampler_load_deck(), folder, "sampler_load", timeout=600)
     values = []
     for name in ("loadp", "loadn"):
         # an AC vector prints as real,imaginary
@@ -151,16 +130,13 @@ def measure_sampler_load(folder, vdd):
     return float(np.mean(values))
 
 
-def response_deck(vdd, load_capacitance, rise=RISE, hold=HOLD, step=STEP):
+def response_deck(load_capacitance, rise=RISE, hold=HOLD, step=STEP):
     """The front end loaded by the samplers' measured input capacitance and the row wire.
 
     The drawn samplers cost ten times the CPU in a transient, so their load is measured apart.
     """
-    from rx import frontend
-
     stop = rise + 2 * hold
-    lines = ["model bench: channel and CTLE step response", front_end_text(vdd),
-             (ROOT / "bench" / "channel.spice").read_text(),
+    extra = [(ROOT / "bench" / "channel.spice").read_text(),
              "* TRANSMITTER AND CHANNEL",
              source_text(rise, hold),
              "xchannel chp chn padp padn channel",
@@ -171,13 +147,14 @@ def response_deck(vdd, load_capacitance, rise=RISE, hold=HOLD, step=STEP):
              f"tran {step:g} {stop:g} 0 {step:g}",
              "wrdata response.txt v(outp)-v(outn) (v(outp)+v(outn))/2",
              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    deck, _ = frontend.front_end(None, "\n".join(extra) + "\n", load=None)
+    return deck
 
 
-def measure_response(folder, vdd):
+def measure_response(folder):
     """Step response at the sampler inputs, the CTLE output common mode and the sampler load."""
-    load = measure_sampler_load(Path(folder) / "load", vdd)
-    spice.run(response_deck(vdd, load), folder, "response", timeout=1800)
+    load = measure_sampler_load(Path(folder) / "load")
+    spice.run(response_deck(load), folder, "response", timeout=1800)
     time, (diff, common) = spice.read_table(Path(folder) / "response.txt", 2)
     stop = RISE + 2 * HOLD
     if time[-1] < 0.999 * stop:
@@ -197,7 +174,7 @@ def calibrated_offset(trip_mid_mv, step_mv):
 
 
 def measure_sampler(folder, vcm):
-    from rx import sampler
+    from rx.bench import sampler
 
     trips = sampler.measure_offsets(folder, TRIM_CODES, vcm=vcm)
     if len(trips) != len(TRIM_CODES) or not np.all(np.isfinite(trips)):
@@ -229,17 +206,17 @@ def check_phases(phases, ring_mhz):
 
 
 def _ring():
-    from rx import ring
+    from rx.bench import ring
 
-    missing = [name for name in ("frequency_table", "find_code", "phase_offsets_ps", "simulate", "period")
+    missing = [name for name in ("frequency_table", "find_code", "phase_offsets_ps", "simulate")
                if not hasattr(ring, name)]
     if missing:
-        raise ModelError("rx.ring lacks " + ", ".join(missing))
+        raise ModelError("rx.bench.ring lacks " + ", ".join(missing))
     return ring
 
 
 def ring_table(folder, vdd=None, temp=None):
-    """rx.ring's table (every band and fine code, MHz), its transients MAX_RUNS at a time."""
+    """rx.bench.ring's table (every band and fine code, MHz), its transients MAX_RUNS at a time."""
     return check_table(_ring().frequency_table(folder, vdd=vdd, temp=temp, workers=MAX_RUNS))
 
 
@@ -252,10 +229,10 @@ def measure_ring(folder):
 
 
 def code_frequency(folder, band, fine, vdd, temp):
-    """Ring frequency in MHz at one code, supply and temperature, from an rx.ring transient."""
+    """Ring frequency in MHz at one code, supply and temperature, from an rx.bench.ring transient."""
     ring = _ring()
     time, plus, minus, _, _, _ = ring.simulate(folder, band, fine, vdd=vdd, temp=temp, t_stop=DRIFT_STOP)
-    return 1e-6 / ring.period(time, plus, minus, ring.T_SETTLE)
+    return 1e-6 / clock.period(time, plus, minus, clock.T_SETTLE)
 
 
 def drift_tables(folder, table, band, fine, vdd, temp):
@@ -279,77 +256,17 @@ def drift_tables(folder, table, band, fine, vdd, temp):
     return supply, temperature, mhz
 
 
-# LOOP
-def settle_us(trace, target=TARGET_MHZ, limit_ppm=LOCK_PPM, stay_us=STAY_US):
-    """Time from the loop's start after which every count window's ring stays within limit_ppm."""
-    time = np.asarray(trace.time_us, dtype=float)
-    ring_mhz = np.asarray(trace.ring_mhz, dtype=float)
-    if time.size == 0 or time.shape != ring_mhz.shape or not np.all(np.isfinite(ring_mhz)):
-        raise ModelError("loop trace is empty or garbled")
-    outside = np.flatnonzero(np.abs(ring_mhz / target - 1) * 1e6 > limit_ppm)
-    # window k runs from time[k - 1] to time[k]
-    settled = 0.0 if outside.size == 0 else float(time[outside[-1]])
-    if time[-1] - settled < stay_us:
-        raise ModelError(f"the ring is not within {limit_ppm:g} ppm for {stay_us:g} us by the end of the run"
-                         f" ({time[-1]:g} us)")
-    return settled
-
-
-def acquire(table):
-    from rx import fll
-
-    trace = fll.simulate(lambda band, fine, t_us: table[band, fine], ACQUIRE_STOP_US)
-    return fll.BIAS_WAIT_US + settle_us(trace), trace
-
-
-def ramp_value(t_us, start, end, duration):
-    """Condition at t_us: start, up to end over duration, held, back over duration."""
-    up = np.clip((t_us - RAMP_START_US) / duration, 0.0, 1.0)
-    down = np.clip((t_us - RAMP_START_US - duration - RAMP_HOLD_US) / duration, 0.0, 1.0)
-    return start + (end - start) * (up - down)
-
-
-def ramp_frequency(tables, start, end, duration):
-    """frequency(band, fine, t_us) along a ramp, linear between the tables at their conditions."""
-    points = sorted(tables)
-    stack = np.array([tables[p] for p in points])
-
-    def frequency(band, fine, t_us):
-        return float(np.interp(ramp_value(t_us, start, end, duration), points, stack[:, band, fine]))
-    return frequency
-
-
-def drift_error_ppm(tables, start, end, duration):
-    """Largest ring error after the first lock along a ramp, in ppm of the target."""
-    from rx import fll
-
-    frequency = ramp_frequency(tables, start, end, duration)
-    stop = RAMP_START_US + 2 * duration + RAMP_HOLD_US + 200.0
-    trace = fll.simulate(frequency, stop)
-    lock = trace.lock_us()
-    if lock is None:
-        raise ModelError(f"the loop never locked on the ramp from {start:g} to {end:g}")
-    after = np.flatnonzero(np.asarray(trace.time_us) > lock)
-    ring_mhz = list(np.asarray(trace.ring_mhz)[after])
-    # the ring just after each code change, at the end of the window that made it
-    for k in after[:-1]:
-        ring_mhz.append(frequency(int(trace.band[k + 1]), int(trace.fine[k + 1]), float(trace.time_us[k])))
-    ring_mhz = np.array(ring_mhz)
-    if ring_mhz.size == 0:
-        raise ModelError("no count window after lock on the ramp")
-    return float(np.max(np.abs(ring_mhz / TARGET_MHZ - 1)) * 1e6), trace
-
-
 # EYE
 def eye_width(response):
     """The lane's eye measure on the model's wave for the lane's own stimulus (PRBS7 at +1000 ppm)."""
-    from rx import measure, tx
+    from rx.measure import waveform
+    from rx.model import tx
 
     ui = link.UI / (1 + EYE_PPM * 1e-6)
     sent = tx.transmitter(start=EYE_START, ui=ui, swing=SWING, tail_bits=EYE_TAIL_BITS)
     stop = sent.prbs_stop + EYE_TAIL_BITS * ui
     time, wave = link.eye_wave(response, sent.bits, np.array(sent.starts), stop)
-    return measure.eye_width_ui(time, wave, ui, sent.prbs_start, sent.prbs_stop)
+    return waveform.eye_width_ui(time, wave, ui, sent.prbs_start, sent.prbs_stop)
 
 
 # BENCH
@@ -367,7 +284,7 @@ def run(folder, corner=None, bits=BITS, ramps=True, report=say):
         figures[name] = value
         report(name, value)
 
-    response, common_mode, load = measure_response(folder / "response", vdd)
+    response, common_mode, load = measure_response(folder / "response")
     keep("sampler_load_ff", load * 1e15)
     keep("ctle_common_mode_v", common_mode)
     keep("step_mv", response.settled * 1e3)
@@ -388,7 +305,7 @@ def run(folder, corner=None, bits=BITS, ramps=True, report=say):
     keep("spacing_min_ps", float(spacing.min()))
     keep("spacing_max_ps", float(spacing.max()))
 
-    acquire_us, trace = acquire(table)
+    acquire_us, trace = loop.acquire(table)
     keep("acquire_us", acquire_us)
     keep("loop_band", int(trace.band[-1]))
     keep("loop_fine", int(trace.fine[-1]))
@@ -397,10 +314,10 @@ def run(folder, corner=None, bits=BITS, ramps=True, report=say):
         supply, temperature, mhz = drift_tables(folder / "ring" / "drift", table, band, fine, vdd, temp)
         for (value_v, value_c), value in mhz.items():
             keep(f"ring_{value_v:g}v_{value_c:g}c_mhz", value)
-        error, _ = drift_error_ppm(supply, *SUPPLY_RAMP, SUPPLY_RAMP_US)
+        error, _ = loop.drift_error_ppm(supply, *SUPPLY_RAMP, SUPPLY_RAMP_US)
         keep("supply_ramp_v_per_s", (SUPPLY_RAMP[1] - SUPPLY_RAMP[0]) / SUPPLY_RAMP_US * 1e6)
         keep("drift_supply_ppm", error)
-        error, _ = drift_error_ppm(temperature, *TEMPERATURE_RAMP, TEMPERATURE_RAMP_US)
+        error, _ = loop.drift_error_ppm(temperature, *TEMPERATURE_RAMP, TEMPERATURE_RAMP_US)
         keep("temperature_ramp_c_per_s", (TEMPERATURE_RAMP[1] - TEMPERATURE_RAMP[0]) / TEMPERATURE_RAMP_US * 1e6)
         keep("drift_temperature_ppm", error)
 
@@ -431,9 +348,9 @@ def training_plot(path, table):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    from rx import fll
+    from rx.model import fll
 
-    acquire_us, trace = acquire(table)
+    acquire_us, trace = loop.acquire(table)
     time = np.asarray(trace.time_us) + fll.BIAS_WAIT_US
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     axes.step(np.concatenate([[fll.BIAS_WAIT_US], time]), np.concatenate([[trace.ring_mhz[0]], trace.ring_mhz]),
@@ -459,10 +376,10 @@ def cpu_seconds():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m rx.model")
+    parser = argparse.ArgumentParser(prog="python3 -m rx.bench.model")
     parser.add_argument("--training-plot", metavar="PNG", help="plot the loop's training from cold and stop")
     args = parser.parse_args(argv)
-    errors = (spice.SimulationError, ModelError, link.LinkError, ValueError, RuntimeError, OSError)
+    errors = (spice.SimulationError, ModelError, loop.LoopError, link.LinkError, ValueError, RuntimeError, OSError)
     try:
         folder = run_folder()
         if args.training_plot:

@@ -3,7 +3,9 @@ import sys
 
 import numpy as np
 
-from rx import link, model, spice
+from rx import spice
+from rx.bench import model
+from rx.model import link
 
 # FREQUENCY OFFSET
 # Offsets tried in each direction, in order, until one gives errors
@@ -61,7 +63,7 @@ def jitter_tolerance(run, frequencies=JITTER_FREQUENCIES, largest=LARGEST_SJ_UI,
 
 def measured(folder):
     """The model's inputs at the corner, measured as the model bench does."""
-    response, common_mode, _ = model.measure_response(folder / "response", spice.supply())
+    response, common_mode, _ = model.measure_response(folder / "response")
     sampler = model.measure_sampler(folder / "sampler", common_mode)
     table, band, fine, phases = model.measure_ring(folder / "ring")
     offsets = np.full(link.PHASES, sampler["residual_mv"] * 1e-3)
@@ -69,7 +71,7 @@ def measured(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m rx.tolerance")
+    parser = argparse.ArgumentParser(prog="python3 -m rx.bench.tolerance")
     parser.add_argument("sweep", choices=["frequency", "jitter"])
     parser.add_argument("--bits", type=int, default=model.BITS, help="bits a point")
     args = parser.parse_args(argv)

@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from rx import ring_dac_sch, spice
+from rx.measure import clock
+from rx.measure.clock import MeasurementError
 
 BANDS = 16
 FINE_BITS = 9
@@ -37,15 +39,13 @@ CROSSED = {
 
 # TRANSIENT
 T_ENABLE = 1e-9
-T_SETTLE = 8e-9
+T_SETTLE = clock.T_SETTLE
 # Long enough for four periods of the slowest code with the wire estimate
 T_STOP = 24e-9
 T_STEP = 10e-12
 # The two halves of the ring pull into antiphase slowly at ss and -40 C (an alternating spacing
 # error of 27 ps at 10 ns, 8 ps at 22 ns), so the spacing runs twice as long and reads the end.
 T_SPACING_STOP = 48e-9
-class MeasurementError(RuntimeError):
-    pass
 
 
 def _vdd(corner, vdd=None):
@@ -212,6 +212,18 @@ def dac_currents(folder, corner=None, vdd=None, temp=None, seed=None, bands=None
 
 
 # TRANSIENTS
+def clock_loads():
+    """Two clock buffers on phase k and its complement k + 5, each into LOAD_FF.
+
+    Buffer c is the sampler's clock and buffer d stands for the retimer."""
+    lines = []
+    for k in range(PHASES):
+        for name in ("c", "d"):
+            lines.append(f"x{name}{k} p{k} p{(k + 5) % PHASES} {name}{k} vbuf 0 clkbuf")
+            lines.append(f"cl{name}{k} {name}{k} 0 {LOAD_FF}f")
+    return lines
+
+
 def deck(band, fine, corner=None, t_stop=T_STOP, step=T_STEP, vdd=None, temp=None):
     """bias, ring_dac and ring, each phase loaded by two clkbufs and the lane's wire estimate."""
     cells = _cells("ring", "ring_dac", "clkbuf")
@@ -226,12 +238,7 @@ def deck(band, fine, corner=None, t_stop=T_STOP, step=T_STEP, vdd=None, temp=Non
              f"xring vbp vbn en {phases} vdd 0 ring",
              ring_wires_text(),
              f"xring_wires {phases} 0 ring_wires"]
-    # LOADS
-    # Clock buffer k takes phase k and its complement; the second buffer stands for the retimer.
-    for k in range(PHASES):
-        for name in ("c", "d"):
-            lines.append(f"x{name}{k} p{k} p{(k + 5) % PHASES} {name}{k} vbuf 0 clkbuf")
-            lines.append(f"cl{name}{k} {name}{k} 0 {LOAD_FF}f")
+    lines += clock_loads()
     outputs = " ".join(f"v(c{k})" for k in range(PHASES))
     lines += [".control", "set wr_singlescale", f"tran {step} {t_stop}",
               f"wrdata wave.txt v(p0) v(p5) {outputs} i(vdd) i(vbuf)", ".endc", ".end"]
@@ -251,87 +258,11 @@ def read_wave(path):
     return time, columns[0], columns[1], columns[2:2 + PHASES], -columns[-2], -columns[-1]
 
 
-# MEASUREMENTS
-def crossings(time, wave, level, rising=True):
-    """Interpolated times where wave crosses level in the given direction."""
-    above = wave - level
-    if rising:
-        index = np.where((above[:-1] < 0) & (above[1:] >= 0))[0]
-    else:
-        index = np.where((above[:-1] > 0) & (above[1:] <= 0))[0]
-    slope = (above[index + 1] - above[index]) / (time[index + 1] - time[index])
-    return time[index] - above[index] / slope
-
-
-def period(time, plus, minus, t_start, min_swing=0.5, min_cycles=3):
-    """Mean period from the rising crossings of plus - minus after t_start."""
-    if len(time) < 2 or np.any(np.diff(time) <= 0):
-        raise MeasurementError("time axis empty or not increasing")
-    keep = time >= t_start
-    diff = (plus - minus)[keep]
-    if diff.size < 2 or diff.max() - diff.min() < min_swing:
-        raise MeasurementError("ring does not swing after start-up")
-    edges = crossings(time[keep], diff, 0.0)
-    if len(edges) < min_cycles + 1:
-        raise MeasurementError(f"only {len(edges)} rising crossings after {t_start * 1e9:.1f} ns")
-    spread = np.diff(edges)
-    if spread.max() > 1.05 * spread.min():
-        raise MeasurementError("period not settled")
-    return (edges[-1] - edges[0]) / (len(edges) - 1)
-
-
-def spacing(time, outputs, level, t_start):
-    """Smallest and largest spacing in seconds between rising edges of adjacent outputs.
-
-    Edges must arrive in the order 0, 1, ... 9, 0; any other order is an error."""
-    events = []
-    for k, wave in enumerate(outputs):
-        events += [(t, k) for t in crossings(time, wave, level) if t >= t_start]
-    if len(events) < 2 * len(outputs):
-        raise MeasurementError("too few clock edges for a spacing")
-    events.sort()
-    order = [k for _, k in events]
-    for previous, current in zip(order, order[1:]):
-        if current != (previous + 1) % len(outputs):
-            raise MeasurementError(f"phase {current} follows phase {previous}")
-    gaps = np.diff([t for t, _ in events])
-    return float(gaps.min()), float(gaps.max())
-
-
-
-
-
-def rising_offsets(time, outputs, level, t_start):
-    """Rising-edge times of each output relative to output 0, in [0, period), in output order.
-
-    Uses the last rising edge of output 0 that every other output follows within one period."""
-    edges = [crossings(time, wave, level) for wave in outputs]
-    edges = [e[e >= t_start] for e in edges]
-    if any(len(e) < 2 for e in edges):
-        raise MeasurementError("too few clock edges for phase offsets")
-    period_s = float(np.mean(np.diff(edges[0])))
-    for reference in edges[0][::-1]:
-        offsets = []
-        for e in edges:
-            later = e[(e >= reference) & (e < reference + period_s * 1.0001)]
-            if len(later) == 0:
-                break
-            offsets.append(later[0] - reference)
-        else:
-            return np.array(offsets)
-    raise MeasurementError("no full cycle of clock edges")
-
-
-def late_start(time, plus, minus, cycles=2.5):
-    """Start of the last few cycles: a ring that starts slowly (ss at -40 C) is still settling at
-    T_SETTLE, and its first cycles there would be read as phase spacing errors."""
-    period_s = period(time, plus, minus, T_SETTLE)
-    return max(T_SETTLE, float(time[-1]) - cycles * period_s)
-
-
+# SUPPLY CURRENT
 def average_current(time, current, t_start):
     keep = time >= t_start
     return float(np.trapezoid(current[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
+
 
 # FIGURES FROM TABLES (pure functions)
 def log_interp(x, xs, ys):
@@ -421,7 +352,7 @@ def _cached_currents(folder, corner, vdd, temp):
 def _frequency(args):
     folder, band, fine, corner, vdd, temp = args
     time_s, plus, minus, _, _, _ = simulate(folder, band, fine, corner, vdd, temp)
-    return 1e-6 / period(time_s, plus, minus, T_SETTLE)
+    return 1e-6 / clock.period(time_s, plus, minus, T_SETTLE)
 
 
 def current_to_frequency(folder, corner=None, vdd=None, temp=None, workers=3):
@@ -445,13 +376,13 @@ def frequency_table(folder, corner=None, vdd=None, temp=None, workers=3):
 def phase_offsets_ps(folder, band, fine, corner=None):
     """Rising-edge times of the ten sampling clocks in ps after phase 0's, in phase order."""
     time_s, plus, minus, outputs, _, _ = simulate(folder, band, fine, corner, t_stop=T_SPACING_STOP)
-    return rising_offsets(time_s, outputs, _vdd(corner) / 2, late_start(time_s, plus, minus)) * 1e12
+    return clock.rising_offsets(time_s, outputs, _vdd(corner) / 2, clock.late_start(time_s, plus, minus)) * 1e12
 
 
 def phase_spacing(folder, band, fine, corner=None):
     """Smallest and largest adjacent phase spacing in ps at the clkbuf outputs."""
     time_s, plus, minus, outputs, _, _ = simulate(folder, band, fine, corner, t_stop=T_SPACING_STOP)
-    low, high = spacing(time_s, outputs, _vdd(corner) / 2, late_start(time_s, plus, minus))
+    low, high = clock.spacing(time_s, outputs, _vdd(corner) / 2, clock.late_start(time_s, plus, minus))
     return low * 1e12, high * 1e12
 
 
@@ -487,7 +418,7 @@ def characterise(folder, corner=None, seeds=MISMATCH_SEEDS, workers=3):
         spacing_job = pool.submit(simulate, folder, band, fine, corner, t_stop=T_SPACING_STOP)
         samples = list(pool.map(sample, seeds))
         time_s, plus, minus, outputs, ring_current, buffer_current = spacing_job.result()
-    low, high = spacing(time_s, outputs, _vdd(corner) / 2, late_start(time_s, plus, minus))
+    low, high = clock.spacing(time_s, outputs, _vdd(corner) / 2, clock.late_start(time_s, plus, minus))
     worst = fine_step_ppm(table)
     sample_reversals = 0
     for currents_sample in samples:
@@ -526,7 +457,7 @@ def short(folder, corner=None, vdd=None, temp=None):
     table = frequency_table(folder, corner, vdd, temp)
     band, fine = find_code(table)
     time_s, plus, minus, outputs, _, _ = simulate(folder, band, fine, corner, vdd, temp, T_SPACING_STOP)
-    low, high = spacing(time_s, outputs, _vdd(corner, vdd) / 2, late_start(time_s, plus, minus))
+    low, high = clock.spacing(time_s, outputs, _vdd(corner, vdd) / 2, clock.late_start(time_s, plus, minus))
     return {"tune_low_mhz": table.min(), "tune_high_mhz": table.max(), "tune_gap_ppm": tune_gap_ppm(table),
             "code_500_band": band, "code_500_fine": fine, "spacing_min_ps": low * 1e12, "spacing_max_ps": high * 1e12}
 

@@ -76,7 +76,7 @@ the same corner. A run this short proves no low error rate.
 
 The mismatch samples are seeds 101 to 108, over every fine code of the bands that reach 500 MHz.
 With 10 fF of wire a phase in place of the lane's 4 fF, the range at ss is 311.5 to 633.6 MHz and
-500 MHz sits at band 11 (`RING_WIRE_FF=10 python3 -m rx.ring --short --corner ss`, run once
+500 MHz sits at band 11 (`RING_WIRE_FF=10 python3 -m rx.bench.ring --short --corner ss`, run once
 outside CI).
 
 ### Sampler (sampler bench, transistors, 24 fixed-seed mismatch samples at tt)
@@ -112,7 +112,7 @@ so the ring leaves 600 ppm after a move on the ramps. This is listed as open (fl
 ### Tolerance (model, estimates)
 
 `make tolerance` runs the full frequency-offset and jitter tolerance sweeps, and no full run is
-recorded yet. One short run of the sweeps in rx/tolerance.py, called from a script that is not kept in the
+recorded yet. One short run of the sweeps in rx/bench/tolerance.py, called from a script that is not kept in the
 repository, was made at tt with 10^5 bits a point, on the ring frequency (500.02 MHz), phases and trimmed offset that the model bench
 measured, with 0.03 UI rms random jitter and channel ISI. 10^5 bits a point prove no low error
 rate.
@@ -129,8 +129,8 @@ rate.
 
 | Figure | Value | Limit |
 |---|---|---|
-| logic bench failures (`python3 -m rx.logic`, 29 cocotb tests) | 0 | 0 |
-| outputs unknown after reset (`python3 -m rx.reset`) | 0 | 0 |
+| logic bench failures (`python3 -m rx.bench.logic`, 29 cocotb tests) | 0 | 0 |
+| outputs unknown after reset (`python3 -m rx.bench.reset`) | 0 | 0 |
 
 The logic bench runs the loop on stand-in ring curves, not yet on the ring bench's tables.
 
@@ -148,17 +148,17 @@ bridged-T sections ahead of a 1 ns ideal line, 126 elements in all. The deck is 
 ends within 1 % up to 2 GHz. The line's own 21 ns of delay is not simulated, because a blind
 receiver does not see it.
 
-The loss plot is drawn from the channel deck by `python3 -m rx.channel --plot`.
+The loss plot is drawn from the channel deck by `python3 -m rx.model.channel --plot`.
 
 ![ring frequency against code at tt, ss and ff](doc/ring_codes.png)
 
-The ring's curves come from `python3 -m rx.ring --plot` (schematic, with the lane's loads and
+The ring's curves come from `python3 -m rx.bench.ring --plot` (schematic, with the lane's loads and
 wire estimate).
 
 ![frequency loop from cold at tt](doc/training.png)
 
-The training trace is the loop's bit-exact model (rx/fll.py) on the ring table measured at tt
-on the schematic, drawn by `python3 -m rx.model --training-plot doc/training.png`.
+The training trace is the loop's bit-exact model (rx/model/fll.py) on the ring table measured at tt
+on the schematic, drawn by `python3 -m rx.bench.model --training-plot doc/training.png`.
 
 ### Block benches
 
@@ -166,16 +166,16 @@ Figures from each block's own bench, schematic, at the corner's calibration comm
 
 | Block | Figure | tt | ss | ff |
 |---|---|---|---|---|
-| CTLE (`python3 -m rx.frontend --eye --load capacitors`) | boost DC to 500 MHz (dB) | 15.45 | 16.81 | 13.55 |
+| CTLE (`python3 -m rx.bench.frontend --eye --load capacitors`) | boost DC to 500 MHz (dB) | 15.45 | 16.81 | 13.55 |
 | | output swing (mVppd) | 432 | 568 | 316 |
 | | supply current (mA) | 2.29 | 1.86 | 2.87 |
 | | output common mode (V) | 1.517 | 1.442 | 1.590 |
-| termination (`python3 -m rx.frontend`) | differential (ohm) | 99.97 | 117.8 | 84.5 |
-| sampler (rx.sampler's trip-point and resolution measures, no mismatch, called from a script not kept in the repository) | mean trim step, codes 16 to 48 (mV) | 3.26 | 2.81 | 3.45 |
+| termination (`python3 -m rx.bench.frontend`) | differential (ohm) | 99.97 | 117.8 | 84.5 |
+| sampler (rx.bench.sampler's trip-point and resolution measures, no mismatch, called from a script not kept in the repository) | mean trim step, codes 16 to 48 (mV) | 3.26 | 2.81 | 3.45 |
 | | trim range (mV) | -104 to +104 | -88 to +90 | -110 to +112 |
 | | resolution time for 10 mV (ps) | 211.4 | 276.0 | 171.1 |
 | | hysteresis (mV) | 3.25 | 1.25 | 5.0 |
-| retime_ff (`python3 -m rx.retime`) | clock to q, rising and falling (ps) | 104, 149 | 134, 189 | 84, 124 |
+| retime_ff (`python3 -m rx.bench.retime`) | clock to q, rising and falling (ps) | 104, 149 | 134, 189 | 84, 124 |
 
 These include the kit's resistor and capacitor corners. The CTLE's tails take a current set by a
 poly resistor, so its gain no longer follows the resistor corner. The termination does, and is
@@ -185,9 +185,9 @@ and capacitor corners were in the header. retime_ff has no resistor or capacitor
 ### Crossed corners
 
 Each block's shortest bench was run once outside CI at the crossings that the specification's
-ranges allow, all on schematics. The ring's figures come from `python3 -m rx.ring --short
---corner NAME`. The others come from a script that called rx.frontend's, rx.sampler's and
-rx.retime's measures at each crossing, which is not kept in the repository. The locked corners stay as they are, and each miss is listed in `signoff/pending`.
+ranges allow, all on schematics. The ring's figures come from `python3 -m rx.bench.ring --short
+--corner NAME`. The others come from a script that called rx.bench.frontend's, rx.bench.sampler's and
+rx.bench.retime's measures at each crossing, which is not kept in the repository. The locked corners stay as they are, and each miss is listed in `signoff/pending`.
 
 | Block and figure | ss, 1.71 V, -40 °C, passives high | ff, 1.71 V, 125 °C, passives low | ss, 1.71 V, 125 °C, passives low | ff, 1.89 V, -40 °C, passives high | Budget |
 |---|---|---|---|---|---|
@@ -324,10 +324,10 @@ target that runs Python installs them first.
 | `make plots` | channel loss, lane eye, ring codes and training plots |
 | `make estimate` | the unsized timing estimate of dsw and packer |
 | `make tolerance` | the model's frequency-offset and jitter tolerance sweeps (long, not in CI) |
-| `python3 -m rx.logic [module]` | the logic bench, or one of its cocotb modules |
-| `python3 -m rx.reset` | the reset test of rx_digital in Icarus |
-| `python3 -m rx.ring --short --corner NAME` | the ring's range and spacing at one corner, crossed corners included |
-| `python3 -m rx.channel --write bench/channel.spice` | regenerates the channel deck |
+| `python3 -m rx.bench.logic [module]` | the logic bench, or one of its cocotb modules |
+| `python3 -m rx.bench.reset` | the reset test of rx_digital in Icarus |
+| `python3 -m rx.bench.ring --short --corner NAME` | the ring's range and spacing at one corner, crossed corners included |
+| `python3 -m rx.model.channel --write bench/channel.spice` | regenerates the channel deck |
 
 ## Layout of the repository
 
@@ -338,7 +338,10 @@ target that runs Python installs them first.
 | `rtl/` | deser, dsw, packer, rx_digital_path, fll, offset_cal, bringup, prbs_check, regs, their synchronisers and the top rx_digital |
 | `bench/` | the channel, the stand-in CTLE of the behavioural lane, and the cocotb logic bench in `bench/logic/` |
 | `flow/` | the timing estimate |
-| `rx/` | the Python model, the lane script, the block benches and the measurements |
+| `rx/bench/` | the benches that signoff and make run, the lane's among them |
+| `rx/model/` | the model's equations: channel, transmitter, link, window rule and the loop's bit-exact twin |
+| `rx/measure/` | waveform, clock-edge and bit-stream measurements |
+| `rx/` | the shared ngspice runner, the RTL build, the ring_dac schematic generator and the document plots |
 | `tests/` | unit tests, with our own inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `doc/` | design review, design failures and plots |
@@ -347,14 +350,14 @@ target that runs Python installs them first.
 
 | Bench | Command | What it runs |
 |---|---|---|
-| ring | `python3 -m rx.ring` | range, gap, fine step over mismatch samples and phase spacing of bias, ring_dac, ring and clock buffers |
-| sampler | `python3 -m rx.sampler bench` | one mismatch sample: offset calibration as offset_cal runs it at the calibration common mode, then the trip point after a 0 and after a 1, and the resolution time |
-| model | `python3 -m rx.model` | the blocks that the model reads, then the loop from cold and along supply and temperature ramps, and 10^6 bits at +2000 and -2000 ppm |
-| lane | `python3 -m rx.lane lane` | the model's steps, the fll and offset_cal RTL trained on the model, then the whole transistor lane on those codes |
-| logic | `python3 -m rx.logic` | every cocotb module in `bench/logic/` around the model |
-| reset | `python3 -m rx.reset` | rx_digital in Icarus after reset, with d unknown at first |
+| ring | `python3 -m rx.bench.ring` | range, gap, fine step over mismatch samples and phase spacing of bias, ring_dac, ring and clock buffers |
+| sampler | `python3 -m rx.bench.sampler bench` | one mismatch sample: offset calibration as offset_cal runs it at the calibration common mode, then the trip point after a 0 and after a 1, and the resolution time |
+| model | `python3 -m rx.bench.model` | the blocks that the model reads, then the loop from cold and along supply and temperature ramps, and 10^6 bits at +2000 and -2000 ppm |
+| lane | `python3 -m rx.bench.lane lane` | the model's steps, the fll and offset_cal RTL trained on the model, then the whole transistor lane on those codes |
+| logic | `python3 -m rx.bench.logic` | every cocotb module in `bench/logic/` around the model |
+| reset | `python3 -m rx.bench.reset` | rx_digital in Icarus after reset, with d unknown at first |
 
-The lane bench runs the model without its ramps, then `rx.train.train` brings the fll and
+The lane bench runs the model without its ramps, then `rx.bench.train.train` brings the fll and
 offset_cal RTL up in Icarus on the model's ring table and sampler offsets. The ring starts from
 its enable, the transmitter sends a preamble of 13 bits, the 127-bit PRBS7 and 18 tail bits at
 +1000 ppm through the channel, and the retimed d[9:0] is sampled on each rising edge of clk_r and
