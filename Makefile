@@ -5,9 +5,9 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 RTL := $(wildcard rtl/*.sv)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all deps netlist rtl test lane signoff check plots estimate tolerance clean
+.PHONY: all deps netlist rtl layout test lane signoff check plots estimate tolerance clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 # PYTHON PACKAGES
 # Every entry point installs what the project imports, so a fresh machine needs no other step.
@@ -30,6 +30,18 @@ build/netlist/%.spice: xschem/%.sch
 	grep -v '^\.end$$' build/netlist/tmp_$*/$*.spice > $@
 	@rm -rf build/netlist/tmp_$*
 
+# LAYOUT
+# Magic writes the ring's GDS from the drawing script. signoff extracts and checks it.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/ring.gds
+
+build/layout/ring.gds: layout/ring.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl > build/layout/ring.log 2>&1 \
+		|| { cat build/layout/ring.log; exit 1; }
+	@test -s $@ || { cat build/layout/ring.log; echo "magic wrote no ring.gds"; exit 1; }
+
 # LOGIC
 rtl: build/rtl/lint.ok
 
@@ -46,12 +58,16 @@ test: deps netlist rtl
 	$(PYTHON) -m pytest -q tests
 
 # LANE
-lane: deps netlist rtl
+lane: deps netlist rtl layout
 	signoff sim signoff/rx.toml lane --corner tt
 
 # SIGN-OFF
-signoff: deps netlist rtl
-	signoff run signoff/rx.toml
+# Both configurations run even when the first fails, and either failing fails the target.
+signoff: deps netlist rtl layout
+	status=0; \
+	signoff run signoff/rx.toml || status=1; \
+	signoff run signoff/ring.toml || status=1; \
+	exit $$status
 
 check: test signoff
 	@echo "Open items (signoff/pending):"
@@ -59,11 +75,12 @@ check: test signoff
 
 # The eye comes from the last make lane, whose run folder signoff keeps.
 LANE_RUN := build/signoff/rx.sim.lane/spec/lane/tt
-plots: deps netlist
+plots: deps netlist layout
 	$(PYTHON) -m rx.model.channel --plot doc/channel_loss.png
 	$(PYTHON) -m rx.plot eye $(LANE_RUN) doc/eye_tt.png
 	$(PYTHON) -m rx.bench.ring --plot doc/ring_codes.png
 	$(PYTHON) -m rx.bench.model --training-plot doc/training.png
+	$(PYTHON_EXE) layout/plot.py --gds build/layout/ring.gds --output doc/ring_layout.png
 
 # LONG RUNS
 # Not part of CI. Their output is kept in build/ and recorded in the README, failures too.

@@ -6,10 +6,10 @@ ROOT = Path(__file__).resolve().parent.parent
 # The starving DAC, every current a mirror of the 10 uA reference on port iref (vbp_dac, the bias
 # cell's pfet diode):
 #
-# - Band: 59 nfet units of 169 nA in the diode nr. Band current I_B = base(s) + j x step(s) with
+# - Band: 45 nfet units of 222 nA in the diode nr. Band current I_B = base(s) + j x step(s) with
 #   s = band[3:2] and j = band[1:0], a four-slope ladder that tracks a geometric one:
-#   base = 168, 210, 260, 323 units and step = 10, 12, 15, 19 units, so I_B runs 28.5 to 64.4 uA
-#   (2.26:1, 73.6 uA with fine 511) with every band step at most 6.1 % of current (5.5 % of
+#   base = 168, 210, 260, 323 units and step = 10, 12, 15, 19 units, so I_B runs 37.3 to 84.4 uA
+#   (2.26:1, 96.5 uA with fine 511) with every band step at most 6.1 % of current (5.5 % of
 #   frequency where the ring is most linear, ff at the lowest codes).
 #   Product terms (band[0] with band[2], ...) are series source switches.
 # - Fine: proportional to I_B. The pfet diode pb (28 units) copies I_B to the output and I_B/14 to
@@ -32,7 +32,7 @@ PFET = "sky130_fd_pr/pfet_01v8.sym"
 BAND_UNIT = (0.5, 4.0)       # W, L of the band ladder unit and of the diode nr
 FINE_UNIT = (0.42, 16.0)     # W, L of a fine unit and of the reference nf
 SWITCH = (1.2, 0.18)         # W, L of a switch, one a unit it carries (L=0.15 stalls the sweep at -40 C)
-NR_UNITS = 59
+NR_UNITS = 45
 BASE = [168, 210, 260, 323]
 STEP = [10, 12, 15, 19]
 PB_UNITS = 28

@@ -240,7 +240,7 @@ def test_wire_override(monkeypatch):
     text = ring.ring_wires_text()
     assert text.count(" 10.0f") == ring.PHASES and text.startswith(".subckt ring_wires ph[9]")
     monkeypatch.delenv(ring.WIRE_OVERRIDE)
-    assert "4f" in ring.ring_wires_text()
+    assert text != ring.ring_wires_text() and " 2f" in ring.ring_wires_text()
 
 
 def test_crossed_headers_swap_rescap_temperature_and_supply():

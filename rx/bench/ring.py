@@ -116,12 +116,12 @@ def bias_text(cells):
             "ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0\n")
 
 
-# Outside CI, RING_WIRE_FF replaces the lane's wire estimate (fF a phase) to size the range.
+# Outside CI, RING_WIRE_FF replaces the lane's port wire estimate (fF a phase) to size the range.
 WIRE_OVERRIDE = "RING_WIRE_FF"
 
 
 def ring_wires_text():
-    """The ring's wire estimate as the lane has it, taken from spice/rx_lane.spice."""
+    """The wires from the ring's ports to its clock buffers as the lane has them, from spice/rx_lane.spice."""
     if os.environ.get(WIRE_OVERRIDE):
         value = float(os.environ[WIRE_OVERRIDE])
         nodes = " ".join(f"ph[{k}]" for k in range(PHASES - 1, -1, -1))
