@@ -5,7 +5,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 RTL := $(wildcard rtl/*.sv)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all deps netlist rtl layout test lane signoff check plots estimate tolerance clean
+.PHONY: all deps netlist rtl layout extract test lane signoff check plots estimate tolerance clean
 
 all: netlist rtl layout
 
@@ -42,6 +42,12 @@ build/layout/ring.gds: layout/ring.tcl
 		|| { cat build/layout/ring.log; exit 1; }
 	@test -s $@ || { cat build/layout/ring.log; echo "magic wrote no ring.gds"; exit 1; }
 
+# Outside signoff the benches take the ring from this extraction (rx.spice.leaf_path).
+extract: build/extracted/ring.spice
+
+build/extracted/ring.spice: build/layout/ring.gds build/netlist/ring.spice
+	signoff extract signoff/ring.toml ring
+
 # LOGIC
 rtl: build/rtl/lint.ok
 
@@ -75,7 +81,7 @@ check: test signoff
 
 # The eye comes from the last make lane, whose run folder signoff keeps.
 LANE_RUN := build/signoff/rx.sim.lane/spec/lane/tt
-plots: deps netlist layout
+plots: deps netlist extract
 	$(PYTHON) -m rx.model.channel --plot doc/channel_loss.png
 	$(PYTHON) -m rx.plot eye $(LANE_RUN) doc/eye_tt.png
 	$(PYTHON) -m rx.bench.ring --plot doc/ring_codes.png

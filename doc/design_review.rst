@@ -213,3 +213,13 @@ kept as a test or a bench figure.
        sends 158 bits. The tt lane went from 12.2 to 3.1 CPU s a bit on one shared machine with
        no figure moved. Time-outs are at least twice the measured times.
      - The CPU sum that ``.ci/run`` prints, recorded in the README.
+   * - 19
+     - The drawn ring carried 16.8 fF of wire a phase where ring_dac was sized for 10 fF. On
+       that extraction the ring's top code at ss was 476.6 MHz, under the 550 MHz of tune_high.
+     - high
+     - Each phase track covers only its own hop, padded to one length, and the ports sit on the
+       output taps, which gives 11.7 fF a phase. ring_dac's band unit is 222 nA in place of
+       169 nA (45 units in the reference diode in place of 59), so full scale is 31 % higher at
+       unchanged ratios. The lane keeps an estimate of 2 fF a phase for the wires from the
+       ports to the clock buffers.
+     - tune_high and tune_low of the ring bench on the extracted ring at tt, ss and ff.

@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each failure met while building the lane, with its cause and the fix taken. Every figure here
-comes from a schematic simulation, in the bench named at the head of its section.
+comes from a schematic simulation, in the bench named at the head of its section, except those of
+the ring layout, which come from its extraction.
 
 Channel
 -------
@@ -154,6 +155,42 @@ Bench: ``python3 -m rx.bench.ring`` at tt, ss and ff.
   the end of a 48 ns run. The ring's halves never lock at that crossed corner
   (``ring_cold_slow`` in ``signoff/pending``).
 - A ``.option`` line placed before a deck's title line is ignored.
+
+
+Ring layout
+-----------
+
+Checks: ``signoff run signoff/ring.toml --only drc,lvs,pex``, ``signoff extract signoff/ring.toml
+ring``, Magic's full-rule count in ``layout/ring.tcl``, and a spacing deck of the extracted ring
+with two clock buffers a phase. Wire figures are the sum of every capacitor on a ph net in the
+extraction, coupling included.
+
+- Magic named the GDS top cell ``build/layout/ring``, because a cell saved by path takes the
+  path as its name. The script now saves from inside ``build/layout``.
+- met3 wires 0.30 um wide around a 0.28 um via2 broke the via's enclosure (m3.4 in the KLayout
+  deck, met3.4 in Magic's). They are 0.33 um wide.
+- The script's own DRC count read zero while signoff's Magic deck found errors, because it used
+  the default rule style. It checks with ``drc(full)`` and fails on any error.
+- Tap contact strips ending 0.10 um inside the ptap and ntap rows broke licon.7 in the ``.mag``.
+  They end 0.15 um inside.
+- Magic in batch mode exits 0 after a Tcl error. The script runs under ``catch`` and exits 1 on
+  an error, a missing GDS or a DRC error.
+- The first floorplan had the ten phase totals within 0.79 fF but a spacing error of 14.4 ps,
+  against 3.3 ps on the schematic, because each phase saw different neighbours. Grounded shields
+  between all tracks and at every stage boundary, centred in the gaps, bring it to about 3 ps.
+- A shield strap 0.255 um from one output and 0.395 um from the other made the two halves'
+  spacings alternate 207 and 215 ps. The strap is centred.
+- The first phase track ran past the edge of the vdd rail and carried 0.43 fF more than the
+  rest. An empty lane of 0.5 um separates the rail and the first track.
+- With full-width tracks and ports on one side edge, every phase carried 16.8 fF of wire against
+  the 10 fF that ring_dac was sized for. On that extraction the ring bench at ss reached only
+  226.7 to 476.6 MHz, below the 550 MHz that tune_high asks for. Each track now covers its own
+  hop, padded to one length of 14.1 um, two phases share a lane where their tracks do not
+  overlap, and the ports sit on the output taps along the top edge. That gives 11.7 fF a phase
+  (ten within 0.26 fF), and ring_dac's full scale is 31 % higher (design review, third table).
+- Moving the shields away from the stage edges put one met1 strap 0.06 um from the en contact
+  (met1.2), and a shield tie to the vdd rail 0.13 um from a met3 shield's pad (met2.2). The en
+  contact moved along its gate, and the ties sit at fixed places inside each stage.
 
 
 Front end

@@ -16,6 +16,7 @@ CORNERS = {
 }
 
 LEAVES = ["rx_term", "bias", "ctle_stage", "sampler", "ring", "ring_dac", "clkbuf", "retime_ff"]
+DRAWN = ["ring"]
 
 
 class SimulationError(RuntimeError):
@@ -61,13 +62,21 @@ def header_text(corner=None):
     return "\n".join(lines) + "\n"
 
 
+def leaf_path(cell):
+    """A drawn cell's extraction once make extract has written it, else its schematic netlist."""
+    extracted = ROOT / "build" / "extracted" / f"{cell}.spice"
+    if cell in DRAWN and extracted.exists():
+        return extracted
+    return ROOT / "build" / "netlist" / f"{cell}.spice"
+
+
 def netlist_text():
-    """Leaf cells: signoff's netlist when it runs us, else the ones make netlisted."""
+    """Leaf cells: signoff's netlist when it runs us, else the ones make netlisted or extracted."""
     if os.environ.get("SIGNOFF_NETLIST"):
         return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     text = []
     for cell in LEAVES:
-        path = ROOT / "build" / "netlist" / f"{cell}.spice"
+        path = leaf_path(cell)
         if path.exists():
             text.append(path.read_text())
     return "\n".join(text)

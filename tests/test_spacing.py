@@ -78,3 +78,15 @@ def test_wiring_of_a_missing_cell_or_garbled_value_fails():
         spacing.phase_wiring_ff(NETLIST.replace(".subckt ring", ".subckt gnir"))
     with pytest.raises(ValueError):
         spacing.phase_wiring_ff(NETLIST.replace("2.5f", "two"))
+
+
+# LEAF NETLISTS OUTSIDE SIGNOFF
+def test_drawn_ring_prefers_its_extraction(tmp_path, monkeypatch):
+    from rx import spice
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    assert spice.leaf_path("ring") == tmp_path / "build" / "netlist" / "ring.spice"
+    (tmp_path / "build" / "extracted").mkdir(parents=True)
+    (tmp_path / "build" / "extracted" / "ring.spice").write_text("* extracted\n")
+    (tmp_path / "build" / "extracted" / "clkbuf.spice").write_text("* not drawn\n")
+    assert spice.leaf_path("ring") == tmp_path / "build" / "extracted" / "ring.spice"
+    assert spice.leaf_path("clkbuf") == tmp_path / "build" / "netlist" / "clkbuf.spice"

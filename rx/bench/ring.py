@@ -477,7 +477,8 @@ def plot(path, folder, corners=("tt", "ss", "ff")):
     axis.axhline(TARGET_MHZ, color="k", lw=0.5)
     axis.set_xlabel("band + fine / 512")
     axis.set_ylabel("ring frequency (MHz)")
-    axis.set_title("ring frequency against code, lane loads and 4 fF a phase", fontsize=9)
+    view = "extracted" if spice.leaf_path("ring").parent.name == "extracted" else "schematic"
+    axis.set_title(f"ring frequency against code, {view} ring with the lane's loads", fontsize=9)
     axis.set_xticks(range(0, BANDS + 1, 2))
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8)

@@ -227,8 +227,8 @@ its starving DAC had settled (see `doc/failures.rst`).
 ## The clock
 
 The ring is five pseudo-differential current-starved stages, and ring_dac sets its starving
-current. The band current is a ladder of 169 nA nfet units that follows a geometric one, 28.5 to
-64.4 uA (2.26:1) with every step at most 6.1 % of current. Fine adds a current proportional to
+current. The band current is a ladder of 222 nA nfet units that follows a geometric one, 37.3 to
+84.4 uA (2.26:1) with every step at most 6.1 % of current. Fine adds a current proportional to
 the band's, 1/3584 of it a code, so the step in ppm is the same in every band. fine[4:0] are
 binary and fine[8:5] are fifteen unary segments of 32 units, so no carry changes more than 63
 units. Every switch is an nfet at the source of its units with a full-swing gate, so no switch
@@ -305,7 +305,8 @@ both error counts reach ref_clk by handshake.
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice,
-xschem, Icarus Verilog, Verilator, Yosys, OpenSTA and the SKY130 kit under `$PDK_ROOT`. Only a run
+xschem, Magic, Netgen, KLayout, Icarus Verilog, Verilator, Yosys, OpenSTA and the SKY130 kit under
+`$PDK_ROOT`. Only a run
 whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that
 everything that failed is on the list of open items in `signoff/pending`, which CI prints.
 
@@ -316,17 +317,20 @@ target that runs Python installs them first.
 
 | Command | What it does |
 |---|---|
-| `make check` | installs the Python packages, builds everything from source, runs the unit tests and `signoff run signoff/rx.toml`. `.ci/run` calls it |
+| `make check` | installs the Python packages, builds everything from source, runs the unit tests, `signoff run signoff/rx.toml` and `signoff run signoff/ring.toml`. `.ci/run` calls it |
 | `make lane` | installs the Python packages, netlists the leaves and runs the lane bench at tt through `signoff sim signoff/rx.toml lane --corner tt` |
 | `make netlist` | netlists every xschem leaf into `build/netlist/` |
+| `make layout` | draws the ring in Magic into `build/layout/ring.gds` |
+| `make extract` | extracts the drawn ring into `build/extracted/ring.spice` (`signoff extract`), which the benches then use outside signoff |
 | `make rtl` | lints the RTL in Verilator and compiles both tops in Icarus |
 | `make test` | the unit tests alone (`pytest tests`) |
-| `make plots` | channel loss, lane eye, ring codes and training plots |
+| `make plots` | channel loss, lane eye, ring codes, training and ring layout plots |
 | `make estimate` | the unsized timing estimate of dsw and packer |
 | `make tolerance` | the model's frequency-offset and jitter tolerance sweeps (long, not in CI) |
 | `python3 -m rx.bench.logic [module]` | the logic bench, or one of its cocotb modules |
 | `python3 -m rx.bench.reset` | the reset test of rx_digital in Icarus |
 | `python3 -m rx.bench.ring --short --corner NAME` | the ring's range and spacing at one corner, crossed corners included |
+| `signoff sim signoff/ring.toml spacing --corner NAME` | the drawn ring's phase spacing at 500 MHz at one corner |
 | `python3 -m rx.model.channel --write bench/channel.spice` | regenerates the channel deck |
 
 ## Layout of the repository
@@ -337,13 +341,14 @@ target that runs Python installs them first.
 | `spice/` | hand-written parents, ctle and rx_lane, with their wire estimates |
 | `rtl/` | deser, dsw, packer, rx_digital_path, fll, offset_cal, bringup, prbs_check, regs, their synchronisers and the top rx_digital |
 | `bench/` | the channel, the stand-in CTLE of the behavioural lane, and the cocotb logic bench in `bench/logic/` |
+| `layout/` | the ring's Magic script and its plot |
 | `flow/` | the timing estimate |
 | `rx/bench/` | the benches that signoff and make run, the lane's among them |
 | `rx/model/` | the model's equations: channel, transmitter, link, window rule and the loop's bit-exact twin |
 | `rx/measure/` | waveform, clock-edge and bit-stream measurements |
 | `rx/` | the shared ngspice runner, the RTL build, the ring_dac schematic generator and the document plots |
 | `tests/` | unit tests, with our own inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `signoff/` | the sign-off configurations of the lane and the drawn ring, the locked limits and the open items |
 | `doc/` | design review, design failures and plots |
 
 ## The benches
@@ -351,6 +356,7 @@ target that runs Python installs them first.
 | Bench | Command | What it runs |
 |---|---|---|
 | ring | `python3 -m rx.bench.ring` | range, gap, fine step over mismatch samples and phase spacing of bias, ring_dac, ring and clock buffers |
+| spacing (`signoff/ring.toml`) | `python3 -m rx.bench.spacing` | the extracted ring alone, biased by a mirror of kit devices and loaded by the 2 fF port wire estimate and two clock buffers a phase, set to 500 MHz by its reference current, then the largest deviation of an adjacent phase spacing from 200 ps |
 | sampler | `python3 -m rx.bench.sampler bench` | one mismatch sample: offset calibration as offset_cal runs it at the calibration common mode, then the trip point after a 0 and after a 1, and the resolution time |
 | model | `python3 -m rx.bench.model` | the blocks that the model reads, then the loop from cold and along supply and temperature ramps, and 10^6 bits at +2000 and -2000 ppm |
 | lane | `python3 -m rx.bench.lane lane` | the model's steps, the fll and offset_cal RTL trained on the model, then the whole transistor lane on those codes |
