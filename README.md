@@ -24,8 +24,9 @@ reference, and bring-up trains the loop and the samplers' offset trims by itself
 
 ## Results
 
-All transistor figures come from schematic netlists, with junction areas and estimated wire
-loads. No block is drawn or extracted yet. Model figures are estimates. Corners are tt (1.80 V,
+The ring is drawn, and every bench that holds it simulates its extraction (capacitance only).
+The other blocks are schematic netlists with junction areas and estimated wire loads, and so are
+the wires from the ring's ports to its clock buffers. Model figures are estimates. Corners are tt (1.80 V,
 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low).
 
 The figures below come from the clean-clone run of `.ci/run` recorded at the end of this page,
@@ -41,43 +42,97 @@ the same corner. A run this short proves no low error rate.
 |---|---|---|---|---|
 | errors in the PRBS7 block | 0 | 0 | 0 | 0 |
 | bits compared | 127 | 127 | 127 | at least 127 |
-| flagged windows | 0 | 2 | 0 | |
-| band and fine codes from the logic | 5, 316 | 5, 315 | 4, 339 | |
+| flagged windows | 2 | 0 | 0 | |
+| band and fine codes from the logic | 8, 241 | 8, 349 | 7, 170 | |
 | sampler trim codes from the logic | 31 on all ten | 31 on all ten | 31 on all ten | |
-| ring frequency in the lane (MHz) | 499.882 | 499.834 | 499.920 | |
-| ring error against 500 MHz (ppm) | 237 | 332 | 159 | |
-| effective offset of the data (ppm) | +1237 | +1333 | +1159 | |
-| eye width at the sampler inputs (UI) | 0.911 | 0.842 | 0.955 | at least 0.55 at ss |
+| ring frequency in the lane (MHz) | 499.886 | 499.930 | 499.868 | |
+| ring error against 500 MHz (ppm) | 229 | 140 | 263 | |
+| effective offset of the data (ppm) | +1229 | +1140 | +1264 | |
+| eye width at the sampler inputs (UI) | 0.912 | 0.842 | 0.954 | at least 0.55 at ss |
 | eye width of the model, same stimulus (UI) | 0.915 | 0.850 | 0.955 | |
-| eye agreement (%) | 0.46 | 0.96 | 0.01 | at most 20 |
-| energy (pJ/bit) | 8.87 | 7.58 | 10.54 | at most 32 at tt (stretch 18) |
-| CPU seconds a simulated bit | 2.73 | 2.53 | 3.05 | budget about 1 |
+| eye agreement (%) | 0.33 | 0.88 | 0.04 | at most 20 |
+| energy (pJ/bit) | 9.17 | 7.89 | 10.85 | at most 32 at tt (stretch 18) |
+| CPU seconds a simulated bit | 3.34 | 3.08 | 3.88 | budget about 1 |
 
 - The energy covers the CTLE, samplers and trim, ring and DAC, clock buffers, retimer and bias,
   from the lane's supply and the 20 uA reference over the PRBS7 block.
-- The flagged windows at ss fall before the first bit reaches the samplers, where their inputs
-  sit at zero differential.
-- prbs_corners asks for the extracted ring. The ring is not drawn yet, so the lane at ss and ff
-  runs its schematic with a wire estimate, and the drawn ring stays open in `signoff/pending`.
+- The flagged windows at tt fall in the first four words, before the first bit reaches the
+  samplers (the CTLE output first passes 50 mV at 7.35 ns), where their inputs sit at zero
+  differential.
+- signoff marks these rows "met on the schematic" because the other leaves have no layout. Its
+  notes list the leaves simulated from their netlists, and the ring is not among them.
+- The lane at every corner runs the extracted ring, and its codes come from the logic trained on
+  the model, whose ring table the model bench measured on the same extraction.
 
-### Ring (ring bench, transistors)
+### Ring (ring bench, extracted ring)
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| lowest frequency over all codes (MHz) | 364.8 | 372.6 | 375.9 | at most 450 |
-| highest frequency over all codes (MHz) | 788.0 | 749.4 | 855.0 | at least 550 |
-| largest gap from 450 to 550 MHz (ppm) | 220 | 203 | 235 | at most 400 |
-| largest fine step, worst of 8 mismatch samples (ppm) | 316 | 279 | 355 | at most 400 |
-| mean fine step near 500 MHz, no mismatch (ppm) | 213 | 193 | 227 | |
+| lowest frequency over all codes (MHz) | 328.2 | 332.1 | 342.2 | at most 450 |
+| highest frequency over all codes (MHz) | 699.2 | 655.3 | 766.9 | at least 550 |
+| largest gap from 450 to 550 MHz (ppm) | 212 | 187 | 227 | at most 400 |
+| largest fine step, worst of 8 mismatch samples (ppm) | 284 | 245 | 320 | at most 400 |
+| mean fine step near 500 MHz, no mismatch (ppm) | 208 | 188 | 222 | |
 | fine codes where the DAC current falls, top band and samples | 0 | 0 | 0 | |
-| largest band step (%) | 5.20 | 4.87 | 5.42 | |
-| smallest and largest phase spacing at 500 MHz (ps) | 196.9, 205.0 | 197.1, 205.2 | 198.0, 203.6 | 175 to 225 |
-| CPU seconds | 362 | 368 | 466 | |
+| largest band step (%) | 5.09 | 4.75 | 5.32 | |
+| 500 MHz code (band, fine) | 9, 34 | 9, 135 | 7, 170 | |
+| smallest and largest phase spacing at 500 MHz (ps) | 197.9, 204.3 | 198.0, 204.7 | 198.4, 203.3 | 175 to 225 |
+| ring and DAC current at 500 MHz (uA) | 717 | 724 | 736 | |
+| CPU seconds | 447 | 416 | 467 | |
 
 The mismatch samples are seeds 101 to 108, over every fine code of the bands that reach 500 MHz.
-With 10 fF of wire a phase in place of the lane's 4 fF, the range at ss is 311.5 to 633.6 MHz and
-500 MHz sits at band 11 (`RING_WIRE_FF=10 python3 -m rx.bench.ring --short --corner ss`, run once
-outside CI).
+The ring bench simulates the ring's extraction with the lane's estimate of 2 fF a phase for the
+wires from its ports to the clock buffers.
+
+### Drawn ring (spacing bench of `signoff/ring.toml`, extracted ring)
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| largest deviation of an adjacent spacing from 200 ps (ps) | 4.34 | 4.92 | 3.43 | at most 25 |
+| smallest and largest spacing (ps) | 198.1, 204.3 | 198.1, 204.9 | 198.4, 203.4 | |
+| frequency (MHz) | 499.99 | 499.87 | 500.15 | |
+| mirror reference for 500 MHz, a quarter of a stage's current (uA) | 61.9 | 64.4 | 57.5 | |
+
+The spacing bench runs the extraction alone, biased by a mirror of kit devices and loaded by two
+clock buffers a phase, and searches the reference current for 500 MHz in two or three runs.
+`signoff run signoff/ring.toml` ended in SIGNOFF PASS in the same CI run, with the layout fault
+(`tests/faults/ring_long_wire.patch`, one phase's track drawn along a long detour) caught at
+55.1 to 93.0 ps.
+
+| Layout figure | Value | Source |
+|---|---|---|
+| DRC errors, KLayout deck and Magic's full rules | 0 | `signoff run signoff/ring.toml` (CI run) |
+| LVS (Netgen) | circuits match uniquely, 15 ports | same |
+| area | 34.31 x 26.14 um, 897.0 um2 | same (`ring.area_um2`) |
+| extracted wire a phase, coupling included (fF) | 11.62 to 11.88 | spacing bench (`wiring_min_ff`, `wiring_max_ff`) |
+
+![drawn ring](doc/ring_layout.png)
+
+The ring is drawn in Magic by `layout/ring.tcl` (`make layout`) in the folded order 1 5 2 4 3 at
+one stage pitch, so the ten output taps stand at a 3.21 um pitch along the top edge and carry the
+ph ports. Each phase runs on a met2 track cut to its own hop and padded to one common length of
+14.1 um, between grounded shields, and reaches its stages through met3 taps of one height. Six
+lanes hold the ten tracks, and every phase sees the same wire and the same neighbours. The
+starve devices of each stage sit in its own column, fed by vbp and vbn rails over all five.
+The picture is drawn by `$PYTHON_EXE layout/plot.py`.
+
+### Schematic and drawn ring side by side
+
+| Figure | tt, schematic | tt, extracted | ss, schematic | ss, extracted |
+|---|---|---|---|---|
+| wire inside the ring a phase (fF) | none | 11.62 to 11.88 | none | 11.62 to 11.88 |
+| range over codes (MHz) | 494.4 to 1004.4 | 328.2 to 699.2 | 496.6 to 921.2 | 332.1 to 655.3 |
+| 500 MHz code (band, fine) | 0, 48 | 9, 34 | 0, 32 | 9, 135 |
+| frequency at that code (MHz) | 500.00 | 500.02 | 499.99 | 499.99 |
+| phase spacing at 500 MHz (ps) | 196.6, 205.6 | 197.9, 204.3 | 196.9, 205.7 | 198.0, 204.7 |
+| ring and DAC current at 500 MHz (uA) | 520 | 717 | 516 | 724 |
+
+Both come from the ring bench on the same design, with the lane's 2 fF a phase of port wires.
+The extracted columns are from the CI run below. The schematic columns are from
+`signoff sim signoff/rx.toml ring --corner tt --schematic` and `--corner ss`, run once outside
+CI. ring_dac's full scale is set for the drawn ring, so the schematic ring's lowest code lies
+above 450 MHz. The drawn wire slows the ring by about a third at one code, and the ring draws
+about 40 % more current at 500 MHz.
 
 ### Sampler (sampler bench, transistors, 24 fixed-seed mismatch samples at tt)
 
@@ -96,25 +151,26 @@ step response, the sampler and the ring as measured at the same corner.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| acquisition from cold (us) | 157.5 | 157.5 | 157.5 | at most 500 |
+| acquisition from cold (us) | 157.5 | 157.5 | 124.7 | at most 500 |
 | errors at +2000 ppm in 1,000,060 bits | 0 | 0 | 0 | 0 |
 | errors at -2000 ppm in 1,000,060 bits | 0 | 0 | 0 | 0 |
-| flagged windows at +2000 and -2000 ppm | 15, 5 | 1004, 629 | 0, 0 | |
-| smallest sampling margin (UI) | 0.163 | 0.112 | 0.255 | |
-| largest ring error after lock, supply ramp at 1.8 V/s (ppm) | 347 | 330 | 751 | |
-| largest ring error after lock, temperature ramp of 165 °C in 100 ms (ppm) | 898 | 1002 | 802 | |
-| CPU seconds | 442 | 468 | 485 | |
+| flagged windows at +2000 and -2000 ppm | 16, 5 | 957, 643 | 0, 0 | |
+| smallest sampling margin (UI) | 0.172 | 0.111 | 0.254 | |
+| largest ring error after lock, supply ramp at 1.8 V/s (ppm) | 636 | 345 | 575 | |
+| largest ring error after lock, temperature ramp of 165 °C in 100 ms (ppm) | 710 | 857 | 794 | |
+| CPU seconds | 582 | 589 | 568 | |
 
-At a fine rail the loop moves one band and sets fine to the code of equal DAC current. The
-schematic's band ratios are 520 to 680 ppm below the ratios of unit counts that the loop uses,
-so the ring leaves 600 ppm after a move on the ramps. This is listed as open (fll_drift).
+The model bench measures the ring on its extraction. At a fine rail the loop moves one band and
+sets fine to the code of equal DAC current. Before the DAC's full scale rose, the schematic's band
+ratios were 520 to 680 ppm below the ratios of unit counts that the loop uses, and the ramps
+still leave more than 600 ppm after a move. This is listed as open (fll_drift).
 
 ### Tolerance (model, estimates)
 
 `make tolerance` runs the full frequency-offset and jitter tolerance sweeps, and no full run is
 recorded yet. One short run of the sweeps in rx/bench/tolerance.py, called from a script that is not kept in the
-repository, was made at tt with 10^5 bits a point, on the ring frequency (500.02 MHz), phases and trimmed offset that the model bench
-measured, with 0.03 UI rms random jitter and channel ISI. 10^5 bits a point prove no low error
+repository, was made at tt with 10^5 bits a point, before the ring was drawn, on the ring frequency (500.02 MHz), phases and trimmed offset that the model bench
+measured on the schematic, with 0.03 UI rms random jitter and channel ISI. 10^5 bits a point prove no low error
 rate.
 
 - Frequency offset: no errors from -25,000 to +25,000 ppm, 2 errors at -30,000 ppm and 8 at
@@ -136,8 +192,8 @@ The logic bench runs the loop on stand-in ring curves, not yet on the ring bench
 
 ![eye at the sampler inputs, tt](doc/eye_tt.png)
 
-The eye is the differential CTLE output over the PRBS7 block of the tt lane (schematic) in the
-clean-clone CI run below, drawn by `python3 -m rx.plot eye`.
+The eye is the differential CTLE output over the PRBS7 block of the tt lane (extracted ring,
+other blocks schematic) in the clean-clone CI run below, drawn by `python3 -m rx.plot eye`.
 
 ![channel loss](doc/channel_loss.png)
 
@@ -152,13 +208,13 @@ The loss plot is drawn from the channel deck by `python3 -m rx.model.channel --p
 
 ![ring frequency against code at tt, ss and ff](doc/ring_codes.png)
 
-The ring's curves come from `python3 -m rx.bench.ring --plot` (schematic, with the lane's loads and
-wire estimate).
+The ring's curves come from `python3 -m rx.bench.ring --plot` (extracted ring, with the lane's
+loads and port wire estimate), run once outside CI after `make extract`.
 
 ![frequency loop from cold at tt](doc/training.png)
 
 The training trace is the loop's bit-exact model (rx/model/fll.py) on the ring table measured at tt
-on the schematic, drawn by `python3 -m rx.bench.model --training-plot doc/training.png`.
+on the extracted ring, run once outside CI, drawn by `python3 -m rx.bench.model --training-plot doc/training.png`.
 
 ### Block benches
 
@@ -185,14 +241,14 @@ and capacitor corners were in the header. retime_ff has no resistor or capacitor
 ### Crossed corners
 
 Each block's shortest bench was run once outside CI at the crossings that the specification's
-ranges allow, all on schematics. The ring's figures come from `python3 -m rx.bench.ring --short
---corner NAME`. The others come from a script that called rx.bench.frontend's, rx.bench.sampler's and
+ranges allow. The ring's figures come from `python3 -m rx.bench.ring --short --corner NAME` on
+the extracted ring (after `make extract`), the others from schematics. The others come from a script that called rx.bench.frontend's, rx.bench.sampler's and
 rx.bench.retime's measures at each crossing, which is not kept in the repository. The locked corners stay as they are, and each miss is listed in `signoff/pending`.
 
 | Block and figure | ss, 1.71 V, -40 °C, passives high | ff, 1.71 V, 125 °C, passives low | ss, 1.71 V, 125 °C, passives low | ff, 1.89 V, -40 °C, passives high | Budget |
 |---|---|---|---|---|---|
-| ring range (MHz) | 309 to 667 | 421 to 869 (miss) | 372.6 to 749.4 | 375.9 to 855.0 | 380 to 650 |
-| ring phase spacing (ps) | 169.8, 235.1 (miss) | 198.7, 203.1 | 197.1, 205.2 | 198.0, 203.6 | 175 to 225 |
+| ring range (MHz) | 275.9 to 587.8 (miss) | 382.4 to 774.1 (miss) | 332.1 to 655.3 | 342.2 to 766.9 | 380 to 650 |
+| ring phase spacing (ps) | 195.5, 205.9 | 198.6, 203.1 | 198.0, 204.7 | 198.4, 203.3 | 175 to 225 |
 | CTLE boost (dB) | 17.46 (miss) | 12.79 (miss) | 12.52 (miss) | 18.55 (miss) | 15 +-2 |
 | CTLE swing (mVppd) | 611 (miss) | 254 (miss) | 253 (miss) | 747 (miss) | 300 to 600 |
 | CTLE output common mode (V) | 1.459 | 1.446 | 1.450 | 1.585 | at least 1.2 |
@@ -202,8 +258,10 @@ rx.bench.retime's measures at each crossing, which is not kept in the repository
 | retime_ff clock to q, rising and falling (ps) | 128, 195 | 101, 142 | 134, 189 | 84, 124 | 250 |
 
 The ring has no kit resistor or capacitor in its path, so the passives do not move it. At ff and
-125 °C its lowest code is inside the 450 MHz limit but above the 380 MHz budget. At ss and
--40 °C the ring's two halves do not lock, and the spacing drifts apart over 40 ns. The CTLE's boost rests on the degeneration's RC zero,
+125 °C its lowest code is inside the 450 MHz limit but 2.4 MHz above the 380 MHz budget. At ss and
+-40 °C its top code meets the 550 MHz limit but not the 650 MHz budget. The halves of the drawn
+ring lock at every crossing, where the schematic ring with its wire estimate drifted to 169.8 and
+235.1 ps at ss and -40 °C. The CTLE's boost rests on the degeneration's RC zero,
 which moves with the passives independently of the process, so holding it needs a boost trim.
 
 ## Ports of rx_lane
@@ -233,7 +291,9 @@ the band's, 1/3584 of it a code, so the step in ppm is the same in every band. f
 binary and fine[8:5] are fifteen unary segments of 32 units, so no carry changes more than 63
 units. Every switch is an nfet at the source of its units with a full-swing gate, so no switch
 limits a unit's current. ring_dac has 108 devices, written into `xschem/ring_dac.sch` by
-`python3 -m rx.ring_dac_sch`, which holds the reasons for the sizes.
+`python3 -m rx.ring_dac_sch`, which holds the reasons for the sizes. Its full scale is set for the
+drawn ring's 11.7 fF of wire a phase and the lane's 2 fF of port wires, which put 500 MHz at
+band 9 at tt and ss and band 7 at ff.
 
 The ring bench measures the DAC's current at all 8192 codes by operating point, the ring's
 frequency on a few transients along that current, and the phase spacing at the 500 MHz code with
@@ -404,9 +464,10 @@ only with the fitted channel: with the old RLGC ladder they made the lane slower
 `.ci/run` checks the tools, installs the Python packages, makes `$HOME/.xschem` and calls
 `make check`. At its end it prints the wall time and the CPU time of every process it waited for.
 
-The last clean-clone run with an empty HOME took 981 s of wall time and 93.8 CPU minutes on 8
-cores and exited 0. The unit tests took 55 s (406 passed, 1 listed miss), and `signoff run
+The last clean-clone run with an empty HOME took 1344 s of wall time and 119.7 CPU minutes on 8
+cores and exited 0. The unit tests took 60 s (418 passed, 1 listed miss). `signoff run
 signoff/rx.toml` ended in SIGNOFF OPEN with 19 of 23 rows met and only the four flow rows failing,
-each listed in `signoff/pending`. signoff runs every bench at every corner at once, and the
+each listed in `signoff/pending`. `signoff run signoff/ring.toml` ended in SIGNOFF PASS, its
+layout fault caught. signoff runs every bench at every corner at once, and the
 sampler bench's 24 samples at tt. The longest benches are the lane (the model's steps, then a
-transient of 8 to 9.5 CPU minutes a corner) and the model (about 8.5 CPU minutes a corner). Each bench's time-out is at least twice what it took here.
+transient of 8 to 10 CPU minutes a corner) and the model (about 10 CPU minutes a corner). Each bench's time-out is at least twice what it took here.
