@@ -131,8 +131,8 @@ Both come from the ring bench on the same design, with the lane's 2 fF a phase o
 The extracted columns are from the CI run below. The schematic columns are from
 `signoff sim signoff/rx.toml ring --corner tt --schematic` and `--corner ss`, run once outside
 CI. ring_dac's full scale is set for the drawn ring, so the schematic ring's lowest code lies
-above 450 MHz. The drawn wire slows the ring by about a third at one code, and the ring draws
-about 40 % more current at 500 MHz.
+above 450 MHz. The drawn wire slows the ring by about a third at one code, and the ring and DAC
+draw about 40 % more current at 500 MHz.
 
 ### Sampler (sampler bench, transistors, 24 fixed-seed mismatch samples at tt)
 
