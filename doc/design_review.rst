@@ -222,4 +222,6 @@ kept as a test or a bench figure.
        169 nA (45 units in the reference diode in place of 59), so full scale is 31 % higher at
        unchanged ratios. The lane keeps an estimate of 2 fF a phase for the wires from the
        ports to the clock buffers.
-     - tune_high and tune_low of the ring bench on the extracted ring at tt, ss and ff.
+     - tune_high and tune_low of the ring bench on the extracted ring at tt, ss and ff. With
+       both fixes undone (first floorplan, 59 units) the ring bench at ss gave 476.6 MHz at
+       the top code, run once outside CI.

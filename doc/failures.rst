@@ -162,8 +162,9 @@ Ring layout
 
 Checks: ``signoff run signoff/ring.toml --only drc,lvs,pex``, ``signoff extract signoff/ring.toml
 ring``, Magic's full-rule count in ``layout/ring.tcl``, and a spacing deck of the extracted ring
-with two clock buffers a phase. Wire figures are the sum of every capacitor on a ph net in the
-extraction, coupling included.
+with two clock buffers a phase, used while drawing and not kept in the repository (it read the
+ring's own nodes, where the spacing bench reads the clock buffers' outputs). Wire figures are the
+sum of every capacitor on a ph net in the extraction, coupling included.
 
 - Magic named the GDS top cell ``build/layout/ring``, because a cell saved by path takes the
   path as its name. The script now saves from inside ``build/layout``.
@@ -191,6 +192,11 @@ extraction, coupling included.
 - Moving the shields away from the stage edges put one met1 strap 0.06 um from the en contact
   (met1.2), and a shield tie to the vdd rail 0.13 um from a met3 shield's pad (met2.2). The en
   contact moved along its gate, and the ties sit at fixed places inside each stage.
+- The spacing bench's first run read the ring's period from the last 2.5 cycles, which hold only
+  three rising crossings, and failed. The period is now read from the end of start-up.
+- The spacing bench's capacitor reader took its number from a character range ``+-e`` that also
+  holds letters, so a value such as ``2500a`` failed to parse, and ``meg`` read as milli. It now
+  reads a number and a unit prefix apart, with tests for each prefix.
 
 
 Front end

@@ -73,6 +73,13 @@ def test_wiring_reads_only_the_ring():
     assert max(spacing.phase_wiring_ff(NETLIST)) < 10
 
 
+def test_wiring_reads_unit_prefixes():
+    wiring = spacing.phase_wiring_ff(NETLIST.replace("2.5f", "2500a").replace("0.5f", "0.0005p"))
+    assert wiring[0] == pytest.approx(3.0)
+    assert spacing._farads("1meg") == pytest.approx(1e6)
+    assert spacing._farads("2m") == pytest.approx(2e-3)
+
+
 def test_wiring_of_a_missing_cell_or_garbled_value_fails():
     with pytest.raises(ValueError):
         spacing.phase_wiring_ff(NETLIST.replace(".subckt ring", ".subckt gnir"))

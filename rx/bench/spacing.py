@@ -25,8 +25,8 @@ T_SEARCH_STOP = 24e-9
 T_STEP = 10e-12
 
 # BENCH MIRROR
-# A pfet mirror of DAC-sized units feeds the vbn diode, so vbn sees a current source with the
-# DAC's output impedance rather than an ideal one.
+# A pfet mirror of DAC-sized units feeds the vbn diode, so vbn sees a transistor current source
+# as in ring_dac rather than an ideal one.
 MIRROR_UNITS = 16
 
 
@@ -59,15 +59,17 @@ def next_current(history, target_mhz=TARGET_MHZ, exponent=EXPONENT):
     return current * (target_mhz / mhz) ** (1 / exponent)
 
 
-_VALUE = re.compile(r"^([0-9.+-eE]+)([a-zA-Z]*)$")
-_SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
+_VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
+_SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "meg": 1e6}
 
 
 def _farads(token):
     match = _VALUE.match(token.strip())
-    if not match or match.group(2).lower()[:1] not in _SCALE:
+    suffix = match.group(2).lower() if match else ""
+    prefix = "meg" if suffix.startswith("meg") else suffix[:1]
+    if not match or prefix not in _SCALE:
         raise ValueError(f"capacitor value not read: {token}")
-    return float(match.group(1)) * _SCALE[match.group(2).lower()[:1]]
+    return float(match.group(1)) * _SCALE[prefix]
 
 
 def phase_wiring_ff(netlist, cell="ring", phases=PHASES):
@@ -105,9 +107,9 @@ def cells_text():
     return cells
 
 
-def deck(reference_ua, t_stop, vdd):
+def deck(cells, reference_ua, t_stop, vdd):
     phases = " ".join(f"p{k}" for k in range(PHASES - 1, -1, -1))
-    lines = [f"* spacing bench, reference {reference_ua:.4f} uA", spice.header_text(), cells_text(),
+    lines = [f"* spacing bench, reference {reference_ua:.4f} uA", spice.header_text(), cells,
              f".param vsup={vdd}", "vdd vdd 0 {vsup}", "vbuf vbuf 0 {vsup}",
              f"ven en 0 pwl(0 0 {T_ENABLE} 0 {T_ENABLE + 50e-12} {{vsup}})",
              "* BENCH MIRROR",
@@ -129,24 +131,24 @@ def deck(reference_ua, t_stop, vdd):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, reference_ua, t_stop, vdd):
+def simulate(folder, cells, reference_ua, t_stop, vdd):
     run_folder = Path(folder) / f"ring_{reference_ua:.4f}ua_{t_stop * 1e9:g}ns"
-    spice.run(deck(reference_ua, t_stop, vdd), run_folder, "spacing")
+    spice.run(deck(cells, reference_ua, t_stop, vdd), run_folder, "spacing")
     time, columns = spice.read_table(run_folder / "wave.txt", PHASES + 3)
     return time, columns[0], columns[1], columns[2:2 + PHASES], -columns[-1]
 
 
-def frequency_mhz(folder, reference_ua, vdd):
-    time, plus, minus, _, _ = simulate(folder, reference_ua, T_SEARCH_STOP, vdd)
-    return 1e-6 / clock.period(time, plus, minus, ring.T_SETTLE)
+def frequency_mhz(folder, cells, reference_ua, vdd):
+    time, plus, minus, _, _ = simulate(folder, cells, reference_ua, T_SEARCH_STOP, vdd)
+    return 1e-6 / clock.period(time, plus, minus, clock.T_SETTLE)
 
 
-def search(folder, vdd):
+def search(folder, cells, vdd):
     """Reference current in uA that sets the ring to 500 MHz, and the (uA, MHz) runs."""
     history = []
     current = START_UA
     for _ in range(MAX_RUNS):
-        mhz = frequency_mhz(folder, current, vdd)
+        mhz = frequency_mhz(folder, cells, current, vdd)
         history.append((current, mhz))
         print(f"# reference {current:.4f} uA: {mhz:.3f} MHz", flush=True)
         if abs(mhz / TARGET_MHZ - 1) < TOLERANCE:
@@ -160,11 +162,11 @@ def main():
     folder = spice.run_folder("spacing")
     vdd = spice.supply()
     cells = cells_text()
-    current, history = search(folder, vdd)
-    time, plus, minus, outputs, supply_current = simulate(folder, current, ring.T_SPACING_STOP, vdd)
+    current, history = search(folder, cells, vdd)
+    time, plus, minus, outputs, supply_current = simulate(folder, cells, current, ring.T_SPACING_STOP, vdd)
     start = clock.late_start(time, plus, minus)
     low, high = clock.spacing(time, outputs, vdd / 2, start)
-    period = clock.period(time, plus, minus, ring.T_SETTLE)
+    period = clock.period(time, plus, minus, clock.T_SETTLE)
     wiring = phase_wiring_ff(cells)
     spice.say("error_ps", spacing_error_ps(low * 1e12, high * 1e12))
     spice.say("spacing_min_ps", low * 1e12)
