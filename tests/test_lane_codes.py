@@ -1,4 +1,3 @@
-import sys
 import types
 
 import pytest
@@ -27,8 +26,8 @@ def logic(monkeypatch, tmp_path):
         return dict(TRAINED)
 
     model.run, train.train = run, fit
-    monkeypatch.setitem(sys.modules, "rx.bench.model", model)
-    monkeypatch.setitem(sys.modules, "rx.bench.train", train)
+    monkeypatch.setattr(lane, "model_bench", model)
+    monkeypatch.setattr(lane, "training", train)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(lane, "lane", lambda folder, codes, eye: calls.update(lane=(folder, codes, eye)))
     return calls, model, train

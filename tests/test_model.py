@@ -103,10 +103,7 @@ def stand_ins(monkeypatch, tmp_path):
     monkeypatch.setattr(model, "SUPPLY_RAMP_US", 10000.0)
     monkeypatch.setattr(model, "TEMPERATURE_RAMP_US", 20000.0)
     monkeypatch.setattr(loop, "RAMP_HOLD_US", 100.0)
-    import rx.bench
-    monkeypatch.setattr(rx.bench, "ring", stand_in_ring(0.05, -0.0002), raising=False)
-    import sys
-    monkeypatch.setitem(sys.modules, "rx.bench.ring", rx.bench.ring)
+    monkeypatch.setattr(model, "ring", stand_in_ring(0.05, -0.0002))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     return tmp_path

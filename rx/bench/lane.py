@@ -1,6 +1,5 @@
 import contextlib
 import functools
-import importlib
 import math
 import os
 import sys
@@ -8,7 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
-from rx import spice
+from rx import rtl, spice
+from rx.bench import model as model_bench
+from rx.bench import train as training
+from rx.measure import compare, waveform
+from rx.model import tx
 
 ROOT = spice.ROOT
 UI_NOMINAL = 1e-9
@@ -145,8 +148,6 @@ def lane_deck(codes, transmitter, stop, vdd):
 # TRANSISTOR LANE
 def transmission(ppm=PPM):
     """The bench's transmitter, and the time the lane deck stops."""
-    from rx.model import tx
-
     ui = UI_NOMINAL / (1 + ppm * 1e-6)
     sent = tx.transmitter(start=PREAMBLE_START, ui=ui, swing=SWING, preamble=PREAMBLE,
                           tail_bits=TAIL_BITS)
@@ -155,9 +156,6 @@ def transmission(ppm=PPM):
 
 def lane(folder, codes, model_eye_ui):
     """Run the transistor lane on the given codes and print its figures; returns them too."""
-    from rx import rtl
-    from rx.measure import compare, waveform
-
     codes = check_codes(codes)
     model_eye_ui = check_eye(model_eye_ui, "model eye width")
     folder = Path(folder)
@@ -244,10 +242,6 @@ def quietly(name, folder, function, *args):
 
 def codes_from_logic(folder):
     """The model's figures at this corner, then the fll and offset_cal RTL trained on them."""
-    # Looked up at run time, so that the tests can stand in for both.
-    model_bench = importlib.import_module("rx.bench.model")
-    training = importlib.import_module("rx.bench.train")
-
     model = require(quietly("rx.bench.model.run", folder / "model", functools.partial(model_bench.run, ramps=False),
                             folder / "model"),
                     MODEL_FIGURES, "rx.bench.model.run")
@@ -275,9 +269,6 @@ def main(bench):
 # BEHAVIOURAL LANE
 def behavioural(folder, ppm=PPM, ring_mhz=500.0, phase=0.0):
     """Channel, stand-in CTLE, ideal samplers on ideal phases, then the RTL and the comparison."""
-    from rx import rtl
-    from rx.measure import compare
-
     sent, stop = transmission(ppm)
     lines = ["behavioural rx lane", sent.text, (ROOT / "bench/channel.spice").read_text(),
              (ROOT / "bench/ctle_behavioural.spice").read_text(),

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from rx import spice
-from rx.bench import frontend
+from rx.bench import frontend, ring, sampler
 from rx.measure import clock
 from rx.model import link, loop
 from rx.model.loop import LOCK_PPM, TARGET_MHZ
@@ -174,8 +174,6 @@ def calibrated_offset(trip_mid_mv, step_mv):
 
 
 def measure_sampler(folder, vcm):
-    from rx.bench import sampler
-
     trips = sampler.measure_offsets(folder, TRIM_CODES, vcm=vcm)
     if len(trips) != len(TRIM_CODES) or not np.all(np.isfinite(trips)):
         raise ModelError(f"sampler offsets garbled: {trips}")
@@ -205,23 +203,12 @@ def check_phases(phases, ring_mhz):
     return phases
 
 
-def _ring():
-    from rx.bench import ring
-
-    missing = [name for name in ("frequency_table", "find_code", "phase_offsets_ps", "simulate")
-               if not hasattr(ring, name)]
-    if missing:
-        raise ModelError("rx.bench.ring lacks " + ", ".join(missing))
-    return ring
-
-
 def ring_table(folder, vdd=None, temp=None):
     """rx.bench.ring's table (every band and fine code, MHz), its transients MAX_RUNS at a time."""
-    return check_table(_ring().frequency_table(folder, vdd=vdd, temp=temp, workers=MAX_RUNS))
+    return check_table(ring.frequency_table(folder, vdd=vdd, temp=temp, workers=MAX_RUNS))
 
 
 def measure_ring(folder):
-    ring = _ring()
     table = ring_table(folder / "table")
     band, fine = (int(v) for v in ring.find_code(table, TARGET_MHZ))
     phases = check_phases(ring.phase_offsets_ps(folder / "phases", band, fine), table[band, fine])
@@ -230,7 +217,6 @@ def measure_ring(folder):
 
 def code_frequency(folder, band, fine, vdd, temp):
     """Ring frequency in MHz at one code, supply and temperature, from an rx.bench.ring transient."""
-    ring = _ring()
     time, plus, minus, _, _, _ = ring.simulate(folder, band, fine, vdd=vdd, temp=temp, t_stop=DRIFT_STOP)
     return 1e-6 / clock.period(time, plus, minus, clock.T_SETTLE)
 
