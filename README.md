@@ -52,7 +52,7 @@ the same corner. A run this short proves no low error rate.
 | eye width of the model, same stimulus (UI) | 0.915 | 0.850 | 0.955 | |
 | eye agreement (%) | 0.33 | 0.88 | 0.04 | at most 20 |
 | energy (pJ/bit) | 9.17 | 7.89 | 10.85 | at most 32 at tt (stretch 18) |
-| CPU seconds a simulated bit | 3.34 | 3.08 | 3.88 | budget about 1 |
+| CPU seconds a simulated bit | 2.86 | 2.77 | 3.35 | budget about 1 |
 
 - The energy covers the CTLE, samplers and trim, ring and DAC, clock buffers, retimer and bias,
   from the lane's supply and the 20 uA reference over the PRBS7 block.
@@ -78,7 +78,7 @@ the same corner. A run this short proves no low error rate.
 | 500 MHz code (band, fine) | 9, 34 | 9, 135 | 7, 170 | |
 | smallest and largest phase spacing at 500 MHz (ps) | 197.9, 204.3 | 198.0, 204.7 | 198.4, 203.3 | 175 to 225 |
 | ring and DAC current at 500 MHz (uA) | 717 | 724 | 736 | |
-| CPU seconds | 447 | 416 | 467 | |
+| CPU seconds | 432 | 422 | 460 | |
 
 The mismatch samples are seeds 101 to 108, over every fine code of the bands that reach 500 MHz.
 The ring bench simulates the ring's extraction with the lane's estimate of 2 fF a phase for the
@@ -158,7 +158,7 @@ step response, the sampler and the ring as measured at the same corner.
 | smallest sampling margin (UI) | 0.172 | 0.111 | 0.254 | |
 | largest ring error after lock, supply ramp at 1.8 V/s (ppm) | 636 | 345 | 575 | |
 | largest ring error after lock, temperature ramp of 165 °C in 100 ms (ppm) | 710 | 857 | 794 | |
-| CPU seconds | 582 | 589 | 568 | |
+| CPU seconds | 463 | 467 | 447 | |
 
 The model bench measures the ring on its extraction. At a fine rail the loop moves one band and
 sets fine to the code of equal DAC current. Before the DAC's full scale rose, the schematic's band
@@ -464,10 +464,10 @@ only with the fitted channel: with the old RLGC ladder they made the lane slower
 `.ci/run` checks the tools, installs the Python packages, makes `$HOME/.xschem` and calls
 `make check`. At its end it prints the wall time and the CPU time of every process it waited for.
 
-The last clean-clone run with an empty HOME took 1344 s of wall time and 119.7 CPU minutes on 8
-cores and exited 0. The unit tests took 60 s (418 passed, 1 listed miss). `signoff run
+The last clean-clone run with an empty HOME took 1237 s of wall time and 108.0 CPU minutes on 8
+cores and exited 0. The unit tests took 61 s (419 passed, 1 listed miss). `signoff run
 signoff/rx.toml` ended in SIGNOFF OPEN with 19 of 23 rows met and only the four flow rows failing,
 each listed in `signoff/pending`. `signoff run signoff/ring.toml` ended in SIGNOFF PASS, its
 layout fault caught. signoff runs every bench at every corner at once, and the
 sampler bench's 24 samples at tt. The longest benches are the lane (the model's steps, then a
-transient of 8 to 10 CPU minutes a corner) and the model (about 10 CPU minutes a corner). Each bench's time-out is at least twice what it took here.
+transient of 7.3 to 8.8 CPU minutes a corner) and the model (about 7.6 CPU minutes a corner). Each bench's time-out is at least twice what it took here.
