@@ -5,7 +5,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 RTL := $(wildcard rtl/*.sv)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all deps netlist rtl layout extract test lane signoff check plots estimate tolerance clean
+.PHONY: all deps netlist rtl layout extract test lane signoff check plots estimate tolerance ramps clean
 
 all: netlist rtl layout
 
@@ -100,6 +100,14 @@ tolerance: deps netlist
 		status=$$?; cat build/tolerance/frequency.txt; exit $$status
 	$(PYTHON) -m rx.bench.tolerance jitter > build/tolerance/jitter.txt 2>&1; \
 		status=$$?; cat build/tolerance/jitter.txt; exit $$status
+
+# The loop along the supply and temperature ramps at each corner
+ramps: deps netlist extract
+	@mkdir -p build/ramps
+	for corner in tt ss ff; do \
+		$(PYTHON) -m rx.bench.model --ramps --corner $$corner > build/ramps/$$corner.txt 2>&1; \
+		status=$$?; cat build/ramps/$$corner.txt; [ $$status -eq 0 ] || exit $$status; \
+	done
 
 clean:
 	rm -rf build

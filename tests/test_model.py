@@ -31,18 +31,25 @@ def stand_in_ring(scale_per_volt=0.0, scale_per_degree=0.0, nominal=(1.8, 27.0))
     def log_interp(x, xs, ys):
         return np.exp(np.interp(np.log(x), np.log(xs), np.log(ys)))
 
-    def simulate(folder, band, fine, vdd=None, temp=None, t_stop=24e-9):
+    def simulate(folder, band, fine, vdd=None, temp=None, t_stop=24e-9, options=""):
+        assert options == model.RING_OPTIONS
         mhz = dac_currents(folder, vdd, temp)[band, fine] * 1e6
         time = np.arange(0, 24e-9, 10e-12)
         plus = np.sin(2 * np.pi * mhz * 1e6 * time)
         return time, plus, -plus, None, None, None
 
-    def frequency_table(folder, vdd=None, temp=None, workers=3):
+    def frequency_table(folder, vdd=None, temp=None, workers=3, short=False, options=""):
+        # the model's table comes from the short DAC sweep and the lane's solver settings
+        assert short and options == model.RING_OPTIONS
         current, mhz = current_to_frequency(folder, vdd, temp, workers)
         return log_interp(dac_currents(folder, vdd, temp), current, mhz)
 
+    def phase_offsets_ps(folder, band, fine, t_stop=None, options=""):
+        assert t_stop == model.PHASE_STOP and options == model.RING_OPTIONS
+        return np.arange(10) * 200.0
+
     return types.SimpleNamespace(frequency_table=frequency_table, find_code=find_code, simulate=simulate,
-                                 phase_offsets_ps=lambda folder, band, fine: np.arange(10) * 200.0)
+                                 phase_offsets_ps=phase_offsets_ps, T_STOP=24e-9)
 
 
 def rc_response():
@@ -128,6 +135,23 @@ def test_run_on_stand_ins(stand_ins):
     ring_ppm = (figures["ring_mhz"] / 500 - 1) * 1e6
     assert printed["offset_plus_ppm"] == pytest.approx(2000 - ring_ppm, abs=5)
     assert printed["offset_minus_ppm"] == pytest.approx(-2000 - ring_ppm, abs=5)
+
+
+def test_ramps_only_on_request(stand_ins):
+    printed = {}
+    figures = model.run(stand_ins, bits=20000, ramps=False, report=lambda name, value: printed.setdefault(name, value))
+    assert "drift_supply_ppm" not in figures and "drift_temperature_ppm" not in figures
+    assert not any(name.startswith("ring_1") for name in printed)
+    assert figures["errors_plus_2000ppm"] == 0 and "acquire_us" in figures
+
+
+@pytest.mark.parametrize("argv, ramps", [([], False), (["--ramps"], True)])
+def test_main_runs_the_ramps_only_with_the_flag(monkeypatch, tmp_path, argv, ramps):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    calls = []
+    monkeypatch.setattr(model, "run", lambda folder, ramps=True: calls.append(ramps))
+    assert model.main(argv) == 0
+    assert calls == [ramps]
 
 
 def test_main_fails_without_netlist(monkeypatch, tmp_path, capsys):

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -180,6 +182,172 @@ def test_dac_deck_drives_gray_fine_and_binary_band(fake_kit, index):
     assert [bits[f"fine[{k}]"] for k in range(9)] == [fine >> k & 1 for k in range(9)]
     assert [bits[f"band[{k}]"] for k in range(4)] == [band >> k & 1 for k in range(4)]
     assert "dc vcode 0.5 1023.5 1" in deck
+
+
+# SHORT DAC SWEEP
+def test_short_fines_cover_two_segments_and_every_end():
+    fines = ring.short_fines()
+    assert len(fines) == len(set(fines)) == 64 + 2 * 14
+    assert sorted(fines[:64]) == list(range(64))
+    assert all(bin(a ^ b).count("1") == 1 for a, b in zip(fines[:64], fines[1:64]))
+    for segment in range(2, 16):
+        assert 32 * segment in fines and 32 * segment + 31 in fines
+        assert not any(32 * segment < code < 32 * segment + 31 for code in fines)
+
+
+def segmented_table(bands=3):
+    """A DAC whose segments above 0 share one bowed binary shape and segment 0 has another."""
+    position = np.arange(32)
+    shape = position + 0.02 * position * (31 - position)
+    first = position - 0.05 * position * (31 - position)
+    table = np.empty((bands, ring.FINES))
+    for b in range(bands):
+        base = 40e-6 * 1.06 ** b
+        table[b, :32] = base * (1 + 280e-6 * first)
+        for segment in range(1, 16):
+            low = base * (1 + 280e-6 * 32 * segment) * (1 + 1e-5 * segment)
+            high = low * (1 + 280e-6 * 31 * (1 + 0.01 * segment))
+            table[b, 32 * segment:32 * segment + 32] = low + (high - low) * shape / shape[-1]
+    return table
+
+
+def blank_skipped(table):
+    blanked = np.full_like(table, np.nan)
+    fines = ring.short_fines()
+    blanked[:, fines] = table[:, fines]
+    return blanked
+
+
+def test_fill_segments_rebuilds_a_segmented_dac():
+    truth = segmented_table()
+    filled = ring.fill_segments(blank_skipped(truth))
+    assert np.allclose(filled, truth, rtol=1e-12, atol=0)
+    # segment 0's own bow must not be used for the others
+    wrong = truth.copy()
+    wrong[:, 32:64] = truth[:, 32:33] + (truth[:, 63:64] - truth[:, 32:33]) * (truth[:, :32] - truth[:, :1]) / (truth[:, 31:32] - truth[:, :1])
+    assert not np.allclose(ring.fill_segments(blank_skipped(wrong))[:, 64:], truth[:, 64:], rtol=1e-6, atol=0)
+
+
+@pytest.mark.parametrize("code", [0, 40, 95, 480, 511])
+def test_fill_segments_refuses_a_missing_code(code):
+    table = blank_skipped(segmented_table())
+    table[1, code] = np.nan
+    with pytest.raises(ring.MeasurementError):
+        ring.fill_segments(table)
+
+
+def test_fill_segments_refuses_a_falling_segment_and_a_bad_shape():
+    table = blank_skipped(segmented_table())
+    table[0, 63] = table[0, 32] * 0.999
+    with pytest.raises(ring.MeasurementError):
+        ring.fill_segments(table)
+    with pytest.raises(ring.MeasurementError):
+        ring.fill_segments(segmented_table()[:, :256])
+
+
+def test_read_currents_of_a_short_sweep(tmp_path):
+    truth = segmented_table(2)
+    fines = ring.short_fines()
+    write_sweep(tmp_path / "c.txt", np.concatenate([truth[b, fines] for b in range(2)]))
+    table = ring.read_currents(tmp_path / "c.txt", 2, fines)
+    assert np.array_equal(table[:, fines], truth[:, fines])
+    assert np.isnan(table[:, 70]).all() and np.count_nonzero(np.isfinite(table)) == 2 * len(fines)
+    with pytest.raises(spice.SimulationError):
+        ring.read_currents(tmp_path / "c.txt", 2)
+    with pytest.raises(spice.SimulationError):
+        ring.read_currents(tmp_path / "c.txt", 3, fines)
+
+
+def _pwl(x, *pairs):
+    xs, ys = np.array(pairs[0::2]), np.array(pairs[1::2])
+    return float(np.interp(x, xs, ys))
+
+
+def _evaluate_short_sources(deck_text, index):
+    """Evaluate a short sweep's code sources at one sweep index: {node: 0 or 1}."""
+    import re
+    names = {"floor": np.floor, "abs": abs, "pwl": _pwl}
+    code = repr(index + 0.5)
+    fine = None
+    for line in deck_text.splitlines():
+        match = re.match(r"bfine fine_code 0 v = (.*)$", line)
+        if match:
+            fine = eval(match.group(1).replace("v(code)", code), names)
+    values = {}
+    for line in deck_text.splitlines():
+        match = re.match(r"b[bf]\d+ (\S+) 0 v = \{vsup\} \* (.*)$", line)
+        if match:
+            expression = match.group(2).replace("v(code)", code).replace("v(fine_code)", repr(fine))
+            values[match.group(1)] = eval(expression, names)
+    return values
+
+
+@pytest.mark.parametrize("index", [0, 1, 63, 64, 65, 91, 92, 93, 183])
+def test_short_dac_deck_drives_the_listed_codes(fake_kit, index):
+    fines = ring.short_fines()
+    deck = ring.dac_deck(5, 2, "tt", fines=fines)
+    bits = _evaluate_short_sources(deck, index)
+    fine = fines[index % len(fines)]
+    band = 5 + index // len(fines)
+    assert [bits[f"fine[{k}]"] for k in range(9)] == [fine >> k & 1 for k in range(9)]
+    assert [bits[f"band[{k}]"] for k in range(4)] == [band >> k & 1 for k in range(4)]
+    assert f"dc vcode 0.5 {2 * len(fines) - 0.5:g} 1" in deck
+
+
+@pytest.mark.parametrize("fines", [[0, 0, 1], [0, 512], [-1, 3], []])
+def test_short_dac_deck_refuses_bad_codes(fake_kit, fines):
+    with pytest.raises(ValueError):
+        ring.dac_deck(0, 1, "tt", fines=fines)
+
+
+def test_short_sweep_in_dac_currents(monkeypatch, tmp_path):
+    truth = segmented_table(16)
+    decks = []
+
+    def fake_run(deck_text, folder, name):
+        decks.append(deck_text)
+        fines = ring.short_fines()
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        write_sweep(Path(folder) / "current.txt", np.concatenate([truth[b, fines] for b in range(16)]))
+        return ""
+
+    monkeypatch.setattr(ring, "run", fake_run)
+    monkeypatch.setattr(ring, "dac_deck", lambda *args: "fines" if args[-1] is not None else "whole")
+    assert np.allclose(ring.dac_currents(tmp_path, "tt", short=True), truth, rtol=1e-12, atol=0)
+    assert decks == ["fines"]
+
+
+# TRANSIENT DECK
+def test_deck_options_come_before_the_control_block(monkeypatch):
+    monkeypatch.setattr(spice, "header_text", lambda corner=None: FAKE_HEADER)
+    monkeypatch.setattr(spice, "netlist_text",
+                        lambda: "".join(f".subckt {cell} a\n.ends\n" for cell in ("ring", "ring_dac", "clkbuf")))
+    lines = ring.deck(9, 34, "tt", options=".option klu vntol=1e-5").splitlines()
+    assert lines.index(".option klu vntol=1e-5") < lines.index(".control")
+    assert not any(line.startswith(".option klu") for line in ring.deck(9, 34, "tt").splitlines())
+
+
+def test_curve_passes_the_short_sweep_and_options(monkeypatch, tmp_path):
+    calls = {"dac": [], "tran": []}
+    currents = segmented_table(16)
+
+    def fake_dac(folder, corner, vdd, temp, short=False):
+        calls["dac"].append(short)
+        return currents
+
+    def fake_simulate(folder, band, fine, corner=None, vdd=None, temp=None, t_stop=ring.T_STOP, options=""):
+        calls["tran"].append(options)
+        mhz = 500.0 * (currents[band, fine] / currents[9, 256]) ** 0.8
+        time = np.arange(0, ring.T_STOP, 10e-12)
+        plus = np.sin(2 * np.pi * mhz * 1e6 * time)
+        return time, plus, -plus, None, None, None
+
+    monkeypatch.setattr(ring, "dac_currents", fake_dac)
+    monkeypatch.setattr(ring, "simulate", fake_simulate)
+    table = ring.frequency_table(tmp_path, "tt", workers=2, short=True, options=".option klu")
+    assert calls["dac"] == [True] and calls["tran"] == [".option klu"] * len(ring.CURVE_CODES)
+    assert table[9, 256] == pytest.approx(500.0, rel=2e-4)
+    assert table[15, 511] > table[0, 0]
 
 
 # SCHEMATIC

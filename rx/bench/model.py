@@ -42,6 +42,15 @@ TEMPERATURE_RAMP_US = 100_000.0  # 1650 C/s
 # Four whole periods after the ring's settling time, for a ring down to 400 MHz (419 MHz at ss and -40 C)
 DRIFT_STOP = 18e-9
 
+# RING
+# KLU gives the ring bench's frequencies to 1 ppm at tt for about 7 % less CPU. The lane's node
+# tolerance of 10 uV would save a further 12 % but moves the ring 13 to 44 ppm, enough to change
+# which of three near codes lies nearest 500 MHz, so it is left out.
+RING_OPTIONS = ".option klu"
+# At tt, ss and ff the phase offsets of a 24 ns run lie within 0.13 ps of a 48 ns run's, so the
+# model's phase transient is as long as the table's.
+PHASE_STOP = ring.T_STOP
+
 # LINK
 BITS = 1_000_000
 PPM = 2000.0
@@ -204,20 +213,24 @@ def check_phases(phases, ring_mhz):
 
 
 def ring_table(folder, vdd=None, temp=None):
-    """rx.bench.ring's table (every band and fine code, MHz), its transients MAX_RUNS at a time."""
-    return check_table(ring.frequency_table(folder, vdd=vdd, temp=temp, workers=MAX_RUNS))
+    """rx.bench.ring's table (every band and fine code, MHz) from its short DAC sweep, the
+    transients MAX_RUNS at a time."""
+    return check_table(ring.frequency_table(folder, vdd=vdd, temp=temp, workers=MAX_RUNS, short=True,
+                                            options=RING_OPTIONS))
 
 
 def measure_ring(folder):
+    folder = Path(folder)
     table = ring_table(folder / "table")
     band, fine = (int(v) for v in ring.find_code(table, TARGET_MHZ))
-    phases = check_phases(ring.phase_offsets_ps(folder / "phases", band, fine), table[band, fine])
-    return table, band, fine, phases
+    phases = ring.phase_offsets_ps(folder / "phases", band, fine, t_stop=PHASE_STOP, options=RING_OPTIONS)
+    return table, band, fine, check_phases(phases, table[band, fine])
 
 
 def code_frequency(folder, band, fine, vdd, temp):
     """Ring frequency in MHz at one code, supply and temperature, from an rx.bench.ring transient."""
-    time, plus, minus, _, _, _ = ring.simulate(folder, band, fine, vdd=vdd, temp=temp, t_stop=DRIFT_STOP)
+    time, plus, minus, _, _, _ = ring.simulate(folder, band, fine, vdd=vdd, temp=temp, t_stop=DRIFT_STOP,
+                                               options=RING_OPTIONS)
     return 1e-6 / clock.period(time, plus, minus, clock.T_SETTLE)
 
 
@@ -364,9 +377,14 @@ def cpu_seconds():
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rx.bench.model")
     parser.add_argument("--training-plot", metavar="PNG", help="plot the loop's training from cold and stop")
+    parser.add_argument("--ramps", action="store_true",
+                        help="also run the loop along the supply and temperature ramps (not in CI)")
+    parser.add_argument("--corner", choices=sorted(spice.CORNERS), help="default: signoff's corner, else tt")
     args = parser.parse_args(argv)
     errors = (spice.SimulationError, ModelError, loop.LoopError, link.LinkError, ValueError, RuntimeError, OSError)
     try:
+        if args.corner:
+            os.environ["SIGNOFF_CORNER"] = args.corner
         folder = run_folder()
         if args.training_plot:
             table, _, _, _ = measure_ring(folder / "ring")
@@ -374,7 +392,7 @@ def main(argv=None):
             return 0
         print(f"* model (estimate), corner {spice.corner_name()}: 0.03 UI rms random jitter on the data edges,"
               " channel ISI, no noise, sampler offsets as trimmed without mismatch", flush=True)
-        run(folder)
+        run(folder, ramps=args.ramps)
         say("cpu_s", cpu_seconds())
     except errors as error:
         print(f"model: {type(error).__name__}: {error}", file=sys.stderr)

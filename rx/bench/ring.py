@@ -154,24 +154,37 @@ def gray(index):
     return index ^ (index >> 1)
 
 
-def dac_deck(band_low, band_count, corner=None, vdd=None, temp=None, seed=None):
-    """One dc sweep over the fine codes (Gray order) of bands band_low .. band_low + band_count - 1."""
+def dac_deck(band_low, band_count, corner=None, vdd=None, temp=None, seed=None, fines=None):
+    """One dc sweep over the fine codes (Gray order) of bands band_low .. band_low + band_count - 1.
+
+    fines, a list of fine codes, sweeps only those, in that order, in every band."""
     cells = _cells("ring_dac")
 
     def bit(expression, k):
         return f"(floor(({expression})/{2 ** k}) - 2*floor(({expression})/{2 ** (k + 1)}))"
 
     index = "v(code)"
-    fine = f"({index} - {FINES}*floor({index}/{FINES}))"
-    band = f"(floor({index}/{FINES}) + {band_low})"
+    count = FINES if fines is None else len(fines)
+    band = f"(floor({index}/{count}) + {band_low})"
     sources = []
     for k in range(4):
         sources.append(f"bb{k} band[{k}] 0 v = {{vsup}} * {bit(band, k)}")
-    for k in range(FINE_BITS):
-        value = bit(fine, k) if k == FINE_BITS - 1 else f"abs({bit(fine, k)} - {bit(fine, k + 1)})"
-        sources.append(f"bf{k} fine[{k}] 0 v = {{vsup}} * {value}")
+    if fines is None:
+        fine = f"({index} - {FINES}*floor({index}/{FINES}))"
+        for k in range(FINE_BITS):
+            value = bit(fine, k) if k == FINE_BITS - 1 else f"abs({bit(fine, k)} - {bit(fine, k + 1)})"
+            sources.append(f"bf{k} fine[{k}] 0 v = {{vsup}} * {value}")
+    else:
+        if not fines or any(not 0 <= f < FINES for f in fines) or len(set(fines)) != len(fines):
+            raise ValueError(f"fine codes must be distinct and in 0 to {FINES - 1}: {fines}")
+        # the sweep point lands exactly on a breakpoint, so the code is an exact integer
+        position = f"({index} - {count}*floor({index}/{count}))"
+        pairs = ", ".join(f"{k + 0.5:g}, {f}" for k, f in enumerate(fines))
+        sources.append(f"bfine fine_code 0 v = pwl({position}, {pairs})")
+        for k in range(FINE_BITS):
+            sources.append(f"bf{k} fine[{k}] 0 v = {{vsup}} * {bit('v(fine_code)', k)}")
     ports = " ".join([f"band[{k}]" for k in range(3, -1, -1)] + [f"fine[{k}]" for k in range(FINE_BITS - 1, -1, -1)])
-    points = band_count * FINES
+    points = band_count * count
     lines = [f"* ring_dac operating points, bands {band_low} to {band_low + band_count - 1}",
              header(corner, temp, seed), cells, f".param vsup={_vdd(corner, vdd)}",
              "vdd vdd 0 {vsup}", "vcode code 0 0.5", bias_text(cells), *sources,
@@ -181,34 +194,78 @@ def dac_deck(band_low, band_count, corner=None, vdd=None, temp=None, seed=None):
     return "\n".join(lines) + "\n"
 
 
-def read_currents(path, band_count):
-    """Currents of a Gray-order sweep file as (band_count, 512), fine in binary order."""
+def read_currents(path, band_count, fines=None):
+    """Currents of a Gray-order sweep file as (band_count, 512), fine in binary order.
+
+    fines gives the codes of a short sweep in its order, and the codes it skipped are NaN."""
+    order = np.array([gray(i) for i in range(FINES)] if fines is None else fines)
     index, (current,) = spice.read_table(path, 1)
-    if len(current) != band_count * FINES:
-        raise spice.SimulationError(f"{path}: {len(current)} points, expected {band_count * FINES}")
+    if len(current) != band_count * len(order):
+        raise spice.SimulationError(f"{path}: {len(current)} points, expected {band_count * len(order)}")
     if not np.allclose(index, np.arange(len(current)) + 0.5):
         raise spice.SimulationError(f"{path}: sweep points out of order")
     if np.any(current <= 0):
         raise spice.SimulationError(f"{path}: control current not positive")
-    table = np.empty((band_count, FINES))
-    order = np.array([gray(i) for i in range(FINES)])
+    table = np.full((band_count, FINES), np.nan)
     for b in range(band_count):
-        table[b, order] = current[b * FINES:(b + 1) * FINES]
+        table[b, order] = current[b * len(order):(b + 1) * len(order)]
     return table
 
 
-def dac_currents(folder, corner=None, vdd=None, temp=None, seed=None, bands=None):
+# SHORT DAC SWEEP
+# fine[4:0] are binary units and fine[8:5] select segments of 32 units, so every segment but the
+# first adds the same binary pattern on top of its own units.
+SEGMENT = 32
+
+
+def short_fines():
+    """Fine codes of the short sweep: segments 0 and 1 whole in Gray order, then both ends of the others."""
+    whole = [gray(i) for i in range(2 * SEGMENT)]
+    ends = [code for s in range(2, FINES // SEGMENT) for code in (s * SEGMENT, s * SEGMENT + SEGMENT - 1)]
+    return whole + ends
+
+
+def fill_segments(table):
+    """Every fine code from a short sweep's table (NaN where skipped), shape (bands, 512).
+
+    Segment 0 runs with no segment unit on and its binary part bows by up to 8 ppm against the
+    others, so it is measured whole. Each later segment takes segment 1's shape between its own
+    ends. Against the whole sweep this is within 2 ppm of current at tt, ss and ff."""
+    table = np.array(table, dtype=float)
+    if table.ndim != 2 or table.shape[1] != FINES:
+        raise MeasurementError(f"DAC table must have {FINES} fine codes a band, got shape {table.shape}")
+    needed = np.zeros(FINES, dtype=bool)
+    needed[:2 * SEGMENT] = True
+    needed[2 * SEGMENT::SEGMENT] = True
+    needed[3 * SEGMENT - 1::SEGMENT] = True
+    if not np.all(np.isfinite(table[:, needed])) or np.any(table[:, needed] <= 0):
+        raise MeasurementError("DAC table lacks a code that the short sweep measures")
+    shape = table[:, SEGMENT:2 * SEGMENT] - table[:, [SEGMENT]]
+    span = shape[:, -1:]
+    if np.any(span <= 0):
+        raise MeasurementError("segment 1 of the DAC does not rise")
+    for s in range(2, FINES // SEGMENT):
+        low, high = table[:, [s * SEGMENT]], table[:, [s * SEGMENT + SEGMENT - 1]]
+        table[:, s * SEGMENT:(s + 1) * SEGMENT] = low + shape * (high - low) / span
+    return table
+
+
+def dac_currents(folder, corner=None, vdd=None, temp=None, seed=None, bands=None, short=False):
     """The ring's control current in amps at every band and fine code, shape (16, 512).
 
     corner None is signoff's corner ($SIGNOFF_HEADER) or rx.spice's default; vdd and temp override
-    supply and temperature; seed runs a mismatch sample. bands (low, count) limits the sweep."""
+    supply and temperature; seed runs a mismatch sample. bands (low, count) limits the sweep.
+    short sweeps 92 fine codes a band and fills the rest by fill_segments, in a quarter to a third
+    of the time."""
     band_low, band_count = bands if bands is not None else (0, BANDS)
     if not (0 <= band_low and band_count > 0 and band_low + band_count <= BANDS):
         raise ValueError(f"bands out of range: {bands}")
-    name = f"dac_{corner or 'signoff'}_v{vdd}_t{temp}_s{seed}_b{band_low}_{band_count}"
+    name = f"dac_{corner or 'signoff'}_v{vdd}_t{temp}_s{seed}_b{band_low}_{band_count}" + ("_short" if short else "")
     run_folder = Path(folder) / name
-    run(dac_deck(band_low, band_count, corner, vdd, temp, seed), run_folder, "dac")
-    return read_currents(run_folder / "current.txt", band_count)
+    fines = short_fines() if short else None
+    run(dac_deck(band_low, band_count, corner, vdd, temp, seed, fines), run_folder, "dac")
+    table = read_currents(run_folder / "current.txt", band_count, fines)
+    return fill_segments(table) if short else table
 
 
 # TRANSIENTS
@@ -224,8 +281,10 @@ def clock_loads():
     return lines
 
 
-def deck(band, fine, corner=None, t_stop=T_STOP, step=T_STEP, vdd=None, temp=None):
-    """bias, ring_dac and ring, each phase loaded by two clkbufs and the lane's wire estimate."""
+def deck(band, fine, corner=None, t_stop=T_STOP, step=T_STEP, vdd=None, temp=None, options=""):
+    """bias, ring_dac and ring, each phase loaded by two clkbufs and the lane's wire estimate.
+
+    options is a line of simulator options, such as the lane's."""
     cells = _cells("ring", "ring_dac", "clkbuf")
     vsup = _vdd(corner, vdd)
     phases = " ".join(f"p{k}" for k in range(PHASES - 1, -1, -1))
@@ -239,17 +298,19 @@ def deck(band, fine, corner=None, t_stop=T_STOP, step=T_STEP, vdd=None, temp=Non
              ring_wires_text(),
              f"xring_wires {phases} 0 ring_wires"]
     lines += clock_loads()
+    if options:
+        lines.append(options)
     outputs = " ".join(f"v(c{k})" for k in range(PHASES))
     lines += [".control", "set wr_singlescale", f"tran {step} {t_stop}",
               f"wrdata wave.txt v(p0) v(p5) {outputs} i(vdd) i(vbuf)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, band, fine, corner=None, vdd=None, temp=None, t_stop=T_STOP):
+def simulate(folder, band, fine, corner=None, vdd=None, temp=None, t_stop=T_STOP, options=""):
     """Run the bench; return time, ring pair (p0, p5), ten clkbuf outputs, supply currents."""
     name = f"ring_{corner or 'signoff'}_v{vdd}_t{temp}_b{band}_f{fine}" + ("" if t_stop == T_STOP else f"_{t_stop * 1e9:g}ns")
     run_folder = Path(folder) / name
-    spice.run(deck(band, fine, corner, t_stop=t_stop, vdd=vdd, temp=temp), run_folder, "ring")
+    spice.run(deck(band, fine, corner, t_stop=t_stop, vdd=vdd, temp=temp, options=options), run_folder, "ring")
     return read_wave(run_folder / "wave.txt")
 
 
@@ -342,40 +403,47 @@ def bands_covering(table, target_mhz=TARGET_MHZ):
 _CACHE = {}
 
 
-def _cached_currents(folder, corner, vdd, temp):
-    key = (str(folder), corner, vdd, temp)
+def _cached_currents(folder, corner, vdd, temp, short=False):
+    key = (str(folder), corner, vdd, temp, short)
     if key not in _CACHE:
-        _CACHE[key] = dac_currents(folder, corner, vdd, temp)
+        _CACHE[key] = dac_currents(folder, corner, vdd, temp, short=short)
     return _CACHE[key]
 
 
-def _frequency(args):
-    folder, band, fine, corner, vdd, temp = args
-    time_s, plus, minus, _, _, _ = simulate(folder, band, fine, corner, vdd, temp)
+def code_frequency(folder, band, fine, corner=None, vdd=None, temp=None, options=""):
+    """Ring frequency in MHz at one code, from a transient of T_STOP."""
+    time_s, plus, minus, _, _, _ = simulate(folder, band, fine, corner, vdd, temp, options=options)
     return 1e-6 / clock.period(time_s, plus, minus, T_SETTLE)
 
 
-def current_to_frequency(folder, corner=None, vdd=None, temp=None, workers=3):
-    """(current_a, mhz): the control current and ring frequency at CURVE_CODES, both increasing."""
-    currents = _cached_currents(folder, corner, vdd, temp)
+def _frequency(args):
+    return code_frequency(*args)
+
+
+def current_to_frequency(folder, corner=None, vdd=None, temp=None, workers=3, short=False, options=""):
+    """(current_a, mhz): the control current and ring frequency at CURVE_CODES, both increasing.
+
+    The DAC's sweep runs beside the transients. short and options are dac_currents' and deck's."""
     with ThreadPoolExecutor(workers) as pool:
-        mhz = list(pool.map(_frequency, [(folder, b, f, corner, vdd, temp) for b, f in CURVE_CODES]))
+        currents_job = pool.submit(_cached_currents, folder, corner, vdd, temp, short)
+        jobs = [pool.submit(code_frequency, folder, b, f, corner, vdd, temp, options) for b, f in CURVE_CODES]
+        currents = currents_job.result()
+        mhz = np.array([job.result() for job in jobs])
     current = np.array([currents[b, f] for b, f in CURVE_CODES])
-    mhz = np.array(mhz)
     if np.any(np.diff(current) <= 0) or np.any(np.diff(mhz) <= 0):
         raise MeasurementError(f"current-to-frequency curve not increasing: {current} A, {mhz} MHz")
     return current, mhz
 
 
-def frequency_table(folder, corner=None, vdd=None, temp=None, workers=3):
+def frequency_table(folder, corner=None, vdd=None, temp=None, workers=3, short=False, options=""):
     """Ring frequency in MHz at every band and fine code, shape (16, 512)."""
-    current, mhz = current_to_frequency(folder, corner, vdd, temp, workers)
-    return log_interp(_cached_currents(folder, corner, vdd, temp), current, mhz)
+    current, mhz = current_to_frequency(folder, corner, vdd, temp, workers, short, options)
+    return log_interp(_cached_currents(folder, corner, vdd, temp, short), current, mhz)
 
 
-def phase_offsets_ps(folder, band, fine, corner=None):
+def phase_offsets_ps(folder, band, fine, corner=None, t_stop=T_SPACING_STOP, options=""):
     """Rising-edge times of the ten sampling clocks in ps after phase 0's, in phase order."""
-    time_s, plus, minus, outputs, _, _ = simulate(folder, band, fine, corner, t_stop=T_SPACING_STOP)
+    time_s, plus, minus, outputs, _, _ = simulate(folder, band, fine, corner, t_stop=t_stop, options=options)
     return clock.rising_offsets(time_s, outputs, _vdd(corner) / 2, clock.late_start(time_s, plus, minus)) * 1e12
 
 
