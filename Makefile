@@ -94,12 +94,23 @@ estimate: rtl
 	flow/estimate.sh dsw
 	flow/estimate.sh packer
 
-tolerance: deps netlist
-	@mkdir -p build/tolerance
-	$(PYTHON) -m rx.bench.tolerance frequency > build/tolerance/frequency.txt 2>&1; \
-		status=$$?; cat build/tolerance/frequency.txt; exit $$status
-	$(PYTHON) -m rx.bench.tolerance jitter > build/tolerance/jitter.txt 2>&1; \
-		status=$$?; cat build/tolerance/jitter.txt; exit $$status
+# The model's inputs are measured once a corner, and the sweeps read them
+TOLERANCE_CORNERS := tt ss ff
+TOLERANCE := build/tolerance
+
+tolerance: deps netlist extract
+	@mkdir -p $(TOLERANCE)
+	set -e; for corner in $(TOLERANCE_CORNERS); do \
+		SIGNOFF_CORNER=$$corner $(PYTHON) -m rx.bench.tolerance measure --output $(TOLERANCE)/$$corner/measure.txt; \
+		for sweep in frequency jitter margin; do \
+			SIGNOFF_CORNER=$$corner $(PYTHON) -m rx.bench.tolerance $$sweep --output $(TOLERANCE)/$$corner/$$sweep.txt; \
+		done; \
+	done
+	$(PYTHON) -m rx.plot frequency doc/frequency_tolerance.png $(TOLERANCE_CORNERS:%=$(TOLERANCE)/%/frequency.txt)
+	$(PYTHON) -m rx.plot jitter doc/jitter_tolerance.png $(TOLERANCE_CORNERS:%=$(TOLERANCE)/%/jitter.txt)
+	$(PYTHON) -m rx.plot margin doc/bathtub.png $(TOLERANCE_CORNERS:%=$(TOLERANCE)/%/margin.txt)
+	$(PYTHON) -m rx.plot eyes doc/eye_corners.png > $(TOLERANCE)/eyes.txt
+	cat $(TOLERANCE)/eyes.txt
 
 # The loop along the supply and temperature ramps at each corner
 ramps: deps netlist extract

@@ -240,29 +240,43 @@ def count_errors(recovered, sent, offset, skip=TRAINING_BITS):
 
     Returns errors, bits compared and positions (recovered index) of the errors.
     """
+    errors, compared, where, _ = count_errors_until(recovered, sent, offset, skip)
+    return errors, compared, where
+
+
+def count_errors_until(recovered, sent, offset, skip=TRAINING_BITS, limit=None, chunk=4096):
+    """count_errors, stopped at limit errors. Also returns whether every bit was compared.
+
+    Search for the next error chunk by chunk, so that each error costs the distance to the
+    next one and not the rest of the stream. A closed eye otherwise costs errors times bits.
+    """
     recovered = np.asarray(recovered, dtype=np.int8)
     sent = np.asarray(sent, dtype=np.int8)
-    end = min(recovered.size, sent.size - offset)
-    if end - skip < 1:
+    if min(recovered.size, sent.size - offset) - skip < 1:
         raise LinkError("no bits to compare")
     i, o = skip, offset
-    errors, where = 0, []
-    compared = 0
+    errors, compared, where = 0, 0, []
     while i < min(recovered.size, sent.size - o):
         stop = min(recovered.size, sent.size - o)
-        mismatch = np.flatnonzero(recovered[i:stop] != sent[i + o:stop + o])
-        if mismatch.size == 0:
+        first, start = None, i
+        while start < stop and first is None:
+            end = min(stop, start + chunk)
+            mismatch = np.flatnonzero(recovered[start:end] != sent[start + o:end + o])
+            if mismatch.size:
+                first = start + int(mismatch[0])
+            start = end
+        if first is None:
             compared += stop - i
             break
-        first = i + int(mismatch[0])
         compared += first - i + 1
         errors += 1
         where.append(first)
+        if limit is not None and errors >= limit:
+            return errors, compared, where, False
         # a slip: the rest lines up again one or more bits over
-        shift = _resync(recovered, sent, first, o)
-        o += shift
+        o += _resync(recovered, sent, first, o)
         i = first + 1
-    return errors, compared, where
+    return errors, compared, where, True
 
 
 def _resync(recovered, sent, index, offset):

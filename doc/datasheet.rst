@@ -1,0 +1,701 @@
+rx: 1 Gb/s blind oversampling receiver
+======================================
+
+rx is receiver IP for a 1 Gb/s NRZ link between chips on one board. It takes a lossy
+differential trace at its pads and delivers 16-bit words with a valid flag at 125 MHz. It is
+built in SKY130 for a 1.8 V supply.
+
+The receiver never locks a clock to the data. A free-running ring at 500 MHz gives ten phases
+200 ps apart, ten StrongARM samplers take five samples in every UI, and the logic picks one
+sample a bit by the dynamic sampling window method ("The Design and Simulation of Single-bit-data
+Blind Oversampling Data-recovery Circuit for USB2.0 Interface", section 3 and table 1). A window
+of five samples yields zero, one or two bits, so the lane needs no data lock time and no add/drop
+FIFO. A frequency loop holds the ring at 500 MHz against a 125 MHz reference, and bring-up
+trains the loop and the samplers' offset trims without help from outside.
+
+The IP is two parts. rx_lane is the analog lane in transistors: termination, a two-stage CTLE,
+ten samplers with 6-bit offset trims, the ring with its DAC and twenty clock buffers, and a
+two-step retimer. rx_digital is the synthesisable logic: deserialiser, window rule, packer,
+frequency loop, offset calibration, bring-up, a PRBS checker and an APB-lite register block.
+
+Features
+--------
+
+- 1 Gb/s NRZ over a board trace with 14 dB of loss at 500 MHz, equalised by a CTLE in the lane
+- no clock recovery loop, so no lock time to the data
+- ring frequency and sampler offsets trained on chip from a 125 MHz reference
+- PRBS7 and PRBS31 checker, window error and PRBS error counters
+- APB-lite registers with overrides of every code
+
+Sources of the figures
+----------------------
+
+Every figure below names its source and the run that made it.
+
+- *Extracted* figures come from the ring's extracted layout (capacitance only). The lane
+  simulates the extracted ring, and its other blocks are schematic netlists with junction areas
+  and estimated wire loads.
+- *Schematic* figures come from schematic netlists with junction areas and estimated wire loads.
+- *Model* figures come from the link model, which reads the front end's step response, the
+  sampler and the ring as simulated at the same corner. They are estimates. The model assumes
+  0.03 UI rms Gaussian jitter on the data edges and channel ISI, with no noise and no sampler
+  mismatch. A run of 10^6 bits proves no low error rate.
+
+The specification's figures come from the last clean-clone CI run (``.ci/run``, 1237 s of wall
+time, 108.0 CPU minutes), whose ``signoff run signoff/rx.toml`` ended in SIGNOFF OPEN with 19 of
+23 rows met and whose ``signoff run signoff/ring.toml`` ended in SIGNOFF PASS. The tolerance
+curves come from ``make tolerance``, run once outside CI on the same design.
+
+Operating conditions
+--------------------
+
+=============================== ======================================================
+Condition                       Value
+=============================== ======================================================
+supply (vdd)                    1.8 V +-5 % (1.71 to 1.89 V)
+temperature                     -40 to 125 °C
+data rate                       1 Gb/s NRZ, frequency offset as in the tolerance curves
+reference clock (ref_clk)       125 MHz
+reference current (iref)        20 uA into the lane
+launch amplitude                0.8 Vppd from 50 ohm into the 50 ohm channel
+channel                         14 dB of loss at 500 MHz, 200 fF of pad and ESD capacitance at each end
+input termination               2 x 50 ohm to an internal 1.25 V, ESD diodes on each pad
+=============================== ======================================================
+
+The benches run three corners.
+
+====== ======= ====== ======= =====================
+Corner Process Supply Temp.   Resistors, capacitors
+====== ======= ====== ======= =====================
+tt     tt      1.80 V 27 °C   typical
+ss     ss      1.71 V 125 °C  high
+ff     ff      1.89 V -40 °C  low
+====== ======= ====== ======= =====================
+
+The channel stands for a 3.2 m, 50 ohm board trace with skin effect and a causal dielectric
+(loss tangent 0.02). It is the project's own model, and no compliance with a standard is claimed.
+
+Ports of rx_lane
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 70
+
+   * - Port
+     - Direction
+     - Function
+   * - padp, padn
+     - in
+     - differential input at the pads, terminated 2 x 50 ohm to an internal 1.25 V
+   * - iref
+     - in
+     - 20 uA reference current from outside the IP
+   * - band[3:0], fine[8:0]
+     - in
+     - ring frequency codes
+   * - trim[59:0]
+     - in
+     - sampler offset trims, six bits a sampler (sampler k in trim[6k+5:6k]), code 32 at
+       mid-range
+   * - cal_en
+     - in
+     - opens the first CTLE stage's tail, so that the samplers see zero differential
+   * - bias_en
+     - in
+     - turns on the bias, raised before the bias wait of bring-up
+   * - en
+     - in
+     - releases the ring's start-up clamp once the bias has settled
+   * - d[9:0]
+     - out
+     - retimed samples, sample 0 earliest, changing on the falling edge of clk_r
+   * - clk_r
+     - out
+     - buffered ring phase 0 at 500 MHz
+   * - vdd, vss
+     - supply
+     - 1.8 V +-5 %
+
+Ports of rx_digital
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 10 12 46
+
+   * - Port
+     - Direction
+     - Clock
+     - Function
+   * - ref_clk
+     - in
+     -
+     - 125 MHz reference
+   * - reset
+     - in
+     - async
+     - active high, released through a synchroniser in each clock domain
+   * - psel, penable, pwrite, paddr[7:0], pwdata[31:0]
+     - in
+     - ref_clk
+     - APB-lite
+   * - prdata[31:0], pready, pslverr
+     - out
+     - ref_clk
+     - prdata is 0 unless psel, pready is always 1, pslverr flags an unmapped address
+   * - clk_r, d[9:0]
+     - in
+     - clk_r
+     - ring phase 0 and retimed samples from the lane
+   * - band[3:0], fine[8:0]
+     - out
+     - ref_clk
+     - ring codes, from the loop or the override
+   * - trim[59:0]
+     - out
+     - clk_word
+     - sampler offset trims
+   * - cal_en, bias_en, en
+     - out
+     - ref_clk
+     - bring-up controls to the lane
+   * - clk_word, word[15:0], valid
+     - out
+     - clk_word
+     - clk_r / 4 at 125 MHz, and the recovered bits with the first in word[0]
+
+Registers
+---------
+
+The registers sit on ref_clk. Reserved bits read as 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 24 8 60
+
+   * - Address
+     - Name
+     - Access
+     - Fields
+   * - 0x00
+     - CONTROL
+     - read, write
+     - [0] enable, [1] restart (write 1, reads 0), [4] prbs_enable, [5] prbs_select (0 PRBS7,
+       1 PRBS31), [8] band override, [9] fine override, [10] trim override. Reset 0
+   * - 0x04
+     - STATUS
+     - read
+     - [2:0] state (0 idle, 1 bias, 2 fll, 3 cal, 4 run, 5 error), [4] locked, [9:8] cause
+       (0 none, 1 fll time-out, 2 cal time-out, 3 cal failed), [25:16] cal_fail, one bit a
+       sampler
+   * - 0x08
+     - CODES
+     - read
+     - [3:0] band, [16:8] fine, as driven to the lane
+   * - 0x0C
+     - OVERRIDE_CODES
+     - read, write
+     - same layout as CODES. Reset band 8, fine 256
+   * - 0x10, 0x14
+     - TRIM_LOW, TRIM_HIGH
+     - read
+     - trims of samplers 0 to 4 and 5 to 9, six bits each from bit 0
+   * - 0x18, 0x1C
+     - OVERRIDE_TRIM_LOW, OVERRIDE_TRIM_HIGH
+     - read, write
+     - same layout. Reset 32 on every sampler
+   * - 0x20
+     - WINDOW_ERRORS
+     - read
+     - [15:0] windows that the data path flagged
+   * - 0x24
+     - PRBS_ERRORS
+     - read
+     - [15:0] PRBS error count, saturating
+   * - 0x28
+     - FLL_COUNT
+     - read
+     - [15:0] last count of the loop, [18:16] loop state (0 idle, 1 band, 2 band check,
+       3 fine, 4 track)
+
+Operation
+---------
+
+After reset, software sets CONTROL.enable. Bring-up raises bias_en, waits 10 us, releases the
+ring with en and starts the loop. The loop counts clk_word against ref_clk. It searches the band
+nearest 500 MHz with fine at mid-code 256 (1024 reference cycles a count), then fine by binary
+search (2048 cycles for the upper five bits, 4096 for the lower four), and then tracks by single
+fine steps when a count of 4096 cycles is off by 2 or more. At a fine rail it moves one band.
+Calibration then raises cal_en and searches each sampler's trim on the majority of 16 decisions.
+Bring-up then enters run, and words flow.
+
+================================ =========== ==========
+Step                             Windows     Time (us)
+================================ =========== ==========
+bias wait                                    10
+band search                      4 x 1024    32.8
+fine search                      5 x 2048,   213.0
+                                 4 x 4096
+first tracking window (lock)     1 x 4096    32.8
+total to lock                                288.6
+================================ =========== ==========
+
+These times are from the RTL in the logic bench on a stand-in ring curve. A loop time-out
+(600 us), a calibration time-out (50 us) or any sampler whose trim search ends at a rail stops
+bring-up in its error state, and STATUS gives the cause and the cal_fail flags.
+
+The data path's latency from d to word is about 11.5 clk_word cycles (92 ns). Up to 16 bits
+arrive in a clk_word cycle, and valid marks the cycles that complete a word.
+
+Specification
+-------------
+
+Every row of the specification is below with its figure at each corner. Rows bound at one corner
+show the other corners' figures where the bench prints them. All figures are from the last
+clean-clone CI run named above unless the row says otherwise.
+
+Lane on transistors (lane bench, extracted ring, other blocks schematic)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The transmitter sends a preamble of 13 bits, the 127-bit PRBS7 and 18 tail bits at +1000 ppm,
+158 bits simulated at each corner. The band, fine and trim codes come from the fll and
+offset_cal RTL trained on the model at the same corner. signoff marks these rows "met on the
+schematic" because the blocks other than the ring have no layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 10 10 10 14
+
+   * - Row
+     - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - prbs_typical
+     - PRBS7 errors at +1000 ppm
+     - 0
+     -
+     -
+     - 0 at tt
+   * - prbs_corners
+     - PRBS7 errors at +1000 ppm
+     - 0
+     - 0
+     - 0
+     - 0
+   * - prbs_bits
+     - bits compared with those sent
+     - 127
+     - 127
+     - 127
+     - at least 127
+   * - eye_width_slow
+     - eye width at the sampler inputs (UI)
+     - 0.912
+     - 0.842
+     - 0.954
+     - at least 0.55 at ss
+   * - energy
+     - energy (pJ/bit)
+     - 9.17
+     - 7.89
+     - 10.85
+     - at most 32 at tt
+   * - energy_stretch
+     - energy (pJ/bit), stretch row
+     - 9.17
+     -
+     -
+     - at most 18 at tt
+   * - eye_agreement
+     - model eye width against the lane's (%)
+     - 0.33
+     - 0.88
+     - 0.04
+     - at most 20
+
+The energy covers the CTLE, samplers and trim, ring and DAC, clock buffers, retimer and bias.
+The model's eye widths for the same stimulus are 0.915, 0.850 and 0.955 UI.
+
+Clock (ring bench, extracted ring, and the drawn ring's spacing bench)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 10 10 10 14
+
+   * - Row
+     - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - phase_spacing_min
+     - smallest adjacent phase spacing at 500 MHz (ps)
+     - 197.9
+     - 198.0
+     - 198.4
+     - at least 175
+   * - phase_spacing_max
+     - largest adjacent phase spacing at 500 MHz (ps)
+     - 204.3
+     - 204.7
+     - 203.3
+     - at most 225
+   * - tune_low
+     - lowest frequency over all codes (MHz)
+     - 328.2
+     - 332.1
+     - 342.2
+     - at most 450
+   * - tune_high
+     - highest frequency over all codes (MHz)
+     - 699.2
+     - 655.3
+     - 766.9
+     - at least 550
+   * - fine_step
+     - largest fine step, worst of 8 DAC mismatch samples (ppm)
+     - 284
+     - 245
+     - 320
+     - at most 400
+   * - tune_gap
+     - largest gap from 450 to 550 MHz (ppm)
+     - 212
+     - 187
+     - 227
+     - at most 400
+   * - phase_spacing (drawn ring)
+     - largest deviation of an adjacent spacing from 200 ps (ps)
+     - 4.34
+     - 4.92
+     - 3.43
+     - at most 25
+
+The ring bench simulates bias, ring_dac, the extracted ring and the clock buffers, with 2 fF a
+phase for the wires from the ring's ports to the clock buffers. The mismatch samples are seeds
+101 to 108 over every fine code of the bands that reach 500 MHz. The phase_spacing row is the
+drawn ring's own configuration (``signoff run signoff/ring.toml``): the extraction alone,
+biased by a mirror of kit devices, loaded by two clock buffers a phase and set to 500 MHz. Its
+layout has no DRC error in the KLayout deck or Magic's full rules, and Netgen matches it to the
+schematic uniquely, 15 ports. It is 34.31 x 26.14 um (897.0 um2).
+
+Sampler (sampler bench, schematic)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 30 14
+
+   * - Row
+     - Figure
+     - tt, 24 fixed-seed mismatch samples
+     - Limit
+   * - offset_after_trim
+     - residual offset after trim (mV)
+     - 1.375 to 6.875 (worst seed 8)
+     - at most 12
+
+The sampler bench runs its mismatch samples at tt only. Without mismatch the trim covers -104
+to +104 mV at tt, -88 to +90 mV at ss and -110 to +112 mV at ff, in mean steps of 3.26, 2.81
+and 3.45 mV (schematic, run once outside CI).
+
+Model (model bench, estimates)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 10 10 10 14
+
+   * - Row
+     - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - acquisition
+     - time from cold until the ring stays within 600 ppm (us)
+     - 157.5
+     - 157.5
+     - 124.7
+     - at most 500
+   * - ber_plus
+     - errors at +2000 ppm
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ber_minus
+     - errors at -2000 ppm
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ber_bits
+     - bits in each run
+     - 1,000,060
+     - 1,000,060
+     - 1,000,060
+     - at least 1,000,000
+
+The model bench measures the front end's step response on the schematic and the ring on its
+extraction at each corner. Its smallest sampling margin in these runs is 0.172, 0.111 and 0.254
+UI at tt, ss and ff.
+
+Logic
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 44 20 14
+
+   * - Row
+     - Figure
+     - Value
+     - Limit
+   * - logic_bench
+     - failed tests of the cocotb bench around the model (29 tests)
+     - 0
+     - 0
+   * - reset_unknown
+     - outputs unknown after reset in Icarus
+     - 0
+     - 0
+   * - flow_setup
+     - worst setup slack at the slow and fast corners, routed (ns)
+     - from the flow run: @@flow_setup@@
+     - at least 0
+   * - flow_hold
+     - worst hold slack at the slow and fast corners, routed (ns)
+     - from the flow run: @@flow_hold@@
+     - at least 0
+   * - flow_derate
+     - on-chip variation derate in the flow's timing (%)
+     - from the flow run: @@flow_derate@@
+     - at least 5
+   * - flow_route
+     - detailed-route violations
+     - from the flow run: @@flow_route@@
+     - 0
+
+Unmet rows
+~~~~~~~~~~
+
+The four flow rows are unmet in the recorded run and stand as open items of the sign-off, because
+the routed flow of the logic had not run. The best figure so far is an unsized Yosys and
+OpenSTA estimate of dsw at ss_100C_1v60 and 8 ns, with a worst slack of +1.84 ns and the
+carry loop at 4.80 ns (``make estimate``). No hold, derate or route figure exists for them yet.
+
+Every other row is met at every corner where it is bound. The open items of the sign-off also
+hold design budgets that are missed inside the specification's limits:
+
+- the ring's range at the crossed corners (275.9 to 587.8 MHz at ss, 1.71 V and -40 °C, and
+  382.4 to 774.1 MHz at ff, 1.71 V, 125 °C and low passives) against a budget of 380 to
+  650 MHz, extracted ring
+- the CTLE's boost (12.5 to 18.6 dB) and swing (253 to 747 mVppd) with the passives crossed
+  against the process, and its current of 2.87 mA at ff against 2.5 mA, schematic
+- the termination, 117.8 ohm at ss and 84.5 ohm at ff, schematic
+- the sampler's hysteresis (2.25 to 3.75 mV at tt) and a residual offset above the 5 mV budget
+  in 5 of 24 samples, inside the 12 mV limit
+- the loop's ring error after a band move on a supply or temperature ramp (up to 857 ppm against
+  600 ppm, model)
+- the fine code's reach past the next band (0.42 to 0.49 % against 1.3 % planned), extracted ring
+- the transistor lane's cost of 2.8 to 3.4 CPU s a simulated bit, and the model and ring benches'
+  cost
+- the logic bench runs the loop on stand-in ring curves, and one listed miss of the window tests
+  (a lone bit that is the first edge after reset and lands at e3 is lost)
+- three planted faults (CTLE degeneration, sampler trim polarity, window rule) are not built
+
+Curves
+------
+
+The curves below are model estimates, made by ``make tolerance`` (once outside CI) with
+the model's inputs measured at each corner by the model bench's own steps: the front end's step
+response on the schematic, the sampler's trimmed offset on the schematic and the ring's code
+table and phases on the extracted ring. Each point is a run of the link model with 0.03 UI rms
+random jitter on the data edges and channel ISI, no noise and no sampler mismatch.
+
+Command and cost
+~~~~~~~~~~~~~~~~
+
+``make tolerance`` measures the model's inputs at tt, ss and ff, runs the three sweeps at each
+corner and draws the four plots below. Its reports are kept in ``build/tolerance/CORNER/``
+(``measure.txt``, ``frequency.txt``, ``jitter.txt``, ``margin.txt``) and the eye widths in
+``build/tolerance/eyes.txt``. A step that fails writes its error where its report would have
+been, and the target stops. Every point is a run of 10^6 bits with the model bench's seed
+(2024), so the points of one sweep share their bits and random jitter. The recorded run took
+1671 s of wall time and 47.7 CPU minutes with at most two processes at once, on the 8-core
+machine shared with other runs.
+
+The model's inputs in that run:
+
+====== ================================= ================ ===========================
+Corner Ring (MHz), band and fine         Sampler offset   Step at the sampler inputs
+====== ================================= ================ ===========================
+tt     500.020 at band 9, fine 34        -1.38 mV         214.6 mV
+ss     499.992 at band 9, fine 135       -0.94 mV         224.0 mV
+ff     500.044 at band 7, fine 170       -1.58 mV         207.8 mV
+====== ================================= ================ ===========================
+
+Frequency-offset tolerance
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The data's frequency offset is stepped away from 0 ppm in each direction until a run gives an
+error, and three offsets further. Positive offsets are data faster than 1 Gb/s. The ring's own
+error against 500 MHz (+40, -16 and +88 ppm at tt, ss and ff) comes off the offset shown.
+
+.. figure:: frequency_tolerance.png
+
+   Errors in 10^6 bits against frequency offset, model (estimate), tt, ss and ff.
+
+====== ===================================== ======================== =======================
+Corner Error-free range (ppm, 10^6 bits)     First failing offsets    Errors three steps on
+====== ===================================== ======================== =======================
+tt     -20,000 to +15,000                    -22,500 (1), +20,000 (1) 25 at -30,000, 43 at +27,500
+ss     -20,000 to +10,000                    -22,500 (1), +15,000 (2) 18 at -30,000, 105 at +25,000
+ff     -15,000 to +22,500                    -20,000 (1), +25,000 (5) 15 at -27,500, 94 at +35,000
+====== ===================================== ======================== =======================
+
+The specification's rows hold at +-2000 ppm, and every corner is error-free over at least
++-10,000 ppm in these runs. The fast side is the narrower one at tt and ss, the slow side at
+ff. One error in 10^6 bits at the first failing offset is a single event, so the edge of the
+error-free range is known to one step only.
+
+Jitter tolerance
+~~~~~~~~~~~~~~~~
+
+Sinusoidal jitter is added to the data edges at 0 ppm on top of the 0.03 UI rms random jitter
+and channel ISI. At each frequency the amplitude at which the first error appears in 10^6 bits
+is found by bisection in seven steps, from 0 to the largest amplitude tried: 8 UI peak to peak,
+or less above 20 MHz, where 0.8 / (pi f UI) keeps the edges in order. The step of the search is
+1/128 of that amplitude (0.0625 UI up to 20 MHz, 0.010 UI at 200 MHz).
+
+.. figure:: jitter_tolerance.png
+
+   Sinusoidal jitter at the first error against its frequency, model (estimate), tt, ss and
+   ff, with 0.03 UI rms random jitter and channel ISI.
+
+=============== ======= ======= =======
+Frequency (MHz) tt      ss      ff
+=============== ======= ======= =======
+0.1             none    none    none
+1               5.88    5.31    none
+3               2.25    1.75    2.63
+5               1.25    1.13    1.75
+10              0.75    0.56    0.88
+20              0.44    0.38    0.50
+50              0.28    0.20    0.32
+100             0.24    0.16    0.30
+200             0.20    0.18    0.25
+=============== ======= ======= =======
+
+Amplitudes are UI peak to peak. "none" means no error up to 8 UI. The receiver follows slow
+jitter, because every window starts from the edges it sees, and the tolerance falls with
+frequency. From 50 MHz up it stays between 0.16 and 0.32 UI, near the smallest sampling margins left
+after ISI and random jitter (0.10 to 0.28 UI below).
+
+Sampling margin
+~~~~~~~~~~~~~~~
+
+For every bit read right in a run at +2000 and at -2000 ppm, the model notes how far the read
+instant lies from the data's threshold crossing before it (early margin) and after it (late
+margin). The scan counts the bits that would be read wrong if every read instant moved by a
+given shift, with the window decisions held, so it is a bathtub of the chosen samples.
+
+.. figure:: bathtub.png
+
+   Error ratio against a shift of the read instant, model (estimate), tt, ss and ff, 10^6 bits
+   at +2000 ppm (solid) and -2000 ppm (dashed).
+
+====== ====================== ====================== =========================
+Corner Early margin (UI)      Late margin (UI)       Errors at +2000, -2000 ppm
+====== ====================== ====================== =========================
+tt     0.187, 0.193           0.172, 0.182           0, 0
+ss     0.143, 0.128           0.101, 0.130           0, 0
+ff     0.287, 0.276           0.279, 0.286           0, 0
+====== ====================== ====================== =========================
+
+Each pair gives the +2000 ppm run first. The smallest margin at tt matches the model bench's
+0.172 UI in the CI run. At ss and ff it is 0.101 and 0.276 UI here against 0.111 and 0.254 UI
+in the CI run. This run's ss ring frequency came from the model bench's shortened DAC sweep
+(see the open points below) and lies 0.6 ppm above the full sweep's. At the full sweep's
+frequency the smallest margin at ss is 0.111 UI, in one run outside the target from a script
+not kept in the repository. The smallest margin of a single run of 10^6 bits is therefore
+known to about 0.01 UI only.
+
+Eye at each corner
+~~~~~~~~~~~~~~~~~~
+
+.. figure:: eye_corners.png
+
+   Differential CTLE output at the sampler inputs, model on the step response of each corner's
+   schematic front end, PRBS7 at +1000 ppm.
+
+The model's eye is drawn for the lane bench's stimulus (PRBS7 at +1000 ppm) from the step
+response of the channel, termination and CTLE loaded by the samplers, simulated on the
+schematic at each corner. Its widths are 0.915, 0.850 and 0.955 UI at tt, ss and ff, as in the
+model bench. ``python3 -m rx.plot eyes doc/eye_corners.png`` draws it from the inputs that
+``make tolerance`` measured.
+
+.. figure:: eye_tt.png
+
+   Differential CTLE output over the PRBS7 block of the tt lane, transistors (extracted ring,
+   other blocks schematic), from the clean-clone CI run.
+
+The transistor lane's eye is 0.912, 0.842 and 0.954 UI wide at tt, ss and ff in that run. Only
+the tt eye is drawn, by ``python3 -m rx.plot eye`` from the run folder that ``make lane`` keeps.
+
+Training
+~~~~~~~~
+
+.. figure:: training.png
+
+   Ring frequency from bias_en at tt, the loop's bit-exact model on the ring table measured on
+   the extracted ring (model).
+
+The trace comes from ``python3 -m rx.bench.model --training-plot doc/training.png``, run once
+outside CI. The ring stays within 600 ppm of 500 MHz from 157.5 us at tt.
+
+Channel
+~~~~~~~
+
+.. figure:: channel_loss.png
+
+   Loss of the channel deck between 50 ohm ports, with the delay taken out (model of the
+   channel, drawn from the deck).
+
+The channel deck has 14 dB of loss at 500 MHz and is 50 ohm at both ends within 1 % up to
+2 GHz. The plot comes from ``python3 -m rx.model.channel --plot``.
+
+Layout
+~~~~~~
+
+.. figure:: ring_layout.png
+
+   The drawn ring (extracted in every bench that holds it).
+
+The ring is drawn in Magic by ``layout/ring.tcl`` (``make layout``) and plotted by
+``$PYTHON_EXE layout/plot.py``. Each phase runs on its own met2 track padded to one common
+length between grounded shields, which gives 11.62 to 11.88 fF of wire a phase.
+
+.. figure:: logic_layout.png
+
+   The routed logic, rx_digital, from the flow run.
+
+The routed logic comes from the flow run, whose figures fill the flow rows above.
+
+Open points
+-----------
+
+- The tolerance run's inputs came from ``rx.bench.model``'s measure_response, measure_sampler
+  and measure_ring while the model bench's ring steps were being changed to cut its CPU time
+  (a shorter DAC sweep and a 24 ns phase transient). The curves are to be redrawn by
+  ``make tolerance`` once those changes are in and the next CI run is recorded.
+- The model's phases have a largest spacing 0.7 to 1.0 ps above the ring bench's row (205.3
+  against 204.3 ps at tt, 205.7 against 204.7 ps at ss, 204.0 against 203.3 ps at ff), with a
+  24 ns or a 48 ns transient alike, so the two benches measure the spacing differently.
+- Every curve is a model estimate with one seed a point. No noise, no sampler mismatch and no
+  supply noise are modelled, and 10^6 bits prove no low error rate.
