@@ -225,3 +225,24 @@ kept as a test or a bench figure.
      - tune_high and tune_low of the ring bench on the extracted ring at tt, ss and ff. With
        both fixes undone (first floorplan, 59 units) the ring bench at ss gave 476.6 MHz at
        the top code, run once outside CI.
+   * - 20
+     - The model bench cost 445 to 467 CPU s a corner against 3 minutes planned. A planted
+       CTLE fault reruns it at three corners and the lane repeats its ring steps, which took
+       CI near its 120 CPU-minute budget.
+     - medium
+     - The ramps left the bench (``make ramps``, outside CI). The model's DAC sweep is short
+       and filled by segment shape, its phase transient is 24 ns and its ring transients run
+       KLU. Gated and ring figures are unchanged at tt, ss and ff. It costs 259 to 324 CPU s a
+       corner, still over plan (open item bench_cpu).
+     - ``cpu_s`` of the model bench at every corner, the short-sweep and fill tests in
+       ``tests/test_ring.py`` and the CPU sum that ``.ci/run`` prints.
+   * - 21
+     - A model run with many errors cost errors times bits to count. On synthetic streams with
+       10 % of the bits wrong it took 2.8 s at 10^5 bits and 6.4 s at 2 x 10^5 bits, which
+       stalled the jitter sweep and would have sent a model bench with a closed eye into its
+       time-out.
+     - medium
+     - The error count searches chunk by chunk and may stop at a limit.
+     - ``test_count_matches_link_count``, ``test_count_stops_at_its_limit`` and
+       ``test_run_errors_follow_link_simulate`` in ``tests/test_tolerance.py``, and the recorded
+       ``make tolerance`` run.

@@ -264,3 +264,34 @@ Bench: ``python3 -m rx.bench.model`` at tt, ss and ff.
 - An AC value printed by ngspice as "-1.12e-13,0.0" (real and imaginary parts) was read as one
   float and stopped the lane bench inside the model. The sampler load is now read as its real
   part, and a value missing from the log fails.
+- The model bench cost 445 to 467 CPU s a corner, about two and a half times the 3 minutes
+  planned. Five of its transients served the supply and temperature ramps, which gate no row,
+  its ring_dac sweep solved all 8,192 codes, and its phase transient ran 48 ns. The ramps now
+  run only with ``--ramps`` (``make ramps``, outside CI). The model's DAC sweep solves 92 fine
+  codes a band and fills the rest from segment 1's shape, within 2 ppm of the whole sweep. The
+  phase transient runs 24 ns with KLU, with offsets within 0.12 ps. It now costs 259, 324 and
+  304 CPU s at tt, ss and ff (``signoff sim`` on a shared machine).
+- Each ring_dac sweep point took about 15 Newton iterations, because every code step switches a
+  unit and moves its source node by about a volt. KLU, a node tolerance of 10 uV and abstol
+  1e-10 left the count unchanged, so the sweep was shortened instead.
+- A node tolerance of 10 uV in the ring transients saved 12 % more CPU but moved the ring by 13
+  to 44 ppm at tt, enough to change which of three codes within 50 ppm of 500 MHz the table
+  picks. It was not taken. Neither was a 15 ps time step, which moved the ring by -420 ppm.
+
+Tolerance sweeps
+----------------
+
+Bench: ``make tolerance`` (``python3 -m rx.bench.tolerance``) at tt, ss and ff.
+
+- The first jitter sweep at tt ran 5.7 CPU minutes in each of its two workers without finishing
+  one frequency. After every error the error count searched the whole rest of the stream, so a
+  run with E errors in N bits cost E times N comparisons, and the bisection starts at 8 UI pp
+  where many bits are wrong. The count now searches chunk by chunk and may stop at a limit (1
+  error in the jitter bisection, 10,000 in the offset sweep). A point at 8 UI pp now costs
+  about 10 CPU s. The model bench uses the same count, so a closed eye reports its errors in
+  place of running into its time-out.
+- The offset sweep stopped at the first failing offset, which at 10^6 bits is one error and
+  shows nothing of how errors grow. It now runs three offsets further.
+- The measure step left the last run's inputs in place while it ran, so a sweep could have read
+  stale inputs after a failure. It now deletes them first and writes its error where its report
+  would have been, so that the plot fails on it too.
