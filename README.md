@@ -167,19 +167,28 @@ still leave more than 600 ppm after a move. This is listed as open (fll_drift).
 
 ### Tolerance (model, estimates)
 
-`make tolerance` runs the full frequency-offset and jitter tolerance sweeps, and no full run is
-recorded yet. One short run of the sweeps in rx/bench/tolerance.py, called from a script that is not kept in the
-repository, was made at tt with 10^5 bits a point, before the ring was drawn, on the ring frequency (500.02 MHz), phases and trimmed offset that the model bench
-measured on the schematic, with 0.03 UI rms random jitter and channel ISI. 10^5 bits a point prove no low error
-rate.
+`make tolerance` measures the model's inputs at tt, ss and ff with the model bench's own steps
+(front-end step response and sampler on the schematic, ring on its extraction), runs the
+frequency-offset, jitter and sampling-margin sweeps at each corner and draws the plots in the
+datasheet (doc/datasheet.rst). It ran once outside CI in 1671 s of wall time and 47.7 CPU
+minutes, two processes at once. Every point is 10^6 bits with the model bench's seed, with 0.03 UI
+rms random jitter on the data edges and channel ISI, no noise and no sampler mismatch. 10^6 bits
+prove no low error rate.
 
-- Frequency offset: no errors from -25,000 to +25,000 ppm, 2 errors at -30,000 ppm and 8 at
-  +30,000 ppm.
-- Sinusoidal jitter, the amplitude at which errors first appeared:
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| no errors in 10^6 bits, frequency offset (ppm) | -20,000 to +15,000 | -20,000 to +10,000 | -15,000 to +22,500 |
+| sinusoidal jitter at the first error, 10 MHz (UI pp) | 0.75 | 0.56 | 0.88 |
+| sinusoidal jitter at the first error, 100 MHz (UI pp) | 0.24 | 0.16 | 0.30 |
+| smallest sampling margin at +-2000 ppm (UI) | 0.172 | 0.101 | 0.276 |
+| model eye width, PRBS7 at +1000 ppm (UI) | 0.915 | 0.850 | 0.955 |
 
-| Jitter frequency (MHz) | 0.1 | 1 | 5 | 10 | 20 | 50 | 100 | 200 |
-|---|---|---|---|---|---|---|---|---|
-| errors from (UI peak to peak) | none up to 8 | none up to 8 | 1.75 | 1.0 | 0.75 | 0.32 | 0.32 | 0.28 |
+The smallest margin of one run of 10^6 bits is known to about 0.01 UI only. At ss a ring 0.6 ppm
+lower (the whole DAC sweep's frequency at the same code, in place of the short sweep's) gives
+0.111 UI, in one run outside the target.
+
+![frequency-offset tolerance](doc/frequency_tolerance.png)
+![jitter tolerance](doc/jitter_tolerance.png)
 
 ### Logic
 
