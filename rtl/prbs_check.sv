@@ -13,39 +13,73 @@ module prbs_check (
   // against the taps of the bits before it, so an isolated bit error counts three times.
   logic [30:0] history;
   logic [5:0]  filled;               // bits received since enable, up to 31
-  logic [4:0]  errors;
+
+  // RECEIVED STREAM
+  // Bit n + 31 is the n-th bit of the word, so the history takes bits 30 down to 0, oldest at 0
+  logic [46:0] stream;
+
+  always_comb begin
+    for (int k = 0; k < 31; k++) stream[30 - k] = history[k];
+    stream[46:31] = word;
+  end
+
+  // CHECK
+  // Every bit is checked at once against taps 28 and 31 (or 6 and 7) bits back. A bit counts once
+  // as many bits came before it since enable as the longer tap reaches.
+  logic [15:0] counted;
+  logic [6:0]  threshold;
+
+  assign threshold = select ? 7'd31 : 7'd7;
+
+  always_comb
+    for (int i = 0; i < 16; i++)
+      counted[i] = (word[i] != (select ? (stream[i + 3] ^ stream[i]) : (stream[i + 25] ^ stream[i + 24])))
+                   && (7'(filled) + 7'(i) >= threshold);
+
+  // Popcount as a tree of adders, not a chain of sixteen
+  logic [1:0] pairs [8];
+  logic [2:0] quads [4];
+  logic [3:0] octets [2];
+  logic [4:0] errors;
+
+  always_comb begin
+    for (int i = 0; i < 8; i++) pairs[i] = 2'(counted[2 * i]) + 2'(counted[2 * i + 1]);
+    for (int i = 0; i < 4; i++) quads[i] = 3'(pairs[2 * i]) + 3'(pairs[2 * i + 1]);
+    for (int i = 0; i < 2; i++) octets[i] = 4'(quads[2 * i]) + 4'(quads[2 * i + 1]);
+    errors = 5'(octets[0]) + 5'(octets[1]);
+  end
+
   logic [30:0] history_next;
   logic [5:0]  filled_next;
 
-  always_comb begin
-    logic expected;
-    history_next = history;
-    filled_next  = filled;
-    errors       = '0;
-    for (int i = 0; i < 16; i++) begin
-      expected = select ? (history_next[27] ^ history_next[30]) : (history_next[5] ^ history_next[6]);
-      if (filled_next >= (select ? 6'd31 : 6'd7) && word[i] != expected) errors = errors + 5'd1;
-      history_next = {history_next[29:0], word[i]};
-      if (filled_next != 6'd31) filled_next = filled_next + 6'd1;
-    end
-  end
+  always_comb for (int k = 0; k < 31; k++) history_next[k] = stream[46 - k];
+  assign filled_next = (filled > 6'd15) ? 6'd31 : filled + 6'd16;
 
+  // COUNT
+  // The word's errors are added a cycle later, so that the popcount and the saturating add
+  // each have a cycle of their own.
+  logic [4:0]  pending;
   logic [16:0] error_sum;
 
-  assign error_sum = 17'(error_count) + 17'(errors);
+  assign error_sum = 17'(error_count) + 17'(pending);
 
   always_ff @(posedge clk or posedge rst)
     if (rst) begin
       history     <= '0;
       filled      <= '0;
+      pending     <= '0;
       error_count <= '0;
     end else if (!enable) begin
       filled      <= '0;
+      pending     <= '0;
       error_count <= '0;
-    end else if (valid) begin
-      history     <= history_next;
-      filled      <= filled_next;
+    end else begin
+      pending     <= valid ? errors : 5'd0;
       error_count <= error_sum[16] ? 16'hffff : error_sum[15:0];
+      if (valid) begin
+        history <= history_next;
+        filled  <= filled_next;
+      end
     end
 
 endmodule
