@@ -1,0 +1,96 @@
+# CLOCKS
+# clk_r is ring phase 0 at the lane's port, ref_clk the board's reference
+create_clock -name clk_r -period 2.0 [get_ports clk_r]
+create_clock -name ref_clk -period 8.0 [get_ports ref_clk]
+
+# deser divides clk_r by 2 and 4. The generated clocks sit on the buffers after the divider
+# registers (flow/clock_buffers.tcl), since one on a register's own output stops the tree
+# builder. Until the buffers exist they sit on the registers' outputs.
+proc rx_divider_pin {net buffer} {
+  set pin [get_pins -quiet $buffer*/X]
+  if {[llength $pin] == 0} {
+    set pin [get_pins -of_objects [get_nets $net] -filter "direction == output"]
+  }
+  return $pin
+}
+set half_pin [rx_divider_pin u_path.u_deser.clk_half rx_clock_half_buffer]
+set word_pin [rx_divider_pin clk_word rx_clock_word_buffer]
+
+# Divided clock of the deserialiser's middle stage, 250 MHz
+create_generated_clock -name clk_half -source [get_ports clk_r] -divide_by 2 $half_pin
+# Word clock, 125 MHz
+create_generated_clock -name clk_word -source $half_pin -divide_by 2 $word_pin
+
+# The word clock forwarded at its port times word and valid. The tree builder stops on two
+# clocks on one net (CTS-0114), so it is created once the tree is built, and until then word
+# and valid are timed against clk_word.
+set word_out clk_word
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+  create_generated_clock -name clk_word_out -source $word_pin -divide_by 1 [get_ports clk_word]
+  set word_out clk_word_out
+  set_propagated_clock [all_clocks]
+}
+
+# The ring's period jitter and the reference's
+set_clock_uncertainty -setup 0.1 [all_clocks]
+set_clock_uncertainty -hold 0.05 [all_clocks]
+
+# ON-CHIP VARIATION
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# DRIVERS AND LOADS
+set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_8 -pin X [get_ports {clk_r ref_clk}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X \
+  [get_ports {reset psel penable pwrite paddr[*] pwdata[*] d[*]}]
+set_load 0.01 [all_outputs]
+
+# INPUTS
+# The lane's retimer launches d on the falling edge of clk_r: retime_ff's clock to Q and the wire
+set_input_delay -clock clk_r -clock_fall -max 0.25 [get_ports {d[*]}]
+set_input_delay -clock clk_r -clock_fall -min 0.08 [get_ports {d[*]}]
+set apb_inputs [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
+set_input_delay -clock ref_clk -max 2.0 $apb_inputs
+set_input_delay -clock ref_clk -min 0.2 $apb_inputs
+
+# OUTPUTS
+set apb_outputs [get_ports {prdata[*] pready pslverr}]
+set_output_delay -clock ref_clk -max 2.0 $apb_outputs
+set_output_delay -clock ref_clk -min 0.0 $apb_outputs
+set lane_controls [get_ports {band[*] fine[*] cal_en bias_en en}]
+set_output_delay -clock ref_clk -max 2.0 $lane_controls
+set_output_delay -clock ref_clk -min 0.0 $lane_controls
+set_output_delay -clock clk_word -max 2.0 [get_ports {trim[*]}]
+set_output_delay -clock clk_word -min 0.0 [get_ports {trim[*]}]
+# The receiving logic takes word and valid on the forwarded clock with up to 0.2 ns of hold
+set_output_delay -clock $word_out -max 2.0 [get_ports {word[*] valid}]
+set_output_delay -clock $word_out -min -0.2 [get_ports {word[*] valid}]
+
+# CROSSINGS
+# reset is asserted asynchronously and released through reset_sync in each domain and the
+# two-flop synchroniser of rx_digital_path. Bound its skew, no hold check.
+# The input delay only gives the bound a start, on the reference clock
+set_input_delay -clock ref_clk 0.0 [get_ports reset]
+set_max_delay 4.0 -ignore_clock_latency -from [get_ports reset]
+set_false_path -hold -from [get_ports reset]
+
+# clk_word and ref_clk are asynchronous. Every crossing lands on a two-flop synchroniser
+# (sync_level, the fll's Gray count) or is a sync_bus value held stable until the request has
+# crossed. Half a period bounds the Gray count's skew and keeps a held value ahead of its request.
+set_max_delay 4.0 -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks clk_word]
+set_max_delay 4.0 -ignore_clock_latency -from [get_clocks clk_word] -to [get_clocks ref_clk]
+set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks clk_word]
+set_false_path -hold -from [get_clocks clk_word] -to [get_clocks ref_clk]
+
+# The trim override is quasi-static, written only while the lane is stopped or in test. One
+# reference period bounds it, less the output's external delay.
+set_max_delay 8.0 -ignore_clock_latency -from [get_clocks ref_clk] -to [get_ports {trim[*]}]
+set_false_path -hold -from [get_clocks ref_clk] -to [get_ports {trim[*]}]
+
+# MULTICYCLE
+# The fll's moved_fine depends on its band and fine alone, which change only at a window end,
+# and is read at a tracking window's end, at least 4096 cycles later. Four cycles for the
+# product, the hold check kept at the launching edge.
+set moved_fine [get_cells u_fll.moved_fine*]
+set_multicycle_path -setup 4 -to $moved_fine
+set_multicycle_path -hold 3 -to $moved_fine

@@ -1,0 +1,164 @@
+from pathlib import Path
+
+import pytest
+
+from rx.bench.flow import (FlowError, combine, corner_libraries, parse_derates, parse_route,
+                           parse_timing)
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+# CONFIGURATION
+
+def test_corner_libraries():
+    text = ("export CORNERS = slow fast\n"
+            "export SLOW_LIB_FILES = $(LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib\n"
+            "export FAST_LIB_FILES = $(LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib\n")
+    assert corner_libraries(text) == {"slow": "sky130_fd_sc_hd__ss_100C_1v60.lib",
+                                      "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
+
+
+def test_corner_library_missing_fails():
+    with pytest.raises(FlowError, match="FAST_LIB_FILES"):
+        corner_libraries("export SLOW_LIB_FILES = $(LIB)/slow.lib\n")
+
+
+# TIMING
+
+def test_timing_slow():
+    figures = parse_timing(case("flow_timing_slow.log"))
+    assert figures == {"corner": "slow", "setup_slack_ns": 0.263, "hold_slack_ns": 0.041,
+                       "cells": 14327, "area_um2": 118234.0, "utilisation_pct": 44.0}
+
+
+def test_timing_negative_hold():
+    assert parse_timing(case("flow_timing_fast.log"))["hold_slack_ns"] == -0.017
+
+
+@pytest.mark.parametrize("line", ["rx setup_slack_ns 0.2630", "rx hold_slack_ns 0.0410",
+                                  "rx cells 14327", "rx corner slow",
+                                  "Design area 118234 um^2 44% utilization."])
+def test_timing_missing_line_fails(line):
+    with pytest.raises(FlowError):
+        parse_timing(case("flow_timing_slow.log").replace(line + "\n", ""))
+
+
+@pytest.mark.parametrize("old, new", [("setup_slack_ns 0.2630", "setup_slack_ns 0.2x30"),
+                                      ("hold_slack_ns 0.0410", "hold_slack_ns nan"),
+                                      ("rx cells 14327", "rx cells many")])
+def test_timing_garbled_value_fails(old, new):
+    with pytest.raises(FlowError):
+        parse_timing(case("flow_timing_slow.log").replace(old, new))
+
+
+def test_timing_without_paths_fails():
+    # OpenSTA gives 1e30 when no path is constrained
+    text = case("flow_timing_slow.log").replace("setup_slack_ns 0.2630", "setup_slack_ns 1e+30")
+    with pytest.raises(FlowError, match="no constrained path"):
+        parse_timing(text)
+
+
+def test_timing_repeated_line_fails():
+    text = case("flow_timing_slow.log") + "rx setup_slack_ns 1.0\n"
+    with pytest.raises(FlowError, match="twice"):
+        parse_timing(text)
+
+
+def slow_and_fast():
+    slow = parse_timing(case("flow_timing_slow.log"))
+    fast = parse_timing(case("flow_timing_fast.log"))
+    slow["derate_pct"], fast["derate_pct"] = 5.0, 3.0
+    return slow, fast
+
+
+@pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
+def test_combine_takes_the_worst_corner(order):
+    slow, fast = slow_and_fast()
+    corners = {"slow": slow, "fast": fast}
+    figures = combine({name: corners[name] for name in order})
+    assert figures["setup_slack_ns"] == 0.263
+    assert figures["hold_slack_ns"] == -0.017
+    assert figures["derate_pct"] == 3.0
+    assert figures["setup_slack_fast_ns"] == 3.12
+
+
+def test_combine_missing_corner_fails():
+    slow, _ = slow_and_fast()
+    with pytest.raises(FlowError, match="corners"):
+        combine({"slow": slow})
+
+
+# DERATES
+
+def test_derate_read_back():
+    # The instance's own 8 % leaves the design's 5 %
+    assert parse_derates(case("flow_applied.sdc")) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_derate_takes_the_smallest(reverse):
+    commands = case("flow_applied_split.sdc").splitlines()
+    if reverse:
+        commands.reverse()
+    assert parse_derates("\n".join(commands)) == pytest.approx(3.0)
+
+
+def test_derate_of_ten_percent():
+    text = "set_timing_derate -early 0.9000\nset_timing_derate -late 1.1000\n"
+    assert parse_derates(text) == pytest.approx(10.0)
+
+
+def test_derate_with_the_wrong_sign():
+    text = "set_timing_derate -early 1.0500\nset_timing_derate -late 1.0500\n"
+    assert parse_derates(text) == pytest.approx(-5.0)
+
+
+@pytest.mark.parametrize("text", [
+    "set_timing_derate -early 0.9500\n",
+    "set_timing_derate -early 0.9500\nset_timing_derate -late -data 1.0500\n",
+    "set_timing_derate -early 0.9500\nset_timing_derate -late -cell_delay 1.0500\n",
+    "create_clock -name clk_r -period 2.0000 [get_ports {clk_r}]\n",
+    "",
+])
+def test_derate_missing_fails(text):
+    with pytest.raises(FlowError, match="no "):
+        parse_derates(text)
+
+
+@pytest.mark.parametrize("text", ["set_timing_derate -early 0.95x\nset_timing_derate -late 1.05\n",
+                                  "set_timing_derate 0.95\nset_timing_derate -late 1.05\n"])
+def test_derate_garbled_fails(text):
+    with pytest.raises(FlowError, match="unparsed"):
+        parse_derates(text)
+
+
+# ROUTE
+
+def test_route_final_count():
+    assert parse_route(case("flow_route.log"), case("flow_route_drc.rpt")) == 2
+
+
+def test_route_clean():
+    log = case("flow_route.log").replace("violations = 2.", "violations = 0.")
+    assert parse_route(log, "") == 0
+
+
+def test_route_count_and_report_disagree_fails():
+    log = case("flow_route.log").replace("violations = 2.", "violations = 0.")
+    with pytest.raises(FlowError, match="DRC report lists 2"):
+        parse_route(log, case("flow_route_drc.rpt"))
+
+
+def test_route_incomplete_fails():
+    log = case("flow_route.log").replace("[INFO DRT-0198] Complete detail routing.\n", "")
+    with pytest.raises(FlowError, match="did not complete"):
+        parse_route(log, case("flow_route_drc.rpt"))
+
+
+def test_route_without_count_fails():
+    with pytest.raises(FlowError, match="no violation count"):
+        parse_route("[INFO DRT-0198] Complete detail routing.\n", "")
