@@ -218,11 +218,12 @@ def behavioural_bench(offset, step, delay=200e-12, vdd=VDD, invert=False, wrong_
                 next_input = v
             if n in cycles_of:
                 k = cycles_of.index(n)
-                v += -sampler.SEARCH_SPAN / 2 ** (k + 1) if decided[-1] else sampler.SEARCH_SPAN / 2 ** (k + 1)
+                delta = sampler.RESIDUAL_SPAN / 2 ** (k + 1)
+                v += -delta if decided[-1] else delta
                 next_input = preset
-                if k == sampler.SEARCH_STEPS - 1 and cycles_of is after_zero:
+                if k == sampler.RESIDUAL_STEPS - 1 and cycles_of is after_zero:
                     trip_zero, v, next_input = v, 0.0, sampler.PRESET
-                elif k == sampler.SEARCH_STEPS - 1:
+                elif k == sampler.RESIDUAL_STEPS - 1:
                     trip = (trip_zero + v) / 2
                     next_input = alternate(n + 1)
         if n in timed[:-1]:
@@ -282,6 +283,23 @@ def test_bench_residual_is_a_magnitude():
     assert figures["residual_offset_mv"] >= 0
     assert figures["residual_offset_mv"] == pytest.approx(
         max(abs(figures["trip_after_zero_mv"]), abs(figures["trip_after_one_mv"])))
+
+
+@pytest.mark.parametrize("offset, code", [(0.0071, 0), (-0.0071, 63)])
+def test_bench_measures_a_reversed_trim(offset, code):
+    # a trim that lowers the trip point as the code rises runs to a rail, away from zero
+    step = -0.0031
+    figures = sampler.bench_figures(*behavioural_bench(offset, step))
+    trip = offset + step * (code - 32)
+    assert figures["trim_code"] == code
+    assert figures["residual_offset_mv"] == pytest.approx(abs(trip) * 1e3, abs=0.2)
+    assert figures["residual_offset_mv"] > 90
+
+
+def test_bench_fails_on_a_trip_past_the_search():
+    # trip point 354 mV at code 0, past the 256 mV that the search reaches
+    with pytest.raises(MeasurementError, match="one-sided"):
+        sampler.bench_figures(*behavioural_bench(0.45, 0.003))
 
 
 def test_bench_fails_on_reversed_sampler():

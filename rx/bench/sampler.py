@@ -26,6 +26,10 @@ VOTES = 16
 SETTLE_CYCLES = 1
 SEARCH_STEPS = 10
 SEARCH_SPAN = 0.128
+# The residual search reaches past the trim range (about +-100 mV at tt), so that a trim that ran
+# to a rail is measured, not lost to a failed search. Its resolution stays at 0.125 mV.
+RESIDUAL_STEPS = 11
+RESIDUAL_SPAN = 0.256
 MEMORY_MARGIN = 0.003
 # Codes 0 and 63 give the range, 16 to 48 the mean step
 STEP_CODES = (16, 32, 48)
@@ -36,9 +40,11 @@ TIME_STEP = 10e-12
 # Resolution step and cycles of the offset bench
 RESOLUTION_INPUT = 0.01
 RESOLUTION_CYCLES = 10
-# The first resolution cycles follow the +64 mV preset, so they are not timed
+# The first resolution cycles follow the search and its preset, so they are not timed
 RESOLUTION_SKIP = 2
-BENCH_TIME_STEP = 20e-12
+# At 20 ps the worst sample at tt read 0.75 mV more offset than at 5 ps, and a sampler at a
+# trim rail misread the 10 mV resolution input, so the bench steps at 10 ps.
+BENCH_TIME_STEP = 10e-12
 
 
 class MeasurementError(RuntimeError):
@@ -397,9 +403,10 @@ def resolution(folder, vcm=1.3, vdiff=0.01, corner=None, code=MID_CODE):
 
 # BENCH
 CALIBRATION_END = 1 + BITS * (SETTLE_CYCLES + VOTES) - 1
-# Each searched decision follows a decision at a preset input well past the trip point, so that
-# the search after a 0 and the search after a 1 each see one known history.
-PRESET = SEARCH_SPAN / 2
+# Each searched decision follows a decision at a preset input past any trip point that the search
+# can find, so that the search after a 0 and the search after a 1 each see one known history. It
+# is about as large as the data from the CTLE, 300 to 600 mVppd.
+PRESET = RESIDUAL_SPAN
 
 
 def _bench_cycles():
@@ -408,8 +415,8 @@ def _bench_cycles():
     Every counted search cycle follows one preset cycle; the first search follows the last
     calibration cycle.
     """
-    after_zero = [CALIBRATION_END + 2 * (step + 1) for step in range(SEARCH_STEPS)]
-    after_one = [after_zero[-1] + 2 * (step + 1) for step in range(SEARCH_STEPS)]
+    after_zero = [CALIBRATION_END + 2 * (step + 1) for step in range(RESIDUAL_STEPS)]
+    after_one = [after_zero[-1] + 2 * (step + 1) for step in range(RESIDUAL_STEPS)]
     timed = list(range(after_one[-1] + 1, after_one[-1] + 1 + RESOLUTION_CYCLES))
     return after_zero, after_one, timed
 
@@ -435,11 +442,11 @@ def _bench_events(vcm, vdd):
     for name, cycles, preset in (("z", after_zero, -PRESET), ("o", after_one, PRESET)):
         for step, cycle in enumerate(cycles):
             events.append((cycle - 1, _inputs(vcm)))
-            delta = SEARCH_SPAN / 2 ** (step + 1)
+            delta = RESIDUAL_SPAN / 2 ** (step + 1)
             actions = [f"meas tran {name}_{step} find v(q) at={sample_time(cycle):.5e}",
                        f"if {name}_{step} gt {vdd / 2}", f"let v = v - {delta}", "else",
                        f"let v = v + {delta}", "end"]
-            if step < SEARCH_STEPS - 1:
+            if step < RESIDUAL_STEPS - 1:
                 actions += _inputs(vcm, f"{preset}")
             elif name == "z":
                 actions += ["let trip_zero = v", "let v = 0"] + _inputs(vcm, f"{PRESET}")
@@ -500,7 +507,7 @@ def bench_figures(time, q, clk, vdiff, trims, vdd, log):
     if np.any(_codes_at(trims, time, edges + SAMPLE_DELAY, vdd) != code):
         raise MeasurementError(f"the resolution cycles did not run at the found code {code}")
     overdrive = sample(time, vdiff, edges) - centre
-    if np.any(np.abs(np.abs(overdrive) - RESOLUTION_INPUT) > 1.5 * SEARCH_SPAN / 2 ** SEARCH_STEPS):
+    if np.any(np.abs(np.abs(overdrive) - RESOLUTION_INPUT) > 1.5 * RESIDUAL_SPAN / 2 ** RESIDUAL_STEPS):
         raise MeasurementError("the resolution input is not the resolution step from the trip point")
     expected = (overdrive > 0).astype(int)
     if np.all(expected == expected[0]) or list(decisions(time, q, vdd, edges + SAMPLE_DELAY)) != list(expected):
