@@ -246,3 +246,17 @@ kept as a test or a bench figure.
      - ``test_count_matches_link_count``, ``test_count_stops_at_its_limit`` and
        ``test_run_errors_follow_link_simulate`` in ``tests/test_tolerance.py``, and the recorded
        ``make tolerance`` run.
+   * - 22
+     - A sampler with its trim polarity reversed runs calibration to code 0 or 63 and keeps 90
+       to 135 mV of offset, and the sampler bench stopped on its preset check without a figure.
+     - high
+     - The bench's residual search reaches +-256 mV with a 256 mV preset, and it steps at
+       10 ps.
+     - The planted fault ``tests/faults/sampler_trim_polarity.patch`` (offset_after_trim) and
+       ``test_bench_measures_a_reversed_trim``.
+   * - 23
+     - A CTLE degeneration resistor seven times its value cuts the DC gain by 24 dB and closes
+       the model's eye at every corner.
+     - high
+     - None in the design. The fault is planted so that the model's rows are seen to move.
+     - ``tests/faults/ctle_degeneration.patch`` (ber_plus) at tt, ss and ff.

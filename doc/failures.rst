@@ -126,6 +126,16 @@ Bench: ``python3 -m rx.bench.sampler`` at tt, ss and ff.
   file. The script failed as it should and a rerun was clean. The cause was not found.
 
 
+- A sampler whose trim ran to a rail stopped the sampler bench in place of reporting its
+  offset. Its residual search reached +-128 mV with a preset of +-64 mV, and a trim at a rail
+  leaves 90 to 135 mV. The search now reaches +-256 mV with a preset of 256 mV, at the same
+  0.125 mV resolution. The behavioural bench in ``tests/test_sampler.py`` showed it first, then
+  the planted trim polarity fault.
+- With 20 ps steps, 4 of 72 runs of a sampler at a trim rail failed the bench's resolution
+  check, and one trip point moved 4.7 mV between 20 and 5 ps steps. On the clean design the
+  worst sample moved 0.75 mV. The bench now steps at 10 ps, which costs about 1.6 times the CPU
+  a sample.
+
 Clock
 -----
 
@@ -277,6 +287,12 @@ Bench: ``python3 -m rx.bench.model`` at tt, ss and ff.
 - A node tolerance of 10 uV in the ring transients saved 12 % more CPU but moved the ring by 13
   to 44 ppm at tt, enough to change which of three codes within 50 ppm of 500 MHz the table
   picks. It was not taken. Neither was a 15 ps time step, which moved the ring by -420 ppm.
+
+- A CTLE degeneration capacitor a tenth of its size gave only 1 to 5 model errors in 10^6 bits
+  at ss, since it left 1.4 dB of boost and the high resistors of ss keep more. Such a fault
+  could pass after any small change to the model, so the planted CTLE fault draws the
+  degeneration resistor ten times long instead, which fails at every corner. Resistors two to
+  four times long left no errors at ff, and the eye closed between four and five times.
 
 Tolerance sweeps
 ----------------
