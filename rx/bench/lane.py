@@ -209,6 +209,8 @@ def lane(folder, codes, model_eye_ui):
 
 # CODES FROM THE MODEL AND THE LOGIC
 MODEL_FIGURES = ("table_mhz", "offsets_mv", "trim_step_mv", "eye_width_ui")
+# The lane reads no error count from the model, so the model's link runs a short stream
+MODEL_BITS = 20_000
 TRAIN_FIGURES = ("band", "fine", "trims", "cal_fail")
 
 
@@ -242,7 +244,7 @@ def quietly(name, folder, function, *args):
 
 def codes_from_logic(folder):
     """The model's figures at this corner, then the fll and offset_cal RTL trained on them."""
-    model = require(quietly("rx.bench.model.run", folder / "model", functools.partial(model_bench.run, ramps=False),
+    model = require(quietly("rx.bench.model.run", folder / "model", functools.partial(model_bench.run, bits=MODEL_BITS, ramps=False),
                             folder / "model"),
                     MODEL_FIGURES, "rx.bench.model.run")
     trained = require(quietly("rx.bench.train.train", folder / "train", training.train, model["table_mhz"],
