@@ -5,7 +5,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 RTL := $(wildcard rtl/*.sv)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all deps netlist rtl layout extract test lane signoff check plots estimate tolerance ramps clean
+.PHONY: all deps netlist rtl layout extract test lane signoff check plots estimate tolerance ramps flow clean
 
 all: netlist rtl layout
 
@@ -119,6 +119,13 @@ ramps: deps netlist extract
 		$(PYTHON) -m rx.bench.model --ramps --corner $$corner > build/ramps/$$corner.txt 2>&1; \
 		status=$$?; cat build/ramps/$$corner.txt; [ $$status -eq 0 ] || exit $$status; \
 	done
+
+# The logic through the stock OpenROAD flow, timed at the slow and fast corners
+flow: rtl
+	$(PYTHON) -m rx.bench.flow
+
+doc/logic_layout.png: build/flow/results/sky130hd/rx_digital/base/6_final.gds
+	$(PYTHON_EXE) layout/plot.py --gds $< --output $@
 
 clean:
 	rm -rf build

@@ -19,10 +19,19 @@ export FAST_LIB_FILES = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # names the typical one, hence override.
 override export LIB_FILES = $(SLOW_LIB_FILES)
 export ABC_CLOCK_PERIOD_IN_PS = 8000
+# The platform maps adders onto its full-adder cells as ripple carry, 0.75 ns a bit at the slow
+# corner, which no 16-bit sum survives in 8 ns. Without the map Yosys builds Brent-Kung adders.
+export ADDER_MAP_FILE =
+# ABC builds ripple carries and compares from majority cells, 0.7 ns each at the slow corner.
+# Without them it uses and-or-invert stages of about a third of that.
+export DONT_USE_CELLS = sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__maj3_2 sky130_fd_sc_hd__maj3_4
 
 # FLOORPLAN AND PLACEMENT
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.55
+# The power grid's outer met4 stripe lands on the core's edge, and its via stack's met3 then sits
+# against the met3 pins at a 1 um margin. 10 um keeps the grid clear of the pins.
+export CORE_MARGIN      = 10
 
 # CLOCK TREE AND REPAIR
 # The divided clocks sit on buffers after their registers, inserted before the floorplan

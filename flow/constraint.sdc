@@ -3,9 +3,9 @@
 create_clock -name clk_r -period 2.0 [get_ports clk_r]
 create_clock -name ref_clk -period 8.0 [get_ports ref_clk]
 
-# deser divides clk_r by 2 and 4. The generated clocks sit on the buffers after the divider
-# registers (flow/clock_buffers.tcl), since one on a register's own output stops the tree
-# builder. Until the buffers exist they sit on the registers' outputs.
+# deser divides clk_r by 4 in a counter whose upper bit is clk_word. The generated clock sits on
+# the buffer after that register (flow/clock_buffers.tcl), since one on a register's own output
+# stops the tree builder. Until the buffer exists it sits on the register's output.
 proc rx_divider_pin {net buffer} {
   set pin [get_pins -quiet $buffer*/X]
   if {[llength $pin] == 0} {
@@ -13,13 +13,10 @@ proc rx_divider_pin {net buffer} {
   }
   return $pin
 }
-set half_pin [rx_divider_pin u_path.u_deser.clk_half rx_clock_half_buffer]
 set word_pin [rx_divider_pin clk_word rx_clock_word_buffer]
 
-# Divided clock of the deserialiser's middle stage, 250 MHz
-create_generated_clock -name clk_half -source [get_ports clk_r] -divide_by 2 $half_pin
 # Word clock, 125 MHz
-create_generated_clock -name clk_word -source $half_pin -divide_by 2 $word_pin
+create_generated_clock -name clk_word -source [get_ports clk_r] -divide_by 4 $word_pin
 
 # The word clock forwarded at its port times word and valid. The tree builder stops on two
 # clocks on one net (CTS-0114), so it is created once the tree is built, and until then word
@@ -74,6 +71,12 @@ set_input_delay -clock ref_clk 0.0 [get_ports reset]
 set_max_delay 4.0 -ignore_clock_latency -from [get_ports reset]
 set_false_path -hold -from [get_ports reset]
 
+# The data path's reset is released on clk_r into the word registers as well. It also holds
+# deser's divider, so clk_word stands still in reset and first rises three clk_r cycles after the
+# release. No word clock edge comes near the release, so there is no removal check against one.
+# Recovery is still checked, with the default relation of one clk_r cycle.
+set_false_path -hold -from [get_cells u_path.reset_sync*] -to [get_clocks clk_word]
+
 # clk_word and ref_clk are asynchronous. Every crossing lands on a two-flop synchroniser
 # (sync_level, the fll's Gray count) or is a sync_bus value held stable until the request has
 # crossed. Half a period bounds the Gray count's skew and keeps a held value ahead of its request.
@@ -88,6 +91,14 @@ set_max_delay 8.0 -ignore_clock_latency -from [get_clocks ref_clk] -to [get_port
 set_false_path -hold -from [get_clocks ref_clk] -to [get_ports {trim[*]}]
 
 # MULTICYCLE
+# deser's held loads once a word cycle, on the clk_r edge before clk_word rises, and the group
+# register takes it on that rise. The setup check is the default one. The next load comes three
+# clk_r cycles after the one the default hold check assumes, which is what lets the word clock's
+# tree arrive up to 6 ns after clk_r's.
+set held [get_cells u_path.u_deser.held*]
+set group [get_cells u_path.u_deser.group*]
+set_multicycle_path -hold -start 3 -from $held -to $group
+
 # The fll's moved_fine depends on its band and fine alone, which change only at a window end,
 # and is read at a tracking window's end, at least 4096 cycles later. Four cycles for the
 # product, the hold check kept at the launching edge.

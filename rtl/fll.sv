@@ -43,33 +43,71 @@ module fll (
     end
 
   // SYNCHRONISER INTO REF_CLK
+  // The Gray count is decoded in two registered steps, the upper byte first, and both the
+  // snapshot and the window's end take the same decoded register, so every window keeps its
+  // exact length.
   logic [15:0] gray_synced;
+  logic [7:0]  upper_binary;
+  logic [7:0]  lower_gray;
   logic [15:0] sampled;
 
   sync_level #(.WIDTH(16)) u_gray (.clk(ref_clk), .rst, .in(word_gray), .out(gray_synced));
 
-  for (genvar i = 0; i < 16; i++) begin : gray_to_binary
-    assign sampled[i] = ^gray_synced[15:i];
-  end
+  always_ff @(posedge ref_clk or posedge rst)
+    if (rst) begin
+      upper_binary <= '0;
+      lower_gray   <= '0;
+      sampled      <= '0;
+    end else begin
+      for (int i = 0; i < 8; i++) upper_binary[i] <= ^(gray_synced[15:8] >> i);
+      lower_gray <= gray_synced[7:0];
+      sampled[15:8] <= upper_binary;
+      for (int i = 0; i < 8; i++) sampled[i] <= upper_binary[0] ^ (^(lower_gray >> i));
+    end
 
   // WINDOW
+  // A window's count is taken at its end in two halves, the lower half and its borrow first and
+  // the upper half a cycle later. Its error follows, then the search's choices, and the codes
+  // change a cycle after that, when the next window starts. ending[0] marks the lower half,
+  // ending[1] the count, ending[2] the error and ending[3] the choices.
   logic [12:0] timer;
   logic [12:0] window;
   logic [15:0] snapshot;
+  logic [8:0]  low_half;           // with the borrow on top
+  logic [7:0]  high_sampled;
   logic [15:0] measured;
+  logic [3:0]  ending;
   logic        window_end;
+  logic        decide;
 
-  assign measured   = sampled - snapshot;
-  assign window_end = (state != IDLE) && (timer == '0);
+  assign window_end = (state != IDLE) && (timer == '0) && (ending == '0);
+  assign decide     = ending[3];
 
   // ERRORS
   logic signed [16:0] error;         // count minus window length
   logic        [16:0] error_size;
   logic               slow;          // count at or below the target
 
-  assign error      = $signed({1'b0, measured}) - $signed({4'b0, window});
-  assign error_size = error[16] ? 17'(-error) : 17'(error);
-  assign slow       = error[16] || (error == '0);
+  always_ff @(posedge ref_clk or posedge rst)
+    if (rst) begin
+      low_half     <= '0;
+      high_sampled <= '0;
+      measured     <= '0;
+      error        <= '0;
+      error_size   <= '0;
+      slow         <= 1'b0;
+    end else begin
+      if (window_end) begin
+        low_half     <= {1'b0, sampled[7:0]} - {1'b0, snapshot[7:0]};
+        high_sampled <= sampled[15:8];
+      end
+      if (ending[0]) measured <= {high_sampled - snapshot[15:8] - 8'(low_half[8]), low_half[7:0]};
+      if (ending[1]) begin
+        error      <= $signed({1'b0, measured}) - $signed({4'b0, window});
+        error_size <= (measured > 16'(window)) ? 17'(measured - 16'(window)) : 17'(16'(window) - measured);
+        slow       <= measured <= 16'(window);
+      end
+    end
 
   // BAND MOVE
   // units(b) / units(b + 1) upward and units(b) / units(b - 1) downward, 16 fractional bits,
@@ -137,8 +175,11 @@ module fll (
   logic        has_high;
   logic [3:0]  band_result;
   logic [3:0]  nearest;
+  logic        zero_nearer;          // band 0 at least as near as the nearest above
+  logic [3:0]  band_result_next;
+  logic [3:0]  nearest_next;
 
-  assign band_result = slow ? band : (band & ~(4'd1 << bit_index));
+  assign band_result_next = slow ? band : (band & ~(4'd1 << bit_index));
 
   always_comb begin
     logic [3:0]  low_b, high_b;
@@ -151,8 +192,21 @@ module fll (
     end else begin
       high_b = band; high_e = error_size; high_v = 1'b1;
     end
-    nearest = (low_v && (!high_v || low_e <= high_e)) ? low_b : high_b;
+    nearest_next = (low_v && (!high_v || low_e <= high_e)) ? low_b : high_b;
   end
+
+  // The choices are registered a cycle ahead of the decision. band, bit_index and the stored
+  // bands and errors change only at a decision, so they are those of the decision.
+  always_ff @(posedge ref_clk or posedge rst)
+    if (rst) begin
+      band_result <= '0;
+      nearest     <= '0;
+      zero_nearer <= 1'b0;
+    end else if (ending[2]) begin
+      band_result <= band_result_next;
+      nearest     <= nearest_next;
+      zero_nearer <= error_size <= high_error;
+    end
 
   always_ff @(posedge ref_clk or posedge rst)
     if (rst) begin
@@ -161,6 +215,7 @@ module fll (
       fine       <= MID_FINE;
       locked     <= 1'b0;
       timer      <= '0;
+      ending     <= '0;
       window     <= BAND_WINDOW;
       snapshot   <= '0;
       count      <= '0;
@@ -177,6 +232,7 @@ module fll (
       fine   <= MID_FINE;
       locked <= 1'b0;
       timer  <= '0;
+      ending <= '0;
     end else if (state == IDLE) begin
       state     <= BAND;
       band      <= START_BAND;
@@ -187,9 +243,11 @@ module fll (
       window    <= BAND_WINDOW;
       timer     <= BAND_WINDOW - 13'd1;
       snapshot  <= sampled;
-    end else if (!window_end) begin
-      timer <= timer - 13'd1;
+    end else if (!decide) begin
+      ending <= {ending[2:0], window_end};
+      if (timer != '0) timer <= timer - 13'd1;
     end else begin
+      ending   <= '0;
       snapshot <= sampled;
       count    <= measured;
       timer    <= window - 13'd1;
@@ -224,7 +282,7 @@ module fll (
 
         BAND_CHECK: begin
           state     <= FINE;
-          band      <= (error_size <= high_error) ? 4'd0 : high_band;
+          band      <= zero_nearer ? 4'd0 : high_band;
           bit_index <= 4'd8;
           window    <= FINE_HIGH_WINDOW;
           timer     <= FINE_HIGH_WINDOW - 13'd1;

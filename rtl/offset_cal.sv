@@ -5,7 +5,7 @@ module offset_cal #(
   input  logic        clk,          // clk_word
   input  logic        rst,
   input  logic        start,        // level, held high until done is taken
-  input  logic [9:0]  d,
+  input  logic [9:0]  decision,     // each sampler's latest decision, registered on clk
   output logic [59:0] trim,
   output logic        done,
   output logic [9:0]  cal_fail
@@ -18,13 +18,6 @@ module offset_cal #(
   localparam logic [1:0] SETTLE = 2'd1;
   localparam logic [1:0] VOTE   = 2'd2;
   localparam logic [1:0] FINISH = 2'd3;
-
-  // Decisions change on the falling edge of clk_r and are stable at the rising edge of clk_word.
-  logic [9:0] decision;
-
-  always_ff @(posedge clk or posedge rst)
-    if (rst) decision <= '0;
-    else     decision <= d;
 
   // SEARCH
   logic [1:0] state;

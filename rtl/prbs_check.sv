@@ -36,14 +36,15 @@ module prbs_check (
       counted[i] = (word[i] != (select ? (stream[i + 3] ^ stream[i]) : (stream[i + 25] ^ stream[i + 24])))
                    && (7'(filled) + 7'(i) >= threshold);
 
-  // Popcount as a tree of adders, not a chain of sixteen
-  logic [1:0] pairs [8];
-  logic [2:0] quads [4];
-  logic [3:0] octets [2];
-  logic [4:0] errors;
+  // Popcount as a tree of adders, not a chain of sixteen, on the registered checks
+  logic [15:0] checked;
+  logic [1:0]  pairs [8];
+  logic [2:0]  quads [4];
+  logic [3:0]  octets [2];
+  logic [4:0]  errors;
 
   always_comb begin
-    for (int i = 0; i < 8; i++) pairs[i] = 2'(counted[2 * i]) + 2'(counted[2 * i + 1]);
+    for (int i = 0; i < 8; i++) pairs[i] = 2'(checked[2 * i]) + 2'(checked[2 * i + 1]);
     for (int i = 0; i < 4; i++) quads[i] = 3'(pairs[2 * i]) + 3'(pairs[2 * i + 1]);
     for (int i = 0; i < 2; i++) octets[i] = 4'(quads[2 * i]) + 4'(quads[2 * i + 1]);
     errors = 5'(octets[0]) + 5'(octets[1]);
@@ -56,8 +57,7 @@ module prbs_check (
   assign filled_next = (filled > 6'd15) ? 6'd31 : filled + 6'd16;
 
   // COUNT
-  // The word's errors are added a cycle later, so that the popcount and the saturating add
-  // each have a cycle of their own.
+  // The checks, their popcount and the saturating add each have a cycle of their own.
   logic [4:0]  pending;
   logic [16:0] error_sum;
 
@@ -67,14 +67,17 @@ module prbs_check (
     if (rst) begin
       history     <= '0;
       filled      <= '0;
+      checked     <= '0;
       pending     <= '0;
       error_count <= '0;
     end else if (!enable) begin
       filled      <= '0;
+      checked     <= '0;
       pending     <= '0;
       error_count <= '0;
     end else begin
-      pending     <= valid ? errors : 5'd0;
+      checked     <= valid ? counted : 16'd0;
+      pending     <= errors;
       error_count <= error_sum[16] ? 16'hffff : error_sum[15:0];
       if (valid) begin
         history <= history_next;

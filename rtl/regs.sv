@@ -64,8 +64,6 @@ module regs (
       default: known = 1'b0;
     endcase
 
-  assign pslverr = psel && penable && !known;
-
   // WRITE
   always_ff @(posedge ref_clk or posedge rst)
     if (rst) begin
@@ -103,24 +101,38 @@ module regs (
     end
 
   // READ
-  always_comb begin
-    prdata = '0;
-    if (psel)
-      case (paddr)
-        CONTROL:            prdata = {21'd0, trim_override, fine_override, band_override,
-                                      2'd0, prbs_select, prbs_enable, 3'd0, enable};
-        STATUS:             prdata = {6'd0, cal_fail, 6'd0, cause, 3'd0, locked, 1'b0, state};
-        CODES:              prdata = {15'd0, fine, 4'd0, band};
-        OVERRIDE_CODES:     prdata = {15'd0, override_fine, 4'd0, override_band};
-        TRIM_LOW:           prdata = {2'd0, trim[29:0]};
-        TRIM_HIGH:          prdata = {2'd0, trim[59:30]};
-        OVERRIDE_TRIM_LOW:  prdata = {2'd0, override_trim[29:0]};
-        OVERRIDE_TRIM_HIGH: prdata = {2'd0, override_trim[59:30]};
-        WINDOW_ERRORS:      prdata = {16'd0, window_errors};
-        PRBS_ERRORS:        prdata = {16'd0, prbs_errors};
-        FLL_COUNT:          prdata = {13'd0, fll_state, fll_count};
-        default:            prdata = '0;
-      endcase
-  end
+  // Read data and the error are taken at the end of the setup phase, from the address that APB
+  // holds through both phases, so the access phase drives them straight from registers. They
+  // hold until psel falls.
+  logic [31:0] read_value;
+
+  always_comb
+    case (paddr)
+      CONTROL:            read_value = {21'd0, trim_override, fine_override, band_override,
+                                        2'd0, prbs_select, prbs_enable, 3'd0, enable};
+      STATUS:             read_value = {6'd0, cal_fail, 6'd0, cause, 3'd0, locked, 1'b0, state};
+      CODES:              read_value = {15'd0, fine, 4'd0, band};
+      OVERRIDE_CODES:     read_value = {15'd0, override_fine, 4'd0, override_band};
+      TRIM_LOW:           read_value = {2'd0, trim[29:0]};
+      TRIM_HIGH:          read_value = {2'd0, trim[59:30]};
+      OVERRIDE_TRIM_LOW:  read_value = {2'd0, override_trim[29:0]};
+      OVERRIDE_TRIM_HIGH: read_value = {2'd0, override_trim[59:30]};
+      WINDOW_ERRORS:      read_value = {16'd0, window_errors};
+      PRBS_ERRORS:        read_value = {16'd0, prbs_errors};
+      FLL_COUNT:          read_value = {13'd0, fll_state, fll_count};
+      default:            read_value = '0;
+    endcase
+
+  always_ff @(posedge ref_clk or posedge rst)
+    if (rst) begin
+      prdata  <= '0;
+      pslverr <= 1'b0;
+    end else if (psel && !penable) begin
+      prdata  <= read_value;
+      pslverr <= !known;
+    end else if (!psel) begin
+      prdata  <= '0;
+      pslverr <= 1'b0;
+    end
 
 endmodule

@@ -38,6 +38,7 @@ module rx_digital (
 
   // DATA PATH
   logic [15:0] window_errors;
+  logic [9:0]  last_samples;
 
   rx_digital_path u_path (
     .clk_r,
@@ -46,7 +47,8 @@ module rx_digital (
     .clk_word,
     .word,
     .valid,
-    .err_count (window_errors)
+    .err_count (window_errors),
+    .last_samples
   );
 
   // REGISTERS
@@ -156,7 +158,7 @@ module rx_digital (
     .clk      (clk_word),
     .rst      (word_rst),
     .start    (cal_start_word),
-    .d,
+    .decision (last_samples),
     .trim     (cal_trim),
     .done     (cal_done),
     .cal_fail

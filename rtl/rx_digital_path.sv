@@ -6,11 +6,14 @@ module rx_digital_path (
   output logic        clk_word,
   output logic [15:0] word,
   output logic        valid,
-  output logic [15:0] err_count
+  output logic [15:0] err_count,
+  output logic [9:0]  last_samples    // latest sample word of the group, on clk_word
 );
 
   // RESET
-  // Asserted at once, released on the second rising edge of clk_r.
+  // Asserted at once, released on the second rising edge of clk_r. It also holds the word clock's
+  // divider, so clk_word's first edge comes three clk_r cycles after the release, and the word
+  // registers need no synchroniser of their own.
   logic [1:0] reset_sync;
   logic       rst;
 
@@ -56,6 +59,10 @@ module rx_digital_path (
     .word,
     .valid
   );
+
+  // CALIBRATION SAMPLES
+  // Offset calibration votes on each sampler's decisions in the latest word of a group.
+  assign last_samples = group[39:30];
 
   // ERROR COUNT
   // Saturating count of flagged windows. An unknown sum holds the count in simulation.

@@ -66,6 +66,15 @@ def test_counts_at_target_are_the_window():
     assert abs(trace.count[1] - 2 * trace.window[1]) <= 1
 
 
+def test_next_window_starts_at_the_decision():
+    # The RTL registers the count in two halves, its error and the search's choices, and decides
+    # four ref_clk cycles after the end
+    trace = fll.simulate(lambda band, fine, t_us: 500.0, 40)
+    cycles = np.round(trace.time_us * fll.REF_MHZ).astype(int)
+    assert cycles[0] == 1024 and cycles[1] == 1024 + 4 + 1024
+    assert np.array_equal(np.diff(cycles), trace.window[1:] + 4)
+
+
 @pytest.mark.parametrize("offset, band", [(-0.01, 9), (0.45, 9), (0.55, 10), (0.95, 10)])
 def test_band_search_keeps_the_nearest_band(offset, band):
     trace = fll.simulate(lookup(table(9, offset)), 400)

@@ -23,8 +23,12 @@ COUNT_MODULO = 1 << 16
 # The ring DAC's control current is units(band) x (1 + fine / FINE_FULL_SCALE) LSB currents.
 FINE_FULL_SCALE = 3584
 RATIO_BITS = 16
-# The count passes two flops into ref_clk, so a window's count is that of the clock two cycles earlier.
-SYNC_CYCLES = 2
+# The count passes two flops into ref_clk and is decoded in two more, so a window's count is that
+# of the clock four cycles earlier.
+SYNC_CYCLES = 4
+# The count, in two halves, its error and the search's choices are registered before the decision,
+# so the codes change, and the next window starts, four cycles after a window's end.
+DECISION_CYCLES = 4
 # The ring's frequency is taken again at every code change and every DRIFT_STEP_US.
 DRIFT_STEP_US = 1.0
 # Times are integer femtoseconds, so that the edges, and hence the counts, are those of an Icarus
@@ -211,8 +215,10 @@ def simulate(frequency, stop_us, ref_mhz=REF_MHZ, first_edge_fs=FIRST_EDGE_FS, d
         retune_grid(end - SYNC_CYCLES)
         sample = clock.advance((end - SYNC_CYCLES) * ref_fs)
         count = (sample - snapshot) % COUNT_MODULO
-        snapshot = sample
-        retune_grid(end)
+        decided = end + DECISION_CYCLES
+        retune_grid(decided - SYNC_CYCLES)
+        snapshot = clock.advance((decided - SYNC_CYCLES) * ref_fs)
+        retune_grid(decided)
 
         codes = (loop.band, loop.fine)
         row = [end * ref_fs / 1e9, loop.band, loop.fine,
@@ -221,9 +227,9 @@ def simulate(frequency, stop_us, ref_mhz=REF_MHZ, first_edge_fs=FIRST_EDGE_FS, d
         row.append(loop.locked)
         rows.append(row)
         if (loop.band, loop.fine) != codes:
-            clock.advance(end * ref_fs)
-            clock.period = period(loop.band, loop.fine, end)
-        start = end
+            clock.advance(decided * ref_fs)
+            clock.period = period(loop.band, loop.fine, decided)
+        start = decided
 
     columns = list(zip(*rows)) if rows else [()] * 8
     kinds = (float, int, int, float, int, int, int, bool)
