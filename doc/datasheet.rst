@@ -466,28 +466,30 @@ Logic
      - 0
    * - flow_setup
      - worst setup slack at the slow and fast corners, routed (ns)
-     - from the flow run: @@flow_setup@@
+     - not met: no routed run has finished. -0.205 at ss_100C_1v60 and +0.751 at ff_n40C_1v95 on a global-routed database (flow attempt E)
      - at least 0
    * - flow_hold
      - worst hold slack at the slow and fast corners, routed (ns)
-     - from the flow run: @@flow_hold@@
+     - not met: no routed run has finished. +0.318 at ss_100C_1v60 and +0.112 at ff_n40C_1v95 on the same database
      - at least 0
    * - flow_derate
      - on-chip variation derate in the flow's timing (%)
-     - from the flow run: @@flow_derate@@
+     - not met: 5 % is set and read back on the global-routed database, and the bench prints it only from a routed run
      - at least 5
    * - flow_route
      - detailed-route violations
-     - from the flow run: @@flow_route@@
+     - not met: 0 after five iterations of attempt E's detailed route, whose antenna repair and final report were not reached
      - 0
 
 Unmet rows
 ~~~~~~~~~~
 
-The four flow rows are unmet in the recorded run and stand as open items of the sign-off, because
-the routed flow of the logic had not run. The best figure so far is an unsized Yosys and
-OpenSTA estimate of dsw at ss_100C_1v60 and 8 ns, with a worst slack of +1.84 ns and the
-carry loop at 4.80 ns (``make estimate``). No hold, derate or route figure exists for them yet.
+The four flow rows are unmet and stand as open items of the sign-off. ``flow/run.sh`` takes
+the logic through the stock OpenROAD flow, and ``python3 -m rx.bench.flow`` (``make flow``) runs
+it and times the routed result, but no run has finished. The flow takes 23 CPU minutes to global
+route and about 90 more to a clean detailed route, so it is not a bench of CI yet. The figures
+above come from attempt E, whose one failing setup path was registered afterwards (about 1.3 ns
+gained in a synthesis-only timing, not yet through the flow).
 
 Every other row is met at every corner where it is bound. The open items of the sign-off also
 hold design budgets that are missed inside the specification's limits:
@@ -681,19 +683,16 @@ The ring is drawn in Magic by ``layout/ring.tcl`` (``make layout``) and plotted 
 ``$PYTHON_EXE layout/plot.py``. Each phase runs on its own met2 track padded to one common
 length between grounded shields, which gives 11.62 to 11.88 fF of wire a phase.
 
-.. figure:: logic_layout.png
-
-   The routed logic, rx_digital, from the flow run.
-
-The routed logic comes from the flow run, whose figures fill the flow rows above.
+No picture of the routed logic exists yet, because no flow run has written its final GDS.
+``make doc/logic_layout.png`` draws it from the flow's 6_final.gds.
 
 Open points
 -----------
 
 - The tolerance run's inputs came from ``rx.bench.model``'s measure_response, measure_sampler
-  and measure_ring while the model bench's ring steps were being changed to cut its CPU time
-  (a shorter DAC sweep and a 24 ns phase transient). The curves are to be redrawn by
-  ``make tolerance`` once those changes are in and the next CI run is recorded.
+  and measure_ring with the shorter DAC sweep and the 24 ns phase transient that the model bench
+  now uses. At ss the short sweep puts the ring 0.6 ppm above the whole sweep, which moves the
+  smallest margin of one run of 10^6 bits by about 0.01 UI.
 - The model's phases have a largest spacing 0.7 to 1.0 ps above the ring bench's row (205.3
   against 204.3 ps at tt, 205.7 against 204.7 ps at ss, 204.0 against 203.3 ps at ff), with a
   24 ns or a 48 ns transient alike, so the two benches measure the spacing differently.

@@ -260,3 +260,31 @@ kept as a test or a bench figure.
      - high
      - None in the design. The fault is planted so that the model's rows are seen to move.
      - ``tests/faults/ctle_degeneration.patch`` (ber_plus) at tt, ss and ff.
+   * - 24
+     - deser's clk_half to clk_word handover and offset_cal's sampling of d on clk_word fail
+       hold by 1.4 to 5.1 ns once the divided clocks have a real tree.
+     - high
+     - deser runs on clk_r alone and loads the group one clk_r cycle before clk_word rises,
+       held for a word cycle. offset_cal votes on the group.
+     - flow_hold (open, +0.318 and +0.112 ns on a global-routed database) and the logic
+       bench's calibration cases.
+   * - 25
+     - The data path's reset, released on clk_r into clk_word registers, fails removal by
+       5.7 ns.
+     - high
+     - The reset also holds the divider, so clk_word first rises three clk_r cycles after the
+       release. The SDC drops the removal check there and keeps recovery.
+     - flow_hold and the reset bench.
+   * - 26
+     - The fll's search and prbs_check's count miss 125 MHz by 8 to 14 ns at the slow corner.
+     - high
+     - The fll registers its count, error and choices and decides four cycles after a window's
+       end, and the model follows. prbs_check checks all bits at once and adds a cycle later.
+       Adders are Brent-Kung and no maj3 cells are used.
+     - flow_setup (open, -0.205 ns on a global-routed database before the last prbs_check
+       change) and the logic bench's test_fll and test_prbs.
+   * - 27
+     - The APB read mux misses its 2 ns input and output budgets by 2.2 ns.
+     - medium
+     - prdata and pslverr are registered at the end of the setup phase.
+     - flow_setup and the logic bench's register test.

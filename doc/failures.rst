@@ -294,6 +294,41 @@ Bench: ``python3 -m rx.bench.model`` at tt, ss and ff.
   degeneration resistor ten times long instead, which fails at every corner. Resistors two to
   four times long left no errors at ff, and the eye closed between four and five times.
 
+Logic through the flow
+----------------------
+
+Runs: ``python3 -m rx.bench.flow`` (``flow/run.sh``), stopped at or after global route, timed
+one corner at a time with global-routing or placement parasitics.
+
+- The first run missed setup by 14.1 ns at the slow corner, in prbs_check's chain of sixteen
+  increments and the fll's window-end decision, and hold by 5.7 ns, where the data path's
+  reset, deser's clk_half to clk_word handover and offset_cal's sampling of d met a word clock
+  about 5 ns late in its tree. deser now runs on clk_r alone and hands its group over a clk_r
+  cycle before clk_word rises. offset_cal votes on the group. The fll registers its count, error
+  and choices and decides four cycles after the window's end. prbs_check checks every bit at
+  once and adds a cycle later.
+- Every 16-bit sum and compare missed setup at the slow corner, because the platform maps adders
+  onto full-adder cells as ripple carry (0.75 ns a bit at ss_100C_1v60), and ABC built ripple
+  compares from maj3 cells (0.7 ns a stage). The flow now maps no adders (Yosys builds
+  Brent-Kung) and uses no maj3 cells. A synthesis at 5000 ps in place of 8000 ps gave the same
+  slack on every fll path.
+- Yosys merges copies of one register with the same inputs, with or without keep attributes, so
+  deser's load enables each come from a count of their own.
+- The clk_word divider, reset to 1, became a set flop with 1.6 ns from clock to Q at the slow
+  corner and missed a 2 ns cycle with its own toggle behind it. clk_word is now a register fed
+  by a separate count, and it drives only the word clock's buffer.
+- A reset synchroniser of its own on clk_word made the first valid group come 8 clk_r cycles
+  later and broke the window bench. The single clk_r reset stays, since it also holds the
+  divider, and the SDC drops only the removal check into clk_word registers.
+- Registering pslverr for the access phase alone failed the lane's register test, which reads it
+  on the falling edge after the transfer. prdata and pslverr now hold until psel falls.
+- The forwarded clock on the clk_word port overlapped clk_word on one net and stopped the tree
+  builder (CTS-0114). It is created once the tree is built. Divider buffers of the clkbuf kind
+  were taken as an existing tree (CTS-0105), so they are buf_4.
+- Detailed route left met3 spacing violations between I/O pins at the die's right edge and the
+  grid's via stacks. A core margin of 10 um cleared them, and attempt E's route reached 0
+  violations in five iterations, after about 90 CPU minutes.
+
 Tolerance sweeps
 ----------------
 

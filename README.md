@@ -328,7 +328,9 @@ state, whose cause and cal_fail flags STATUS reports.
 | first tracking window (lock) | 1 x 4096 | 32.8 |
 | total to lock | | 288.6 |
 
-These times are from the RTL in the logic bench on a stand-in ring curve. The model's
+These times are from the RTL in the logic bench on a stand-in ring curve, before the fll's
+decision moved four ref_clk cycles after each window's end. On the same curves the loop's model
+now locks 0.42 us later (278.944 against 278.528 us from enable to the lock window's end). The model's
 acquisition figure counts until the ring stays within 600 ppm, which comes earlier than the lock
 flag.
 
@@ -337,7 +339,32 @@ quads and the whole group, one 6:1 select a stage. The carry from group to group
 its loop is one AND-OR of six. An unknown or illegal carry restarts at phase 0. The data path's
 latency is about 11.5 clk_word cycles (92 ns). An unsized Yosys and OpenSTA estimate at
 ss_100C_1v60 and 8 ns (`make estimate`) gives a worst slack of +1.84 ns, the carry loop at
-4.80 ns, and 1052 flip-flops in 55,865 um2 of cells. The placed flow has not been run.
+4.80 ns, and 1052 flip-flops in 55,865 um2 of cells.
+
+deser shifts the samples on clk_r and hands a 40-bit group to the word clock once a word cycle,
+one clk_r cycle before clk_word rises, so that the word clock's tree may arrive up to about 6 ns
+after clk_r's. clk_word is a register on clk_r fed by a count of four. offset_cal votes on the
+latest sample word of that group. The fll decodes its Gray count in two registered steps, takes
+the window's count in two halves and decides four ref_clk cycles after the window's end, and the
+next window starts at the decision. prdata and pslverr are registered at the end of the APB setup
+phase.
+
+`flow/run.sh` takes rx_digital through the stock OpenROAD flow on sky130hd (CORNERS slow and
+fast, a 5 % derate early and late, a hold margin of 0.1 ns), and `python3 -m rx.bench.flow` runs
+it and times the routed result one corner at a time. No run has finished yet, so the flow is not
+a bench of CI, and its four rows stay open in `signoff/pending` with every attempt. The best
+figures come from attempt E's global-routed database with global-routing parasitics:
+
+| Figure | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|
+| worst setup slack (ns) | -0.205 | +0.751 |
+| worst hold slack (ns) | +0.318 | +0.112 |
+| detailed-route violations after five iterations | 0 | |
+| CPU to global route, then to a clean detailed route (min) | 23.3, then about 90 | |
+
+The one failing setup path (prbs_check's select to its popcount register) was registered after
+attempt E, which gained about 1.3 ns on it in a synthesis-only timing. That change has not been
+through the flow.
 
 ### Ports of rx_digital
 
