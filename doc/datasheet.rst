@@ -41,9 +41,10 @@ Every figure below names its source and the run that made it.
   0.03 UI rms Gaussian jitter on the data edges and channel ISI, with no noise and no sampler
   mismatch. A run of 10^6 bits proves no low error rate.
 
-The specification's figures come from the last clean-clone CI run (``.ci/run``, 1237 s of wall
-time, 108.0 CPU minutes), whose ``signoff run signoff/rx.toml`` ended in SIGNOFF OPEN with 19 of
-23 rows met and whose ``signoff run signoff/ring.toml`` ended in SIGNOFF PASS. The tolerance
+The specification's figures come from the last clean-clone CI run (``.ci/run``, 2079 s of wall
+time, 150.2 CPU minutes), whose ``signoff run signoff/rx.toml`` ended in SIGNOFF OPEN with 19 of
+23 rows met and its three planted faults caught, and whose ``signoff run signoff/ring.toml``
+ended in SIGNOFF PASS. The tolerance
 curves come from ``make tolerance``, run once outside CI on the same design.
 
 Operating conditions
@@ -293,7 +294,7 @@ schematic" because the blocks other than the ring have no layout.
      - at least 127
    * - eye_width_slow
      - eye width at the sampler inputs (UI)
-     - 0.912
+     - 0.915
      - 0.842
      - 0.954
      - at least 0.55 at ss
@@ -311,9 +312,9 @@ schematic" because the blocks other than the ring have no layout.
      - at most 18 at tt
    * - eye_agreement
      - model eye width against the lane's (%)
-     - 0.33
+     - 0.003
      - 0.88
-     - 0.04
+     - 0.08
      - at most 20
 
 The energy covers the CTLE, samplers and trim, ring and DAC, clock buffers, retimer and bias.
@@ -418,9 +419,9 @@ Model (model bench, estimates)
      - Limit
    * - acquisition
      - time from cold until the ring stays within 600 ppm (us)
-     - 157.5
-     - 157.5
-     - 124.7
+     - 157.7
+     - 157.7
+     - 124.9
      - at most 500
    * - ber_plus
      - errors at +2000 ppm
@@ -442,7 +443,7 @@ Model (model bench, estimates)
      - at least 1,000,000
 
 The model bench measures the front end's step response on the schematic and the ring on its
-extraction at each corner. Its smallest sampling margin in these runs is 0.172, 0.111 and 0.254
+extraction at each corner. Its smallest sampling margin in these runs is 0.172, 0.101 and 0.276
 UI at tt, ss and ff.
 
 Logic
@@ -500,16 +501,15 @@ hold design budgets that are missed inside the specification's limits:
 - the CTLE's boost (12.5 to 18.6 dB) and swing (253 to 747 mVppd) with the passives crossed
   against the process, and its current of 2.87 mA at ff against 2.5 mA, schematic
 - the termination, 117.8 ohm at ss and 84.5 ohm at ff, schematic
-- the sampler's hysteresis (2.25 to 3.75 mV at tt) and a residual offset above the 5 mV budget
+- the sampler's hysteresis (3.0 to 3.5 mV at tt) and a residual offset above the 5 mV budget
   in 5 of 24 samples, inside the 12 mV limit
 - the loop's ring error after a band move on a supply or temperature ramp (up to 857 ppm against
-  600 ppm, model)
+  600 ppm, model, before the ramps left the model bench for ``make ramps``)
 - the fine code's reach past the next band (0.42 to 0.49 % against 1.3 % planned), extracted ring
-- the transistor lane's cost of 2.8 to 3.4 CPU s a simulated bit, and the model and ring benches'
+- the transistor lane's cost of 2.67 to 3.48 CPU s a simulated bit, and the model and ring benches'
   cost
 - the logic bench runs the loop on stand-in ring curves, and one listed miss of the window tests
   (a lone bit that is the first edge after reset and lands at e3 is lost)
-- three planted faults (CTLE degeneration, sampler trim polarity, window rule) are not built
 
 Curves
 ------
@@ -620,13 +620,11 @@ ss     0.143, 0.128           0.101, 0.130           0, 0
 ff     0.287, 0.276           0.279, 0.286           0, 0
 ====== ====================== ====================== =========================
 
-Each pair gives the +2000 ppm run first. The smallest margin at tt matches the model bench's
-0.172 UI in the CI run. At ss and ff it is 0.101 and 0.276 UI here against 0.111 and 0.254 UI
-in the CI run. This run's ss ring frequency came from the model bench's shortened DAC sweep
-(see the open points below) and lies 0.6 ppm above the full sweep's. At the full sweep's
-frequency the smallest margin at ss is 0.111 UI, in one run outside the target from a script
-not kept in the repository. The smallest margin of a single run of 10^6 bits is therefore
-known to about 0.01 UI only.
+Each pair gives the +2000 ppm run first. The smallest margins, 0.172, 0.101 and 0.276 UI at
+tt, ss and ff, match the model bench's in the CI run, which measures its inputs with the same
+short DAC sweep. At ss a ring 0.6 ppm lower (the whole sweep's frequency at the same code) gives
+0.111 UI, in one run outside the target from a script not kept in the repository, so the
+smallest margin of a single run of 10^6 bits is known to about 0.01 UI only.
 
 Eye at each corner
 ~~~~~~~~~~~~~~~~~~
@@ -647,7 +645,7 @@ model bench. ``python3 -m rx.plot eyes doc/eye_corners.png`` draws it from the i
    Differential CTLE output over the PRBS7 block of the tt lane, transistors (extracted ring,
    other blocks schematic), from the clean-clone CI run.
 
-The transistor lane's eye is 0.912, 0.842 and 0.954 UI wide at tt, ss and ff in that run. Only
+The transistor lane's eye is 0.915, 0.842 and 0.954 UI wide at tt, ss and ff in that run. Only
 the tt eye is drawn, by ``python3 -m rx.plot eye`` from the run folder that ``make lane`` keeps.
 
 Training
@@ -659,7 +657,7 @@ Training
    the extracted ring (model).
 
 The trace comes from ``python3 -m rx.bench.model --training-plot doc/training.png``, run once
-outside CI. The ring stays within 600 ppm of 500 MHz from 157.5 us at tt.
+outside CI. The ring stays within 600 ppm of 500 MHz from 157.7 us at tt, as in the CI run.
 
 Channel
 ~~~~~~~

@@ -36,7 +36,7 @@ def lane_eye(folder, path):
 
     sent, _ = lane.transmission()
     eye(folder, path, sent.period, sent.prbs_start, sent.prbs_stop,
-        "CTLE output at the samplers, tt, schematic lane, PRBS7 at +1000 ppm")
+        "CTLE output at the samplers, tt lane, ring extracted, PRBS7 +1000 ppm")
 
 
 # TOLERANCE

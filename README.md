@@ -31,6 +31,7 @@ the wires from the ring's ports to its clock buffers. Model figures are estimate
 
 The figures below come from the clean-clone run of `.ci/run` recorded at the end of this page,
 whose `signoff run signoff/rx.toml` ran every bench at each corner and ended in SIGNOFF OPEN.
+The datasheet (doc/datasheet.rst) gives the same figures with the tolerance curves.
 
 ### Lane (lane bench, transistors)
 
@@ -43,16 +44,16 @@ the same corner. A run this short proves no low error rate.
 | errors in the PRBS7 block | 0 | 0 | 0 | 0 |
 | bits compared | 127 | 127 | 127 | at least 127 |
 | flagged windows | 2 | 0 | 0 | |
-| band and fine codes from the logic | 8, 241 | 8, 349 | 7, 170 | |
+| band and fine codes from the logic | 8, 242 | 8, 349 | 7, 169 | |
 | sampler trim codes from the logic | 31 on all ten | 31 on all ten | 31 on all ten | |
-| ring frequency in the lane (MHz) | 499.886 | 499.930 | 499.868 | |
-| ring error against 500 MHz (ppm) | 229 | 140 | 263 | |
-| effective offset of the data (ppm) | +1229 | +1140 | +1264 | |
-| eye width at the sampler inputs (UI) | 0.912 | 0.842 | 0.954 | at least 0.55 at ss |
+| ring frequency in the lane (MHz) | 499.983 | 499.930 | 499.752 | |
+| ring error against 500 MHz (ppm) | 35 | 140 | 496 | |
+| effective offset of the data (ppm) | +1035 | +1140 | +1497 | |
+| eye width at the sampler inputs (UI) | 0.915 | 0.842 | 0.954 | at least 0.55 at ss |
 | eye width of the model, same stimulus (UI) | 0.915 | 0.850 | 0.955 | |
-| eye agreement (%) | 0.33 | 0.88 | 0.04 | at most 20 |
+| eye agreement (%) | 0.003 | 0.88 | 0.08 | at most 20 |
 | energy (pJ/bit) | 9.17 | 7.89 | 10.85 | at most 32 at tt (stretch 18) |
-| CPU seconds a simulated bit | 2.86 | 2.77 | 3.35 | budget about 1 |
+| CPU seconds a simulated bit | 2.98 | 2.67 | 3.48 | budget about 1 |
 
 - The energy covers the CTLE, samplers and trim, ring and DAC, clock buffers, retimer and bias,
   from the lane's supply and the 20 uA reference over the PRBS7 block.
@@ -78,7 +79,7 @@ the same corner. A run this short proves no low error rate.
 | 500 MHz code (band, fine) | 9, 34 | 9, 135 | 7, 170 | |
 | smallest and largest phase spacing at 500 MHz (ps) | 197.9, 204.3 | 198.0, 204.7 | 198.4, 203.3 | 175 to 225 |
 | ring and DAC current at 500 MHz (uA) | 717 | 724 | 736 | |
-| CPU seconds | 432 | 422 | 460 | |
+| CPU seconds | 492 | 474 | 521 | |
 
 The mismatch samples are seeds 101 to 108, over every fine code of the bands that reach 500 MHz.
 The ring bench simulates the ring's extraction with the lane's estimate of 2 fF a phase for the
@@ -138,10 +139,10 @@ draw about 40 % more current at 500 MHz.
 
 | Figure | Least | Greatest | Limit |
 |---|---|---|---|
-| residual offset after trim (mV) | 1.375 | 6.875 (seed 8) | at most 12 |
-| hysteresis (mV) | 2.25 | 3.75 | |
+| residual offset after trim (mV) | 1.875 | 6.625 (seed 8) | at most 12 |
+| hysteresis (mV) | 3.0 | 3.5 | |
 | trim code found | 26 | 36 | |
-| resolution time for 10 mV (ps) | 210.8 | 213.6 | |
+| resolution time for 10 mV (ps) | 210.7 | 213.1 | |
 
 ### Model (model bench, estimates)
 
@@ -151,19 +152,25 @@ step response, the sampler and the ring as measured at the same corner.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| acquisition from cold (us) | 157.5 | 157.5 | 124.7 | at most 500 |
+| acquisition from cold (us) | 157.7 | 157.7 | 124.9 | at most 500 |
 | errors at +2000 ppm in 1,000,060 bits | 0 | 0 | 0 | 0 |
 | errors at -2000 ppm in 1,000,060 bits | 0 | 0 | 0 | 0 |
-| flagged windows at +2000 and -2000 ppm | 16, 5 | 957, 643 | 0, 0 | |
-| smallest sampling margin (UI) | 0.172 | 0.111 | 0.254 | |
-| largest ring error after lock, supply ramp at 1.8 V/s (ppm) | 636 | 345 | 575 | |
-| largest ring error after lock, temperature ramp of 165 °C in 100 ms (ppm) | 710 | 857 | 794 | |
-| CPU seconds | 463 | 467 | 447 | |
+| flagged windows at +2000 and -2000 ppm | 16, 5 | 1035, 624 | 0, 0 | |
+| smallest sampling margin (UI) | 0.172 | 0.101 | 0.276 | |
+| CPU seconds | 265 | 335 | 316 | |
 
-The model bench measures the ring on its extraction. At a fine rail the loop moves one band and
-sets fine to the code of equal DAC current. Before the DAC's full scale rose, the schematic's band
+The model bench measures the ring on its extraction, with the ring bench's curve of six
+transients. Its ring_dac sweep solves segments 0 and 1 of fine whole and both ends of every other
+segment, and fills the rest from segment 1's shape, within 2 ppm of the whole sweep. The ring
+bench keeps the whole sweep. The smallest margin of one run of 10^6 bits moves by about 0.01 UI
+for a sub-ppm change of the ring, which is why it reads 0.101 UI at ss against 0.111 UI before
+the sweep was shortened.
+
+The supply and temperature ramps run outside CI (`make ramps`). At a fine rail the loop moves one
+band and sets fine to the code of equal DAC current. Before the DAC's full scale rose, the schematic's band
 ratios were 520 to 680 ppm below the ratios of unit counts that the loop uses, and the ramps
-still leave more than 600 ppm after a move. This is listed as open (fll_drift).
+still leave more than 600 ppm after a move. This is listed as open (fll_drift), where the
+ramps' last figures are.
 
 ### Tolerance (model, estimates)
 
@@ -224,6 +231,24 @@ loads and port wire estimate), run once outside CI after `make extract`.
 
 The training trace is the loop's bit-exact model (rx/model/fll.py) on the ring table measured at tt
 on the extracted ring, run once outside CI, drawn by `python3 -m rx.bench.model --training-plot doc/training.png`.
+
+### Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project, rebuilds and reruns its row
+at every corner. The figures are from the same CI run.
+
+| Fault | Patch | Row | Clean | Faulted |
+|---|---|---|---|---|
+| a window with a late edge at e4 moves on by 5, as if there were no edge | `tests/faults/window_rule.patch` | logic_bench | 0 failed tests | 1 failed test (window_plus_2000_ppm) |
+| the trim buffers' outputs swapped in the sampler leaf, so every code step lowers the trip point | `tests/faults/sampler_trim_polarity.patch` | offset_after_trim | worst 6.625 mV | 106.4 to 127.9 mV over 24 samples at tt, codes at 0 or 63 |
+| ctle_stage's degeneration resistor drawn 20 um long for 2 um (about 6.9k for 1.0k) | `tests/faults/ctle_degeneration.patch` | ber_plus | 0 errors | 362,170 to 368,447 errors in about 10^6 bits at tt, ss and ff (model, estimate) |
+| one phase's track of the drawn ring along a long detour (`signoff/ring.toml`) | `tests/faults/ring_long_wire.patch` | phase_spacing | 3.43 to 4.92 ps | 55.1 to 93.0 ps |
+
+The trim reversal sits in the sampler leaf, which all ten samplers of the lane share, because the
+sampler bench simulates the leaf alone. The sampler bench assumes the product's polarity, as
+offset_cal does, so a reversed trim runs its code to a rail. A CTLE degeneration capacitor a
+tenth of its size left 1 to 5 model errors at ss, too close to pass, so the planted slip is the
+resistor.
 
 ### Block benches
 
@@ -422,7 +447,11 @@ target that runs Python installs them first.
 | `make test` | the unit tests alone (`pytest tests`) |
 | `make plots` | channel loss, lane eye, ring codes, training and ring layout plots |
 | `make estimate` | the unsized timing estimate of dsw and packer |
-| `make tolerance` | the model's frequency-offset and jitter tolerance sweeps (long, not in CI) |
+| `make tolerance` | the model's inputs at tt, ss and ff, then its frequency-offset, jitter and sampling-margin sweeps, and the tolerance and corner-eye plots (long, not in CI) |
+| `make ramps` | the loop along the supply and temperature ramps at tt, ss and ff (model, not in CI) |
+| `make flow` | the logic through the stock OpenROAD flow, timed at the slow and fast corners (`python3 -m rx.bench.flow`, long, not in CI) |
+| `python3 -m rx.bench.model --ramps --corner NAME` | the model bench at one corner with its ramps |
+| `python3 -m rx.plot eyes doc/eye_corners.png` | the model's eye at each corner from the inputs that `make tolerance` measured |
 | `python3 -m rx.bench.logic [module]` | the logic bench, or one of its cocotb modules |
 | `python3 -m rx.bench.reset` | the reset test of rx_digital in Icarus |
 | `python3 -m rx.bench.ring --short --corner NAME` | the ring's range and spacing at one corner, crossed corners included |
@@ -438,14 +467,14 @@ target that runs Python installs them first.
 | `rtl/` | deser, dsw, packer, rx_digital_path, fll, offset_cal, bringup, prbs_check, regs, their synchronisers and the top rx_digital |
 | `bench/` | the channel, the stand-in CTLE of the behavioural lane, and the cocotb logic bench in `bench/logic/` |
 | `layout/` | the ring's Magic script and its plot |
-| `flow/` | the timing estimate |
+| `flow/` | the OpenROAD flow script, its constraints and hooks, and the unsized timing estimate |
 | `rx/bench/` | the benches that signoff and make run, the lane's among them |
 | `rx/model/` | the model's equations: channel, transmitter, link, window rule and the loop's bit-exact twin |
 | `rx/measure/` | waveform, clock-edge and bit-stream measurements |
 | `rx/` | the shared ngspice runner, the RTL build, the ring_dac schematic generator and the document plots |
 | `tests/` | unit tests, with our own inputs in `tests/cases/` |
 | `signoff/` | the sign-off configurations of the lane and the drawn ring, the locked limits and the open items |
-| `doc/` | design review, design failures and plots |
+| `doc/` | datasheet, design review, design failures and plots |
 
 ## The benches
 
@@ -454,12 +483,14 @@ target that runs Python installs them first.
 | ring | `python3 -m rx.bench.ring` | range, gap, fine step over mismatch samples and phase spacing of bias, ring_dac, ring and clock buffers |
 | spacing (`signoff/ring.toml`) | `python3 -m rx.bench.spacing` | the extracted ring alone, biased by a mirror of kit devices and loaded by the 2 fF port wire estimate and two clock buffers a phase, set to 500 MHz by its reference current, then the largest deviation of an adjacent phase spacing from 200 ps |
 | sampler | `python3 -m rx.bench.sampler bench` | one mismatch sample: offset calibration as offset_cal runs it at the calibration common mode, then the trip point after a 0 and after a 1, and the resolution time |
-| model | `python3 -m rx.bench.model` | the blocks that the model reads, then the loop from cold and along supply and temperature ramps, and 10^6 bits at +2000 and -2000 ppm |
+| model | `python3 -m rx.bench.model` | the blocks that the model reads, then the loop from cold and 10^6 bits at +2000 and -2000 ppm (the supply and temperature ramps with `--ramps`) |
 | lane | `python3 -m rx.bench.lane lane` | the model's steps, the fll and offset_cal RTL trained on the model, then the whole transistor lane on those codes |
 | logic | `python3 -m rx.bench.logic` | every cocotb module in `bench/logic/` around the model |
 | reset | `python3 -m rx.bench.reset` | rx_digital in Icarus after reset, with d unknown at first |
+| flow (not in CI yet) | `python3 -m rx.bench.flow` | rx_digital through flow/run.sh, then OpenSTA on the routed database with its SPEF, one corner at a time |
 
-The lane bench runs the model without its ramps, then `rx.bench.train.train` brings the fll and
+The lane bench runs the model without its ramps and on a short stream of 20,000 bits, since it
+reads no error count from it, then `rx.bench.train.train` brings the fll and
 offset_cal RTL up in Icarus on the model's ring table and sampler offsets. The ring starts from
 its enable, the transmitter sends a preamble of 13 bits, the 127-bit PRBS7 and 18 tail bits at
 +1000 ppm through the channel, and the retimed d[9:0] is sampled on each rising edge of clk_r and
@@ -495,15 +526,42 @@ The whole tt lane went from 2100 to 487 CPU s (12.2 to 3.1 CPU s a simulated bit
 machine, with the same errors, eye, energy and ring frequency. The node tolerance and KLU help
 only with the fitted channel: with the old RLGC ladder they made the lane slower.
 
+About one CPU second a bit is out of reach with this deck. One tt run of the lane bench took
+11,170 time points for 158 bits, 71 a bit and about 14 ps apart, which is what the ring's 200 ps
+phase edges need. A 50 ps largest step cost more in rejected points and moved the ring by
+2,430 ppm. Each point cost about 45 ms (521 CPU s in that run) over 1,210 BSIM4 devices, so one
+second a bit asks for a third of the device evaluations. The samplers' trim path is 440 of the
+devices and about 28 % of the time, and no smaller trim kept a step of 4 mV or less. BSIM4
+bypass, the one setting that cut evaluations, moved the ring by 29,200 ppm. The row stays open
+as lane_cpu.
+
 ## Continuous integration
 
 `.ci/run` checks the tools, installs the Python packages, makes `$HOME/.xschem` and calls
 `make check`. At its end it prints the wall time and the CPU time of every process it waited for.
 
-The last clean-clone run with an empty HOME took 1237 s of wall time and 108.0 CPU minutes on 8
-cores and exited 0. The unit tests took 61 s (419 passed, 1 listed miss). `signoff run
+The last clean-clone run with an empty HOME took 2079 s of wall time and 150.2 CPU minutes on 8
+cores and exited 0. The unit tests took 76 s (510 passed, 2 listed misses). `signoff run
 signoff/rx.toml` ended in SIGNOFF OPEN with 19 of 23 rows met and only the four flow rows failing,
-each listed in `signoff/pending`. `signoff run signoff/ring.toml` ended in SIGNOFF PASS, its
-layout fault caught. signoff runs every bench at every corner at once, and the
-sampler bench's 24 samples at tt. The longest benches are the lane (the model's steps, then a
-transient of 7.3 to 8.8 CPU minutes a corner) and the model (about 7.6 CPU minutes a corner). Each bench's time-out is at least twice what it took here.
+each listed in `signoff/pending`, and its three planted faults caught (686 s). `signoff run
+signoff/ring.toml` ended in SIGNOFF PASS, its layout fault caught. signoff runs every bench at
+every corner at once, and the sampler bench's 24 samples at tt. The longest benches are the lane
+(the model's steps, then a transient of 7.0 to 9.2 CPU minutes a corner), the ring (8 to 9 CPU
+minutes a corner) and the model (4.4 to 5.6 CPU minutes a corner). Each bench's time-out is at
+least twice what it took here. A flow run of our own shared the machine for the whole of this
+run, so its wall time reads long.
+
+150.2 CPU minutes is over the 120 that CI aims at. The planted faults added about 30 CPU minutes
+(the model bench at three corners under the CTLE fault, the sampler's 24 samples under the trim
+fault, the logic bench under the window fault), and the sampler bench's 10 ps step about 6 more.
+The flow is not in CI yet (see The logic), and would add about 115 CPU minutes as it stands.
+
+### Release
+
+`signoff run signoff/rx.toml --release` ran once, on a clean clone of the tree before the
+logic's timing changes and the flow's attempts A to E. It ended in SIGNOFF FAIL (exit 1): spec
+19 of 23 rows met, the four flow rows failing with no flow bench, and the three planted faults
+caught (734 s). What blocks a release is the logic's routed timing: flow_setup, flow_hold,
+flow_derate and flow_route, none of which has a finished routed run. The design budgets that the
+open items list (fll_drift, ring_midband, fine_reach, lane_cpu, bench_cpu and the crossed-corner
+rows) lie inside the specification's limits and block no row.
