@@ -467,11 +467,11 @@ Logic
      - 0
    * - flow_setup
      - worst setup slack at the slow and fast corners, routed (ns)
-     - not met: no routed run has finished. -0.205 at ss_100C_1v60 and +0.751 at ff_n40C_1v95 on a global-routed database (flow attempt E)
+     - not met: no routed run has finished. +0.003 at ss_100C_1v60 and +0.763 at ff_n40C_1v95 on a global-routed database (flow attempt F)
      - at least 0
    * - flow_hold
      - worst hold slack at the slow and fast corners, routed (ns)
-     - not met: no routed run has finished. +0.318 at ss_100C_1v60 and +0.112 at ff_n40C_1v95 on the same database
+     - not met: no routed run has finished. +0.369 at ss_100C_1v60 and +0.115 at ff_n40C_1v95 on the same database
      - at least 0
    * - flow_derate
      - on-chip variation derate in the flow's timing (%)
@@ -488,9 +488,10 @@ Unmet rows
 The four flow rows are unmet and stand as open items of the sign-off. ``flow/run.sh`` takes
 the logic through the stock OpenROAD flow, and ``python3 -m rx.bench.flow`` (``make flow``) runs
 it and times the routed result, but no run has finished. The flow takes 23 CPU minutes to global
-route and about 90 more to a clean detailed route, so it is not a bench of CI yet. The figures
-above come from attempt E, whose one failing setup path was registered afterwards (about 1.3 ns
-gained in a synthesis-only timing, not yet through the flow).
+route and about 90 more to a clean detailed route, so it is not a bench of CI yet. The slack
+figures above come from attempt F, the committed RTL, on its global-routed database. The route
+figure comes from attempt E, whose detailed route reached 0 violations before its antenna
+repair was stopped.
 
 Every other row is met at every corner where it is bound. The open items of the sign-off also
 hold design budgets that are missed inside the specification's limits:

@@ -378,18 +378,19 @@ phase.
 fast, a 5 % derate early and late, a hold margin of 0.1 ns), and `python3 -m rx.bench.flow` runs
 it and times the routed result one corner at a time. No run has finished yet, so the flow is not
 a bench of CI, and its four rows stay open in `signoff/pending` with every attempt. The best
-figures come from attempt E's global-routed database with global-routing parasitics:
+figures come from attempt F, the committed RTL, on its global-routed database with
+global-routing parasitics, one corner at a time (a copy of flow/timing.tcl that estimates the
+parasitics in place of reading a SPEF, kept outside the repository):
 
 | Figure | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|
-| worst setup slack (ns) | -0.205 | +0.751 |
-| worst hold slack (ns) | +0.318 | +0.112 |
-| detailed-route violations after five iterations | 0 | |
-| CPU to global route, then to a clean detailed route (min) | 23.3, then about 90 | |
+| worst setup slack (ns) | +0.003 | +0.763 |
+| worst hold slack (ns) | +0.369 | +0.115 |
+| detailed-route violations after five iterations (attempt E) | 0 | |
+| CPU to global route, then to a clean detailed route (min, attempt E) | 23.3, then about 90 | |
 
-The one failing setup path (prbs_check's select to its popcount register) was registered after
-attempt E, which gained about 1.3 ns on it in a synthesis-only timing. That change has not been
-through the flow.
+Attempt E, one step earlier, reached 0 detailed-route violations in five iterations and was
+stopped in its antenna repair. Attempt F has no detailed-route figure.
 
 ### Ports of rx_digital
 
