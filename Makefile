@@ -125,7 +125,7 @@ flow: rtl
 	$(PYTHON) -m rx.bench.flow
 
 doc/logic_layout.png: build/flow/results/sky130hd/rx_digital/base/6_final.gds
-	$(PYTHON_EXE) layout/plot.py --gds $< --output $@
+	$(PYTHON_EXE) layout/plot.py --gds $< --output $@ --width 450
 
 clean:
 	rm -rf build

@@ -467,31 +467,28 @@ Logic
      - 0
    * - flow_setup
      - worst setup slack at the slow and fast corners, routed (ns)
-     - not met: no routed run has finished. +0.003 at ss_100C_1v60 and +0.763 at ff_n40C_1v95 on a global-routed database (flow attempt F)
+     - +0.049 at ss_100C_1v60, +0.769 at ff_n40C_1v95 (routed run outside CI)
      - at least 0
    * - flow_hold
      - worst hold slack at the slow and fast corners, routed (ns)
-     - not met: no routed run has finished. +0.369 at ss_100C_1v60 and +0.115 at ff_n40C_1v95 on the same database
+     - +0.311 at ss_100C_1v60, +0.114 at ff_n40C_1v95 (same run)
      - at least 0
    * - flow_derate
      - on-chip variation derate in the flow's timing (%)
-     - not met: 5 % is set and read back on the global-routed database, and the bench prints it only from a routed run
+     - 5 (same run)
      - at least 5
    * - flow_route
      - detailed-route violations
-     - not met: 0 after five iterations of attempt E's detailed route, whose antenna repair and final report were not reached
+     - 0 (same run)
      - 0
 
 Unmet rows
 ~~~~~~~~~~
 
-The four flow rows are unmet and stand as open items of the sign-off. ``flow/run.sh`` takes
-the logic through the stock OpenROAD flow, and ``python3 -m rx.bench.flow`` (``make flow``) runs
-it and times the routed result, but no run has finished. The flow takes 23 CPU minutes to global
-route and about 90 more to a clean detailed route, so it is not a bench of CI yet. The slack
-figures above come from attempt F, the committed RTL, on its global-routed database. The route
-figure comes from attempt E, whose detailed route reached 0 violations before its antenna
-repair was stopped.
+The four flow rows are met in the one routed run of ``python3 -m rx.bench.flow`` (``make
+flow``), made outside CI on a clean copy of the committed tree. The flow took 126.6 CPU minutes,
+far over what CI's budget leaves, so it is not a bench of CI yet and the four rows stand as open
+items of the sign-off.
 
 Every other row is met at every corner where it is bound. The open items of the sign-off also
 hold design budgets that are missed inside the specification's limits:
@@ -682,7 +679,10 @@ The ring is drawn in Magic by ``layout/ring.tcl`` (``make layout``) and plotted 
 ``$PYTHON_EXE layout/plot.py``. Each phase runs on its own met2 track padded to one common
 length between grounded shields, which gives 11.62 to 11.88 fF of wire a phase.
 
-No picture of the routed logic exists yet, because no flow run has written its final GDS.
+.. figure:: logic_layout.png
+
+   The routed logic, rx_digital, 551.7 um square, from the flow run outside CI.
+
 ``make doc/logic_layout.png`` draws it from the flow's 6_final.gds.
 
 Open points

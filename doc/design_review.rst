@@ -266,7 +266,7 @@ kept as a test or a bench figure.
      - high
      - deser runs on clk_r alone and loads the group one clk_r cycle before clk_word rises,
        held for a word cycle. offset_cal votes on the group.
-     - flow_hold (open, +0.369 and +0.115 ns on a global-routed database) and the logic
+     - flow_hold (+0.311 and +0.114 ns routed, in the one flow run outside CI) and the logic
        bench's calibration cases.
    * - 25
      - The data path's reset, released on clk_r into clk_word registers, fails removal by
@@ -281,8 +281,8 @@ kept as a test or a bench figure.
      - The fll registers its count, error and choices and decides four cycles after a window's
        end, and the model follows. prbs_check checks all bits at once and adds a cycle later.
        Adders are Brent-Kung and no maj3 cells are used.
-     - flow_setup (open, +0.003 ns at the slow corner on a global-routed database, no routed
-       run) and the logic bench's test_fll and test_prbs.
+     - flow_setup (+0.049 ns at the slow corner routed, in the one flow run outside CI) and the
+       logic bench's test_fll and test_prbs.
    * - 27
      - The APB read mux misses its 2 ns input and output budgets by 2.2 ns.
      - medium

@@ -376,21 +376,27 @@ phase.
 
 `flow/run.sh` takes rx_digital through the stock OpenROAD flow on sky130hd (CORNERS slow and
 fast, a 5 % derate early and late, a hold margin of 0.1 ns), and `python3 -m rx.bench.flow` runs
-it and times the routed result one corner at a time. No run has finished yet, so the flow is not
-a bench of CI, and its four rows stay open in `signoff/pending` with every attempt. The best
-figures come from attempt F, the committed RTL, on its global-routed database with
-global-routing parasitics, one corner at a time (a copy of flow/timing.tcl that estimates the
-parasitics in place of reading a SPEF, kept outside the repository):
+it and times the routed result one corner at a time with the flow's SPEF. One whole run, on a
+clean copy of the committed tree outside CI, met all four flow rows. It took 126.6 CPU minutes
+and 48.9 wall minutes at NUM_CORES=4 beside a CI run, far over what CI's budget leaves, so the
+flow is not a bench of CI yet and its rows stay open in `signoff/pending` with every attempt.
 
-| Figure | ss_100C_1v60 | ff_n40C_1v95 |
-|---|---|---|
-| worst setup slack (ns) | +0.003 | +0.763 |
-| worst hold slack (ns) | +0.369 | +0.115 |
-| detailed-route violations after five iterations (attempt E) | 0 | |
-| CPU to global route, then to a clean detailed route (min, attempt E) | 23.3, then about 90 | |
+| Figure (routed, `python3 -m rx.bench.flow`) | ss_100C_1v60 | ff_n40C_1v95 | Limit |
+|---|---|---|---|
+| worst setup slack (ns) | +0.049 | +0.769 | at least 0 |
+| worst hold slack (ns) | +0.311 | +0.114 | at least 0 |
+| derate, early and late (%) | 5 | 5 | at least 5 |
+| detailed-route violations | 0 | | 0 |
+| cells, area, utilisation | 11,578, 129,647 um2, 46 % | | |
 
-Attempt E, one step earlier, reached 0 detailed-route violations in five iterations and was
-stopped in its antenna repair. Attempt F has no detailed-route figure.
+Before it, seven attempts at the slow corner were stopped at or after global route and timed on
+global-routing parasitics: -14.14 ns on the first run, then -2.354, -1.420, -0.432, -0.293,
+-0.205 and +0.003 ns as the changes above went in (the open item flow_setup lists each).
+
+![routed logic](doc/logic_layout.png)
+
+The routed logic is 551.7 um square, drawn by `$PYTHON_EXE layout/plot.py --width 450` from that
+run's 6_final.gds.
 
 ### Ports of rx_digital
 
@@ -555,7 +561,7 @@ run, so its wall time reads long.
 150.2 CPU minutes is over the 120 that CI aims at. The planted faults added about 30 CPU minutes
 (the model bench at three corners under the CTLE fault, the sampler's 24 samples under the trim
 fault, the logic bench under the window fault), and the sampler bench's 10 ps step about 6 more.
-The flow is not in CI yet (see The logic), and would add about 115 CPU minutes as it stands.
+The flow is not in CI yet (see The logic), and would add about 127 CPU minutes as it stands.
 
 ### Release
 
@@ -563,6 +569,7 @@ The flow is not in CI yet (see The logic), and would add about 115 CPU minutes a
 logic's timing changes and the flow's attempts A to E. It ended in SIGNOFF FAIL (exit 1): spec
 19 of 23 rows met, the four flow rows failing with no flow bench, and the three planted faults
 caught (734 s). What blocks a release is the logic's routed timing: flow_setup, flow_hold,
-flow_derate and flow_route, none of which has a finished routed run. The design budgets that the
+flow_derate and flow_route. Since that run they are met in one routed run of the flow outside
+CI, but the flow is not yet a bench of CI, so signoff still finds no figure for them. The design budgets that the
 open items list (fll_drift, ring_midband, fine_reach, lane_cpu, bench_cpu and the crossed-corner
 rows) lie inside the specification's limits and block no row.
