@@ -243,8 +243,9 @@ kept as a test or a bench figure.
        time-out.
      - medium
      - The error count searches chunk by chunk and may stop at a limit.
-     - ``test_count_matches_link_count``, ``test_count_stops_at_its_limit`` and
-       ``test_run_errors_follow_link_simulate`` in ``tests/test_tolerance.py``, and the recorded
+     - ``test_error_count_searches_only_up_to_the_next_error`` in ``tests/test_link.py``
+       (samples read, which a whole-stream search exceeds tenfold), ``test_count_matches_link_count``
+       and ``test_count_stops_at_its_limit`` in ``tests/test_tolerance.py``, and the recorded
        ``make tolerance`` run.
    * - 22
      - A sampler with its trim polarity reversed runs calibration to code 0 or 63 and keeps 90

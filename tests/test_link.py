@@ -193,3 +193,26 @@ def test_offset_beyond_swing_fails():
 def test_link_rejects_wrong_offsets():
     with pytest.raises(link.LinkError):
         link.simulate(rc_response(), 500.0, PHASES_PS, np.zeros(9), 2000, bit_count=5000)
+
+
+def test_error_count_searches_only_up_to_the_next_error(monkeypatch):
+    # One error every 100 bits: a search of the whole rest of the stream after each error would read
+    # about errors x bits / 2 samples, a chunked one about bits + errors x chunk
+    rng = np.random.default_rng(5)
+    sent = rng.integers(0, 2, 20_000).astype(np.int8)
+    recovered = sent.copy()
+    recovered[200::100] ^= 1
+    read = []
+    original = link.np.flatnonzero
+
+    def counting(values):
+        read.append(np.size(values))
+        return original(values)
+
+    monkeypatch.setattr(link.np, "flatnonzero", counting)
+    errors, _, _, complete = link.count_errors_until(recovered, sent, 0, skip=0, chunk=64)
+    assert errors == 198 and complete
+    assert sum(read) < 2 * sent.size
+    read.clear()
+    link.count_errors_until(recovered, sent, 0, skip=0, chunk=sent.size)
+    assert sum(read) > 20 * sent.size
