@@ -11,35 +11,53 @@ ROOT = Path(__file__).resolve().parent.parent
 #   base = 168, 210, 260, 323 units and step = 10, 12, 15, 19 units, so I_B runs 37.3 to 84.4 uA
 #   (2.26:1, 96.5 uA with fine 511) with every band step at most 6.1 % of current (5.5 % of
 #   frequency where the ring is most linear, ff at the lowest codes).
-#   Product terms (band[0] with band[2], ...) are series source switches.
+#   Product terms (band[0] with band[2], ...) are series switches.
 # - Fine: proportional to I_B. The pfet diode pb (28 units) copies I_B to the output and I_B/14 to
 #   the fine reference nf (32 nfet units), so a fine unit carries I_B/448. The fine units sum into the
 #   pfet diode pf (8 units), one unit of which adds 1/8 of that to the output: the LSB is I_B/3584,
-#   279 ppm of current (fine 511 adds 14.3 %). fine[4:0] are binary (1 to 16 units); fine[8:5] are unary, 15 segments of
-#   32 units, decoded by series-parallel source switches (rows fine[8:7], columns fine[6:5]), so a
-#   carry of fine[4:0] changes 63 units at most and the upper carries are single segments.
-# - Every switch is an nfet at the source of its units with its gate at a full-swing code bit, so
-#   it never limits the unit current. Switches scale with the units they carry (W=1.2 L=0.18 a
-#   unit; at L=0.15 the kit's ff model at -40 C sent every operating point of the sweep into gmin
-#   stepping, 40 times slower).
+#   279 ppm of current (fine 511 adds 14.3 %). fine[4:0] are binary (1 to 16 units); fine[8:5] are
+#   unary, 15 segments of 32 units decoded by series-parallel switches (rows fine[8:7], columns
+#   fine[6:5]), so a carry of fine[4:0] changes 63 units at most and the upper carries are single
+#   segments.
+# - Steering: every unit conducts all the time through a cascode. At the cascode's drain an nfet
+#   network gated by the code bits sends the current to the summing diode (pb or pf) while the unit is
+#   on, and a pfet network gated by the same bits sends it to vdd while it is off. A code change then
+#   moves no gate or source node that a unit hangs on. Only the small cascode drain swings, between
+#   the summing level and vdd, so the cascodes are narrow.
+# - The switches are low-threshold devices: an nfet turns on about 0.4 V above the summing level
+#   (near 0.7 V) and a pfet turns off about 0.5 V under vdd, so during an edge both paths conduct for
+#   a moment and the new path is made before the old one breaks. No inverter is needed, since the
+#   pfet network decodes the complement.
 # - Output: the nfet diode vbn (one ring starve nfet) takes I_B + I_F, and a mirror of it loads the
 #   pfet diode vbp (one ring starve pfet).
 
-NFET = "sky130_fd_pr/nfet_01v8.sym"
-PFET = "sky130_fd_pr/pfet_01v8.sym"
+SYMBOLS = {"n": "nfet_01v8", "p": "pfet_01v8", "nl": "nfet_01v8_lvt", "pl": "pfet_01v8_lvt"}
+MIM = "sky130_fd_pr/cap_mim_m3_1.sym"
 
 # UNITS
 BAND_UNIT = (0.5, 4.0)       # W, L of the band ladder unit and of the diode nr
 FINE_UNIT = (0.42, 16.0)     # W, L of a fine unit and of the reference nf
-SWITCH = (1.2, 0.18)         # W, L of a switch, one a unit it carries (L=0.15 stalls the sweep at -40 C)
+CASCODE_L = 0.5
+MIRROR = (2, 0.5)            # W, L a unit of pb, pf and their dumps: short, so that pb and pf settle in about 1 ns
+COPY = (2.03, 0.5)           # W, L a unit of their copies, a little wider for the cascode's drop
+COPY_CASCODE = (2, 0.35)     # lvt pfet, its shortest
+VBN_CAPS = 20                # 16 pF on vbn, about 30 ns with the diode
+STEER_ON = (0.42, 0.18)      # W, L of a steering nfet (L=0.15 stalls operating points at ff, -40 C)
+STEER_OFF = (0.42, 0.35)     # W, L of a steering pfet, the lvt pfet's shortest
 NR_UNITS = 45
 BASE = [168, 210, 260, 323]
 STEP = [10, 12, 15, 19]
 PB_UNITS = 28
-NF_FEED = 2
-NF_UNITS = 32
-PF_UNITS = 8
+NF_FEED = 8
+NF_UNITS = 128
+PF_UNITS = 32
+PF_COPY = 4
 SEGMENT = 32
+
+
+def cascode_width(units, unit_ua):
+    """A cascode about 0.1 V over threshold at its current, no narrower than the kit allows."""
+    return max(0.42, round(units * unit_ua * 0.25, 2))
 
 
 def band_terms():
@@ -56,91 +74,123 @@ def band_terms():
 
 
 def band_units(band):
-    """Units of 125 nA in the band current at one band code, from the terms."""
+    """Units of 222 nA in the band current at one band code, from the terms."""
     bits = {f"band[{k}]": band >> k & 1 for k in range(4)}
     return sum(units for units, need in band_terms() if all(bits[b] for b in need))
 
 
-def segments():
-    """Each unary segment k = 4 r + c: its switch network as a list of parallel branches to a node.
+def segment_on(r, c, code):
+    """Segment (r, c) of the unary part at fine[8:5] = code: on when row > r, or row == r and column >= c."""
+    row, column = code >> 2, code & 3
+    return row > r or (row == r and column >= c)
 
-    rows r = fine[8:7], columns c = fine[6:5]. Segment (r, c) is on when row > r, or row == r and
-    column >= c. Row node pr{r} reaches vss when row >= r; a segment joins pr{r} through
-    [column >= c] in parallel with [row > r]."""
-    column = {1: [["fine[6]"], ["fine[5]"]], 2: [["fine[6]"]], 3: [["fine[6]", "fine[5]"]]}
-    row_at_least = {1: [["fine[8]"], ["fine[7]"]], 2: [["fine[8]"]], 3: [["fine[8]", "fine[7]"]]}
-    result = []
-    for r in range(4):
-        for c in range(4):
-            if r == 0 and c == 0:
-                continue
-            branches = [] if c == 0 else list(column[c])
-            if c and r < 3:
-                branches += row_at_least[r + 1]
-            result.append((r, c, branches))
-    return result
+
+SEGMENT_BITS = ["fine[5]", "fine[6]", "fine[7]", "fine[8]"]
+
+
+def segment_networks(r, c):
+    """(summing branches, dump branches) of segment (r, c): each branch a list of bits in series.
+
+    A summing branch conducts when all its bits are set, a dump branch when all its bits are clear.
+    Both are the prime implicants of the decode, so exactly one side conducts at every code."""
+    def minimal(value):
+        found = []
+        for size in range(0, 5):
+            for mask in range(16):
+                if bin(mask).count("1") != size or any(m & mask == m for m in found):
+                    continue
+                codes = [code for code in range(16)
+                         if all((code >> k & 1) == value for k in range(4) if mask >> k & 1)]
+                if all(segment_on(r, c, code) == bool(value) for code in codes):
+                    found.append(mask)
+        return [[SEGMENT_BITS[k] for k in range(3, -1, -1) if mask >> k & 1] for mask in found]
+    return minimal(1), minimal(0)
+
+
+def segments():
+    """(r, c) of the 15 unary segments, k = 4 r + c."""
+    return [(r, c) for r in range(4) for c in range(4) if (r, c) != (0, 0)]
 
 
 def devices():
-    """(name, kind, W, L, mult, drain, gate, source, body, note) of every device."""
+    """(name, kind, W, L, mult, drain, gate, source, body, note) of every device.
+
+    kind is n, p, nl or pl (low threshold) or c (a MIM capacitor: W and L its sides, drain and source
+    its plates, mult its count)."""
     rows = []
 
     def add(kind, size, mult, d, g, s, note=""):
         w, l = size
-        body = "vss" if kind == "n" else "vdd"
-        rows.append((f"M{len(rows) + 1}", kind, w, l, mult, d, g, s, body, note))
+        body = {"n": "vss", "nl": "vss", "p": "vdd", "pl": "vdd", "c": ""}[kind]
+        prefix = "C" if kind == "c" else "M"
+        rows.append((f"{prefix}{len(rows) + 1}", kind, w, l, mult, d, g, s, body, note))
 
-    add("p", (4, 0.5), 1, "nr", "iref", "vdd", "copies the bias unit, 10 uA")
-    add("n", BAND_UNIT, NR_UNITS, "nr", "nr", "vss", f"{NR_UNITS} units of {10000 / NR_UNITS:.0f} nA")
+    def branch(kind, size, bits, top, bottom, tag):
+        """Series switches, one a bit, from top to bottom, gated by the bits."""
+        for j, bit in enumerate(bits):
+            upper = top if j == 0 else f"{tag}_{j}"
+            lower = bottom if j + 1 == len(bits) else f"{tag}_{j + 1}"
+            add(kind, size, 1, upper if kind == "nl" else lower, bit, lower if kind == "nl" else upper)
+
+    def steer(node, on_branches, off_branches, summing, units, unit_ua, tag):
+        """nfet branches to the summing diode while on, pfet branches to its dump while off."""
+        for k, bits in enumerate(on_branches):
+            branch("nl", STEER_ON, bits, summing, node, f"{tag}s{k}")
+        for k, bits in enumerate(off_branches):
+            width = max(STEER_OFF[0], round(units * unit_ua * len(bits), 2))
+            branch("pl", (width, STEER_OFF[1]), bits, summing + "_dump", node, f"{tag}d{k}")
+
+    # REFERENCE
+    add("p", (4.35, 0.5), 1, "nr_top", "iref", "vdd", "copies the bias unit, 10 uA, a little wider for its cascode's drop")
+    add("pl", (8, 0.5), 1, "nr", "iref", "nr_top", "lvt cascode on the same gate holds M1's drain off vdd")
+    add("n", BAND_UNIT, NR_UNITS, "nr_low", "nr", "vss", f"{NR_UNITS} units of {10000 / NR_UNITS:.0f} nA")
+    add("n", (cascode_width(NR_UNITS, 0.222), CASCODE_L), 1, "nr", "vcas_band", "nr_low", "cascoded as the units are, so their drains match")
+    add("c", (20, 20), 2, "nr", "", "vss", "1.6 pF holds the band units' gates")
+    add("p", (4, 0.5), 1, "vcas_band", "iref", "vdd", "10 uA for the band cascode bias")
+    add("n", (1, 2), 1, "vcas_band", "vcas_band", "vss", "about 1 V, the band units' drains near 0.35 V")
+    add("c", (20, 20), 1, "vcas_band", "", "vss", "0.8 pF holds the cascode gates")
+    add("p", (4, 0.5), 1, "vcas_fine", "iref", "vdd", "10 uA for the fine cascode bias")
+    add("n", (0.42, 2), 1, "vcas_fine", "vcas_fine", "vss", "about 1.2 V: the fine units run 0.3 to 0.45 V over threshold")
+    add("c", (20, 20), 1, "vcas_fine", "", "vss")
     # BAND
     for index, (units, bits) in enumerate(band_terms()):
-        node = "pb" if not bits else f"bt{index}"
-        add("n", BAND_UNIT, units, "pb", "nr", node if bits else "vss",
+        unit, node = f"bu{index}", f"bc{index}"
+        add("n", BAND_UNIT, units, unit, "nr", "vss",
             f"band term {units} units" + (" when " + " and ".join(bits) if bits else ", always on"))
-        for j, bit in enumerate(bits):
-            below = f"bt{index}_{j + 1}" if j + 1 < len(bits) else "vss"
-            above = f"bt{index}" if j == 0 else f"bt{index}_{j}"
-            add("n", SWITCH, units, above, bit, below)
-    add("p", (4, 1), PB_UNITS, "pb", "pb", "vdd", f"band diode, {PB_UNITS} units")
-    add("p", (4, 1), PB_UNITS, "vbn", "pb", "vdd", "I_B to the output")
-    add("p", (4, 1), NF_FEED, "nf", "pb", "vdd", f"I_B/{PB_UNITS // NF_FEED} to the fine reference")
-    add("n", FINE_UNIT, NF_UNITS, "nf", "nf", "vss", f"fine reference, a unit carries I_B/{PB_UNITS // NF_FEED * NF_UNITS}")
+        add("n", (cascode_width(units, 0.222), CASCODE_L), 1, "pb" if not bits else node, "vcas_band", unit)
+        if bits:
+            steer(node, [bits], [[bit] for bit in bits], "pb", units, 0.222, f"b{index}")
+    add("p", MIRROR, PB_UNITS, "pb", "pb", "vdd", f"band diode, {PB_UNITS} units")
+    add("p", MIRROR, PB_UNITS, "pb_dump", "pb_dump", "vdd", "band dump, pb's size, so near pb's level")
+    add("p", COPY, PB_UNITS, "pb_copy", "pb", "vdd", "I_B to the output")
+    add("pl", COPY_CASCODE, PB_UNITS, "vbn", "pb", "pb_copy", "lvt cascode on pb keeps the copy's drain off vbn")
+    add("p", MIRROR, NF_FEED, "nf", "pb", "vdd", f"I_B/{PB_UNITS * NF_UNITS // NF_FEED // NF_UNITS} to the fine reference")
+    add("n", FINE_UNIT, NF_UNITS, "nf_low", "nf", "vss", f"fine reference, a unit carries I_B/{PB_UNITS // NF_FEED * NF_UNITS}")
+    add("n", (cascode_width(NF_UNITS, 0.15), CASCODE_L), 1, "nf", "vcas_fine", "nf_low")
     # FINE, BINARY
     for k in range(5):
         units = 1 << k
-        add("n", FINE_UNIT, units, "pf", "nf", f"fs{k}", f"fine[{k}], {units} units")
-        add("n", SWITCH, units, f"fs{k}", f"fine[{k}]", "vss")
+        add("n", FINE_UNIT, units, f"fu{k}", "nf", "vss", f"fine[{k}], {units} units")
+        add("n", (cascode_width(units, 0.15), CASCODE_L), 1, f"fc{k}", "vcas_fine", f"fu{k}")
+        steer(f"fc{k}", [[f"fine[{k}]"]], [[f"fine[{k}]"]], "pf", units, 0.15, f"f{k}")
     # FINE, UNARY
-    for r in range(1, 4):
-        bits = {1: [["fine[8]"], ["fine[7]"]], 2: [["fine[8]"]], 3: [["fine[8]", "fine[7]"]]}[r]
-        units = SEGMENT * 4
-        for branch_index, branch in enumerate(bits):
-            _chain(add, branch, f"pr{r}", "vss", units, f"r{r}b{branch_index}")
-    for r, c, branches in segments():
-        source = f"sg{r}{c}"
-        add("n", FINE_UNIT, SEGMENT, "pf", "nf", source, f"segment {4 * r + c}, 32 units")
-        target = "vss" if r == 0 else f"pr{r}"
-        if c == 0:
-            source = target
-            rows[-1] = rows[-1][:7] + (target,) + rows[-1][8:]
-            continue
-        for branch_index, branch in enumerate(branches):
-            _chain(add, branch, source, target, SEGMENT, f"s{r}{c}b{branch_index}")
-    add("p", (4, 1), PF_UNITS, "pf", "pf", "vdd", "fine sum, 8 units")
-    add("p", (4, 1), 1, "vbn", "pf", "vdd", "1/8 of the fine sum to the output")
+    for r, c in segments():
+        unit, node = f"su{r}{c}", f"sc{r}{c}"
+        add("n", FINE_UNIT, SEGMENT, unit, "nf", "vss", f"segment {4 * r + c}, {SEGMENT} units")
+        add("n", (cascode_width(SEGMENT, 0.15), CASCODE_L), 1, node, "vcas_fine", unit)
+        on, off = segment_networks(r, c)
+        steer(node, on, off, "pf", SEGMENT, 0.15, f"s{r}{c}")
+    add("p", MIRROR, PF_UNITS, "pf", "pf", "vdd", f"fine sum, {PF_UNITS} units")
+    add("p", MIRROR, PF_UNITS, "pf_dump", "pf_dump", "vdd", "fine dump, pf's size, so near pf's level")
+    add("p", COPY, PF_COPY, "pf_copy", "pf", "vdd", f"1/{PF_UNITS // PF_COPY} of the fine sum to the output")
+    add("pl", COPY_CASCODE, PF_COPY, "vbn", "pf", "pf_copy", "lvt cascode, as on the band copy")
+    add("c", (20, 20), VBN_CAPS, "vbn", "", "vss", "16 pF: pb and pf settle at different speeds after a band move")
     # OUTPUT
     add("n", (4, 0.35), 1, "vbn", "vbn", "vss", "one ring starve nfet; the control current")
-    add("n", (4, 0.35), 1, "vbp", "vbn", "vss")
+    add("n", (4.6, 0.35), 1, "vbp_copy", "vbn", "vss", "a little wider for its cascode's drop")
+    add("nl", (16, 0.35), 1, "vbp", "vbn", "vbp_copy", "lvt cascode on vbn keeps the copy's drain off vbp")
     add("p", (8, 0.35), 1, "vbp", "vbp", "vdd", "one ring starve pfet")
     return rows
-
-
-def _chain(add, bits, top, bottom, units, tag):
-    """Series switches, one a bit, from top to bottom."""
-    for j, bit in enumerate(bits):
-        upper = top if j == 0 else f"{tag}_{j}"
-        lower = bottom if j + 1 == len(bits) else f"{tag}_{j + 1}"
-        add("n", SWITCH, units, upper, bit, lower)
 
 
 def _control_device():
@@ -164,14 +214,21 @@ def schematic():
     pin = 0
     for index, (name, kind, w, l, mult, d, g, s, body, note) in enumerate(devices()):
         x, y = 400 * (index % 12), 300 * (index // 12)
-        sym, model = (NFET, "nfet_01v8") if kind == "n" else (PFET, "pfet_01v8")
-        top, bottom = (d, s) if kind == "n" else (s, d)
-        lines.append(f"C {{{sym}}} {x} {y} 0 0 {{name={name} L={l:g} W={w:g} nf=1 mult={mult}")
-        lines.append(ATTRS.format(model=model))
-        for px, py, flip, label in ((x - 20, y, 0, g), (x + 20, y - 30, 1, top), (x + 20, y + 30, 1, bottom),
-                                    (x + 20, y, 1, body)):
-            pin += 1
-            lines.append(f"C {{lab_pin.sym}} {px} {py} 0 {flip} {{name=l{pin} lab={label}}}")
+        if kind == "c":
+            lines.append(f"C {{{MIM}}} {x} {y} 0 0 {{name={name} model=cap_mim_m3_1 W={w:g} L={l:g} MF={mult} spiceprefix=X}}")
+            for py, label in ((y - 30, d), (y + 30, s)):
+                pin += 1
+                lines.append(f"C {{lab_pin.sym}} {x} {py} 0 0 {{name=l{pin} lab={label}}}")
+        else:
+            model = SYMBOLS[kind]
+            sym = f"sky130_fd_pr/{model}.sym"
+            top, bottom = (d, s) if kind.startswith("n") else (s, d)
+            lines.append(f"C {{{sym}}} {x} {y} 0 0 {{name={name} L={l:g} W={w:g} nf=1 mult={mult}")
+            lines.append(ATTRS.format(model=model))
+            for px, py, flip, label in ((x - 20, y, 0, g), (x + 20, y - 30, 1, top), (x + 20, y + 30, 1, bottom),
+                                        (x + 20, y, 1, body)):
+                pin += 1
+                lines.append(f"C {{lab_pin.sym}} {px} {py} 0 {flip} {{name=l{pin} lab={label}}}")
         if note:
             lines.append(f"T {{{note}}} {x + 60} {y - 20} 0 0 0.15 0.15 {{}}")
     ports = [("ipin", "band[3:0]"), ("ipin", "fine[8:0]"), ("ipin", "iref"), ("opin", "vbp"), ("opin", "vbn"),

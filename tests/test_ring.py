@@ -352,7 +352,10 @@ def test_curve_passes_the_short_sweep_and_options(monkeypatch, tmp_path):
 
 # SCHEMATIC
 def _on_units(devices, band, fine):
-    """Units of the band ladder and of the fine array that reach vss through on switches."""
+    """Units of the band ladder and of the fine array steered to their summing diode.
+
+    A unit's cascode drain must reach exactly one of the summing diode and its dump through the
+    switches that conduct at the code: nfets with their bit set, pfets with it clear."""
     level = {f"band[{k}]": band >> k & 1 for k in range(4)}
     level.update({f"fine[{k}]": fine >> k & 1 for k in range(9)})
     parent = {}
@@ -364,12 +367,21 @@ def _on_units(devices, band, fine):
         return node
 
     for name, kind, w, l, mult, d, g, s, body, note in devices:
-        if g in level and level[g]:
+        if g in level and level[g] == (kind.startswith("n")):
             parent[find(d)] = find(s)
-    ground = find("vss")
-    band_units = sum(m for _, _, _, _, m, d, g, s, _, _ in devices if d == "pb" and g == "nr" and find(s) == ground)
-    fine_units = sum(m for _, _, _, _, m, d, g, s, _, _ in devices if d == "pf" and g == "nf" and find(s) == ground)
-    return band_units, fine_units
+    cascode_drain = {s: d for _, kind, _, _, _, d, g, s, _, _ in devices if g.startswith("vcas")}
+    counts = {}
+    for summing, gate in (("pb", "nr"), ("pf", "nf")):
+        units = 0
+        for _, kind, _, _, mult, d, g, s, _, _ in devices:
+            if g != gate or s != "vss" or d in ("nr_low", "nf_low"):
+                continue
+            node = find(cascode_drain[d])
+            to_sum, to_dump = node == find(summing), node == find(summing + "_dump")
+            assert to_sum != to_dump, f"unit at {d} steered to both or neither at band {band} fine {fine}"
+            units += mult if to_sum else 0
+        counts[summing] = units
+    return counts["pb"], counts["pf"]
 
 
 def test_dac_switch_networks_decode_every_code():

@@ -14,11 +14,20 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.5 W=2 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l7 lab=iref}
+C {lab_pin.sym} 20 -30 0 1 {name=l7 lab=ref_mid}
 C {lab_pin.sym} -20 0 0 0 {name=l8 lab=iref}
 C {lab_pin.sym} 20 30 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l10 lab=vss}
 T {two units take the 20 uA, vref sets the DAC reference only} 110 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=M12 L=0.5 W=16 nf=1 mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -230 0 1 {name=l43 lab=iref}
+C {lab_pin.sym} -20 -200 0 0 {name=l44 lab=iref}
+C {lab_pin.sym} 20 -170 0 1 {name=l45 lab=ref_mid}
+C {lab_pin.sym} 20 -200 0 1 {name=l46 lab=vss}
+T {lvt cascode of M1, wide so that M1 keeps the drain voltage M4 has under M13} 110 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=M2 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -45,11 +54,20 @@ C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=M4 L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 70 0 1 {name=l21 lab=vbp_dac}
+C {lab_pin.sym} 720 70 0 1 {name=l21 lab=dac_mid}
 C {lab_pin.sym} 680 100 0 0 {name=l22 lab=vref}
 C {lab_pin.sym} 720 130 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 720 100 0 1 {name=l24 lab=vss}
-T {unit, 10 uA} 810 80 0 0 0.2 0.2 {}
+T {unit, 10 uA, its drain held by M13 instead of following vdd} 810 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 100 0 0 {name=M13 L=0.5 W=16 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1320 70 0 1 {name=l47 lab=vbp_dac}
+C {lab_pin.sym} 1280 100 0 0 {name=l48 lab=vref}
+C {lab_pin.sym} 1320 130 0 1 {name=l49 lab=dac_mid}
+C {lab_pin.sym} 1320 100 0 1 {name=l50 lab=vss}
+T {lvt cascode of M4 on its own gate holds M4 at 0.21 to 0.24 V, so the DAC reference moves 7 ppm/mV with vdd, not 118} 1410 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -100 0 0 {name=M5 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
