@@ -124,3 +124,195 @@ def test_phase_offsets_need_edges():
     outputs[2] = np.zeros_like(time)
     with pytest.raises(clock.MeasurementError):
         clock.rising_offsets(time, outputs, 0.9, 5e-9)
+
+
+# CODE STEP EXCURSION
+RING_HZ = 500e6
+RING_PERIOD = 1 / RING_HZ
+WINDOW = 10e-9
+
+
+def ring_edges(*stretches):
+    """Rising edges from (cycles, period) stretches, the first edge at 0."""
+    periods = np.concatenate([np.full(cycles, period) for cycles, period in stretches])
+    return np.concatenate(([0.0], np.cumsum(periods)))
+
+
+def glitch_edges(*glitches, cycles=300):
+    """Edges at 500 MHz with each (first cycle, cycles, period step) glitch applied."""
+    periods = np.full(cycles, RING_PERIOD)
+    for first, count, step in glitches:
+        periods[first:first + count] *= 1 + step
+    return np.concatenate(([0.0], np.cumsum(periods)))
+
+
+@pytest.mark.parametrize("step", [2000e-6, -2000e-6])
+@pytest.mark.parametrize("lag_cycles", [0, 2, 5, 12])
+def test_code_step_read_from_the_code_change(step, lag_cycles):
+    # The ring keeps its old frequency for lag_cycles after the code changes
+    new_hz = RING_HZ * (1 + step)
+    edges = ring_edges((20 + lag_cycles, RING_PERIOD), (300, 1 / new_hz))
+    t_change = 20 * RING_PERIOD
+    old_share = min(lag_cycles * RING_PERIOD, WINDOW) / WINDOW
+    worst, start = clock.excursion_ppm(edges, t_change, new_hz)
+    assert worst == pytest.approx(old_share * abs(1 - RING_HZ / new_hz) * 1e6, rel=1e-6, abs=1e-6)
+    if 0 < lag_cycles <= 5:
+        assert start == pytest.approx(t_change, abs=1e-15)
+
+
+def test_code_step_lagging_a_whole_window():
+    new_hz = RING_HZ * (1 + 2000e-6)
+    edges = ring_edges((40, RING_PERIOD), (300, 1 / new_hz))
+    worst, start = clock.excursion_ppm(edges, 20 * RING_PERIOD, new_hz)
+    assert worst == pytest.approx(1996.008, rel=1e-6)
+    assert 20 * RING_PERIOD - 1e-15 <= start <= 40 * RING_PERIOD - WINDOW + 1e-15
+
+
+@pytest.mark.parametrize("step", [2000e-6, -2000e-6])
+def test_code_step_inside_a_period(step):
+    # An instant step half way through a period reads only the straddling period, whose
+    # linear phase puts the code change at (T0 / 2) / P of a cycle instead of a half.
+    new_hz = RING_HZ * (1 + step)
+    straddle = RING_PERIOD / 2 + 0.5 / new_hz
+    edges = ring_edges((20, RING_PERIOD), (1, straddle), (300, 1 / new_hz))
+    t_change = 20.5 * RING_PERIOD
+    read = (RING_PERIOD / 2) / straddle
+    expected = abs(0.5 - read) / (WINDOW * new_hz) * 1e6
+    worst, start = clock.excursion_ppm(edges, t_change, new_hz)
+    assert expected == pytest.approx(abs(step) / 4 / (WINDOW * new_hz) * 1e6, rel=0.01)
+    assert worst == pytest.approx(expected, rel=1e-6)
+    assert start == pytest.approx(t_change, abs=1e-15)
+
+
+@pytest.mark.parametrize("step", [0.04, -0.04])
+def test_glitch_of_either_sign(step):
+    # Three periods 4 % off lose or gain 0.12 of a cycle in the five cycles of a window
+    edges = glitch_edges((60, 3, step))
+    worst, start = clock.excursion_ppm(edges, edges[20], RING_HZ)
+    assert worst == pytest.approx(24000, rel=1e-6)
+    assert edges[63] - WINDOW - 1e-15 <= start <= edges[60] + 1e-15
+
+
+@pytest.mark.parametrize("larger_first", [True, False])
+def test_worst_of_two_glitches(larger_first):
+    large, small = (0.04, -0.02) if larger_first else (-0.02, 0.04)
+    edges = glitch_edges((60, 3, large), (150, 3, small))
+    worst, start = clock.excursion_ppm(edges, edges[20], RING_HZ)
+    assert worst == pytest.approx(24000, rel=1e-6)
+    at = 60 if larger_first else 150
+    assert edges[at + 3] - WINDOW - 1e-15 <= start <= edges[at] + 1e-15
+
+
+@pytest.mark.parametrize("seed", [2, 8])
+def test_jittered_ring_against_a_dense_sweep(seed):
+    # Seed 2 peaks with a window end on an edge and seed 8 with a window start on one, so
+    # dropping either set of candidate starts loses several hundred ppm.
+    rng = np.random.default_rng(seed)
+    edges = np.concatenate(([0.0], np.cumsum(RING_PERIOD * (1 + 0.03 * rng.uniform(-1, 1, 120)))))
+    t_change = edges[10] + 0.7e-9
+    worst, start = clock.excursion_ppm(edges, t_change, RING_HZ, span=150e-9)
+    starts = np.linspace(t_change, t_change + 150e-9 - WINDOW, 2_000_001)
+    count = np.arange(edges.size, dtype=float)
+    advance = np.interp(starts + WINDOW, edges, count) - np.interp(starts, edges, count)
+    sweep = np.abs(advance / (WINDOW * RING_HZ) - 1) * 1e6
+    assert sweep.max() - 1e-6 <= worst <= sweep.max() + 2
+    assert start == pytest.approx(starts[sweep.argmax()], abs=1e-12)
+
+
+@pytest.mark.parametrize("settled_hz, expected", [(1e9, 500000), (250e6, 1000000)])
+def test_wrong_settled_frequency(settled_hz, expected):
+    edges = glitch_edges()
+    assert clock.excursion_ppm(edges, edges[20], settled_hz)[0] == pytest.approx(expected, rel=1e-9)
+
+
+def test_glitch_before_the_code_change_ignored():
+    edges = glitch_edges((17, 3, 0.04))
+    assert clock.excursion_ppm(edges, edges[20], RING_HZ)[0] < 1e-3
+    assert clock.excursion_ppm(edges, edges[17], RING_HZ)[0] == pytest.approx(24000, rel=1e-6)
+
+
+def test_glitch_after_the_span_ignored():
+    # Default span of 500 ns from edge 20 ends on edge 270
+    edges = glitch_edges((270, 3, 0.04), cycles=400)
+    assert clock.excursion_ppm(edges, edges[20], RING_HZ)[0] < 1e-3
+    edges = glitch_edges((264, 3, 0.04), cycles=400)
+    assert clock.excursion_ppm(edges, edges[20], RING_HZ)[0] == pytest.approx(24000, rel=1e-6)
+
+
+def test_short_record_runs_to_the_last_edge():
+    edges = glitch_edges((50, 3, 0.04), cycles=60)
+    worst, start = clock.excursion_ppm(edges, edges[20], RING_HZ)
+    assert worst == pytest.approx(24000, rel=1e-6)
+    assert start <= edges[-1] - WINDOW + 1e-15
+
+
+def garbled(case):
+    edges = glitch_edges(cycles=100)
+    settled_hz = RING_HZ
+    if case == "nan":
+        edges[40] = np.nan
+    elif case == "inf":
+        edges[40] = np.inf
+    elif case == "decreasing":
+        edges[[40, 41]] = edges[[41, 40]]
+    elif case == "one edge":
+        edges = edges[:1]
+    elif case == "ends after change":
+        edges = edges[:25]
+    elif case == "starts after change":
+        edges = edges[21:]
+    elif case == "settled zero":
+        settled_hz = 0.0
+    elif case == "settled negative":
+        settled_hz = -RING_HZ
+    elif case == "settled nan":
+        settled_hz = np.nan
+    return edges, 40e-9, settled_hz
+
+
+@pytest.mark.parametrize("case", ["nan", "inf", "decreasing", "one edge", "ends after change",
+                                  "starts after change", "settled zero", "settled negative",
+                                  "settled nan"])
+def test_garbled_edges_fail(case):
+    with pytest.raises(clock.MeasurementError):
+        clock.excursion_ppm(*garbled(case))
+
+
+@pytest.mark.parametrize("window, span", [(0.0, 500e-9), (-10e-9, 500e-9), (10e-9, 0.0),
+                                          (10e-9, -500e-9), (10e-9, 5e-9)])
+def test_bad_window_or_span_fails(window, span):
+    edges = glitch_edges()
+    with pytest.raises(clock.MeasurementError):
+        clock.excursion_ppm(edges, edges[20], RING_HZ, window=window, span=span)
+
+
+# PHASE DRIFT
+@pytest.mark.parametrize("step", [1000e-6, -1000e-6])
+def test_phase_drift_of_a_held_step(step):
+    fast = RING_PERIOD / (1 + step)
+    cycles = round(200e-9 / fast)
+    edges = ring_edges((20, RING_PERIOD), (cycles, fast), (50, RING_PERIOD))
+    drift = clock.phase_error_s(edges, edges[20], RING_HZ)
+    assert drift == pytest.approx(200e-12, rel=0.02)
+    assert drift == pytest.approx(cycles * abs(fast - RING_PERIOD), rel=1e-6)
+
+
+def test_phase_drift_reference_is_the_edge_before_the_change():
+    edges = ring_edges((20, RING_PERIOD), (100, RING_PERIOD * 1.001))
+    assert clock.phase_error_s(edges, edges[20] + 0.5 * RING_PERIOD, RING_HZ) == pytest.approx(
+        100 * RING_PERIOD * 0.001, rel=1e-6)
+    assert clock.phase_error_s(edges, edges[21], RING_HZ) == pytest.approx(
+        99 * RING_PERIOD * 0.001, rel=1e-6)
+
+
+@pytest.mark.parametrize("case", ["nan", "inf", "decreasing", "one edge", "starts after change",
+                                  "settled zero", "settled negative", "settled nan"])
+def test_phase_drift_of_garbled_edges_fails(case):
+    with pytest.raises(clock.MeasurementError):
+        clock.phase_error_s(*garbled(case))
+
+
+def test_phase_drift_needs_an_edge_after_the_change():
+    edges = glitch_edges(cycles=100)
+    with pytest.raises(clock.MeasurementError):
+        clock.phase_error_s(edges[:21], edges[20], RING_HZ)

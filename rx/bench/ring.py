@@ -150,6 +150,13 @@ def run(deck_text, folder, name):
 
 
 # DAC OPERATING POINTS
+# Every deck of this bench that holds ring_dac lowers gmin from 1 pS to 1 fS. The inner node of a
+# switch chain with both ends off is held only by leakage, and at 1 pS to the bulk the operating
+# point left such nodes where the transient then pulled them, so a transient at ff started 1,400
+# ppm off and drifted back over 100 ns. At 1 fS the off devices' own leakage sets them, near their
+# neighbours, as in silicon. A shunt of 10 Gohm to ground did the same for the operating point but
+# held the nodes at 0 V, which a code change then charged from pf.
+DAC_OPTIONS = ".option gmin=1e-15"
 def gray(index):
     return index ^ (index >> 1)
 
@@ -188,7 +195,7 @@ def dac_deck(band_low, band_count, corner=None, vdd=None, temp=None, seed=None, 
     lines = [f"* ring_dac operating points, bands {band_low} to {band_low + band_count - 1}",
              header(corner, temp, seed), cells, f".param vsup={_vdd(corner, vdd)}",
              "vdd vdd 0 {vsup}", "vcode code 0 0.5", bias_text(cells), *sources,
-             f"xdac {ports} vbp_dac vbp vbn vdd 0 ring_dac",
+             f"xdac {ports} vbp_dac vbp vbn vdd 0 ring_dac", DAC_OPTIONS,
              ".control", f"save {CONTROL_SAVE}", f"dc vcode 0.5 {points - 0.5} 1",
              "set wr_singlescale", f"wrdata current.txt {CONTROL_SAVE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -298,6 +305,7 @@ def deck(band, fine, corner=None, t_stop=T_STOP, step=T_STEP, vdd=None, temp=Non
              ring_wires_text(),
              f"xring_wires {phases} 0 ring_wires"]
     lines += clock_loads()
+    lines.append(DAC_OPTIONS)
     if options:
         lines.append(options)
     outputs = " ".join(f"v(c{k})" for k in range(PHASES))
@@ -454,6 +462,128 @@ def phase_spacing(folder, band, fine, corner=None):
     return low * 1e12, high * 1e12
 
 
+# CODE STEPS
+# The code changes once the ring has settled, through real edges, every bit at once as from one
+# register. The ring runs with its clock-buffer loads for T_OBSERVE after the change; the DAC alone
+# carries the change on to the end of the 500 ns that the row reads.
+T_CODE = 16e-9
+T_OBSERVE = 30e-9
+T_TAIL = 500e-9
+CODE_EDGE = 100e-12
+EXCURSION_WINDOW = 10e-9
+STEP_OPTIONS = ".option klu"
+
+
+def step_codes(band):
+    """(name, old code, new code) of the changes the loop makes near band: a fine step at each kind of
+    segment boundary, and a band move from the fine rail of the band below to the code of equal current."""
+    from rx.model import fll
+    below = max(band - 1, 0)
+    above = below + 1
+    return [("fine_31", (band, 31), (band, 32)),
+            ("fine_223", (band, 223), (band, 224)),
+            ("fine_255", (band, 255), (band, 256)),
+            ("band_up", (below, FINES - 1), (above, fll.moved_fine(below, FINES - 1, True)))]
+
+
+def code_schedule(old, new, t_change=T_CODE, edge=CODE_EDGE):
+    """PWL sources for the thirteen code bits, in the DAC's port order, named cb0 ... cb12."""
+    lines, nodes = [], []
+    for k, (before, after) in enumerate(zip(_codes(*old).split(), _codes(*new).split())):
+        low, high = ("{vsup}" if before == "vdd" else "0"), ("{vsup}" if after == "vdd" else "0")
+        nodes.append(f"cb{k}")
+        lines.append(f"vcb{k} cb{k} 0 pwl(0 {low} {t_change:.6g} {low} {t_change + edge:.6g} {high})")
+    return lines, " ".join(nodes)
+
+
+def step_deck(old, new, corner=None, t_stop=T_CODE + T_OBSERVE, step=T_STEP, options=STEP_OPTIONS):
+    """The ring bench's deck with its code changing from old to new at T_CODE."""
+    text = deck(old[0], old[1], corner, t_stop=t_stop, step=step, options=options)
+    sources, nodes = code_schedule(old, new)
+    line = f"xdac {_codes(*old)} vbp_dac vbp vbn vdd 0 ring_dac"
+    if line not in text:
+        raise spice.SimulationError("ring deck has no DAC line to drive")
+    text = text.replace(line, "\n".join(sources) + f"\nxdac {nodes} vbp_dac vbp vbn vdd 0 ring_dac")
+    return text
+
+
+def tail_deck(old, new, corner=None, t_stop=T_CODE + T_TAIL):
+    """Bias and DAC through the same change, the ring held stopped as the DAC's load."""
+    cells = _cells("ring", "ring_dac")
+    phases = " ".join(f"p{k}" for k in range(PHASES - 1, -1, -1))
+    sources, nodes = code_schedule(old, new)
+    lines = [f"* DAC tail {old} to {new}", header(corner), cells, f".param vsup={_vdd(corner)}",
+             "vdd vdd 0 {vsup}", "ven en 0 0", bias_text(cells), *sources,
+             f"xdac {nodes} vbp_dac vbp vbn vdd 0 ring_dac", f"xring vbp vbn en {phases} vdd 0 ring",
+             DAC_OPTIONS, STEP_OPTIONS, ".control", f"save {CONTROL_SAVE}", "set wr_singlescale",
+             f"tran 0.1n {t_stop:.6g} 0 1n", f"wrdata tail.txt {CONTROL_SAVE}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def windowed_ppm(time, value, t_start, t_stop, settled, window=EXCURSION_WINDOW):
+    """Largest |mean of value over any window inside [t_start, t_stop] / settled - 1| in ppm."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if (time.ndim != 1 or time.shape != value.shape or time.size < 2 or not np.all(np.isfinite(time))
+            or np.any(np.diff(time) <= 0)):
+        raise MeasurementError("waveform must be one increasing time axis and one value a point")
+    if not np.all(np.isfinite(value)) or not (np.isfinite(settled) and settled > 0):
+        raise MeasurementError("waveform or settled value not finite and positive")
+    if t_start < time[0] or t_stop > time[-1] + 1e-15 or t_stop - t_start < window:
+        raise MeasurementError(f"waveform does not cover {t_start * 1e9:.1f} to {t_stop * 1e9:.1f} ns")
+    area = np.concatenate([[0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)])
+    starts = np.linspace(t_start, t_stop - window, max(2, int(round((t_stop - window - t_start) / 0.1e-9)) + 1))
+    means = (np.interp(starts + window, time, area) - np.interp(starts, time, area)) / window
+    return float(np.abs(means / settled - 1).max() * 1e6)
+
+
+def log_slope(current, curve_current, curve_mhz):
+    """d ln f / d ln I of the current-to-frequency curve at current."""
+    low, high = log_interp([current / 1.01, current * 1.01], curve_current, curve_mhz)
+    return float(np.log(high / low) / np.log(1.01 ** 2))
+
+
+def code_step(folder, name, old, new, curve_current, curve_mhz, corner=None):
+    """Excursion of one code change in ppm: the ring's own edges over T_OBSERVE, then the DAC's
+    control current over the rest of T_TAIL turned into frequency by the curve's local slope.
+
+    The new code's settled frequency is the old one, read from the ring before the change, times
+    the curve's ratio between the two codes' settled control currents."""
+    folder = Path(folder) / f"step_{corner or 'signoff'}_{name}"
+    spice.run(step_deck(old, new, corner), folder / "ring", "step")
+    spice.run(tail_deck(old, new, corner), folder / "tail", "tail")
+    time_s, plus, minus, _, _, _ = read_wave(folder / "ring" / "wave.txt")
+    edges = clock.rising(time_s, plus - minus, 0.0)
+    before = edges[(edges >= T_SETTLE) & (edges <= T_CODE)]
+    if len(before) < 3:
+        raise MeasurementError(f"{name}: only {len(before)} ring edges before the code change")
+    f_old = (len(before) - 1) / (before[-1] - before[0])
+    tail_time, (tail_current,) = spice.read_table(folder / "tail" / "tail.txt", 1)
+    i_old = float(np.interp(T_CODE - 1e-9, tail_time, tail_current))
+    i_new = float(tail_current[-1])
+    if i_old <= 0 or i_new <= 0:
+        raise MeasurementError(f"{name}: control current not positive")
+    f_new = f_old * float(log_interp(i_new, curve_current, curve_mhz) / log_interp(i_old, curve_current, curve_mhz))
+    ring_ppm, _ = clock.excursion_ppm(edges, T_CODE, f_new, EXCURSION_WINDOW, T_TAIL)
+    slope = log_slope(i_new, curve_current, curve_mhz)
+    t_end = T_CODE + T_TAIL
+    tail_ppm = slope * windowed_ppm(tail_time, tail_current, T_CODE + T_OBSERVE - EXCURSION_WINDOW, t_end, i_new)
+    early_ppm = slope * windowed_ppm(tail_time, tail_current, T_CODE, T_CODE + T_OBSERVE, i_new)
+    settle_ppm = slope * windowed_ppm(tail_time, tail_current, t_end - EXCURSION_WINDOW, t_end, i_new)
+    phase_ps = clock.phase_error_s(edges, T_CODE, f_new) * 1e12
+    return {"excursion_ppm": max(ring_ppm, tail_ppm), "ring_ppm": ring_ppm, "tail_ppm": tail_ppm,
+            "dac_early_ppm": early_ppm, "end_ppm": settle_ppm, "phase_ps": phase_ps,
+            "nominal_ppm": (f_new / f_old - 1) * 1e6}
+
+
+def code_steps(folder, band, curve_current, curve_mhz, corner=None, workers=3):
+    """Every change of step_codes near band: its figures by name."""
+    steps = step_codes(band)
+    with ThreadPoolExecutor(workers) as pool:
+        jobs = [pool.submit(code_step, folder, name, old, new, curve_current, curve_mhz, corner)
+                for name, old, new in steps]
+        return {name: job.result() for (name, _, _), job in zip(steps, jobs)}
+
+
 # CHARACTERISATION
 def _cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -465,7 +595,7 @@ def characterise(folder, corner=None, seeds=MISMATCH_SEEDS, workers=3):
     folder = Path(folder)
     start = _cpu_seconds()
     with ThreadPoolExecutor(workers) as pool:
-        table_job = pool.submit(dac_currents, folder, corner)
+        table_job = pool.submit(dac_currents, folder, corner, short=True)
         curve_jobs = [pool.submit(_frequency, (folder, b, f, corner, None, None)) for b, f in CURVE_CODES]
         currents = table_job.result()
         mhz = np.array([job.result() for job in curve_jobs])
@@ -480,24 +610,39 @@ def characterise(folder, corner=None, seeds=MISMATCH_SEEDS, workers=3):
     low_band, count = min(covering), max(covering) - min(covering) + 1
 
     def sample(seed):
-        return dac_currents(folder, corner, seed=seed, bands=(low_band, count))
+        return dac_currents(folder, corner, seed=seed, bands=(low_band, count), short=True)
 
+    from rx.bench import supply
+    supplies = supply.supplies(corner)
     with ThreadPoolExecutor(workers) as pool:
         spacing_job = pool.submit(simulate, folder, band, fine, corner, t_stop=T_SPACING_STOP)
+        supply_jobs = [pool.submit(code_frequency, folder, band, fine, corner, vdd, None) for vdd in supplies]
+        step_jobs = {name: pool.submit(code_step, folder, name, old, new, curve_current, mhz, corner)
+                     for name, old, new in step_codes(band)}
         samples = list(pool.map(sample, seeds))
         time_s, plus, minus, outputs, ring_current, buffer_current = spacing_job.result()
+        supply_mhz = [job.result() for job in supply_jobs]
+        steps = {name: job.result() for name, job in step_jobs.items()}
+    slope = supply.ppm_per_mv(supply_mhz[0], supply_mhz[1], (supplies[1] - supplies[0]) * 1e3)
+    print(f"# supply: {supply_mhz[0]:.4f} MHz at {supplies[0]:g} V, {supply_mhz[1]:.4f} MHz at {supplies[1]:g} V, "
+          f"{slope:+.1f} ppm/mV")
+    for name, old, new in step_codes(band):
+        step = steps[name]
+        print(f"# step {name}: band {old[0]} fine {old[1]} to band {new[0]} fine {new[1]}, nominal "
+              f"{step['nominal_ppm']:+.0f} ppm, ring over {T_OBSERVE * 1e9:g} ns {step['ring_ppm']:.0f} ppm, "
+              f"DAC current to {T_TAIL * 1e9:g} ns {step['tail_ppm']:.0f} ppm, last 10 ns {step['end_ppm']:.0f} ppm")
     low, high = clock.spacing(time_s, outputs, _vdd(corner) / 2, clock.late_start(time_s, plus, minus))
     worst = fine_step_ppm(table)
     sample_reversals = 0
     for currents_sample in samples:
         worst = max(worst, fine_step_ppm(log_interp(currents_sample, curve_current, mhz)))
         sample_reversals += reversals(currents_sample)
-    steps = fine_steps_ppm(table)
+    fine_steps = fine_steps_ppm(table)
     figures = {
         "tune_low_mhz": table.min(), "tune_high_mhz": table.max(),
         "tune_gap_ppm": tune_gap_ppm(table),
         "fine_step_ppm": worst, "fine_step_nominal_ppm": fine_step_ppm(table),
-        "fine_step_mean_ppm": steps.mean(),
+        "fine_step_mean_ppm": fine_steps.mean(),
         "fine_step_samples": len(seeds),
         "fine_step_seed_first": min(seeds) if seeds else 0, "fine_step_seed_last": max(seeds) if seeds else 0,
         "fine_step_band_low": low_band, "fine_step_band_high": low_band + count - 1,
@@ -511,10 +656,14 @@ def characterise(folder, corner=None, seeds=MISMATCH_SEEDS, workers=3):
         "ring_dac_current_ua": average_current(time_s, ring_current, T_SETTLE) * 1e6,
         "clkbuf_current_ua": average_current(time_s, buffer_current, T_SETTLE) * 1e6 / (2 * PHASES),
         "dac_current_min_ua": currents.min() * 1e6, "dac_current_max_ua": currents.max() * 1e6,
+        "supply_ppm_per_mv": abs(slope),
+        "step_excursion_ppm": max(step["excursion_ppm"] for step in steps.values()),
+        **{f"step_{name}_ppm": step["excursion_ppm"] for name, step in steps.items()},
+        "step_phase_ps": max(step["phase_ps"] for step in steps.values()),
         "cpu_seconds": _cpu_seconds() - start,
     }
     print(f"# mismatch samples of ring_dac: seeds {', '.join(map(str, seeds))}, "
-          f"bands {low_band} to {low_band + count - 1}, every fine code")
+          f"bands {low_band} to {low_band + count - 1}, short sweeps filled by segment shape")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
     return figures

@@ -83,3 +83,56 @@ def rising_offsets(time, outputs, level, t_start):
         else:
             return np.array(offsets)
     raise MeasurementError("no full cycle of clock edges")
+
+
+# CODE STEP
+def checked_edges(edges, t_change, settled_hz):
+    """Ring edges as an array, with garbled edges or a bad settled frequency raised."""
+    try:
+        edges = np.asarray(edges, dtype=float)
+        t_change = float(t_change)
+        settled_hz = float(settled_hz)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"edges or frequency not numbers: {error}") from error
+    if edges.ndim != 1 or edges.size < 2:
+        raise MeasurementError("fewer than two ring edges")
+    if not np.all(np.isfinite(edges)) or not np.isfinite(t_change):
+        raise MeasurementError("ring edges or code change time not finite")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasurementError("ring edges not strictly increasing")
+    if not (np.isfinite(settled_hz) and settled_hz > 0):
+        raise MeasurementError(f"settled frequency {settled_hz} Hz not positive")
+    return edges, t_change, settled_hz
+
+
+def excursion_ppm(edges, t_change, settled_hz, window=10e-9, span=500e-9):
+    """(worst, start): the largest |f_window / settled_hz - 1| in ppm over every window of length
+    `window` that starts at or after t_change and ends by t_change + span or the last edge,
+    and the start time of that window."""
+    edges, t_change, settled_hz = checked_edges(edges, t_change, settled_hz)
+    window, span = float(window), float(span)
+    if not (np.isfinite(window) and window > 0 and np.isfinite(span) and span > 0):
+        raise MeasurementError("window and span must be positive")
+    last_start = min(t_change + span, edges[-1]) - window
+    if edges[0] > t_change or last_start < t_change:
+        raise MeasurementError("no whole window of ring edges after the code change")
+    # Phase is piecewise linear, so the window average peaks with one end on an edge
+    starts = np.concatenate(([t_change, last_start], edges, edges - window))
+    starts = np.unique(starts[(starts >= t_change) & (starts <= last_start)])
+    count = np.arange(edges.size, dtype=float)
+    advance = np.interp(starts + window, edges, count) - np.interp(starts, edges, count)
+    departure = np.abs(advance / (window * settled_hz) - 1) * 1e6
+    worst = int(np.argmax(departure))
+    return float(departure[worst]), float(starts[worst])
+
+
+def phase_error_s(edges, t_change, settled_hz):
+    """Largest |time error| of the edges after t_change against an ideal clock at settled_hz
+    that keeps the last edge at or before t_change."""
+    edges, t_change, settled_hz = checked_edges(edges, t_change, settled_hz)
+    reference = np.searchsorted(edges, t_change, side="right") - 1
+    if reference < 0 or reference == edges.size - 1:
+        raise MeasurementError("ring edges do not straddle the code change")
+    later = edges[reference + 1:]
+    ideal = edges[reference] + np.arange(1, later.size + 1) / settled_hz
+    return float(np.max(np.abs(later - ideal)))
