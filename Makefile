@@ -5,7 +5,8 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 RTL := $(wildcard rtl/*.sv)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all deps netlist rtl layout extract test lane signoff check plots estimate tolerance ramps flow clean
+.PHONY: all deps netlist rtl layout extract test lane signoff check plots estimate tolerance ramps flow clean \
+	codestep supplystep
 
 all: netlist rtl layout
 
@@ -118,6 +119,29 @@ ramps: deps netlist extract
 	for corner in tt ss ff; do \
 		$(PYTHON) -m rx.bench.model --ramps --corner $$corner > build/ramps/$$corner.txt 2>&1; \
 		status=$$?; cat build/ramps/$$corner.txt; [ $$status -eq 0 ] || exit $$status; \
+	done
+
+# The transistor lane at tt while the ring's codes change mid-block, one fine step and one band move.
+# The report is written either way, and errors in either run fail the target.
+CODESTEP := build/codestep
+
+codestep: deps netlist rtl extract
+	@mkdir -p $(CODESTEP)
+	SIGNOFF_CORNER=tt $(PYTHON) -m rx.bench.codestep --folder $(CODESTEP)/tt --output $(CODESTEP)/tt.txt
+
+# The model at tt with the ring stepped by a 50 mV supply step, at each supply sensitivity in ppm/mV
+SUPPLY_SENSITIVITY := 298 100
+SUPPLYSTEP := build/supplystep
+
+# A failed measurement writes its message here, so the file goes and the next make measures again
+$(TOLERANCE)/tt/measure.txt: | deps netlist extract
+	SIGNOFF_CORNER=tt $(PYTHON) -m rx.bench.tolerance measure --output $@ || { rm -f $@; exit 1; }
+
+supplystep: deps netlist extract $(TOLERANCE)/tt/measure.txt
+	@mkdir -p $(SUPPLYSTEP)
+	set -e; for sensitivity in $(SUPPLY_SENSITIVITY); do \
+		SIGNOFF_CORNER=tt $(PYTHON) -m rx.bench.tolerance supply --sensitivity $$sensitivity \
+			--output $(SUPPLYSTEP)/tt_$${sensitivity}ppm_per_mv.txt; \
 	done
 
 # The logic through the stock OpenROAD flow, timed at the slow and fast corners

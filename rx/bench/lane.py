@@ -102,7 +102,8 @@ def check_eye(value, what):
 
 
 # LANE DECK
-def lane_deck(codes, transmitter, stop, vdd):
+def lane_deck(codes, transmitter, stop, vdd, code_lines=None):
+    """The lane's deck; code_lines, when given, drive the band and fine bits in place of the static codes."""
     band, fine, trims = codes["band"], codes["fine"], codes["trims"]
     lines = ["rx lane at one corner", spice.header_text(), spice.netlist_text(), parents()]
     lines += ["* SUPPLIES",
@@ -116,8 +117,11 @@ def lane_deck(codes, transmitter, stop, vdd):
               "rcal cal_en 0 1",
               "* the bias wait of bring-up has passed",
               "rbias_en bias_en code_high 1"]
-    lines += code_sources("band", band, BAND_BITS, "code_high")
-    lines += code_sources("fine", fine, FINE_BITS, "code_high")
+    if code_lines is None:
+        lines += code_sources("band", band, BAND_BITS, "code_high")
+        lines += code_sources("fine", fine, FINE_BITS, "code_high")
+    else:
+        lines += list(code_lines)
     for k, trim in enumerate(trims):
         for j, bit in enumerate(bits_of(trim, TRIM_BITS)):
             lines.append(f"rtrim{TRIM_BITS * k + j} trim{TRIM_BITS * k + j} {'code_high' if bit else 0} 1")

@@ -9,7 +9,7 @@ import numpy as np
 
 from rx import spice
 from rx.bench import model
-from rx.model import link, margin
+from rx.model import fll, link, margin
 
 FOLDER = spice.ROOT / "build" / "tolerance"
 # Link runs at a time
@@ -34,6 +34,14 @@ JITTER_BITS = 1_000_000
 # MARGIN SCAN
 MARGIN_BITS = 1_000_000
 MARGIN_STEPS = np.round(np.arange(0.0, 0.5001, 0.01), 2)
+
+# SUPPLY STEP
+SUPPLY_STEP_MV = 50.0
+SUPPLY_DATA_PPM = (2000.0, -2000.0)
+# Tracking moves fine by one code a window, about this much of the ring's frequency
+LOOP_PPM_PER_WINDOW = 210.0
+LOOP_WINDOW_S = fll.FINE_LOW_WINDOW / (fll.REF_MHZ * 1e6)
+SUPPLY_BITS = 1_000_000
 
 
 class ToleranceError(RuntimeError):
@@ -195,6 +203,60 @@ class JitterRun:
         return errors
 
 
+# SUPPLY STEP
+def sensitivity(value):
+    """The ring's supply sensitivity in ppm/mV, a finite positive number."""
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
+        raise ToleranceError(f"supply sensitivity is not a number: {value!r}")
+    if not (np.isfinite(value) and value > 0):
+        raise ToleranceError(f"supply sensitivity must be a positive number of ppm/mV, got {value}")
+    return float(value)
+
+
+def ring_step_ppm(sensitivity_ppm_per_mv, step_mv):
+    """The ring's frequency step for a supply step; a rising supply speeds the ring up."""
+    if isinstance(step_mv, bool) or not isinstance(step_mv, (int, float, np.integer, np.floating)) \
+            or not np.isfinite(step_mv) or step_mv == 0:
+        raise ToleranceError(f"supply step must be a finite non-zero number of mV, got {step_mv!r}")
+    return sensitivity(sensitivity_ppm_per_mv) * float(step_mv)
+
+
+def loop_correction(step_ppm, stop_s, per_window=LOOP_PPM_PER_WINDOW, window_s=LOOP_WINDOW_S):
+    """The ring's offset along the stream as (times_s, ppm): the step at 0, less a window's
+    correction at the end of each whole window, for as long as a step brings it nearer 0.
+
+    The first correction waits a whole window, as if the step came just after a window began.
+    """
+    if not np.isfinite(step_ppm):
+        raise ToleranceError(f"ring step is not finite: {step_ppm}")
+    if not (stop_s > 0 and per_window > 0 and window_s > 0):
+        raise ToleranceError("stream, correction and window must all be positive")
+    steps = int(np.floor(abs(step_ppm) / per_window + 0.5))
+    windows = np.arange(int(np.ceil(stop_s / window_s)))
+    ppm = np.sign(step_ppm) * (abs(step_ppm) - per_window * np.minimum(windows, steps))
+    return windows * window_s, ppm
+
+
+class StepRun:
+    """Errors with the data at data_ppm and the ring stepped by ring_ppm, held or corrected by the loop."""
+
+    def __init__(self, inputs, bits):
+        self.inputs, self.bits = inputs, bits
+
+    def __call__(self, data_ppm, ring_ppm, corrected):
+        inputs = self.inputs
+        stop = 2 * self.bits * link.UI
+        steps = loop_correction(ring_ppm, stop) if corrected else ((0.0,), (ring_ppm,))
+        result = link.simulate(inputs.response, inputs.ring_mhz, inputs.phases_ps, inputs.offsets_v, data_ppm,
+                               self.bits, seed=model.SEED, margin=False, ring_ppm=steps)
+        return result.errors, result.bits
+
+
+def offset_ppm(data_ppm, ring_mhz, ring_ppm):
+    """Data against two bits a period of the stepped ring; positive when the data runs faster."""
+    return ((1 + data_ppm * 1e-6) * 1e3 / (2 * ring_mhz * (1 + ring_ppm * 1e-6)) - 1) * 1e6
+
+
 # REPORTS
 def heading(inputs, bits, what):
     return (f"* model (estimate), {what}, {inputs.describe()}, {bits} bits a point,"
@@ -238,6 +300,28 @@ def margin_report(inputs, bits, ppm=model.PPM, shifts=MARGIN_STEPS):
              "shift_ui early_plus late_plus early_minus late_minus"]
     lines += [f"{row[0]:.3f} " + " ".join(str(int(v)) for v in row[1:]) for row in zip(*columns)]
     lines += [f"bits_a_point = {bits}"] + figures
+    return "\n".join(lines)
+
+
+def supply_report(inputs, bits, sensitivity_ppm_per_mv, workers=WORKERS):
+    steps = [ring_step_ppm(sensitivity_ppm_per_mv, sign * SUPPLY_STEP_MV) for sign in (1, -1)]
+    cases = [(data, ring, corrected) for ring in steps for data in SUPPLY_DATA_PPM for corrected in (False, True)]
+    run = StepRun(inputs, bits)
+    with ProcessPoolExecutor(workers) as pool:
+        found = list(pool.map(run, *zip(*cases)))
+    counted = dict(zip(cases, found))
+    lines = [heading(inputs, bits, f"supply step of {SUPPLY_STEP_MV:+.0f} and {-SUPPLY_STEP_MV:+.0f} mV at the"
+                     f" stream's start, ring {sensitivity_ppm_per_mv:g} ppm/mV, held for the whole stream or"
+                     f" corrected by {LOOP_PPM_PER_WINDOW:g} ppm a {LOOP_WINDOW_S * 1e6:.3f} us window"),
+             "data_ppm ring_ppm start_offset_ppm errors_held errors_corrected bits_held bits_corrected"]
+    for ring in steps:
+        for data in SUPPLY_DATA_PPM:
+            (held, held_bits), (corrected, corrected_bits) = counted[data, ring, False], counted[data, ring, True]
+            lines.append(f"{data:+.0f} {ring:+.0f} {offset_ppm(data, inputs.ring_mhz, ring):+.0f} {held} {corrected}"
+                         f" {held_bits} {corrected_bits}")
+    lines += [f"sensitivity_ppm_per_mv = {sensitivity_ppm_per_mv:g}", f"supply_step_mv = {SUPPLY_STEP_MV:g}",
+              f"bits_a_point = {bits}", f"loop_ppm_per_window = {LOOP_PPM_PER_WINDOW:g}",
+              f"loop_window_us = {LOOP_WINDOW_S * 1e6:.4f}"]
     return "\n".join(lines)
 
 
@@ -286,8 +370,9 @@ def read_report(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rx.bench.tolerance")
-    parser.add_argument("sweep", choices=["measure", "frequency", "jitter", "margin"])
+    parser.add_argument("sweep", choices=["measure", "frequency", "jitter", "margin", "supply"])
     parser.add_argument("--bits", type=int, help="bits a point")
+    parser.add_argument("--sensitivity", type=float, help="ring's supply sensitivity in ppm/mV, for supply")
     parser.add_argument("--output", type=Path, help="write the report here as well as to stdout")
     args = parser.parse_args(argv)
     errors = (spice.SimulationError, model.ModelError, link.LinkError, margin.MarginError, ToleranceError,
@@ -301,10 +386,18 @@ def main(argv=None):
             inputs.save(inputs_path(corner))
             report = f"* model inputs measured, {inputs.describe()}\n* saved to {inputs_path(corner)}"
         else:
+            if args.sweep == "supply":
+                if args.sensitivity is None:
+                    raise ToleranceError("the supply sweep needs --sensitivity in ppm/mV")
+                sensitivity(args.sensitivity)
             inputs = Inputs.load(inputs_path(corner), corner)
-            bits = args.bits or {"frequency": FREQUENCY_BITS, "jitter": JITTER_BITS, "margin": MARGIN_BITS}[args.sweep]
-            report = {"frequency": frequency_report, "jitter": jitter_report, "margin": margin_report}[args.sweep](
-                inputs, bits)
+            if args.sweep == "supply":
+                report = supply_report(inputs, args.bits or SUPPLY_BITS, args.sensitivity)
+            else:
+                bits = args.bits or {"frequency": FREQUENCY_BITS, "jitter": JITTER_BITS,
+                                     "margin": MARGIN_BITS}[args.sweep]
+                report = {"frequency": frequency_report, "jitter": jitter_report, "margin": margin_report}[args.sweep](
+                    inputs, bits)
         print(report, flush=True)
         if args.output:
             args.output.parent.mkdir(parents=True, exist_ok=True)

@@ -157,6 +157,35 @@ def sample_times(count, ring_mhz, phases_ps, start=0.0):
     return start + (index // PHASES) * period + phases[index % PHASES]
 
 
+def stepped_sample_times(ring_mhz, phases_ps, start, stop, ring_ppm):
+    """sample_times for a ring whose frequency steps: ppm[i] of ring_mhz from times_s[i] on.
+
+    ring_ppm is (times_s, ppm) with times_s rising from 0, the stream's start. Samples run from
+    start over the whole ring periods that begin before stop, and each period's phases scale with
+    its length.
+    """
+    times_s, ppm = (np.asarray(values, dtype=float) for values in ring_ppm)
+    if times_s.ndim != 1 or times_s.shape != ppm.shape or times_s.size == 0:
+        raise LinkError("ring steps need matching vectors of times and ppm")
+    if not (np.all(np.isfinite(times_s)) and np.all(np.isfinite(ppm))) or np.any(ppm <= -1e6):
+        raise LinkError("ring steps are garbled (not finite, or a frequency at or below zero)")
+    if times_s[0] != 0 or np.any(np.diff(times_s) <= 0):
+        raise LinkError("ring step times must start at 0 and rise")
+    if not 0 <= start < stop:
+        raise LinkError(f"samples from {start} to {stop} s is an empty span")
+    # sample_times checks the phases
+    sample_times(PHASES, ring_mhz, phases_ps)
+    phases = np.asarray(phases_ps, dtype=float) * 1e-12
+    knots = np.concatenate([[start], times_s[(times_s > start) & (times_s < stop)], [stop]])
+    hz = ring_mhz * 1e6 * (1 + ppm[np.searchsorted(times_s, knots[:-1], side="right") - 1] * 1e-6)
+    # the ring's phase in periods since start, linear between knots
+    turns = np.concatenate([[0.0], np.cumsum(hz * np.diff(knots))])
+    begins = np.interp(np.arange(int(np.ceil(turns[-1]))), turns, knots)
+    segment = np.searchsorted(knots, begins, side="right") - 1
+    scale = ring_mhz * 1e6 / hz[np.minimum(segment, hz.size - 1)]
+    return (begins[:, None] + phases[None, :] * scale[:, None]).ravel()
+
+
 # WINDOW RULE
 class _Probe(tuple):
     """A window that notes which of its samples rx.model.window.decide reads."""
@@ -326,8 +355,12 @@ def crossings(response, bits, starts, times, values, threshold, iterations=4):
 
 
 def simulate(response, ring_mhz, phases_ps, offsets_v, ppm, bit_count=1_000_000, jitter_ui=RANDOM_JITTER_UI,
-             seed=1, margin=True, sinusoid=None):
-    """Random bits through the measured response, sampled on the ring's phases, recovered and checked."""
+             seed=1, margin=True, sinusoid=None, ring_ppm=None):
+    """Random bits through the measured response, sampled on the ring's phases, recovered and checked.
+
+    ring_ppm, (times_s, ppm) as stepped_sample_times reads it, steps the ring's frequency along
+    the stream; without it the ring holds ring_mhz.
+    """
     offsets_v = np.asarray(offsets_v, dtype=float)
     if offsets_v.shape != (PHASES,) or not np.all(np.isfinite(offsets_v)):
         raise LinkError(f"need {PHASES} finite sampler offsets")
@@ -339,9 +372,14 @@ def simulate(response, ring_mhz, phases_ps, offsets_v, ppm, bit_count=1_000_000,
     ui = UI / (1.0 + ppm * 1e-6)
     starts = launch_times(bits, ppm, jitter_ui, seed + 1, start=0.0, sinusoid=sinusoid)
     first = lead * ui + rng.uniform(0.0, 1e-6 / ring_mhz)
-    count = int(((span + lead) * ui - first) * ring_mhz * 1e6 * PHASES)
-    count -= count % PHASES
-    times = sample_times(count, ring_mhz, phases_ps, start=first)
+    if ring_ppm is None:
+        count = int(((span + lead) * ui - first) * ring_mhz * 1e6 * PHASES)
+        count -= count % PHASES
+        times = sample_times(count, ring_mhz, phases_ps, start=first)
+    else:
+        # whole periods before the stream ends, as the count above keeps
+        times = stepped_sample_times(ring_mhz, phases_ps, first, (span + lead) * ui, ring_ppm)[:-PHASES]
+        count = times.size
     values = waveform(response, bits, starts, times)
     samples = (values > offsets_v[np.arange(count) % PHASES]).astype(np.int8)
     if np.all(samples == samples[0]):
