@@ -167,6 +167,59 @@ Bench: ``python3 -m rx.bench.ring`` at tt, ss and ff.
 - A ``.option`` line placed before a deck's title line is ignored.
 
 
+Ring DAC through code changes
+-----------------------------
+
+Bench: the ring bench's code steps (``step_excursion_ppm``), and transients of the DAC alone
+through the same changes (``rx.bench.ring.tail_deck``), at tt unless named. The ring is the
+extraction, the DAC its schematic. Figures in ppm are the largest departure from the new code's
+settled value, averaged over 10 ns. Every run here was made while designing, outside CI.
+
+- Before the rework, fine 255 to 256 at band 7 dropped the ring about 47,000 ppm for two cycles
+  and left it near -11,000 ppm for hundreds of ns. The units switched at their sources, so the
+  540 fine units' gate charge came and went on nf, which a diode of I_B/14 restores in about
+  300 ns. Every unit now conducts all the time through a cascode and is steered at the
+  cascode's drain.
+- The first steering switches were pfets. pb and pf sit near 0.7 V, under a pfet's threshold
+  from a grounded gate, so no switched band term reached pb and every code gave 36.4 to 36.9 uA.
+  The summing switches are now nfets.
+- With the units' drains behind cascodes at 0.22 V and the diode nr's drain at its gate, every
+  current came out 5 % low. nr and nf are cascoded as the units are. A single cascode bias of
+  0.88 V then left the fine units, whose overdrive reaches 0.45 V at the top band, at 0.09 V
+  of drain, in triode. The fine units have a bias of their own near 1.24 V.
+- Inverters made the complements of the code bits for the dump switches. The DAC's operating
+  point sweep then fell back to gmin stepping at one point in ten and took 160 s in place of 17,
+  and one inverter a bit gave reversals of 3,700 ppm where the sweep landed off its solution.
+  The dump side is now a pfet network gated by the same bits, which needs no complement.
+- Dumping into vdd made each switched cascode drain swing about 1.1 V. Its charge went into pf
+  as the unit joined it: fine 255 to 256 gave 3,500 ppm and the band move 8,100 ppm. Each
+  summing diode has a dump diode of its own size, so a unit moves between two nodes near one
+  level (2,800 ppm on the same step).
+- Series pfets of minimum width on the dump side could not carry a segment's current at 0.7 V
+  of gate drive. A dumped segment's drain fell to 0.09 V and its units into triode, and fine 31
+  to 32 gave 12,700 ppm. The dump pfets are now as wide as their current times the number in
+  series.
+- pb (28 long units and their copies) settled in about 3 ns and pf in about 0.4 ns. At a band
+  move the band's rise reached vbn late while the fine part fell at once: a dip of 3 % in the
+  control current and 13,100 ppm at tt, 14,900 ppm at ss. Shorter mirror units (W=2, L=0.5)
+  cut it by a third. 16 pF on vbn gives the control current a time constant near 30 ns, and the band
+  move reads 3,000 to 4,300 ppm of control current at the three corners.
+- After the band move the fine units' current follows I_B through nf, whose 16 um units take
+  about 130 ns to move their gates (3,300 ppm at 30 ns, 1,200 at 200 ns, on the DAC alone).
+  Four times more current in the nf diode shortened it little (3,200 to 2,700 ppm after 30 ns),
+  since the units' own gate charge sets it. Fine units of L=8 halved the time but double the mismatch that the fine_step row
+  bounds, and a fine reference held fixed, with the band's scale applied to pf's copy, gave a
+  fine range of 8.3 % at ss and 20.2 % at ff against 14.3 %, because the copy and pf could not
+  share a unit. We kept L=16 and the lag. It is the largest part of the band move's figure.
+- A ring bench transient at ff started 1,400 ppm off its own operating point and drifted back
+  over 100 ns, which the code step read as an excursion. The inner node of a switch chain with
+  both ends off is held only by leakage, and with the default gmin of 1 pS to the bulk the
+  operating point left such nodes where the transient then pulled them. A shunt of 10 Gohm to
+  ground fixed the operating point but held those nodes at 0 V, so each code change charged
+  them from pf: fine 255 to 256 read 5,600 ppm at ff. The ring bench's decks now run with a gmin
+  of 1 fS, so the off devices' own leakage sets the inner nodes, near their neighbours. The
+  same step then reads 19 ppm of control current at ff on the DAC alone.
+
 Ring layout
 -----------
 

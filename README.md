@@ -323,16 +323,47 @@ current. The band current is a ladder of 222 nA nfet units that follows a geomet
 84.4 uA (2.26:1) with every step at most 6.1 % of current. Fine adds a current proportional to
 the band's, 1/3584 of it a code, so the step in ppm is the same in every band. fine[4:0] are
 binary and fine[8:5] are fifteen unary segments of 32 units, so no carry changes more than 63
-units. Every switch is an nfet at the source of its units with a full-swing gate, so no switch
-limits a unit's current. ring_dac has 108 devices, written into `xschem/ring_dac.sch` by
-`python3 -m rx.ring_dac_sch`, which holds the reasons for the sizes. Its full scale is set for the
-drawn ring's 11.7 fF of wire a phase and the lane's 2 fF of port wires, which put 500 MHz at
-band 9 at tt and ss and band 7 at ff.
+units. Its full scale is set for the drawn ring's 11.7 fF of wire a phase and the lane's 2 fF of
+port wires.
 
-The ring bench measures the DAC's current at all 8192 codes by operating point, the ring's
-frequency on a few transients along that current, and the phase spacing at the 500 MHz code with
-the lane's loads. It runs eight fixed-seed mismatch samples of ring_dac (seeds 101 to 108) over
-every fine code of the bands that reach 500 MHz.
+The loop changes the code while data flows, so a code change moves no node that a unit's gate or
+source hangs on:
+
+- Every band and fine unit conducts all the time through a cascode. At the cascode's drain an
+  nfet network gated by the code bits steers the current into its summing diode (pb for the
+  band, pf for fine) while the unit is on, and a pfet network gated by the same bits steers it
+  into a dump diode of the summing diode's size while it is off. The unary segments' networks
+  decode "code at least k" from fine[8:5] directly.
+- The switches are low-threshold devices. During an edge the nfet path turns on before the
+  pfet path turns off, so the new path is made before the old one breaks, and no inverter is
+  needed.
+- nr and the cascode biases carry MIM capacitors. nf, the fine units' gate, must follow the band
+  current, so it has none: its 639 units of L=16 already load it heavily, and a code change no
+  longer kicks it.
+- vbn carries 16 pF, which smooths the different settling of pb and pf after a band move.
+- The mirrors from the reference to vbn (M1, the copies of pb and pf, and the copy of vbn into
+  vbp) are stacked with low-threshold cascodes on their own gates, and the bias cell's DAC
+  reference is cascoded too, so the starving current hardly follows the supply.
+
+ring_dac has 253 devices, written into `xschem/ring_dac.sch` by `python3 -m rx.ring_dac_sch`,
+which holds the reasons for the sizes. All thirteen code bits come from one ref_clk register in
+rx_digital, behind the override multiplexers.
+
+The ring bench measures the DAC's current at every code by operating point, the ring's frequency
+on a few transients along that current, and the phase spacing at the 500 MHz code with the
+lane's loads. It runs eight fixed-seed mismatch samples of ring_dac (seeds 101 to 108) over the
+bands that reach 500 MHz. Each operating-point sweep measures segments 0 and 1 whole and both
+ends of every other segment, and fills the rest from segment 1's shape, since every segment adds
+the same binary units; on a mismatch sample at tt this is within 1.2 ppm of the whole sweep.
+
+Through four code changes at the band that holds 500 MHz (fine 31 to 32, 223 to 224 and 255 to
+256, and the band move from fine 511 of the band below to the code of equal current), the bench
+runs the ring with its DAC, bias and clock buffers for 30 ns after the change, every code bit
+switching through a 100 ps edge at once. The DAC and bias alone, with the ring held stopped as
+their load, carry the same change on to 500 ns, and the ring's current-to-frequency slope turns
+their control current into frequency. `step_excursion_ppm` is the larger of the two reads,
+against the new code's settled frequency, averaged over any 10 ns. Two more transients at the 500 MHz code, 10 mV of supply apart,
+give `supply_ppm_per_mv`.
 
 ## The logic
 
@@ -457,6 +488,9 @@ target that runs Python installs them first.
 | `make tolerance` | the model's inputs at tt, ss and ff, then its frequency-offset, jitter and sampling-margin sweeps, and the tolerance and corner-eye plots (long, not in CI) |
 | `make ramps` | the loop along the supply and temperature ramps at tt, ss and ff (model, not in CI) |
 | `make flow` | the logic through the stock OpenROAD flow, timed at the slow and fast corners (`python3 -m rx.bench.flow`, long, not in CI) |
+| `make codestep` | the transistor lane at tt through a fine step 255 to 256 and a band move at a fine rail in mid-block, two lane runs (`python3 -m rx.bench.codestep`, long, not in CI) |
+| `make supplystep` | the model at tt with the ring stepped by a 50 mV supply step at each sensitivity in `SUPPLY_SENSITIVITY`, data at +-2000 ppm (not in CI) |
+| `python3 -m rx.bench.supply --band B --fine F --corner NAME` | the ring's supply sensitivity at one code |
 | `python3 -m rx.bench.model --ramps --corner NAME` | the model bench at one corner with its ramps |
 | `python3 -m rx.plot eyes doc/eye_corners.png` | the model's eye at each corner from the inputs that `make tolerance` measured |
 | `python3 -m rx.bench.logic [module]` | the logic bench, or one of its cocotb modules |
@@ -487,7 +521,7 @@ target that runs Python installs them first.
 
 | Bench | Command | What it runs |
 |---|---|---|
-| ring | `python3 -m rx.bench.ring` | range, gap, fine step over mismatch samples and phase spacing of bias, ring_dac, ring and clock buffers |
+| ring | `python3 -m rx.bench.ring` | range, gap, fine step over mismatch samples, phase spacing, the excursion through four code changes and the supply sensitivity of bias, ring_dac, ring and clock buffers |
 | spacing (`signoff/ring.toml`) | `python3 -m rx.bench.spacing` | the extracted ring alone, biased by a mirror of kit devices and loaded by the 2 fF port wire estimate and two clock buffers a phase, set to 500 MHz by its reference current, then the largest deviation of an adjacent phase spacing from 200 ps |
 | sampler | `python3 -m rx.bench.sampler bench` | one mismatch sample: offset calibration as offset_cal runs it at the calibration common mode, then the trip point after a 0 and after a 1, and the resolution time |
 | model | `python3 -m rx.bench.model` | the blocks that the model reads, then the loop from cold and 10^6 bits at +2000 and -2000 ppm (the supply and temperature ramps with `--ramps`) |
