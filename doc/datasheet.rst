@@ -41,11 +41,12 @@ Every figure below names its source and the run that made it.
   0.03 UI rms Gaussian jitter on the data edges and channel ISI, with no noise and no sampler
   mismatch. A run of 10^6 bits proves no low error rate.
 
-The specification's figures come from the last clean-clone CI run (``.ci/run``, 2079 s of wall
-time, 150.2 CPU minutes), whose ``signoff run signoff/rx.toml`` ended in SIGNOFF OPEN with 19 of
-23 rows met and its three planted faults caught, and whose ``signoff run signoff/ring.toml``
+The specification's figures come from the last clean-clone CI run (``.ci/run`` on commit
+30af238, 2519 s of wall time, 203.4 CPU minutes), whose ``signoff run signoff/rx.toml`` ended in
+SIGNOFF OPEN with 20 of 24 rows met and its three planted faults caught, and whose ``signoff run signoff/ring.toml``
 ended in SIGNOFF PASS. The tolerance
-curves come from ``make tolerance``, run once outside CI on the same design.
+curves come from ``make tolerance``, run once outside CI on the design before ring_dac's rework,
+and were not rerun since.
 
 Operating conditions
 --------------------
@@ -294,27 +295,27 @@ schematic" because the blocks other than the ring have no layout.
      - at least 127
    * - eye_width_slow
      - eye width at the sampler inputs (UI)
-     - 0.915
-     - 0.842
+     - 0.911
+     - 0.841
      - 0.954
      - at least 0.55 at ss
    * - energy
      - energy (pJ/bit)
-     - 9.17
-     - 7.89
-     - 10.85
+     - 9.34
+     - 8.05
+     - 11.04
      - at most 32 at tt
    * - energy_stretch
      - energy (pJ/bit), stretch row
-     - 9.17
+     - 9.34
      -
      -
      - at most 18 at tt
    * - eye_agreement
      - model eye width against the lane's (%)
-     - 0.003
-     - 0.88
-     - 0.08
+     - 0.41
+     - 1.13
+     - 0.03
      - at most 20
 
 The energy covers the CTLE, samplers and trim, ring and DAC, clock buffers, retimer and bias.
@@ -335,40 +336,46 @@ Clock (ring bench, extracted ring, and the drawn ring's spacing bench)
      - Limit
    * - phase_spacing_min
      - smallest adjacent phase spacing at 500 MHz (ps)
-     - 197.9
-     - 198.0
-     - 198.4
+     - 198.3
+     - 198.3
+     - 198.7
      - at least 175
    * - phase_spacing_max
      - largest adjacent phase spacing at 500 MHz (ps)
-     - 204.3
+     - 204.2
      - 204.7
-     - 203.3
+     - 203.5
      - at most 225
    * - tune_low
      - lowest frequency over all codes (MHz)
-     - 328.2
-     - 332.1
-     - 342.2
+     - 324.5
+     - 327.2
+     - 330.6
      - at most 450
    * - tune_high
      - highest frequency over all codes (MHz)
-     - 699.2
-     - 655.3
-     - 766.9
+     - 699.4
+     - 650.9
+     - 759.3
      - at least 550
    * - fine_step
      - largest fine step, worst of 8 DAC mismatch samples (ppm)
-     - 284
-     - 245
-     - 320
+     - 291
+     - 258
+     - 322
      - at most 400
    * - tune_gap
      - largest gap from 450 to 550 MHz (ppm)
-     - 212
-     - 187
-     - 227
+     - 210
+     - 191
+     - 233
      - at most 400
+   * - code_step_excursion
+     - largest excursion through a code change, averaged over 10 ns (ppm)
+     - 2882
+     - 1796
+     - 4261
+     - at most 5000
    * - phase_spacing (drawn ring)
      - largest deviation of an adjacent spacing from 200 ps (ps)
      - 4.34
@@ -378,11 +385,19 @@ Clock (ring bench, extracted ring, and the drawn ring's spacing bench)
 
 The ring bench simulates bias, ring_dac, the extracted ring and the clock buffers, with 2 fF a
 phase for the wires from the ring's ports to the clock buffers. The mismatch samples are seeds
-101 to 108 over every fine code of the bands that reach 500 MHz. The phase_spacing row is the
+101 to 108 over the bands that reach 500 MHz, each a short sweep filled by segment shape. The phase_spacing row is the
 drawn ring's own configuration (``signoff run signoff/ring.toml``): the extraction alone,
 biased by a mirror of kit devices, loaded by two clock buffers a phase and set to 500 MHz. Its
 layout has no DRC error in the KLayout deck or Magic's full rules, and Netgen matches it to the
 schematic uniquely, 15 ports. It is 34.31 x 26.14 um (897.0 um2).
+
+The code changes are fine 31 to 32, 223 to 224 and 255 to 256 at the band that holds 500 MHz, and
+the band move from fine 511 of the band below to the code of equal current, every code bit
+switching through a 100 ps edge at once. The ring runs with its DAC, bias and clock buffers for
+30 ns after a change, and the DAC and bias alone carry it on to 500 ns, their control current
+read as frequency through the ring's measured slope. The band move is the worst change at every
+corner. Beside the rows, the ring moves +18.7, +103.6 and -47.6 ppm/mV of supply at the 500 MHz
+code at tt, ss and ff (two transients 10 mV apart).
 
 Sampler (sampler bench, schematic)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -397,7 +412,7 @@ Sampler (sampler bench, schematic)
      - Limit
    * - offset_after_trim
      - residual offset after trim (mV)
-     - 1.375 to 6.875 (worst seed 8)
+     - 1.875 to 6.625 (worst seed 8)
      - at most 12
 
 The sampler bench runs its mismatch samples at tt only. Without mismatch the trim covers -104
@@ -419,9 +434,9 @@ Model (model bench, estimates)
      - Limit
    * - acquisition
      - time from cold until the ring stays within 600 ppm (us)
-     - 157.7
-     - 157.7
      - 124.9
+     - 157.7
+     - 157.7
      - at most 500
    * - ber_plus
      - errors at +2000 ppm
@@ -443,7 +458,7 @@ Model (model bench, estimates)
      - at least 1,000,000
 
 The model bench measures the front end's step response on the schematic and the ring on its
-extraction at each corner. Its smallest sampling margin in these runs is 0.172, 0.101 and 0.276
+extraction at each corner. Its smallest sampling margin in these runs is 0.158, 0.110 and 0.198
 UI at tt, ss and ff.
 
 Logic
@@ -503,7 +518,10 @@ hold design budgets that are missed inside the specification's limits:
   in 5 of 24 samples, inside the 12 mV limit
 - the loop's ring error after a band move on a supply or temperature ramp (up to 857 ppm against
   600 ppm, model, before the ramps left the model bench for ``make ramps``)
-- the fine code's reach past the next band (0.42 to 0.49 % against 1.3 % planned), extracted ring
+- the fine code's reach past the next band (0.45 to 0.54 % against 1.3 % planned), extracted ring
+- the ring's excursion through a code change (1,796 to 4,261 ppm against a budget of 1,000 ppm)
+  and its supply sensitivity at ss (103.6 ppm/mV against 100 ppm/mV), extracted ring with the
+  DAC's schematic
 - the transistor lane's cost of 2.67 to 3.48 CPU s a simulated bit, and the model and ring benches'
   cost
 - the logic bench runs the loop on stand-in ring curves, and one listed miss of the window tests
@@ -619,8 +637,9 @@ ff     0.287, 0.276           0.279, 0.286           0, 0
 ====== ====================== ====================== =========================
 
 Each pair gives the +2000 ppm run first. The smallest margins, 0.172, 0.101 and 0.276 UI at
-tt, ss and ff, match the model bench's in the CI run, which measures its inputs with the same
-short DAC sweep. At ss a ring 0.6 ppm lower (the whole sweep's frequency at the same code) gives
+tt, ss and ff, matched the model bench's in the CI run of that design, which measured its inputs
+with the same short DAC sweep. On the reworked DAC the model bench reads 0.158, 0.110 and
+0.198 UI. At ss a ring 0.6 ppm lower (the whole sweep's frequency at the same code) gives
 0.111 UI, in one run outside the target from a script not kept in the repository, so the
 smallest margin of a single run of 10^6 bits is known to about 0.01 UI only.
 

@@ -289,3 +289,52 @@ kept as a test or a bench figure.
      - medium
      - prdata and pslverr are registered at the end of the setup phase.
      - flow_setup and the logic bench's register test.
+
+Review of the trained lane
+--------------------------
+
+The trained lane was reviewed with its RTL, constraints and tests, and the clock was simulated on
+the extracted ring. The rows below are those that concern ring_dac and the bias, numbered as in
+that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - A code change while data flows threw the ring far past what the window rule tolerates.
+       The fine units hung their gates on nf and were switched at their sources, so about 540
+       units' gate charge came and went on a node that a diode of I_B/14 restores in about
+       300 ns. Fine 255 to 256 at tt gave -47,000 ppm for two cycles and about -11,000 ppm for
+       hundreds of ns, and the band move at a fine rail about +30,000 ppm for over 300 ns.
+     - high
+     - Every unit conducts all the time through a cascode and is steered at the cascode's drain,
+       by low-threshold nfets into its summing diode or by low-threshold pfets into a dump diode
+       of the same size, both networks gated by the code bits. The decode breaks for a few tens
+       of ps of each edge before it makes, since make-before-break drivers slowed the DAC's sweep
+       tenfold, and the cascode drain carries the unit's current meanwhile. The mirrors from pb and pf are short, so both settle in about 1 ns,
+       and vbn carries 16 pF. nr and the cascode biases carry MIM capacitors. nf follows the band
+       current and carries none (``README.md``, The clock, gives the reason). All thirteen code
+       bits come from one ref_clk register in rx_digital.
+     - Row code_step_excursion, ``step_excursion_ppm`` of the ring bench at tt, ss and ff: fine
+       31 to 32, 223 to 224 and 255 to 256, and the band move at a rail. The measure's tests
+       are in ``tests/test_clock.py`` and ``tests/test_ring_steps.py``. ``make codestep`` runs
+       the transistor lane through a fine step and a band move at tt. The 1,000 ppm budget is
+       open as ring_step_budget, and the bias that the ring's start-up settling puts on the
+       reading as ring_start_settling.
+   * - 25
+     - The starving current followed the supply: bias XM4 (nfet L=0.5, drain on vbp_dac) and
+       ring_dac M1 (pfet L=0.5) had no cascode, and the ring moved about 298 ppm/mV at tt and
+       331 ppm/mV at ss at the 500 MHz code.
+     - medium
+     - Low-threshold cascodes on their own gates over the bias cell's DAC reference (M1 and M4),
+       ring_dac's M1, the copies of pb and pf into vbn and the copy of vbn into vbp, and the
+       units behind cascodes.
+     - ``supply_ppm_per_mv`` of the ring bench at tt, ss and ff, with ``tests/test_supply.py``.
+       ss stays over the 100 ppm/mV budget, mostly from the ring itself, and is open as
+       ring_supply. ``make supplystep`` runs the model through a 50 mV supply step.

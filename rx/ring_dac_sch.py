@@ -21,13 +21,14 @@ ROOT = Path(__file__).resolve().parent.parent
 #   segments.
 # - Steering: every unit conducts all the time through a cascode. At the cascode's drain an nfet
 #   network gated by the code bits sends the current to the summing diode (pb or pf) while the unit is
-#   on, and a pfet network gated by the same bits sends it to vdd while it is off. A code change then
-#   moves no gate or source node that a unit hangs on. Only the small cascode drain swings, between
-#   the summing level and vdd, so the cascodes are narrow.
-# - The switches are low-threshold devices: an nfet turns on about 0.4 V above the summing level
-#   (near 0.7 V) and a pfet turns off about 0.5 V under vdd, so during an edge both paths conduct for
-#   a moment and the new path is made before the old one breaks. No inverter is needed, since the
-#   pfet network decodes the complement.
+#   on, and a pfet network gated by the same bits sends it to a dump diode of the summing diode's size
+#   while it is off. A code change then moves no gate or source node that a unit hangs on, and the
+#   cascode drain moves only between two nodes near one level.
+# - The switches are low-threshold devices, and the pfet network decodes the complement, so no
+#   inverter is needed. The nfets conduct above about 1.15 V of gate and the pfets below about 0.3 V,
+#   so both paths are off for a few tens of ps of each 100 ps edge: the path breaks before the new
+#   one is made, and the cascode drain carries the unit's current meanwhile. Inverters would give
+#   make-before-break, but they made the operating-point sweep ten times slower.
 # - Output: the nfet diode vbn (one ring starve nfet) takes I_B + I_F, and a mirror of it loads the
 #   pfet diode vbp (one ring starve pfet).
 

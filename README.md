@@ -43,23 +43,26 @@ the same corner. A run this short proves no low error rate.
 |---|---|---|---|---|
 | errors in the PRBS7 block | 0 | 0 | 0 | 0 |
 | bits compared | 127 | 127 | 127 | at least 127 |
-| flagged windows | 2 | 0 | 0 | |
-| band and fine codes from the logic | 8, 242 | 8, 349 | 7, 169 | |
+| flagged windows | 0 | 0 | 0 | |
+| band and fine codes from the logic | 8, 266 | 9, 195 | 7, 269 | |
 | sampler trim codes from the logic | 31 on all ten | 31 on all ten | 31 on all ten | |
-| ring frequency in the lane (MHz) | 499.983 | 499.930 | 499.752 | |
-| ring error against 500 MHz (ppm) | 35 | 140 | 496 | |
-| effective offset of the data (ppm) | +1035 | +1140 | +1497 | |
-| eye width at the sampler inputs (UI) | 0.915 | 0.842 | 0.954 | at least 0.55 at ss |
+| ring frequency in the lane (MHz) | 499.603 | 499.596 | 499.250 | |
+| ring error against 500 MHz (ppm) | 794 | 808 | 1500 | |
+| effective offset of the data (ppm) | +1795 | +1809 | +2504 | |
+| eye width at the sampler inputs (UI) | 0.911 | 0.841 | 0.954 | at least 0.55 at ss |
 | eye width of the model, same stimulus (UI) | 0.915 | 0.850 | 0.955 | |
-| eye agreement (%) | 0.003 | 0.88 | 0.08 | at most 20 |
-| energy (pJ/bit) | 9.17 | 7.89 | 10.85 | at most 32 at tt (stretch 18) |
-| CPU seconds a simulated bit | 2.98 | 2.67 | 3.48 | budget about 1 |
+| eye agreement (%) | 0.41 | 1.13 | 0.03 | at most 20 |
+| energy (pJ/bit) | 9.34 | 8.05 | 11.04 | at most 32 at tt (stretch 18) |
+| CPU seconds a simulated bit | 3.50 | 3.16 | 3.83 | budget about 1 |
 
 - The energy covers the CTLE, samplers and trim, ring and DAC, clock buffers, retimer and bias,
   from the lane's supply and the 20 uA reference over the PRBS7 block.
-- The flagged windows at tt fall in the first four words, before the first bit reaches the
-  samplers (the CTLE output first passes 50 mV at 7.35 ns), where their inputs sit at zero
-  differential.
+- The ring runs 800 to 1,500 ppm slower in the lane than the model's table puts it. After the
+  ring starts, the 16 pF on vbn lets it settle with a time constant near 35 ns: at a fixed code
+  its frequency falls 1,160 ppm at tt and 1,800 ppm at ff from 8-16 ns to 100-120 ns after its
+  enable (one run outside CI). The ring bench reads its curve from 8 to 24 ns, so the table is
+  that much fast, while the lane's 158 ns see mostly the settled ring. This is open as
+  ring_start_settling.
 - signoff marks these rows "met on the schematic" because the other leaves have no layout. Its
   notes list the leaves simulated from their netlists, and the ring is not among them.
 - The lane at every corner runs the extracted ring, and its codes come from the logic trained on
@@ -69,21 +72,61 @@ the same corner. A run this short proves no low error rate.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| lowest frequency over all codes (MHz) | 328.2 | 332.1 | 342.2 | at most 450 |
-| highest frequency over all codes (MHz) | 699.2 | 655.3 | 766.9 | at least 550 |
-| largest gap from 450 to 550 MHz (ppm) | 212 | 187 | 227 | at most 400 |
-| largest fine step, worst of 8 mismatch samples (ppm) | 284 | 245 | 320 | at most 400 |
-| mean fine step near 500 MHz, no mismatch (ppm) | 208 | 188 | 222 | |
+| lowest frequency over all codes (MHz) | 324.5 | 327.2 | 330.6 | at most 450 |
+| highest frequency over all codes (MHz) | 699.4 | 650.9 | 759.3 | at least 550 |
+| largest gap from 450 to 550 MHz (ppm) | 210 | 191 | 233 | at most 400 |
+| largest fine step, worst of 8 mismatch samples (ppm) | 291 | 258 | 322 | at most 400 |
+| mean fine step near 500 MHz, no mismatch (ppm) | 212 | 191 | 228 | |
 | fine codes where the DAC current falls, top band and samples | 0 | 0 | 0 | |
-| largest band step (%) | 5.09 | 4.75 | 5.32 | |
-| 500 MHz code (band, fine) | 9, 34 | 9, 135 | 7, 170 | |
-| smallest and largest phase spacing at 500 MHz (ps) | 197.9, 204.3 | 198.0, 204.7 | 198.4, 203.3 | 175 to 225 |
-| ring and DAC current at 500 MHz (uA) | 717 | 724 | 736 | |
-| CPU seconds | 492 | 474 | 521 | |
+| largest band step (%) | 5.16 | 4.75 | 5.49 | |
+| 500 MHz code (band, fine) | 7, 487 | 10, 3 | 8, 59 | |
+| smallest and largest phase spacing at 500 MHz (ps) | 198.3, 204.2 | 198.3, 204.7 | 198.7, 203.5 | 175 to 225 |
+| largest excursion through a code change, averaged over 10 ns (ppm) | 2882 | 1796 | 4261 | at most 5000 (budget 1000) |
+| fine 31 to 32, 223 to 224, 255 to 256 (ppm) | 958, 1263, 463 | 554, 866, 210 | 1379, 1672, 1314 | |
+| band move at a fine rail (ppm) | 2882 | 1796 | 4261 | |
+| largest phase error after a change against the new code's clock (ps) | 64 | 32 | 104 | |
+| supply sensitivity at the 500 MHz code (ppm/mV) | +18.7 | +103.6 | -47.6 | budget 100 |
+| ring and DAC current at 500 MHz (uA) | 830 | 839 | 842 | |
+| CPU seconds | 1005 | 915 | 1031 | |
 
-The mismatch samples are seeds 101 to 108, over every fine code of the bands that reach 500 MHz.
-The ring bench simulates the ring's extraction with the lane's estimate of 2 fF a phase for the
-wires from its ports to the clock buffers.
+The mismatch samples are seeds 101 to 108, over every fine code of the bands that reach 500 MHz,
+each from a short sweep filled by segment shape. The ring bench simulates the ring's extraction
+with the lane's estimate of 2 fF a phase for the wires from its ports to the clock buffers, and
+ring_dac and the bias from their schematics.
+
+The code changes run at the band that holds the 500 MHz code. The band move goes from fine 511 of
+the band below to the fine code of equal current that the loop sets (290 to 311 here). Most of
+its excursion is the fine units' current catching up with the band's after the move, through nf,
+whose units of L=16 take about 130 ns to move their gates. Over the last 10 ns of the 500 ns the
+DAC's control current is within 10 ppm of its settled value at every corner and change.
+
+### Code changes and supply steps at tt (outside CI)
+
+`make codestep` runs the transistor lane at tt twice, each with one code change in the middle of
+bit 40 of the PRBS7 block, every code bit switching through a 100 ps edge. The trims and the
+trained code come from the logic on the model, as in the lane bench. The run was made once on
+the committed DAC.
+
+| Run | Change | Ring before (MHz) | Ring after, mean (MHz) | Furthest period after (ppm) | Errors | Bits compared | CPU s |
+|---|---|---|---|---|---|---|---|
+| fine step | band 8, fine 255 to 256 | 498.680 | 498.487 | -875 | 0 | 127 | 570 |
+| band move | band 7 fine 511 to band 8 fine 290 | 502.177 | 500.627 | -3,509 | 0 | 127 | 564 |
+
+The model's table puts the band move at +376 ppm. The ring reads 3,088 ppm slow on average over
+the 100 ns that follow, the fine units' lag after a band move. On the DAC before its rework the
+same runs (band 9 fine 0 to band 8 fine 207 for the move) read -12,183 and -24,871 ppm on
+average after the change, also with no error in 127 bits. 127 bits prove no low error rate.
+
+`make supplystep` runs the model at tt with the data at +2000 and -2000 ppm and the ring moved by
+a 50 mV supply step at the stream's start, held for the whole stream and, in a second run,
+corrected by the loop at 210 ppm a 32.8 us window. Each point is 10^6 bits with 0.03 UI rms
+random jitter and the channel's ISI, no noise and no sampler mismatch, so the counts are model
+estimates. The inputs are those of the committed DAC at tt.
+
+| Sensitivity (ppm/mV) | Ring step (ppm) | Errors, held | Errors, corrected |
+|---|---|---|---|
+| 104 (the worst corner's, ss) | +5,200 and -5,200 | 0 in each of four runs | 0 in each of four runs |
+| 298 (the DAC before its rework) | +14,900 and -14,900 | 0 in each of four runs | 0 in each of four runs |
 
 ### Drawn ring (spacing bench of `signoff/ring.toml`, extracted ring)
 
@@ -128,8 +171,9 @@ The picture is drawn by `$PYTHON_EXE layout/plot.py`.
 | phase spacing at 500 MHz (ps) | 196.6, 205.6 | 197.9, 204.3 | 196.9, 205.7 | 198.0, 204.7 |
 | ring and DAC current at 500 MHz (uA) | 520 | 717 | 516 | 724 |
 
-Both come from the ring bench on the same design, with the lane's 2 fF a phase of port wires.
-The extracted columns are from the CI run below. The schematic columns are from
+Both come from the ring bench on the design before ring_dac's rework, with the lane's 2 fF a
+phase of port wires, and were not rerun since. The extracted columns are from that design's last
+CI run. The schematic columns are from
 `signoff sim signoff/rx.toml ring --corner tt --schematic` and `--corner ss`, run once outside
 CI. ring_dac's full scale is set for the drawn ring, so the schematic ring's lowest code lies
 above 450 MHz. The drawn wire slows the ring by about a third at one code, and the ring and DAC
@@ -152,18 +196,18 @@ step response, the sampler and the ring as measured at the same corner.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| acquisition from cold (us) | 157.7 | 157.7 | 124.9 | at most 500 |
+| acquisition from cold (us) | 124.9 | 157.7 | 157.7 | at most 500 |
 | errors at +2000 ppm in 1,000,060 bits | 0 | 0 | 0 | 0 |
 | errors at -2000 ppm in 1,000,060 bits | 0 | 0 | 0 | 0 |
-| flagged windows at +2000 and -2000 ppm | 16, 5 | 1035, 624 | 0, 0 | |
-| smallest sampling margin (UI) | 0.172 | 0.101 | 0.276 | |
-| CPU seconds | 265 | 335 | 316 | |
+| flagged windows at +2000 and -2000 ppm | 13, 6 | 980, 624 | 0, 1 | |
+| smallest sampling margin (UI) | 0.158 | 0.110 | 0.198 | |
+| CPU seconds | 421 | 454 | 425 | |
 
 The model bench measures the ring on its extraction, with the ring bench's curve of six
 transients. Its ring_dac sweep solves segments 0 and 1 of fine whole and both ends of every other
 segment, and fills the rest from segment 1's shape, within 2 ppm of the whole sweep. The ring
-bench keeps the whole sweep. The smallest margin of one run of 10^6 bits moves by about 0.01 UI
-for a sub-ppm change of the ring, which is why it reads 0.101 UI at ss against 0.111 UI before
+bench now does the same. The smallest margin of one run of 10^6 bits moves by about 0.01 UI
+for a sub-ppm change of the ring, which is why it read 0.101 UI at ss against 0.111 UI before
 the sweep was shortened.
 
 The supply and temperature ramps run outside CI (`make ramps`). At a fine rail the loop moves one
@@ -334,9 +378,12 @@ source hangs on:
   band, pf for fine) while the unit is on, and a pfet network gated by the same bits steers it
   into a dump diode of the summing diode's size while it is off. The unary segments' networks
   decode "code at least k" from fine[8:5] directly.
-- The switches are low-threshold devices. During an edge the nfet path turns on before the
-  pfet path turns off, so the new path is made before the old one breaks, and no inverter is
-  needed.
+- The switches are low-threshold devices gated by the code bits themselves, so no inverter is
+  needed. The nfets conduct above about 1.15 V of gate and the pfets below about 0.3 V, so both
+  paths are off for a few tens of ps of each 100 ps edge, and the cascode drain carries the
+  unit's current meanwhile. The decode breaks before it makes: inverters with unequal pull-up and
+  pull-down would make before they break, but they made the DAC's operating-point sweep ten
+  times slower and landed some of its points off their solution.
 - nr and the cascode biases carry MIM capacitors. nf, the fine units' gate, must follow the band
   current, so it has none: its 639 units of L=16 already load it heavily, and a code change no
   longer kicks it.
@@ -581,21 +628,28 @@ as lane_cpu.
 `.ci/run` checks the tools, installs the Python packages, makes `$HOME/.xschem` and calls
 `make check`. At its end it prints the wall time and the CPU time of every process it waited for.
 
-The last clean-clone run with an empty HOME took 2079 s of wall time and 150.2 CPU minutes on 8
-cores and exited 0. The unit tests took 76 s (510 passed, 2 listed misses). `signoff run
-signoff/rx.toml` ended in SIGNOFF OPEN with 19 of 23 rows met and only the four flow rows failing,
-each listed in `signoff/pending`, and its three planted faults caught (686 s). `signoff run
-signoff/ring.toml` ended in SIGNOFF PASS, its layout fault caught. signoff runs every bench at
-every corner at once, and the sampler bench's 24 samples at tt. The longest benches are the lane
-(the model's steps, then a transient of 7.0 to 9.2 CPU minutes a corner), the ring (8 to 9 CPU
-minutes a corner) and the model (4.4 to 5.6 CPU minutes a corner). Each bench's time-out is at
-least twice what it took here. A flow run of our own shared the machine for the whole of this
-run, so its wall time reads long.
+The last clean-clone run with an empty HOME (commit 30af238) took 2519 s of wall time and 203.4
+CPU minutes on 8 cores and exited 0. The unit tests took 69 s (691 passed, 2 listed misses).
+`signoff run signoff/rx.toml` ended in SIGNOFF OPEN with 20 of 24 rows met and only the four
+flow rows failing, each listed in `signoff/pending`, and its three planted faults caught (619 s):
+window_rule by logic_bench (1 failed test), sampler_trim_polarity by offset_after_trim (105.1 to
+127.9 mV over 24 samples) and ctle_degeneration by ber_plus (362,080 to 369,059 model errors at
+tt, ss and ff). `signoff run signoff/ring.toml` ended in SIGNOFF PASS, its layout fault caught.
+signoff runs every bench at every corner at once, and the sampler bench's 24 samples at tt. The
+longest benches are the ring (18.7 to 21.2 CPU minutes a corner), the lane (the model's steps,
+then a transient of 8.3 to 10.1 CPU minutes a corner) and the model (7.0 to 7.6 CPU minutes a
+corner). Each bench's time-out is at least twice what it took here. Two lane runs of `make
+codestep` and the model runs of `make supplystep` shared the machine for part of this run, so
+its wall time reads long.
+The commits after that run change documents, `signoff/pending`, the two plots of the ring's codes
+and the tt eye (the eye drawn from that run's tt lane), and comments in `rx/ring_dac_sch.py` that
+leave its schematic unchanged.
 
-150.2 CPU minutes is over the 120 that CI aims at. The planted faults added about 30 CPU minutes
-(the model bench at three corners under the CTLE fault, the sampler's 24 samples under the trim
-fault, the logic bench under the window fault), and the sampler bench's 10 ps step about 6 more.
-The flow is not in CI yet (see The logic), and would add about 127 CPU minutes as it stands.
+203.4 CPU minutes is over the 120 that CI aims at, and about 53 more than the run before ring_dac's
+rework. The ring bench's code steps, supply transients and slower operating-point sweeps added
+about 36 CPU minutes over three corners, and the DAC's slower sweep in the model bench, which the
+lane bench and the CTLE fault repeat, about 19 more. The flow is not in CI yet (see The logic),
+and would add about 127 CPU minutes as it stands.
 
 ### Release
 
