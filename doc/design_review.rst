@@ -326,7 +326,11 @@ that review.
        are in ``tests/test_clock.py`` and ``tests/test_ring_steps.py``. ``make codestep`` runs
        the transistor lane through a fine step and a band move at tt. The 1,000 ppm budget is
        open as ring_step_budget, and the bias that the ring's start-up settling puts on the
-       reading as ring_start_settling.
+       reading as ring_start_settling. With the fix undone (ring_dac as it was before the rework, the
+       same bench code, tt, run once outside CI) the bench reads 7,736, 13,958 and 22,534 ppm on
+       the three fine steps and 50,239 ppm on the band move, so the row fails. The transistor
+       lane compared against the sent bits does not catch it: ``make codestep`` gave 0 errors in
+       127 bits on both designs.
    * - 25
      - The starving current followed the supply: bias XM4 (nfet L=0.5, drain on vbp_dac) and
        ring_dac M1 (pfet L=0.5) had no cascode, and the ring moved about 298 ppm/mV at tt and

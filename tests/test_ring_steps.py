@@ -388,19 +388,6 @@ def test_current_not_positive_fails(stand_in, tmp_path):
         stand_in(tmp_path, clean_ring(), tail)
 
 
-def test_code_steps_run_every_change(monkeypatch, tmp_path):
-    calls = []
-
-    def fake_step(folder, name, old, new, curve_current, curve_mhz, corner=None):
-        calls.append((name, old, new, corner))
-        return {"excursion_ppm": len(calls)}
-
-    monkeypatch.setattr(ring, "code_step", fake_step)
-    figures = ring.code_steps(tmp_path, 9, CURVE_CURRENT, CURVE_MHZ, "tt", workers=1)
-    assert list(figures) == [name for name, _, _ in ring.step_codes(9)]
-    assert sorted(calls) == sorted((name, old, new, "tt") for name, old, new in ring.step_codes(9))
-
-
 # CHARACTERISATION WITH THE SIMULATOR STOOD IN FOR
 def stand_in_currents():
     band = 20e-6 * 1.055 ** np.arange(ring.BANDS)

@@ -1,5 +1,4 @@
 import argparse
-import functools
 import math
 import os
 import sys
@@ -13,7 +12,6 @@ from rx import rtl, spice
 from rx.bench import lane
 from rx.bench import model as model_bench
 from rx.bench import ring
-from rx.bench import train as training
 from rx.measure import compare, waveform
 from rx.model import fll
 
@@ -175,19 +173,9 @@ def receive(folder, codes, plan):
 
 
 def trained(folder):
-    """lane.codes_from_logic's model run and training, keeping the model's ring table."""
-    folder = Path(folder)
-    model = lane.require(lane.quietly("rx.bench.model.run", folder / "model",
-                                      functools.partial(model_bench.run, bits=lane.MODEL_BITS, ramps=False),
-                                      folder / "model"),
-                         lane.MODEL_FIGURES, "rx.bench.model.run")
-    codes = lane.require(lane.quietly("rx.bench.train.train", folder / "train", training.train, model["table_mhz"],
-                                      model["offsets_mv"], model["trim_step_mv"], folder / "train"),
-                         lane.TRAIN_FIGURES, "rx.bench.train.train")
-    failed = lane.failed_samplers(codes["cal_fail"])
-    if failed:
-        raise LaneError("offset calibration failed on sampler " + ", ".join(map(str, failed)))
-    return lane.check_codes(codes), model_bench.check_table(model["table_mhz"])
+    """The lane bench's trained codes, with the model's ring table."""
+    codes, model = lane.train_on_model(folder)
+    return codes, model_bench.check_table(model["table_mhz"])
 
 
 # REPORT

@@ -246,8 +246,8 @@ def quietly(name, folder, function, *args):
             raise LaneError(f"{name} failed: {type(error).__name__}: {error} (log {log})") from error
 
 
-def codes_from_logic(folder):
-    """The model's figures at this corner, then the fll and offset_cal RTL trained on them."""
+def train_on_model(folder):
+    """The model's figures at this corner, then the fll and offset_cal RTL trained on them: (codes, model)."""
     model = require(quietly("rx.bench.model.run", folder / "model", functools.partial(model_bench.run, bits=MODEL_BITS, ramps=False),
                             folder / "model"),
                     MODEL_FIGURES, "rx.bench.model.run")
@@ -258,7 +258,13 @@ def codes_from_logic(folder):
     if failed:
         raise LaneError("offset calibration failed on sampler " + ", ".join(map(str, failed))
                         + ", so bring-up would stop in its error state")
-    return check_codes(trained), check_eye(model["eye_width_ui"], "rx.bench.model.run eye_width_ui")
+    return check_codes(trained), model
+
+
+def codes_from_logic(folder):
+    """The trained codes and the model's eye width."""
+    codes, model = train_on_model(folder)
+    return codes, check_eye(model["eye_width_ui"], "rx.bench.model.run eye_width_ui")
 
 
 # MAIN

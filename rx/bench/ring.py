@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from rx import ring_dac_sch, spice
+from rx.model import fll
 from rx.measure import clock
 from rx.measure.clock import MeasurementError
 
@@ -477,7 +478,6 @@ STEP_OPTIONS = ".option klu"
 def step_codes(band):
     """(name, old code, new code) of the changes the loop makes near band: a fine step at each kind of
     segment boundary, and a band move from the fine rail of the band below to the code of equal current."""
-    from rx.model import fll
     below = max(band - 1, 0)
     above = below + 1
     return [("fine_31", (band, 31), (band, 32)),
@@ -575,15 +575,6 @@ def code_step(folder, name, old, new, curve_current, curve_mhz, corner=None):
             "nominal_ppm": (f_new / f_old - 1) * 1e6}
 
 
-def code_steps(folder, band, curve_current, curve_mhz, corner=None, workers=3):
-    """Every change of step_codes near band: its figures by name."""
-    steps = step_codes(band)
-    with ThreadPoolExecutor(workers) as pool:
-        jobs = [pool.submit(code_step, folder, name, old, new, curve_current, curve_mhz, corner)
-                for name, old, new in steps]
-        return {name: job.result() for (name, _, _), job in zip(steps, jobs)}
-
-
 # CHARACTERISATION
 def _cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -612,7 +603,7 @@ def characterise(folder, corner=None, seeds=MISMATCH_SEEDS, workers=3):
     def sample(seed):
         return dac_currents(folder, corner, seed=seed, bands=(low_band, count), short=True)
 
-    from rx.bench import supply
+    from rx.bench import supply  # supply imports this module
     supplies = supply.supplies(corner)
     with ThreadPoolExecutor(workers) as pool:
         spacing_job = pool.submit(simulate, folder, band, fine, corner, t_stop=T_SPACING_STOP)
