@@ -6,7 +6,7 @@ RTL := $(wildcard rtl/*.sv)
 export PYTHONPATH := $(CURDIR)
 
 .PHONY: all deps netlist rtl layout extract test lane signoff check plots estimate tolerance ramps flow clean \
-	codestep supplystep
+	codestep supplystep undone
 
 all: netlist rtl layout
 
@@ -147,6 +147,12 @@ supplystep: deps netlist extract $(TOLERANCE)/tt/measure.txt
 # The logic through the stock OpenROAD flow, timed at the slow and fast corners
 flow: rtl
 	$(PYTHON) -m rx.bench.flow
+
+# Each logic fix undone in a copy by its patch in tests/undone, where its named tests must fail
+undone: deps rtl
+	@mkdir -p build/undone
+	$(PYTHON) -m rx.bench.undone > build/undone/result.txt; \
+		status=$$?; cat build/undone/result.txt; exit $$status
 
 doc/logic_layout.png: build/flow/results/sky130hd/rx_digital/base/6_final.gds
 	$(PYTHON_EXE) layout/plot.py --gds $< --output $@ --width 450

@@ -157,7 +157,7 @@ Ports of rx_digital
    * - trim[59:0]
      - out
      - clk_word
-     - sampler offset trims
+     - sampler offset trims, mid-code 32 while en is low unless overridden
    * - cal_en, bias_en, en
      - out
      - ref_clk
@@ -165,7 +165,8 @@ Ports of rx_digital
    * - clk_word, word[15:0], valid
      - out
      - clk_word
-     - clk_r / 4 at 125 MHz, and the recovered bits with the first in word[0]
+     - clk_r / 4 at 125 MHz, and the recovered bits with the first in word[0]. clk_word stands
+       high while en is low
 
 Registers
 ---------
@@ -188,9 +189,9 @@ The registers sit on ref_clk. Reserved bits read as 0.
    * - 0x04
      - STATUS
      - read
-     - [2:0] state (0 idle, 1 bias, 2 fll, 3 cal, 4 run, 5 error), [4] locked, [9:8] cause
-       (0 none, 1 fll time-out, 2 cal time-out, 3 cal failed), [25:16] cal_fail, one bit a
-       sampler
+     - [2:0] state (0 idle, 1 bias, 2 fll, 3 cal, 4 run, 5 error), [4] locked, [5] lost_lock
+       (sticky until bring-up starts from idle), [9:8] cause (0 none, 1 fll time-out, 2 cal
+       time-out, 3 cal failed), [25:16] cal_fail, one bit a sampler
    * - 0x08
      - CODES
      - read
@@ -248,7 +249,26 @@ These times are from the RTL in the logic bench on a stand-in ring curve. A loop
 bring-up in its error state, and STATUS gives the cause and the cal_fail flags.
 
 The data path's latency from d to word is about 11.5 clk_word cycles (92 ns). Up to 16 bits
-arrive in a clk_word cycle, and valid marks the cycles that complete a word.
+arrive in a clk_word cycle, and valid marks the cycles that complete a word. The deserialiser
+takes two sample words into 20 bits on clk_r, two of those into 40 bits on clk_r / 2, and hands
+them to clk_word. Its loads and both divided clocks come from one count, and the data path is
+held in reset while en is low.
+
+In run the loop keeps tracking. Three events send it back to its search.
+
+- Lost lock. Four tracking windows running whose count is 32 or more off (about 7,800 ppm)
+  clear locked and set STATUS.lost_lock, and the loop searches again at once. Bring-up returns
+  to its loop state with the 600 us time-out, calibrates again and enters run. On the stand-in
+  ring 3 % slow, the loss is reported 129 us after the change and run resumes 282 us after the
+  loss (logic bench, lost_lock_on_slow_ring).
+- A code override. While band or fine override is set the loop holds its codes, decides
+  nothing and reads locked 0, and bring-up runs the lane on the override's codes. On release
+  the loop searches again from band 8, and bring-up goes through its loop state and
+  calibration. Lock returned 279 us after a release in the logic bench (override_holds_loop).
+- CONTROL.enable low or CONTROL.restart. en falls, and every clk_r and clk_word register is held
+  in reset until the ring runs again.
+
+A change of prbs_select restarts the PRBS checker and clears its count.
 
 Specification
 -------------
@@ -473,7 +493,7 @@ Logic
      - Value
      - Limit
    * - logic_bench
-     - failed tests of the cocotb bench around the model (29 tests)
+     - failed tests of the cocotb bench around the model (36 tests)
      - 0
      - 0
    * - reset_unknown
@@ -482,11 +502,11 @@ Logic
      - 0
    * - flow_setup
      - worst setup slack at the slow and fast corners, routed (ns)
-     - +0.049 at ss_100C_1v60, +0.769 at ff_n40C_1v95 (routed run outside CI)
+     - +0.201 at ss_100C_1v60, +0.567 at ff_n40C_1v95 (routed run outside CI)
      - at least 0
    * - flow_hold
      - worst hold slack at the slow and fast corners, routed (ns)
-     - +0.311 at ss_100C_1v60, +0.114 at ff_n40C_1v95 (same run)
+     - +0.322 at ss_100C_1v60, +0.117 at ff_n40C_1v95 (same run)
      - at least 0
    * - flow_derate
      - on-chip variation derate in the flow's timing (%)
@@ -500,10 +520,11 @@ Logic
 Unmet rows
 ~~~~~~~~~~
 
-The four flow rows are met in the one routed run of ``python3 -m rx.bench.flow`` (``make
-flow``), made outside CI on a clean copy of the committed tree. The flow took 126.6 CPU minutes,
-far over what CI's budget leaves, so it is not a bench of CI yet and the four rows stand as open
-items of the sign-off.
+The four flow rows are met in one routed run of ``python3 -m rx.bench.flow`` (``make flow``)
+on the logic with its two-step deser, lost lock, override hold and PRBS restart, made outside CI
+on a copy of the working tree. The flow took 145.8 CPU minutes and 44.3 wall minutes at
+NUM_CORES=5, beside other runs, far over what CI's budget leaves, so it is not a bench of CI yet
+and the four rows stand as open items of the sign-off.
 
 Every other row is met at every corner where it is bound. The open items of the sign-off also
 hold design budgets that are missed inside the specification's limits:
@@ -700,7 +721,7 @@ length between grounded shields, which gives 11.62 to 11.88 fF of wire a phase.
 
 .. figure:: logic_layout.png
 
-   The routed logic, rx_digital, 551.7 um square, from the flow run outside CI.
+   The routed logic, rx_digital, 551.5 um square, from the flow run outside CI.
 
 ``make doc/logic_layout.png`` draws it from the flow's 6_final.gds.
 

@@ -294,8 +294,9 @@ Review of the trained lane
 --------------------------
 
 The trained lane was reviewed with its RTL, constraints and tests, and the clock was simulated on
-the extracted ring. The rows below are those that concern ring_dac and the bias, numbered as in
-that review.
+the extracted ring. The rows below are those that concern the control logic, deser, ring_dac and
+the bias, numbered as in that review. Each logic fix has a patch in ``tests/undone`` that undoes
+it in a copy, and ``make undone`` runs the named tests there, which must fail.
 
 .. list-table::
    :header-rows: 1
@@ -306,6 +307,71 @@ that review.
      - Severity
      - Fix
      - Covered by
+   * - 16
+     - deser kept eight 2-bit part counters that nothing brought back together once they
+       differed. A runt clk_r pulse when en clamps the ring, or in the ring's first cycles, could
+       step some of them and not others. Every later word was then wrong while STATUS showed
+       run and locked, through any number of restarts.
+     - high
+     - Every load and both divided clocks are decoded from one count, so a slipped count takes
+       them all with it. Every clk_r and clk_word register is held in reset while en is low and
+       released through its synchroniser once the ring runs.
+     - Logic bench, ``test_lane``. deser_slip_realigns steps the count by force in run and
+       requires the PRBS errors to stop by themselves (7 errors, none after). deser_slip_then_restart
+       steps it, restarts and requires error-free words (0 errors in 375 words).
+       enable_dropped_mid_word drops enable a few clk_r cycles into a word, requires the data
+       path and word clock held in reset, and error-free words after the new bring-up.
+       Zero-delay RTL cannot show a pulse that only some flip-flops see, so the forced step
+       stands for it. ``make undone`` undid each part. With a count a part (deser_count) the
+       errors went on from 352 to 1,483 in 6 us. With that and the reset hold
+       both undone (deser_repair), 1,304 errors in 375 words after the restart. With the reset
+       hold alone undone (reset_hold), the data path is out of reset while en is low and
+       enable_dropped_mid_word fails.
+   * - 17
+     - Lock was never lost. With the ring 3 % slow after lock, STATUS stayed in run with locked
+       set while fine crept one code a window.
+     - medium
+     - Four tracking windows running whose count is 32 or more off (about 7,800 ppm) clear
+       locked, set a sticky lost_lock bit (STATUS bit 5) and start the band search. Bring-up goes
+       back to its loop state, with its time-out, then calibrates and returns to run.
+     - ``test_lane.lost_lock_on_slow_ring``: the ring 3 % slow after lock, lost_lock set 129 us
+       later (four windows and the one in progress allow 164 us), back in run 282 us after the
+       loss at 500.06 MHz. ``test_fll.model_matches_rtl_through_lost_lock`` holds the model to the
+       RTL window by window through the loss, and ``tests/test_fll.py`` checks the rule in the
+       model both ways and just short of it. Undone by ``make undone`` (lost_lock), lock is never
+       lost and both tests fail.
+   * - 18
+     - A code override left the loop deciding on codes it no longer drove, with locked set, and
+       releasing the override put its drifted code on the ring.
+     - medium
+     - While an override is set the loop holds its codes and decides nothing, and locked reads
+       0. Bring-up takes the override's codes as the loop's result. On release the loop searches
+       again from band 8, and bring-up goes through its loop state and calibration.
+     - ``test_lane.override_holds_loop``: codes overridden in run for 250 us, the loop's codes
+       unchanged at band 12 fine 312 and locked 0, then released and locked again 279 us later,
+       inside the 500 us acquisition limit. Undone by ``make undone`` (override_hold), the loop
+       walked from band 12 fine 312 to band 15 fine 504 in the 250 us, losing its lock on the way.
+   * - 19
+     - PRBS enable and select cross as separate bits, so writing both at once could check one
+       word on the wrong taps and keep its errors.
+     - low
+     - A change of the synchronised select restarts the checker and clears its count.
+     - ``test_prbs.select_one_word_late``: select one word cycle after enable, the first PRBS31
+       word checked on PRBS7's taps, 0 errors counted. Undone by ``make undone`` (prbs_select),
+       7 errors counted.
+   * - 23
+     - deser was one shift register on clk_r, about 115 flip-flops at 500 MHz, not the 1:2:2
+       deserialiser of the specification.
+     - medium
+     - Ten samples to a 20-bit pair on clk_r, two pairs to a 40-bit quad on clk_half (clk_r / 2),
+       the quad to the group on clk_word. Each wider register loads one fast cycle before its slow
+       clock rises and holds for the slow clock's cycle, stated in the constraints as hold
+       multicycles. 39 flip-flops stay on clk_r after synthesis, 61 run on clk_half.
+     - ``test_window`` (nine cases bit for bit against the window model through the new deser),
+       the reset bench, and the flow's hold slack. One routed run outside CI met all four flow
+       rows: hold +0.117 ns at ff_n40C_1v95, setup +0.201 ns at ss_100C_1v60, deser's
+       handovers holding with +0.475 ns (pair into previous, slow corner) and +0.216 ns
+       (previous into quad, fast corner).
    * - 24
      - A code change while data flows threw the ring far past what the window rule tolerates.
        The fine units hung their gates on nf and were switched at their sources, so about 540
@@ -319,7 +385,7 @@ that review.
        of ps of each edge before it makes, since make-before-break drivers slowed the DAC's sweep
        tenfold, and the cascode drain carries the unit's current meanwhile. The mirrors from pb and pf are short, so both settle in about 1 ns,
        and vbn carries 16 pF. nr and the cascode biases carry MIM capacitors. nf follows the band
-       current and carries none (``README.md``, The clock, gives the reason). All thirteen code
+       current and carries none (the README's section The clock gives the reason). All thirteen code
        bits come from one ref_clk register in rx_digital.
      - Row code_step_excursion, ``step_excursion_ppm`` of the ring bench at tt, ss and ff: fine
        31 to 32, 223 to 224 and 255 to 256, and the band move at a rail. The measure's tests

@@ -366,9 +366,10 @@ one corner at a time with global-routing or placement parasitics.
   Brent-Kung) and uses no maj3 cells. A synthesis at 5000 ps in place of 8000 ps gave the same
   slack on every fll path.
 - Yosys merges copies of one register with the same inputs, with or without keep attributes, so
-  deser's load enables each come from a count of their own.
+  deser's load enables then came from a count of their own. The two-step deser below takes them
+  from one count again.
 - The clk_word divider, reset to 1, became a set flop with 1.6 ns from clock to Q at the slow
-  corner and missed a 2 ns cycle with its own toggle behind it. clk_word is now a register fed
+  corner and missed a 2 ns cycle with its own toggle behind it. clk_word became a register fed
   by a separate count, and it drives only the word clock's buffer.
 - A reset synchroniser of its own on clk_word made the first valid group come 8 clk_r cycles
   later and broke the window bench. The single clk_r reset stays, since it also holds the
@@ -381,6 +382,14 @@ one corner at a time with global-routing or placement parasitics.
 - Detailed route left met3 spacing violations between I/O pins at the die's right edge and the
   grid's via stacks. A core margin of 10 um cleared them, and attempt E's route reached 0
   violations in five iterations, after about 90 CPU minutes.
+- The first build of the two-step deser, timed after the clock tree with placement parasitics,
+  missed setup by 0.39 ns at the slow corner from count[0] through the 20 load multiplexers of
+  pair, and recovery by 0.13 ns from the data path's reset into the clk_half divider, on a net
+  that also reached every clk_half and clk_word register. The pair's and quad's load enables
+  are now registers of their own without reset, which keeps Yosys from merging the pair's with
+  clk_half, a set register of the same input. quad's enable crosses into clk_half a whole clk_half cycle ahead,
+  first and pair have no reset, and a third synchroniser stage releases the clk_half and clk_word
+  registers a cycle after the dividers.
 
 Tolerance sweeps
 ----------------

@@ -1,8 +1,7 @@
-# DIVIDER BUFFER
-# The divider register drives the word clock's pins through a buffer that carries the
-# generated clock. The register's data loads (the counter's own next state and the load
-# enable) stay on the register, off the tree. The clk_word port moves to the buffer's output,
-# so that its wire does not slow the register.
+# DIVIDER BUFFERS
+# Each divider register drives its clock's pins through a buffer that carries the generated
+# clock, and any data load stays on the register, off the tree. The clk_word port moves to its
+# buffer's output, so that its wire does not slow the register.
 # A plain buffer, since the tree builder skips a net that a clock buffer drives (CTS-0105).
 # dont_touch keeps it through repair and buffer removal.
 proc rx_clock_pins {net} {
@@ -15,7 +14,7 @@ proc rx_clock_pins {net} {
   return $pins
 }
 
-foreach {net buffer} {clk_word rx_clock_word_buffer} {
+foreach {net buffer} {u_path.clk_half rx_clock_half_buffer clk_word rx_clock_word_buffer} {
   insert_buffer -net [get_nets $net] -load_pins [rx_clock_pins $net] \
     -buffer_cell sky130_fd_sc_hd__buf_4 -buffer_name $buffer
   # insert_buffer appends a number to the name

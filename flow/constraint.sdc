@@ -3,9 +3,9 @@
 create_clock -name clk_r -period 2.0 [get_ports clk_r]
 create_clock -name ref_clk -period 8.0 [get_ports ref_clk]
 
-# deser divides clk_r by 4 in a counter whose upper bit is clk_word. The generated clock sits on
-# the buffer after that register (flow/clock_buffers.tcl), since one on a register's own output
-# stops the tree builder. Until the buffer exists it sits on the register's output.
+# deser divides clk_r by 2 and by 4 in two registers decoded from one count. Each generated
+# clock sits on the buffer after its register (flow/clock_buffers.tcl), since one on a register's
+# own output stops the tree builder. Until the buffer exists it sits on the register's output.
 proc rx_divider_pin {net buffer} {
   set pin [get_pins -quiet $buffer*/X]
   if {[llength $pin] == 0} {
@@ -13,9 +13,11 @@ proc rx_divider_pin {net buffer} {
   }
   return $pin
 }
+set half_pin [rx_divider_pin u_path.clk_half rx_clock_half_buffer]
 set word_pin [rx_divider_pin clk_word rx_clock_word_buffer]
 
-# Word clock, 125 MHz
+# Half-rate clock, 250 MHz, and word clock, 125 MHz. Both rise together every second clk_half edge.
+create_generated_clock -name clk_half -source [get_ports clk_r] -divide_by 2 $half_pin
 create_generated_clock -name clk_word -source [get_ports clk_r] -divide_by 4 $word_pin
 
 # The word clock forwarded at its port times word and valid. The tree builder stops on two
@@ -71,11 +73,20 @@ set_input_delay -clock ref_clk 0.0 [get_ports reset]
 set_max_delay 4.0 -ignore_clock_latency -from [get_ports reset]
 set_false_path -hold -from [get_ports reset]
 
-# The data path's reset is released on clk_r into the word registers as well. It also holds
-# deser's divider, so clk_word stands still in reset and first rises three clk_r cycles after the
-# release. No word clock edge comes near the release, so there is no removal check against one.
-# Recovery is still checked, with the default relation of one clk_r cycle.
-set_false_path -hold -from [get_cells u_path.reset_sync*] -to [get_clocks clk_word]
+# The data path's resets are released on clk_r into the clk_half and word registers as well. rst
+# holds deser's dividers, so both divided clocks stand still in reset and first rise three clk_r
+# cycles after its release. slow_rst, which holds the clk_half and word registers, is released a
+# cycle after rst, two clk_r cycles before either divided clock first rises. No divided clock
+# edge comes near a release, so there is no removal check against one. Recovery is checked over
+# those two clk_r cycles.
+set_false_path -hold -from [get_cells {u_path.reset_sync* u_path.slow_rst*}] -to [get_clocks {clk_half clk_word}]
+set_multicycle_path -setup -start 2 -from [get_cells u_path.slow_rst*] -to [get_clocks {clk_half clk_word}]
+
+# en asserts the data path's reset and the word clock's at once and is released through their
+# synchronisers, so it is bounded like reset and has no hold check. ref_clk and clk_r are
+# asynchronous, and en is the one path between them.
+set_max_delay 4.0 -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks clk_r]
+set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks clk_r]
 
 # clk_word and ref_clk are asynchronous. Every crossing lands on a two-flop synchroniser
 # (sync_level, the fll's Gray count) or is a sync_bus value held stable until the request has
@@ -91,13 +102,16 @@ set_max_delay 8.0 -ignore_clock_latency -from [get_clocks ref_clk] -to [get_port
 set_false_path -hold -from [get_clocks ref_clk] -to [get_ports {trim[*]}]
 
 # MULTICYCLE
-# deser's held loads once a word cycle, on the clk_r edge before clk_word rises, and the group
-# register takes it on that rise. The setup check is the default one. The next load comes three
-# clk_r cycles after the one the default hold check assumes, which is what lets the word clock's
-# tree arrive up to 6 ns after clk_r's.
-set held [get_cells u_path.u_deser.held*]
+# deser's pair and its load_word_early enable change on the clk_r edge before clk_half rises and
+# hold for the whole clk_half cycle, and quad loads on the clk_half edge before clk_word rises and
+# holds for the whole clk_word cycle. The setup checks are the default ones. Each next change
+# comes one fast cycle after the one the default hold check assumes, which lets clk_half's tree
+# arrive up to 2 ns after clk_r's and clk_word's up to 4 ns after clk_half's.
+set pair [get_cells {u_path.u_deser.pair* u_path.u_deser.load_word_early*}]
+set half [get_cells {u_path.u_deser.word_phase* u_path.u_deser.previous* u_path.u_deser.quad*}]
 set group [get_cells u_path.u_deser.group*]
-set_multicycle_path -hold -start 3 -from $held -to $group
+set_multicycle_path -hold -start 1 -from $pair -to $half
+set_multicycle_path -hold -start 1 -from [get_cells u_path.u_deser.quad*] -to $group
 
 # The fll's moved_fine depends on its band and fine alone, which change only at a window end,
 # and is read at a tracking window's end, at least 4096 cycles later. Four cycles for the

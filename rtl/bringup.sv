@@ -9,6 +9,7 @@ module bringup #(
   input  logic       rst,
   input  logic       enable,
   input  logic       restart,
+  input  logic       hold,         // a code override is set
   input  logic       locked,
   input  logic       cal_done,
   input  logic [9:0] cal_fail,
@@ -74,8 +75,9 @@ module bringup #(
           timer      <= 17'(FLL_CYCLES - 1);
         end
 
+      // With a code override set the loop holds, and the lane runs on the override's codes.
       FLL:
-        if (locked) begin
+        if (locked || hold) begin
           state  <= CAL;
           cal_en <= 1'b1;
           timer  <= 17'(CAL_CYCLES - 1);
@@ -102,6 +104,14 @@ module bringup #(
           cal_start <= 1'b0;
         end
       end
+
+      // A lost lock, or an override released, sends the loop back to its search. The lane then
+      // goes through the loop's time-out and calibration again, as from a start.
+      RUN:
+        if (!locked && !hold) begin
+          state <= FLL;
+          timer <= 17'(FLL_CYCLES - 1);
+        end
 
       default: ;
     endcase

@@ -1,68 +1,91 @@
-// Deserialiser from ten samples a clk_r cycle to forty a clk_word cycle, sample 0 the earliest.
+// Deserialiser from ten samples a clk_r cycle to twenty at clk_r/2 and forty at clk_r/4, sample 0 the earliest.
 module deser (
   input  logic        clk_r,
-  input  logic        rst,
+  input  logic        rst,           // count and dividers
+  input  logic        slow_rst,      // clk_half and clk_word registers, released a cycle later
   input  logic [9:0]  d,
+  output logic        clk_half,
   output logic        clk_word,
   output logic [39:0] group,
   output logic        group_valid
 );
 
-  // CLOCK DIVIDER AND LOAD ENABLES
-  // held takes its eight 5-bit parts on eight enables, so that one flop drives five within a
-  // clk_r cycle. Each enable comes from a count of its own, since copies of one register with the
-  // same inputs are merged back into one by synthesis. The enables have no reset, for the faster
-  // flop: clk_r runs through reset, and held ignores them until the release.
-  // clk_word is high in reset and for counts 3 and 0, so it first rises three cycles after the
-  // release. Its register drives nothing but the word clock's buffer.
-  localparam int PARTS = 8;
-
-  logic [1:0]       count [PARTS];
-  logic [PARTS-1:0] load;
+  // COUNT, DIVIDERS AND LOADS
+  // Every load and both divided clocks are decoded from the one count, so a count that slips
+  // takes them all with it and no two parts can fall out of step.
+  // After the release count reads 0 at the first edge. pair loads at odd counts, clk_half rises
+  // at even counts (one cycle after each load), clk_word rises at count 2, and quad loads on the
+  // clk_half edge at count 0, between two clk_word edges.
+  // Both divider registers are high in reset, so neither rises before the third edge after the
+  // release. Each drives nothing but its clock's buffer.
+  logic [1:0] count;
 
   always_ff @(posedge clk_r or posedge rst)
     if (rst) begin
-      for (int k = 0; k < PARTS; k++) count[k] <= '0;
+      count    <= '0;
+      clk_half <= 1'b1;
       clk_word <= 1'b1;
     end else begin
-      for (int k = 0; k < PARTS; k++) count[k] <= count[k] + 2'd1;
-      clk_word <= count[0][1];
+      count    <= count + 2'd1;
+      clk_half <= !count[0];
+      clk_word <= count[1];
     end
 
-  always_ff @(posedge clk_r)
-    for (int k = 0; k < PARTS; k++) load[k] <= (count[k] == 2'd0);
+  // The load enables are registers of their own without reset, so that synthesis keeps them
+  // apart from count and clk_half and each drives its loads alone within a clk_r cycle. Each
+  // takes its value from count at every edge, and neither is read before the second edge after
+  // the release.
+  logic load_pair;                   // count is odd in this cycle
+  logic load_word_early;             // high across the clk_half edge before quad loads
 
-  // 10 TO 40 ON CLK_R
-  // Words shift through on clk_r, and held takes four of them one clk_r cycle before clk_word
-  // rises. held is then stable for a whole word cycle around that rise, however late the word
-  // clock's tree brings it: the timing constraints state this handover as a multicycle path.
-  // The fifth stage puts the first word after reset at the bottom of the first full group.
-  logic [9:0]  shift [5];
-  logic [39:0] held;
+  always_ff @(posedge clk_r) begin
+    load_pair       <= !count[0];
+    load_word_early <= count[1] ^ count[0];
+  end
 
-  always_ff @(posedge clk_r or posedge rst)
-    if (rst) begin
-      for (int k = 0; k < 5; k++) shift[k] <= '0;
-      held <= '0;
+  // 10 TO 20 ON CLK_R
+  // pair loads one clk_r cycle before clk_half rises and holds for the whole clk_half cycle,
+  // however late the divided clock's tree brings it. The constraints state this handover as a
+  // multicycle path, as they do the next. first and pair need no reset, since everything they
+  // hold before the second edge after the release goes into a group marked not valid.
+  logic [9:0]  first;
+  logic [19:0] pair;
+
+  always_ff @(posedge clk_r) begin
+    first <= d;
+    if (load_pair) pair <= {d, first};
+  end
+
+  // 20 TO 40 ON CLK_HALF
+  // quad loads one clk_half cycle before clk_word rises and holds for the whole clk_word cycle.
+  // word_phase takes the load enable across into clk_half, a whole clk_half cycle ahead of quad.
+  logic        word_phase;
+  logic [19:0] previous;
+  logic [39:0] quad;
+
+  always_ff @(posedge clk_half or posedge slow_rst)
+    if (slow_rst) begin
+      word_phase <= 1'b0;
+      previous   <= '0;
+      quad       <= '0;
     end else begin
-      shift[0] <= d;
-      for (int k = 1; k < 5; k++) shift[k] <= shift[k - 1];
-      for (int k = 0; k < PARTS; k++)
-        if (load[k]) held[5 * k +: 5] <= shift[4 - k / 2][5 * (k % 2) +: 5];
+      word_phase <= load_word_early;
+      previous   <= pair;
+      if (word_phase) quad <= {pair, previous};
     end
 
   // GROUP ON CLK_WORD
-  // The first edge after reset takes the held value of reset, which is marked not valid.
+  // The first edge after reset takes quad's reset value, which is marked not valid.
   logic started;
 
-  always_ff @(posedge clk_word or posedge rst)
-    if (rst) begin
+  always_ff @(posedge clk_word or posedge slow_rst)
+    if (slow_rst) begin
       started     <= 1'b0;
       group       <= '0;
       group_valid <= 1'b0;
     end else begin
       started     <= 1'b1;
-      group       <= held;
+      group       <= quad;
       group_valid <= started;
     end
 

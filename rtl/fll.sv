@@ -5,9 +5,11 @@ module fll (
   input  logic        clk_word,
   input  logic        word_rst,     // clk_word domain
   input  logic        enable,
+  input  logic        hold,         // a code override is set
   output logic [3:0]  band,
   output logic [8:0]  fine,
   output logic        locked,
+  output logic        lost,         // sticky until enable falls
   output logic [2:0]  state,
   output logic [15:0] count
 );
@@ -25,6 +27,11 @@ module fll (
   localparam logic [3:0]  START_BAND       = 4'd8;
   localparam logic [8:0]  MID_FINE         = 9'd256;
   localparam logic [12:0] FINE_FULL_SCALE  = 13'd3584;   // fine LSB is 1/3584 of the band current
+  // Lock is lost after four tracking windows running with the count 32 or more off, about
+  // 7,800 ppm at N = 4096. Tracking's own excursions under supply and temperature ramps stay
+  // near 4 counts.
+  localparam logic [16:0] LOSS_ERROR       = 17'd32;
+  localparam logic [2:0]  LOSS_WINDOWS     = 3'd4;
 
   // GRAY COUNTER ON CLK_WORD
   logic [15:0] word_count;
@@ -178,6 +185,10 @@ module fll (
   logic        zero_nearer;          // band 0 at least as near as the nearest above
   logic [3:0]  band_result_next;
   logic [3:0]  nearest_next;
+  logic [2:0]  misses;               // tracking windows running beyond LOSS_ERROR while locked
+  logic        missed;
+
+  assign missed = locked && error_size >= LOSS_ERROR;
 
   assign band_result_next = slow ? band : (band & ~(4'd1 << bit_index));
 
@@ -214,6 +225,8 @@ module fll (
       band       <= START_BAND;
       fine       <= MID_FINE;
       locked     <= 1'b0;
+      lost       <= 1'b0;
+      misses     <= '0;
       timer      <= '0;
       ending     <= '0;
       window     <= BAND_WINDOW;
@@ -231,6 +244,16 @@ module fll (
       band   <= START_BAND;
       fine   <= MID_FINE;
       locked <= 1'b0;
+      lost   <= 1'b0;
+      misses <= '0;
+      timer  <= '0;
+      ending <= '0;
+    end else if (hold) begin
+      // No decisions on codes that the ring does not run. The codes hold, and the search starts
+      // again from idle once the override is released.
+      state  <= IDLE;
+      locked <= 1'b0;
+      misses <= '0;
       timer  <= '0;
       ending <= '0;
     end else if (state == IDLE) begin
@@ -303,8 +326,22 @@ module fll (
         end
 
         // Lock is the first tracking window inside the dead band. At a fine rail the band moves
-        // by one and fine jumps to the code of equal DAC current, and tracking goes on.
-        TRACK: begin
+        // by one and fine jumps to the code of equal DAC current, and tracking goes on. A lost
+        // lock starts the band search at this decision, as a start from idle would.
+        TRACK: if (missed && misses == LOSS_WINDOWS - 3'd1) begin
+          state     <= BAND;
+          band      <= START_BAND;
+          fine      <= MID_FINE;
+          locked    <= 1'b0;
+          lost      <= 1'b1;
+          misses    <= '0;
+          bit_index <= 4'd3;
+          has_low   <= 1'b0;
+          has_high  <= 1'b0;
+          window    <= BAND_WINDOW;
+          timer     <= BAND_WINDOW - 13'd1;
+        end else begin
+          misses <= missed ? misses + 3'd1 : '0;
           if (error < DEAD_BAND && error > -DEAD_BAND) locked <= 1'b1;
           if (error >= DEAD_BAND) begin
             if (fine != '0) fine <= fine - 9'd1;

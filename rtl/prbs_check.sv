@@ -57,9 +57,12 @@ module prbs_check (
   assign filled_next = (filled > 6'd15) ? 6'd31 : filled + 6'd16;
 
   // COUNT
-  // The checks, their popcount and the saturating add each have a cycle of their own.
+  // The checks, their popcount and the saturating add each have a cycle of their own. A change
+  // of select restarts the check, since enable and select cross as separate bits and a word
+  // checked on the other polynomial's taps would leave its errors in the count.
   logic [4:0]  pending;
   logic [16:0] error_sum;
+  logic        selected;
 
   assign error_sum = 17'(error_count) + 17'(pending);
 
@@ -70,11 +73,13 @@ module prbs_check (
       checked     <= '0;
       pending     <= '0;
       error_count <= '0;
-    end else if (!enable) begin
+      selected    <= 1'b0;
+    end else if (!enable || select != selected) begin
       filled      <= '0;
       checked     <= '0;
       pending     <= '0;
       error_count <= '0;
+      selected    <= select;
     end else begin
       checked     <= valid ? counted : 16'd0;
       pending     <= errors;

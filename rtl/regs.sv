@@ -28,6 +28,7 @@ module regs (
   // STATUS, all in the ref_clk domain already
   input  logic [2:0]  state,
   input  logic        locked,
+  input  logic        lost_lock,
   input  logic [1:0]  cause,
   input  logic [9:0]  cal_fail,
   input  logic [3:0]  band,
@@ -110,7 +111,7 @@ module regs (
     case (paddr)
       CONTROL:            read_value = {21'd0, trim_override, fine_override, band_override,
                                         2'd0, prbs_select, prbs_enable, 3'd0, enable};
-      STATUS:             read_value = {6'd0, cal_fail, 6'd0, cause, 3'd0, locked, 1'b0, state};
+      STATUS:             read_value = {6'd0, cal_fail, 6'd0, cause, 2'd0, lost_lock, locked, 1'b0, state};
       CODES:              read_value = {15'd0, fine, 4'd0, band};
       OVERRIDE_CODES:     read_value = {15'd0, override_fine, 4'd0, override_band};
       TRIM_LOW:           read_value = {2'd0, trim[29:0]};

@@ -30,11 +30,17 @@ module rx_digital (
 );
 
   // RESETS
+  // Every clk_r and clk_word register is held in reset while en is low and released through its
+  // synchroniser once the ring runs. The ring's clamp can cut a clk_r pulse short at en's edges,
+  // and a register that saw it while its neighbours did not would stay out of step.
   logic ref_rst;
   logic word_rst;
+  logic lane_reset;
 
-  reset_sync u_ref_reset  (.clk(ref_clk),  .reset, .rst(ref_rst));
-  reset_sync u_word_reset (.clk(clk_word), .reset, .rst(word_rst));
+  assign lane_reset = reset || !en;
+
+  reset_sync u_ref_reset  (.clk(ref_clk),  .reset,               .rst(ref_rst));
+  reset_sync u_word_reset (.clk(clk_word), .reset(lane_reset), .rst(word_rst));
 
   // DATA PATH
   logic [15:0] window_errors;
@@ -42,7 +48,7 @@ module rx_digital (
 
   rx_digital_path u_path (
     .clk_r,
-    .reset,
+    .reset        (lane_reset),
     .d,
     .clk_word,
     .word,
@@ -60,7 +66,7 @@ module rx_digital (
   logic [2:0]  state, fll_state;
   logic [1:0]  cause;
   logic [9:0]  fail;
-  logic        locked;
+  logic        locked, lost_lock, hold;
   logic [15:0] fll_count;
   logic [59:0] trim_synced;
   logic [15:0] window_errors_synced, prbs_errors_synced;
@@ -88,6 +94,7 @@ module rx_digital (
     .override_trim,
     .state,
     .locked,
+    .lost_lock,
     .cause,
     .cal_fail      (fail),
     .band,
@@ -101,6 +108,8 @@ module rx_digital (
 
   // BRING-UP
   logic       fll_enable, cal_start, cal_done_synced;
+
+  assign hold = band_override || fine_override;
   logic [9:0] cal_fail_synced;
 
   bringup u_bringup (
@@ -108,6 +117,7 @@ module rx_digital (
     .rst        (ref_rst),
     .enable,
     .restart,
+    .hold,
     .locked,
     .cal_done   (cal_done_synced),
     .cal_fail   (cal_fail_synced),
@@ -131,9 +141,11 @@ module rx_digital (
     .clk_word,
     .word_rst,
     .enable   (fll_enable),
+    .hold,
     .band     (fll_band),
     .fine     (fll_fine),
     .locked,
+    .lost     (lost_lock),
     .state    (fll_state),
     .count    (fll_count)
   );

@@ -11,19 +11,29 @@ module rx_digital_path (
 );
 
   // RESET
-  // Asserted at once, released on the second rising edge of clk_r. It also holds the word clock's
-  // divider, so clk_word's first edge comes three clk_r cycles after the release, and the word
-  // registers need no synchroniser of their own.
+  // Asserted at once. rst, released on the second rising edge of clk_r, holds deser's count and
+  // both dividers, so clk_half and clk_word first rise three clk_r cycles after it. slow_rst
+  // holds every clk_half and clk_word register and is released a cycle later, still two clk_r
+  // cycles before either divided clock rises, so those registers need no synchroniser of their
+  // own. The split keeps the dividers' reset off the wide net. rx_digital asserts reset while en
+  // is low, so the release needs the ring running.
   logic [1:0] reset_sync;
   logic       rst;
+  logic       slow_rst;
 
   always_ff @(posedge clk_r or posedge reset)
-    if (reset) reset_sync <= 2'b11;
-    else       reset_sync <= {reset_sync[0], 1'b0};
+    if (reset) begin
+      reset_sync <= 2'b11;
+      slow_rst   <= 1'b1;
+    end else begin
+      reset_sync <= {reset_sync[0], 1'b0};
+      slow_rst   <= reset_sync[1];
+    end
 
   assign rst = reset_sync[1];
 
   // DATA PATH
+  logic        clk_half;
   logic [39:0] group;
   logic        group_valid;
   logic [15:0] bits;
@@ -34,7 +44,9 @@ module rx_digital_path (
   deser u_deser (
     .clk_r,
     .rst,
+    .slow_rst,
     .d,
+    .clk_half,
     .clk_word,
     .group,
     .group_valid
@@ -42,7 +54,7 @@ module rx_digital_path (
 
   dsw u_dsw (
     .clk         (clk_word),
-    .rst,
+    .rst         (slow_rst),
     .group,
     .group_valid,
     .bits,
@@ -53,7 +65,7 @@ module rx_digital_path (
 
   packer u_packer (
     .clk   (clk_word),
-    .rst,
+    .rst   (slow_rst),
     .bits,
     .count,
     .word,
@@ -70,8 +82,8 @@ module rx_digital_path (
 
   assign err_sum = 17'(err_count) + 17'(errors);
 
-  always_ff @(posedge clk_word or posedge rst)
-    if (rst)                             err_count <= '0;
+  always_ff @(posedge clk_word or posedge slow_rst)
+    if (slow_rst)                        err_count <= '0;
     else if (bits_valid && !err_sum[16]) err_count <= err_sum[15:0];
     else if (bits_valid && err_sum[16])  err_count <= 16'hffff;
 

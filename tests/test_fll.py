@@ -117,6 +117,41 @@ def test_tracking_follows_drift_with_the_right_sign():
     assert np.all(np.abs(trace.ring_mhz[after] / 500 - 1) < 600e-6)
 
 
+def stepped(values, at_us, counts):
+    """The ring moved by counts of a tracking window at at_us."""
+    scale = 1 + counts / fll.FINE_LOW_WINDOW
+
+    def frequency(band, fine, t_us):
+        return float(values[band, fine]) * (scale if t_us >= at_us else 1.0)
+
+    return frequency
+
+
+def windows_after(trace, at_us):
+    return np.flatnonzero(trace.time_us > at_us)
+
+
+@pytest.mark.parametrize("counts", [-123, 123])
+def test_lock_is_lost_after_four_windows_far_off(counts):
+    # A 3 % step, either way: the fourth window that ends after it restarts the search
+    trace = fll.simulate(stepped(table(12, 0.31), 400, counts), 1200)
+    after = windows_after(trace, 400)
+    first_far = after[np.abs(trace.count[after] - trace.window[after]) >= fll.LOSS_ERROR][0]
+    assert np.all(trace.locked[first_far:first_far + 3])
+    assert not trace.locked[first_far + 3]
+    assert trace.state[first_far + 4] == fll.BAND and trace.band[first_far + 4] == fll.START_BAND
+    assert trace.locked[-1] and trace.state[-1] == fll.TRACK
+
+
+def test_lock_kept_when_tracking_comes_back_in_time():
+    # 34 counts slow: tracking brings the count inside 32 by the third window, and lock holds
+    trace = fll.simulate(stepped(table(12, 0.31), 400, -34), 800)
+    after = windows_after(trace, 400)
+    errors = np.abs(trace.count[after] - trace.window[after])
+    assert errors.max() >= fll.LOSS_ERROR and np.count_nonzero(errors >= fll.LOSS_ERROR) < fll.LOSS_WINDOWS
+    assert np.all(trace.locked[after]) and np.all(trace.state[after] == fll.TRACK)
+
+
 def test_negative_frequency_fails():
     with pytest.raises(ValueError):
         fll.simulate(lambda band, fine, t_us: -1.0, 50)

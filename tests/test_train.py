@@ -13,7 +13,9 @@ def test_trims_unpack_sampler_by_sampler():
 
 def test_status_fields():
     status = train.decode_status((0x201 << 16) | (3 << 8) | (1 << 4) | 5)
-    assert status == dict(state=5, locked=1, cause=3, cal_fail=0x201)
+    assert status == dict(state=5, locked=1, lost_lock=0, cause=3, cal_fail=0x201)
+    status = train.decode_status((1 << 5) | 4)
+    assert status == dict(state=4, locked=0, lost_lock=1, cause=0, cal_fail=0)
 
 
 def test_inputs_are_checked():

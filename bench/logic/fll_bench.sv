@@ -11,10 +11,12 @@ module fll_bench;
   logic        word_rst = 1'b0;
   logic        clock_on = 1'b0;
   logic        enable   = 1'b0;
+  logic        hold     = 1'b0;
   logic [63:0] period_fs = 64'd8_000_000;
   logic [3:0]  band;
   logic [8:0]  fine;
   logic        locked;
+  logic        lost;
   logic [2:0]  state;
   logic [15:0] count;
 
@@ -36,5 +38,6 @@ module fll_bench;
     end
   end
 
-  fll u_fll (.ref_clk, .rst, .clk_word, .word_rst, .enable, .band, .fine, .locked, .state, .count);
+  fll u_fll (.ref_clk, .rst, .clk_word, .word_rst, .enable, .hold, .band, .fine, .locked, .lost, .state,
+             .count);
 endmodule

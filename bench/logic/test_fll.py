@@ -85,6 +85,28 @@ async def model_matches_rtl_with_drift(dut):
     check_match(dut, windows, model)
 
 
+@cocotb.test()
+async def model_matches_rtl_through_lost_lock(dut):
+    """The ring 3 % slow after lock: both lose lock at the same window and search again."""
+    base = curves.lookup(curves.table(**curves.CORNERS["tt"]))
+    slowed_us = 300.0
+
+    def frequency(band, fine, t_us):
+        return base(band, fine, t_us) * (0.97 if t_us >= slowed_us else 1.0)
+
+    windows, model, trace = await run_loop(dut, frequency, 1000, drift=True)
+    check_match(dut, windows, model)
+    searching = np.flatnonzero((trace.time_us > slowed_us) & (trace.state == fll.BAND))
+    assert searching.size, "no new search after the ring slowed"
+    assert not trace.locked[searching[0]]
+    tracking = trace.time_us[(trace.time_us > slowed_us) & (trace.state == fll.TRACK)]
+    lost_after = trace.time_us[searching[0]] - slowed_us
+    dut._log.info(f"search again {lost_after:.0f} us after the ring slowed, lock again at "
+                  f"{trace.time_us[np.flatnonzero(trace.locked)[-1]]:.0f} us")
+    assert lost_after <= 5 * fll.FINE_LOW_WINDOW / fll.REF_MHZ
+    assert trace.locked[-1] and dut.lost.value == 1
+
+
 # ACQUISITION
 async def acquire(dut, values, band):
     windows, model, trace = await run_loop(dut, curves.lookup(values), 400)

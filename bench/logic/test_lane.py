@@ -1,6 +1,8 @@
 import cocotb
 import numpy as np
+from cocotb.handle import ArrayObject
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 import curves
 from rx.bench.train import (CAL_FAILED, CODES, CONTROL, ERROR, FLL_TIMEOUT, OVERRIDE_CODES, OVERRIDE_TRIM_HIGH,
@@ -11,11 +13,77 @@ TOPLEVEL = "lane_bench"
 TRIM_STEP_MV = 2.5            # trim range about +-80 mV
 OFFSETS_MV = [3.0, -5.0, 7.5, 0.4, -12.0, 20.0, -30.0, 1.0, 2.2, -1.3]
 ENABLE = 0x001
+RESTART = 0x002
 PRBS_ON = 0x010
+CODE_OVERRIDES = 0x300
+WINDOW_US = 4096 / 125.0      # a tracking window
+ACQUISITION_US = 500
+LOSS_WINDOWS = 4
+
+
+def get_time_us():
+    return get_sim_time("fs") / 1e9
 
 
 def tt_ring():
     return curves.lookup(curves.table(**curves.CORNERS["tt"]))
+
+
+# HELPERS
+async def back_in_run(dut, limit_us=ACQUISITION_US + 200):
+    """Microseconds until bring-up has left run and come back to it, or None."""
+    state = dut.u_rx.u_bringup.state
+    left = False
+    for waited in range(limit_us):
+        left = left or int(state.value) != RUN
+        if left and int(state.value) == RUN:
+            return waited
+        await Timer(1, unit="us")
+    return None
+
+
+async def checked_words(dut, settle_us=4, check_us=6):
+    """PRBS7 errors and valid words over check_us, the checker enabled after settle_us of data."""
+    dut.data_on.value = 1
+    await Timer(settle_us, unit="us")
+    await apb_write(dut, CONTROL, ENABLE | PRBS_ON)
+    await Timer(1, unit="us")
+    words = 0
+
+    async def count_words():
+        nonlocal words
+        while True:
+            await RisingEdge(dut.clk_word)
+            words += int(dut.valid.value == 1)
+
+    counter = cocotb.start_soon(count_words())
+    await Timer(check_us, unit="us")
+    counter.cancel()
+    errors, _ = await apb_read(dut, PRBS_ERRORS)
+    return errors, words
+
+
+async def clean_after_return(dut, event):
+    """After event has sent bring-up out of run: back in run, then error-free PRBS words."""
+    waited = await back_in_run(dut)
+    assert waited is not None, f"no return to run after {event}"
+    errors, words = await checked_words(dut)
+    dut._log.info(f"after {event}: {errors} PRBS errors in {words} words")
+    assert words >= MIN_WORDS and errors == 0
+
+
+async def slip_deser(dut):
+    """Steps deser's count once by force, as a clk_r pulse that only its count saw would. A deser
+    with a count for each part has its fifth part's count stepped."""
+    await FallingEdge(dut.clk_r)
+    count = dut.u_rx.u_path.u_deser.count
+    if isinstance(count, ArrayObject):
+        count = count[4]
+    count.value = (int(count.value) + 1) % 4
+
+
+# At 1 Gb/s, 6 us carry 375 words of 16 bits
+MIN_WORDS = 300
 
 
 # CALIBRATION
@@ -152,3 +220,121 @@ async def register_access(dut):
     assert int(dut.u_rx.u_bringup.state.value) in (0, 1)
     value, _ = await apb_read(dut, CONTROL)
     assert value == ENABLE
+
+
+# DESER REALIGNMENT
+@cocotb.test()
+async def deser_slip_then_restart(dut):
+    """deser's count stepped by force in run, then a restart: error-free PRBS words after it."""
+    result = await bring_up(dut, tt_ring(), OFFSETS_MV, TRIM_STEP_MV, seed=5)
+    assert result["state"] == RUN, result
+    await slip_deser(dut)
+    await Timer(2, unit="us")
+    await apb_write(dut, CONTROL, ENABLE | RESTART)
+    await clean_after_return(dut, "the slip and a restart")
+
+
+@cocotb.test()
+async def deser_slip_realigns(dut):
+    """deser's count stepped by force in run with PRBS words flowing: the errors stop by themselves."""
+    result = await bring_up(dut, tt_ring(), OFFSETS_MV, TRIM_STEP_MV, seed=6)
+    assert result["state"] == RUN, result
+    errors, words = await checked_words(dut)
+    assert errors == 0 and words >= MIN_WORDS
+    await slip_deser(dut)
+    await Timer(2, unit="us")
+    before, _ = await apb_read(dut, PRBS_ERRORS)
+    await Timer(6, unit="us")
+    after, _ = await apb_read(dut, PRBS_ERRORS)
+    dut._log.info(f"PRBS errors {before} 2 us after the slip and {after} 6 us later")
+    assert after == before
+
+
+@cocotb.test()
+async def enable_dropped_mid_word(dut):
+    """enable written low a few clk_r cycles into a word and high again: error-free words after
+    the new bring-up."""
+    result = await bring_up(dut, tt_ring(), OFFSETS_MV, TRIM_STEP_MV, seed=7)
+    assert result["state"] == RUN, result
+    dut.data_on.value = 1
+    await RisingEdge(dut.clk_word)
+    for _ in range(3):
+        await RisingEdge(dut.clk_r)
+    await apb_write(dut, CONTROL, 0)
+    await Timer(50, unit="ns")
+    # the data path held in reset, its divided clocks stopped high
+    path = dut.u_rx.u_path
+    assert dut.en.value == 0 and path.rst.value == 1
+    assert path.u_deser.clk_word.value == 1 and dut.u_rx.word_rst.value == 1
+    await Timer(1, unit="us")
+    await apb_write(dut, CONTROL, ENABLE)
+    await clean_after_return(dut, "enable fell and rose")
+
+
+# LOST LOCK
+@cocotb.test()
+async def lost_lock_on_slow_ring(dut):
+    """The ring 3 % slow after lock: STATUS reports the lost lock within four tracking windows
+    and the one in progress, and the loop finds its codes again inside the acquisition limit."""
+    base = tt_ring()
+    scale = [1.0]
+    result = await bring_up(dut, lambda band, fine, t_us: base(band, fine, t_us) * scale[0],
+                            OFFSETS_MV, TRIM_STEP_MV, seed=8, drift=True)
+    assert result["state"] == RUN and result["locked"] == 1, result
+    status = decode_status((await apb_read(dut, STATUS))[0])
+    assert status["lost_lock"] == 0
+    scale[0] = 0.97
+    lost_us = None
+    for waited in range(int((LOSS_WINDOWS + 2) * WINDOW_US)):
+        await Timer(1, unit="us")
+        if dut.u_rx.u_fll.lost.value == 1:
+            lost_us = waited + 1
+            break
+    assert lost_us is not None, "lock never lost"
+    status = decode_status((await apb_read(dut, STATUS))[0])
+    dut._log.info(f"lock lost {lost_us} us after the ring slowed, STATUS {status}")
+    assert lost_us <= (LOSS_WINDOWS + 1) * WINDOW_US + 2
+    assert status["lost_lock"] == 1 and status["locked"] == 0
+    waited = await back_in_run(dut)
+    assert waited is not None and dut.u_rx.u_fll.locked.value == 1
+    status = decode_status((await apb_read(dut, STATUS))[0])
+    codes, _ = await apb_read(dut, CODES)
+    ring = base(codes & 15, (codes >> 8) & 511, 0) * scale[0]
+    dut._log.info(f"back in run {waited} us after the loss at band {codes & 15} fine {(codes >> 8) & 511}, "
+                  f"ring {ring:.2f} MHz")
+    assert status["lost_lock"] == 1 and status["locked"] == 1
+    assert abs(ring / 500 - 1) < 600e-6
+
+
+# OVERRIDE
+@cocotb.test()
+async def override_holds_loop(dut):
+    """Codes overridden in run for 250 us: the loop neither decides nor claims lock. Released,
+    it searches again and locks inside the acquisition limit."""
+    result = await bring_up(dut, tt_ring(), OFFSETS_MV, TRIM_STEP_MV, seed=9)
+    assert result["state"] == RUN, result
+    fll_unit = dut.u_rx.u_fll
+    await apb_write(dut, OVERRIDE_CODES, (0 << 8) | result["band"])
+    await apb_write(dut, CONTROL, ENABLE | CODE_OVERRIDES)
+    held = (int(fll_unit.band.value), int(fll_unit.fine.value))
+    await Timer(250, unit="us")
+    status = decode_status((await apb_read(dut, STATUS))[0])
+    now = (int(fll_unit.band.value), int(fll_unit.fine.value))
+    dut._log.info(f"loop codes {held} at the override and {now} 250 us later, STATUS {status}")
+    assert now == held
+    assert status["state"] == RUN and status["locked"] == 0 and status["lost_lock"] == 0
+    await apb_write(dut, CONTROL, ENABLE)
+    released = get_time_us()
+    locked_us = None
+    while get_time_us() - released < ACQUISITION_US:
+        await Timer(1, unit="us")
+        if fll_unit.locked.value == 1:
+            locked_us = get_time_us() - released
+            break
+    assert locked_us is not None, "no lock inside the acquisition limit after the release"
+    waited = await back_in_run(dut)
+    codes, _ = await apb_read(dut, CODES)
+    dut._log.info(f"locked {locked_us:.0f} us after the release at band {codes & 15} fine {(codes >> 8) & 511}")
+    assert waited is not None
+    ring = tt_ring()(codes & 15, (codes >> 8) & 511, 0)
+    assert abs(ring / 500 - 1) < 600e-6, f"ring at {ring:.2f} MHz"

@@ -97,3 +97,20 @@ async def disable_clears_count(dut):
     await RisingEdge(dut.clk)
     await FallingEdge(dut.clk)
     assert int(dut.error_count.value) == 0
+
+
+@cocotb.test()
+async def select_one_word_late(dut):
+    """Enable and select written together cross as separate bits. Here select arrives one word
+    cycle after enable, with the first PRBS31 word already checked on PRBS7's taps, and the clean
+    stream must still count no error."""
+    await setup(dut, 0)
+    words = to_words(prbs_bits(1, 16 * 60, seed=0x5A5A5A5A))
+    dut.word.value, dut.valid.value = words[0], 1
+
+    async def late_select():
+        await FallingEdge(dut.clk)
+        dut.select.value = 1
+
+    cocotb.start_soon(late_select())
+    assert await send(dut, words[1:], gaps=False) == 0

@@ -38,8 +38,8 @@ class TrainError(RuntimeError):
 
 
 def decode_status(value):
-    return dict(state=value & 7, locked=(value >> 4) & 1, cause=(value >> 8) & 3,
-                cal_fail=(value >> 16) & 0x3FF)
+    return dict(state=value & 7, locked=(value >> 4) & 1, lost_lock=(value >> 5) & 1,
+                cause=(value >> 8) & 3, cal_fail=(value >> 16) & 0x3FF)
 
 
 def decode_trims(low, high):

@@ -15,6 +15,9 @@ BAND_WINDOW = 1024
 FINE_HIGH_WINDOW = 2048
 FINE_LOW_WINDOW = 4096
 DEAD_BAND = 2
+# Lock is lost after LOSS_WINDOWS tracking windows running whose count is LOSS_ERROR or more off.
+LOSS_ERROR = 32
+LOSS_WINDOWS = 4
 START_BAND = 8
 MID_FINE = 256
 BANDS = 16
@@ -98,12 +101,17 @@ class Loop:
     """Band search, fine search and tracking, decided on each window's count."""
 
     def __init__(self):
+        self.locked = False
+        self.lost = False    # sticky
+        self._start_band()
+
+    def _start_band(self):
         self.state = BAND
         self.band = START_BAND
         self.fine = MID_FINE
         self.bit = 3
         self.window = BAND_WINDOW
-        self.locked = False
+        self.misses = 0      # tracking windows running beyond LOSS_ERROR while locked
         self.low = None      # (band, error) of the last band found at or below the target
         self.high = None     # (band, error) of the last band found above it
 
@@ -155,6 +163,14 @@ class Loop:
         elif self.state == TRACK:
             # locked from the first window inside the dead band; at a fine rail, one band over
             # at the fine code of equal DAC current, and tracking goes on
+            missed = self.locked and size >= LOSS_ERROR
+            if missed and self.misses == LOSS_WINDOWS - 1:
+                # lost: the band search starts again at this decision
+                self.locked = False
+                self.lost = True
+                self._start_band()
+                return
+            self.misses = self.misses + 1 if missed else 0
             if abs(error) < DEAD_BAND:
                 self.locked = True
             step = -1 if error >= DEAD_BAND else 1 if error <= -DEAD_BAND else 0

@@ -15,7 +15,7 @@ reference, and bring-up trains the loop and the samplers' offset trims by itself
 ```
  bench                      rx_lane (transistors)                                    rx_digital (RTL)
  PRBS7, 50 ohm -> channel -> rx_term -> ctle (2 stages) -> 10 x sampler -> retimer -> deser 1:2:2 -> dsw -> packer -> word[15:0], valid
- 0.8 Vppd         14 dB     ESD, 2x50 ohm  about 15 dB       StrongARM, trim   2 steps     clk_r = phase 0, clk_word = clk_r / 4
+ 0.8 Vppd         14 dB     ESD, 2x50 ohm  about 15 dB       StrongARM, trim   2 steps     clk_r = phase 0, then clk_r / 2, clk_word = clk_r / 4
                                                                  ^ 10 phases             fll (clk_word against ref_clk) -> band, fine
                   bias (iref 20 uA) -> ring_dac (band 4 bits, fine 9 bits) -> ring (5 stages) -> 20 x clkbuf
                                                                                           offset_cal -> trim[59:0], cal_en
@@ -31,7 +31,7 @@ the wires from the ring's ports to its clock buffers. Model figures are estimate
 
 The figures below come from the clean-clone run of `.ci/run` recorded at the end of this page,
 whose `signoff run signoff/rx.toml` ran every bench at each corner and ended in SIGNOFF OPEN.
-The datasheet (doc/datasheet.rst) gives the same figures with the tolerance curves.
+The datasheet ("rx: 1 Gb/s blind oversampling receiver") gives the same figures with the tolerance curves.
 
 ### Lane (lane bench, transistors)
 
@@ -221,7 +221,7 @@ ramps' last figures are.
 `make tolerance` measures the model's inputs at tt, ss and ff with the model bench's own steps
 (front-end step response and sampler on the schematic, ring on its extraction), runs the
 frequency-offset, jitter and sampling-margin sweeps at each corner and draws the plots in the
-datasheet (doc/datasheet.rst). It ran once outside CI in 1671 s of wall time and 47.7 CPU
+datasheet. It ran once outside CI in 1671 s of wall time and 47.7 CPU
 minutes, two processes at once. Every point is 10^6 bits with the model bench's seed, with 0.03 UI
 rms random jitter on the data edges and channel ISI, no noise and no sampler mismatch. 10^6 bits
 prove no low error rate.
@@ -245,7 +245,7 @@ lower (the whole DAC sweep's frequency at the same code, in place of the short s
 
 | Figure | Value | Limit |
 |---|---|---|
-| logic bench failures (`python3 -m rx.bench.logic`, 29 cocotb tests) | 0 | 0 |
+| logic bench failures (`python3 -m rx.bench.logic`, 36 cocotb tests) | 0 | 0 |
 | outputs unknown after reset (`python3 -m rx.bench.reset`) | 0 | 0 |
 
 The logic bench runs the loop on stand-in ring curves, not yet on the ring bench's tables.
@@ -358,7 +358,7 @@ which moves with the passives independently of the process, so holding it needs 
 | vdd, vss | supply | 1.8 V +-5 % |
 
 bias_en is a port that the plan did not have. The plan's single enable released the ring before
-its starving DAC had settled (see `doc/failures.rst`).
+its starving DAC had settled (see "Design failures", section Lane).
 
 ## The clock
 
@@ -423,6 +423,37 @@ search, and then tracks by single fine steps. Calibration then opens the CTLE's 
 calibration time-out or any sampler whose search ends at a rail stops bring-up in its error
 state, whose cause and cal_fail flags STATUS reports.
 
+In run the loop keeps tracking, and three things send it back to its search.
+
+- Lost lock. Four tracking windows running whose count is 32 or more off (about 7,800 ppm)
+  clear locked and set the sticky lost_lock bit in STATUS, and the loop starts its band search
+  at once. Bring-up goes back to its loop state with the 600 us time-out, then calibrates again
+  and returns to run. lost_lock clears when bring-up starts again from idle.
+- A code override. While band or fine override is set the loop decides nothing, its codes hold
+  and locked reads 0. Bring-up takes the override's codes as the loop's result, so it goes on
+  to calibration and run, or stays in run. When the override is released the loop searches
+  again from band 8, and bring-up goes through its loop state and calibration as after a lost
+  lock.
+- enable written low or a restart. Both drop en, and every clk_r and clk_word register is held
+  in reset while en is low.
+
+A change of the synchronised prbs_select restarts the PRBS checker and clears its count, so
+enable and select written together count no error on a clean stream.
+
+The logic bench's cases for these repairs are in `bench/logic/test_lane.py`, `test_fll.py` and
+`test_prbs.py`. Each repair also has a patch in `tests/undone` that undoes it in a copy, and
+`make undone` runs the cases that the patch names there. It ran once outside CI, and all six
+patches made their cases fail.
+
+| Patch | Undoes | Case and its result with the repair undone |
+|---|---|---|
+| deser_count | one count for every load | deser_slip_realigns, PRBS errors 352 then 1,483 six us later |
+| reset_hold | resets held while en is low | enable_dropped_mid_word, data path out of reset with en low |
+| deser_repair | both of the above | deser_slip_then_restart, 1,304 PRBS errors in 375 words after a restart |
+| lost_lock | the lost-lock rule | lost_lock_on_slow_ring, lock never lost, and the loop's model parts from the RTL |
+| override_hold | the loop's hold under an override | override_holds_loop, loop codes from band 12 fine 312 to band 15 fine 504 |
+| prbs_select | the checker's restart on select | select_one_word_late, 7 errors on a clean PRBS31 stream |
+
 | Step | Windows | Time (us) |
 |---|---|---|
 | bias wait | | 10 |
@@ -444,28 +475,42 @@ latency is about 11.5 clk_word cycles (92 ns). An unsized Yosys and OpenSTA esti
 ss_100C_1v60 and 8 ns (`make estimate`) gives a worst slack of +1.84 ns, the carry loop at
 4.80 ns, and 1052 flip-flops in 55,865 um2 of cells.
 
-deser shifts the samples on clk_r and hands a 40-bit group to the word clock once a word cycle,
-one clk_r cycle before clk_word rises, so that the word clock's tree may arrive up to about 6 ns
-after clk_r's. clk_word is a register on clk_r fed by a count of four. offset_cal votes on the
-latest sample word of that group. The fll decodes its Gray count in two registered steps, takes
+deser takes two sample words on clk_r into a 20-bit pair, two pairs on clk_half (clk_r / 2)
+into a 40-bit quad, and hands the quad to clk_word. Each wider register loads one fast cycle
+before its slow clock rises and holds for the slow clock's whole cycle, so that clk_half's tree
+may arrive up to 2 ns after clk_r's and clk_word's up to 4 ns after clk_half's. clk_half and
+clk_word are registers on clk_r decoded, with both loads, from one count of four, so no load
+can fall out of step with the clocks. Only the first step runs at 500 MHz, in 39 flip-flops
+after synthesis. The data path's resets are held while en is low and released through a
+synchroniser on clk_r once the ring runs, the count and dividers first and every clk_half and
+clk_word register a cycle later. offset_cal votes on the latest sample word of each
+group. The fll decodes its Gray count in two registered steps, takes
 the window's count in two halves and decides four ref_clk cycles after the window's end, and the
 next window starts at the decision. prdata and pslverr are registered at the end of the APB setup
 phase.
 
 `flow/run.sh` takes rx_digital through the stock OpenROAD flow on sky130hd (CORNERS slow and
 fast, a 5 % derate early and late, a hold margin of 0.1 ns), and `python3 -m rx.bench.flow` runs
-it and times the routed result one corner at a time with the flow's SPEF. One whole run, on a
-clean copy of the committed tree outside CI, met all four flow rows. It took 126.6 CPU minutes
-and 48.9 wall minutes at NUM_CORES=4 beside a CI run, far over what CI's budget leaves, so the
-flow is not a bench of CI yet and its rows stay open in `signoff/pending` with every attempt.
+it and times the routed result one corner at a time with the flow's SPEF. One whole run on the
+logic as it is now, with its two-step deser, lost lock, override hold and PRBS restart, met all
+four flow rows outside CI. It took 145.8 CPU minutes and 44.3 wall minutes at NUM_CORES=5 beside
+other runs, far over what CI's budget leaves, so the flow is not a bench of CI yet and its rows
+stay open in `signoff/pending` with every attempt. The run before the repairs, on the one-clock
+deser, met them with +0.049 ns of setup slack at the slow corner and +0.114 ns of hold slack at
+the fast one.
 
 | Figure (routed, `python3 -m rx.bench.flow`) | ss_100C_1v60 | ff_n40C_1v95 | Limit |
 |---|---|---|---|
-| worst setup slack (ns) | +0.049 | +0.769 | at least 0 |
-| worst hold slack (ns) | +0.311 | +0.114 | at least 0 |
+| worst setup slack (ns) | +0.201 | +0.567 | at least 0 |
+| worst hold slack (ns) | +0.322 | +0.117 | at least 0 |
 | derate, early and late (%) | 5 | 5 | at least 5 |
 | detailed-route violations | 0 | | 0 |
-| cells, area, utilisation | 11,578, 129,647 um2, 46 % | | |
+| cells, area, utilisation | 11,729, 129,517 um2, 46 % | | |
+
+The worst setup path at the slow corner is the recovery of deser's count from the data path's
+reset. Among data paths the tightest are d into pair on clk_r (+0.233 ns), the fll's error
+register on ref_clk (+0.407 ns) and dsw on clk_word (+0.658 ns). The deser handovers hold with
++0.475 ns (pair into previous) at the slow corner and +0.216 ns (previous into quad) at the fast one.
 
 Before it, seven attempts at the slow corner were stopped at or after global route and timed on
 global-routing parasitics: -14.14 ns on the first run, then -2.354, -1.420, -0.432, -0.293,
@@ -473,7 +518,7 @@ global-routing parasitics: -14.14 ns on the first run, then -2.354, -1.420, -0.4
 
 ![routed logic](doc/logic_layout.png)
 
-The routed logic is 551.7 um square, drawn by `$PYTHON_EXE layout/plot.py --width 450` from that
+The routed logic is 551.5 um square, drawn by `$PYTHON_EXE layout/plot.py --width 450` from that
 run's 6_final.gds.
 
 ### Ports of rx_digital
@@ -486,16 +531,16 @@ run's 6_final.gds.
 | prdata[31:0], pready, pslverr | out | ref_clk | prdata is 0 unless psel, pready is always 1, pslverr flags an unmapped address |
 | clk_r, d[9:0] | in | clk_r | ring phase 0 and retimed samples, d[k] from sampler k |
 | band[3:0], fine[8:0] | out | ref_clk | ring codes, from the loop or the override |
-| trim[59:0] | out | clk_word | sampler k in trim[6k+5:6k] |
+| trim[59:0] | out | clk_word | sampler k in trim[6k+5:6k], mid-code 32 while en is low unless overridden |
 | cal_en, bias_en, en | out | ref_clk | bring-up controls to the lane |
-| clk_word, word[15:0], valid | out | clk_word | clk_r / 4, and the recovered bits with the first in word[0] |
+| clk_word, word[15:0], valid | out | clk_word | clk_r / 4, and the recovered bits with the first in word[0]. clk_word stands high while en is low |
 
 ### Registers
 
 | Address | Name | Fields |
 |---|---|---|
 | 0x00 | CONTROL (read and write) | [0] enable, [1] restart (write 1), [4] prbs_enable, [5] prbs_select, [8] band override, [9] fine override, [10] trim override |
-| 0x04 | STATUS | [2:0] state (idle, bias, fll, cal, run, error), [4] locked, [9:8] cause (none, fll time-out, cal time-out, cal failed), [25:16] cal_fail |
+| 0x04 | STATUS | [2:0] state (idle, bias, fll, cal, run, error), [4] locked, [5] lost_lock (sticky until bring-up starts from idle), [9:8] cause (none, fll time-out, cal time-out, cal failed), [25:16] cal_fail |
 | 0x08 | CODES | [3:0] band, [16:8] fine as driven to the lane |
 | 0x0C | OVERRIDE_CODES (read and write) | same layout as CODES |
 | 0x10, 0x14 | TRIM_LOW, TRIM_HIGH | samplers 0 to 4 and 5 to 9 |
@@ -535,6 +580,7 @@ target that runs Python installs them first.
 | `make tolerance` | the model's inputs at tt, ss and ff, then its frequency-offset, jitter and sampling-margin sweeps, and the tolerance and corner-eye plots (long, not in CI) |
 | `make ramps` | the loop along the supply and temperature ramps at tt, ss and ff (model, not in CI) |
 | `make flow` | the logic through the stock OpenROAD flow, timed at the slow and fast corners (`python3 -m rx.bench.flow`, long, not in CI) |
+| `make undone` | each logic fix undone in a copy by its patch in `tests/undone`, where the tests that its Fails lines name must fail (`python3 -m rx.bench.undone`, not in CI) |
 | `make codestep` | the transistor lane at tt through a fine step 255 to 256 and a band move at a fine rail in mid-block, two lane runs (`python3 -m rx.bench.codestep`, long, not in CI) |
 | `make supplystep` | the model at tt with the ring stepped by a 50 mV supply step at each sensitivity in `SUPPLY_SENSITIVITY`, data at +-2000 ppm (not in CI) |
 | `python3 -m rx.bench.supply --band B --fine F --corner NAME` | the ring's supply sensitivity at one code |
