@@ -33,8 +33,8 @@ module deser (
 
   // The load enables are registers of their own without reset, so that synthesis keeps them
   // apart from count and clk_half and each drives its loads alone within a clk_r cycle. Each
-  // takes its value from count at every edge, and neither is read before the second edge after
-  // the release.
+  // takes its value from count at every edge, so it is right from the first edge after the
+  // release on.
   logic load_pair;                   // count is odd in this cycle
   logic load_word_early;             // high across the clk_half edge before quad loads
 
@@ -46,8 +46,8 @@ module deser (
   // 10 TO 20 ON CLK_R
   // pair loads one clk_r cycle before clk_half rises and holds for the whole clk_half cycle,
   // however late the divided clock's tree brings it. The constraints state this handover as a
-  // multicycle path, as they do the next. first and pair need no reset, since everything they
-  // hold before the second edge after the release goes into a group marked not valid.
+  // multicycle path, as they do the next. first and pair need no reset, since clk_half first
+  // takes pair at the third edge after the release, when both hold words taken after it.
   logic [9:0]  first;
   logic [19:0] pair;
 
