@@ -42,9 +42,10 @@ Every figure below names its source and the run that made it.
   mismatch. A run of 10^6 bits proves no low error rate.
 
 The specification's figures come from the last clean-clone CI run (``.ci/run`` on commit
-30af238, 2519 s of wall time, 203.4 CPU minutes), whose ``signoff run signoff/rx.toml`` ended in
+d4844aa, 2414 s of wall time, 212.6 CPU minutes), whose ``signoff run signoff/rx.toml`` ended in
 SIGNOFF OPEN with 20 of 24 rows met and its three planted faults caught, and whose ``signoff run signoff/ring.toml``
-ended in SIGNOFF PASS. The tolerance
+ended in SIGNOFF PASS. Every row's figure there is the one of the run before it (commit 30af238),
+whose circuits it shares. The tolerance
 curves come from ``make tolerance``, run once outside CI on the design before ring_dac's rework,
 and were not rerun since.
 

@@ -674,28 +674,30 @@ as lane_cpu.
 `.ci/run` checks the tools, installs the Python packages, makes `$HOME/.xschem` and calls
 `make check`. At its end it prints the wall time and the CPU time of every process it waited for.
 
-The last clean-clone run with an empty HOME (commit 30af238) took 2519 s of wall time and 203.4
-CPU minutes on 8 cores and exited 0. The unit tests took 69 s (691 passed, 2 listed misses).
+The last clean-clone run with an empty HOME (commit d4844aa) took 2414 s of wall time and 212.6
+CPU minutes on 8 cores and exited 0. The unit tests took 77 s (700 passed, 2 listed misses).
 `signoff run signoff/rx.toml` ended in SIGNOFF OPEN with 20 of 24 rows met and only the four
-flow rows failing, each listed in `signoff/pending`, and its three planted faults caught (619 s):
+flow rows failing, each listed in `signoff/pending`, and its three planted faults caught (696 s):
 window_rule by logic_bench (1 failed test), sampler_trim_polarity by offset_after_trim (105.1 to
 127.9 mV over 24 samples) and ctle_degeneration by ber_plus (362,080 to 369,059 model errors at
 tt, ss and ff). `signoff run signoff/ring.toml` ended in SIGNOFF PASS, its layout fault caught.
+Every row's figure is the same as in the run before it (commit 30af238), whose circuits this one
+shares, and the tables above give those with that run's CPU times.
 signoff runs every bench at every corner at once, and the sampler bench's 24 samples at tt. The
-longest benches are the ring (18.7 to 21.2 CPU minutes a corner), the lane (the model's steps,
-then a transient of 8.3 to 10.1 CPU minutes a corner) and the model (7.0 to 7.6 CPU minutes a
-corner). Each bench's time-out is at least twice what it took here. Two lane runs of `make
-codestep` and the model runs of `make supplystep` shared the machine for part of this run, so
-its wall time reads long.
-The commits after that run change documents, `signoff/pending`, the two plots of the ring's codes
-and the tt eye (the eye drawn from that run's tt lane), and comments in `rx/ring_dac_sch.py` that
-leave its schematic unchanged.
+longest benches are the ring (17.8 to 20.3 CPU minutes a corner), the lane (the model's steps,
+then a transient of 9.5 to 11.4 CPU minutes a corner, 3.59 to 4.31 CPU s a simulated bit) and
+the model (7.5 to 8.8 CPU minutes a corner). The logic bench took 320 CPU s, of which 302 in
+its Icarus runs of the frequency loop and the whole logic, and the window_rule fault runs it
+again. Each bench's time-out is at least twice what it took here. Two runs of `make undone`
+shared the machine for the first minutes of this run.
+The commits after that run change comments in `rtl/deser.sv`, the two patches of
+`tests/undone` that carry those lines, and documents.
 
-203.4 CPU minutes is over the 120 that CI aims at, and about 53 more than the run before ring_dac's
-rework. The ring bench's code steps, supply transients and slower operating-point sweeps added
-about 36 CPU minutes over three corners, and the DAC's slower sweep in the model bench, which the
-lane bench and the CTLE fault repeat, about 19 more. The flow is not in CI yet (see The logic),
-and would add about 127 CPU minutes as it stands.
+212.6 CPU minutes is over the 120 that CI aims at. It is 9.2 more than the run before, about
+the logic bench's longer cases run twice, and about 62 more than the run before ring_dac's
+rework, whose code steps, supply transients and slower sweeps in the ring and model benches
+added most of it. The flow is not in CI yet (see The logic), and would add about 63 to 146 CPU
+minutes as it stands.
 
 ### Release
 
