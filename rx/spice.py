@@ -94,6 +94,14 @@ def run_folder(bench):
     return ROOT / "build" / bench / corner_name()
 
 
+def keep_report(path, text):
+    """Write a command's report, or its failure, to path when one is given."""
+    if path:
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text + "\n")
+
+
 def check_leaves(netlist):
     missing = [cell for cell in LEAVES if f".subckt {cell} " not in netlist.lower()]
     if missing:

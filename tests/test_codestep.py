@@ -182,3 +182,12 @@ def test_ring_without_edges_fails():
     t, clock = clock_wave(np.arange(1e-9, 198e-9, 2e-9))
     with pytest.raises(lane.LaneError):
         codestep.around(t, clock, VDD / 2, 250e-9, 6e-9, t[-1])
+
+
+def test_report_kept_in_a_new_folder_and_only_when_asked(tmp_path):
+    from rx import spice
+    path = tmp_path / "deeper" / "tt.txt"
+    spice.keep_report(path, "errors 0")
+    assert path.read_text() == "errors 0\n"
+    spice.keep_report(None, "errors 1")
+    assert path.read_text() == "errors 0\n"

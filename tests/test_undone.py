@@ -24,3 +24,9 @@ def test_failed_tests_are_read():
 def test_missing_count_or_broken_module_fails(output):
     with pytest.raises(undone.UndoneError):
         undone.failed_tests(output)
+
+
+def test_unknown_patch_name_fails(monkeypatch, capsys):
+    monkeypatch.setattr("sys.argv", ["undone", "no_such_patch"])
+    assert undone.main() == 1
+    assert "no such patch" in capsys.readouterr().out

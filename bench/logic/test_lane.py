@@ -128,11 +128,7 @@ async def frequency_time_out(dut):
 async def prbs7_through_lane(dut):
     result = await bring_up(dut, tt_ring(), OFFSETS_MV, TRIM_STEP_MV, seed=3)
     assert result["state"] == RUN, result
-    dut.data_on.value = 1
-    await Timer(4, unit="us")
-    await apb_write(dut, CONTROL, ENABLE | PRBS_ON)
-    await Timer(6, unit="us")
-    clean, _ = await apb_read(dut, PRBS_ERRORS)
+    clean, words = await checked_words(dut)
     flagged_before, _ = await apb_read(dut, WINDOW_ERRORS)
     injected = 5
     for _ in range(injected):
@@ -145,7 +141,7 @@ async def prbs7_through_lane(dut):
     dut.data_on.value = 0
     dut._log.info(f"PRBS errors {clean} before and {counted} after {int(dut.injected.value)} "
                   f"injected bit errors, {flagged - flagged_before} flagged windows")
-    assert clean == 0
+    assert clean == 0 and words >= MIN_WORDS
     assert int(dut.injected.value) == injected
     # Each isolated bit error is counted at the bit and at the two taps it feeds.
     assert counted == 3 * injected

@@ -240,14 +240,10 @@ def main(argv=None):
     except (LaneError, spice.SimulationError, ValueError, RuntimeError, OSError) as error:
         text = f"codestep: {type(error).__name__}: {error}"
         print(text, file=sys.stderr)
-        if args.output:
-            args.output.parent.mkdir(parents=True, exist_ok=True)
-            args.output.write_text(text + "\n")
+        spice.keep_report(args.output, text)
         return 1
     print(text, flush=True)
-    if args.output:
-        args.output.parent.mkdir(parents=True, exist_ok=True)
-        args.output.write_text(text + "\n")
+    spice.keep_report(args.output, text)
     return 1 if failed(results) else 0
 
 

@@ -76,6 +76,10 @@ def main():
 
     base = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     paths = sorted(BENCH_DIR.glob("test_*.py"))
+    unknown = sorted(set(args.modules) - {p.stem for p in paths})
+    if unknown:
+        print(f"no such cocotb module in {BENCH_DIR}: {', '.join(unknown)}")
+        return 1
     if args.modules:
         paths = [p for p in paths if p.stem in args.modules]
     if not paths:

@@ -399,16 +399,12 @@ def main(argv=None):
                 report = {"frequency": frequency_report, "jitter": jitter_report, "margin": margin_report}[args.sweep](
                     inputs, bits)
         print(report, flush=True)
-        if args.output:
-            args.output.parent.mkdir(parents=True, exist_ok=True)
-            args.output.write_text(report + "\n")
+        spice.keep_report(args.output, report)
     except errors as error:
         message = f"tolerance: {type(error).__name__}: {error}"
         print(message, file=sys.stderr)
         # The failure is kept where the report would have been, so that a plot of it fails too
-        if args.output:
-            args.output.parent.mkdir(parents=True, exist_ok=True)
-            args.output.write_text(message + "\n")
+        spice.keep_report(args.output, message)
         return 1
     return 0
 

@@ -70,6 +70,10 @@ def main():
     args = parser.parse_args()
 
     patches = sorted(PATCH_DIR.glob("*.patch"))
+    unknown = sorted(set(args.patches) - {p.stem for p in patches})
+    if unknown:
+        print(f"no such patch in {PATCH_DIR}: {', '.join(unknown)}")
+        return 1
     if args.patches:
         patches = [p for p in patches if p.stem in args.patches]
     if not patches:
