@@ -42,7 +42,7 @@ Every figure below names its source and the run that made it.
   mismatch. A run of 10^6 bits proves no low error rate.
 
 The specification's figures come from the last clean-clone CI run (``.ci/run`` on commit
-d4844aa, 2414 s of wall time, 212.6 CPU minutes), whose ``signoff run signoff/rx.toml`` ended in
+b6aa550, 2203 s of wall time, 194.5 CPU minutes), whose ``signoff run signoff/rx.toml`` ended in
 SIGNOFF OPEN with 20 of 24 rows met and its three planted faults caught, and whose ``signoff run signoff/ring.toml``
 ended in SIGNOFF PASS. Every row's figure there is the one of the run before it (commit 30af238),
 whose circuits it shares. The tolerance

@@ -674,30 +674,25 @@ as lane_cpu.
 `.ci/run` checks the tools, installs the Python packages, makes `$HOME/.xschem` and calls
 `make check`. At its end it prints the wall time and the CPU time of every process it waited for.
 
-The last clean-clone run with an empty HOME (commit d4844aa) took 2414 s of wall time and 212.6
-CPU minutes on 8 cores and exited 0. The unit tests took 77 s (700 passed, 2 listed misses).
+The last clean-clone run with an empty HOME (commit b6aa550) took 2203 s of wall time and 194.5
+CPU minutes on 8 cores and exited 0. The unit tests took 71 s (702 passed, 2 listed misses).
 `signoff run signoff/rx.toml` ended in SIGNOFF OPEN with 20 of 24 rows met and only the four
-flow rows failing, each listed in `signoff/pending`, and its three planted faults caught (696 s):
+flow rows failing, each listed in `signoff/pending`, and its three planted faults caught (672 s):
 window_rule by logic_bench (1 failed test), sampler_trim_polarity by offset_after_trim (105.1 to
 127.9 mV over 24 samples) and ctle_degeneration by ber_plus (362,080 to 369,059 model errors at
 tt, ss and ff). `signoff run signoff/ring.toml` ended in SIGNOFF PASS, its layout fault caught.
-Every row's figure is the same as in the run before it (commit 30af238), whose circuits this one
-shares, and the tables above give those with that run's CPU times.
+Every row's figure is the same as in the run of commit 30af238, whose circuits this one shares,
+and the tables above give those with that run's CPU times.
 signoff runs every bench at every corner at once, and the sampler bench's 24 samples at tt. The
-longest benches are the ring (17.8 to 20.3 CPU minutes a corner), the lane (the model's steps,
-then a transient of 9.5 to 11.4 CPU minutes a corner, 3.59 to 4.31 CPU s a simulated bit) and
-the model (7.5 to 8.8 CPU minutes a corner). The logic bench took 320 CPU s, of which 302 in
-its Icarus runs of the frequency loop and the whole logic, and the window_rule fault runs it
-again. Each bench's time-out is at least twice what it took here. Two runs of `make undone`
-shared the machine for the first minutes of this run.
-The commits after that run change comments in `rtl/deser.sv`, the two patches of
-`tests/undone` that carry those lines, and documents.
+longest benches are the ring (15.8 to 17.9 CPU minutes a corner), the lane (the model's steps,
+then a transient of 9.1 to 10.9 CPU minutes a corner, 3.44 to 4.14 CPU s a simulated bit) and
+the model (6.9 to 8.1 CPU minutes a corner). The logic bench took 299 CPU s, of which 284 in its
+Icarus runs of the frequency loop and the whole logic, and the window_rule fault runs it again.
+Each bench's time-out is at least twice what it took here. Nothing else ran on the machine.
 
-212.6 CPU minutes is over the 120 that CI aims at. It is 9.2 more than the run before, about
-the logic bench's longer cases run twice, and about 62 more than the run before ring_dac's
-rework, whose code steps, supply transients and slower sweeps in the ring and model benches
-added most of it. The flow is not in CI yet (see The logic), and would add about 63 to 146 CPU
-minutes as it stands.
+194.5 CPU minutes is over the 120 that CI aims at. The run of commit d4844aa, on the same
+design with other runs beside it for its first minutes, took 212.6. The flow is not in CI yet
+(see The logic), and would add about 63 to 146 CPU minutes as it stands.
 
 ### Release
 
