@@ -144,8 +144,9 @@ supplystep: deps netlist extract $(TOLERANCE)/tt/measure.txt
 			--output $(SUPPLYSTEP)/tt_$${sensitivity}ppm_per_mv.txt; \
 	done
 
-# The logic through the stock OpenROAD flow, timed at the slow and fast corners
-flow: rtl
+# The logic through the stock OpenROAD flow, timed at the slow and fast corners and the ring's
+# top code, and its power at tt
+flow: deps rtl
 	$(PYTHON) -m rx.bench.flow
 
 # Each logic fix undone in a copy by its patch in tests/undone, where its named tests must fail

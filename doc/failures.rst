@@ -390,6 +390,24 @@ one corner at a time with global-routing or placement parasitics.
   clk_half, a set register of the same input. quad's enable crosses into clk_half a whole clk_half cycle ahead,
   first and pair have no reset, and a third synchroniser stage releases the clk_half and clk_word
   registers a cycle after the dividers.
+- Timed at the ring's top code (1.50 ns at the slow corner) on that run's routed database, the
+  divider missed by 0.30 ns. Hold repair had put a 1.2 ns delay cell into the count's
+  asynchronous reset, and its recovery then took the whole cycle. The count's toggle, an XOR in
+  its own loop, missed by 0.08 ns, and the 16-bit word count's carry, 5.5 ns long, left 0.08 ns
+  of clk_word's 6 ns cycle there. The count became a Johnson count, one gate in each bit's loop,
+  and the word count runs in two bytes with the carry registered a cycle ahead and the Gray code
+  taken from the registered count.
+- The count's synchronous reset on rst, beside the dividers' asynchronous set on the same net,
+  failed Verilator's lint (SYNCASYNCNET). Both dividers reset synchronously as well then missed
+  the top code by 0.36 ns at the slow corner on a routed run, through the OR of their set (0.68 ns
+  falling). A copy of rst taken a cycle later passed lint and timing but moved the first group a
+  clk_r cycle, so the window bench's words no longer matched the model. The count now takes
+  count_hold, a second register on the first reset stage, released with rst, and the dividers
+  keep their asynchronous set.
+- The reset stages' rising Q from the clock, which cannot happen since they are set together and
+  each takes 0 or the stage before it, left no slack at the top code through their slow rising
+  output (1.25 ns at the slow corner). The constraints now drop that edge, and the release is
+  timed.
 
 Tolerance sweeps
 ----------------

@@ -1,6 +1,11 @@
 # CLOCKS
-# clk_r is ring phase 0 at the lane's port, ref_clk the board's reference
-create_clock -name clk_r -period 2.0 [get_ports clk_r]
+# clk_r is ring phase 0 at the lane's port, ref_clk the board's reference. The timing step sets
+# rx_clk_r_period to time the divider and the fll's count at the ring's top code.
+set clk_r_period 2.0
+if {[info exists ::rx_clk_r_period]} {
+  set clk_r_period $::rx_clk_r_period
+}
+create_clock -name clk_r -period $clk_r_period [get_ports clk_r]
 create_clock -name ref_clk -period 8.0 [get_ports ref_clk]
 
 # deser divides clk_r by 2 and by 4 in two registers decoded from one count. Each generated
@@ -81,6 +86,14 @@ set_false_path -hold -from [get_ports reset]
 # those two clk_r cycles.
 set_false_path -hold -from [get_cells {u_path.reset_sync* u_path.slow_rst*}] -to [get_clocks {clk_half clk_word}]
 set_multicycle_path -setup -start 2 -from [get_cells u_path.slow_rst*] -to [get_clocks {clk_half clk_word}]
+
+# The data path's reset stages are set together, and each takes 0 or the stage before it, so
+# none rises at a clock edge and a rising Q from the clock is no path. Their release, a falling
+# Q, is timed, into deser's count and dividers at the ring's top code too.
+set released [get_cells -quiet {u_path.reset_sync* u_path.slow_rst*}]
+if {[llength $released] > 0} {
+  set_false_path -rise_through [get_pins -of_objects $released -filter "lib_pin_name == Q"]
+}
 
 # en asserts the data path's reset and the word clock's at once and is released through their
 # synchronisers, so it is bounded like reset and has no hold check. ref_clk and clk_r are

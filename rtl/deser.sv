@@ -1,7 +1,8 @@
 // Deserialiser from ten samples a clk_r cycle to twenty at clk_r/2 and forty at clk_r/4, sample 0 the earliest.
 module deser (
   input  logic        clk_r,
-  input  logic        rst,           // count and dividers
+  input  logic        rst,           // dividers
+  input  logic        count_hold,    // count, released with rst
   input  logic        slow_rst,      // clk_half and clk_word registers, released a cycle later
   input  logic [9:0]  d,
   output logic        clk_half,
@@ -13,21 +14,30 @@ module deser (
   // COUNT, DIVIDERS AND LOADS
   // Every load and both divided clocks are decoded from the one count, so a count that slips
   // takes them all with it and no two parts can fall out of step.
-  // After the release count reads 0 at the first edge. pair loads at odd counts, clk_half rises
-  // at even counts (one cycle after each load), clk_word rises at count 2, and quad loads on the
-  // clk_half edge at count 0, between two clk_word edges.
+  // count is a Johnson count, 00 01 11 10, in which each bit takes the other or its inverse.
+  // The band search runs the ring to its top code, and there the count's loop holds one gate
+  // and no reset pin. The count therefore takes count_hold synchronously: an asynchronous reset
+  // put its recovery, with the delay that hold repair gives it, into the loop's cycle. The
+  // dividers keep rst as an asynchronous set, off their data input. count_hold is high for one
+  // edge at least before the release, and while en is low the ring, and so the count, stands
+  // still.
+  // After the release count reads 01 at the first edge, 11 at the second and 10 at the third,
+  // where both divided clocks first rise. pair loads in the cycle before each clk_half edge, and
+  // quad loads on the clk_half edge between two clk_word edges.
   // Both divider registers are high in reset, so neither rises before the third edge after the
   // release. Each drives nothing but its clock's buffer.
   logic [1:0] count;
 
+  always_ff @(posedge clk_r)
+    if (count_hold) count <= '0;
+    else            count <= {count[0], !count[1]};
+
   always_ff @(posedge clk_r or posedge rst)
     if (rst) begin
-      count    <= '0;
       clk_half <= 1'b1;
       clk_word <= 1'b1;
     end else begin
-      count    <= count + 2'd1;
-      clk_half <= !count[0];
+      clk_half <= count[0] ~^ count[1];
       clk_word <= count[1];
     end
 
@@ -35,12 +45,12 @@ module deser (
   // apart from count and clk_half and each drives its loads alone within a clk_r cycle. Each
   // takes its value from count at every edge, so it is right from the first edge after the
   // release on.
-  logic load_pair;                   // count is odd in this cycle
+  logic load_pair;                   // as clk_half, so pair loads as clk_half falls
   logic load_word_early;             // high across the clk_half edge before quad loads
 
   always_ff @(posedge clk_r) begin
-    load_pair       <= !count[0];
-    load_word_early <= count[1] ^ count[0];
+    load_pair       <= count[0] ~^ count[1];
+    load_word_early <= count[0];
   end
 
   // 10 TO 20 ON CLK_R

@@ -34,19 +34,26 @@ module fll (
   localparam logic [2:0]  LOSS_WINDOWS     = 3'd4;
 
   // GRAY COUNTER ON CLK_WORD
-  logic [15:0] word_count;
+  // The count runs in two bytes, so that no carry crosses sixteen bits in a cycle when the band
+  // search runs the ring at its top code. The upper byte steps on a carry registered a cycle
+  // ahead, and the Gray code follows the registered count a word clock later, which every
+  // window sees alike.
+  logic [7:0]  word_lower;
+  logic [7:0]  word_upper;
+  logic        word_carry;          // word_lower reads 255
   logic [15:0] word_gray;
-  logic [15:0] word_next;
-
-  assign word_next = word_count + 16'd1;
 
   always_ff @(posedge clk_word or posedge word_rst)
     if (word_rst) begin
-      word_count <= '0;
+      word_lower <= '0;
+      word_upper <= '0;
+      word_carry <= 1'b0;
       word_gray  <= '0;
     end else begin
-      word_count <= word_next;
-      word_gray  <= word_next ^ (word_next >> 1);
+      word_lower <= word_lower + 8'd1;
+      word_carry <= word_lower == 8'd254;
+      if (word_carry) word_upper <= word_upper + 8'd1;
+      word_gray  <= {word_upper, word_lower} ^ ({word_upper, word_lower} >> 1);
     end
 
   // SYNCHRONISER INTO REF_CLK

@@ -32,6 +32,15 @@ module rx_digital_path (
 
   assign rst = reset_sync[1];
 
+  // deser's count takes its reset synchronously from a second copy of the first stage, released
+  // at the same edge as rst. The data path's reset is released only while the ring stands still,
+  // since the ring starts after en, so the first stage never sees the release near an edge and
+  // the two copies cannot part.
+  logic count_hold;
+
+  always_ff @(posedge clk_r)
+    count_hold <= reset_sync[0];
+
   // DATA PATH
   logic        clk_half;
   logic [39:0] group;
@@ -44,6 +53,7 @@ module rx_digital_path (
   deser u_deser (
     .clk_r,
     .rst,
+    .count_hold,
     .slow_rst,
     .d,
     .clk_half,

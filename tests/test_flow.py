@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from rx.bench.flow import (FlowError, combine, corner_libraries, parse_derates, parse_route,
-                           parse_timing)
+from rx.bench.flow import (FlowError, combine, combine_top_code, corner_libraries, parse_derates,
+                           parse_route, parse_timing, parse_top_code)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -162,3 +162,55 @@ def test_route_incomplete_fails():
 def test_route_without_count_fails():
     with pytest.raises(FlowError, match="no violation count"):
         parse_route("[INFO DRT-0198] Complete detail routing.\n", "")
+
+
+# THE RING'S TOP CODE
+
+def test_top_code_slow():
+    figures = parse_top_code(case("flow_top_code_slow.log"), 1.5)
+    assert figures == {"corner": "slow", "top_period_ns": 1.5, "top_setup_slack_ns": 0.142,
+                       "top_hold_slack_ns": 0.3568}
+
+
+def test_top_code_at_another_period_fails():
+    # The session timed clk_r at 2 ns, not at the top code
+    text = case("flow_top_code_slow.log").replace("top_period_ns 1.5000", "top_period_ns 2.0000")
+    with pytest.raises(FlowError, match="period"):
+        parse_top_code(text, 1.5)
+
+
+@pytest.mark.parametrize("line", ["rx top_period_ns 1.5000", "rx top_endpoints 58",
+                                  "rx top_setup_slack_ns 0.1420", "rx top_hold_slack_ns 0.3568"])
+def test_top_code_missing_line_fails(line):
+    with pytest.raises(FlowError):
+        parse_top_code(case("flow_top_code_slow.log").replace(line + "\n", ""), 1.5)
+
+
+@pytest.mark.parametrize("old, new", [("top_setup_slack_ns 0.1420", "top_setup_slack_ns 0.1.20"),
+                                      ("top_hold_slack_ns 0.3568", "top_hold_slack_ns 1e+30"),
+                                      ("top_endpoints 58", "top_endpoints 0")])
+def test_top_code_garbled_value_fails(old, new):
+    with pytest.raises(FlowError):
+        parse_top_code(case("flow_top_code_slow.log").replace(old, new), 1.5)
+
+
+def test_top_code_unmatched_cells_fail():
+    text = case("flow_top_code_slow.log") + "rx error no cell matches u_fll.word_*\n"
+    with pytest.raises(FlowError, match="no cell matches"):
+        parse_top_code(text, 1.5)
+
+
+@pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
+def test_top_code_takes_the_worst_of_setup_and_hold(order):
+    corners = {"slow": {"top_period_ns": 1.5, "top_setup_slack_ns": 0.142, "top_hold_slack_ns": 0.357},
+               "fast": {"top_period_ns": 1.3, "top_setup_slack_ns": 0.61, "top_hold_slack_ns": 0.087}}
+    figures = combine_top_code({name: corners[name] for name in order})
+    assert figures["top_code_slack_ns"] == 0.087
+    assert figures["top_setup_slack_slow_ns"] == 0.142
+    assert figures["top_period_fast_ns"] == 1.3
+
+
+def test_top_code_missing_corner_fails():
+    with pytest.raises(FlowError, match="corners"):
+        combine_top_code({"fast": {"top_period_ns": 1.3, "top_setup_slack_ns": 0.6,
+                                   "top_hold_slack_ns": 0.1}})

@@ -16,10 +16,11 @@ def logic(monkeypatch, tmp_path):
     model = types.ModuleType("rx.bench.model")
     train = types.ModuleType("rx.bench.train")
 
-    def run(folder, bits=1_000_000, ramps=True):
+    def run(folder, bits=1_000_000, ramps=True, link_runs=True):
         calls["model"] = folder
         calls["bits"] = bits
         calls["ramps"] = ramps
+        calls["link_runs"] = link_runs
         return dict(MODEL)
 
     def fit(table_mhz, offsets_mv, trim_step_mv, folder):
@@ -38,8 +39,8 @@ def test_main_runs_model_then_logic_then_lane(logic, tmp_path):
     calls, _, _ = logic
     assert lane.main("lane") == 0
     assert calls["model"] == tmp_path / "model"
-    assert calls["ramps"] is False
-    assert 0 < calls["bits"] < 1_000_000
+    # no ramps, phases, acquisition or link runs: the lane reads none of them
+    assert calls["ramps"] is False and calls["link_runs"] is False
     assert calls["train"] == (MODEL["table_mhz"], MODEL["offsets_mv"], 2.6, tmp_path / "train")
     folder, codes, eye = calls["lane"]
     # The logic's codes, not the model's own band and fine
@@ -55,7 +56,7 @@ def test_main_refuses_the_old_model_mode(logic):
 @pytest.mark.parametrize("figure", ["table_mhz", "offsets_mv", "trim_step_mv", "eye_width_ui"])
 def test_missing_model_figure_fails(logic, figure):
     _, model, _ = logic
-    model.run = lambda folder, bits=None, ramps=True: {key: value for key, value in MODEL.items() if key != figure}
+    model.run = lambda folder, bits=None, ramps=True, link_runs=True: {key: value for key, value in MODEL.items() if key != figure}
     with pytest.raises(lane.LaneError, match=f"rx.bench.model.run gave no {figure}"):
         lane.main("lane")
 
@@ -80,7 +81,7 @@ def test_calibration_failure_stops_the_lane(logic, cal_fail, failed):
 @pytest.mark.parametrize("eye", [0.0, -0.3, 1.5, float("nan"), "0.9", None])
 def test_garbled_model_eye_fails(logic, eye):
     _, model, _ = logic
-    model.run = lambda folder, bits=None, ramps=True: dict(MODEL, eye_width_ui=eye)
+    model.run = lambda folder, bits=None, ramps=True, link_runs=True: dict(MODEL, eye_width_ui=eye)
     with pytest.raises(lane.LaneError):
         lane.main("lane")
 
@@ -133,7 +134,7 @@ def test_deck_carries_the_codes(monkeypatch):
 def test_failing_step_is_named(logic):
     _, model, _ = logic
 
-    def broken(folder, bits=None, ramps=True):
+    def broken(folder, bits=None, ramps=True, link_runs=True):
         raise ValueError("could not convert string to float")
 
     model.run = broken
@@ -144,7 +145,7 @@ def test_failing_step_is_named(logic):
 def test_model_figures_stay_out_of_the_lane_output(logic, tmp_path, capsys):
     _, model, _ = logic
 
-    def talkative(folder, bits=None, ramps=True):
+    def talkative(folder, bits=None, ramps=True, link_runs=True):
         print("eye_width_ui = 0.5")
         return dict(MODEL)
 

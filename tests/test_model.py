@@ -145,6 +145,22 @@ def test_ramps_only_on_request(stand_ins):
     assert figures["errors_plus_2000ppm"] == 0 and "acquire_us" in figures
 
 
+def test_lane_steps_stop_before_the_phases_and_the_link(stand_ins, monkeypatch):
+    def refuse(*args, **kwargs):
+        raise AssertionError("the lane's model steps ran a step that the lane does not read")
+
+    monkeypatch.setattr(model.ring, "phase_offsets_ps", refuse)
+    monkeypatch.setattr(link, "simulate", refuse)
+    monkeypatch.setattr(loop, "acquire", refuse)
+    printed = {}
+    figures = model.run(stand_ins, ramps=False, link_runs=False,
+                        report=lambda name, value: printed.setdefault(name, value))
+    assert figures["table_mhz"].shape == (16, 512)
+    assert figures["offsets_mv"] == [0.4] * 10 and figures["trim_step_mv"] == 2.6
+    assert figures["eye_width_ui"] == pytest.approx(model.eye_width(rc_response())[0])
+    assert not {"errors_plus_2000ppm", "bits", "acquire_us", "band", "spacing_min_ps"} & set(printed)
+
+
 @pytest.mark.parametrize("argv, ramps", [([], False), (["--ramps"], True)])
 def test_main_runs_the_ramps_only_with_the_flag(monkeypatch, tmp_path, argv, ramps):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))

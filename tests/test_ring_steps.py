@@ -436,3 +436,38 @@ def test_characterise_reports_the_worst_step_and_the_supply_slope(monkeypatch, t
     assert figures["fine_step_mean_ppm"] == pytest.approx(ring.fine_steps_ppm(ring.log_interp(
         currents, currents[[b for b, _ in ring.CURVE_CODES], [f for _, f in ring.CURVE_CODES]],
         [fake_frequency(None, b, f, "tt") for b, f in ring.CURVE_CODES])).mean(), rel=1e-9)
+
+
+def test_characterise_runs_every_ring_transient_with_klu(monkeypatch, tmp_path):
+    currents = stand_in_currents()
+    reference = currents[9, 256]
+    transients, steps = [], []
+
+    def fake_currents(folder, corner=None, vdd=None, temp=None, seed=None, bands=None, short=False):
+        low, count = bands if bands is not None else (0, ring.BANDS)
+        return currents[low:low + count]
+
+    def fake_simulate(folder, band, fine, corner=None, vdd=None, temp=None, t_stop=ring.T_STOP, options=""):
+        transients.append((t_stop, options))
+        mhz = 500.0 * (currents[band, fine] / reference) ** 0.8
+        return stand_in_ring(t_stop, mhz * 1e6)
+
+    def fake_step(folder, name, old, new, curve_current, curve_mhz, corner=None):
+        steps.append(ring.step_deck(old, new, corner).count(ring.TRAN_OPTIONS))
+        return {"excursion_ppm": 100.0, "ring_ppm": 100.0, "tail_ppm": 0.0, "dac_early_ppm": 0.0,
+                "end_ppm": 0.0, "phase_ps": 1.0, "nominal_ppm": 200.0}
+
+    monkeypatch.setattr(spice, "header_text", lambda corner=None: "* tt\n.param MC_MM_SWITCH=0\n.temp 27\n")
+    monkeypatch.setattr(spice, "netlist_text",
+                        lambda: "".join(f".subckt {cell} a\n.ends\n" for cell in ("ring", "ring_dac", "clkbuf", "bias")))
+    monkeypatch.setattr(ring, "dac_currents", fake_currents)
+    monkeypatch.setattr(ring, "simulate", fake_simulate)
+    monkeypatch.setattr(ring, "code_step", fake_step)
+    ring.characterise(tmp_path, "tt", seeds=[101], workers=2)
+    # six curve codes, two supplies and the spacing run, every one with KLU
+    assert len(transients) == len(ring.CURVE_CODES) + 3
+    assert all(option == ring.TRAN_OPTIONS == ".option klu" for _, option in transients)
+    assert max(stop for stop, _ in transients) == ring.T_SPACING_STOP
+    assert steps == [1] * 4
+    # the DAC's operating-point sweep keeps Sparse
+    assert "klu" not in ring.dac_deck(0, 1, "tt").lower()

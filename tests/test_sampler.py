@@ -316,3 +316,11 @@ def test_bench_fails_on_missing_votes():
     time, q, clk, vdiff, trims, vdd, log = behavioural_bench(0.0071, 0.003)
     with pytest.raises(MeasurementError, match="votes"):
         sampler.bench_figures(time, q, clk, vdiff, trims, vdd, log.splitlines()[0])
+
+
+def test_every_sampler_deck_runs_klu_before_its_control_block(monkeypatch):
+    monkeypatch.setattr(spice, "header_text", lambda corner=None: "* tt\n")
+    monkeypatch.setattr(spice, "netlist_text", lambda: ".subckt sampler a\n.ends\n")
+    lines = sampler._deck("title", "tt", 4, 32, 1.3, ("dc 1.3", "dc 1.3"), "tran 10p 10n").splitlines()
+    assert lines.count(".option klu") == 1
+    assert lines.index(".option klu") < lines.index(".control")

@@ -1,6 +1,8 @@
+import numpy as np
 import pytest
 
 from rx.bench import spacing
+from rx.measure import clock
 
 
 # SPACING ERROR
@@ -44,6 +46,72 @@ def test_search_needs_a_run_and_positive_values():
         spacing.next_current([])
     with pytest.raises(ValueError):
         spacing.next_current([(40.0, 0.0)])
+
+
+# SEARCH RUNS
+def ring_wave(stop, mhz_before, mhz_after=None, change=None, step=10e-12):
+    """A ring pair at mhz_before, moving to mhz_after at change, and ten flat outputs."""
+    time = np.arange(int(round(stop / step)) + 1) * step
+    rate = np.full(time.size, mhz_before * 1e6)
+    if change is not None:
+        rate[time >= change] = mhz_after * 1e6
+    phase = np.concatenate([[0.0], np.cumsum(rate[1:] * step)])
+    swing = 0.6 * np.sin(2 * np.pi * phase)
+    return time, 0.9 + swing, 0.9 - swing, [np.full(time.size, 0.9)] * 10, np.full(time.size, 1e-3)
+
+
+def test_search_frequency_reads_only_the_search_window():
+    assert spacing.search_mhz(*ring_wave(24e-9, 500.0)[:3]) == pytest.approx(500.0, rel=1e-4)
+    # a 48 ns run reads its first 24 ns, not what follows
+    assert spacing.search_mhz(*ring_wave(48e-9, 490.0, 980.0, 24.5e-9)[:3]) == pytest.approx(490.0, rel=1e-4)
+
+
+def test_search_frequency_of_a_short_or_garbled_run_fails():
+    with pytest.raises(clock.MeasurementError):
+        spacing.search_mhz(*ring_wave(20e-9, 500.0)[:3])
+    time, plus, minus = ring_wave(24e-9, 500.0)[:3]
+    with pytest.raises(clock.MeasurementError):
+        spacing.search_mhz(time, np.full(time.size, 0.9), np.full(time.size, 0.9))
+    with pytest.raises(clock.MeasurementError):
+        spacing.search_mhz(time[::-1], plus, minus)
+
+
+def test_a_small_step_makes_the_spacing_run():
+    assert not spacing.is_last_step([], 58.0)
+    assert not spacing.is_last_step([(58.0, 470.0)], 61.47)
+    assert spacing.is_last_step([(58.0, 470.0), (61.47, 498.0)], 61.88)
+
+
+def stand_in_search(monkeypatch, mhz_of):
+    runs = []
+
+    def simulate(folder, cells, reference_ua, t_stop, vdd):
+        runs.append((round(reference_ua, 4), t_stop))
+        return ring_wave(t_stop, mhz_of(reference_ua))
+
+    monkeypatch.setattr(spacing, "simulate", simulate)
+    return runs
+
+
+def test_the_last_search_run_is_the_spacing_run(monkeypatch):
+    # f ~ I^0.8 misses on the assumed exponent and lands on the fitted step, which is small
+    def law(ua):
+        return 470.0 * (ua / spacing.START_UA) ** 0.8
+
+    runs = stand_in_search(monkeypatch, law)
+    current, history, wave = spacing.search(None, "", 1.8)
+    assert abs(law(current) / 500 - 1) < spacing.TOLERANCE
+    assert len(runs) == 3
+    assert len(history) == len(runs) and runs[-1][1] == spacing.ring.T_SPACING_STOP
+    assert [stop for _, stop in runs[:-1]] == [spacing.T_SEARCH_STOP] * (len(runs) - 1)
+    assert wave[0][-1] == pytest.approx(spacing.ring.T_SPACING_STOP)
+
+
+def test_a_search_that_lands_on_a_long_step_runs_the_spacing_again(monkeypatch):
+    runs = stand_in_search(monkeypatch, lambda ua: 500.0 * ua / spacing.START_UA)
+    current, history, wave = spacing.search(None, "", 1.8)
+    assert current == spacing.START_UA and len(history) == 1
+    assert runs == [(spacing.START_UA, spacing.T_SEARCH_STOP), (spacing.START_UA, spacing.ring.T_SPACING_STOP)]
 
 
 # WIRING

@@ -83,6 +83,21 @@ module lane_bench;
     end else d <= '0;
   end
 
+  // ACTIVITY
+  // A test raises record once to dump rx_digital's switching into activity.vcd, and lowers it
+  // to stop. Icarus takes one $dumpvars a run.
+  logic record = 1'b0;
+
+  always @(posedge record) begin
+    $dumpfile("activity.vcd");
+    $dumpvars(0, u_rx);
+  end
+
+  always @(negedge record) begin
+    $dumpflush;
+    $dumpoff;
+  end
+
   rx_digital u_rx (
     .ref_clk, .reset,
     .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,

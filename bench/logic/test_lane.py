@@ -79,7 +79,9 @@ async def slip_deser(dut):
     count = dut.u_rx.u_path.u_deser.count
     if isinstance(count, ArrayObject):
         count = count[4]
-    count.value = (int(count.value) + 1) % 4
+    # One step of the Johnson count, 00 01 11 10
+    value = int(count.value)
+    count.value = ((value & 1) << 1) | (1 - (value >> 1))
 
 
 # At 1 Gb/s, 6 us carry 375 words of 16 bits

@@ -213,8 +213,6 @@ def lane(folder, codes, model_eye_ui):
 
 # CODES FROM THE MODEL AND THE LOGIC
 MODEL_FIGURES = ("table_mhz", "offsets_mv", "trim_step_mv", "eye_width_ui")
-# The lane reads no error count from the model, so the model's link runs a short stream
-MODEL_BITS = 20_000
 TRAIN_FIGURES = ("band", "fine", "trims", "cal_fail")
 
 
@@ -248,8 +246,9 @@ def quietly(name, folder, function, *args):
 
 def train_on_model(folder):
     """The model's figures at this corner, then the fll and offset_cal RTL trained on them: (codes, model)."""
-    model = require(quietly("rx.bench.model.run", folder / "model", functools.partial(model_bench.run, bits=MODEL_BITS, ramps=False),
-                            folder / "model"),
+    # The lane reads no error count, phase or acquisition time from the model
+    model = require(quietly("rx.bench.model.run", folder / "model",
+                            functools.partial(model_bench.run, ramps=False, link_runs=False), folder / "model"),
                     MODEL_FIGURES, "rx.bench.model.run")
     trained = require(quietly("rx.bench.train.train", folder / "train", training.train, model["table_mhz"],
                               model["offsets_mv"], model["trim_step_mv"], folder / "train"),

@@ -34,9 +34,26 @@ def read_results(path):
     return tests, failed
 
 
-def run_module(module_path, folder):
+def dumping_icarus():
+    """cocotb's Icarus runner with value-change dumps let through. cocotb ends vvp's command
+    with -none when it is not asked for waves, which would stop a bench's own $dumpvars, and
+    with -fst when it is, a format OpenSTA does not read."""
+    from cocotb_tools.runner import Icarus
+
+    class DumpingIcarus(Icarus):
+        def _test_command(self):
+            commands = super()._test_command()
+            if not any("-none" in command for command in commands):
+                raise RuntimeError("cocotb's vvp command has no -none to replace with -vcd")
+            return [["-vcd" if word == "-none" else word for word in command] for command in commands]
+
+    return DumpingIcarus()
+
+
+def run_module(module_path, folder, dumps=False):
     """Build and run one cocotb module. Returns (tests, failed names); a module that cannot
-    build or run, or runs no test, counts as one failed test."""
+    build or run, or runs no test, counts as one failed test. With dumps, the bench's
+    $dumpvars writes its VCD in folder."""
     from cocotb_tools.runner import get_runner
 
     name = module_path.stem
@@ -47,7 +64,11 @@ def run_module(module_path, folder):
     results = folder / "results.xml"
     results.unlink(missing_ok=True)
     sources = sorted(RTL_DIR.glob("*.sv")) + sorted(BENCH_DIR.glob("*.sv"))
-    runner = get_runner("icarus")
+    try:
+        runner = dumping_icarus() if dumps else get_runner("icarus")
+    except RuntimeError as error:
+        print(f"{name}: {error}")
+        return 1, [f"{name} (runner)"]
     try:
         runner.build(sources=sources, hdl_toplevel=toplevel, build_dir=folder, always=True,
                      timescale=("1fs", "1fs"), log_file=folder / "build.log")

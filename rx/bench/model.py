@@ -43,10 +43,10 @@ TEMPERATURE_RAMP_US = 100_000.0  # 1650 C/s
 DRIFT_STOP = 18e-9
 
 # RING
-# KLU gives the ring bench's frequencies to 1 ppm at tt for about 7 % less CPU. The lane's node
-# tolerance of 10 uV would save a further 12 % but moves the ring 13 to 44 ppm, enough to change
-# which of three near codes lies nearest 500 MHz, so it is left out.
-RING_OPTIONS = ".option klu"
+# The ring bench's own transient options (KLU). The lane's node tolerance of 10 uV would save a
+# further 12 % but moves the ring 13 to 44 ppm, enough to change which of three near codes lies
+# nearest 500 MHz, so it is left out.
+RING_OPTIONS = ring.TRAN_OPTIONS
 # At tt, ss and ff the phase offsets of a 24 ns run lie within 0.13 ps of a 48 ns run's, so the
 # model's phase transient is as long as the table's.
 PHASE_STOP = ring.T_STOP
@@ -269,8 +269,11 @@ def eye_width(response):
 
 
 # BENCH
-def run(folder, corner=None, bits=BITS, ramps=True, report=say):
-    """Measure what the model reads at the corner, run the model and return its figures."""
+def run(folder, corner=None, bits=BITS, ramps=True, report=say, link_runs=True):
+    """Measure what the model reads at the corner, run the model and return its figures.
+
+    link_runs False stops after the ring's table and the model's eye, which is all that the lane
+    bench trains and compares on: no phase transient, loop acquisition or link runs."""
     if corner is not None:
         os.environ["SIGNOFF_CORNER"] = corner
     folder = Path(folder)
@@ -294,6 +297,14 @@ def run(folder, corner=None, bits=BITS, ramps=True, report=say):
     keep("trim_code", sampler_figures["trim_code"])
     keep("residual_offset_mv", abs(sampler_figures["residual_mv"]))
     offsets_mv = [sampler_figures["residual_mv"]] * link.PHASES
+
+    if not link_runs:
+        table = ring_table(folder / "ring" / "table")
+        eye, crossings = eye_width(response)
+        keep("eye_width_ui", eye)
+        keep("eye_crossings", crossings)
+        figures.update({"table_mhz": table, "offsets_mv": offsets_mv, "response": response})
+        return figures
 
     table, band, fine, phases = measure_ring(folder / "ring")
     ring_mhz = float(table[band, fine])

@@ -44,6 +44,10 @@ T_SETTLE = clock.T_SETTLE
 # Long enough for four periods of the slowest code with the wire estimate
 T_STOP = 24e-9
 T_STEP = 10e-12
+# KLU reads the same frequency as Sparse to 1e-11 and leaves every figure of this bench unchanged
+# at tt, for about 28 % less CPU a transient. The DAC's operating-point sweep keeps Sparse, since
+# KLU slowed it and moved its currents by up to 300 ppm.
+TRAN_OPTIONS = ".option klu"
 # The two halves of the ring pull into antiphase slowly at ss and -40 C (an alternating spacing
 # error of 27 ps at 10 ns, 8 ps at 22 ns), so the spacing runs twice as long and reads the end.
 T_SPACING_STOP = 48e-9
@@ -472,7 +476,7 @@ T_OBSERVE = 30e-9
 T_TAIL = 500e-9
 CODE_EDGE = 100e-12
 EXCURSION_WINDOW = 10e-9
-STEP_OPTIONS = ".option klu"
+STEP_OPTIONS = TRAN_OPTIONS
 
 
 def step_codes(band):
@@ -587,7 +591,8 @@ def characterise(folder, corner=None, seeds=MISMATCH_SEEDS, workers=3):
     start = _cpu_seconds()
     with ThreadPoolExecutor(workers) as pool:
         table_job = pool.submit(dac_currents, folder, corner, short=True)
-        curve_jobs = [pool.submit(_frequency, (folder, b, f, corner, None, None)) for b, f in CURVE_CODES]
+        curve_jobs = [pool.submit(_frequency, (folder, b, f, corner, None, None, TRAN_OPTIONS))
+                      for b, f in CURVE_CODES]
         currents = table_job.result()
         mhz = np.array([job.result() for job in curve_jobs])
     curve_current = np.array([currents[b, f] for b, f in CURVE_CODES])
@@ -606,8 +611,9 @@ def characterise(folder, corner=None, seeds=MISMATCH_SEEDS, workers=3):
     from rx.bench import supply  # supply imports this module
     supplies = supply.supplies(corner)
     with ThreadPoolExecutor(workers) as pool:
-        spacing_job = pool.submit(simulate, folder, band, fine, corner, t_stop=T_SPACING_STOP)
-        supply_jobs = [pool.submit(code_frequency, folder, band, fine, corner, vdd, None) for vdd in supplies]
+        spacing_job = pool.submit(simulate, folder, band, fine, corner, t_stop=T_SPACING_STOP, options=TRAN_OPTIONS)
+        supply_jobs = [pool.submit(code_frequency, folder, band, fine, corner, vdd, None, TRAN_OPTIONS)
+                       for vdd in supplies]
         step_jobs = {name: pool.submit(code_step, folder, name, old, new, curve_current, mhz, corner)
                      for name, old, new in step_codes(band)}
         samples = list(pool.map(sample, seeds))

@@ -45,6 +45,9 @@ RESOLUTION_SKIP = 2
 # At 20 ps the worst sample at tt read 0.75 mV more offset than at 5 ps, and a sampler at a
 # trim rail misread the 10 mV resolution input, so the bench steps at 10 ps.
 BENCH_TIME_STEP = 10e-12
+# KLU takes 7 to 11 % off the offset bench's transient and left every figure of the 24 samples at
+# tt unchanged, its waveform within 3 uV of Sparse's
+OPTIONS = ".option klu"
 
 
 class MeasurementError(RuntimeError):
@@ -210,6 +213,7 @@ Cinn inn 0 {INPUT_WIRE}
 X1 inp inn clk {ports} q qb vdd vss sampler
 Cq q 0 {RETIME_INPUT + OUTPUT_WIRE}
 Cqb qb 0 {OUTPUT_WIRE}
+{OPTIONS}
 .control
 set wr_singlescale
 {control}

@@ -3,6 +3,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from rx import spice
 from rx.bench import ring
 from rx.measure import clock
@@ -23,6 +25,12 @@ MAX_RUNS = 7
 T_ENABLE = 1e-9
 T_SEARCH_STOP = 24e-9
 T_STEP = 10e-12
+# KLU as in the ring bench
+OPTIONS = ring.TRAN_OPTIONS
+# A search run that moves the current by less than this from the run before is expected to land
+# within TOLERANCE, so it runs as long as the spacing run and becomes it when it does. Its first
+# T_SEARCH_STOP is the search run's own waveform, since both runs step at T_STEP throughout.
+LAST_STEP = 0.02
 
 # BENCH MIRROR
 # A pfet mirror of DAC-sized units feeds the vbn diode, so vbn sees a transistor current source
@@ -125,6 +133,7 @@ def deck(cells, reference_ua, t_stop, vdd):
              f"xring_wires {phases} 0 ring_wires",
              "* LOADS"]
     lines += ring.clock_loads()
+    lines.append(OPTIONS)
     outputs = " ".join(f"v(c{k})" for k in range(PHASES))
     lines += [".control", "set wr_singlescale", f"tran {T_STEP} {t_stop}",
               f"wrdata wave.txt v(p0) v(p5) {outputs} i(vdd)", ".endc", ".end"]
@@ -138,21 +147,35 @@ def simulate(folder, cells, reference_ua, t_stop, vdd):
     return time, columns[0], columns[1], columns[2:2 + PHASES], -columns[-1]
 
 
-def frequency_mhz(folder, cells, reference_ua, vdd):
-    time, plus, minus, _, _ = simulate(folder, cells, reference_ua, T_SEARCH_STOP, vdd)
-    return 1e-6 / clock.period(time, plus, minus, clock.T_SETTLE)
+def search_mhz(time, plus, minus, t_stop=T_SEARCH_STOP):
+    """Ring frequency over the search's window, T_SETTLE to t_stop, of a run at least that long."""
+    time = np.asarray(time, float)
+    if time.size < 2 or time[-1] < t_stop * (1 - 1e-9):
+        raise clock.MeasurementError(f"run stops before the search window ends at {t_stop * 1e9:g} ns")
+    keep = time <= t_stop * (1 + 1e-9)
+    return 1e-6 / clock.period(time[keep], np.asarray(plus)[keep], np.asarray(minus)[keep], clock.T_SETTLE)
+
+
+def is_last_step(history, current, last_step=LAST_STEP):
+    """True when current lies within last_step of the last run's, so the run should be the spacing run."""
+    return bool(history) and abs(current / history[-1][0] - 1) < last_step
 
 
 def search(folder, cells, vdd):
-    """Reference current in uA that sets the ring to 500 MHz, and the (uA, MHz) runs."""
+    """Reference current in uA that sets the ring to 500 MHz, the (uA, MHz) runs, and the spacing
+    run (T_SPACING_STOP) at that current."""
     history = []
     current = START_UA
     for _ in range(MAX_RUNS):
-        mhz = frequency_mhz(folder, cells, current, vdd)
+        stop = ring.T_SPACING_STOP if is_last_step(history, current) else T_SEARCH_STOP
+        wave = simulate(folder, cells, current, stop, vdd)
+        mhz = search_mhz(*wave[:3])
         history.append((current, mhz))
         print(f"# reference {current:.4f} uA: {mhz:.3f} MHz", flush=True)
         if abs(mhz / TARGET_MHZ - 1) < TOLERANCE:
-            return current, history
+            if stop != ring.T_SPACING_STOP:
+                wave = simulate(folder, cells, current, ring.T_SPACING_STOP, vdd)
+            return current, history, wave
         current = next_current(history)
     raise SearchError(f"no reference current within {TOLERANCE * 1e6:.0f} ppm of {TARGET_MHZ} MHz "
                       f"in {MAX_RUNS} runs: {history}")
@@ -162,8 +185,7 @@ def main():
     folder = spice.run_folder("spacing")
     vdd = spice.supply()
     cells = cells_text()
-    current, history = search(folder, cells, vdd)
-    time, plus, minus, outputs, supply_current = simulate(folder, cells, current, ring.T_SPACING_STOP, vdd)
+    current, history, (time, plus, minus, outputs, supply_current) = search(folder, cells, vdd)
     start = clock.late_start(time, plus, minus)
     low, high = clock.spacing(time, outputs, vdd / 2, start)
     period = clock.period(time, plus, minus, clock.T_SETTLE)

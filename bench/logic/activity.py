@@ -1,0 +1,35 @@
+import cocotb
+from cocotb.triggers import FallingEdge, Timer
+
+import curves
+from rx.bench.train import CONTROL, PRBS_ERRORS, RUN, apb_read, apb_write, bring_up
+
+TOPLEVEL = "lane_bench"
+TRIM_STEP_MV = 2.5
+OFFSETS_MV = [3.0, -5.0, 7.5, 0.4, -12.0, 20.0, -30.0, 1.0, 2.2, -1.3]
+ENABLE = 0x001
+PRBS_ON = 0x010
+SETTLE_US = 4
+RECORD_US = 4
+
+
+# The routed logic's power is read with this run's switching: the lane in run on the tt ring
+# curve, PRBS7 data at 1 Gb/s and the checker on, for RECORD_US after the checker has settled.
+@cocotb.test()
+async def prbs_run_activity(dut):
+    result = await bring_up(dut, curves.lookup(curves.table(**curves.CORNERS["tt"])), OFFSETS_MV,
+                            TRIM_STEP_MV, seed=3)
+    assert result["state"] == RUN, result
+    dut.data_on.value = 1
+    await Timer(SETTLE_US, unit="us")
+    await apb_write(dut, CONTROL, ENABLE | PRBS_ON)
+    await Timer(1, unit="us")
+    before, _ = await apb_read(dut, PRBS_ERRORS)
+    await FallingEdge(dut.ref_clk)
+    dut.record.value = 1
+    await Timer(RECORD_US, unit="us")
+    dut.record.value = 0
+    after, _ = await apb_read(dut, PRBS_ERRORS)
+    state = int(dut.u_rx.u_bringup.state.value)
+    dut._log.info(f"recorded {RECORD_US} us in run, PRBS errors {before} then {after}")
+    assert state == RUN and before == 0 and after == 0

@@ -1,0 +1,167 @@
+from pathlib import Path
+
+import pytest
+
+from rx.bench.power import (PowerError, activity_tcl, attribute, breakdown, parse_instance_power,
+                            parse_power_groups,
+                            parse_netlist, parse_power_report, parse_vcd, register_key)
+
+CASES = Path(__file__).resolve().parent / "cases"
+SCOPE = ["lane_bench", "u_rx"]
+ROOTS = {"clk_r": "clk_r", "u_path.u_deser.clk_half": "clk_half"}
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+# VALUE CHANGE DUMP
+
+def test_vcd_toggles_and_duty():
+    activity, window, ended = parse_vcd(case("power_activity.vcd"), SCOPE)
+    assert window == pytest.approx(9e-9)
+    assert ended
+    assert activity["clk_r"] == (7, pytest.approx(4 / 9))
+    assert activity["u_path.u_deser.clk_half"] == (3, pytest.approx(4 / 9))
+    assert activity["state[1]"] == (0, 1.0) and activity["state[0]"] == (0, 0.0)
+
+
+def test_vcd_vector_bits_in_order():
+    # count steps 00 01 11 10: bit 0 rises first and falls last
+    activity, _, _ = parse_vcd(case("power_activity.vcd"), SCOPE)
+    assert activity["u_path.u_deser.count[0]"] == (2, pytest.approx(4 / 9))
+    assert activity["u_path.u_deser.count[1]"] == (1, pytest.approx(6 / 9))
+
+
+def test_vcd_keeps_to_the_scope_and_stops_at_dumpoff():
+    activity, _, _ = parse_vcd(case("power_activity.vcd"), SCOPE)
+    assert "record" not in activity
+    # The unknowns of $dumpoff and the edge after it count for nothing
+    assert activity["clk_r"][0] == 7
+
+
+def test_vcd_without_dumpoff_runs_to_the_last_stamp():
+    text = case("power_activity.vcd").split("#10000")[0]
+    activity, window, ended = parse_vcd(text, SCOPE)
+    assert not ended
+    assert window == pytest.approx(8e-9)
+    assert activity["clk_r"][0] == 7
+
+
+@pytest.mark.parametrize("old, new", [("#4000", "#4x00"), ("b11 %", "b1q %"), ("#6000", "#500")])
+def test_vcd_garbled_fails(old, new):
+    with pytest.raises(PowerError):
+        parse_vcd(case("power_activity.vcd").replace(old, new), SCOPE)
+
+
+def test_vcd_truncated_fails():
+    with pytest.raises(PowerError):
+        parse_vcd(case("power_activity.vcd").split("$enddefinitions")[0], SCOPE)
+
+
+def test_vcd_wrong_scope_fails():
+    with pytest.raises(PowerError, match="scope"):
+        parse_vcd(case("power_activity.vcd"), ["lane_bench", "u_other"])
+
+
+# REGISTERS
+
+def test_register_key():
+    assert register_key("u_path.u_deser.count[0]$_DFF_P_") == "u_path.u_deser.count[0]"
+    assert register_key("u_fll.lost$_DFFE_PP0P_") == "u_fll.lost"
+    assert register_key("_12345_") is None
+
+
+def test_activity_tcl_density_per_nanosecond():
+    text = activity_tcl({"u_path.u_deser.count[0]": (2, 0.25)}, 4e-9)
+    assert "{u_path.u_deser.count[0]} {0.5 0.25}" in text
+
+
+# NETLIST
+
+def test_netlist_cells_and_ports():
+    cells, ports = parse_netlist(case("power_netlist.v"))
+    assert ports == {"clk_r": "input", "d[0]": "input", "d[1]": "input", "word": "output"}
+    assert cells["u_path.u_deser.count[0]$_DFF_P_"] == (
+        "sky130_fd_sc_hd__dfxtp_1", {"D": "_01_", "Q": "u_path.u_deser.count[0]", "CLK": "root"})
+    assert len(cells) == 9
+
+
+def test_attribution_by_block_and_domain():
+    cells, ports = parse_netlist(case("power_netlist.v"))
+    where = attribute(cells, ports, ROOTS)
+    assert where["u_path.u_deser.count[0]$_DFF_P_"] == ("deser", "clk_r")
+    assert where["u_fll.word_lower[0]$_DFF_PP0_"] == ("fll", "clk_half")
+    assert where["clkbuf_0_clk_r"] == ("clock tree", "clk_r")
+    assert where["clkload0"] == ("clock tree", "clk_r")
+    assert where["rx_clock_half_buffer"] == ("clock tree", "clk_half")
+    assert where["_11_"] == ("fll", "clk_half")
+    assert where["_10_"] == ("deser", "clk_r")
+    assert where["_12_"] == ("ports", "none")
+
+
+def test_clock_without_root_fails():
+    cells, ports = parse_netlist(case("power_netlist.v"))
+    with pytest.raises(PowerError, match="clock"):
+        attribute(cells, ports, {"clk_r": "clk_r"})
+
+
+def test_netlist_without_cells_fails():
+    with pytest.raises(PowerError):
+        parse_netlist("module rx_digital (a);\n input a;\nendmodule\n")
+
+
+# POWER REPORTS
+
+def test_power_report():
+    assert parse_power_report(case("power_report.log")) == (pytest.approx(0.03361), 2152, 2084)
+
+
+@pytest.mark.parametrize("old, new", [("3.3610e-02 100.0%", "nan 100.0%"), ("rx registers 2152\n", ""),
+                                      ("Total ", "Sum "), ("rx registers_annotated 2084", "rx registers_annotated 3000")])
+def test_power_report_garbled_fails(old, new):
+    with pytest.raises(PowerError):
+        parse_power_report(case("power_report.log").replace(old, new))
+
+
+def test_instance_power_with_escaped_names():
+    power = parse_instance_power(case("power_instances.json"))
+    assert power["u_path.u_deser.count[0]$_DFF_P_"] == pytest.approx(4e-3)
+    assert len(power) == 4
+
+
+def test_instance_power_garbled_fails():
+    with pytest.raises(PowerError):
+        parse_instance_power(case("power_instances.json").replace('"total": 1.0e-3', '"total": "lots"'))
+    with pytest.raises(PowerError):
+        parse_instance_power(case("power_instances.json")[:-40])
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_breakdown_adds_up(reverse):
+    where = {"clkbuf_0_clk_r": ("clock tree", "clk_r"), "u_path.u_deser.count[0]$_DFF_P_": ("deser", "clk_r"),
+             "_11_": ("fll", "clk_half")}
+    power = parse_instance_power(case("power_instances.json"))
+    if reverse:
+        power = dict(reversed(list(power.items())))
+    blocks, domains, table = breakdown(power, where, 7e-3)
+    assert blocks["deser"] == pytest.approx(4e-3) and blocks["clock tree"] == pytest.approx(2e-3)
+    assert domains["clk_r"] == pytest.approx(6e-3) and domains["clk_half"] == pytest.approx(1e-3)
+    assert table[("physical", "none")] == pytest.approx(1e-11)
+
+
+def test_breakdown_short_of_the_total_fails():
+    power = parse_instance_power(case("power_instances.json"))
+    with pytest.raises(PowerError, match="adds up"):
+        breakdown(power, {}, 14e-3)
+
+
+def test_power_groups():
+    groups = parse_power_groups(case("power_report.log"))
+    assert groups == {"Sequential": pytest.approx(1.374e-2), "Combinational": pytest.approx(7.23e-3),
+                      "Clock": pytest.approx(1.264e-2)}
+
+
+def test_power_groups_missing_fails():
+    with pytest.raises(PowerError, match="groups"):
+        parse_power_groups(case("power_report.log").replace("Clock ", "Clocks "))
