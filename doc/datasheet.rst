@@ -40,12 +40,15 @@ Every figure below names its source and the run that made it.
   sampler and the ring as simulated at the same corner. They are estimates. The model assumes
   0.03 UI rms Gaussian jitter on the data edges and channel ISI, with no noise and no sampler
   mismatch. A run of 10^6 bits proves no low error rate.
+- *Routed* figures come from the logic's routed database and its extracted SPEF in OpenSTA, at
+  the kit's standard-cell corners.
+- *RTL* figures come from the logic's RTL in Icarus around the model or a stand-in ring curve.
 
 The specification's figures come from the last clean-clone CI run (``.ci/run`` on commit
-b6aa550, 2203 s of wall time, 194.5 CPU minutes), whose ``signoff run signoff/rx.toml`` ended in
-SIGNOFF OPEN with 20 of 24 rows met and its three planted faults caught, and whose ``signoff run signoff/ring.toml``
-ended in SIGNOFF PASS. Every row's figure there is the one of the run before it (commit 30af238),
-whose circuits it shares. The tolerance
+6a284b6, 4611 s of wall time, 258.8 CPU minutes), whose ``signoff run signoff/rx.toml`` ended in
+SIGNOFF PASS with all 24 rows met and its three planted faults caught, and whose
+``signoff run signoff/ring.toml`` ended in SIGNOFF PASS. Every row's figure outside the logic there
+is the one of the run before it (commit b6aa550) to its printed digits. The tolerance
 curves come from ``make tolerance``, run once outside CI on the design before ring_dac's rework,
 and were not rerun since.
 
@@ -503,32 +506,169 @@ Logic
      - 0
    * - flow_setup
      - worst setup slack at the slow and fast corners, routed (ns)
-     - +0.201 at ss_100C_1v60, +0.567 at ff_n40C_1v95 (routed run outside CI)
+     - +0.230 at ss_100C_1v60, +0.566 at ff_n40C_1v95 (flow bench)
      - at least 0
    * - flow_hold
      - worst hold slack at the slow and fast corners, routed (ns)
-     - +0.322 at ss_100C_1v60, +0.117 at ff_n40C_1v95 (same run)
+     - +0.328 at ss_100C_1v60, +0.107 at ff_n40C_1v95 (flow bench)
      - at least 0
    * - flow_derate
      - on-chip variation derate in the flow's timing (%)
-     - 5 (same run)
+     - 5 (flow bench)
      - at least 5
    * - flow_route
      - detailed-route violations
-     - 0 (same run)
+     - 0 (flow bench)
      - 0
+
+The flow bench also times the divider, its resets and the fll's word count with clk_r at the
+ring's top code, 1.50 ns with the slow library and 1.30 ns with the fast one (650.9 and 759.3 MHz
+on the extracted ring at ss and ff, the ss figure raised for the supply at 1.89 V). The worst
+slack there is +0.174 ns at the slow corner and +0.110 ns at the fast one. The data path
+is not built for that clock and is not timed there.
+
+Energy
+~~~~~~
+
+The energy row of the specification is the lane's, as locked. The logic's power comes from the
+flow bench: OpenSTA's report_power on the routed database with its SPEF and the tt library
+(tt_025C_1v80), with the constraints' clocks. The switching is that of a PRBS run of rx_digital in
+run. ``bench/logic/activity.py`` brings the logic up on the logic bench's tt ring curve and
+records 4 us of PRBS7 at 1 Gb/s with the checker on into ``activity.vcd`` in the flow bench's
+run folder (``flow/activity/``). The ports take their activity from the VCD, every register's
+output that of its RTL bit, and OpenSTA carries it through the gates between. 97.6 % of
+the registers are annotated. The rest, offset_cal's vote counters, are an array that Icarus
+does not dump, and keep OpenSTA's default activity. The samples of the run arrive five to a bit
+with no jitter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 40 20
+
+   * - Part
+     - Source
+     - tt (pJ/bit)
+   * - lane: CTLE, samplers and trim, ring and DAC, clock buffers, retimer, bias
+     - lane bench, transistors (extracted ring)
+     - 9.34
+   * - logic: rx_digital
+     - flow bench, routed netlist with activity from the run
+     - 33.5
+   * - receiver
+     - sum
+     - 42.9
+
+Both figures are from the clean-clone CI run of commit 6a284b6. At 1 Gb/s one mW is one pJ/bit.
+
+The logic's power by clock domain and by block, in mW. Each register goes to the block that
+holds it and the clock that drives it, each clock buffer to its clock's tree, and every other
+cell to the register that it feeds nearest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Clock domain
+     - mW
+     - share (%)
+   * - clk_word, 125 MHz
+     - 23.569
+     - 70.3
+   * - ref_clk, 125 MHz
+     - 5.726
+     - 17.1
+   * - clk_r, 500 MHz
+     - 2.167
+     - 6.5
+   * - clk_half, 250 MHz
+     - 2.029
+     - 6.1
+   * - cells that drive only ports
+     - 0.033
+     - 0.1
+   * - all
+     - 33.524
+     - 100
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Block
+     - mW
+     - share (%)
+   * - dsw
+     - 12.427
+     - 37.1
+   * - clock tree
+     - 12.395
+     - 37.0
+   * - deser
+     - 2.780
+     - 8.3
+   * - fll
+     - 1.638
+     - 4.9
+   * - cal_status
+     - 0.863
+     - 2.6
+   * - offset_cal
+     - 0.674
+     - 2.0
+   * - packer
+     - 0.661
+     - 2.0
+   * - prbs_check
+     - 0.624
+     - 1.9
+   * - regs
+     - 0.563
+     - 1.7
+   * - error_counts
+     - 0.406
+     - 1.2
+   * - bringup
+     - 0.182
+     - 0.5
+   * - path
+     - 0.162
+     - 0.5
+   * - rx_digital
+     - 0.066
+     - 0.2
+   * - ports
+     - 0.033
+     - 0.1
+   * - prbs_control
+     - 0.020
+     - 0.1
+   * - ref_reset
+     - 0.010
+     - 0.0
+   * - word_reset
+     - 0.010
+     - 0.0
+   * - cal_start
+     - 0.010
+     - 0.0
+   * - all
+     - 33.524
+     - 100
+
+path and rx_digital are those modules' own registers, and cal_status, error_counts, prbs_control,
+cal_start and the two reset blocks are synchronisers. The flow bench also writes the table by
+block and domain together, ``flow/power/breakdown.txt`` in its run folder.
+
+By OpenSTA's groups, the flip-flops draw 13.76 mW, most of it in their clock pins, the clock trees
+12.39 mW and the gates between registers 7.37 mW. Blocks that idle in run, offset_cal, regs, the
+synchronisers' held values and the fll between its decisions, still clock every flip-flop at 125
+MHz. Clock gating them is left to the energy work that follows.
 
 Unmet rows
 ~~~~~~~~~~
 
-The four flow rows are met in one routed run of ``python3 -m rx.bench.flow`` (``make flow``)
-on the logic with its two-step deser, lost lock, override hold and PRBS restart, made outside CI
-on a copy of the working tree. The flow took 145.8 CPU minutes and 44.3 wall minutes at
-NUM_CORES=5, beside other runs, far over what CI's budget leaves, so it is not a bench of CI yet
-and the four rows stand as open items of the sign-off.
-
-Every other row is met at every corner where it is bound. The open items of the sign-off also
-hold design budgets that are missed inside the specification's limits:
+Every row is met at every corner where it is bound. The open items of the sign-off hold design
+budgets that are missed inside the specification's limits:
 
 - the ring's range at the crossed corners (275.9 to 587.8 MHz at ss, 1.71 V and -40 °C, and
   382.4 to 774.1 MHz at ff, 1.71 V, 125 °C and low passives) against a budget of 380 to
@@ -544,8 +684,9 @@ hold design budgets that are missed inside the specification's limits:
 - the ring's excursion through a code change (1,796 to 4,261 ppm against a budget of 1,000 ppm)
   and its supply sensitivity at ss (103.6 ppm/mV against 100 ppm/mV), extracted ring with the
   DAC's schematic
-- the transistor lane's cost of 2.67 to 3.48 CPU s a simulated bit, and the model and ring benches'
-  cost
+- the transistor lane's cost of 2.90 to 3.54 CPU s a simulated bit, and CI's CPU sum of
+  258.8 minutes with the flow, over the 200 that fit a two-core machine
+- the receiver's energy, 42.9 pJ/bit with the logic, which the lane's row does not count
 - the logic bench runs the loop on stand-in ring curves, and one listed miss of the window tests
   (a lone bit that is the first edge after reset and lands at e3 is lost)
 

@@ -294,8 +294,8 @@ Review of the trained lane
 --------------------------
 
 The trained lane was reviewed with its RTL, constraints and tests, and the clock was simulated on
-the extracted ring. The rows below are those that concern the control logic, deser, ring_dac and
-the bias, numbered as in that review. Each logic fix has a patch in ``tests/undone`` that undoes
+the extracted ring. The rows below are those that concern the control logic, deser, the logic's
+implementation, ring_dac and the bias, numbered as in that review. Each logic fix has a patch in ``tests/undone`` that undoes
 it in a copy, and ``make undone`` runs the named tests there, which must fail.
 
 .. list-table::
@@ -359,6 +359,46 @@ it in a copy, and ``make undone`` runs the named tests there, which must fail.
      - ``test_prbs.select_one_word_late``: select one word cycle after enable, the first PRBS31
        word checked on PRBS7's taps, 0 errors counted. Undone by ``make undone`` (prbs_select),
        7 errors counted.
+   * - 20
+     - clk_r was constrained at 500 MHz only, but the band search runs the ring to its top code,
+       and the fll counts the word clock divided from it. Nothing timed the divider or the count
+       there.
+     - medium
+     - The flow bench times clk_r again at the ring's top code, 1.50 ns with the slow library
+       and 1.30 ns with the fast one, into deser's count and dividers, the data path's reset
+       stages, the fll's word count and Gray register and the synchroniser's first stage, and
+       prints the worst slack. Timed on the first routed database it missed by 0.30 ns, so the
+       count became a Johnson count with a synchronous reset and the word count two bytes with
+       a registered carry (Design failures, section Logic through the flow). The constraints
+       state that the reset stages only fall at a clock edge.
+     - ``top_code_slack_ns`` of the flow bench in CI: +0.174 ns at the slow corner and
+       +0.110 ns at the fast one (the clean-clone CI run of commit 6a284b6). Its parsing has
+       tests in ``tests/test_flow.py``. The logic bench's 36 cases and the reset bench pass on
+       the new count, and ``make undone`` still fails the deser patches' cases.
+   * - 21
+     - The energy row covers the analog lane only, and the datasheet gave nothing for the
+       logic.
+     - medium
+     - The flow bench reads the logic's power at tt from the routed netlist and its SPEF, with
+       the switching of a PRBS run of rx_digital in run (``bench/logic/activity.py``, 4 us of
+       PRBS7 at 1 Gb/s written to ``activity.vcd``), and breaks it down by block and clock
+       domain. The datasheet's section Energy gives the lane's figure, the logic's and their
+       sum. Clock gating of what idles in run is left to the energy work that follows.
+     - ``logic_power_mw`` and its breakdown from the flow bench in CI: 33.5 mW at tt,
+       33.5 pJ/bit beside the lane's 9.34, 42.9 pJ/bit for the receiver
+       (the clean-clone CI run of commit 6a284b6). With the ports alone annotated, OpenSTA left
+       the word clock's tree still, since a register drives it, which would keep a figure near
+       the review's 5.6 mW. The measurement's tests are in ``tests/test_power.py``.
+   * - 22
+     - The flow was not a bench of CI, and with it CI would not land on a two-core machine
+       inside 120 minutes.
+     - medium
+     - The flow is a bench of ``signoff/rx.toml`` on two threads. The lane bench no longer runs
+       the model's link runs and phase transient, which it does not read, the spacing bench
+       reuses its last search run, and the ring, sampler and spacing transients run with KLU.
+     - The CPU sum that ``.ci/run`` printed in the clean-clone CI run of commit 6a284b6: 258.8
+       CPU minutes with the flow's 96.9, still over the 200 that fit a two-core machine and open
+       as bench_cpu (README, section Continuous integration).
    * - 23
      - deser was one shift register on clk_r, about 115 flip-flops at 500 MHz, not the 1:2:2
        deserialiser of the specification.

@@ -24,14 +24,15 @@ reference, and bring-up trains the loop and the samplers' offset trims by itself
 
 ## Results
 
-The ring is drawn, and every bench that holds it simulates its extraction (capacitance only).
-The other blocks are schematic netlists with junction areas and estimated wire loads, and so are
-the wires from the ring's ports to its clock buffers. Model figures are estimates. Corners are tt (1.80 V,
-27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low).
+The ring is drawn, and every bench that holds it simulates its extraction (capacitance only). The
+other blocks are schematic netlists with junction areas and estimated wire loads, and so are the
+wires from the ring's ports to its clock buffers. Model figures are estimates. Corners are tt
+(1.80 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low).
 
 The figures below come from the clean-clone run of `.ci/run` recorded at the end of this page,
-whose `signoff run signoff/rx.toml` ran every bench at each corner and ended in SIGNOFF OPEN.
-The datasheet ("rx: 1 Gb/s blind oversampling receiver") gives the same figures with the tolerance curves.
+whose `signoff run signoff/rx.toml` ran every bench at each corner and ended in SIGNOFF PASS. The
+datasheet ("rx: 1 Gb/s blind oversampling receiver") gives the same figures with the tolerance
+curves.
 
 ### Lane (lane bench, transistors)
 
@@ -53,7 +54,7 @@ the same corner. A run this short proves no low error rate.
 | eye width of the model, same stimulus (UI) | 0.915 | 0.850 | 0.955 | |
 | eye agreement (%) | 0.41 | 1.13 | 0.03 | at most 20 |
 | energy (pJ/bit) | 9.34 | 8.05 | 11.04 | at most 32 at tt (stretch 18) |
-| CPU seconds a simulated bit | 3.50 | 3.16 | 3.83 | budget about 1 |
+| CPU seconds a simulated bit | 3.16 | 2.90 | 3.54 | budget about 1 |
 
 - The energy covers the CTLE, samplers and trim, ring and DAC, clock buffers, retimer and bias,
   from the lane's supply and the 20 uA reference over the PRBS7 block.
@@ -211,10 +212,10 @@ for a sub-ppm change of the ring, which is why it read 0.101 UI at ss against 0.
 the sweep was shortened.
 
 The supply and temperature ramps run outside CI (`make ramps`). At a fine rail the loop moves one
-band and sets fine to the code of equal DAC current. Before the DAC's full scale rose, the schematic's band
-ratios were 520 to 680 ppm below the ratios of unit counts that the loop uses, and the ramps
-still leave more than 600 ppm after a move. This is listed as open (fll_drift), where the
-ramps' last figures are.
+band and sets fine to the code of equal DAC current. Before the DAC's full scale rose, the
+schematic's band ratios were 520 to 680 ppm below the ratios of unit counts that the loop uses,
+and the ramps still leave more than 600 ppm after a move. This is listed as open (fll_drift),
+where the ramps' last figures are.
 
 ### Tolerance (model, estimates)
 
@@ -247,6 +248,12 @@ lower (the whole DAC sweep's frequency at the same code, in place of the short s
 |---|---|---|
 | logic bench failures (`python3 -m rx.bench.logic`, 36 cocotb tests) | 0 | 0 |
 | outputs unknown after reset (`python3 -m rx.bench.reset`) | 0 | 0 |
+| worst setup slack, routed, slow and fast corners (ns, flow bench) | +0.230 | at least 0 |
+| worst hold slack, routed, slow and fast corners (ns, flow bench) | +0.107 | at least 0 |
+| derate in the flow's timing (%) | 5 | at least 5 |
+| detailed-route violations | 0 | 0 |
+| worst slack at the ring's top code (ns, flow bench) | +0.110 | not negative |
+| logic's power at tt (mW, routed netlist with the PRBS run's activity) | 33.5 | |
 
 The logic bench runs the loop on stand-in ring curves, not yet on the ring bench's tables.
 
@@ -273,8 +280,9 @@ loads and port wire estimate), run once outside CI after `make extract`.
 
 ![frequency loop from cold at tt](doc/training.png)
 
-The training trace is the loop's bit-exact model (rx/model/fll.py) on the ring table measured at tt
-on the extracted ring, run once outside CI, drawn by `python3 -m rx.bench.model --training-plot doc/training.png`.
+The training trace is the loop's bit-exact model (rx/model/fll.py) on the ring table measured at
+tt on the extracted ring, run once outside CI, drawn by `python3 -m rx.bench.model --training-plot
+doc/training.png`.
 
 ### Planted faults
 
@@ -284,8 +292,8 @@ at every corner. The figures are from the same CI run.
 | Fault | Patch | Row | Clean | Faulted |
 |---|---|---|---|---|
 | a window with a late edge at e4 moves on by 5, as if there were no edge | `tests/faults/window_rule.patch` | logic_bench | 0 failed tests | 1 failed test (window_plus_2000_ppm) |
-| the trim buffers' outputs swapped in the sampler leaf, so every code step lowers the trip point | `tests/faults/sampler_trim_polarity.patch` | offset_after_trim | worst 6.625 mV | 106.4 to 127.9 mV over 24 samples at tt, codes at 0 or 63 |
-| ctle_stage's degeneration resistor drawn 20 um long for 2 um (about 6.9k for 1.0k) | `tests/faults/ctle_degeneration.patch` | ber_plus | 0 errors | 362,170 to 368,447 errors in about 10^6 bits at tt, ss and ff (model, estimate) |
+| the trim buffers' outputs swapped in the sampler leaf, so every code step lowers the trip point | `tests/faults/sampler_trim_polarity.patch` | offset_after_trim | worst 6.625 mV | 105.1 to 127.9 mV over 24 samples at tt, codes at 0 or 63 |
+| ctle_stage's degeneration resistor drawn 20 um long for 2 um (about 6.9k for 1.0k) | `tests/faults/ctle_degeneration.patch` | ber_plus | 0 errors | 362,080 to 369,059 errors in about 10^6 bits at tt, ss and ff (model, estimate) |
 | one phase's track of the drawn ring along a long detour (`signoff/ring.toml`) | `tests/faults/ring_long_wire.patch` | phase_spacing | 3.43 to 4.92 ps | 55.1 to 93.0 ps |
 
 The trim reversal sits in the sampler leaf, which all ten samplers of the lane share, because the
@@ -319,9 +327,11 @@ and capacitor corners were in the header. retime_ff has no resistor or capacitor
 ### Crossed corners
 
 Each block's shortest bench was run once outside CI at the crossings that the specification's
-ranges allow. The ring's figures come from `python3 -m rx.bench.ring --short --corner NAME` on
-the extracted ring (after `make extract`), the others from schematics. The others come from a script that called rx.bench.frontend's, rx.bench.sampler's and
-rx.bench.retime's measures at each crossing, which is not kept in the repository. The locked corners stay as they are, and each miss is listed in `signoff/pending`.
+ranges allow. The ring's figures come from `python3 -m rx.bench.ring --short --corner NAME` on the
+extracted ring (after `make extract`), the others from schematics. The others come from a script
+that called rx.bench.frontend's, rx.bench.sampler's and rx.bench.retime's measures at each
+crossing, which is not kept in the repository. The locked corners stay as they are, and each miss
+is listed in `signoff/pending`.
 
 | Block and figure | ss, 1.71 V, -40 °C, passives high | ff, 1.71 V, 125 °C, passives low | ss, 1.71 V, 125 °C, passives low | ff, 1.89 V, -40 °C, passives high | Budget |
 |---|---|---|---|---|---|
@@ -408,9 +418,9 @@ Through four code changes at the band that holds 500 MHz (fine 31 to 32, 223 to 
 runs the ring with its DAC, bias and clock buffers for 30 ns after the change, every code bit
 switching through a 100 ps edge at once. The DAC and bias alone, with the ring held stopped as
 their load, carry the same change on to 500 ns, and the ring's current-to-frequency slope turns
-their control current into frequency. `step_excursion_ppm` is the larger of the two reads,
-against the new code's settled frequency, averaged over any 10 ns. Two more transients at the 500 MHz code, 10 mV of supply apart,
-give `supply_ppm_per_mv`.
+their control current into frequency. `step_excursion_ppm` is the larger of the two reads, against
+the new code's settled frequency, averaged over any 10 ns. Two more transients at the 500 MHz
+code, 10 mV of supply apart, give `supply_ppm_per_mv`.
 
 ## The logic
 
@@ -443,7 +453,9 @@ enable and select written together count no error on a clean stream.
 The logic bench's cases for these repairs are in `bench/logic/test_lane.py`, `test_fll.py` and
 `test_prbs.py`. Each repair also has a patch in `tests/undone` that undoes it in a copy, and
 `make undone` runs the cases that the patch names there. It ran once outside CI, and all six
-patches made their cases fail.
+patches made their cases fail, with the results below. After the count's rework the deser_count,
+deser_repair and reset_hold patches were made anew against it and run again outside CI, and
+their cases still fail.
 
 | Patch | Undoes | Case and its result with the repair undone |
 |---|---|---|
@@ -464,9 +476,9 @@ patches made their cases fail.
 
 These times are from the RTL in the logic bench on a stand-in ring curve, before the fll's
 decision moved four ref_clk cycles after each window's end. On the same curves the loop's model
-now locks 0.42 us later (278.944 against 278.528 us from enable to the lock window's end). The model's
-acquisition figure counts until the ring stays within 600 ppm, which comes earlier than the lock
-flag.
+now locks 0.42 us later (278.944 against 278.528 us from enable to the lock window's end). The
+model's acquisition figure counts until the ring stays within 600 ppm, which comes earlier than
+the lock flag.
 
 dsw computes every slot's decision for every start phase, then joins the slot tables in pairs,
 quads and the whole group, one 6:1 select a stage. The carry from group to group is one-hot, and
@@ -489,37 +501,50 @@ the window's count in two halves and decides four ref_clk cycles after the windo
 next window starts at the decision. prdata and pslverr are registered at the end of the APB setup
 phase.
 
-`flow/run.sh` takes rx_digital through the stock OpenROAD flow on sky130hd (CORNERS slow and
-fast, a 5 % derate early and late, a hold margin of 0.1 ns), and `python3 -m rx.bench.flow` runs
-it and times the routed result one corner at a time with the flow's SPEF. One whole run on the
-logic as it is now, with its two-step deser, lost lock, override hold and PRBS restart, met all
-four flow rows outside CI. It took 145.8 CPU minutes and 44.3 wall minutes at NUM_CORES=5 beside
-other runs, far over what CI's budget leaves, so the flow is not a bench of CI yet and its rows
-stay open in `signoff/pending` with every attempt. The run before the repairs, on the one-clock
-deser, met them with +0.049 ns of setup slack at the slow corner and +0.114 ns of hold slack at
-the fast one.
+`flow/run.sh` takes rx_digital through the stock OpenROAD flow on sky130hd (CORNERS slow and fast,
+a 5 % derate early and late, a hold margin of 0.1 ns) on two threads. The flow bench, `python3 -m
+rx.bench.flow`, runs it in CI and times the routed result one corner at a time with the flow's
+SPEF. The figures below are from the flow bench in the clean-clone CI run of commit 6a284b6.
 
-| Figure (routed, `python3 -m rx.bench.flow`) | ss_100C_1v60 | ff_n40C_1v95 | Limit |
+| Figure (routed, flow bench) | ss_100C_1v60 | ff_n40C_1v95 | Limit |
 |---|---|---|---|
-| worst setup slack (ns) | +0.201 | +0.567 | at least 0 |
-| worst hold slack (ns) | +0.322 | +0.117 | at least 0 |
+| worst setup slack (ns) | +0.230 | +0.566 | at least 0 |
+| worst hold slack (ns) | +0.328 | +0.107 | at least 0 |
 | derate, early and late (%) | 5 | 5 | at least 5 |
 | detailed-route violations | 0 | | 0 |
-| cells, area, utilisation | 11,729, 129,517 um2, 46 % | | |
+| worst slack at the ring's top code (ns), clk_r at 1.50 and 1.30 ns | +0.174 | +0.110 | not negative |
+| cells, area, utilisation | 11,763, 130,003 um2, 46 % | | |
 
-The worst setup path at the slow corner is the recovery of deser's count from the data path's
-reset. Among data paths the tightest are d into pair on clk_r (+0.233 ns), the fll's error
-register on ref_clk (+0.407 ns) and dsw on clk_word (+0.658 ns). The deser handovers hold with
-+0.475 ns (pair into previous) at the slow corner and +0.216 ns (previous into quad) at the fast one.
+The worst setup path at the slow corner is d into pair on clk_r, and the worst hold path at the
+fast corner runs inside dsw on clk_word. At the top code the tightest are the count's own loop
+(setup, slow corner) and the removal of the clk_word divider's set (fast corner).
 
-Before it, seven attempts at the slow corner were stopped at or after global route and timed on
-global-routing parasitics: -14.14 ns on the first run, then -2.354, -1.420, -0.432, -0.293,
--0.205 and +0.003 ns as the changes above went in (the open item flow_setup lists each).
+The band search runs the ring to its top code, 650.9 MHz at ss and 759.3 MHz at ff on the
+extracted ring, and the fll counts the word clock divided from it there. The flow bench times
+clk_r again at 1.50 ns with the slow library (667 MHz, the ss top code with the supply at 1.89 V)
+and at 1.30 ns with the fast one, into deser's count and dividers, the data path's reset stages,
+the fll's word count and Gray register and the first stage of its synchroniser. The data path is
+not built for that clock and is not judged there. Timed so on the first routed database, the
+divider missed by 0.30 ns (Design failures, section Logic through the flow). The count is now a
+Johnson count whose bits each take the other or its inverse, reset synchronously from a second
+copy of the first reset stage while the dividers keep their asynchronous set, and the word count
+runs in two bytes with its carry registered a cycle ahead. The constraints state that the data
+path's reset stages never rise at a clock edge, since they are set together and each takes 0 or
+the stage before it.
+
+The flow bench also reads the logic's power at tt (the datasheet's section Energy gives the method
+and the breakdown). In the clean-clone CI run of commit 6a284b6 the logic drew 33.5 mW, 33.5
+pJ/bit at 1 Gb/s, beside the lane's 9.34 pJ/bit, so the receiver takes 42.9 pJ/bit. The word
+clock's domain takes 70 %, dsw 37 % and the clock trees 37 %.
+
+Before the flow's rows were first met, seven attempts at the slow corner were stopped at or after
+global route and timed on global-routing parasitics: -14.14 ns on the first run, then -2.354,
+-1.420, -0.432, -0.293, -0.205 and +0.003 ns as the changes above went in.
 
 ![routed logic](doc/logic_layout.png)
 
-The routed logic is 551.5 um square, drawn by `$PYTHON_EXE layout/plot.py --width 450` from that
-run's 6_final.gds.
+The routed logic is 551.9 um square, drawn by `$PYTHON_EXE layout/plot.py --width 450` from the
+6_final.gds of the flow bench in the CI run of commit 6a284b6.
 
 ### Ports of rx_digital
 
@@ -579,7 +604,7 @@ target that runs Python installs them first.
 | `make estimate` | the unsized timing estimate of dsw and packer |
 | `make tolerance` | the model's inputs at tt, ss and ff, then its frequency-offset, jitter and sampling-margin sweeps, and the tolerance and corner-eye plots (long, not in CI) |
 | `make ramps` | the loop along the supply and temperature ramps at tt, ss and ff (model, not in CI) |
-| `make flow` | the logic through the stock OpenROAD flow, timed at the slow and fast corners (`python3 -m rx.bench.flow`, long, not in CI) |
+| `make flow` | the flow bench outside signoff: the logic through the stock OpenROAD flow, timed at the slow and fast corners and at the ring's top code, and its power at tt (`python3 -m rx.bench.flow`) |
 | `make undone` | each logic fix undone in a copy by its patch in `tests/undone`, where the tests that its Fails lines name must fail (`python3 -m rx.bench.undone`, not in CI) |
 | `make codestep` | the transistor lane at tt through a fine step 255 to 256 and a band move at a fine rail in mid-block, two lane runs (`python3 -m rx.bench.codestep`, long, not in CI) |
 | `make supplystep` | the model at tt with the ring stepped by a 50 mV supply step at each sensitivity in `SUPPLY_SENSITIVITY`, data at +-2000 ppm (not in CI) |
@@ -621,7 +646,7 @@ target that runs Python installs them first.
 | lane | `python3 -m rx.bench.lane lane` | the model's steps, the fll and offset_cal RTL trained on the model, then the whole transistor lane on those codes |
 | logic | `python3 -m rx.bench.logic` | every cocotb module in `bench/logic/` around the model |
 | reset | `python3 -m rx.bench.reset` | rx_digital in Icarus after reset, with d unknown at first |
-| flow (not in CI yet) | `python3 -m rx.bench.flow` | rx_digital through flow/run.sh, then OpenSTA on the routed database with its SPEF, one corner at a time |
+| flow | `python3 -m rx.bench.flow` | rx_digital through flow/run.sh on two threads, then OpenSTA on the routed database with its SPEF one corner at a time, at 500 MHz and at the ring's top code, and the power at tt with the switching of a PRBS run in run (`bench/logic/activity.py`) |
 
 The lane bench runs the model without its ramps and on a short stream of 20,000 bits, since it
 reads no error count from it, then `rx.bench.train.train` brings the fll and
@@ -674,33 +699,52 @@ as lane_cpu.
 `.ci/run` checks the tools, installs the Python packages, makes `$HOME/.xschem` and calls
 `make check`. At its end it prints the wall time and the CPU time of every process it waited for.
 
-The last clean-clone run with an empty HOME (commit b6aa550) took 2203 s of wall time and 194.5
-CPU minutes on 8 cores and exited 0. The unit tests took 71 s (702 passed, 2 listed misses).
-`signoff run signoff/rx.toml` ended in SIGNOFF OPEN with 20 of 24 rows met and only the four
-flow rows failing, each listed in `signoff/pending`, and its three planted faults caught (672 s):
-window_rule by logic_bench (1 failed test), sampler_trim_polarity by offset_after_trim (105.1 to
-127.9 mV over 24 samples) and ctle_degeneration by ber_plus (362,080 to 369,059 model errors at
-tt, ss and ff). `signoff run signoff/ring.toml` ended in SIGNOFF PASS, its layout fault caught.
-Every row's figure is the same as in the run of commit 30af238, whose circuits this one shares,
-and the tables above give those with that run's CPU times.
-signoff runs every bench at every corner at once, and the sampler bench's 24 samples at tt. The
-longest benches are the ring (15.8 to 17.9 CPU minutes a corner), the lane (the model's steps,
-then a transient of 9.1 to 10.9 CPU minutes a corner, 3.44 to 4.14 CPU s a simulated bit) and
-the model (6.9 to 8.1 CPU minutes a corner). The logic bench took 299 CPU s, of which 284 in its
-Icarus runs of the frequency loop and the whole logic, and the window_rule fault runs it again.
+The last clean-clone run with an empty HOME (commit 6a284b6) took 4611 s of wall time and 258.8
+CPU minutes on 8 cores and exited 0. The unit tests passed (750 passed, 2 listed misses). `signoff
+run signoff/rx.toml` ended in SIGNOFF PASS with all 24 rows met, the four flow rows among them,
+and its three planted faults were caught (542 s): window_rule by logic_bench (1 failed test),
+sampler_trim_polarity by offset_after_trim (105.1 to 127.9 mV over 24 samples) and
+ctle_degeneration by ber_plus (362,080 to 369,059 model errors at tt, ss and ff). `signoff run
+signoff/ring.toml` ended in SIGNOFF PASS, its layout fault caught. Every row's figure outside the
+logic is the one of the run of commit b6aa550 to its printed digits, and the tables above give
+them with this run's CPU times.
+
+signoff runs as many benches and corners at once as the machine has cores, in the order of
+`signoff/rx.toml`, and the faults after every bench. In this run the flow bench, listed last,
+waited about 10 minutes for a core and then took 53.8 minutes on its two threads, so
+it set the run's wall time. The benches' CPU in this run:
+
+| Bench | CPU a corner | Corners or runs |
+|---|---|---|
+| ring | 804 to 900 s, three transient workers | tt, ss, ff |
+| model | 347 to 421 s | tt, ss, ff, and again under the CTLE fault |
+| lane | the model's steps and training, then the transistor lane in 458 to 559 s (2.90 to 3.54 CPU s a simulated bit) | tt, ss, ff |
+| sampler | about 20 s a sample | 24 samples at tt, and again under the trim fault |
+| logic | 225 s | once, and again under the window fault |
+| flow | 96.9 CPU minutes in 53.8 wall minutes | once |
+
 Each bench's time-out is at least twice what it took here. Nothing else ran on the machine.
 
-194.5 CPU minutes is over the 120 that CI aims at. The run of commit d4844aa, on the same
-design with other runs beside it for its first minutes, took 212.6. The flow is not in CI yet
-(see The logic), and would add about 63 to 146 CPU minutes as it stands.
+258.8 CPU minutes is over the 200 that lets a two-core machine finish inside CI's 120 minutes, so
+the sum stays open as bench_cpu. Before the flow joined, CI took 194.5 CPU minutes (commit
+b6aa550). We cut what the benches repeat or sweep beyond their rows. The lane bench no longer runs
+the model's link runs and phase transient, which it does not read. The spacing bench takes its
+last search run as its spacing run. The ring, sampler and spacing transients run with KLU, which
+gave the same figures to their printed digits at tt for 7 to 28 % less CPU. These took about 15
+CPU minutes off, measured bench by bench at tt outside CI. The flow then added 96.9 CPU minutes on
+two threads, 74 of them in detailed route, whose passes over about 7,400 first violations and the
+antenna repair after them take about 10 CPU minutes each. A second run of the flow with its
+placement density at 0.45 in place of 0.55, outside CI, took 98.4 CPU minutes against 101.8 at
+0.55, both on an earlier build of this logic and beside each other, so the density is unchanged.
 
 ### Release
 
 `signoff run signoff/rx.toml --release` ran once, on a clean clone of the tree before the
 logic's timing changes and the flow's attempts A to E. It ended in SIGNOFF FAIL (exit 1): spec
 19 of 23 rows met, the four flow rows failing with no flow bench, and the three planted faults
-caught (734 s). What blocks a release is the logic's routed timing: flow_setup, flow_hold,
-flow_derate and flow_route. Since that run they are met in one routed run of the flow outside
-CI, but the flow is not yet a bench of CI, so signoff still finds no figure for them. The design budgets that the
-open items list (fll_drift, ring_midband, fine_reach, lane_cpu, bench_cpu and the crossed-corner
-rows) lie inside the specification's limits and block no row.
+caught (734 s). What blocked a release then was the logic's routed timing. It was not run again
+on this tree. The four flow rows are now met by the flow bench in CI. signoff's release bars
+allow no open item, and `signoff/pending` still holds design budgets that lie inside the
+specification's limits and block no row (fll_drift, ring_midband, fine_reach, the crossed-corner
+rows and others), the CPU of the lane and of CI (lane_cpu, bench_cpu) and the logic's energy
+(logic_energy).
