@@ -11,6 +11,68 @@ SCOPE = ["lane_bench", "u_rx"]
 ROOTS = {"clk_r": "clk_r", "u_path.u_deser.clk_half": "clk_half"}
 
 
+# A short value-change dump: clk_r, a constant vector, and deser's count and clk_half
+# under lane_bench/u_rx, with record outside the scope
+ACTIVITY_DUMP = """$date
+	today
+$end
+$timescale
+	1ps
+$end
+$scope module lane_bench $end
+$var reg 1 ! record $end
+$scope module u_rx $end
+$var wire 1 " clk_r $end
+$var wire 2 # state [1:0] $end
+$scope module u_path $end
+$scope module u_deser $end
+$var reg 1 $ clk_half $end
+$var reg 2 % count [1:0] $end
+$upscope $end
+$upscope $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+$comment Show the parameter values. $end
+#1000
+$dumpvars
+0"
+b10 #
+1$
+b0 %
+$end
+#2000
+1"
+b1 %
+#3000
+0"
+0$
+#4000
+1"
+b11 %
+#5000
+0"
+1$
+#6000
+1"
+b10 %
+#7000
+0"
+0$
+#9000
+1"
+#10000
+$dumpoff
+x"
+bx #
+x$
+bx %
+$end
+#12000
+0"
+"""
+
+
 def case(name):
     return (CASES / name).read_text()
 
@@ -18,7 +80,7 @@ def case(name):
 # VALUE CHANGE DUMP
 
 def test_vcd_toggles_and_duty():
-    activity, window, ended = parse_vcd(case("power_activity.vcd"), SCOPE)
+    activity, window, ended = parse_vcd(ACTIVITY_DUMP, SCOPE)
     assert window == pytest.approx(9e-9)
     assert ended
     assert activity["clk_r"] == (7, pytest.approx(4 / 9))
@@ -28,20 +90,20 @@ def test_vcd_toggles_and_duty():
 
 def test_vcd_vector_bits_in_order():
     # count steps 00 01 11 10: bit 0 rises first and falls last
-    activity, _, _ = parse_vcd(case("power_activity.vcd"), SCOPE)
+    activity, _, _ = parse_vcd(ACTIVITY_DUMP, SCOPE)
     assert activity["u_path.u_deser.count[0]"] == (2, pytest.approx(4 / 9))
     assert activity["u_path.u_deser.count[1]"] == (1, pytest.approx(6 / 9))
 
 
 def test_vcd_keeps_to_the_scope_and_stops_at_dumpoff():
-    activity, _, _ = parse_vcd(case("power_activity.vcd"), SCOPE)
+    activity, _, _ = parse_vcd(ACTIVITY_DUMP, SCOPE)
     assert "record" not in activity
     # The unknowns of $dumpoff and the edge after it count for nothing
     assert activity["clk_r"][0] == 7
 
 
 def test_vcd_without_dumpoff_runs_to_the_last_stamp():
-    text = case("power_activity.vcd").split("#10000")[0]
+    text = ACTIVITY_DUMP.split("#10000")[0]
     activity, window, ended = parse_vcd(text, SCOPE)
     assert not ended
     assert window == pytest.approx(8e-9)
@@ -51,17 +113,17 @@ def test_vcd_without_dumpoff_runs_to_the_last_stamp():
 @pytest.mark.parametrize("old, new", [("#4000", "#4x00"), ("b11 %", "b1q %"), ("#6000", "#500")])
 def test_vcd_garbled_fails(old, new):
     with pytest.raises(PowerError):
-        parse_vcd(case("power_activity.vcd").replace(old, new), SCOPE)
+        parse_vcd(ACTIVITY_DUMP.replace(old, new), SCOPE)
 
 
 def test_vcd_truncated_fails():
     with pytest.raises(PowerError):
-        parse_vcd(case("power_activity.vcd").split("$enddefinitions")[0], SCOPE)
+        parse_vcd(ACTIVITY_DUMP.split("$enddefinitions")[0], SCOPE)
 
 
 def test_vcd_wrong_scope_fails():
     with pytest.raises(PowerError, match="scope"):
-        parse_vcd(case("power_activity.vcd"), ["lane_bench", "u_other"])
+        parse_vcd(ACTIVITY_DUMP, ["lane_bench", "u_other"])
 
 
 # REGISTERS
@@ -89,7 +151,7 @@ def test_netlist_cells_and_ports():
 
 def test_attribution_by_block_and_domain():
     cells, ports = parse_netlist(case("power_netlist.v"))
-    where = attribute(cells, ports, ROOTS)
+    where = attribute(cells, ROOTS)
     assert where["u_path.u_deser.count[0]$_DFF_P_"] == ("deser", "clk_r")
     assert where["u_fll.word_lower[0]$_DFF_PP0_"] == ("fll", "clk_half")
     assert where["clkbuf_0_clk_r"] == ("clock tree", "clk_r")
@@ -103,7 +165,7 @@ def test_attribution_by_block_and_domain():
 def test_clock_without_root_fails():
     cells, ports = parse_netlist(case("power_netlist.v"))
     with pytest.raises(PowerError, match="clock"):
-        attribute(cells, ports, {"clk_r": "clk_r"})
+        attribute(cells, {"clk_r": "clk_r"})
 
 
 def test_netlist_without_cells_fails():

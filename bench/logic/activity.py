@@ -1,14 +1,10 @@
 import cocotb
 from cocotb.triggers import FallingEdge, Timer
 
-import curves
 from rx.bench.train import CONTROL, PRBS_ERRORS, RUN, apb_read, apb_write, bring_up
+from test_lane import ENABLE, OFFSETS_MV, PRBS_ON, TRIM_STEP_MV, tt_ring
 
 TOPLEVEL = "lane_bench"
-TRIM_STEP_MV = 2.5
-OFFSETS_MV = [3.0, -5.0, 7.5, 0.4, -12.0, 20.0, -30.0, 1.0, 2.2, -1.3]
-ENABLE = 0x001
-PRBS_ON = 0x010
 SETTLE_US = 4
 RECORD_US = 4
 
@@ -17,8 +13,7 @@ RECORD_US = 4
 # curve, PRBS7 data at 1 Gb/s and the checker on, for RECORD_US after the checker has settled.
 @cocotb.test()
 async def prbs_run_activity(dut):
-    result = await bring_up(dut, curves.lookup(curves.table(**curves.CORNERS["tt"])), OFFSETS_MV,
-                            TRIM_STEP_MV, seed=3)
+    result = await bring_up(dut, tt_ring(), OFFSETS_MV, TRIM_STEP_MV, seed=3)
     assert result["state"] == RUN, result
     dut.data_on.value = 1
     await Timer(SETTLE_US, unit="us")

@@ -328,8 +328,8 @@ def run_power(work):
                        VCD=vcd, ACTIVITY=folder / "activity.tcl", INSTANCE_POWER=instances)
         total, registers, annotated = power.parse_power_report(text)
         groups = power.parse_power_groups(text)
-        cells, ports = power.parse_netlist(read(work / RESULTS / "6_final.v"))
-        where = power.attribute(cells, ports, CLOCK_ROOTS)
+        cells, _ = power.parse_netlist(read(work / RESULTS / "6_final.v"))
+        where = power.attribute(cells, CLOCK_ROOTS)
         blocks, domains, table = power.breakdown(power.parse_instance_power(read(instances)), where, total)
     except power.PowerError as error:
         raise FlowError(str(error)) from None

@@ -195,7 +195,7 @@ def is_register(cell_type, pins):
     return "CLK" in pins and ("Q" in pins or "Q_N" in pins)
 
 
-def attribute(cells, ports, clock_roots):
+def attribute(cells, clock_roots):
     """Block and clock domain of every cell. A register's block is its name's module below
     rx_digital (below the data path for its parts) and its domain the root of its clock net.
     Clock tree cells go to the tree of their root. Any other cell goes to the register it
