@@ -78,21 +78,27 @@ set_input_delay -clock ref_clk 0.0 [get_ports reset]
 set_max_delay 4.0 -ignore_clock_latency -from [get_ports reset]
 set_false_path -hold -from [get_ports reset]
 
-# The data path's resets are released on clk_r into the clk_half and word registers as well. rst
-# holds deser's dividers, so both divided clocks stand still in reset and first rise three clk_r
-# cycles after its release. slow_rst, which holds the clk_half and word registers, is released a
-# cycle after rst, two clk_r cycles before either divided clock first rises. No divided clock
-# edge comes near a release, so there is no removal check against one. Recovery is checked over
-# those two clk_r cycles.
-set_false_path -hold -from [get_cells {u_path.reset_sync* u_path.slow_rst*}] -to [get_clocks {clk_half clk_word}]
+# The data path's resets are released on clk_r into the clk_half and word registers as well.
+# count_hold parks deser's count at 00, where clk_half is high and clk_word low, and is released
+# the edge after the count has been held there. slow_rst, which holds the clk_half and word
+# registers, is released a cycle later, at least two clk_r cycles after the last divided clock
+# edge of the parking run and two before either divided clock first rises. No divided clock edge
+# comes near a release, so there is no removal check against one. Recovery is checked over those
+# two clk_r cycles.
+set_false_path -hold -from [get_cells u_path.slow_rst*] -to [get_clocks {clk_half clk_word}]
 set_multicycle_path -setup -start 2 -from [get_cells u_path.slow_rst*] -to [get_clocks {clk_half clk_word}]
 
-# The data path's reset stages are set together, and each takes 0 or the stage before it, so
-# none rises at a clock edge and a rising Q from the clock is no path. Their release, a falling
-# Q, is timed, into deser's count and dividers at the ring's top code too.
-set released [get_cells -quiet {u_path.reset_sync* u_path.slow_rst*}]
+# The data path's reset stages are asserted together, and each takes its released value or the
+# stages before it, so none is asserted at a clock edge and an asserting Q from the clock is no
+# path. reset_sync asserts high and slow_rst_n low. Their release is timed, and count_hold,
+# which has no set, is timed both ways, into deser's count at the ring's top code too.
+set released [get_cells -quiet u_path.reset_sync*]
 if {[llength $released] > 0} {
   set_false_path -rise_through [get_pins -of_objects $released -filter "lib_pin_name == Q"]
+}
+set released_low [get_cells -quiet u_path.slow_rst_n*]
+if {[llength $released_low] > 0} {
+  set_false_path -fall_through [get_pins -of_objects $released_low -filter "lib_pin_name == Q"]
 }
 
 # en asserts the data path's reset and the word clock's at once and is released through their

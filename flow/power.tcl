@@ -24,3 +24,18 @@ report_power -digits 4
 report_power -instances [get_cells *] -format json -digits 4 > $::env(INSTANCE_POWER)
 puts "rx registers $registers"
 puts "rx registers_annotated $annotated"
+
+# CLOCK GATES
+# report_power gives a gate's GCLK the clock's density times the enable's duty, plus the
+# enable's density times the clock's duty, the enable taking the run's activity. The registers
+# behind a gate held off in the run are charged no clock. Each gate's activity is printed for the
+# bench to count those that are off.
+set gated_clocks [get_pins -quiet -of_objects [get_cells *] -filter "lib_pin_name == GCLK"]
+foreach gated_clock $gated_clocks {
+  set gate [get_cells -of_objects $gated_clock]
+  set clock_pin [get_pins -of_objects $gate -filter "lib_pin_name == CLK"]
+  lassign [get_property $gated_clock activity] density duty
+  set clock_density [lindex [get_property $clock_pin activity] 0]
+  puts "rx clock_gate [get_full_name $gate] $density $duty $clock_density"
+}
+puts "rx clock_gates [llength $gated_clocks]"

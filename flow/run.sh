@@ -17,6 +17,7 @@ export TMPDIR=${TMPDIR:-/tmp}
 
 # Run from the work folder: the flow writes scratch files where it runs, and FLOW_HOME stays as installed
 cd "$WORK"
+# Two threads by hand. The flow bench sets NUM_CORES to the machine's core count.
 make --file="$FLOW_HOME/Makefile" --no-print-directory \
   DESIGN_CONFIG="$ROOT/flow/config.mk" \
   WORK_HOME="$WORK" \

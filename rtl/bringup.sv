@@ -20,7 +20,8 @@ module bringup #(
   output logic       en,
   output logic       fll_enable,
   output logic       cal_en,
-  output logic       cal_start
+  output logic       cal_start,
+  output logic       valid_enable  // words may be flagged valid
 );
 
   localparam logic [2:0] IDLE  = 3'd0;
@@ -35,7 +36,14 @@ module bringup #(
   localparam logic [1:0] CAL_TIMEOUT = 2'd2;
   localparam logic [1:0] CAL_FAILED  = 2'd3;
 
+  // A stop or restart with the ring running takes valid_enable down at once and en four cycles
+  // (32 ns) later, so valid has crossed into clk_word and fallen before en's fall resets the data
+  // path. Two word cycles take 21 ns at 380 MHz, the bottom of the ring's range.
+  localparam logic [1:0] STOP_WAIT = 2'd3;   // cycles before en falls, less one
+
   logic [16:0] timer;
+  logic        stopping;
+  logic [1:0]  stop_timer;
 
   always_ff @(posedge ref_clk or posedge rst)
     if (rst) begin
@@ -48,7 +56,15 @@ module bringup #(
       fll_enable <= 1'b0;
       cal_en     <= 1'b0;
       cal_start  <= 1'b0;
-    end else if (!enable || restart) begin
+      stopping   <= 1'b0;
+      stop_timer <= '0;
+    end else if ((!enable || restart) && en && !stopping) begin
+      stopping   <= 1'b1;
+      stop_timer <= STOP_WAIT;
+    end else if (stopping && stop_timer != '0) begin
+      stop_timer <= stop_timer - 2'd1;
+    end else if (stopping || !enable || restart) begin
+      stopping   <= 1'b0;
       state      <= IDLE;
       bias_en    <= 1'b0;
       en         <= 1'b0;
@@ -115,5 +131,13 @@ module bringup #(
 
       default: ;
     endcase
+
+  // VALID
+  // Words are flagged valid only in run with the loop locked, or with a code override set, under
+  // which bring-up runs the lane on the override's codes. Lost lock and an override's release
+  // take bring-up out of run, and no word is valid until it is back.
+  always_ff @(posedge ref_clk or posedge rst)
+    if (rst) valid_enable <= 1'b0;
+    else     valid_enable <= enable && !restart && !stopping && state == RUN && (locked || hold);
 
 endmodule

@@ -1,10 +1,10 @@
 // Deserialiser from ten samples a clk_r cycle to twenty at clk_r/2 and forty at clk_r/4, sample 0 the earliest.
 module deser (
   input  logic        clk_r,
-  input  logic        rst,           // dividers
-  input  logic        count_hold,    // count, released with rst
-  input  logic        slow_rst,      // clk_half and clk_word registers, released a cycle later
+  input  logic        count_hold,    // count parks, held with the data path's reset
+  input  logic        slow_rst,      // clk_half and clk_word registers
   input  logic [9:0]  d,
+  output logic        count_parked,  // count held at 00 at the last edge
   output logic        clk_half,
   output logic        clk_word,
   output logic [39:0] group,
@@ -16,41 +16,43 @@ module deser (
   // takes them all with it and no two parts can fall out of step.
   // count is a Johnson count, 00 01 11 10, in which each bit takes the other or its inverse.
   // The band search runs the ring to its top code, and there the count's loop holds one gate
-  // and no reset pin. The count therefore takes count_hold synchronously: an asynchronous reset
-  // put its recovery, with the delay that hold repair gives it, into the loop's cycle. The
-  // dividers keep rst as an asynchronous set, off their data input. count_hold is high for one
-  // edge at least before the release, and while en is low the ring, and so the count, stands
-  // still.
-  // After the release count reads 01 at the first edge, 11 at the second and 10 at the third,
-  // where both divided clocks first rise. pair loads in the cycle before each clk_half edge, and
-  // quad loads on the clk_half edge between two clk_word edges.
-  // Both divider registers are high in reset, so neither rises before the third edge after the
-  // release. Each drives nothing but its clock's buffer.
+  // and no reset pin.
+  // Neither the count nor the dividers take a reset, because en's fall asserts the data path's
+  // reset at any point of a word and a set there cut clk_word's pulse short. Under count_hold
+  // the count runs on along its sequence to 00 and parks there, clk_half high and clk_word low.
+  // Every two-bit value is a state of the count, and an unknown one in simulation goes to 00.
+  // From a parked count, count reads 01 at the first edge after the release, 11 at the second
+  // and 10 at the third, where both divided clocks first rise. pair loads in the cycle before
+  // each clk_half edge, and quad loads on the clk_half edge between two clk_word edges.
+  // Each divider register drives nothing but its clock's buffer.
   logic [1:0] count;
 
   always_ff @(posedge clk_r)
-    if (count_hold) count <= '0;
-    else            count <= {count[0], !count[1]};
+    case (count)
+      2'b00:   count <= count_hold ? 2'b00 : 2'b01;
+      2'b01:   count <= 2'b11;
+      2'b11:   count <= 2'b10;
+      2'b10:   count <= 2'b00;
+      default: count <= 2'b00;
+    endcase
 
-  always_ff @(posedge clk_r or posedge rst)
-    if (rst) begin
-      clk_half <= 1'b1;
-      clk_word <= 1'b1;
-    end else begin
-      clk_half <= count[0] ~^ count[1];
-      clk_word <= count[1];
-    end
+  always_ff @(posedge clk_r) begin
+    clk_half     <= count[0] ~^ count[1];
+    clk_word     <= count[1];
+    count_parked <= count == 2'b00 && count_hold;
+  end
 
-  // The load enables are registers of their own without reset, so that synthesis keeps them
-  // apart from count and clk_half and each drives its loads alone within a clk_r cycle. Each
-  // takes its value from count at every edge, so it is right from the first edge after the
-  // release on.
+  // The load enables are registers of their own without reset, so that each drives its loads
+  // alone within a clk_r cycle. They stay low while the count is held, which also keeps
+  // synthesis from merging them with clk_half and count[1], whose inputs are otherwise theirs.
+  // Each takes its value from count at every edge, so it is right from the first edge after
+  // the release on.
   logic load_pair;                   // as clk_half, so pair loads as clk_half falls
   logic load_word_early;             // high across the clk_half edge before quad loads
 
   always_ff @(posedge clk_r) begin
-    load_pair       <= count[0] ~^ count[1];
-    load_word_early <= count[0];
+    load_pair       <= count[0] ~^ count[1] && !count_hold;
+    load_word_early <= count[0] && !count_hold;
   end
 
   // 10 TO 20 ON CLK_R

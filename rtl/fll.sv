@@ -27,10 +27,11 @@ module fll (
   localparam logic [3:0]  START_BAND       = 4'd8;
   localparam logic [8:0]  MID_FINE         = 9'd256;
   localparam logic [12:0] FINE_FULL_SCALE  = 13'd3584;   // fine LSB is 1/3584 of the band current
-  // Lock is lost after four tracking windows running with the count 32 or more off, about
-  // 7,800 ppm at N = 4096. Tracking's own excursions under supply and temperature ramps stay
-  // near 4 counts.
-  localparam logic [16:0] LOSS_ERROR       = 17'd32;
+  // Lock is lost after four tracking windows running with the count LOSS_ERROR or more off. The
+  // window rule carries about 15,000 ppm, and 3,000 ppm below it, 12,000 ppm, is 49 counts at
+  // N = 4096. A supply step inside the range at ss (90 mV at 103.6 ppm/mV, 9,324 ppm, 38 counts)
+  // keeps lock, and a ring 3 % slow (123 counts) loses it.
+  localparam logic [16:0] LOSS_ERROR       = 17'd49;
   localparam logic [2:0]  LOSS_WINDOWS     = 3'd4;
 
   // GRAY COUNTER ON CLK_WORD
@@ -102,7 +103,33 @@ module fll (
   logic        [16:0] error_size;
   logic               slow;          // count at or below the target
 
+  // WINDOW RESULTS ON A GATED CLOCK
+  // In tracking, the window's results change only from its end to the next window's start, so
+  // their clock runs from six cycles before the end until the cycle after the decision. Outside
+  // tracking it runs on, since a hold or a restart may take a snapshot at any cycle. The
+  // synchroniser stays on ref_clk itself, so the snapshot is always a settled count.
+  logic window_clock_on;
+  logic window_clock;
+
   always_ff @(posedge ref_clk or posedge rst)
+    if (rst) window_clock_on <= 1'b1;
+    else     window_clock_on <= state != TRACK || !enable || hold || timer <= 13'd6 || ending != '0;
+
+  clock_gate u_window_gate (.clk(ref_clk), .enable(window_clock_on), .gated(window_clock));
+
+  always_ff @(posedge window_clock or posedge rst)
+    if (rst) begin
+      snapshot <= '0;
+      count    <= '0;
+    end else if (enable && !hold) begin
+      if (state == IDLE) snapshot <= sampled;
+      else if (decide) begin
+        snapshot <= sampled;
+        count    <= measured;
+      end
+    end
+
+  always_ff @(posedge window_clock or posedge rst)
     if (rst) begin
       low_half     <= '0;
       high_sampled <= '0;
@@ -173,7 +200,19 @@ module fll (
   assign move_product = 29'(move_ratio(fine[8], band)) * 29'(FINE_FULL_SCALE + 13'(fine));
   assign move_scaled  = 13'((move_product + 29'd32768) >> 16);
 
+  // moved_fine is read only at the end of a tracking window at a fine rail, so its clock runs
+  // only there. The gate opens from the second cycle after fine reaches a rail, and the last edge
+  // before the window's end, thousands of cycles later, takes the settled product.
+  logic rail_clock_on;
+  logic rail_clock;
+
   always_ff @(posedge ref_clk or posedge rst)
+    if (rst) rail_clock_on <= 1'b0;
+    else     rail_clock_on <= state == TRACK && (fine == '0 || fine == '1);
+
+  clock_gate u_rail_gate (.clk(ref_clk), .enable(rail_clock_on), .gated(rail_clock));
+
+  always_ff @(posedge rail_clock or posedge rst)
     if (rst)                                            moved_fine <= MID_FINE;
     else if (move_scaled < FINE_FULL_SCALE)             moved_fine <= '0;
     else if (move_scaled > FINE_FULL_SCALE + 13'd511)   moved_fine <= '1;
@@ -194,8 +233,10 @@ module fll (
   logic [3:0]  nearest_next;
   logic [2:0]  misses;               // tracking windows running beyond LOSS_ERROR while locked
   logic        missed;
+  logic        losing;               // the decision that declares lock lost
 
   assign missed = locked && error_size >= LOSS_ERROR;
+  assign losing = decide && state == TRACK && missed && misses == LOSS_WINDOWS - 3'd1;
 
   assign band_result_next = slow ? band : (band & ~(4'd1 << bit_index));
 
@@ -213,9 +254,24 @@ module fll (
     nearest_next = (low_v && (!high_v || low_e <= high_e)) ? low_b : high_b;
   end
 
+  // SEARCH STATE ON A GATED CLOCK
+  // The registers below serve the band and fine search alone, and their clock stops in tracking.
+  // search_clock_on decides the next edge, so it is on outside tracking and while enable is low
+  // or hold high, which the start from idle follows, and it opens for the decision that declares
+  // lock lost, where the search starts again.
+  logic search_clock_on;
+  logic search_clock;
+
+  always_ff @(posedge ref_clk or posedge rst)
+    if (rst) search_clock_on <= 1'b1;
+    else     search_clock_on <= state != TRACK || !enable || hold
+                                || (ending[2] && missed && misses == LOSS_WINDOWS - 3'd1);
+
+  clock_gate u_search_gate (.clk(ref_clk), .enable(search_clock_on), .gated(search_clock));
+
   // The choices are registered a cycle ahead of the decision. band, bit_index and the stored
   // bands and errors change only at a decision, so they are those of the decision.
-  always_ff @(posedge ref_clk or posedge rst)
+  always_ff @(posedge search_clock or posedge rst)
     if (rst) begin
       band_result <= '0;
       nearest     <= '0;
@@ -224,6 +280,42 @@ module fll (
       band_result <= band_result_next;
       nearest     <= nearest_next;
       zero_nearer <= error_size <= high_error;
+    end
+
+  always_ff @(posedge search_clock or posedge rst)
+    if (rst) begin
+      bit_index  <= 4'd3;
+      low_band   <= '0;
+      high_band  <= '0;
+      low_error  <= '0;
+      high_error <= '0;
+      has_low    <= 1'b0;
+      has_high   <= 1'b0;
+    end else if (enable && !hold) begin
+      if (state == IDLE || losing) begin
+        bit_index <= 4'd3;
+        has_low   <= 1'b0;
+        has_high  <= 1'b0;
+      end else if (decide) begin
+        case (state)
+          BAND: begin
+            if (slow) begin
+              low_band  <= band;
+              low_error <= error_size;
+              has_low   <= 1'b1;
+            end else begin
+              high_band  <= band;
+              high_error <= error_size;
+              has_high   <= 1'b1;
+            end
+            if (bit_index != 0) bit_index <= bit_index - 4'd1;
+            else if (band_result != '0 || has_low || slow) bit_index <= 4'd8;
+          end
+          BAND_CHECK: bit_index <= 4'd8;
+          FINE:       if (bit_index != 0) bit_index <= bit_index - 4'd1;
+          default: ;
+        endcase
+      end
     end
 
   always_ff @(posedge ref_clk or posedge rst)
@@ -237,15 +329,6 @@ module fll (
       timer      <= '0;
       ending     <= '0;
       window     <= BAND_WINDOW;
-      snapshot   <= '0;
-      count      <= '0;
-      bit_index  <= 4'd3;
-      low_band   <= '0;
-      high_band  <= '0;
-      low_error  <= '0;
-      high_error <= '0;
-      has_low    <= 1'b0;
-      has_high   <= 1'b0;
     end else if (!enable) begin
       state  <= IDLE;
       band   <= START_BAND;
@@ -267,44 +350,26 @@ module fll (
       state     <= BAND;
       band      <= START_BAND;
       fine      <= MID_FINE;
-      bit_index <= 4'd3;
-      has_low   <= 1'b0;
-      has_high  <= 1'b0;
       window    <= BAND_WINDOW;
       timer     <= BAND_WINDOW - 13'd1;
-      snapshot  <= sampled;
     end else if (!decide) begin
       ending <= {ending[2:0], window_end};
       if (timer != '0) timer <= timer - 13'd1;
     end else begin
       ending   <= '0;
-      snapshot <= sampled;
-      count    <= measured;
       timer    <= window - 13'd1;
       case (state)
 
         // Band by successive approximation at mid-code fine, remembering the nearest below and above
         BAND: begin
-          if (slow) begin
-            low_band  <= band;
-            low_error <= error_size;
-            has_low   <= 1'b1;
-          end else begin
-            high_band  <= band;
-            high_error <= error_size;
-            has_high   <= 1'b1;
-          end
-          if (bit_index != 0) begin
-            band      <= band_result | (4'd1 << (bit_index - 4'd1));
-            bit_index <= bit_index - 4'd1;
-          end else if (band_result == '0 && !has_low && !slow) begin
+          if (bit_index != 0) band <= band_result | (4'd1 << (bit_index - 4'd1));
+          else if (band_result == '0 && !has_low && !slow) begin
             // Band 0 is the only band the search did not measure
             state <= BAND_CHECK;
             band  <= '0;
           end else begin
             state     <= FINE;
             band      <= nearest;
-            bit_index <= 4'd8;
             window    <= FINE_HIGH_WINDOW;
             timer     <= FINE_HIGH_WINDOW - 13'd1;
           end
@@ -313,7 +378,6 @@ module fll (
         BAND_CHECK: begin
           state     <= FINE;
           band      <= zero_nearer ? 4'd0 : high_band;
-          bit_index <= 4'd8;
           window    <= FINE_HIGH_WINDOW;
           timer     <= FINE_HIGH_WINDOW - 13'd1;
         end
@@ -321,7 +385,6 @@ module fll (
         FINE: begin
           if (bit_index != 0) begin
             fine      <= (slow ? fine : (fine & ~(9'd1 << bit_index))) | (9'd1 << (bit_index - 4'd1));
-            bit_index <= bit_index - 4'd1;
             window    <= (bit_index > 4'd4) ? FINE_HIGH_WINDOW : FINE_LOW_WINDOW;
             timer     <= ((bit_index > 4'd4) ? FINE_HIGH_WINDOW : FINE_LOW_WINDOW) - 13'd1;
           end else begin
@@ -335,16 +398,13 @@ module fll (
         // Lock is the first tracking window inside the dead band. At a fine rail the band moves
         // by one and fine jumps to the code of equal DAC current, and tracking goes on. A lost
         // lock starts the band search at this decision, as a start from idle would.
-        TRACK: if (missed && misses == LOSS_WINDOWS - 3'd1) begin
+        TRACK: if (losing) begin
           state     <= BAND;
           band      <= START_BAND;
           fine      <= MID_FINE;
           locked    <= 1'b0;
           lost      <= 1'b1;
           misses    <= '0;
-          bit_index <= 4'd3;
-          has_low   <= 1'b0;
-          has_high  <= 1'b0;
           window    <= BAND_WINDOW;
           timer     <= BAND_WINDOW - 13'd1;
         end else begin

@@ -4,11 +4,13 @@ module offset_cal #(
 ) (
   input  logic        clk,          // clk_word
   input  logic        rst,
+  input  logic        cal_en,       // synchronised, rises well before start
   input  logic        start,        // level, held high until done is taken
   input  logic [9:0]  decision,     // each sampler's latest decision, registered on clk
   output logic [59:0] trim,
   output logic        done,
-  output logic [9:0]  cal_fail
+  output logic [9:0]  cal_fail,
+  output logic        active        // the search's clock runs on the next edge
 );
 
   localparam logic [5:0] MID_CODE = 6'd32;
@@ -19,14 +21,26 @@ module offset_cal #(
   localparam logic [1:0] VOTE   = 2'd2;
   localparam logic [1:0] FINISH = 2'd3;
 
-  // SEARCH
   logic [1:0] state;
   logic [4:0] cycles;
   logic [2:0] step;                  // 5 to 0 for the trim bits, 7 for the final check
   logic [4:0] ones [10];
   logic [5:0] code [10];
 
+  // CLOCK GATE
+  // The search clocks from cal_en until done has been taken and cleared, and is still in run.
+  // cal_en leads start by the CTLE's settling time, so the gate is open on the first edge that
+  // sees start.
+  logic search_clk;
+
   always_ff @(posedge clk or posedge rst)
+    if (rst) active <= 1'b0;
+    else     active <= cal_en || start || done || state != IDLE;
+
+  clock_gate u_gate (.clk, .enable(active), .gated(search_clk));
+
+  // SEARCH
+  always_ff @(posedge search_clk or posedge rst)
     if (rst) begin
       state    <= IDLE;
       cycles   <= '0;

@@ -8,14 +8,16 @@ module packer (
   output logic        valid
 );
 
-  // At most 15 bits wait and at most 16 arrive, so 31 bits always hold them.
-  logic [30:0] held;
-  logic [4:0]  fill;
+  // At most 15 bits wait and at most 16 arrive, so the merge takes 31 bits, of which 15 are
+  // held. Bits above the count come in as zero, so the held bits above fill stay zero. A
+  // total of 16 or more fills a word, and what is left is total - 16, its low four bits.
+  logic [14:0] held;
+  logic [3:0]  fill;
   logic [30:0] merged;
-  logic [5:0]  total;
+  logic [4:0]  total;
 
-  assign merged = held | (31'(bits) << fill);
-  assign total  = 6'(fill) + 6'(count);
+  assign merged = 31'(held) | (31'(bits) << fill);
+  assign total  = 5'(fill) + count;
 
   always_ff @(posedge clk or posedge rst)
     if (rst) begin
@@ -23,15 +25,15 @@ module packer (
       fill  <= '0;
       word  <= '0;
       valid <= 1'b0;
-    end else if (total >= 6'd16) begin
+    end else if (total[4]) begin
       word  <= merged[15:0];
       valid <= 1'b1;
-      held  <= merged >> 16;
-      fill  <= 5'(total - 6'd16);
+      held  <= merged[30:16];
+      fill  <= total[3:0];
     end else begin
       valid <= 1'b0;
-      held  <= merged;
-      fill  <= 5'(total);
+      held  <= merged[14:0];
+      fill  <= total[3:0];
     end
 
 endmodule

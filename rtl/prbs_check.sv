@@ -66,7 +66,19 @@ module prbs_check (
 
   assign error_sum = 17'(error_count) + 17'(pending);
 
+  // CLOCK GATE
+  // While disabled the checker clocks only to clear and to follow select. The gate opens on the
+  // edge after enable arrives, so the first word after it goes unchecked.
+  logic clock_on;
+  logic check_clk;
+
   always_ff @(posedge clk or posedge rst)
+    if (rst) clock_on <= 1'b0;
+    else     clock_on <= enable || select != selected;
+
+  clock_gate u_gate (.clk, .enable(clock_on), .gated(check_clk));
+
+  always_ff @(posedge check_clk or posedge rst)
     if (rst) begin
       history     <= '0;
       filled      <= '0;

@@ -10,7 +10,7 @@ module regs (
   input  logic [7:0]  paddr,
   input  logic [31:0] pwdata,
   output logic [31:0] prdata,
-  output logic        pready,
+  output logic        pready,         // low while a read of an error count waits for it
   output logic        pslverr,
 
   // CONTROL
@@ -37,7 +37,11 @@ module regs (
   input  logic [15:0] window_errors,
   input  logic [15:0] prbs_errors,
   input  logic [15:0] fll_count,
-  input  logic [2:0]  fll_state
+  input  logic [2:0]  fll_state,
+
+  // ERROR COUNT FETCH
+  output logic        count_fetch,    // setup phase of a read of either count
+  input  logic        count_waiting   // until a count sampled after it has arrived
 );
 
   localparam logic [7:0] CONTROL            = 8'h00;
@@ -55,8 +59,7 @@ module regs (
   logic write;
   logic known;
 
-  assign write  = psel && penable && pwrite;
-  assign pready = 1'b1;
+  assign write = psel && penable && pwrite;
 
   always_comb
     case (paddr)
@@ -66,7 +69,18 @@ module regs (
     endcase
 
   // WRITE
+  // The write registers clock only from the setup phase of a write to the edge after its access
+  // phase, which clears restart. APB always puts a setup phase before the access phase.
+  logic writing;
+  logic write_clk;
+
   always_ff @(posedge ref_clk or posedge rst)
+    if (rst) writing <= 1'b0;
+    else     writing <= psel && pwrite;
+
+  clock_gate u_gate (.clk(ref_clk), .enable(writing), .gated(write_clk));
+
+  always_ff @(posedge write_clk or posedge rst)
     if (rst) begin
       enable        <= 1'b0;
       restart       <= 1'b0;
@@ -104,8 +118,13 @@ module regs (
   // READ
   // Read data and the error are taken at the end of the setup phase, from the address that APB
   // holds through both phases, so the access phase drives them straight from registers. They
-  // hold until psel falls.
+  // hold until psel falls. The error counts cross only when read: the setup phase fetches a
+  // count sampled after it, and pready holds the access phase until it has arrived.
   logic [31:0] read_value;
+  logic        counting;
+
+  assign count_fetch = psel && !penable && !pwrite && (paddr == WINDOW_ERRORS || paddr == PRBS_ERRORS);
+  assign pready      = !counting;
 
   always_comb
     case (paddr)
@@ -126,8 +145,17 @@ module regs (
 
   always_ff @(posedge ref_clk or posedge rst)
     if (rst) begin
-      prdata  <= '0;
-      pslverr <= 1'b0;
+      prdata   <= '0;
+      pslverr  <= 1'b0;
+      counting <= 1'b0;
+    end else if (count_fetch) begin
+      counting <= 1'b1;
+      pslverr  <= 1'b0;
+    end else if (counting) begin
+      if (!count_waiting) begin
+        prdata   <= read_value;
+        counting <= 1'b0;
+      end
     end else if (psel && !penable) begin
       prdata  <= read_value;
       pslverr <= !known;

@@ -45,6 +45,7 @@ module rx_digital (
   // DATA PATH
   logic [15:0] window_errors;
   logic [9:0]  last_samples;
+  logic        path_valid;
 
   rx_digital_path u_path (
     .clk_r,
@@ -52,7 +53,7 @@ module rx_digital (
     .d,
     .clk_word,
     .word,
-    .valid,
+    .valid     (path_valid),
     .err_count (window_errors),
     .last_samples
   );
@@ -70,6 +71,7 @@ module rx_digital (
   logic [15:0] fll_count;
   logic [59:0] trim_synced;
   logic [15:0] window_errors_synced, prbs_errors_synced;
+  logic        count_fetch, count_waiting;
 
   regs u_regs (
     .ref_clk,
@@ -103,11 +105,13 @@ module rx_digital (
     .window_errors (window_errors_synced),
     .prbs_errors   (prbs_errors_synced),
     .fll_count,
-    .fll_state
+    .fll_state,
+    .count_fetch,
+    .count_waiting
   );
 
   // BRING-UP
-  logic       fll_enable, cal_start, cal_done_synced;
+  logic       fll_enable, cal_start, cal_done_synced, valid_enable;
 
   assign hold = band_override || fine_override;
   logic [9:0] cal_fail_synced;
@@ -128,8 +132,18 @@ module rx_digital (
     .en,
     .fll_enable,
     .cal_en,
-    .cal_start
+    .cal_start,
+    .valid_enable
   );
+
+  // VALID
+  // Words are flagged valid only while bring-up allows it, through a level synchronised into
+  // clk_word, so no word taken during a search or a recalibration is flagged.
+  logic valid_enable_word;
+
+  sync_level u_valid_enable (.clk(clk_word), .rst(word_rst), .in(valid_enable), .out(valid_enable_word));
+
+  assign valid = path_valid && valid_enable_word;
 
   // FREQUENCY LOOP
   logic [3:0] fll_band;
@@ -160,25 +174,30 @@ module rx_digital (
     end
 
   // OFFSET CALIBRATION
-  logic        cal_start_word, cal_done;
+  // offset_cal and the status crossing clock from cal_en until the result has crossed.
+  logic        cal_en_word, cal_start_word, cal_done, cal_active;
   logic [9:0]  cal_fail;
   logic [59:0] cal_trim;
 
+  sync_level u_cal_en (.clk(clk_word), .rst(word_rst), .in(cal_en), .out(cal_en_word));
   sync_level u_cal_start (.clk(clk_word), .rst(word_rst), .in(cal_start), .out(cal_start_word));
 
   offset_cal u_offset_cal (
     .clk      (clk_word),
     .rst      (word_rst),
+    .cal_en   (cal_en_word),
     .start    (cal_start_word),
     .decision (last_samples),
     .trim     (cal_trim),
     .done     (cal_done),
-    .cal_fail
+    .cal_fail,
+    .active   (cal_active)
   );
 
   sync_bus #(.WIDTH(71), .RESET_VALUE({11'd0, {10{6'd32}}})) u_cal_status (
     .source_clk   (clk_word),
     .source_rst   (word_rst),
+    .source_run   (cal_active),
     .source_value ({cal_done, cal_fail, cal_trim}),
     .target_clk   (ref_clk),
     .target_rst   (ref_rst),
@@ -209,13 +228,16 @@ module rx_digital (
     .error_count (prbs_errors)
   );
 
-  sync_bus #(.WIDTH(32)) u_error_counts (
-    .source_clk   (clk_word),
-    .source_rst   (word_rst),
-    .source_value ({prbs_errors, window_errors}),
-    .target_clk   (ref_clk),
-    .target_rst   (ref_rst),
-    .target_value ({prbs_errors_synced, window_errors_synced})
+  // The error counts cross only for a read of either, which waits for them.
+  sync_fetch #(.WIDTH(32)) u_error_counts (
+    .source_clk     (clk_word),
+    .source_rst     (word_rst),
+    .source_value   ({prbs_errors, window_errors}),
+    .target_clk     (ref_clk),
+    .target_rst     (ref_rst),
+    .target_fetch   (count_fetch),
+    .target_waiting (count_waiting),
+    .target_value   ({prbs_errors_synced, window_errors_synced})
   );
 
 endmodule

@@ -11,35 +11,48 @@ module rx_digital_path (
 );
 
   // RESET
-  // Asserted at once. rst, released on the second rising edge of clk_r, holds deser's count and
-  // both dividers, so clk_half and clk_word first rise three clk_r cycles after it. slow_rst
-  // holds every clk_half and clk_word register and is released a cycle later, still two clk_r
-  // cycles before either divided clock rises, so those registers need no synchroniser of their
-  // own. The split keeps the dividers' reset off the wide net. rx_digital asserts reset while en
-  // is low, so the release needs the ring running.
-  logic [1:0] reset_sync;
-  logic       rst;
-  logic       slow_rst;
+  // Asserted at once and released through reset_sync and count_hold, a two-flop synchroniser
+  // on clk_r. count_hold parks deser's count and is released the edge after the count has been
+  // held at 00, so a count that the ring stopped anywhere first runs on to 00. It has no reset
+  // pin, for a short clock to Q in the count's loop at the ring's top code, and takes reset_sync
+  // at the first edge, so until then it may still read low from before the reset. slow_rst holds
+  // every clk_half and clk_word register and is released a cycle after count_hold, at the edge
+  // where the count leaves 00. That is two clk_r cycles after the last divided clock edge of the
+  // parking run and two before either divided clock first rises, so those registers need no
+  // synchroniser of their own. rx_digital asserts reset while en is low, so the release needs
+  // the ring running.
+  // slow_rst is kept low-true in its register, whose input is then a single NOR. An OR there
+  // took 0.73 ns at the slow corner and missed the ring's top code.
+  logic reset_sync;
+  logic count_hold;
+  logic slow_rst_n;
+  logic slow_rst;
+  logic count_parked;
 
   always_ff @(posedge clk_r or posedge reset)
     if (reset) begin
-      reset_sync <= 2'b11;
-      slow_rst   <= 1'b1;
+      reset_sync <= 1'b1;
+      slow_rst_n <= 1'b0;
     end else begin
-      reset_sync <= {reset_sync[0], 1'b0};
-      slow_rst   <= reset_sync[1];
+      reset_sync <= 1'b0;
+      slow_rst_n <= !(reset_sync || count_hold);
     end
 
-  assign rst = reset_sync[1];
+  assign slow_rst = !slow_rst_n;
 
-  // deser's count takes its reset synchronously from a second copy of the first stage, released
-  // at the same edge as rst. The data path's reset is released only while the ring stands still,
-  // since the ring starts after en, so the first stage never sees the release near an edge and
-  // the two copies cannot part.
-  logic count_hold;
+  // count_hold drives six loads, and from the smallest flip-flop its clock to Q alone took
+  // 0.86 ns of the 1.5 ns top-code period at the slow corner. It is the library's four-times
+  // flip-flop in synthesis.
+  logic count_hold_next;
 
+  assign count_hold_next = reset_sync || (count_hold && !count_parked);
+
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__dfxtp_4 count_hold_flop (.CLK(clk_r), .D(count_hold_next), .Q(count_hold));
+`else
   always_ff @(posedge clk_r)
-    count_hold <= reset_sync[0];
+    count_hold <= count_hold_next;
+`endif
 
   // DATA PATH
   logic        clk_half;
@@ -52,10 +65,10 @@ module rx_digital_path (
 
   deser u_deser (
     .clk_r,
-    .rst,
     .count_hold,
     .slow_rst,
     .d,
+    .count_parked,
     .clk_half,
     .clk_word,
     .group,

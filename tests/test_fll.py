@@ -144,12 +144,39 @@ def test_lock_is_lost_after_four_windows_far_off(counts):
 
 
 def test_lock_kept_when_tracking_comes_back_in_time():
-    # 34 counts slow: tracking brings the count inside 32 by the third window, and lock holds
-    trace = fll.simulate(stepped(table(12, 0.31), 400, -34), 800)
+    # Two counts past the threshold, slow: tracking brings the count inside it by the third window
+    trace = fll.simulate(stepped(table(12, 0.31), 400, -(fll.LOSS_ERROR + 2)), 800)
     after = windows_after(trace, 400)
     errors = np.abs(trace.count[after] - trace.window[after])
     assert errors.max() >= fll.LOSS_ERROR and np.count_nonzero(errors >= fll.LOSS_ERROR) < fll.LOSS_WINDOWS
     assert np.all(trace.locked[after]) and np.all(trace.state[after] == fll.TRACK)
+
+
+def test_loss_threshold_sits_below_the_window_rule():
+    # 12,000 ppm, the window rule's 15,000 ppm less 3,000 ppm, at N = 4096
+    ppm = fll.LOSS_ERROR / fll.FINE_LOW_WINDOW * 1e6
+    assert 11_900 < ppm <= 12_000
+    # 90 mV at 103.6 ppm/mV, a supply step inside the range at ss
+    assert round(90 * 103.6 * 1e-6 * fll.FINE_LOW_WINDOW) == 38 < fll.LOSS_ERROR
+
+
+@pytest.mark.parametrize("counts", [-38, 38])
+def test_supply_step_keeps_lock(counts):
+    # 9,324 ppm either way: the count stays inside the threshold and tracking walks it back
+    trace = fll.simulate(stepped(table(12, 0.31), 400, counts), 900)
+    after = windows_after(trace, 400)
+    errors = np.abs(trace.count[after] - trace.window[after])
+    assert 36 <= errors.max() < fll.LOSS_ERROR
+    assert np.all(trace.locked[after]) and np.all(trace.state[after] == fll.TRACK)
+    assert not np.any(trace.state[after] == fll.BAND)
+
+
+@pytest.mark.parametrize("counts", [-55, 55])
+def test_step_beyond_the_threshold_loses_lock(counts):
+    # 13,400 ppm, past the threshold for longer than four windows of tracking can take back
+    trace = fll.simulate(stepped(table(12, 0.31), 400, counts), 800)
+    after = windows_after(trace, 400)
+    assert fll.BAND in trace.state[after]
 
 
 def test_negative_frequency_fails():

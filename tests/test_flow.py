@@ -1,9 +1,12 @@
+import os
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from rx.bench.flow import (FlowError, combine, combine_top_code, corner_libraries, parse_derates,
-                           parse_route, parse_timing, parse_top_code)
+from rx.bench import flow
+from rx.bench.flow import (FlowError, combine, combine_top_code, corner_libraries, machine_cores,
+                           parse_derates, parse_route, parse_timing, parse_top_code, run_flow)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -214,3 +217,78 @@ def test_top_code_missing_corner_fails():
     with pytest.raises(FlowError, match="corners"):
         combine_top_code({"fast": {"top_period_ns": 1.3, "top_setup_slack_ns": 0.6,
                                    "top_hold_slack_ns": 0.1}})
+
+
+# THREADS
+
+def test_machine_cores_as_nproc_counts_them():
+    assert machine_cores() == len(os.sched_getaffinity(0)) >= 1
+
+
+@pytest.mark.parametrize("code", [0, 2])
+def test_flow_runs_on_every_core(tmp_path, monkeypatch, code):
+    seen = {}
+
+    def fake_run(command, stdout, stderr, env):
+        seen.update(command=command, env=env)
+        return subprocess.CompletedProcess(command, code)
+
+    monkeypatch.setattr(flow.subprocess, "run", fake_run)
+    monkeypatch.setattr(flow, "machine_cores", lambda: 6)
+    monkeypatch.delenv("NUM_CORES", raising=False)
+    if code:
+        with pytest.raises(FlowError, match="code 2"):
+            run_flow(tmp_path / "work")
+    else:
+        assert run_flow(tmp_path / "work") == 6
+    assert seen["env"]["NUM_CORES"] == "6"
+    assert seen["env"]["WORK_HOME"] == str(tmp_path / "work")
+    assert seen["command"][0].endswith("flow/run.sh")
+
+
+# POWER
+
+def power_session(tmp_path, monkeypatch, gate_lines):
+    """run_power on the gated case netlist, with the activity run and OpenSTA stood in by cases."""
+    from test_power import ACTIVITY_DUMP
+
+    vcd = tmp_path / "activity.vcd"
+    vcd.write_text(ACTIVITY_DUMP)
+    results = tmp_path / flow.RESULTS
+    results.mkdir(parents=True)
+    (results / "6_final.v").write_text(case("power_netlist_gated.v"))
+
+    def fake_sta(work, corner, library, script, folder_name, **settings):
+        assert (corner, script) == ("typical", "power.tcl")
+        Path(settings["INSTANCE_POWER"]).write_text(case("power_instances_gated.json"))
+        return case("power_report.log") + gate_lines
+
+    monkeypatch.setattr(flow, "run_activity", lambda work: vcd)
+    monkeypatch.setattr(flow, "run_sta", fake_sta)
+    return flow.run_power(tmp_path)
+
+
+def gate_lines(drop=None):
+    return "".join(line + "\n" for line in case("power_gates.log").splitlines()
+                   if line.startswith("rx clock_gate") and (drop is None or drop not in line))
+
+
+def test_power_counts_flip_flops_gates_and_cells(tmp_path, monkeypatch):
+    figures = power_session(tmp_path, monkeypatch, gate_lines())
+    assert figures["logic_power_mw"] == pytest.approx(33.61)
+    assert figures["logic_flip_flops"] == 5
+    assert figures["logic_flip_flops_block_offset_cal"] == 3
+    assert figures["logic_flip_flops_block_regs"] == 1
+    assert figures["logic_flip_flops_block_prbs_check"] == 1
+    assert figures["logic_clock_gates"] == 3 and figures["logic_clock_gates_off"] == 2
+    assert figures["flow_cells"] == 11
+    # The gate and its enable's logic count with offset_cal, the tree behind the gate with the tree
+    assert figures["logic_power_block_offset_cal_mw"] == pytest.approx(1.0 + 5.0 + 0.61)
+    assert figures["logic_power_block_clock_tree_mw"] == pytest.approx(22.0)
+    assert figures["logic_power_clk_r_mw"] == pytest.approx(33.61)
+
+
+def test_power_with_a_gate_missing_from_the_report_fails(tmp_path, monkeypatch):
+    lines = gate_lines(drop="u_regs").replace("rx clock_gates 3", "rx clock_gates 2")
+    with pytest.raises(FlowError, match="u_regs.u_gate.u_cell"):
+        power_session(tmp_path, monkeypatch, lines)

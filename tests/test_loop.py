@@ -63,7 +63,7 @@ def test_ramp_frequency_interpolates_tables():
 
 
 @pytest.mark.xfail(reason="listed miss, open item fll_drift: the gentle ramp leaves 663 ppm since the fll decides "
-                          "four cycles after a window's end (595 ppm before), against 600", strict=False)
+                          "four cycles after a window's end (595 ppm before), against 600", strict=True)
 def test_gentle_ramp_is_tracked_and_steep_one_is_not(monkeypatch):
     monkeypatch.setattr(loop, "RAMP_HOLD_US", 100.0)
     tables = {1.71: ring_table(0.99), 1.89: ring_table(1.01)}

@@ -214,3 +214,11 @@ def test_sampler_load_from_log(monkeypatch, tmp_path, log, expected):
             model.measure_sampler_load(tmp_path)
     else:
         assert model.measure_sampler_load(tmp_path) == pytest.approx(expected)
+
+
+def test_response_deck_keeps_the_outputs_it_writes(monkeypatch):
+    monkeypatch.setattr(model.frontend, "front_end", lambda corner, extra, load=None: (extra, None))
+    lines = model.response_deck(60e-15).splitlines()
+    assert "save v(outp) v(outn)" in lines
+    assert lines.index("save v(outp) v(outn)") < next(k for k, line in enumerate(lines) if line.startswith("tran "))
+    assert any(line.startswith("wrdata response.txt v(outp)-v(outn)") for line in lines)

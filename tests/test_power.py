@@ -2,9 +2,10 @@ from pathlib import Path
 
 import pytest
 
-from rx.bench.power import (PowerError, activity_tcl, attribute, breakdown, parse_instance_power,
-                            parse_power_groups,
-                            parse_netlist, parse_power_report, parse_vcd, register_key)
+from rx.bench.power import (PowerError, activity_tcl, attribute, breakdown, clock_gates, flip_flops,
+                            gates_off, logic_cells, parse_clock_gates, parse_instance_power,
+                            parse_netlist, parse_power_groups, parse_power_report, parse_vcd,
+                            register_key)
 
 CASES = Path(__file__).resolve().parent / "cases"
 SCOPE = ["lane_bench", "u_rx"]
@@ -227,3 +228,122 @@ def test_power_groups():
 def test_power_groups_missing_fails():
     with pytest.raises(PowerError, match="groups"):
         parse_power_groups(case("power_report.log").replace("Clock ", "Clocks "))
+
+
+# CLOCK GATES
+GATED = {"clk_r": "clk_r", "ref_clk": "ref_clk"}
+
+
+def gated_netlist(text=None):
+    cells, _ = parse_netlist(text if text is not None else case("power_netlist_gated.v"))
+    return cells
+
+
+def test_gate_counts_with_the_block_it_clocks():
+    where = attribute(gated_netlist(), GATED)
+    # Two offset_cal registers and one of regs behind it, and prbs_check's behind its own gate
+    assert where["u_offset_cal.u_gate.u_cell"] == ("offset_cal", "clk_r")
+    assert where["u_prbs_check.u_gate.u_cell"] == ("prbs_check", "clk_r")
+
+
+def test_gated_clock_keeps_its_domain():
+    where = attribute(gated_netlist(), GATED)
+    assert where["u_offset_cal.trim[0]$_DFF_P_"] == ("offset_cal", "clk_r")
+    assert where["u_regs.shadow[0]$_DFF_P_"] == ("regs", "clk_r")
+    # Through two gates in a row
+    assert where["u_prbs_check.count[0]$_DFF_PP0_"] == ("prbs_check", "clk_r")
+    # A gate on the other clock, with nothing behind it, takes its own name's block
+    assert where["u_regs.u_gate.u_cell"] == ("regs", "ref_clk")
+
+
+def test_gate_enable_and_tree_behind_it():
+    where = attribute(gated_netlist(), GATED)
+    assert where["clkbuf_1_0_gclk_cal"] == ("clock tree", "clk_r")
+    assert where["clkbuf_0_clk_r"] == ("clock tree", "clk_r")
+    # The enable's logic goes with the gate it drives
+    assert where["_20_"] == ("offset_cal", "clk_r")
+    assert where["TAP_0"] == ("physical", "none")
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_gate_between_equal_blocks_takes_the_first_by_name(reverse):
+    # Without trim[1] one register each of offset_cal, regs and prbs_check lies behind the gate
+    text = case("power_netlist_gated.v")
+    start = text.index(" sky130_fd_sc_hd__dfxtp_1 \\u_offset_cal.trim[1]")
+    text = text[:start] + text[text.index(" sky130_fd_sc_hd__dfxtp_1 \\u_regs.shadow"):]
+    head, body = text.split("\n sky130_fd_sc_hd__clkbuf_4", 1)
+    statements = (" sky130_fd_sc_hd__clkbuf_4" + body.rsplit("endmodule", 1)[0]).split(";\n")
+    if reverse:
+        statements.reverse()
+    text = head + "\n" + ";\n".join(s for s in statements if s.strip()) + ";\nendmodule\n"
+    where = attribute(gated_netlist(text), GATED)
+    assert where["u_offset_cal.u_gate.u_cell"] == ("offset_cal", "clk_r")
+    assert "u_offset_cal.trim[1]$_DFF_P_" not in where
+
+
+def test_gated_clock_without_root_fails():
+    with pytest.raises(PowerError, match="clock"):
+        attribute(gated_netlist(), {"clk_r": "clk_r"})
+
+
+def test_flip_flops_by_block():
+    cells = gated_netlist()
+    counts = flip_flops(cells, attribute(cells, GATED))
+    assert counts == {"offset_cal": 3, "regs": 1, "prbs_check": 1}
+
+
+def test_clock_gates_and_logic_cells():
+    cells = gated_netlist()
+    assert clock_gates(cells) == ["u_offset_cal.u_gate.u_cell", "u_prbs_check.u_gate.u_cell",
+                                  "u_regs.u_gate.u_cell"]
+    # Twelve cells, the tap among them
+    assert len(cells) == 12 and logic_cells(cells) == 11
+    assert clock_gates(parse_netlist(case("power_netlist.v"))[0]) == []
+
+
+def test_gate_activity():
+    gates = parse_clock_gates(case("power_gates.log"))
+    assert gates["u_prbs_check.u_gate.u_cell"] == (pytest.approx(1.5625e8), pytest.approx(0.25),
+                                                   pytest.approx(2.5e8))
+    assert sorted(gates) == clock_gates(gated_netlist())
+    assert gates_off(gates) == ["u_offset_cal.u_gate.u_cell", "u_regs.u_gate.u_cell"]
+
+
+def test_gate_activity_with_escaped_names():
+    text = case("power_gates.log").replace("u_regs.u_gate", "u_regs.u_gate\\[1\\]")
+    assert "u_regs.u_gate[1].u_cell" in parse_clock_gates(text)
+
+
+@pytest.mark.parametrize("density, off", [(2.4e6, True), (2.6e6, False)])
+def test_gate_off_below_one_percent_of_its_clock(density, off):
+    gates = {"a": (density, 0.01, 2.5e8), "b": (2.5e8, 0.5, 2.5e8)}
+    assert gates_off(gates) == (["a"] if off else [])
+    assert gates_off(dict(reversed(list(gates.items())))) == (["a"] if off else [])
+
+
+@pytest.mark.parametrize("old, new", [("rx clock_gates 3", "rx clock_gates 4"), ("rx clock_gates 3\n", ""),
+                                      ("0.250 2.50000e+08", "0.250 2.5x000e+08"),
+                                      ("1.56250e+08 0.250", "nan 0.250"),
+                                      ("1.56250e+08 0.250", "1.56250e+08 1.250"),
+                                      ("u_regs.u_gate.u_cell", "u_prbs_check.u_gate.u_cell")])
+def test_gate_activity_garbled_fails(old, new):
+    with pytest.raises(PowerError):
+        parse_clock_gates(case("power_gates.log").replace(old, new))
+
+
+def test_logic_cells_leave_out_physical_cells():
+    text = case("power_netlist.v").replace("endmodule", (
+        " sky130_fd_sc_hd__fill_2 FILLER_0_7 ();\n"
+        " sky130_fd_sc_hd__decap_4 FILLER_0_9 ();\n"
+        " sky130_fd_sc_hd__diode_2 ANTENNA_1 (.DIODE(d[0]));\n"
+        " sky130_fd_sc_hd__conb_1 TIE_0 (.HI(high));\n"
+        "endmodule"))
+    cells, _ = parse_netlist(text)
+    assert len(cells) == 13
+    assert logic_cells(cells) == 10
+
+
+def test_netlist_with_synthesis_attributes():
+    # Yosys writes a source attribute before each cell
+    text = case("power_netlist_gated.v").replace("\n sky130_fd_sc_hd__", '\n (* src = "rtl/x.sv:1.2" *)\n sky130_fd_sc_hd__')
+    assert gated_netlist(text) == gated_netlist()

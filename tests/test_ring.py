@@ -327,6 +327,19 @@ def test_deck_options_come_before_the_control_block(monkeypatch):
     assert not any(line.startswith(".option klu") for line in ring.deck(9, 34, "tt").splitlines())
 
 
+def test_deck_keeps_only_what_it_writes(monkeypatch):
+    monkeypatch.setattr(spice, "header_text", lambda corner=None: FAKE_HEADER)
+    monkeypatch.setattr(spice, "netlist_text",
+                        lambda: "".join(f".subckt {cell} a\n.ends\n" for cell in ("ring", "ring_dac", "clkbuf")))
+    for text in (ring.deck(9, 34, "tt"), ring.step_deck((9, 34), (9, 35), "tt")):
+        lines = text.splitlines()
+        saved = [line.split()[1:] for line in lines if line.startswith("save ")]
+        written = [line.split()[2:] for line in lines if line.startswith("wrdata ")]
+        assert saved == written and len(saved) == 1 and "v(c9)" in saved[0]
+        assert lines.index("save " + " ".join(saved[0])) < next(k for k, line in enumerate(lines)
+                                                                if line.startswith("tran "))
+
+
 def test_curve_passes_the_short_sweep_and_options(monkeypatch, tmp_path):
     calls = {"dac": [], "tran": []}
     currents = segmented_table(16)

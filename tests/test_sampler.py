@@ -324,3 +324,15 @@ def test_every_sampler_deck_runs_klu_before_its_control_block(monkeypatch):
     lines = sampler._deck("title", "tt", 4, 32, 1.3, ("dc 1.3", "dc 1.3"), "tran 10p 10n").splitlines()
     assert lines.count(".option klu") == 1
     assert lines.index(".option klu") < lines.index(".control")
+
+
+def test_sampler_deck_keeps_only_what_it_writes(monkeypatch):
+    monkeypatch.setattr(spice, "header_text", lambda corner=None: "* tt\n")
+    monkeypatch.setattr(spice, "netlist_text", lambda: ".subckt sampler a\n.ends\n")
+    lines = sampler._deck("title", "tt", 4, 32, 1.3, ("dc 1.3", "dc 1.3"),
+                          "tran 10p 10n\n" + sampler._waves()).splitlines()
+    saved = [line.split()[1:] for line in lines if line.startswith("save ")]
+    written = [line.split()[2:] for line in lines if line.startswith("wrdata ")]
+    # The searches measure v(q), which the wave holds
+    assert saved == written and "v(q)" in saved[0] and len(saved[0]) == 7 + sampler.BITS
+    assert lines.index(".control") < lines.index("save " + " ".join(saved[0])) < lines.index("tran 10p 10n")

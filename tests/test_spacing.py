@@ -165,3 +165,13 @@ def test_drawn_ring_prefers_its_extraction(tmp_path, monkeypatch):
     (tmp_path / "build" / "extracted" / "clkbuf.spice").write_text("* not drawn\n")
     assert spice.leaf_path("ring") == tmp_path / "build" / "extracted" / "ring.spice"
     assert spice.leaf_path("clkbuf") == tmp_path / "build" / "netlist" / "clkbuf.spice"
+
+
+def test_deck_keeps_only_what_it_writes(monkeypatch):
+    monkeypatch.setattr(spacing.spice, "header_text", lambda corner=None: "* tt\n")
+    monkeypatch.setattr(spacing.ring, "ring_wires_text", lambda: ".subckt ring_wires a\n.ends ring_wires")
+    lines = spacing.deck(".subckt ring a\n.ends\n", 58.0, 24e-9, 1.8).splitlines()
+    saved = [line.split()[1:] for line in lines if line.startswith("save ")]
+    written = [line.split()[2:] for line in lines if line.startswith("wrdata ")]
+    assert saved == written and len(saved[0]) == 13
+    assert lines.index("save " + " ".join(saved[0])) < lines.index("tran 1e-11 2.4e-08")

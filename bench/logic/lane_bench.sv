@@ -29,18 +29,25 @@ module lane_bench;
   always #4_000_000 ref_clk = ~ref_clk;
 
   // RING
-  // Runs only while en is high, as the ring's start-up clamp does.
+  // Runs only while en is high, as the ring's start-up clamp does, and starts start_fs after en
+  // rises.
   logic [63:0] cycle_fs;
+  logic [63:0] start_fs = '0;
+  logic        running  = 1'b0;
 
   initial begin
     #(FIRST_EDGE_FS);
     forever begin
-      wait (en && !ring_stopped);
+      if (!running) begin
+        wait (en && !ring_stopped);
+        #(start_fs);
+      end
       cycle_fs = period_fs;
       clk_r = 1'b1;
       #(cycle_fs / 2);
       clk_r = 1'b0;
       #(cycle_fs - cycle_fs / 2);
+      running = en && !ring_stopped;
     end
   end
 

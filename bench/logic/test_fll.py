@@ -13,6 +13,9 @@ LOCK_PPM = 600
 TARGET_MHZ = 500.0
 SUPPLY_DRIFT = 0.02         # assumed ring drift from 1.71 V to 1.89 V
 TEMPERATURE_DRIFT = -0.03   # assumed ring drift from -40 C to 125 C
+SUPPLY_STEP = 90 * 103.6e-6  # 1.71 V to 1.80 V at ss, 9,324 ppm
+OLD_LOSS_ERROR = 32         # the threshold before the window rule's tolerance set it
+WINDOW_US = fll.FINE_LOW_WINDOW / fll.REF_MHZ
 
 
 async def run_loop(dut, frequency, stop_us, drift=False):
@@ -72,6 +75,22 @@ def check_lock(dut, trace, after_us, within_ppm=LOCK_PPM):
     assert error.max() < within_ppm
 
 
+async def rising_edges(signal, us):
+    """Rising edges of signal over the next us microseconds."""
+    edges = 0
+
+    async def count():
+        nonlocal edges
+        while True:
+            await RisingEdge(signal)
+            edges += 1
+
+    counter = cocotb.start_soon(count())
+    await Timer(us, unit="us")
+    counter.cancel()
+    return edges
+
+
 def nearest_band(values):
     return int(np.argmin(np.abs(values[:, fll.MID_FINE] - TARGET_MHZ)))
 
@@ -107,6 +126,29 @@ async def model_matches_rtl_through_lost_lock(dut):
     assert trace.locked[-1] and dut.lost.value == 1
 
 
+@cocotb.test()
+async def model_matches_rtl_through_supply_step(dut):
+    """The ring 9,324 ppm fast after lock, a supply step inside the range at ss: both keep lock
+    through more windows beyond 32 counts than the loss rule counts, and track the step back."""
+    base = curves.lookup(curves.table(**curves.CORNERS["tt"]))
+    step_us = 300.0
+
+    def frequency(band, fine, t_us):
+        return base(band, fine, t_us) * (1 + SUPPLY_STEP if t_us >= step_us else 1.0)
+
+    windows, model, trace = await run_loop(dut, frequency, step_us + (fll.LOSS_WINDOWS + 2) * WINDOW_US,
+                                           drift=True)
+    check_match(dut, windows, model)
+    after = trace.time_us > step_us
+    errors = np.abs(trace.count[after] - trace.window[after])
+    dut._log.info(f"count errors after the step {errors.tolist()}")
+    assert trace.locked[~after][-1], "not locked before the step"
+    assert np.count_nonzero(errors >= OLD_LOSS_ERROR) >= fll.LOSS_WINDOWS
+    assert errors.max() < fll.LOSS_ERROR
+    assert np.all(trace.locked[after]) and np.all(trace.state[after] == fll.TRACK)
+    assert dut.lost.value == 0 and dut.locked.value == 1
+
+
 # ACQUISITION
 async def acquire(dut, values, band):
     windows, model, trace = await run_loop(dut, curves.lookup(values), 400)
@@ -114,6 +156,10 @@ async def acquire(dut, values, band):
     assert trace.band[-1] == band, f"band {trace.band[-1]}, nearest {band}"
     assert trace.lock_us() is not None and trace.lock_us() <= 330 - fll.BIAS_WAIT_US
     check_lock(dut, trace, trace.lock_us())
+    # In tracking away from a fine rail the search state's clock and moved_fine's stand still
+    assert 0 < int(dut.fine.value) < 511
+    assert await rising_edges(dut.u_fll.search_clock, 40) == 0
+    assert await rising_edges(dut.u_fll.rail_clock, 1) == 0
 
 
 @cocotb.test()

@@ -227,15 +227,25 @@ def read(path):
         raise FlowError(f"missing report: {error}") from None
 
 
+def machine_cores():
+    """Cores this process may run on, as nproc counts them."""
+    if hasattr(os, "sched_getaffinity"):
+        return len(os.sched_getaffinity(0))
+    return os.cpu_count() or 1
+
+
 def run_flow(work):
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
-    environment = dict(os.environ, WORK_HOME=str(work))
+    # Every core: the flow is listed first and takes what the other benches leave idle
+    cores = machine_cores()
+    environment = dict(os.environ, WORK_HOME=str(work), NUM_CORES=str(cores))
     with open(work / "flow.log", "w") as log:
         result = subprocess.run([str(FLOW_DIR / "run.sh")], stdout=log, stderr=subprocess.STDOUT,
                                 env=environment)
     if result.returncode != 0:
         raise FlowError(f"flow/run.sh failed with code {result.returncode}, see {work / 'flow.log'}")
+    return cores
 
 
 def run_sta(work, corner, library, script, folder_name, **settings):
@@ -328,11 +338,17 @@ def run_power(work):
                        VCD=vcd, ACTIVITY=folder / "activity.tcl", INSTANCE_POWER=instances)
         total, registers, annotated = power.parse_power_report(text)
         groups = power.parse_power_groups(text)
+        gate_activity = power.parse_clock_gates(text)
         cells, _ = power.parse_netlist(read(work / RESULTS / "6_final.v"))
         where = power.attribute(cells, CLOCK_ROOTS)
         blocks, domains, table = power.breakdown(power.parse_instance_power(read(instances)), where, total)
+        flip_flops = power.flip_flops(cells, where)
+        gates = power.clock_gates(cells)
     except power.PowerError as error:
         raise FlowError(str(error)) from None
+    differ = sorted(set(gate_activity) ^ set(gates))
+    if differ:
+        raise FlowError(f"power: the netlist's clock gates and OpenSTA's differ in {', '.join(differ[:5])}")
     annotated_pct = 100 * annotated / registers
     if annotated_pct < ANNOTATED_MIN_PCT:
         raise FlowError(f"power: {annotated} of {registers} registers take the run's activity, "
@@ -342,7 +358,11 @@ def run_power(work):
         lines.append(f"{block:<16}{domain:<10}{watts * 1e3:9.3f}")
     (folder / "breakdown.txt").write_text("\n".join(lines) + "\n")
     figures = {"logic_power_mw": total * 1e3, "logic_energy_pj_per_bit": total / BIT_RATE * 1e12,
-               "activity_window_us": window_s * 1e6, "registers_annotated_pct": annotated_pct}
+               "activity_window_us": window_s * 1e6, "registers_annotated_pct": annotated_pct,
+               "flow_cells": power.logic_cells(cells), "logic_flip_flops": sum(flip_flops.values()),
+               "logic_clock_gates": len(gates), "logic_clock_gates_off": len(power.gates_off(gate_activity))}
+    for block, count in sorted(flip_flops.items()):
+        figures[f"logic_flip_flops_block_{block.replace(' ', '_')}"] = count
     for group, watts in groups.items():
         figures[f"logic_power_{group.lower()}_mw"] = watts * 1e3
     for domain, watts in sorted(domains.items()):
@@ -368,7 +388,7 @@ def main():
         if not args.reuse:
             start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
             start = time.monotonic()
-            run_flow(work)
+            figures["flow_threads"] = run_flow(work)
             end_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
             figures["flow_cpu_minutes"] = (end_cpu.ru_utime + end_cpu.ru_stime
                                            - start_cpu.ru_utime - start_cpu.ru_stime) / 60

@@ -152,7 +152,7 @@ def response_deck(load_capacitance, rise=RISE, hold=HOLD, step=STEP):
              "* TEN SAMPLER INPUTS AND THE ROW WIRE",
              f"csamplersp outp vss {load_capacitance:.4g}", f"csamplersn outn vss {load_capacitance:.4g}",
              f"crowp outp vss {frontend.ROW_WIRE:g}", f"crown outn vss {frontend.ROW_WIRE:g}",
-             ".control", "set wr_singlescale",
+             ".control", "set wr_singlescale", "save v(outp) v(outn)",
              f"tran {step:g} {stop:g} 0 {step:g}",
              "wrdata response.txt v(outp)-v(outn) (v(outp)+v(outn))/2",
              ".endc", ".end"]

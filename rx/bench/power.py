@@ -1,4 +1,5 @@
 import json
+import math
 import re
 from collections import defaultdict
 
@@ -167,7 +168,7 @@ def unescape(name):
 def parse_netlist(text):
     """Cells of a flat Verilog netlist as {name: (cell type, {pin: net})}, and its ports."""
     cells, ports = {}, {}
-    body = re.sub(r"//[^\n]*", "", text)
+    body = re.sub(r"\(\*.*?\*\)", "", re.sub(r"//[^\n]*", "", text), flags=re.S)
     if not re.search(r"^\s*module\s", body, re.M):
         raise PowerError("netlist: no module")
     for statement in body.split(";"):
@@ -195,11 +196,27 @@ def is_register(cell_type, pins):
     return "CLK" in pins and ("Q" in pins or "Q_N" in pins)
 
 
+def is_clock_gate(cell_type, pins):
+    """An integrated clock gate (dlclkp, sdlclkp): GCLK follows CLK while GATE is latched high."""
+    return "CLK" in pins and "GCLK" in pins
+
+
+def name_block(key):
+    """The module below rx_digital (below the data path for its parts) that a flat name lies in."""
+    parts = key.split(".")
+    if len(parts) == 1:
+        return "rx_digital"
+    block = parts[1] if parts[0] == "u_path" and len(parts) > 2 else parts[0]
+    block = block[2:] if block.startswith("u_") else block
+    return block.split("[")[0]
+
+
 def attribute(cells, clock_roots):
     """Block and clock domain of every cell. A register's block is its name's module below
     rx_digital (below the data path for its parts) and its domain the root of its clock net.
-    Clock tree cells go to the tree of their root. Any other cell goes to the register it
-    feeds nearest, found backwards from every register input at once, or to the ports."""
+    A clock gate passes its CLK's domain to GCLK and counts with the block whose registers it
+    clocks. Other clock tree cells go to the tree of their root. Any other cell goes to the
+    register or gate it feeds nearest, found backwards from all of them at once, or to the ports."""
     drivers, loads = {}, defaultdict(list)
     for name, (cell_type, pins) in cells.items():
         for pin, net in pins.items():
@@ -207,6 +224,12 @@ def attribute(cells, clock_roots):
                 drivers[net] = name
             else:
                 loads[net].append((name, pin))
+
+    def clock_inputs(name):
+        cell_type, pins = cells[name]
+        if is_clock_gate(cell_type, pins):
+            return [pins["CLK"]]
+        return [n for p, n in pins.items() if p not in OUTPUT_PINS]
 
     def clock_root(net):
         seen = set()
@@ -220,7 +243,7 @@ def attribute(cells, clock_roots):
                 if key in clock_roots:
                     return clock_roots[key]
                 raise PowerError(f"netlist: clock net {net} comes from register {drivers[net]}")
-            inputs = [n for p, n in pins.items() if p not in OUTPUT_PINS]
+            inputs = clock_inputs(drivers[net])
             if len(inputs) != 1:
                 raise PowerError(f"netlist: clock net {net} passes {drivers[net]} of {len(inputs)} inputs")
             net = inputs[0]
@@ -228,37 +251,37 @@ def attribute(cells, clock_roots):
 
     where = {}
     tree = set()
+    gates = set(clock_gates(cells))
     for name, (cell_type, pins) in sorted(cells.items()):
         if is_register(cell_type, pins):
             key = register_key(name)
             if key is None:
                 raise PowerError(f"netlist: register {name} has no RTL name")
-            parts = key.split(".")
-            if len(parts) == 1:
-                block = "rx_digital"
-            else:
-                block = parts[1] if parts[0] == "u_path" and len(parts) > 2 else parts[0]
-                block = block[2:] if block.startswith("u_") else block
-            where[name] = (block.split("[")[0], clock_root(pins["CLK"]))
+            where[name] = (name_block(key), clock_root(pins["CLK"]))
             tree.add(pins["CLK"])
-    # Clock tree: every net from a root to a register's clock pin
+        elif name in gates:
+            tree.add(pins["CLK"])
+    # Clock tree: every net from a root to a register's or a gate's clock pin
     frontier = sorted(tree)
     while frontier:
         net = frontier.pop()
         name = drivers.get(net)
-        if name is None or name in where:
+        if name is None or name in where or name in gates:
             continue
         where[name] = ("clock tree", clock_root(net))
-        inputs = [n for p, n in cells[name][1].items() if p not in OUTPUT_PINS]
+        inputs = clock_inputs(name)
         tree.update(inputs)
         frontier.extend(inputs)
+    # Gates, each with the block of most registers behind it
+    for name in sorted(gates):
+        where[name] = (gated_block(name, cells, loads, where), clock_root(cells[name][1]["GCLK"]))
     # Loads that the tree builder hangs on its nets to balance it
     for name, (cell_type, pins) in sorted(cells.items()):
         if name not in where and not any(p in OUTPUT_PINS for p in pins):
             on_tree = sorted(n for n in pins.values() if n in tree)
             if on_tree:
                 where[name] = ("clock tree", clock_root(on_tree[0]))
-    # Data cells: multi-source search backwards from the registers' inputs
+    # Data cells: multi-source search backwards from the registers' and gates' inputs
     queue = []
     for name in sorted(where):
         for pin, net in sorted(cells[name][1].items()):
@@ -280,6 +303,52 @@ def attribute(cells, clock_roots):
             outputs = [n for p, n in pins.items() if p in OUTPUT_PINS]
             where[name] = ("ports", "none") if outputs else ("physical", "none")
     return where
+
+
+def gated_block(gate, cells, loads, where):
+    """Block of most registers on a gate's GCLK, through tree buffers and further gates. Equal
+    counts go to the first block by name, and a gate with no register behind it to its own name's."""
+    counts = defaultdict(int)
+    seen = set()
+    frontier = [cells[gate][1]["GCLK"]]
+    while frontier:
+        net = frontier.pop()
+        if net in seen:
+            continue
+        seen.add(net)
+        for name, pin in loads.get(net, ()):
+            cell_type, pins = cells[name]
+            if is_register(cell_type, pins) and pin == "CLK":
+                counts[where[name][0]] += 1
+            elif is_clock_gate(cell_type, pins) and pin == "CLK":
+                frontier.append(pins["GCLK"])
+            elif where.get(name, ("",))[0] == "clock tree":
+                frontier.extend(n for p, n in pins.items() if p in OUTPUT_PINS)
+    if not counts:
+        return name_block(gate)
+    return min(counts, key=lambda block: (-counts[block], block))
+
+
+def flip_flops(cells, where):
+    """Flip-flops of each block."""
+    counts = defaultdict(int)
+    for name, (cell_type, pins) in cells.items():
+        if is_register(cell_type, pins):
+            counts[where[name][0]] += 1
+    return dict(counts)
+
+
+def clock_gates(cells):
+    """Names of the integrated clock gates."""
+    return sorted(name for name, (cell_type, pins) in cells.items() if is_clock_gate(cell_type, pins))
+
+
+PHYSICAL_CELL = re.compile(r"^sky130_fd_sc_hd__(tapvpwrvgnd|fill|decap|diode|fakediode)_\d+$")
+
+
+def logic_cells(cells):
+    """Cells of the netlist without taps, fill, decaps and antenna diodes."""
+    return sum(1 for cell_type, _ in cells.values() if not PHYSICAL_CELL.match(cell_type))
 
 
 # POWER REPORTS
@@ -324,6 +393,41 @@ def parse_power_report(text):
     if registers == 0 or annotated > registers:
         raise PowerError(f"power report: {annotated} of {registers} registers annotated")
     return total, registers, annotated
+
+
+GATE_LINE = re.compile(r"^rx clock_gate (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
+GATE_COUNT_LINE = re.compile(r"^rx clock_gates (\S+)\s*$", re.M)
+# A gate whose clock toggles under this share of its input clock's rate is counted as off
+GATE_OFF_FRACTION = 0.01
+
+
+def parse_clock_gates(text):
+    """Each clock gate's GCLK activity as OpenSTA propagated it, {name: (density in 1/s, duty,
+    density of its CLK in 1/s)}, checked against the count that the session printed."""
+    counts = GATE_COUNT_LINE.findall(text)
+    if len(counts) != 1 or not counts[0].isdigit():
+        raise PowerError(f"power report: expected one clock gate count, found {counts}")
+    gates = {}
+    for name, *values in GATE_LINE.findall(text):
+        name = name.replace("\\[", "[").replace("\\]", "]")
+        if name in gates:
+            raise PowerError(f"power report: clock gate {name} given twice")
+        try:
+            density, duty, clock_density = (float(value) for value in values)
+        except ValueError:
+            raise PowerError(f"power report: unparsed activity of clock gate {name}: {values}") from None
+        if not all(math.isfinite(v) and v >= 0 for v in (density, duty, clock_density)) or duty > 1:
+            raise PowerError(f"power report: clock gate {name} has activity {values}")
+        gates[name] = (density, duty, clock_density)
+    if len(gates) != int(counts[0]):
+        raise PowerError(f"power report: {len(gates)} clock gate lines for a count of {counts[0]}")
+    return gates
+
+
+def gates_off(gates):
+    """Gates whose clock OpenSTA finds all but stopped in the run."""
+    return sorted(name for name, (density, _, clock_density) in gates.items()
+                  if density <= GATE_OFF_FRACTION * clock_density)
 
 
 def parse_instance_power(text):

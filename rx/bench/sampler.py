@@ -216,6 +216,7 @@ Cqb qb 0 {OUTPUT_WIRE}
 {OPTIONS}
 .control
 set wr_singlescale
+save {_vectors()}
 {control}
 .endc
 .end
@@ -260,9 +261,13 @@ def _search_events(codes, vcm, vdd):
     return ["let v = 0"], events
 
 
+def _vectors():
+    return ("v(q) v(clk) v(psrc) v(nsrc) " + " ".join(f"v(tsrc{k})" for k in range(BITS))
+            + " i(Vdd) v(clksrc) i(Vclk)")
+
+
 def _waves():
-    return ("wrdata wave.txt v(q) v(clk) v(psrc) v(nsrc) "
-            + " ".join(f"v(tsrc{k})" for k in range(BITS)) + " i(Vdd) v(clksrc) i(Vclk)")
+    return f"wrdata wave.txt {_vectors()}"
 
 
 def _read_waves(folder):

@@ -135,8 +135,9 @@ def deck(cells, reference_ua, t_stop, vdd):
     lines += ring.clock_loads()
     lines.append(OPTIONS)
     outputs = " ".join(f"v(c{k})" for k in range(PHASES))
-    lines += [".control", "set wr_singlescale", f"tran {T_STEP} {t_stop}",
-              f"wrdata wave.txt v(p0) v(p5) {outputs} i(vdd)", ".endc", ".end"]
+    vectors = f"v(p0) v(p5) {outputs} i(vdd)"
+    lines += [".control", "set wr_singlescale", f"save {vectors}", f"tran {T_STEP} {t_stop}",
+              f"wrdata wave.txt {vectors}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

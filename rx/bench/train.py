@@ -27,6 +27,7 @@ OVERRIDE_TRIM_HIGH = 0x1C
 WINDOW_ERRORS = 0x20
 PRBS_ERRORS = 0x24
 FLL_COUNT = 0x28
+APB_WAIT_CYCLES = 64          # longest access phase a read or write may take
 
 # BRING-UP STATES AND CAUSES
 IDLE, BIAS, FLL, CAL, RUN, ERROR = range(6)
@@ -104,19 +105,31 @@ async def apb_write(dut, address, value):
     dut.paddr.value, dut.pwdata.value = address, value
     await FallingEdge(dut.ref_clk)
     dut.penable.value = 1
+    await apb_ready(dut, address)
     await FallingEdge(dut.ref_clk)
     slave_error = int(dut.pslverr.value)
     dut.psel.value, dut.penable.value, dut.pwrite.value = 0, 0, 0
     return slave_error
 
 
-async def apb_read(dut, address):
+async def apb_ready(dut, address):
+    """Waits in the access phase, from just after a falling edge of ref_clk, until pready is high."""
     from cocotb.triggers import FallingEdge, ReadOnly
+    for _ in range(APB_WAIT_CYCLES):
+        await ReadOnly()
+        if dut.pready.value.is_resolvable and int(dut.pready.value) == 1:
+            return
+        await FallingEdge(dut.ref_clk)
+    raise TrainError(f"pready still low {APB_WAIT_CYCLES} cycles into the access at {address:#04x}")
+
+
+async def apb_read(dut, address):
+    from cocotb.triggers import FallingEdge
     await FallingEdge(dut.ref_clk)
     dut.psel.value, dut.penable.value, dut.pwrite.value, dut.paddr.value = 1, 0, 0, address
     await FallingEdge(dut.ref_clk)
     dut.penable.value = 1
-    await ReadOnly()
+    await apb_ready(dut, address)
     value = dut.prdata.value
     slave_error = int(dut.pslverr.value)
     await FallingEdge(dut.ref_clk)

@@ -15,8 +15,9 @@ BAND_WINDOW = 1024
 FINE_HIGH_WINDOW = 2048
 FINE_LOW_WINDOW = 4096
 DEAD_BAND = 2
-# Lock is lost after LOSS_WINDOWS tracking windows running whose count is LOSS_ERROR or more off.
-LOSS_ERROR = 32
+# Lock is lost after LOSS_WINDOWS tracking windows running whose count is LOSS_ERROR or more off:
+# 12,000 ppm at N = 4096, the window rule's 15,000 ppm less 3,000 ppm of margin.
+LOSS_ERROR = 49
 LOSS_WINDOWS = 4
 START_BAND = 8
 MID_FINE = 256
