@@ -135,6 +135,13 @@ def test_register_key():
     assert register_key("_12345_") is None
 
 
+def test_register_placed_by_hand_takes_its_q_net():
+    assert register_key("u_path.count_hold_flop", "u_path.count_hold") == "u_path.count_hold"
+    assert register_key("u_path.count_hold$_DFF_P_", "u_path.other") == "u_path.count_hold"
+    assert register_key("u_path.count_hold_flop", "_04711_") is None
+    assert register_key("u_path.count_hold_flop") is None
+
+
 def test_activity_tcl_density_per_nanosecond():
     text = activity_tcl({"u_path.u_deser.count[0]": (2, 0.25)}, 4e-9)
     assert "{u_path.u_deser.count[0]} {0.5 0.25}" in text

@@ -16,7 +16,7 @@ SOURCES = [ROOT / "rtl" / name for name in ("deser.sv", "dsw.sv", "packer.sv", "
 TIMESCALE = ("1ps", "1ps")
 CLK_R_PS = 2000
 SAMPLES_PER_GROUP = 40
-# Zero words after the last sample word: the path's latency is 12 word cycles (48 words)
+# Zero words after the last sample word: the path's latency is under 12 word cycles (48 words)
 # and a held part-word needs up to two cycles more.
 FLUSH_WORDS = 128
 

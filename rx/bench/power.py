@@ -135,12 +135,19 @@ def parse_vcd(text, scope):
 
 
 # REGISTERS
-def register_key(instance):
+# Nets that synthesis made and named by number
+ANONYMOUS_NET = re.compile(r"^_\d+_$")
+
+
+def register_key(instance, q_net=None):
     """The RTL bit that a flip-flop of the flattened netlist holds: its name before the
-    $_ suffix that synthesis appends."""
-    if "$_" not in instance:
-        return None
-    return instance.rsplit("$_", 1)[0]
+    $_ suffix that synthesis appends, or, for a library flip-flop that the RTL places itself,
+    the named net on its Q."""
+    if "$_" in instance:
+        return instance.rsplit("$_", 1)[0]
+    if q_net and not ANONYMOUS_NET.match(q_net):
+        return q_net
+    return None
 
 
 def activity_tcl(activity, window_s):
@@ -239,7 +246,7 @@ def attribute(cells, clock_roots):
             seen.add(net)
             cell_type, pins = cells[drivers[net]]
             if is_register(cell_type, pins):
-                key = register_key(drivers[net])
+                key = register_key(drivers[net], pins.get("Q"))
                 if key in clock_roots:
                     return clock_roots[key]
                 raise PowerError(f"netlist: clock net {net} comes from register {drivers[net]}")
@@ -254,7 +261,7 @@ def attribute(cells, clock_roots):
     gates = set(clock_gates(cells))
     for name, (cell_type, pins) in sorted(cells.items()):
         if is_register(cell_type, pins):
-            key = register_key(name)
+            key = register_key(name, pins.get("Q"))
             if key is None:
                 raise PowerError(f"netlist: register {name} has no RTL name")
             where[name] = (name_block(key), clock_root(pins["CLK"]))
