@@ -149,7 +149,8 @@ Ports of rx_digital
    * - prdata[31:0], pready, pslverr
      - out
      - ref_clk
-     - prdata is 0 unless psel, pready is always 1, pslverr flags an unmapped address
+     - prdata is 0 unless psel, pready is low only while a read of WINDOW_ERRORS or
+       PRBS_ERRORS waits for its count, pslverr flags an unmapped address
    * - clk_r, d[9:0]
      - in
      - clk_r
@@ -169,13 +170,18 @@ Ports of rx_digital
    * - clk_word, word[15:0], valid
      - out
      - clk_word
-     - clk_r / 4 at 125 MHz, and the recovered bits with the first in word[0]. clk_word stands
-       high while en is low
+     - clk_r / 4 at 125 MHz, and the recovered bits with the first in word[0]. valid only while
+       bring-up is in run with the loop locked, or in run under a code override. On a stop or
+       restart valid falls 32 ns before en, and clk_word parks low while en is low. Its level
+       before the ring's first edge is undefined
 
 Registers
 ---------
 
-The registers sit on ref_clk. Reserved bits read as 0.
+The registers sit on ref_clk. Reserved bits read as 0. The write registers clock through a
+gate whose enable is a ref_clk register behind the reset synchroniser, which releases at the
+second ref_clk edge after reset falls. A write must start after that release, or it is lost. The
+logic bench and the reset test write 50 ns after reset falls.
 
 .. list-table::
    :header-rows: 1
@@ -215,11 +221,13 @@ The registers sit on ref_clk. Reserved bits read as 0.
    * - 0x20
      - WINDOW_ERRORS
      - read
-     - [15:0] windows that the data path flagged
+     - [15:0] windows that the data path flagged, counted no earlier than the read's setup
+       phase. pready holds the access phase for about 7 ref_clk cycles while the count crosses,
+       and for 2 while the data path is held in reset, when the count reads 0
    * - 0x24
      - PRBS_ERRORS
      - read
-     - [15:0] PRBS error count, saturating
+     - [15:0] PRBS error count, saturating, read as WINDOW_ERRORS is
    * - 0x28
      - FLL_COUNT
      - read
@@ -252,27 +260,84 @@ These times are from the RTL in the logic bench on a stand-in ring curve. A loop
 (600 us), a calibration time-out (50 us) or any sampler whose trim search ends at a rail stops
 bring-up in its error state, and STATUS gives the cause and the cal_fail flags.
 
-The data path's latency from d to word is about 11.5 clk_word cycles (92 ns). Up to 16 bits
-arrive in a clk_word cycle, and valid marks the cycles that complete a word. The deserialiser
-takes two sample words into 20 bits on clk_r, two of those into 40 bits on clk_r / 2, and hands
-them to clk_word. Its loads and both divided clocks come from one count, and the data path is
-held in reset while en is low.
+The data path's latency from d to word is about 7.5 clk_word cycles (60 ns), counted from its
+stages. Up to 16 bits arrive in a clk_word cycle, and valid marks the cycles that complete a word.
+The deserialiser takes two sample words into 20 bits on clk_r, two of those into 40 bits on
+clk_r / 2, and hands them to clk_word. Its loads and both divided clocks come from one count,
+and the data path is held in reset while en is low, with the count parked so that clk_word
+stands low. The window rule works out every slot's decision for every start phase of a group at
+once and passes the carry from pair to pair of slots in one clock cycle, with one register of
+18 bits that composes the carry into the third pair a cycle ahead.
+
+valid marks only words that the receiving logic may take. It is raised while bring-up is in run
+with the loop locked, or in run under a code override, whose codes the lane then runs on. Bring-up
+gives that state as a ref_clk level, which reaches clk_word through two flip-flops and gates the
+data path's valid. The PRBS checker counts on the gated valid.
 
 In run the loop keeps tracking. Three events send it back to its search.
 
-- Lost lock. Four tracking windows running whose count is 32 or more off (about 7,800 ppm)
-  clear locked and set STATUS.lost_lock, and the loop searches again at once. Bring-up returns
-  to its loop state with the 600 us time-out, calibrates again and enters run. On the stand-in
-  ring 3 % slow, the loss is reported 129 us after the change and run resumes 282 us after the
-  loss (logic bench, lost_lock_on_slow_ring).
+- Lost lock. Four tracking windows running whose count is 49 or more off (about 12,000 ppm,
+  the window rule's tolerance of about 15,000 ppm less a margin) clear locked and set
+  STATUS.lost_lock, and the loop searches again at once. Bring-up returns to its loop state with
+  the 600 us time-out, calibrates again and enters run. valid falls at the second clk_word edge
+  after bring-up leaves run, so no word of the search or the recalibration is flagged valid. The
+  words of the four tracking windows before the loss is declared still are. On the stand-in ring
+  3 % slow, the loop searches again 151 us after the change (RTL,
+  model_matches_rtl_through_lost_lock) and run resumes 282 us after the loss (RTL, logic bench,
+  lost_lock_on_slow_ring). A supply step from 1.71 to 1.80 V at ss, 9,324 ppm or 38 counts,
+  keeps lock (RTL against the loop's model, model_matches_rtl_through_supply_step).
 - A code override. While band or fine override is set the loop holds its codes, decides
   nothing and reads locked 0, and bring-up runs the lane on the override's codes. On release
   the loop searches again from band 8, and bring-up goes through its loop state and
-  calibration. Lock returned 279 us after a release in the logic bench (override_holds_loop).
-- CONTROL.enable low or CONTROL.restart. en falls, and every clk_r and clk_word register is held
-  in reset until the ring runs again.
+  calibration. Words stay valid under the override, and from its release none is valid until
+  run again. Lock returned 279 us after a release in the logic bench (override_holds_loop).
+- CONTROL.enable low or CONTROL.restart. With the ring running, valid falls at once and en four
+  ref_clk cycles (32 ns) later, so valid is low in clk_word before en's fall resets the data
+  path. Every clk_r and clk_word register is then held in reset until the ring runs again, and
+  clk_word parks low. The IP's reset input still clears everything at once.
 
 A change of prbs_select restarts the PRBS checker and clears its count.
+
+What idles in run is clocked through integrated clock gates (the library's
+sky130_fd_sc_hd__dlclkp_1). Each gate's enable is a register of the domain it gates, on the
+free-running clock, set one edge ahead of the edges that need the gated clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 58
+
+   * - Gate
+     - Clock
+     - On while
+   * - u_offset_cal.u_gate
+     - clk_word
+     - from cal_en until calibration's done has been taken
+   * - u_cal_status.u_source_gate, u_target_gate
+     - clk_word, ref_clk
+     - calibration, then one last sample of the status and its acknowledge
+   * - u_error_counts.u_source_gate, u_target_gate
+     - clk_word, ref_clk
+     - from a read of WINDOW_ERRORS or PRBS_ERRORS until its count has arrived
+   * - u_prbs_check.u_gate
+     - clk_word
+     - while enabled, and the edges that clear the count and follow select
+   * - u_regs.u_gate
+     - ref_clk
+     - from a write's setup phase to the edge after its access phase
+   * - u_fll.u_search_gate
+     - ref_clk
+     - outside tracking, and for the decision that declares lock lost
+   * - u_fll.u_rail_gate
+     - ref_clk
+     - in tracking with fine at a rail
+   * - u_fll.u_window_gate
+     - ref_clk
+     - in tracking from six cycles before a window's end to the cycle after the decision,
+       and always outside tracking
+
+The first word after the checker is enabled goes unchecked, since its gate opens on the edge
+after the synchronised enable. While the word domain is held in reset, TRIM_LOW and TRIM_HIGH
+read mid-code 32, as the trim port does.
 
 Specification
 -------------
@@ -527,19 +592,33 @@ on the extracted ring at ss and ff, the ss figure raised for the supply at 1.89 
 slack there is +0.174 ns at the slow corner and +0.110 ns at the fast one. The data path
 is not built for that clock and is not timed there.
 
+These rows are from the logic before its rework for energy. On the reworked logic, in the
+clean-clone CI run of commit e5ad680, the worst setup slack was +0.245 ns at ss_100C_1v60 and
++0.573 ns at ff_n40C_1v95, the worst hold slack +0.115 ns, with a 5 % derate and no detailed-route
+violation, in 9,653 cells. The top code gave +0.064 ns at the slow corner and +0.776 ns at the fast
+one. The flow took 68.7 CPU minutes in 15.5 wall minutes on 8 threads, against 96.9 in 53.8 on two
+threads for the old logic's 11,763 cells.
+
 Energy
 ~~~~~~
 
-The energy row of the specification is the lane's, as locked. The logic's power comes from the
-flow bench: OpenSTA's report_power on the routed database with its SPEF and the tt library
+The energy row of the specification is the lane's, and the row logic_energy, locked since the last
+clean-clone CI run, bounds the logic at 10 pJ/bit at tt. The logic's power comes from the flow
+bench: OpenSTA's report_power on the routed database with its SPEF and the tt library
 (tt_025C_1v80), with the constraints' clocks. The switching is that of a PRBS run of rx_digital in
 run. ``bench/logic/activity.py`` brings the logic up on the logic bench's tt ring curve and
 records 4 us of PRBS7 at 1 Gb/s with the checker on into ``activity.vcd`` in the flow bench's
 run folder (``flow/activity/``). The ports take their activity from the VCD, every register's
-output that of its RTL bit, and OpenSTA carries it through the gates between. 97.6 % of
-the registers are annotated. The rest, offset_cal's vote counters, are an array that Icarus
-does not dump, and keep OpenSTA's default activity. The samples of the run arrive five to a bit
-with no jitter.
+output that of its RTL bit, and OpenSTA carries it through the gates between. A gated clock
+takes its activity from its gate's enable, so the registers behind a gate held off in the run
+are charged no clock. The samples of the run arrive five to a bit with no jitter.
+
+The logic's figures below come from the flow bench in the clean-clone CI run of commit e5ad680, on
+the final dsw, the ten clock gates and the repairs of valid, lost lock and en's fall. Run D of the
+attempts listed under logic_energy in ``signoff/pending``, outside CI and before count_hold became
+the library's four-times flip-flop, gave 18.74 mW. The lane's figure is from the clean-clone CI run
+of commit 6a284b6, whose lane gave the same eye and energy figures as this one. At 1 Gb/s one mW is
+one pJ/bit.
 
 .. list-table::
    :header-rows: 1
@@ -549,20 +628,22 @@ with no jitter.
      - Source
      - tt (pJ/bit)
    * - lane: CTLE, samplers and trim, ring and DAC, clock buffers, retimer, bias
-     - lane bench, transistors (extracted ring)
+     - lane bench, transistors (extracted ring), clean-clone CI run of commit 6a284b6
      - 9.34
    * - logic: rx_digital
-     - flow bench, routed netlist with activity from the run
-     - 33.5
+     - flow bench, routed netlist with activity from the PRBS run, the clean-clone CI run of commit e5ad680
+     - 18.73
    * - receiver
      - sum
-     - 42.9
+     - 28.1
 
-Both figures are from the clean-clone CI run of commit 6a284b6. At 1 Gb/s one mW is one pJ/bit.
+The logic misses logic_energy's 10 pJ/bit. Before the rework it drew 33.5 mW (clean-clone CI run
+of commit 6a284b6), 42.9 pJ/bit for the receiver.
 
-The logic's power by clock domain and by block, in mW. Each register goes to the block that
-holds it and the clock that drives it, each clock buffer to its clock's tree, and every other
-cell to the register that it feeds nearest.
+The logic's power by clock domain and by block, in mW, in the same run. Each register goes to the
+block that holds it and the clock that drives it, each clock buffer to its clock's tree, each clock
+gate to the block whose registers it clocks, and every other cell to the register that it feeds
+nearest.
 
 .. list-table::
    :header-rows: 1
@@ -572,103 +653,140 @@ cell to the register that it feeds nearest.
      - mW
      - share (%)
    * - clk_word, 125 MHz
-     - 23.569
-     - 70.3
+     - 11.89
+     - 63.5
    * - ref_clk, 125 MHz
-     - 5.726
-     - 17.1
+     - 2.66
+     - 14.2
    * - clk_r, 500 MHz
-     - 2.167
-     - 6.5
+     - 2.32
+     - 12.4
    * - clk_half, 250 MHz
-     - 2.029
-     - 6.1
+     - 1.82
+     - 9.7
    * - cells that drive only ports
-     - 0.033
-     - 0.1
+     - 0.03
+     - 0.2
    * - all
-     - 33.524
+     - 18.73
      - 100
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 22 12 12 12 42
 
    * - Block
      - mW
      - share (%)
+     - flip-flops
+     - by clock domain (mW)
    * - dsw
-     - 12.427
-     - 37.1
-   * - clock tree
-     - 12.395
-     - 37.0
+     - 7.73
+     - 41.3
+     - 142
+     - clk_word 7.734
+   * - clock trees
+     - 5.41
+     - 28.9
+     -
+     - clk_word 2.270, ref_clk 1.525, clk_r 0.866, clk_half 0.751
    * - deser
-     - 2.780
-     - 8.3
+     - 2.85
+     - 15.2
+     - 140
+     - clk_r 1.399, clk_half 1.073, clk_word 0.382
    * - fll
-     - 1.638
-     - 4.9
-   * - cal_status
-     - 0.863
-     - 2.6
-   * - offset_cal
-     - 0.674
-     - 2.0
-   * - packer
-     - 0.661
-     - 2.0
+     - 0.83
+     - 4.4
+     - 304
+     - ref_clk 0.638, clk_word 0.194
    * - prbs_check
-     - 0.624
-     - 1.9
-   * - regs
-     - 0.563
-     - 1.7
-   * - error_counts
-     - 0.406
-     - 1.2
+     - 0.64
+     - 3.4
+     - 72
+     - clk_word 0.636
+   * - packer
+     - 0.49
+     - 2.6
+     - 36
+     - clk_word 0.491
    * - bringup
-     - 0.182
-     - 0.5
+     - 0.20
+     - 1.1
+     - 40
+     - ref_clk 0.203
+   * - regs
+     - 0.17
+     - 0.9
+     - 113
+     - ref_clk 0.173
    * - path
-     - 0.162
-     - 0.5
+     - 0.14
+     - 0.7
+     - 19
+     - clk_word 0.081, clk_r 0.059
+   * - synchronisers
+     - 0.071
+     - 0.4
+     - 14
+     -
    * - rx_digital
      - 0.066
+     - 0.4
+     - 13
+     -
+   * - error_counts
+     - 0.042
      - 0.2
+     - 72
+     -
+   * - cal_status
+     - 0.032
+     - 0.2
+     - 154
+     -
+   * - offset_cal
+     - 0.009
+     - 0.0
+     - 132
+     -
    * - ports
-     - 0.033
-     - 0.1
-   * - prbs_control
-     - 0.020
-     - 0.1
-   * - ref_reset
-     - 0.010
-     - 0.0
-   * - word_reset
-     - 0.010
-     - 0.0
-   * - cal_start
-     - 0.010
-     - 0.0
+     - 0.032
+     - 0.2
+     -
+     -
    * - all
-     - 33.524
+     - 18.73
      - 100
+     - 1,251
+     -
 
-path and rx_digital are those modules' own registers, and cal_status, error_counts, prbs_control,
-cal_start and the two reset blocks are synchronisers. The flow bench also writes the table by
-block and domain together, ``flow/power/breakdown.txt`` in its run folder.
+path and rx_digital are those modules' own registers, and cal_status and error_counts are the
+crossings of the calibration status and of the error counts. The synchronisers are cal_en,
+cal_start, prbs_control, valid_enable and the two reset synchronisers. Nine of the ten gates are
+held off in the PRBS run, with about 560 flip-flops behind them, and offset_cal, cal_status and
+error_counts draw almost nothing in run. The flow bench also writes the table by block and domain
+together, ``flow/power/breakdown.txt`` in its run folder. 95.9 % of the registers take the run's
+activity.
 
-By OpenSTA's groups, the flip-flops draw 13.76 mW, most of it in their clock pins, the clock trees
-12.39 mW and the gates between registers 7.37 mW. Blocks that idle in run, offset_cal, regs, the
-synchronisers' held values and the fll between its decisions, still clock every flip-flop at 125
-MHz. Clock gating them is left to the energy work that follows.
+By OpenSTA's groups, the flip-flops draw 5.48 mW, the clock trees 5.45 mW and the gates between
+registers 7.79 mW. What is left is mostly dsw's logic, about 6.3 mW of its 7.73, which works out
+every slot's decision for every start phase from the 40 samples each cycle, and deser with its
+clk_r and clk_half trees, about 4.5 mW. These two shares are read from the breakdown, and no
+change to either has been run.
 
 Unmet rows
 ~~~~~~~~~~
 
-Every row is met at every corner where it is bound. The open items of the sign-off hold design
-budgets that are missed inside the specification's limits:
+Every row is met at every corner where it is bound in the clean-clone CI run of commit e5ad680,
+apart from one row locked for the logic and the rows of parts not built yet (the second lane and
+power-down):
+
+- logic_energy, 18.73 pJ/bit at tt against at most 10 (section Energy), so the receiver takes
+  28.1 pJ/bit
+
+The open items of the sign-off also hold design budgets that are missed inside the
+specification's limits:
 
 - the ring's range at the crossed corners (275.9 to 587.8 MHz at ss, 1.71 V and -40 °C, and
   382.4 to 774.1 MHz at ff, 1.71 V, 125 °C and low passives) against a budget of 380 to
@@ -686,7 +804,6 @@ budgets that are missed inside the specification's limits:
   DAC's schematic
 - the transistor lane's cost of 2.90 to 3.54 CPU s a simulated bit, and CI's CPU sum of
   258.8 minutes with the flow, over the 200 that fit a two-core machine
-- the receiver's energy, 42.9 pJ/bit with the logic, which the lane's row does not count
 - the logic bench runs the loop on stand-in ring curves, and one listed miss of the window tests
   (a lone bit that is the first edge after reset and lands at e3 is lost)
 

@@ -184,7 +184,8 @@ kept as a test or a bench figure.
      - high
      - Slot tables are joined in pairs, quads and the whole group, one select a stage. The
        loop is one AND-OR on a one-hot carry, and packing has two stages of its own. Worst
-       slack +1.84 ns, loop 4.80 ns.
+       slack +1.84 ns, loop 4.80 ns. That structure cost 1,052 flip-flops and was replaced by
+       a serial chain (row 26 of the last review).
      - ``make estimate`` (``flow/estimate.sh dsw``), run by hand, not in CI.
        ``tests/test_estimate.py`` holds the script itself to a known answer. flow_setup later.
    * - 16
@@ -233,7 +234,7 @@ kept as a test or a bench figure.
      - The ramps left the bench (``make ramps``, outside CI). The model's DAC sweep is short
        and filled by segment shape, its phase transient is 24 ns and its ring transients run
        KLU. Gated and ring figures are unchanged at tt, ss and ff. It costs 259 to 324 CPU s a
-       corner, still over plan (open item bench_cpu).
+       corner, still over plan (134 to 166 s in the clean-clone CI run of commit e5ad680).
      - ``cpu_s`` of the model bench at every corner, the short-sweep and fill tests in
        ``tests/test_ring.py`` and the CPU sum that ``.ci/run`` prints.
    * - 21
@@ -333,7 +334,8 @@ it in a copy, and ``make undone`` runs the named tests there, which must fail.
      - medium
      - Four tracking windows running whose count is 32 or more off (about 7,800 ppm) clear
        locked, set a sticky lost_lock bit (STATUS bit 5) and start the band search. Bring-up goes
-       back to its loop state, with its time-out, then calibrates and returns to run.
+       back to its loop state, with its time-out, then calibrates and returns to run. The
+       threshold is now 49 counts (row 28 of the last review).
      - ``test_lane.lost_lock_on_slow_ring``: the ring 3 % slow after lock, lost_lock set 129 us
        later (four windows and the one in progress allow 164 us), back in run 282 us after the
        loss at 500.06 MHz. ``test_fll.model_matches_rtl_through_lost_lock`` holds the model to the
@@ -383,7 +385,8 @@ it in a copy, and ``make undone`` runs the named tests there, which must fail.
        the switching of a PRBS run of rx_digital in run (``bench/logic/activity.py``, 4 us of
        PRBS7 at 1 Gb/s written to ``activity.vcd``), and breaks it down by block and clock
        domain. The datasheet's section Energy gives the lane's figure, the logic's and their
-       sum. Clock gating of what idles in run is left to the energy work that follows.
+       sum. Clock gating of what idles in run was left to the energy work that followed
+       (row 26 of the last review).
      - ``logic_power_mw`` and its breakdown from the flow bench in CI: 33.5 mW at tt,
        33.5 pJ/bit beside the lane's 9.34, 42.9 pJ/bit for the receiver
        (the clean-clone CI run of commit 6a284b6). With the ports alone annotated, OpenSTA left
@@ -393,12 +396,15 @@ it in a copy, and ``make undone`` runs the named tests there, which must fail.
      - The flow was not a bench of CI, and with it CI would not land on a two-core machine
        inside 120 minutes.
      - medium
-     - The flow is a bench of ``signoff/rx.toml`` on two threads. The lane bench no longer runs
+     - The flow is a bench of ``signoff/rx.toml`` on two threads (since listed first and run
+       on every core). The lane bench no longer runs
        the model's link runs and phase transient, which it does not read, the spacing bench
        reuses its last search run, and the ring, sampler and spacing transients run with KLU.
      - The CPU sum that ``.ci/run`` printed in the clean-clone CI run of commit 6a284b6: 258.8
-       CPU minutes with the flow's 96.9, still over the 200 that fit a two-core machine and open
-       as bench_cpu (README, section Continuous integration).
+       CPU minutes with the flow's 96.9, still over the 200 that fit a two-core machine. With the
+       reworked logic the clean-clone CI run of commit e5ad680 took 142.6 CPU minutes in 1559 s,
+       the flow 68.7 of them on 8 threads, and bench_cpu was closed (README, section Continuous
+       integration).
    * - 23
      - deser was one shift register on clk_r, about 115 flip-flops at 500 MHz, not the 1:2:2
        deserialiser of the specification.
@@ -448,3 +454,129 @@ it in a copy, and ``make undone`` runs the named tests there, which must fail.
      - ``supply_ppm_per_mv`` of the ring bench at tt, ss and ff, with ``tests/test_supply.py``.
        ss stays over the 100 ppm/mV budget, mostly from the ring itself, and is open as
        ring_supply. ``make supplystep`` runs the model through a 50 mV supply step.
+
+Review of the repaired logic, the reworked DAC and the logic's energy
+---------------------------------------------------------------------
+
+The repaired control logic, the reworked ring_dac, the flow in CI and the logic's power figure
+were reviewed with their RTL, constraints, schematics and tests. The review worked cases through
+the RTL and the constraints by hand and in Icarus, swept ring_dac's fine codes by operating point
+at ff, 1.71 V and 125 °C, read the tt Liberty, ran a clean clone, reran the earlier review's
+Icarus cases on the repaired RTL and stepped the extracted ring with its DAC through a fine step
+and a band move. No limit was changed. Each logic fix has a patch in ``tests/undone`` that undoes
+it in a copy, and ``python3 -m rx.bench.undone`` runs the named tests there, which must fail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - The logic drew 33.5 mW at tt (routed netlist, a PRBS run's activity), 33.5 pJ/bit beside
+       the lane's 9.34, so the receiver took 42.9 pJ/bit. That is above the 32 pJ/bit the
+       specification allows the lane alone, and 2.5 times the 17 pJ/bit of a published 5x blind
+       oversampler in 0.18 um. A flip-flop's clock pin takes about 41 fJ a cycle in the tt
+       Liberty, about 5 uW at 125 MHz before its share of the tree. dsw held about 1,060
+       flip-flops, 1,008 of them in the three registers between its pair, quad and group
+       tables. The calibration status bus, offset_cal, the error counts and a disabled
+       prbs_check clocked every cycle in run.
+     - high
+     - dsw as the specification describes it: every slot's decision for every start phase at
+       once, then a serial chain of one select a pair of slots, with one 18-bit register,
+       early_q, that composes the carry into pair 2 a cycle ahead. dsw went from 1,052 to 142
+       flip-flops and the packer from 53 to 36. Keeping the pair, quad and group composition
+       without its registers gave -5.62 ns in the unsized estimate. Integrated clock gates
+       now stop what idles in run: offset_cal, the calibration status bus, the error counts
+       (which cross only for a read, with pready held meanwhile), prbs_check while disabled,
+       regs' write registers, and the fll's search state, its rail product and its window
+       results. A new locked row, logic_energy, bounds the logic at 10 pJ/bit at tt.
+     - The flow bench's row logic_energy in CI, with the power by block and domain, the
+       flip-flops by block and the gates held off in the PRBS run. In the clean-clone CI run of commit e5ad680
+       the logic drew 18.73 mW, 18.73 pJ/bit against 10, with dsw at 7.73 mW and the clock
+       trees at 5.41 mW, so the receiver takes 28.1 pJ/bit. The row stays open until it is
+       met, its attempts under logic_energy in ``signoff/pending``. The attribution through a
+       gate is tested in
+       ``tests/test_power.py``. The logic bench's cases counts_after_clock_held_off,
+       calibration_after_long_run, registers_after_clock_held_off and
+       error_counts_after_clocks_held_off run each gated block after its clock has been held
+       off, and the acquisition cases count no search clock edge in 40 us of tracking. Undone
+       (search_gate), the search clock gave 5,000 edges there.
+   * - 27
+     - word, valid and clk_word ran on through a lost lock's band and fine search and the
+       recalibration after it. At ss the search measures bands near 595 MHz, where clk_word
+       runs near 149 MHz against the 125 MHz it is timed for, and cal_en then opens the CTLE's
+       first stage for up to 50 us while the samplers decide on their own offsets. valid stayed
+       high, so about 250 us of words looked good to the receiving logic. STATUS showed the
+       search only over APB. An override's release did the same.
+     - high
+     - Bring-up's valid_enable, a ref_clk register high only while bring-up is in run with the
+       loop locked, or in run under a code override, reaches clk_word through two flip-flops
+       and gates the data path's valid. A lost lock or a release takes bring-up out of run, and
+       no word is valid until run again. The port tables say so. The words of the four tracking
+       windows before a loss is declared are still flagged.
+     - ``test_lane.no_valid_word_until_run_again``: the ring 3 % slow after lock, back in run
+       409 us later, 0 valid of 34,850 words out of run and 7,874 valid in run, then 0 PRBS
+       errors. ``test_lane.override_holds_loop``, extended: 0 valid of 35,071 words from the
+       release until run. Undone (valid_gate), 17,429 and 17,539 words out of run were valid,
+       and both cases fail. RTL in Icarus on the stand-in tt ring curve.
+   * - 28
+     - Lock was lost on a supply step inside the range. At ss the ring moves 103.6 ppm/mV, so
+       1.71 to 1.80 V moves it 9,324 ppm, 38 counts at N = 4096, against a threshold of 32
+       counts, while the window rule carries about 15,000 ppm. The loss came after about
+       131 us, and the search and recalibration that followed cost about 280 us, on top of the
+       words of row 27.
+     - medium
+     - The threshold is the window rule's tolerance less a margin of 3,000 ppm: 12,000 ppm, 49
+       counts, in the RTL and in the loop's model. Loss still needs four tracking windows
+       running.
+     - ``test_fll.model_matches_rtl_through_supply_step``: counts of 14, 37, 36, 35, 34 and 33
+       after the step, lock kept, 20 windows identical in RTL and model. The lost-lock cases
+       still lose a ring 3 % slow (123 counts): ``model_matches_rtl_through_lost_lock`` searches
+       again 151 us after the change, inside the 164 us of five windows, and
+       ``lost_lock_on_slow_ring`` is back in run 282 us after the loss. ``tests/test_fll.py``
+       holds the model to steps of 38 counts (kept) and 55 (lost), and the threshold below the
+       window rule. Undone (loss_threshold), the supply step loses lock and the first case
+       fails.
+   * - 29
+     - The dividers' asynchronous set raised clk_half and clk_word mid-cycle when en fell (10
+       and 20 ps after the reset in an Icarus run), while slow_rst cleared word and valid
+       through its own tree, so the receiving logic could see an early clk_word edge with
+       valid and word changing.
+     - low
+     - The count and the dividers take no reset. Under count_hold the count runs on to 00 and
+       parks there with clk_word low, so every divided clock edge comes at a normal count step.
+       count_hold is released the edge after the count is parked, and slow_rst a cycle later.
+       On a stop or restart bring-up drops valid at once and en 32 ns later, so valid is low
+       in clk_word before en's fall resets the data path.
+     - The reset test prints clk_word_high_ns and clk_word_low_ns around en's fall in the
+       whole IP, and reset_sweep_high_ns and reset_sweep_low_ns for rx_digital_path with its
+       reset asserted at 16 phases across a word, and fails below 4 ns. Repaired RTL: 4.0 ns
+       in all four. RTL before: 3.0 ns low at en's fall and 0.0 ns in the sweep. The lane case
+       ``divided_clocks_at_enable_edges`` lets en fall in each quarter of a word: every clk_word
+       pulse is 4.0 ns, and slow_rst falls once after each rise. Undone, divider_set gives a
+       2.0 ns clk_word pulse there, and stop_order leaves valid high at the last clk_word edge
+       before en falls (``enable_dropped_mid_word``).
+   * - 30
+     - ring_dac's schematic is written by a Python program, ``python3 -m rx.ring_dac_sch``,
+       which holds the reasons for the sizes. Every other leaf is drawn in xschem with its
+       reasons beside the devices, and a leaf written by a program is read by nobody who
+       changes it.
+     - medium
+     - ring_dac drawn in xschem, its repeated units a symbol of their own instanced in arrays,
+       the reasons beside the devices, and the program removed.
+     - Open. Left for the work on ring_dac's schematic, where reading it and the ring bench's
+       figures, unchanged, will cover it.
+   * - 31
+     - The datasheet's tolerance curves and the table of the schematic against the drawn ring
+       come from the design before ring_dac's rework, which changed the ring's curve and its
+       start, and were not rerun. The steps of ``make tolerance`` run on 0a32699 gave a
+       frequency-offset tolerance at ff of -15,000 to +20,000 ppm against the datasheet's
+       +22,500, and sinusoidal jitter at the first error of 0.81 and 0.259 UI pp at 10 and
+       100 MHz at ff against 0.88 and 0.30, and 0.50 against 0.56 UI pp at 10 MHz at ss.
+     - medium
+     - ``make tolerance`` on the current design, each figure naming its run.
+     - Open. Left for the work on ring_dac's schematic, since the curves follow the DAC.

@@ -409,6 +409,81 @@ one corner at a time with global-routing or placement parasitics.
   output (1.25 ns at the slow corner). The constraints now drop that edge, and the release is
   timed.
 
+Logic's rework for energy
+-------------------------
+
+Runs: ``flow/estimate.sh`` (unsized, Yosys's default map, ss_100C_1v60, 8 ns), a sized run of
+dsw alone or with the packer and the window error count (the flow's ABC speed script and
+don't-use cells, placed and repaired by OpenROAD, ss_100C_1v60 with a 5 % derate, no clock tree
+and no routing, from a script not kept in the repository), the logic bench and the reset test in
+Icarus, and four runs of the flow bench outside CI, A to D (``flow/run.sh``, then OpenSTA at the
+slow and fast corners and the top code, and the power at tt with the PRBS run's activity). A
+sized range is over three placement densities. dsw had 1,052 flip-flops before this work.
+
+- One select a slot, eight in the chain, with no register between the slot tables and the loop,
+  gave -5.90 ns in the estimate and -2.48 ns sized, with 124 flip-flops. A select costs 1.1 to
+  1.3 ns sized at ss, since each carry bit drives six carry terms and six result terms, and the
+  chain could start only once slot 0's table was ready, about 4 ns after the clock. Slots are
+  now composed in pairs before the chain.
+- Pairs composed, four selects in the chain, gave -3.09 ns in the estimate and -0.96 ns sized
+  (-1.32 to -1.40 ns with the packer), with 124 flip-flops. A pair's table is ready about 5 ns
+  after the clock, and four selects follow it. The carry into pair 2 is now composed from slots
+  0 to 3 a cycle ahead in early_q, 18 bits, which leaves three selects in the loop.
+- Registering the carries out of pair 0 alone (18 bits, 142 flip-flops) left pair 1's table and
+  three selects after it: +0.06 ns sized alone, -0.25 to -0.49 ns with the packer.
+- Registering the carries out of pairs 0 and 1 (36 bits, 160 flip-flops) left four selects in
+  the loop. Sized with the packer it gave -0.10 to +0.03 ns, and +0.78 to +0.86 ns for the same
+  logic written differently, so it closed or missed by chance. It was dropped for early_q.
+- The carry check before carry_q's register, as in the old stage 4, sat in the loop as about
+  three gate levels. The first two structures above gave -7.45 and -7.22 ns in the estimate and
+  -3.33 and -2.42 ns sized with it, and once the tables came early it was the worst path
+  (-1.33 ns sized). The check now reads carry_q beside the chain and gates the loop with one
+  gate at its end.
+- Registering each phase's move a cycle ahead (40 bits) still left about 2.9 ns of table logic
+  in the loop and missed by 0.76 ns sized.
+- Without dsw's output registers the pack and the packer's merge ran in one cycle, limited by
+  results_q through the count sum to the packer's word and held bits: -0.10 to +0.42 ns over
+  nine sized runs of three structures. The outputs stay registered, 27 flip-flops.
+- count_hold as a set flip-flop gave -0.30 ns in an unsized estimate of rx_digital_path with
+  clk_r at 1.5 ns. In run A it gave a top-code slack of -0.41 ns at the slow corner, because
+  dfstp_1 takes 1.21 ns from clock to Q there, into deser's count. count_hold now has no reset
+  pin and takes reset_sync at its first edge (+0.09 ns in the same estimate).
+- Without the ``reset_sync ||`` term, slow_rst fell twice after en rose, since count_hold,
+  having no reset, could still read low from before the reset at the first edge after it (a
+  copy of the RTL in the lane case divided_clocks_at_enable_edges). slow_rst now takes
+  ``reset_sync || count_hold``.
+- Run A missed setup by 0.18 ns at the slow corner, from results_q to the window error count and
+  to the packer's word, in a tree where dsw's output registers had been removed. They were put
+  back, and run B met setup with +0.219 ns.
+- In run B slow_rst took ``reset_sync || count_hold`` through an or2_2 of 0.73 ns at the slow
+  corner, and the top code missed by 0.219 ns. slow_rst is now stored low-true, with a single NOR
+  at its register's input.
+- Run C, run A's tree at a core utilisation of 60 % in place of 40 % to shrink the die and its
+  clock trees, failed global route on congestion (GRT-0232). The utilisation stays at 40 %.
+- In run D count_hold, a dfxtp_1 driving six loads, took 0.86 ns from clock to Q, and through a
+  nor3b into count_parked the top code missed by 0.028 ns at the slow corner. count_hold is now
+  the library's dfxtp_4 in synthesis, and the top code gives +0.064 ns.
+- The first clean-clone CI run with the dfxtp_4 (commit 5dff0c7) routed the logic, but the flow
+  bench stopped in its power step: the attribution named every register by the ``$_`` suffix
+  that synthesis appends, and the hand-placed flip-flop has none. All five flow rows and
+  logic_energy gave no value, so signoff/rx.toml ended in SIGNOFF FAIL. A register with no such
+  suffix now takes the named net on its Q (``u_path.count_hold``), with a test. The flow bench
+  run again on that run's routed database, with ``--reuse``, gave setup +0.245 ns, hold +0.115
+  ns, top code +0.064 ns and 18.73 mW.
+- The logic missed logic_energy's 10 pJ/bit at tt in every run. Before the rework, in the
+  clean-clone CI run of commit 6a284b6, it drew 33.5 mW, dsw 12.43 mW with 1,052 flip-flops and
+  the clock trees 12.40 mW. Run A, with dsw's chain but no output registers and nine gates, drew
+  19.48 mW with 1,241 flip-flops: dsw 7.00 (133 flip-flops), clock trees 6.02, deser 2.93 (140),
+  fll 1.32 (303), packer 0.80 (36), prbs_check 0.63 (72). Run B, the final dsw with ten gates,
+  drew 18.61 mW: dsw 7.42, clock trees 5.58, deser 2.89, fll 0.84, prbs_check 0.64, packer 0.49.
+  Run D drew 18.74 mW with 1,251 flip-flops: dsw 7.79 (142), clock trees 5.35, deser 2.87
+  (140), fll 0.84 (304), prbs_check 0.64 (72), packer 0.49 (36). The gates left offset_cal,
+  cal_status and error_counts at 0.009 to 0.042 mW each. What remains is mostly dsw's logic,
+  about 6.4 mW, which works out every start phase of every slot from the 40 samples each cycle,
+  and deser with its clk_r and clk_half trees, about 4.4 mW. In the clean-clone CI run of commit e5ad680,
+  with count_hold as a dfxtp_4, it drew 18.73 mW: dsw 7.73 (142), clock trees 5.41, deser 2.85
+  (140), fll 0.83 (304). The row stays open (``logic_energy``).
+
 Tolerance sweeps
 ----------------
 

@@ -29,8 +29,10 @@ other blocks are schematic netlists with junction areas and estimated wire loads
 wires from the ring's ports to its clock buffers. Model figures are estimates. Corners are tt
 (1.80 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low).
 
-The figures below come from the clean-clone run of `.ci/run` recorded at the end of this page,
-whose `signoff run signoff/rx.toml` ran every bench at each corner and ended in SIGNOFF PASS. The
+The figures below come from the clean-clone runs of `.ci/run` recorded at the end of this page,
+whose `signoff run signoff/rx.toml` ran every bench at each corner. The run of commit 6a284b6
+ended in SIGNOFF PASS, and the run of commit e5ad680, after the logic's rework, in SIGNOFF OPEN
+with only the rows of `signoff/pending` failing. The
 datasheet ("rx: 1 Gb/s blind oversampling receiver") gives the same figures with the tolerance
 curves.
 
@@ -254,8 +256,15 @@ lower (the whole DAC sweep's frequency at the same code, in place of the short s
 | detailed-route violations | 0 | 0 |
 | worst slack at the ring's top code (ns, flow bench) | +0.110 | not negative |
 | logic's power at tt (mW, routed netlist with the PRBS run's activity) | 33.5 | |
+| logic's energy at tt after its rework (pJ/bit, routed netlist, flow bench, clean-clone CI run of commit e5ad680) | 18.73 | at most 10 (logic_energy, missed) |
+| receiver's energy at tt, the lane's 9.34 and the logic's 18.73 (pJ/bit) | 28.1 | |
+| worst setup and hold slack after the rework (ns, flow bench, clean-clone CI run of commit e5ad680) | +0.245, +0.115 | at least 0 |
+| worst slack at the ring's top code after the rework (ns, flow bench, clean-clone CI run of commit e5ad680) | +0.064 | at least 0 (flow_top_code) |
 
-The logic bench runs the loop on stand-in ring curves, not yet on the ring bench's tables.
+The logic bench runs the loop on stand-in ring curves, not yet on the ring bench's tables. The
+last four rows are from the flow bench in the clean-clone CI run of commit e5ad680 on the reworked logic, with
+the lane's figure from the CI run of commit 6a284b6. The other rows are from that earlier CI run,
+before the logic's rework.
 
 ![eye at the sampler inputs, tt](doc/eye_tt.png)
 
@@ -435,36 +444,81 @@ state, whose cause and cal_fail flags STATUS reports.
 
 In run the loop keeps tracking, and three things send it back to its search.
 
-- Lost lock. Four tracking windows running whose count is 32 or more off (about 7,800 ppm)
+- Lost lock. Four tracking windows running whose count is 49 or more off (about 12,000 ppm)
   clear locked and set the sticky lost_lock bit in STATUS, and the loop starts its band search
   at once. Bring-up goes back to its loop state with the 600 us time-out, then calibrates again
-  and returns to run. lost_lock clears when bring-up starts again from idle.
+  and returns to run. lost_lock clears when bring-up starts again from idle. The threshold is
+  the window rule's tolerance of about 15,000 ppm less a margin of 3,000 ppm. A supply step
+  from 1.71 to 1.80 V at ss moves the ring 9,324 ppm (38 counts) and keeps lock, and a ring
+  3 % slow (123 counts) loses it.
 - A code override. While band or fine override is set the loop decides nothing, its codes hold
   and locked reads 0. Bring-up takes the override's codes as the loop's result, so it goes on
   to calibration and run, or stays in run. When the override is released the loop searches
   again from band 8, and bring-up goes through its loop state and calibration as after a lost
   lock.
-- enable written low or a restart. Both drop en, and every clk_r and clk_word register is held
-  in reset while en is low.
+- enable written low or a restart. With the ring running, bring-up drops valid at once and en
+  four ref_clk cycles (32 ns) later, so valid has fallen in clk_word before en's fall resets the
+  data path. Every clk_r and clk_word register is then held in reset while en is low, and
+  clk_word parks low.
+
+valid marks only words that the receiving logic may take. Bring-up's valid_enable, a ref_clk
+register, is high while bring-up is in run with the loop locked, or in run under a code
+override, whose codes the lane then runs on. rx_digital synchronises it into clk_word and gates
+the data path's valid with it, and prbs_check counts on the gated valid. A lost lock takes
+bring-up out of run at the next ref_clk edge, and valid falls at the second clk_word edge after
+that, so no word of the search or of the recalibration is flagged. After an override's release
+no word is valid until run again. The words of the four tracking windows before a loss is
+declared are still flagged valid.
 
 A change of the synchronised prbs_select restarts the PRBS checker and clears its count, so
 enable and select written together count no error on a clean stream.
 
+What idles in run is clocked through integrated clock gates (`clock_gate`, the library's
+sky130_fd_sc_hd__dlclkp_1). Each gate's enable is a register of the domain it gates, on the
+free-running clock, set one edge ahead of the edges that need the gated clock.
+
+| Gate | Clock | On while | Flip-flops behind it |
+|---|---|---|---|
+| u_offset_cal.u_gate | clk_word | from cal_en until calibration's done has been taken | 131 |
+| u_cal_status.u_source_gate, u_target_gate | clk_word, ref_clk | calibration, then one last sample and its acknowledge | 75, 74 |
+| u_error_counts.u_source_gate, u_target_gate | clk_word, ref_clk | from a read of WINDOW_ERRORS or PRBS_ERRORS until its count has arrived | 33, 32 |
+| u_prbs_check.u_gate | clk_word | while enabled, and the edges that clear the count and follow select | 71 |
+| u_regs.u_gate | ref_clk | from a write's setup phase to the edge after its access phase | 80 |
+| u_fll.u_search_gate | ref_clk | outside tracking, and for the decision that declares lock lost | 57 |
+| u_fll.u_rail_gate | ref_clk | in tracking with fine at a rail | 9 |
+| u_fll.u_window_gate | ref_clk | in tracking from six cycles before a window's end to the cycle after the decision, always outside tracking | 100 |
+
+The counts of the first seven gates are from the synthesis run of the gating change, those of
+the fll's three from its RTL. u_window_gate clocks the window's results (snapshot, count, low_half,
+high_sampled, measured, error, error_size and slow). The Gray synchroniser stays on ref_clk, so a
+snapshot always takes a settled count. offset_cal takes cal_en through a synchroniser of its own,
+and bring-up raises cal_en 1 us before cal_start, so calibration runs cycle for cycle as before.
+prbs_check's gate opens on the edge after the synchronised enable, so the first word after an
+enable goes unchecked. prdata and pslverr, and the synchronisers of cal_start, cal_en and the
+PRBS controls, still clock every cycle.
+
 The logic bench's cases for these repairs are in `bench/logic/test_lane.py`, `test_fll.py` and
 `test_prbs.py`. Each repair also has a patch in `tests/undone` that undoes it in a copy, and
-`make undone` runs the cases that the patch names there. It ran once outside CI, and all six
-patches made their cases fail, with the results below. After the count's rework the deser_count,
-deser_repair and reset_hold patches were made anew against it and run again outside CI, and
-their cases still fail.
+`make undone` runs the cases that the patch names there. The first six patches made their
+cases fail when they were first run outside CI, with the results below. On the current RTL the
+patches that no longer applied were made anew and five were added. `python3 -m rx.bench.undone
+NAME` ran each of the eleven once outside CI, and deser_count, deser_repair, divider_set and
+stop_order ran again after the last changes to the data path's reset and to bring-up. Each failed
+its named cases. `make undone` itself, four at once, was not run on this RTL.
 
 | Patch | Undoes | Case and its result with the repair undone |
 |---|---|---|
-| deser_count | one count for every load | deser_slip_realigns, PRBS errors 352 then 1,483 six us later |
+| deser_count | one count for every load | deser_slip_realigns, PRBS errors 352 then 1,483 six us later (first run) |
 | reset_hold | resets held while en is low | enable_dropped_mid_word, data path out of reset with en low |
-| deser_repair | both of the above | deser_slip_then_restart, 1,304 PRBS errors in 375 words after a restart |
-| lost_lock | the lost-lock rule | lost_lock_on_slow_ring, lock never lost, and the loop's model parts from the RTL |
-| override_hold | the loop's hold under an override | override_holds_loop, loop codes from band 12 fine 312 to band 15 fine 504 |
-| prbs_select | the checker's restart on select | select_one_word_late, 7 errors on a clean PRBS31 stream |
+| deser_repair | both of the above | deser_slip_then_restart, 1,304 PRBS errors in 375 words after a restart (first run) |
+| lost_lock | the lost-lock rule | lost_lock_on_slow_ring and model_matches_rtl_through_lost_lock, lock never lost, and the loop's model parts from the RTL |
+| override_hold | the loop's hold under an override, search state included | override_holds_loop, loop codes from band 12 fine 312 to band 15 fine 504 (first run) |
+| prbs_select | the checker's restart on select | select_one_word_late, 7 errors on a clean PRBS31 stream (first run) |
+| valid_gate | valid only in run with the loop locked or under an override | no_valid_word_until_run_again and override_holds_loop, 17,429 and 17,539 valid words out of run |
+| loss_threshold | the threshold of 49 counts, back to 32 in the RTL and the model | model_matches_rtl_through_supply_step, lock lost on the supply step |
+| divider_set | dividers without reset, the count parked at 00 | divided_clocks_at_enable_edges, a clk_word pulse of 2.0 ns |
+| stop_order | en falling 32 ns after valid | enable_dropped_mid_word, valid high at the last clk_word edge before en falls |
+| search_gate | the fll's search-state clock gate | acquisition_tt, _ss and _ff and the nearest_band cases, 5,000 search clock edges in 40 us of tracking |
 
 | Step | Windows | Time (us) |
 |---|---|---|
@@ -480,12 +534,37 @@ now locks 0.42 us later (278.944 against 278.528 us from enable to the lock wind
 model's acquisition figure counts until the ring stays within 600 ppm, which comes earlier than
 the lock flag.
 
-dsw computes every slot's decision for every start phase, then joins the slot tables in pairs,
-quads and the whole group, one 6:1 select a stage. The carry from group to group is one-hot, and
-its loop is one AND-OR of six. An unknown or illegal carry restarts at phase 0. The data path's
-latency is about 11.5 clk_word cycles (92 ns). An unsized Yosys and OpenSTA estimate at
-ss_100C_1v60 and 8 ns (`make estimate`) gives a worst slack of +1.84 ns, the carry loop at
-4.80 ns, and 1052 flip-flops in 55,865 um2 of cells.
+dsw works out every slot's decision for every start phase at once and composes the slots in
+pairs. A serial chain with no register in it passes the one-hot carry (phase 0 to 4, or none)
+from pair to pair, one 6:1 AND-OR select a pair. One register serves the slow corner: early_q,
+18 bits, holds for each carry into slot 0 the carry into pair 2, composed from slots 0 to 3 a
+cycle ahead from the group at dsw's input. The loop from carry_q back to itself then passes three
+selects, and pairs 0 and 1 chain from carry_q only to pick their results. Pair 3 reads four
+samples of the next group, so it cannot be worked out early. The carry check reads carry_q
+beside the chain: an illegal or unknown carry, or a group after one that was not valid, gives no
+bits and restarts at phase 0 of slot 0. The pack is one stage, from results_q to dsw's
+registered outputs, and checks each slot on its own, so a slot with a count of 3 or an unknown
+count is empty and no bit past a slot's count is kept.
+
+| Register | Bits | Purpose |
+|---|---|---|
+| current, current_valid, last_before | 42 | the group under decision and slot 0's previous sample |
+| early_q | 18 | the carry into pair 2, a cycle ahead |
+| carry_q | 6 | the loop |
+| results_q, results_valid | 49 | the slots' results, packed in the next stage |
+| bits, count, errors, valid | 27 | dsw's outputs to the packer |
+
+dsw holds 142 flip-flops (1,052 when it joined its tables in pairs, quads and the group) and
+takes three clk_word stages where it took seven, so the data path's latency is about 7.5
+clk_word cycles (60 ns), counted from its stages. The packer holds 15 bits and a 4-bit fill, 36
+flip-flops where it had 53. The unsized estimate (`make estimate`, Yosys's default map,
+ss_100C_1v60, 8 ns) does not close on a chain: it gives -3.57 ns, the loop -3.51 ns, because its
+unsized cells put 2 to 5 ns on single nets of high fanout, and 17,699 um2 of cells in dsw
+(55,865 before). A sized run outside CI, from a script not kept in the repository (the flow's
+ABC speed script and don't-use cells, placed and repaired by OpenROAD, ss_100C_1v60 with a 5 %
+derate, no clock tree and no routing), gave +0.82 ns for dsw alone and +0.71 to +0.79 ns with
+the packer and the window error count at three placement densities. The routed figures are
+the flow bench's, below.
 
 deser takes two sample words on clk_r into a 20-bit pair, two pairs on clk_half (clk_r / 2)
 into a 40-bit quad, and hands the quad to clk_word. Each wider register loads one fast cycle
@@ -493,18 +572,25 @@ before its slow clock rises and holds for the slow clock's whole cycle, so that 
 may arrive up to 2 ns after clk_r's and clk_word's up to 4 ns after clk_half's. clk_half and
 clk_word are registers on clk_r decoded, with both loads, from one count of four, so no load
 can fall out of step with the clocks. Only the first step runs at 500 MHz, in 39 flip-flops
-after synthesis. The data path's resets are held while en is low and released through a
-synchroniser on clk_r once the ring runs, the count and dividers first and every clk_half and
-clk_word register a cycle later. offset_cal votes on the latest sample word of each
+after synthesis. The data path's reset is asserted while en is low and released through a
+two-flop synchroniser on clk_r, reset_sync then count_hold, once the ring runs. The count and
+the dividers take no reset. Under count_hold the count runs on along its sequence to 00 and
+parks there, clk_half high and clk_word low, so every divided clock edge comes at a normal count
+step wherever in a word en falls. count_hold is released the edge after the count has been held
+at 00, and slow_rst, which holds every clk_half and clk_word register, a cycle later, two clk_r
+cycles after the last divided clock edge and two before the first rise. slow_rst takes
+`reset_sync || count_hold`, since count_hold has no reset pin and may still read low at the
+first edge after the reset. offset_cal votes on the latest sample word of each
 group. The fll decodes its Gray count in two registered steps, takes
 the window's count in two halves and decides four ref_clk cycles after the window's end, and the
 next window starts at the decision. prdata and pslverr are registered at the end of the APB setup
 phase.
 
 `flow/run.sh` takes rx_digital through the stock OpenROAD flow on sky130hd (CORNERS slow and fast,
-a 5 % derate early and late, a hold margin of 0.1 ns) on two threads. The flow bench, `python3 -m
-rx.bench.flow`, runs it in CI and times the routed result one corner at a time with the flow's
-SPEF. The figures below are from the flow bench in the clean-clone CI run of commit 6a284b6.
+a 5 % derate early and late, a hold margin of 0.1 ns), on two threads when run by hand. The flow
+bench, `python3 -m rx.bench.flow`, runs it in CI on every core the process may use (`NUM_CORES`
+set to the count that nproc gives) and times the routed result one corner at a time with the
+flow's SPEF. The figures below are from the flow bench in the clean-clone CI run of commit 6a284b6.
 
 | Figure (routed, flow bench) | ss_100C_1v60 | ff_n40C_1v95 | Limit |
 |---|---|---|---|
@@ -515,8 +601,8 @@ SPEF. The figures below are from the flow bench in the clean-clone CI run of com
 | worst slack at the ring's top code (ns), clk_r at 1.50 and 1.30 ns | +0.174 | +0.110 | not negative |
 | cells, area, utilisation | 11,763, 130,003 um2, 46 % | | |
 
-The worst setup path at the slow corner is d into pair on clk_r, and the worst hold path at the
-fast corner runs inside dsw on clk_word. At the top code the tightest are the count's own loop
+In that run the worst setup path at the slow corner is d into pair on clk_r, and the worst hold
+path at the fast corner runs inside dsw on clk_word. At the top code the tightest are the count's own loop
 (setup, slow corner) and the removal of the clk_word divider's set (fast corner).
 
 The band search runs the ring to its top code, 650.9 MHz at ss and 759.3 MHz at ff on the
@@ -526,16 +612,27 @@ and at 1.30 ns with the fast one, into deser's count and dividers, the data path
 the fll's word count and Gray register and the first stage of its synchroniser. The data path is
 not built for that clock and is not judged there. Timed so on the first routed database, the
 divider missed by 0.30 ns (Design failures, section Logic through the flow). The count is now a
-Johnson count whose bits each take the other or its inverse, reset synchronously from a second
-copy of the first reset stage while the dividers keep their asynchronous set, and the word count
-runs in two bytes with its carry registered a cycle ahead. The constraints state that the data
-path's reset stages never rise at a clock edge, since they are set together and each takes 0 or
-the stage before it.
+Johnson count whose bits each take the other or its inverse, held by count_hold, which has no
+reset pin, and the dividers take no reset at all. The word count runs in two bytes with its
+carry registered a cycle ahead. The constraints state that reset_sync and slow_rst never rise at
+a clock edge, since they are set together and each takes 0 or the stages before it. count_hold
+has no set and is timed both ways, into the count at the top code too.
+
+On the reworked logic the flow bench ran four times outside CI, A to D, listed under
+logic_energy in `signoff/pending`, and then in the clean-clone CI run of commit e5ad680. There the routed result
+had 9,653 cells and 1,251 flip-flops, a worst setup slack of +0.245 ns at ss_100C_1v60 and
++0.573 ns at ff_n40C_1v95, a worst hold slack of +0.115 ns and no detailed-route violation, and
+the top code gave +0.064 ns at the slow corner. Run D had missed the top code by 0.028 ns from
+count_hold, the smallest flip-flop driving six loads (0.86 ns from clock to Q), which is now the
+library's dfxtp_4 in synthesis, and run B by 0.219 ns through an OR into slow_rst, which is now
+stored low-true behind a NOR. The flow took 68.7 CPU minutes in 15.5 wall minutes on 8 threads.
 
 The flow bench also reads the logic's power at tt (the datasheet's section Energy gives the method
 and the breakdown). In the clean-clone CI run of commit 6a284b6 the logic drew 33.5 mW, 33.5
-pJ/bit at 1 Gb/s, beside the lane's 9.34 pJ/bit, so the receiver takes 42.9 pJ/bit. The word
-clock's domain takes 70 %, dsw 37 % and the clock trees 37 %.
+pJ/bit at 1 Gb/s, beside the lane's 9.34 pJ/bit, so the receiver took 42.9 pJ/bit. In the
+clean-clone CI run of commit e5ad680 the reworked logic drew 18.73 mW, so the receiver takes 28.1 pJ/bit,
+and the logic misses the 10 pJ/bit of logic_energy. The word clock's domain takes 63 %, dsw 41 %
+(7.73 mW, mostly its logic) and the clock trees 29 %.
 
 Before the flow's rows were first met, seven attempts at the slow corner were stopped at or after
 global route and timed on global-routing parasitics: -14.14 ns on the first run, then -2.354,
@@ -553,12 +650,17 @@ The routed logic is 551.9 um square, drawn by `$PYTHON_EXE layout/plot.py --widt
 | ref_clk | in | | 125 MHz reference |
 | reset | in | async | active high, released through a synchroniser in each domain |
 | psel, penable, pwrite, paddr[7:0], pwdata[31:0] | in | ref_clk | APB-lite |
-| prdata[31:0], pready, pslverr | out | ref_clk | prdata is 0 unless psel, pready is always 1, pslverr flags an unmapped address |
+| prdata[31:0], pready, pslverr | out | ref_clk | prdata is 0 unless psel, pready is low only while a read of WINDOW_ERRORS or PRBS_ERRORS waits for its count, pslverr flags an unmapped address |
 | clk_r, d[9:0] | in | clk_r | ring phase 0 and retimed samples, d[k] from sampler k |
 | band[3:0], fine[8:0] | out | ref_clk | ring codes, from the loop or the override |
 | trim[59:0] | out | clk_word | sampler k in trim[6k+5:6k], mid-code 32 while en is low unless overridden |
 | cal_en, bias_en, en | out | ref_clk | bring-up controls to the lane |
-| clk_word, word[15:0], valid | out | clk_word | clk_r / 4, and the recovered bits with the first in word[0]. clk_word stands high while en is low |
+| clk_word, word[15:0], valid | out | clk_word | clk_r / 4, and the recovered bits with the first in word[0]. valid only while bring-up is in run with the loop locked, or in run under a code override. On a stop or restart valid falls 32 ns before en, and clk_word parks low while en is low. Its level before the ring's first edge is undefined |
+
+The write registers clock through a gate whose enable is a ref_clk register behind the reset
+synchroniser, which releases at the second ref_clk edge after reset falls. A write must start
+after that release, or it is lost. The logic bench and the reset test write 50 ns after reset
+falls.
 
 ### Registers
 
@@ -570,13 +672,15 @@ The routed logic is 551.9 um square, drawn by `$PYTHON_EXE layout/plot.py --widt
 | 0x0C | OVERRIDE_CODES (read and write) | same layout as CODES |
 | 0x10, 0x14 | TRIM_LOW, TRIM_HIGH | samplers 0 to 4 and 5 to 9 |
 | 0x18, 0x1C | OVERRIDE_TRIM_LOW, OVERRIDE_TRIM_HIGH (read and write) | same layout |
-| 0x20 | WINDOW_ERRORS | flagged windows of the data path |
-| 0x24 | PRBS_ERRORS | PRBS error count |
+| 0x20 | WINDOW_ERRORS | flagged windows of the data path, counted no earlier than the read's setup phase. pready holds the access phase for about 7 ref_clk cycles while the count crosses, and for 2 while the data path is held in reset, when the count reads 0 |
+| 0x24 | PRBS_ERRORS | PRBS error count, read as WINDOW_ERRORS is |
 | 0x28 | FLL_COUNT | [15:0] last count, [18:16] loop state |
 
-The loop's Gray count reaches ref_clk through two flip-flops. Calibration start and the PRBS
-controls reach clk_word through two flip-flops each. The calibration result with the trims and
-both error counts reach ref_clk by handshake.
+The loop's Gray count reaches ref_clk through two flip-flops. Calibration start, cal_en,
+valid_enable and the PRBS controls reach clk_word through two flip-flops each. The calibration
+result with the trims reaches ref_clk by handshake during calibration, and the error counts when
+either is read. While the word domain is held in reset, TRIM_LOW and TRIM_HIGH read mid-code 32,
+as the trim port does.
 
 ## Tools
 
@@ -623,7 +727,7 @@ target that runs Python installs them first.
 |---|---|
 | `xschem/` | leaf cells: rx_term, bias, ctle_stage, sampler, ring, ring_dac, clkbuf, retime_ff |
 | `spice/` | hand-written parents, ctle and rx_lane, with their wire estimates |
-| `rtl/` | deser, dsw, packer, rx_digital_path, fll, offset_cal, bringup, prbs_check, regs, their synchronisers and the top rx_digital |
+| `rtl/` | deser, dsw, packer, rx_digital_path, fll, offset_cal, bringup, prbs_check, regs, their synchronisers, the clock gate and the top rx_digital |
 | `bench/` | the channel, the stand-in CTLE of the behavioural lane, and the cocotb logic bench in `bench/logic/` |
 | `layout/` | the ring's Magic script and its plot |
 | `flow/` | the OpenROAD flow script, its constraints and hooks, and the unsized timing estimate |
@@ -646,7 +750,7 @@ target that runs Python installs them first.
 | lane | `python3 -m rx.bench.lane lane` | the model's steps, the fll and offset_cal RTL trained on the model, then the whole transistor lane on those codes |
 | logic | `python3 -m rx.bench.logic` | every cocotb module in `bench/logic/` around the model |
 | reset | `python3 -m rx.bench.reset` | rx_digital in Icarus after reset, with d unknown at first |
-| flow | `python3 -m rx.bench.flow` | rx_digital through flow/run.sh on two threads, then OpenSTA on the routed database with its SPEF one corner at a time, at 500 MHz and at the ring's top code, and the power at tt with the switching of a PRBS run in run (`bench/logic/activity.py`) |
+| flow | `python3 -m rx.bench.flow` | rx_digital through flow/run.sh on every core the process may use, then OpenSTA on the routed database with its SPEF one corner at a time, at 500 MHz and at the ring's top code, and the power at tt with the switching of a PRBS run in run (`bench/logic/activity.py`) |
 
 The lane bench runs the model without its ramps and on a short stream of 20,000 bits, since it
 reads no error count from it, then `rx.bench.train.train` brings the fll and
@@ -699,43 +803,61 @@ as lane_cpu.
 `.ci/run` checks the tools, installs the Python packages, makes `$HOME/.xschem` and calls
 `make check`. At its end it prints the wall time and the CPU time of every process it waited for.
 
-The last clean-clone run with an empty HOME (commit 6a284b6) took 4611 s of wall time and 258.8
-CPU minutes on 8 cores and exited 0. The unit tests passed (750 passed, 2 listed misses). `signoff
-run signoff/rx.toml` ended in SIGNOFF PASS with all 24 rows met, the four flow rows among them,
-and its three planted faults were caught (542 s): window_rule by logic_bench (1 failed test),
-sampler_trim_polarity by offset_after_trim (105.1 to 127.9 mV over 24 samples) and
-ctle_degeneration by ber_plus (362,080 to 369,059 model errors at tt, ss and ff). `signoff run
-signoff/ring.toml` ended in SIGNOFF PASS, its layout fault caught. Every row's figure outside the
-logic is the one of the run of commit b6aa550 to its printed digits, and the tables above give
-them with this run's CPU times.
+The last clean-clone run with an empty HOME (commit e5ad680, shared/ beside the clone, 8 cores,
+nothing else running) took 1559 s of wall time and 142.6 CPU minutes and exited 0. The unit tests
+passed (802 passed, 2 listed misses). `signoff run signoff/rx.toml` ended in SIGNOFF OPEN: 25 of
+29 rows met, the five flow rows among them, and the four that fail are all in `signoff/pending`
+(logic_energy at 18.727 pJ/bit, and the second lane's two rows and powerdown_current, whose parts
+are not built). Its three planted faults were caught (256 s). `signoff run signoff/ring.toml`
+ended in SIGNOFF PASS, its layout fault caught. The lane's, ring's and model's rows give the same
+figures as the run of commit 6a284b6 to their printed digits.
+
+The run before it, of commit 5dff0c7, routed the logic but its flow bench stopped in the power
+step, on the hand-placed count_hold flip-flop, which the attribution could not name (Design
+failures, section Logic's rework for energy). Its rx configuration ended in SIGNOFF FAIL.
 
 signoff runs as many benches and corners at once as the machine has cores, in the order of
-`signoff/rx.toml`, and the faults after every bench. In this run the flow bench, listed last,
-waited about 10 minutes for a core and then took 53.8 minutes on its two threads, so
-it set the run's wall time. The benches' CPU in this run:
+`signoff/rx.toml`, and the faults after every bench. The flow bench is listed first and runs on
+every core the process may use, so it starts at once and takes the cores that the shorter benches
+leave idle. On a two-core machine it gets two threads. The benches' CPU in this run:
 
 | Bench | CPU a corner | Corners or runs |
 |---|---|---|
-| ring | 804 to 900 s, three transient workers | tt, ss, ff |
-| model | 347 to 421 s | tt, ss, ff, and again under the CTLE fault |
-| lane | the model's steps and training, then the transistor lane in 458 to 559 s (2.90 to 3.54 CPU s a simulated bit) | tt, ss, ff |
-| sampler | about 20 s a sample | 24 samples at tt, and again under the trim fault |
-| logic | 225 s | once, and again under the window fault |
-| flow | 96.9 CPU minutes in 53.8 wall minutes | once |
+| flow | 68.7 CPU minutes in 15.5 wall minutes on 8 threads | once |
+| ring | 323 to 351 s | tt, ss, ff |
+| model | 134 to 166 s | tt, ss, ff, and again under the CTLE fault |
+| lane | the model's steps and training, then the transistor lane in 235 to 298 s (1.49 to 1.89 CPU s a simulated bit) | tt, ss, ff |
+| logic | 149 s for 43 tests | once, and again under the window fault |
 
-Each bench's time-out is at least twice what it took here. Nothing else ran on the machine.
+The analog benches took about half the CPU of the run of commit 6a284b6 with the same figures.
+The decks changed only in what they save, which saved about 5 % of a ring transient outside CI,
+so most of the difference is the machine and its load, not the design. The earlier run's times
+(ring 804 to 900 s, model 347 to 421 s, lane 458 to 559 s a corner, flow 96.9 CPU minutes on two
+threads) are those that a machine twice as slow would see.
 
-258.8 CPU minutes is over the 200 that lets a two-core machine finish inside CI's 120 minutes, so
-the sum stays open as bench_cpu. Before the flow joined, CI took 194.5 CPU minutes (commit
-b6aa550). We cut what the benches repeat or sweep beyond their rows. The lane bench no longer runs
-the model's link runs and phase transient, which it does not read. The spacing bench takes its
-last search run as its spacing run. The ring, sampler and spacing transients run with KLU, which
-gave the same figures to their printed digits at tt for 7 to 28 % less CPU. These took about 15
-CPU minutes off, measured bench by bench at tt outside CI. The flow then added 96.9 CPU minutes on
-two threads, 74 of them in detailed route, whose passes over about 7,400 first violations and the
-antenna repair after them take about 10 CPU minutes each. A second run of the flow with its
-placement density at 0.45 in place of 0.55, outside CI, took 98.4 CPU minutes against 101.8 at
-0.55, both on an earlier build of this logic and beside each other, so the density is unchanged.
+Each bench's time-out (`minutes` in `signoff/rx.toml`, for a corner or a sample) is at least
+about twice its CPU a corner in the run of commit 6a284b6, so four times this run's.
+
+| Bench | Time-out before (minutes) | Time-out now (minutes) |
+|---|---|---|
+| flow | 120 | 120 |
+| ring | 20 | 30 |
+| sampler | 10 | 2 |
+| model | 30 | 16 |
+| lane | 60 | 40 |
+| logic | 15 | 10 |
+| reset | 5 | 3 |
+
+142.6 CPU minutes is well inside the 200 that let a two-core machine finish inside CI's 120
+minutes, and a machine twice as slow would need about 285 CPU minutes, about 143 minutes on two
+cores. The cuts that brought the sum down from 258.8 CPU minutes (commit 6a284b6) are the smaller
+logic, whose flow took 68.7 CPU minutes on 8 threads against 96.9 on two, and the flow listed
+first, which took the wall time from 4611 s to 1559 s. Earlier cuts: the lane bench no longer runs
+the model's link runs and phase transient, the spacing bench takes its last search run as its
+spacing run, the ring, sampler and spacing transients run with KLU, and the ring, spacing,
+sampler and model-response transients save only the vectors they write. Dropping the ring bench's
+supply transients, the sampler's resolution cycles or the model's sampling margin would each have
+lost a figure that an open item or a table here reads, and none was taken.
 
 ### Release
 
@@ -746,5 +868,6 @@ caught (734 s). What blocked a release then was the logic's routed timing. It wa
 on this tree. The four flow rows are now met by the flow bench in CI. signoff's release bars
 allow no open item, and `signoff/pending` still holds design budgets that lie inside the
 specification's limits and block no row (fll_drift, ring_midband, fine_reach, the crossed-corner
-rows and others), the CPU of the lane and of CI (lane_cpu, bench_cpu) and the logic's energy
-(logic_energy).
+rows and others), the CPU of the lane (lane_cpu), the logic's energy (logic_energy) and the
+rows and parts not built yet (the second lane, power-down and the drawn sampling path). It was
+not run on the reworked logic.
