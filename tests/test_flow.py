@@ -281,7 +281,6 @@ def test_power_counts_flip_flops_gates_and_cells(tmp_path, monkeypatch):
     assert figures["logic_flip_flops_block_regs"] == 1
     assert figures["logic_flip_flops_block_prbs_check"] == 1
     assert figures["logic_clock_gates"] == 3 and figures["logic_clock_gates_off"] == 2
-    assert figures["flow_cells"] == 11
     # The gate and its enable's logic count with offset_cal, the tree behind the gate with the tree
     assert figures["logic_power_block_offset_cal_mw"] == pytest.approx(1.0 + 5.0 + 0.61)
     assert figures["logic_power_block_clock_tree_mw"] == pytest.approx(22.0)

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from rx.bench.power import (PowerError, activity_tcl, attribute, breakdown, clock_gates, flip_flops,
-                            gates_off, logic_cells, parse_clock_gates, parse_instance_power,
+                            gates_off, parse_clock_gates, parse_instance_power,
                             parse_netlist, parse_power_groups, parse_power_report, parse_vcd,
                             register_key)
 
@@ -299,12 +299,10 @@ def test_flip_flops_by_block():
     assert counts == {"offset_cal": 3, "regs": 1, "prbs_check": 1}
 
 
-def test_clock_gates_and_logic_cells():
+def test_clock_gates():
     cells = gated_netlist()
     assert clock_gates(cells) == ["u_offset_cal.u_gate.u_cell", "u_prbs_check.u_gate.u_cell",
                                   "u_regs.u_gate.u_cell"]
-    # Twelve cells, the tap among them
-    assert len(cells) == 12 and logic_cells(cells) == 11
     assert clock_gates(parse_netlist(case("power_netlist.v"))[0]) == []
 
 
@@ -336,18 +334,6 @@ def test_gate_off_below_one_percent_of_its_clock(density, off):
 def test_gate_activity_garbled_fails(old, new):
     with pytest.raises(PowerError):
         parse_clock_gates(case("power_gates.log").replace(old, new))
-
-
-def test_logic_cells_leave_out_physical_cells():
-    text = case("power_netlist.v").replace("endmodule", (
-        " sky130_fd_sc_hd__fill_2 FILLER_0_7 ();\n"
-        " sky130_fd_sc_hd__decap_4 FILLER_0_9 ();\n"
-        " sky130_fd_sc_hd__diode_2 ANTENNA_1 (.DIODE(d[0]));\n"
-        " sky130_fd_sc_hd__conb_1 TIE_0 (.HI(high));\n"
-        "endmodule"))
-    cells, _ = parse_netlist(text)
-    assert len(cells) == 13
-    assert logic_cells(cells) == 10
 
 
 def test_netlist_with_synthesis_attributes():

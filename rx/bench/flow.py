@@ -359,7 +359,7 @@ def run_power(work):
     (folder / "breakdown.txt").write_text("\n".join(lines) + "\n")
     figures = {"logic_power_mw": total * 1e3, "logic_energy_pj_per_bit": total / BIT_RATE * 1e12,
                "activity_window_us": window_s * 1e6, "registers_annotated_pct": annotated_pct,
-               "flow_cells": power.logic_cells(cells), "logic_flip_flops": sum(flip_flops.values()),
+               "logic_flip_flops": sum(flip_flops.values()),
                "logic_clock_gates": len(gates), "logic_clock_gates_off": len(power.gates_off(gate_activity))}
     for block, count in sorted(flip_flops.items()):
         figures[f"logic_flip_flops_block_{block.replace(' ', '_')}"] = count

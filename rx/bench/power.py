@@ -350,14 +350,6 @@ def clock_gates(cells):
     return sorted(name for name, (cell_type, pins) in cells.items() if is_clock_gate(cell_type, pins))
 
 
-PHYSICAL_CELL = re.compile(r"^sky130_fd_sc_hd__(tapvpwrvgnd|fill|decap|diode|fakediode)_\d+$")
-
-
-def logic_cells(cells):
-    """Cells of the netlist without taps, fill, decaps and antenna diodes."""
-    return sum(1 for cell_type, _ in cells.values() if not PHYSICAL_CELL.match(cell_type))
-
-
 # POWER REPORTS
 TOTAL_LINE = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+100\.0+%\s*$", re.M)
 COUNT_LINE = re.compile(r"^rx (registers|registers_annotated) (\S+)\s*$", re.M)
