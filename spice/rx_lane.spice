@@ -5,38 +5,34 @@
 
 * FRONT END
 xterm padp padn vcm vdd vss rx_term
-* The bias has its own enable: bring-up turns it on first and releases the ring only after the
-* bias wait, because the starving DAC takes hundreds of ns to settle and a ring released before
-* its current exists can stall near its balanced point.
-xbias iref vbn vbp_dac bias_en vdd vss bias
 xctle padp padn outp outn vbn cal_en vdd vss ctle
 
 * CLOCK
-xdac band[3] band[2] band[1] band[0] fine[8] fine[7] fine[6] fine[5] fine[4] fine[3] fine[2] fine[1] fine[0] vbp_dac vbp_ring vbn_ring vdd vss ring_dac
-xring vbp_ring vbn_ring en ph[9] ph[8] ph[7] ph[6] ph[5] ph[4] ph[3] ph[2] ph[1] ph[0] vdd vss ring
-xring_wires ph[9] ph[8] ph[7] ph[6] ph[5] ph[4] ph[3] ph[2] ph[1] ph[0] vss ring_wires
+xclock iref band[3] band[2] band[1] band[0]
++ fine[8] fine[7] fine[6] fine[5] fine[4] fine[3] fine[2] fine[1] fine[0]
++ bias_en en vbn ph[9] ph[8] ph[7] ph[6] ph[5] ph[4] ph[3] ph[2] ph[1] ph[0] vdd vss rx_clock
 
 * Every ring node drives one sampling buffer and one second buffer, so all ten phases see equal loads.
-xsample_clock0 ph[0] ph[5] clock_sample[0] vdd vss clkbuf
-xsample_clock1 ph[1] ph[6] clock_sample[1] vdd vss clkbuf
-xsample_clock2 ph[2] ph[7] clock_sample[2] vdd vss clkbuf
-xsample_clock3 ph[3] ph[8] clock_sample[3] vdd vss clkbuf
-xsample_clock4 ph[4] ph[9] clock_sample[4] vdd vss clkbuf
-xsample_clock5 ph[5] ph[0] clock_sample[5] vdd vss clkbuf
-xsample_clock6 ph[6] ph[1] clock_sample[6] vdd vss clkbuf
-xsample_clock7 ph[7] ph[2] clock_sample[7] vdd vss clkbuf
-xsample_clock8 ph[8] ph[3] clock_sample[8] vdd vss clkbuf
-xsample_clock9 ph[9] ph[4] clock_sample[9] vdd vss clkbuf
-xretime_clock0 ph[0] ph[5] clk_r vdd vss clkbuf
-xretime_clock1 ph[1] ph[6] clock_retime[1] vdd vss clkbuf
-xretime_clock2 ph[2] ph[7] clock_retime[2] vdd vss clkbuf
-xretime_clock3 ph[3] ph[8] clock_retime[3] vdd vss clkbuf
-xretime_clock4 ph[4] ph[9] clock_retime[4] vdd vss clkbuf
-xretime_clock5 ph[5] ph[0] clock_retime[5] vdd vss clkbuf
-xretime_clock6 ph[6] ph[1] clock_retime[6] vdd vss clkbuf
-xretime_clock7 ph[7] ph[2] clock_retime[7] vdd vss clkbuf
-xretime_clock8 ph[8] ph[3] clock_retime[8] vdd vss clkbuf
-xretime_clock9 ph[9] ph[4] clock_retime[9] vdd vss clkbuf
+xsample_clock0 ph[0] ph[5] vdd clock_sample[0] vdd vss clkbuf
+xsample_clock1 ph[1] ph[6] vdd clock_sample[1] vdd vss clkbuf
+xsample_clock2 ph[2] ph[7] vdd clock_sample[2] vdd vss clkbuf
+xsample_clock3 ph[3] ph[8] vdd clock_sample[3] vdd vss clkbuf
+xsample_clock4 ph[4] ph[9] vdd clock_sample[4] vdd vss clkbuf
+xsample_clock5 ph[5] ph[0] vdd clock_sample[5] vdd vss clkbuf
+xsample_clock6 ph[6] ph[1] vdd clock_sample[6] vdd vss clkbuf
+xsample_clock7 ph[7] ph[2] vdd clock_sample[7] vdd vss clkbuf
+xsample_clock8 ph[8] ph[3] vdd clock_sample[8] vdd vss clkbuf
+xsample_clock9 ph[9] ph[4] vdd clock_sample[9] vdd vss clkbuf
+xretime_clock0 ph[0] ph[5] vdd clk_r vdd vss clkbuf
+xretime_clock1 ph[1] ph[6] vdd clock_retime[1] vdd vss clkbuf
+xretime_clock2 ph[2] ph[7] vdd clock_retime[2] vdd vss clkbuf
+xretime_clock3 ph[3] ph[8] vdd clock_retime[3] vdd vss clkbuf
+xretime_clock4 ph[4] ph[9] vdd clock_retime[4] vdd vss clkbuf
+xretime_clock5 ph[5] ph[0] vdd clock_retime[5] vdd vss clkbuf
+xretime_clock6 ph[6] ph[1] vdd clock_retime[6] vdd vss clkbuf
+xretime_clock7 ph[7] ph[2] vdd clock_retime[7] vdd vss clkbuf
+xretime_clock8 ph[8] ph[3] vdd clock_retime[8] vdd vss clkbuf
+xretime_clock9 ph[9] ph[4] vdd clock_retime[9] vdd vss clkbuf
 
 * SAMPLERS
 xsampler0 outp outn clock_sample[0] trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] q[0] qb[0] vdd vss sampler
@@ -81,20 +77,6 @@ xlane_wires outp outn clock_sample[0] clock_sample[1] clock_sample[2] clock_samp
 + q[0] q[1] q[2] q[3] q[4] q[5] q[6] q[7] q[8] q[9] early[0] early[1] early[2] early[3] early[4] early[5] early[6] early[7] early[8] early[9] d[9] d[8] d[7] d[6] d[5] d[4] d[3] d[2] d[1] d[0] clk_r vss lane_wires
 .ends rx_lane
 
-.subckt ring_wires ph[9] ph[8] ph[7] ph[6] ph[5] ph[4] ph[3] ph[2] ph[1] ph[0] vss
-* The ring's own wiring is in its extraction. These are the runs from each port to its two clock
-* buffers, about 15 um of met2 a phase.
-cwire0 ph[0] vss 2f
-cwire1 ph[1] vss 2f
-cwire2 ph[2] vss 2f
-cwire3 ph[3] vss 2f
-cwire4 ph[4] vss 2f
-cwire5 ph[5] vss 2f
-cwire6 ph[6] vss 2f
-cwire7 ph[7] vss 2f
-cwire8 ph[8] vss 2f
-cwire9 ph[9] vss 2f
-.ends ring_wires
 
 .subckt lane_wires outp outn clock_sample[0] clock_sample[1] clock_sample[2] clock_sample[3] clock_sample[4] clock_sample[5] clock_sample[6] clock_sample[7] clock_sample[8] clock_sample[9]
 + clock_retime[1] clock_retime[2] clock_retime[3] clock_retime[4] clock_retime[5] clock_retime[6] clock_retime[7] clock_retime[8] clock_retime[9]

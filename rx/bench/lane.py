@@ -54,7 +54,7 @@ def run_folder():
 
 def parents():
     return "\n".join((ROOT / path).read_text() for path in
-                     ("spice/ctle.spice", "spice/rx_lane.spice", "bench/channel.spice"))
+                     ("spice/ctle.spice", "spice/rx_clock.spice", "spice/rx_lane.spice", "bench/channel.spice"))
 
 
 # CODES

@@ -126,17 +126,17 @@ WIRE_OVERRIDE = "RING_WIRE_FF"
 
 
 def ring_wires_text():
-    """The wires from the ring's ports to its clock buffers as the lane has them, from spice/rx_lane.spice."""
+    """The wires from the ring's ports to its clock buffers as the lane has them, from spice/rx_clock.spice."""
     if os.environ.get(WIRE_OVERRIDE):
         value = float(os.environ[WIRE_OVERRIDE])
         nodes = " ".join(f"ph[{k}]" for k in range(PHASES - 1, -1, -1))
         caps = "\n".join(f"cwire{k} ph[{k}] vss {value}f" for k in range(PHASES))
         return f".subckt ring_wires {nodes} vss\n{caps}\n.ends ring_wires"
-    text = (spice.ROOT / "spice" / "rx_lane.spice").read_text()
+    text = (spice.ROOT / "spice" / "rx_clock.spice").read_text()
     start = text.find(".subckt ring_wires")
     end = text.find(".ends ring_wires", start)
     if start < 0 or end < 0:
-        raise spice.SimulationError("spice/rx_lane.spice has no ring_wires subcircuit")
+        raise spice.SimulationError("spice/rx_clock.spice has no ring_wires subcircuit")
     return text[start:end + len(".ends ring_wires")]
 
 
@@ -288,7 +288,7 @@ def clock_loads():
     lines = []
     for k in range(PHASES):
         for name in ("c", "d"):
-            lines.append(f"x{name}{k} p{k} p{(k + 5) % PHASES} {name}{k} vbuf 0 clkbuf")
+            lines.append(f"x{name}{k} p{k} p{(k + 5) % PHASES} vbuf {name}{k} vbuf 0 clkbuf")
             lines.append(f"cl{name}{k} {name}{k} 0 {LOAD_FF}f")
     return lines
 
