@@ -149,8 +149,8 @@ Ports of rx_digital
    * - prdata[31:0], pready, pslverr
      - out
      - ref_clk
-     - prdata is 0 unless psel, pready is low only while a read of WINDOW_ERRORS or
-       PRBS_ERRORS waits for its count, pslverr flags an unmapped address
+     - prdata is 0 unless psel, pready is low only while a read of an error count waits for
+       the counts, pslverr flags an unmapped address
    * - clk_r, d[9:0]
      - in
      - clk_r
@@ -159,14 +159,25 @@ Ports of rx_digital
      - out
      - ref_clk
      - ring codes, from the loop or the override
-   * - trim[59:0]
+   * - d_b[9:0]
+     - in
+     - clk_r
+     - lane b's retimed samples, moved by lane b's own buffer of ring phase 0, timed with
+       20 ps more skew each way than d
+   * - trim[59:0], trim_b[59:0]
      - out
      - clk_word
-     - sampler offset trims, mid-code 32 while en is low unless overridden
+     - sampler offset trims of lanes a and b, kept through pd and pd_b, and mid-code 32 while
+       en is low after a reset, a stop or a restart unless overridden
    * - cal_en, bias_en, en
      - out
      - ref_clk
-     - bring-up controls to the lane
+     - bring-up controls to the lanes
+   * - lane_on, lane_on_b
+     - out
+     - ref_clk
+     - each lane's front end and clock buffers. lane_on is bias_en, lane_on_b is bias_en a
+       cycle later and low from 32 ns after pd_b rises
    * - clk_word, word[15:0], valid
      - out
      - clk_word
@@ -174,6 +185,11 @@ Ports of rx_digital
        bring-up is in run with the loop locked, or in run under a code override. On a stop or
        restart valid falls 32 ns before en, and clk_word parks low while en is low. Its level
        before the ring's first edge is undefined
+   * - word_b[15:0], valid_b
+     - out
+     - clk_word
+     - lane b's bits and valid, as word and valid. valid_b is low from pd_b's rise until lane
+       b's path is out of reset again
 
 Registers
 ---------
@@ -194,18 +210,20 @@ logic bench and the reset test write 50 ns after reset falls.
    * - 0x00
      - CONTROL
      - read, write
-     - [0] enable, [1] restart (write 1, reads 0), [4] prbs_enable, [5] prbs_select (0 PRBS7,
-       1 PRBS31), [8] band override, [9] fine override, [10] trim override. Reset 0
+     - [0] enable, [1] restart (write 1, reads 0), [2] pd, [3] pd_b, [4] prbs_enable,
+       [5] prbs_select (0 PRBS7, 1 PRBS31), [6] prbs_enable_b, [7] prbs_select_b, [8] band
+       override, [9] fine override, [10] trim override, [11] lane b's trim override. Reset 0
    * - 0x04
      - STATUS
      - read
-     - [2:0] state (0 idle, 1 bias, 2 fll, 3 cal, 4 run, 5 error), [4] locked, [5] lost_lock
-       (sticky until bring-up starts from idle), [9:8] cause (0 none, 1 fll time-out, 2 cal
-       time-out, 3 cal failed), [25:16] cal_fail, one bit a sampler
+     - [2:0] state (0 idle, 1 bias, 2 fll, 3 cal, 4 run, 5 error, 6 power-down, 7 wake-up
+       check), [4] locked, [5] lost_lock (sticky until bring-up starts from idle), [9:8] cause
+       (0 none, 1 fll time-out, 2 cal time-out, 3 cal failed), [25:16] lane a's cal_fail, one
+       bit a sampler
    * - 0x08
      - CODES
      - read
-     - [3:0] band, [16:8] fine, as driven to the lane
+     - [3:0] band, [16:8] fine, as driven to the lanes
    * - 0x0C
      - OVERRIDE_CODES
      - read, write
@@ -213,7 +231,7 @@ logic bench and the reset test write 50 ns after reset falls.
    * - 0x10, 0x14
      - TRIM_LOW, TRIM_HIGH
      - read
-     - trims of samplers 0 to 4 and 5 to 9, six bits each from bit 0
+     - trims of lane a's samplers 0 to 4 and 5 to 9, six bits each from bit 0
    * - 0x18, 0x1C
      - OVERRIDE_TRIM_LOW, OVERRIDE_TRIM_HIGH
      - read, write
@@ -221,18 +239,42 @@ logic bench and the reset test write 50 ns after reset falls.
    * - 0x20
      - WINDOW_ERRORS
      - read
-     - [15:0] windows that the data path flagged, counted no earlier than the read's setup
-       phase. pready holds the access phase for about 7 ref_clk cycles while the count crosses,
-       and for 2 while the data path is held in reset, when the count reads 0
+     - [15:0] windows that lane a's data path flagged, counted no earlier than the read's
+       setup phase. pready holds the access phase for about 7 ref_clk cycles while the counts
+       cross, and for 2 while the data paths are held in reset, when the count reads 0
    * - 0x24
      - PRBS_ERRORS
      - read
-     - [15:0] PRBS error count, saturating, read as WINDOW_ERRORS is
+     - [15:0] lane a's PRBS error count, saturating, read as WINDOW_ERRORS is
    * - 0x28
      - FLL_COUNT
      - read
      - [15:0] last count of the loop, [18:16] loop state (0 idle, 1 band, 2 band check,
-       3 fine, 4 track)
+       3 fine, 4 track, 5 code check)
+   * - 0x2C, 0x30
+     - TRIM_B_LOW, TRIM_B_HIGH
+     - read
+     - lane b's trims, laid out as TRIM_LOW and TRIM_HIGH
+   * - 0x34, 0x38
+     - OVERRIDE_TRIM_B_LOW, OVERRIDE_TRIM_B_HIGH
+     - read, write
+     - same layout. Reset 32 on every sampler
+   * - 0x3C
+     - WINDOW_ERRORS_B
+     - read
+     - [15:0] lane b's flagged windows, read as WINDOW_ERRORS is, 0 while lane b is held in
+       reset
+   * - 0x40
+     - PRBS_ERRORS_B
+     - read
+     - [15:0] lane b's PRBS error count, read as WINDOW_ERRORS is
+   * - 0x44
+     - CAL_FAIL_B
+     - read
+     - [9:0] lane b's cal_fail, one bit a sampler
+
+Any other address answers with pslverr. All four error counts cross in one 64-bit fetch,
+started by a read of any of them.
 
 Operation
 ---------
@@ -297,6 +339,38 @@ In run the loop keeps tracking. Three events send it back to its search.
   clk_word parks low. The IP's reset input still clears everything at once.
 
 A change of prbs_select restarts the PRBS checker and clears its count.
+
+Operating modes
+---------------
+
+The IP has one ring and two lanes. CONTROL.pd and CONTROL.pd_b choose among three modes.
+
+MODES_TABLE
+
+Power-down follows the stop sequence. valid and valid_b fall at once, and en, bias_en, cal_en,
+lane_on and lane_on_b fall 32 ns later. Bring-up then waits in its power-down state (STATUS
+state 6). After a calibration that passed it keeps band, fine and both lanes' trims, and the wake-up
+is warm.
+
+1. pd falls. Bring-up raises bias_en, lane_on and lane_on_b.
+2. It waits the bias wait of 10 us and releases the ring with en.
+3. The fll waits 32 cycles and counts one tracking window of 4096 ref_clk cycles on the kept
+   codes (STATUS state 7, wake-up check).
+4. A count inside the lost-lock threshold of 49 locks at once, and bring-up enters run with no
+   calibration. Any other count starts the band search, and bring-up enters run at lock, again
+   with no calibration.
+
+On the stand-in tt ring of the logic bench the warm wake-up took 43.1 us from pd's fall to run,
+against the 60 us budget and a cold acquisition of 289.0 us from enable to lock. With the ring
+moved 3 % while down, run returned 322 us after pd fell, through the band search and with no
+calibration (RTL, logic bench, module test_power_down). A pd before the first run, during a
+calibration or after a failed one wakes as a start, with calibration. A reset during pd is a
+cold start.
+
+pd_b takes lane b's words invalid at once, and its data path into reset with lane_on_b low
+32 ns later. Lane a runs on. In the logic bench lane a gave 1,250 valid words under pd_b with
+no PRBS error, and lane b's words were valid again 10.1 us after pd_b fell. pd_b is held while
+bring-up calibrates, and a calibration includes lane b only if lane b runs at its start.
 
 What idles in run is clocked through integrated clock gates (the library's
 sky130_fd_sc_hd__dlclkp_1). Each gate's enable is a register of the domain it gates, on the

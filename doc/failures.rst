@@ -484,6 +484,19 @@ sized range is over three placement densities. dsw had 1,052 flip-flops before t
   with count_hold as a dfxtp_4, it drew 18.73 mW: dsw 7.73 (142), clock trees 5.41, deser 2.85
   (140), fll 0.83 (304). The row stays open (``logic_energy``).
 
+Second lane in the logic
+------------------------
+
+Bench: the flow bench on a snapshot of the two-lane logic, outside CI.
+
+- Lane b's clk_half registers (word_phase, previous, quad) first took their reset from lane b's
+  word reset, released on clk_word. That release has one clk_half cycle to reach them, and after
+  global route the repair left -1.05 ns of recovery slack on 61 reset pins of lane b's deser
+  (first flow run, stopped at global route). Those registers hold nothing beyond a word, so they
+  now take no reset, and the first group marked valid after the release comes two words later,
+  when quad holds samples taken after it. The rerun met every timing row with +0.144 ns of setup
+  slack at the slow corner.
+
 Tolerance sweeps
 ----------------
 

@@ -14,7 +14,13 @@ proc rx_clock_pins {net} {
   return $pins
 }
 
-foreach {net buffer} {u_path.clk_half rx_clock_half_buffer clk_word rx_clock_word_buffer} {
+# clk_half leaves the data path for lane b's, and synthesis may name its net either way.
+set half_net u_path.clk_half
+if {[llength [get_nets -quiet clk_half]] == 1} {
+  set half_net clk_half
+}
+
+foreach {net buffer} [list $half_net rx_clock_half_buffer clk_word rx_clock_word_buffer] {
   insert_buffer -net [get_nets $net] -load_pins [rx_clock_pins $net] \
     -buffer_cell sky130_fd_sc_hd__buf_4 -buffer_name $buffer
   # insert_buffer appends a number to the name

@@ -11,14 +11,19 @@ create_clock -name ref_clk -period 8.0 [get_ports ref_clk]
 # deser divides clk_r by 2 and by 4 in two registers decoded from one count. Each generated
 # clock sits on the buffer after its register (flow/clock_buffers.tcl), since one on a register's
 # own output stops the tree builder. Until the buffer exists it sits on the register's output.
-proc rx_divider_pin {net buffer} {
+# clk_half leaves the data path for lane b's, and synthesis may name its net either way.
+proc rx_divider_pin {nets buffer} {
   set pin [get_pins -quiet $buffer*/X]
   if {[llength $pin] == 0} {
-    set pin [get_pins -of_objects [get_nets $net] -filter "direction == output"]
+    foreach net $nets {
+      if {[llength [get_nets -quiet $net]] == 1} {
+        return [get_pins -of_objects [get_nets $net] -filter "direction == output"]
+      }
+    }
   }
   return $pin
 }
-set half_pin [rx_divider_pin u_path.clk_half rx_clock_half_buffer]
+set half_pin [rx_divider_pin {clk_half u_path.clk_half} rx_clock_half_buffer]
 set word_pin [rx_divider_pin clk_word rx_clock_word_buffer]
 
 # Half-rate clock, 250 MHz, and word clock, 125 MHz. Both rise together every second clk_half edge.
@@ -46,13 +51,17 @@ set_timing_derate -late 1.05
 # DRIVERS AND LOADS
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_8 -pin X [get_ports {clk_r ref_clk}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X \
-  [get_ports {reset psel penable pwrite paddr[*] pwdata[*] d[*]}]
+  [get_ports {reset psel penable pwrite paddr[*] pwdata[*] d[*] d_b[*]}]
 set_load 0.01 [all_outputs]
 
 # INPUTS
 # The lane's retimer launches d on the falling edge of clk_r: retime_ff's clock to Q and the wire
 set_input_delay -clock clk_r -clock_fall -max 0.25 [get_ports {d[*]}]
 set_input_delay -clock clk_r -clock_fall -min 0.08 [get_ports {d[*]}]
+# Lane b's retimer runs on its own buffer of the same ring phase, a few ps from lane a's, which
+# clk_r carries. 20 ps each way bounds the two buffers' skew.
+set_input_delay -clock clk_r -clock_fall -max 0.27 [get_ports {d_b[*]}]
+set_input_delay -clock clk_r -clock_fall -min 0.06 [get_ports {d_b[*]}]
 set apb_inputs [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
 set_input_delay -clock ref_clk -max 2.0 $apb_inputs
 set_input_delay -clock ref_clk -min 0.2 $apb_inputs
@@ -61,14 +70,14 @@ set_input_delay -clock ref_clk -min 0.2 $apb_inputs
 set apb_outputs [get_ports {prdata[*] pready pslverr}]
 set_output_delay -clock ref_clk -max 2.0 $apb_outputs
 set_output_delay -clock ref_clk -min 0.0 $apb_outputs
-set lane_controls [get_ports {band[*] fine[*] cal_en bias_en en}]
+set lane_controls [get_ports {band[*] fine[*] cal_en bias_en en lane_on lane_on_b}]
 set_output_delay -clock ref_clk -max 2.0 $lane_controls
 set_output_delay -clock ref_clk -min 0.0 $lane_controls
-set_output_delay -clock clk_word -max 2.0 [get_ports {trim[*]}]
-set_output_delay -clock clk_word -min 0.0 [get_ports {trim[*]}]
-# The receiving logic takes word and valid on the forwarded clock with up to 0.2 ns of hold
-set_output_delay -clock $word_out -max 2.0 [get_ports {word[*] valid}]
-set_output_delay -clock $word_out -min -0.2 [get_ports {word[*] valid}]
+set_output_delay -clock clk_word -max 2.0 [get_ports {trim[*] trim_b[*]}]
+set_output_delay -clock clk_word -min 0.0 [get_ports {trim[*] trim_b[*]}]
+# The receiving logic takes both lanes' words on the forwarded clock with up to 0.2 ns of hold
+set_output_delay -clock $word_out -max 2.0 [get_ports {word[*] valid word_b[*] valid_b}]
+set_output_delay -clock $word_out -min -0.2 [get_ports {word[*] valid word_b[*] valid_b}]
 
 # CROSSINGS
 # reset is asserted asynchronously and released through reset_sync in each domain and the
@@ -117,20 +126,22 @@ set_false_path -hold -from [get_clocks clk_word] -to [get_clocks ref_clk]
 
 # The trim override is quasi-static, written only while the lane is stopped or in test. One
 # reference period bounds it, less the output's external delay.
-set_max_delay 8.0 -ignore_clock_latency -from [get_clocks ref_clk] -to [get_ports {trim[*]}]
-set_false_path -hold -from [get_clocks ref_clk] -to [get_ports {trim[*]}]
+set_max_delay 8.0 -ignore_clock_latency -from [get_clocks ref_clk] -to [get_ports {trim[*] trim_b[*]}]
+set_false_path -hold -from [get_clocks ref_clk] -to [get_ports {trim[*] trim_b[*]}]
 
 # MULTICYCLE
 # deser's pair and its load_word_early enable change on the clk_r edge before clk_half rises and
 # hold for the whole clk_half cycle, and quad loads on the clk_half edge before clk_word rises and
 # holds for the whole clk_word cycle. The setup checks are the default ones. Each next change
 # comes one fast cycle after the one the default hold check assumes, which lets clk_half's tree
-# arrive up to 2 ns after clk_r's and clk_word's up to 4 ns after clk_half's.
-set pair [get_cells {u_path.u_deser.pair* u_path.u_deser.load_word_early*}]
-set half [get_cells {u_path.u_deser.word_phase* u_path.u_deser.previous* u_path.u_deser.quad*}]
-set group [get_cells u_path.u_deser.group*]
+# arrive up to 2 ns after clk_r's and clk_word's up to 4 ns after clk_half's. Lane b's deser
+# loads on lane a's enables and takes the same exceptions.
+set pair [get_cells {u_path.u_deser.pair* u_path.u_deser.load_word_early* u_path_b.u_deser.pair*}]
+set half [get_cells {u_path.u_deser.word_phase* u_path.u_deser.previous* u_path.u_deser.quad*
+                     u_path_b.u_deser.word_phase* u_path_b.u_deser.previous* u_path_b.u_deser.quad*}]
 set_multicycle_path -hold -start 1 -from $pair -to $half
-set_multicycle_path -hold -start 1 -from [get_cells u_path.u_deser.quad*] -to $group
+set_multicycle_path -hold -start 1 -from [get_cells u_path.u_deser.quad*] -to [get_cells u_path.u_deser.group*]
+set_multicycle_path -hold -start 1 -from [get_cells u_path_b.u_deser.quad*] -to [get_cells u_path_b.u_deser.group*]
 
 # The fll's moved_fine depends on its band and fine alone, which change only at a window end,
 # and is read at a tracking window's end, at least 4096 cycles later. Four cycles for the

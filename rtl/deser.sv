@@ -5,6 +5,8 @@ module deser (
   input  logic        slow_rst,      // clk_half and clk_word registers
   input  logic [9:0]  d,
   output logic        count_parked,  // count held at 00 at the last edge
+  output logic        load_pair,     // pair loads at the next edge
+  output logic        load_word_early,
   output logic        clk_half,
   output logic        clk_word,
   output logic [39:0] group,
@@ -47,8 +49,8 @@ module deser (
   // synthesis from merging them with clk_half and count[1], whose inputs are otherwise theirs.
   // Each takes its value from count at every edge, so it is right from the first edge after
   // the release on.
-  logic load_pair;                   // as clk_half, so pair loads as clk_half falls
-  logic load_word_early;             // high across the clk_half edge before quad loads
+  // load_pair is as clk_half, so pair loads as clk_half falls. load_word_early is high across
+  // the clk_half edge before quad loads.
 
   always_ff @(posedge clk_r) begin
     load_pair       <= count[0] ~^ count[1] && !count_hold;

@@ -6,6 +6,8 @@ module fll (
   input  logic        word_rst,     // clk_word domain
   input  logic        enable,
   input  logic        hold,         // a code override is set
+  input  logic        keep,         // band and fine hold while enable is low
+  input  logic        check,        // start with one tracking window at the held codes
   output logic [3:0]  band,
   output logic [8:0]  fine,
   output logic        locked,
@@ -19,6 +21,7 @@ module fll (
   localparam logic [2:0] BAND_CHECK = 3'd2;
   localparam logic [2:0] FINE       = 3'd3;
   localparam logic [2:0] TRACK      = 3'd4;
+  localparam logic [2:0] CHECK      = 3'd5;
 
   localparam logic [12:0] BAND_WINDOW      = 13'd1024;
   localparam logic [12:0] FINE_HIGH_WINDOW = 13'd2048;
@@ -33,6 +36,8 @@ module fll (
   // keeps lock, and a ring 3 % slow (123 counts) loses it.
   localparam logic [16:0] LOSS_ERROR       = 17'd49;
   localparam logic [2:0]  LOSS_WINDOWS     = 3'd4;
+  // A check starts its window 32 cycles after enable, once the word count runs.
+  localparam logic [12:0] CHECK_LEAD       = 13'd32;
 
   // GRAY COUNTER ON CLK_WORD
   // The count runs in two bytes, so that no carry crosses sixteen bits in a cycle when the band
@@ -292,7 +297,7 @@ module fll (
       has_low    <= 1'b0;
       has_high   <= 1'b0;
     end else if (enable && !hold) begin
-      if (state == IDLE || losing) begin
+      if (state == IDLE || losing || (decide && state == CHECK)) begin
         bit_index <= 4'd3;
         has_low   <= 1'b0;
         has_high  <= 1'b0;
@@ -331,8 +336,10 @@ module fll (
       window     <= BAND_WINDOW;
     end else if (!enable) begin
       state  <= IDLE;
-      band   <= START_BAND;
-      fine   <= MID_FINE;
+      if (!keep) begin
+        band <= START_BAND;
+        fine <= MID_FINE;
+      end
       locked <= 1'b0;
       lost   <= 1'b0;
       misses <= '0;
@@ -346,6 +353,14 @@ module fll (
       misses <= '0;
       timer  <= '0;
       ending <= '0;
+    end else if (state == IDLE && check) begin
+      // The held codes are counted first, from CHECK_LEAD cycles on
+      if (timer != CHECK_LEAD) timer <= timer + 13'd1;
+      else begin
+        state  <= CHECK;
+        window <= FINE_LOW_WINDOW;
+        timer  <= FINE_LOW_WINDOW - 13'd1;
+      end
     end else if (state == IDLE) begin
       state     <= BAND;
       band      <= START_BAND;
@@ -393,6 +408,19 @@ module fll (
             window <= FINE_LOW_WINDOW;
             timer  <= FINE_LOW_WINDOW - 13'd1;
           end
+        end
+
+        // A count inside the lost-lock threshold keeps the held codes and locks at once, and
+        // tracking takes it into the dead band. Any other starts the band search.
+        CHECK: if (error_size < LOSS_ERROR) begin
+          state  <= TRACK;
+          locked <= 1'b1;
+        end else begin
+          state     <= BAND;
+          band      <= START_BAND;
+          fine      <= MID_FINE;
+          window    <= BAND_WINDOW;
+          timer     <= BAND_WINDOW - 13'd1;
         end
 
         // Lock is the first tracking window inside the dead band. At a fine rail the band moves

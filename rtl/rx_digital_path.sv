@@ -4,6 +4,9 @@ module rx_digital_path (
   input  logic        reset,
   input  logic [9:0]  d,
   output logic        clk_word,
+  output logic        clk_half,
+  output logic        load_pair,      // deser's load enables, for a second data path
+  output logic        load_word_early,
   output logic [15:0] word,
   output logic        valid,
   output logic [15:0] err_count,
@@ -55,7 +58,6 @@ module rx_digital_path (
 `endif
 
   // DATA PATH
-  logic        clk_half;
   logic [39:0] group;
   logic        group_valid;
   logic [15:0] bits;
@@ -69,6 +71,8 @@ module rx_digital_path (
     .slow_rst,
     .d,
     .count_parked,
+    .load_pair,
+    .load_word_early,
     .clk_half,
     .clk_word,
     .group,

@@ -2,6 +2,7 @@ from pathlib import Path
 
 import pytest
 
+from rx.bench import power
 from rx.bench.power import (PowerError, activity_tcl, attribute, breakdown, clock_gates, flip_flops,
                             gates_off, parse_clock_gates, parse_instance_power,
                             parse_netlist, parse_power_groups, parse_power_report, parse_vcd,
@@ -145,6 +146,17 @@ def test_register_placed_by_hand_takes_its_q_net():
 def test_activity_tcl_density_per_nanosecond():
     text = activity_tcl({"u_path.u_deser.count[0]": (2, 0.25)}, 4e-9)
     assert "{u_path.u_deser.count[0]} {0.5 0.25}" in text
+
+
+def test_block_of_each_lane():
+    assert power.name_block("u_path.u_dsw.carry_q[2]") == "dsw"
+    assert power.name_block("u_path_b.u_dsw.carry_q[2]") == "dsw_b"
+    assert power.name_block("u_path_b.u_deser.pair[3]") == "deser_b"
+    assert power.name_block("u_path_b.err_count[1]") == "path_b"
+    assert power.name_block("u_path.err_count[1]") == "path"
+    assert power.name_block("u_offset_cal_b.code[4][0]") == "offset_cal_b"
+    assert power.name_block("u_prbs_check_b.history[3]") == "prbs_check_b"
+    assert power.name_block("valid_enable") == "rx_digital"
 
 
 # NETLIST

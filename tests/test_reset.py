@@ -8,11 +8,12 @@ WIDTH = sum(bits for _, bits in reset.OUTPUTS)
 def test_counts_unknown_bits_per_output():
     mask = ["0"] * WIDTH
     mask[0] = "1"            # prdata[31]
-    mask[WIDTH - 1] = "1"    # valid
-    mask[WIDTH - 2] = "1"    # word[0]
+    mask[WIDTH - 1] = "1"    # valid_b
+    mask[WIDTH - 2] = "1"    # word_b[0]
+    mask[WIDTH - 18] = "1"   # valid
     counts = reset.parse("noise\nUNKNOWN " + "".join(mask) + "\n")
-    assert counts["prdata"] == 1 and counts["valid"] == 1 and counts["word"] == 1
-    assert sum(counts.values()) == 3
+    assert counts["prdata"] == 1 and counts["valid_b"] == 1 and counts["word_b"] == 1 and counts["valid"] == 1
+    assert counts["word"] == 0 and sum(counts.values()) == 4
 
 
 @pytest.mark.parametrize("text", [

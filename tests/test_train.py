@@ -31,3 +31,41 @@ def test_inputs_are_checked():
     bad[3, 7] = np.nan
     with pytest.raises(ValueError):
         train.check_inputs(bad, np.zeros(10), 2.5)
+
+
+def test_fail_bits_sampler_by_sampler():
+    assert train.decode_fail_bits(0x204) == [0, 0, 1, 0, 0, 0, 0, 0, 0, 1]
+    assert train.decode_fail_bits(0x001) == [1] + [0] * 9
+
+
+class Signal:
+    value = None
+
+
+class Bench:
+    def __init__(self):
+        self.offsets_uv, self.offsets_b_uv = Signal(), Signal()
+
+
+def unpack(packed):
+    values = [(packed >> (32 * k)) & 0xFFFFFFFF for k in range(10)]
+    return [v - (1 << 32) if v >> 31 else v for v in values]
+
+
+def test_lane_b_offsets_default_to_lane_a():
+    bench = Bench()
+    offsets = [3.0, -5.0, 7.5, 0.4, -12.0, 20.0, -30.0, 1.0, 2.2, -1.3]
+    train.set_offsets(bench, offsets)
+    assert unpack(bench.offsets_uv.value) == [3000, -5000, 7500, 400, -12000, 20000, -30000, 1000, 2200, -1300]
+    assert bench.offsets_b_uv.value == bench.offsets_uv.value
+    other = offsets[::-1]
+    train.set_offsets(bench, offsets, other)
+    assert unpack(bench.offsets_b_uv.value) == unpack(bench.offsets_uv.value)[::-1]
+
+
+def test_lane_b_offsets_are_checked(tmp_path):
+    table = np.full((16, 512), 500.0)
+    with pytest.raises(ValueError):
+        train.train(table, np.zeros(10), 2.5, tmp_path, offsets_b_mv=np.zeros(9))
+    with pytest.raises(ValueError):
+        train.train(table, np.zeros(10), 2.5, tmp_path, offsets_b_mv=[np.nan] + [0.0] * 9)

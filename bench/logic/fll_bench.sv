@@ -12,6 +12,8 @@ module fll_bench;
   logic        clock_on = 1'b0;
   logic        enable   = 1'b0;
   logic        hold     = 1'b0;
+  logic        keep     = 1'b0;
+  logic        check    = 1'b0;
   logic [63:0] period_fs = 64'd8_000_000;
   logic [3:0]  band;
   logic [8:0]  fine;
@@ -38,6 +40,6 @@ module fll_bench;
     end
   end
 
-  fll u_fll (.ref_clk, .rst, .clk_word, .word_rst, .enable, .hold, .band, .fine, .locked, .lost, .state,
-             .count);
+  fll u_fll (.ref_clk, .rst, .clk_word, .word_rst, .enable, .hold, .keep, .check, .band, .fine, .locked,
+             .lost, .state, .count);
 endmodule

@@ -1,4 +1,4 @@
-// All logic against a ring clock set by the cocotb test and a sampler bank of known offsets.
+// All logic against a ring clock set by the cocotb test and two sampler banks of known offsets.
 `timescale 1fs/1fs
 module lane_bench;
   localparam longint FIRST_EDGE_FS = 1_000_001;
@@ -18,13 +18,14 @@ module lane_bench;
 
   // LANE
   logic [9:0]  d = '0;
+  logic [9:0]  d_b = '0;
   logic [3:0]  band;
   logic [8:0]  fine;
-  logic [59:0] trim;
-  logic        cal_en, bias_en, en;
+  logic [59:0] trim, trim_b;
+  logic        cal_en, bias_en, en, lane_on, lane_on_b;
   logic        clk_word;
-  logic [15:0] word;
-  logic        valid;
+  logic [15:0] word, word_b;
+  logic        valid, valid_b;
 
   always #4_000_000 ref_clk = ~ref_clk;
 
@@ -54,13 +55,19 @@ module lane_bench;
   // SAMPLERS
   // In calibration a decision is 1 when offset - step * (trim - 32) plus noise of 1 mV rms is above 0.
   // Otherwise, with data_on, every bit of a PRBS7 stream is five samples, and inject flips the next bit.
-  logic [319:0] offsets_uv = '0;          // ten signed 32-bit offsets in uV
-  logic [31:0]  step_uv    = 32'd2500;
-  logic         inject     = 1'b0;
-  logic         data_on    = 1'b0;        // d stays 0 outside calibration unless set
-  integer       seed       = 1;
-  logic [6:0]   prbs       = 7'h7f;
-  int           injected   = 0;
+  // Lane b has its own offsets, noise and stream, and its samplers give 0 while lane_on_b is low.
+  logic [319:0] offsets_uv   = '0;        // ten signed 32-bit offsets in uV
+  logic [319:0] offsets_b_uv = '0;
+  logic [31:0]  step_uv      = 32'd2500;
+  logic         inject       = 1'b0;
+  logic         inject_b     = 1'b0;
+  logic         data_on      = 1'b0;      // d stays 0 outside calibration unless set
+  integer       seed         = 1;
+  integer       seed_b       = 2;
+  logic [6:0]   prbs         = 7'h7f;
+  logic [6:0]   prbs_b       = 7'h35;
+  int           injected     = 0;
+  int           injected_b   = 0;
 
   function automatic logic next_bit();
     logic value;
@@ -73,6 +80,35 @@ module lane_bench;
     end
     return value;
   endfunction
+
+  function automatic logic next_bit_b();
+    logic value;
+    value  = prbs_b[6] ^ prbs_b[5];
+    prbs_b = {prbs_b[5:0], value};
+    if (inject_b) begin
+      inject_b   = 1'b0;
+      injected_b = injected_b + 1;
+      return ~value;
+    end
+    return value;
+  endfunction
+
+  always @(negedge clk_r) begin
+    if (!lane_on_b) d_b <= '0;
+    else if (cal_en) begin
+      for (int k = 0; k < 10; k++) begin
+        int level;
+        level = $signed(offsets_b_uv[32 * k +: 32]) - $signed(step_uv) * (int'(trim_b[6 * k +: 6]) - 32)
+                + $dist_normal(seed_b, 0, 1000);
+        d_b[k] <= level > 0;
+      end
+    end else if (data_on) begin
+      logic first, second;
+      first  = next_bit_b();
+      second = next_bit_b();
+      d_b <= {{5{second}}, {5{first}}};
+    end else d_b <= '0;
+  end
 
   always @(negedge clk_r) begin
     if (cal_en) begin
@@ -108,7 +144,7 @@ module lane_bench;
   rx_digital u_rx (
     .ref_clk, .reset,
     .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
-    .clk_r, .d, .band, .fine, .trim, .cal_en, .bias_en, .en,
-    .clk_word, .word, .valid
+    .clk_r, .d, .d_b, .band, .fine, .trim, .trim_b, .cal_en, .bias_en, .en, .lane_on, .lane_on_b,
+    .clk_word, .word, .valid, .word_b, .valid_b
   );
 endmodule

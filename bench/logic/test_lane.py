@@ -235,9 +235,9 @@ async def register_access(dut):
     assert decode_trims(low, high) == codes
 
     # Unmapped address
-    value, error = await apb_read(dut, 0x40)
+    value, error = await apb_read(dut, 0x48)
     assert (value, error) == (0, 1)
-    assert await apb_write(dut, 0x44, 0xFFFFFFFF) == 1
+    assert await apb_write(dut, 0x4C, 0xFFFFFFFF) == 1
 
     # Enable, then restart: bring-up leaves idle, goes back and starts again
     await apb_write(dut, CONTROL, ENABLE)

@@ -293,9 +293,9 @@ def run_top_code(work, corner, library):
 
 # POWER
 # The logic's power is read at tt with the switching of bench/logic/activity.py, a PRBS run of
-# rx_digital in run, and given per bit at the lane's 1 Gb/s.
+# rx_digital in run with both lanes, and given per bit at the two lanes' 2 Gb/s.
 TYPICAL_LIBRARY = "sky130_fd_sc_hd__tt_025C_1v80.lib"
-BIT_RATE = 1e9
+BIT_RATE = 2e9
 ACTIVITY_SCOPE = ["lane_bench", "u_rx"]
 # Registers whose RTL name the run dumps. Unpacked arrays are not dumped, and their registers
 # keep OpenSTA's default activity.

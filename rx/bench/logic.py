@@ -1,4 +1,5 @@
 import argparse
+import json
 import os
 import re
 import resource
@@ -14,6 +15,9 @@ RTL_DIR = ROOT / "rtl"
 # Modules that do not name their toplevel in a TOPLEVEL line
 KNOWN_TOPLEVELS = {"test_window": "rx_digital_path"}
 TOPLEVEL_LINE = re.compile(r'^TOPLEVEL\s*=\s*"(\w+)"', re.M)
+# A module that names figures in a FIGURES line writes them to FIGURES_FILE in its run folder
+FIGURES_LINE = re.compile(r'^FIGURES\s*=\s*\(([^)]*)\)', re.M)
+FIGURES_FILE = "figures.json"
 
 
 def toplevel_of(module_path):
@@ -21,6 +25,30 @@ def toplevel_of(module_path):
     if match:
         return match.group(1)
     return KNOWN_TOPLEVELS.get(module_path.stem)
+
+
+def figures_of(module_path):
+    """Names of the figures that a module declares, in order."""
+    match = FIGURES_LINE.search(module_path.read_text())
+    if not match:
+        return ()
+    return tuple(re.findall(r'"(\w+)"', match.group(1)))
+
+
+def read_figures(path, names):
+    """The declared figures from a module's figures file. A missing file, a missing or
+    non-numeric figure raises ValueError."""
+    try:
+        values = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise ValueError(f"no readable figures ({error})") from None
+    figures = {}
+    for name in names:
+        value = values.get(name) if isinstance(values, dict) else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value != value:
+            raise ValueError(f"figure {name} is {value!r}")
+        figures[name] = float(value)
+    return figures
 
 
 def read_results(path):
@@ -63,6 +91,7 @@ def run_module(module_path, folder, dumps=False):
     folder.mkdir(parents=True, exist_ok=True)
     results = folder / "results.xml"
     results.unlink(missing_ok=True)
+    (folder / FIGURES_FILE).unlink(missing_ok=True)
     sources = sorted(RTL_DIR.glob("*.sv")) + sorted(BENCH_DIR.glob("*.sv"))
     try:
         runner = dumping_icarus() if dumps else get_runner("icarus")
@@ -110,7 +139,7 @@ def main():
         if entry not in sys.path:
             sys.path.insert(0, entry)
 
-    total, failures = 0, []
+    total, failures, figures = 0, [], {}
     for path in paths:
         started = time.time()
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -118,6 +147,13 @@ def main():
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
         print(f"{path.stem}: {tests} tests, {len(failed)} failed, {cpu:.1f} CPU s, {time.time() - started:.1f} s")
+        names = figures_of(path)
+        if names:
+            try:
+                figures.update(read_figures(base / path.stem / FIGURES_FILE, names))
+            except ValueError as error:
+                print(f"{path.stem}: {error}")
+                failed = failed + [f"{path.stem} (figures)"]
         total += tests
         failures += failed
 
@@ -125,6 +161,8 @@ def main():
         print(f"FAILED {name}")
     print(f"failures = {len(failures)}")
     print(f"tests = {total}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
     return 0 if total else 1
 
 

@@ -208,14 +208,23 @@ def is_clock_gate(cell_type, pins):
     return "CLK" in pins and "GCLK" in pins
 
 
+# Lane b's data path, whose parts take its suffix
+LANE_B_PATH = "u_path_b"
+
+
 def name_block(key):
-    """The module below rx_digital (below the data path for its parts) that a flat name lies in."""
+    """The module below rx_digital (below a data path for its parts) that a flat name lies in.
+    Lane b's data path parts take the suffix _b, as its other blocks do by instance name."""
     parts = key.split(".")
     if len(parts) == 1:
         return "rx_digital"
-    block = parts[1] if parts[0] == "u_path" and len(parts) > 2 else parts[0]
+    path = parts[0] in ("u_path", LANE_B_PATH) and len(parts) > 2
+    block = parts[1] if path else parts[0]
     block = block[2:] if block.startswith("u_") else block
-    return block.split("[")[0]
+    block = block.split("[")[0]
+    if path and parts[0] == LANE_B_PATH:
+        block += "_b"
+    return block
 
 
 def attribute(cells, clock_roots):

@@ -27,7 +27,8 @@ HELD_CYCLES = 20
 
 # Outputs of rx_digital, most significant first in the checked vector
 OUTPUTS = (("prdata", 32), ("pready", 1), ("pslverr", 1), ("band", 4), ("fine", 9), ("trim", 60),
-           ("cal_en", 1), ("bias_en", 1), ("en", 1), ("clk_word", 1), ("word", 16), ("valid", 1))
+           ("trim_b", 60), ("cal_en", 1), ("bias_en", 1), ("en", 1), ("lane_on", 1), ("lane_on_b", 1),
+           ("clk_word", 1), ("word", 16), ("valid", 1), ("word_b", 16), ("valid_b", 1))
 
 BENCH = """`timescale 1ps/1ps
 module reset_bench;
@@ -36,13 +37,14 @@ module reset_bench;
   logic [7:0]  paddr = '0;
   logic [31:0] pwdata = '0;
   logic [9:0]  d = 'x;
+  logic [9:0]  d_b = 'x;
   logic [31:0] prdata;
   logic        pready, pslverr;
   logic [3:0]  band;
   logic [8:0]  fine;
-  logic [59:0] trim;
-  logic        cal_en, bias_en, en, clk_word, valid;
-  logic [15:0] word;
+  logic [59:0] trim, trim_b;
+  logic        cal_en, bias_en, en, lane_on, lane_on_b, clk_word, valid, valid_b;
+  logic [15:0] word, word_b;
   logic [%(width)d:0] outputs, unknown;
   logic [30:0] lfsr = 31'h1234567;
   logic        checking = 1'b0;
@@ -54,14 +56,15 @@ module reset_bench;
 
   assign outputs = {%(names)s};
 
-  // d unknown for a while after reset, then a pseudo-random stream
+  // d and d_b unknown for a while after reset, then pseudo-random streams
   int released = 0;
   always @(negedge clk_r)
     if (!reset) begin
       released = released + 1;
       if (released > %(unknown_cycles)d) begin
         lfsr = {lfsr[29:0], lfsr[30] ^ lfsr[27]};
-        d <= {{5{lfsr[1]}}, {5{lfsr[0]}}};
+        d   <= {{5{lfsr[1]}}, {5{lfsr[0]}}};
+        d_b <= {{5{lfsr[3]}}, {5{lfsr[2]}}};
       end
     end
 
@@ -93,7 +96,7 @@ module reset_bench;
     unknown = '0;
     #10000 reset = 1'b1;
     #50000 reset = 1'b0;
-    #50000 apb(1'b1, 8'h00, 32'h11);
+    #50000 apb(1'b1, 8'h00, 32'h51);
     #(%(settle_us)d * 1000000);
     checking = 1'b1;
     repeat (%(observe_us)d * 10) begin
@@ -117,7 +120,7 @@ PATH_BENCH = """`timescale 1ps/1ps
 module path_bench;
   logic        clk_r = 1'b0, reset = 1'b1;
   logic [9:0]  d = '0;
-  logic        clk_word, valid;
+  logic        clk_word, clk_half, load_pair, load_word_early, valid;
   logic [15:0] word, err_count;
   logic [9:0]  last_samples;
   logic        watching = 1'b0;

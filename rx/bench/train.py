@@ -27,10 +27,17 @@ OVERRIDE_TRIM_HIGH = 0x1C
 WINDOW_ERRORS = 0x20
 PRBS_ERRORS = 0x24
 FLL_COUNT = 0x28
+TRIM_B_LOW = 0x2C
+TRIM_B_HIGH = 0x30
+OVERRIDE_TRIM_B_LOW = 0x34
+OVERRIDE_TRIM_B_HIGH = 0x38
+WINDOW_ERRORS_B = 0x3C
+PRBS_ERRORS_B = 0x40
+CAL_FAIL_B = 0x44
 APB_WAIT_CYCLES = 64          # longest access phase a read or write may take
 
 # BRING-UP STATES AND CAUSES
-IDLE, BIAS, FLL, CAL, RUN, ERROR = range(6)
+IDLE, BIAS, FLL, CAL, RUN, ERROR, DOWN, WAKE = range(8)
 NO_CAUSE, FLL_TIMEOUT, CAL_TIMEOUT, CAL_FAILED = range(4)
 
 
@@ -41,6 +48,19 @@ class TrainError(RuntimeError):
 def decode_status(value):
     return dict(state=value & 7, locked=(value >> 4) & 1, lost_lock=(value >> 5) & 1,
                 cause=(value >> 8) & 3, cal_fail=(value >> 16) & 0x3FF)
+
+
+def decode_fail_bits(value):
+    return [(value >> k) & 1 for k in range(10)]
+
+
+def set_offsets(dut, offsets_mv, offsets_b_mv=None):
+    """Both sampler banks' offsets in the bench, lane b's the same as lane a's unless given."""
+    def packed(values):
+        offsets_uv = [round(float(v) * 1000) for v in values]
+        return sum((v & 0xFFFFFFFF) << (32 * k) for k, v in enumerate(offsets_uv))
+    dut.offsets_uv.value = packed(offsets_mv)
+    dut.offsets_b_uv.value = packed(offsets_mv if offsets_b_mv is None else offsets_b_mv)
 
 
 def decode_trims(low, high):
@@ -139,14 +159,16 @@ async def apb_read(dut, address):
     return int(value), slave_error
 
 
-async def bring_up(dut, frequency, offsets_mv, trim_step_mv, seed=1, stop_us=STOP_US, drift=False):
-    """Reset, enable over APB and wait for run or error. Returns the bring-up's results."""
+async def bring_up(dut, frequency, offsets_mv, trim_step_mv, seed=1, stop_us=STOP_US, drift=False,
+                   offsets_b_mv=None):
+    """Reset, enable over APB and wait for run or error. Returns the bring-up's results, lane b's
+    trims and fail bits with the suffix _b. Lane b's offsets are lane a's unless given."""
     import cocotb
     from cocotb.triggers import First, RisingEdge, Timer
     from cocotb.utils import get_sim_time
 
-    offsets_uv = [round(float(v) * 1000) for v in offsets_mv]
-    dut.offsets_uv.value = sum((v & 0xFFFFFFFF) << (32 * k) for k, v in enumerate(offsets_uv))
+    set_offsets(dut, offsets_mv, offsets_b_mv)
+    dut.seed_b.value = int(seed) + 1000
     dut.step_uv.value = round(float(trim_step_mv) * 1000)
     dut.seed.value = int(seed)
     dut.data_on.value = 0
@@ -192,11 +214,15 @@ async def bring_up(dut, frequency, offsets_mv, trim_step_mv, seed=1, stop_us=STO
     codes, _ = await apb_read(dut, CODES)
     low, _ = await apb_read(dut, TRIM_LOW)
     high, _ = await apb_read(dut, TRIM_HIGH)
+    low_b, _ = await apb_read(dut, TRIM_B_LOW)
+    high_b, _ = await apb_read(dut, TRIM_B_HIGH)
+    fail_b, _ = await apb_read(dut, CAL_FAIL_B)
     status = decode_status(status)
     return dict(
         state=status["state"], cause=status["cause"], locked=status["locked"],
-        cal_fail=[(status["cal_fail"] >> k) & 1 for k in range(10)],
+        cal_fail=decode_fail_bits(status["cal_fail"]), cal_fail_b=decode_fail_bits(fail_b),
         band=codes & 15, fine=(codes >> 8) & 511, trims=decode_trims(low, high),
+        trims_b=decode_trims(low_b, high_b),
         lock_us=None if lock_fs is None else (lock_fs - enable_fs) / 1e9,
         trace=dict(time_us=[(t - start_fs) / 1e9 for t, *_ in trace],
                    count=[row[1] for row in trace], band=[row[2] for row in trace],
@@ -211,7 +237,8 @@ def _train_test():
         config = json.loads(Path(os.environ[CONFIG_ENV]).read_text())
         table = np.load(config["table"])
         result = await bring_up(dut, lambda band, fine, t_us: float(table[band, fine]),
-                                config["offsets_mv"], config["trim_step_mv"], config["seed"])
+                                config["offsets_mv"], config["trim_step_mv"], config["seed"],
+                                offsets_b_mv=config["offsets_b_mv"])
         Path(config["result"]).write_text(json.dumps(result))
 
     return train_lane
@@ -237,13 +264,15 @@ def check_inputs(table_mhz, offsets_mv, trim_step_mv):
     return table, offsets, step
 
 
-def train(table_mhz, offsets_mv, trim_step_mv, folder, seed=1):
-    """Bring the RTL up on the model at one corner. Returns band, fine, trims, cal_fail, the
-    loop's windows (trace) and lock_us, counted from the start of bring-up. A calibration that
-    fails returns with its cal_fail flags; a time-out raises TrainError."""
+def train(table_mhz, offsets_mv, trim_step_mv, folder, seed=1, offsets_b_mv=None):
+    """Bring the RTL up on the model at one corner. Returns band, fine, trims and cal_fail of
+    lane a, trims_b and cal_fail_b of lane b, the loop's windows (trace) and lock_us, counted
+    from the start of bring-up. Lane b's offsets are lane a's unless given. A calibration that
+    fails returns with its fail flags; a time-out raises TrainError."""
     from cocotb_tools.runner import get_runner
 
     table, offsets, step = check_inputs(table_mhz, offsets_mv, trim_step_mv)
+    _, offsets_b, _ = check_inputs(table, offsets if offsets_b_mv is None else offsets_b_mv, step)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     np.save(folder / "table.npy", table)
@@ -251,7 +280,7 @@ def train(table_mhz, offsets_mv, trim_step_mv, folder, seed=1):
     result_path.unlink(missing_ok=True)
     config = folder / "config.json"
     config.write_text(json.dumps(dict(table=str(folder / "table.npy"), offsets_mv=offsets.tolist(),
-                                      trim_step_mv=step, seed=int(seed), result=str(result_path))))
+                                      offsets_b_mv=offsets_b.tolist(), trim_step_mv=step, seed=int(seed), result=str(result_path))))
 
     # The runner hands its own sys.path to the simulator's Python.
     if str(ROOT) not in sys.path:

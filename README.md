@@ -433,12 +433,16 @@ code, 10 mV of supply apart, give `supply_ppm_per_mv`.
 
 ## The logic
 
-rx_digital holds all of the receiver's logic: the data path (deser, dsw, packer), the frequency
-loop (fll), offset calibration (offset_cal), bring-up, a PRBS checker and an APB-lite register
-block. After enable, bring-up raises bias_en, waits 10 us, releases the ring with en and starts
+rx_digital holds all of the receiver's logic for two lanes on one ring: two data paths (deser,
+dsw, packer), two offset calibrations and two PRBS checkers on one frequency loop (fll), one
+bring-up and one APB-lite register block. Lane a's path owns the divider, and lane b's
+(follower_path) runs on lane a's clk_half and clk_word and on deser's load enables, so both lanes
+deliver on clk_word. Lane b's retimer moves on its own clock buffer of the same ring phase. After
+enable, bring-up raises bias_en, waits 10 us, releases the ring with en and starts
 the loop. The loop searches the band nearest 500 MHz with fine at mid-code, then fine by binary
-search, and then tracks by single fine steps. Calibration then opens the CTLE's first stage
-(cal_en) and searches each sampler's trim on the majority of 16 decisions. A loop time-out, a
+search, and then tracks by single fine steps. Calibration then opens both lanes' CTLE first
+stages (cal_en) and searches every sampler's trim in both lanes at once, on the majority of 16
+decisions. A loop time-out, a
 calibration time-out or any sampler whose search ends at a rail stops bring-up in its error
 state, whose cause and cal_fail flags STATUS reports.
 
@@ -461,6 +465,21 @@ In run the loop keeps tracking, and three things send it back to its search.
   data path. Every clk_r and clk_word register is then held in reset while en is low, and
   clk_word parks low.
 
+Power-down comes in two forms, both CONTROL bits.
+
+- pd. As a stop, pd drops valid at once and en 32 ns later, and takes bias_en, cal_en, lane_on
+  and lane_on_b low. Bring-up waits in power-down. After a calibration that passed, it keeps
+  band, fine and both lanes' trims through pd. When pd falls it raises bias_en, waits 10 us,
+  releases the ring and has the fll count one tracking window on the kept codes (the wake-up
+  check). A count inside the lost-lock threshold locks at once and goes to run with no
+  calibration. Any other count starts the band search, and bring-up goes to run at lock, again
+  with no calibration. A pd before the first run, during a calibration or after a failed one
+  wakes as a start, with calibration. A reset during pd is a cold start.
+- pd_b. Lane b's words turn invalid at once. Its data path goes into reset and lane_on_b falls
+  32 ns later, while lane a runs on. After pd_b falls lane_on_b rises, and lane b's path leaves
+  reset 10 us later on its kept trims. pd_b is held while bring-up calibrates, and a calibration
+  includes lane b only if lane b runs at its start.
+
 valid marks only words that the receiving logic may take. Bring-up's valid_enable, a ref_clk
 register, is high while bring-up is in run with the loop locked, or in run under a code
 override, whose codes the lane then runs on. rx_digital synchronises it into clk_word and gates
@@ -481,12 +500,15 @@ free-running clock, set one edge ahead of the edges that need the gated clock.
 |---|---|---|---|
 | u_offset_cal.u_gate | clk_word | from cal_en until calibration's done has been taken | 131 |
 | u_cal_status.u_source_gate, u_target_gate | clk_word, ref_clk | calibration, then one last sample and its acknowledge | 75, 74 |
-| u_error_counts.u_source_gate, u_target_gate | clk_word, ref_clk | from a read of WINDOW_ERRORS or PRBS_ERRORS until its count has arrived | 33, 32 |
+| u_error_counts.u_source_gate, u_target_gate | clk_word, ref_clk | from a read of any error count until the counts have arrived | 33, 32 in the one-lane logic |
 | u_prbs_check.u_gate | clk_word | while enabled, and the edges that clear the count and follow select | 71 |
 | u_regs.u_gate | ref_clk | from a write's setup phase to the edge after its access phase | 80 |
 | u_fll.u_search_gate | ref_clk | outside tracking, and for the decision that declares lock lost | 57 |
 | u_fll.u_rail_gate | ref_clk | in tracking with fine at a rail | 9 |
 | u_fll.u_window_gate | ref_clk | in tracking from six cycles before a window's end to the cycle after the decision, always outside tracking | 100 |
+| u_offset_cal_b.u_gate, u_cal_status_b gates, u_prbs_check_b.u_gate | as lane a's | as lane a's | not counted in synthesis |
+
+The error-count gates now sit in front of the 64 bits of both lanes' four counts.
 
 The counts of the first seven gates are from the synthesis run of the gating change, those of
 the fll's three from its RTL. u_window_gate clocks the window's results (snapshot, count, low_half,
@@ -653,9 +675,13 @@ The routed logic is 551.9 um square, drawn by `$PYTHON_EXE layout/plot.py --widt
 | prdata[31:0], pready, pslverr | out | ref_clk | prdata is 0 unless psel, pready is low only while a read of WINDOW_ERRORS or PRBS_ERRORS waits for its count, pslverr flags an unmapped address |
 | clk_r, d[9:0] | in | clk_r | ring phase 0 and retimed samples, d[k] from sampler k |
 | band[3:0], fine[8:0] | out | ref_clk | ring codes, from the loop or the override |
-| trim[59:0] | out | clk_word | sampler k in trim[6k+5:6k], mid-code 32 while en is low unless overridden |
-| cal_en, bias_en, en | out | ref_clk | bring-up controls to the lane |
+| trim[59:0] | out | clk_word | sampler k in trim[6k+5:6k]. Kept through pd and pd_b, and mid-code 32 while en is low after a reset, a stop or a restart unless overridden |
+| cal_en, bias_en, en | out | ref_clk | bring-up controls to the lanes |
+| lane_on, lane_on_b | out | ref_clk | each lane's front end and clock buffers. lane_on is bias_en. lane_on_b is bias_en a cycle later, low from 32 ns after pd_b rises |
+| d_b[9:0] | in | clk_r | lane b's retimed samples, moved by lane b's own buffer of phase 0. Timed with 20 ps more skew each way than d |
+| trim_b[59:0] | out | clk_word | lane b's trims, laid out and kept as trim |
 | clk_word, word[15:0], valid | out | clk_word | clk_r / 4, and the recovered bits with the first in word[0]. valid only while bring-up is in run with the loop locked, or in run under a code override. On a stop or restart valid falls 32 ns before en, and clk_word parks low while en is low. Its level before the ring's first edge is undefined |
+| word_b[15:0], valid_b | out | clk_word | lane b's bits and valid, as word and valid. valid_b is low from pd_b's rise until lane b's path is out of reset again |
 
 The write registers clock through a gate whose enable is a ref_clk register behind the reset
 synchroniser, which releases at the second ref_clk edge after reset falls. A write must start
@@ -666,21 +692,29 @@ falls.
 
 | Address | Name | Fields |
 |---|---|---|
-| 0x00 | CONTROL (read and write) | [0] enable, [1] restart (write 1), [4] prbs_enable, [5] prbs_select, [8] band override, [9] fine override, [10] trim override |
-| 0x04 | STATUS | [2:0] state (idle, bias, fll, cal, run, error), [4] locked, [5] lost_lock (sticky until bring-up starts from idle), [9:8] cause (none, fll time-out, cal time-out, cal failed), [25:16] cal_fail |
-| 0x08 | CODES | [3:0] band, [16:8] fine as driven to the lane |
+| 0x00 | CONTROL (read and write) | [0] enable, [1] restart (write 1), [2] pd, [3] pd_b, [4] prbs_enable, [5] prbs_select, [6] prbs_enable_b, [7] prbs_select_b, [8] band override, [9] fine override, [10] trim override, [11] lane b's trim override |
+| 0x04 | STATUS | [2:0] state (idle, bias, fll, cal, run, error, power-down, wake-up check), [4] locked, [5] lost_lock (sticky until bring-up starts from idle), [9:8] cause (none, fll time-out, cal time-out, cal failed), [25:16] lane a's cal_fail |
+| 0x08 | CODES | [3:0] band, [16:8] fine as driven to the lanes |
 | 0x0C | OVERRIDE_CODES (read and write) | same layout as CODES |
-| 0x10, 0x14 | TRIM_LOW, TRIM_HIGH | samplers 0 to 4 and 5 to 9 |
+| 0x10, 0x14 | TRIM_LOW, TRIM_HIGH | lane a's samplers 0 to 4 and 5 to 9 |
 | 0x18, 0x1C | OVERRIDE_TRIM_LOW, OVERRIDE_TRIM_HIGH (read and write) | same layout |
-| 0x20 | WINDOW_ERRORS | flagged windows of the data path, counted no earlier than the read's setup phase. pready holds the access phase for about 7 ref_clk cycles while the count crosses, and for 2 while the data path is held in reset, when the count reads 0 |
-| 0x24 | PRBS_ERRORS | PRBS error count, read as WINDOW_ERRORS is |
-| 0x28 | FLL_COUNT | [15:0] last count, [18:16] loop state |
+| 0x20 | WINDOW_ERRORS | lane a's flagged windows, counted no earlier than the read's setup phase. pready holds the access phase for about 7 ref_clk cycles while the count crosses, and for 2 while the data paths are held in reset, when the count reads 0 |
+| 0x24 | PRBS_ERRORS | lane a's PRBS error count, read as WINDOW_ERRORS is |
+| 0x28 | FLL_COUNT | [15:0] last count, [18:16] loop state (idle, band, band check, fine, track, code check) |
+| 0x2C, 0x30 | TRIM_B_LOW, TRIM_B_HIGH | lane b's samplers 0 to 4 and 5 to 9 |
+| 0x34, 0x38 | OVERRIDE_TRIM_B_LOW, OVERRIDE_TRIM_B_HIGH (read and write) | same layout |
+| 0x3C | WINDOW_ERRORS_B | lane b's flagged windows, read as WINDOW_ERRORS is, 0 while lane b is held in reset |
+| 0x40 | PRBS_ERRORS_B | lane b's PRBS error count, read as WINDOW_ERRORS is |
+| 0x44 | CAL_FAIL_B | [9:0] lane b's cal_fail |
+
+Any other address answers with pslverr. All four error counts cross in one 64-bit fetch, started
+by a read of any of them.
 
 The loop's Gray count reaches ref_clk through two flip-flops. Calibration start, cal_en,
 valid_enable and the PRBS controls reach clk_word through two flip-flops each. The calibration
 result with the trims reaches ref_clk by handshake during calibration, and the error counts when
-either is read. While the word domain is held in reset, TRIM_LOW and TRIM_HIGH read mid-code 32,
-as the trim port does.
+any is read. The trims and their readback hold through pd, and read mid-code 32 after a reset, a
+stop or a restart until calibration has run.
 
 ## Tools
 
