@@ -499,58 +499,60 @@ Clock (ring bench, extracted ring, and the drawn ring's spacing bench)
      - Limit
    * - phase_spacing_min
      - smallest adjacent phase spacing at 500 MHz (ps)
-     - 198.3
-     - 198.3
-     - 198.7
+     - 198.5
+     - 198.6
+     - 198.9
      - at least 175
    * - phase_spacing_max
      - largest adjacent phase spacing at 500 MHz (ps)
-     - 204.2
-     - 204.7
      - 203.5
+     - 203.7
+     - 203.0
      - at most 225
    * - tune_low
      - lowest frequency over all codes (MHz)
-     - 324.5
-     - 327.2
-     - 330.6
+     - 331.3
+     - 330.0
+     - 339.8
      - at most 450
    * - tune_high
      - highest frequency over all codes (MHz)
-     - 699.4
-     - 650.9
-     - 759.3
+     - 692.0
+     - 626.7
+     - 762.1
      - at least 550
    * - fine_step
      - largest fine step, worst of 8 DAC mismatch samples (ppm)
-     - 291
-     - 258
-     - 322
+     - 272
+     - 240
+     - 311
      - at most 400
    * - tune_gap
      - largest gap from 450 to 550 MHz (ppm)
-     - 210
-     - 191
-     - 233
+     - 209
+     - 177
+     - 228
      - at most 400
    * - code_step_excursion
      - largest excursion through a code change, averaged over 10 ns (ppm)
-     - 2882
-     - 1796
-     - 4261
+     - 2962
+     - 2744
+     - 4092
      - at most 5000
    * - phase_spacing (drawn ring)
      - largest deviation of an adjacent spacing from 200 ps (ps)
-     - 4.34
-     - 4.92
-     - 3.43
+     - 3.56
+     - 3.96
+     - 2.97
      - at most 25
 
-The ring bench simulates bias, ring_dac, the extracted ring and the clock buffers, with 2 fF a
-phase for the wires from the ring's ports to the clock buffers. The mismatch samples are seeds
+The ring bench simulates bias, ring_dac, the extracted ring and both lanes' forty clock buffers,
+with 4 fF a phase for the wires from the ring's ports to the clock buffers. These figures come
+from ``signoff sim signoff/rx.toml ring`` and ``signoff sim signoff/ring.toml spacing`` at each
+corner on the two-lane tree, run outside CI. The mismatch samples are seeds
 101 to 108 over the bands that reach 500 MHz, each a short sweep filled by segment shape. The phase_spacing row is the
 drawn ring's own configuration (``signoff run signoff/ring.toml``): the extraction alone,
-biased by a mirror of kit devices, loaded by two clock buffers a phase and set to 500 MHz. Its
+biased by a mirror of kit devices, loaded by both lanes' clock buffers, four a phase, and set to 500 MHz. Its
 layout has no DRC error in the KLayout deck or Magic's full rules, and Netgen matches it to the
 schematic uniquely, 15 ports. It is 34.31 x 26.14 um (897.0 um2).
 

@@ -165,7 +165,15 @@ Bench: ``python3 -m rx.bench.ring`` at tt, ss and ff.
   the end of a 48 ns run. The ring's halves never lock at that crossed corner
   (``ring_cold_slow`` in ``signoff/pending``).
 - A ``.option`` line placed before a deck's title line is ignored.
-
+- Both lanes' clock buffers and their wires slowed the ring by about 15 % at one code, which
+  left 500 MHz in the top bands at ss (554.6 MHz at the top code). ring_dac's band reference
+  diode now has 36 units in place of 45, which raises the full scale by 25 %.
+- The clock buffer's first enable stopped its second stage, holding o2 high with M8's source
+  floating. A lane switched off then gave o1 another load, which the ring sees through the input
+  devices' Miller capacitance, and the ring ran 321 ppm slow under the other lane at tt. The
+  enable nfet placed above M8 still left 47 ppm. The enable now gates the third stage, where
+  out is the NOR of o2 and off, and the first two stages keep switching. That leaves +3 ppm, for
+  4.3 uA more a buffer while off (pairs of 48 ns ring bench decks at tt, run once outside CI).
 
 Ring DAC through code changes
 -----------------------------

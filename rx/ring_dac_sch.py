@@ -6,10 +6,10 @@ ROOT = Path(__file__).resolve().parent.parent
 # The starving DAC, every current a mirror of the 10 uA reference on port iref (vbp_dac, the bias
 # cell's pfet diode):
 #
-# - Band: 45 nfet units of 222 nA in the diode nr. Band current I_B = base(s) + j x step(s) with
+# - Band: 36 nfet units of 278 nA in the diode nr. Band current I_B = base(s) + j x step(s) with
 #   s = band[3:2] and j = band[1:0], a four-slope ladder that tracks a geometric one:
-#   base = 168, 210, 260, 323 units and step = 10, 12, 15, 19 units, so I_B runs 37.3 to 84.4 uA
-#   (2.26:1, 96.5 uA with fine 511) with every band step at most 6.1 % of current (5.5 % of
+#   base = 168, 210, 260, 323 units and step = 10, 12, 15, 19 units, so I_B runs 46.7 to 105.6 uA
+#   (2.26:1, 120.6 uA with fine 511) with every band step at most 6.1 % of current (5.5 % of
 #   frequency where the ring is most linear, ff at the lowest codes).
 #   Product terms (band[0] with band[2], ...) are series switches.
 # - Fine: proportional to I_B. The pfet diode pb (28 units) copies I_B to the output and I_B/14 to
@@ -45,7 +45,9 @@ COPY_CASCODE = (2, 0.35)     # lvt pfet, its shortest
 VBN_CAPS = 20                # 16 pF on vbn, about 30 ns with the diode
 STEER_ON = (0.42, 0.18)      # W, L of a steering nfet (L=0.15 stalls operating points at ff, -40 C)
 STEER_OFF = (0.42, 0.35)     # W, L of a steering pfet, the lvt pfet's shortest
-NR_UNITS = 45
+# 36 units put 500 MHz in band 9 or 10 at ss with both lanes' clock buffers on the drawn ring
+NR_UNITS = 36
+BAND_UNIT_UA = 10 / NR_UNITS
 BASE = [168, 210, 260, 323]
 STEP = [10, 12, 15, 19]
 PB_UNITS = 28
@@ -75,7 +77,7 @@ def band_terms():
 
 
 def band_units(band):
-    """Units of 222 nA in the band current at one band code, from the terms."""
+    """Units of 278 nA in the band current at one band code, from the terms."""
     bits = {f"band[{k}]": band >> k & 1 for k in range(4)}
     return sum(units for units, need in band_terms() if all(bits[b] for b in need))
 
@@ -145,7 +147,7 @@ def devices():
     add("p", (4.35, 0.5), 1, "nr_top", "iref", "vdd", "copies the bias unit, 10 uA, a little wider for its cascode's drop")
     add("pl", (8, 0.5), 1, "nr", "iref", "nr_top", "lvt cascode on the same gate holds M1's drain off vdd")
     add("n", BAND_UNIT, NR_UNITS, "nr_low", "nr", "vss", f"{NR_UNITS} units of {10000 / NR_UNITS:.0f} nA")
-    add("n", (cascode_width(NR_UNITS, 0.222), CASCODE_L), 1, "nr", "vcas_band", "nr_low", "cascoded as the units are, so their drains match")
+    add("n", (cascode_width(NR_UNITS, BAND_UNIT_UA), CASCODE_L), 1, "nr", "vcas_band", "nr_low", "cascoded as the units are, so their drains match")
     add("c", (20, 20), 2, "nr", "", "vss", "1.6 pF holds the band units' gates")
     add("p", (4, 0.5), 1, "vcas_band", "iref", "vdd", "10 uA for the band cascode bias")
     add("n", (1, 2), 1, "vcas_band", "vcas_band", "vss", "about 1 V, the band units' drains near 0.35 V")
@@ -158,9 +160,9 @@ def devices():
         unit, node = f"bu{index}", f"bc{index}"
         add("n", BAND_UNIT, units, unit, "nr", "vss",
             f"band term {units} units" + (" when " + " and ".join(bits) if bits else ", always on"))
-        add("n", (cascode_width(units, 0.222), CASCODE_L), 1, "pb" if not bits else node, "vcas_band", unit)
+        add("n", (cascode_width(units, BAND_UNIT_UA), CASCODE_L), 1, "pb" if not bits else node, "vcas_band", unit)
         if bits:
-            steer(node, [bits], [[bit] for bit in bits], "pb", units, 0.222, f"b{index}")
+            steer(node, [bits], [[bit] for bit in bits], "pb", units, BAND_UNIT_UA, f"b{index}")
     add("p", MIRROR, PB_UNITS, "pb", "pb", "vdd", f"band diode, {PB_UNITS} units")
     add("p", MIRROR, PB_UNITS, "pb_dump", "pb_dump", "vdd", "band dump, pb's size, so near pb's level")
     add("p", COPY, PB_UNITS, "pb_copy", "pb", "vdd", "I_B to the output")

@@ -11,16 +11,17 @@ xring_wires ph[9] ph[8] ph[7] ph[6] ph[5] ph[4] ph[3] ph[2] ph[1] ph[0] vss ring
 .ends rx_clock
 
 .subckt ring_wires ph[9] ph[8] ph[7] ph[6] ph[5] ph[4] ph[3] ph[2] ph[1] ph[0] vss
-* The ring's own wiring is in its extraction. These are the runs from each port to its two clock
-* buffers, about 15 um of met2 a phase.
-cwire0 ph[0] vss 2f
-cwire1 ph[1] vss 2f
-cwire2 ph[2] vss 2f
-cwire3 ph[3] vss 2f
-cwire4 ph[4] vss 2f
-cwire5 ph[5] vss 2f
-cwire6 ph[6] vss 2f
-cwire7 ph[7] vss 2f
-cwire8 ph[8] vss 2f
-cwire9 ph[9] vss 2f
+* The ring's own wiring is in its extraction. These are the runs from each port to its clock
+* buffers, about 15 um of met2 a phase to lane a's and another 15 um to lane b's on the far side of
+* the ring.
+cwire0 ph[0] vss 4f
+cwire1 ph[1] vss 4f
+cwire2 ph[2] vss 4f
+cwire3 ph[3] vss 4f
+cwire4 ph[4] vss 4f
+cwire5 ph[5] vss 4f
+cwire6 ph[6] vss 4f
+cwire7 ph[7] vss 4f
+cwire8 ph[8] vss 4f
+cwire9 ph[9] vss 4f
 .ends ring_wires

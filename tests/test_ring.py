@@ -433,7 +433,56 @@ def test_wire_override(monkeypatch):
     text = ring.ring_wires_text()
     assert text.count(" 10.0f") == ring.PHASES and text.startswith(".subckt ring_wires ph[9]")
     monkeypatch.delenv(ring.WIRE_OVERRIDE)
-    assert text != ring.ring_wires_text() and " 2f" in ring.ring_wires_text()
+    assert text != ring.ring_wires_text()
+
+
+def test_wires_reach_both_lanes():
+    lines = ring.ring_wires_text().splitlines()
+    caps = [line.split() for line in lines if line.startswith("cwire")]
+    assert sorted(fields[1] for fields in caps) == sorted(f"ph[{k}]" for k in range(ring.PHASES))
+    assert all(fields[2] == "vss" and fields[3] == "4f" for fields in caps)
+
+
+# CLOCK BUFFER LOADS
+def _buffers(lines):
+    return [line.split() for line in lines if line.startswith("x") and line.endswith(" clkbuf")]
+
+
+def test_both_lanes_load_every_phase_alike():
+    lines = ring.clock_loads()
+    buffers = _buffers(lines)
+    assert len(buffers) == 4 * ring.PHASES
+    for k in range(ring.PHASES):
+        node = f"p{k}"
+        assert sum(fields[1] == node for fields in buffers) == 4
+        assert sum(fields[2] == node for fields in buffers) == 4
+    for fields in buffers:
+        assert int(fields[2][1:]) == (int(fields[1][1:]) + 5) % ring.PHASES
+        assert fields[3] == "vbuf" and fields[5:] == ["vbuf", "0", "clkbuf"]
+    outputs = [fields[4] for fields in buffers]
+    assert len(set(outputs)) == len(outputs)
+    assert not any(out.startswith("cb") for out in outputs)
+    loads = {line.split()[1]: line.split()[3] for line in lines if line.startswith("cl")}
+    assert loads == {out: f"{ring.LOAD_FF}f" for out in outputs}
+
+
+def test_lane_b_has_its_own_enable():
+    buffers = _buffers(ring.clock_loads(enable_b="off_b"))
+    lane_b = [fields for fields in buffers if fields[4].endswith("_b")]
+    assert len(lane_b) == 2 * ring.PHASES
+    assert all(fields[3] == "off_b" for fields in lane_b)
+    assert all(fields[3] == "vbuf" for fields in buffers if fields not in lane_b)
+    assert {fields[1] for fields in lane_b} == {f"p{k}" for k in range(ring.PHASES)}
+
+
+def test_deck_holds_forty_buffers_and_reads_lane_a(monkeypatch):
+    monkeypatch.setattr(spice, "header_text", lambda corner=None: FAKE_HEADER)
+    monkeypatch.setattr(spice, "netlist_text",
+                        lambda: "".join(f".subckt {cell} a\n.ends\n" for cell in ("ring", "ring_dac", "clkbuf")))
+    lines = ring.deck(9, 34, "tt").splitlines()
+    assert len(_buffers(lines)) == 4 * ring.PHASES
+    saved = next(line for line in lines if line.startswith("save ")).split()[1:]
+    assert saved[2:2 + ring.PHASES] == [f"v(c{k})" for k in range(ring.PHASES)]
 
 
 def test_crossed_headers_swap_rescap_temperature_and_supply():

@@ -200,7 +200,7 @@ def test_step_deck_drives_the_dac_from_the_schedule():
     others = [line for line in static.splitlines() if not line.startswith("xdac")]
     assert [line for line in lines if not line.startswith(("xdac", "vcb"))] == others
     assert any(line.startswith("xring vbp vbn en ") for line in lines)
-    assert sum(line.endswith(" clkbuf") for line in lines) == 2 * ring.PHASES
+    assert sum(line.endswith(" clkbuf") for line in lines) == 4 * ring.PHASES
     assert tran_stop(text) == pytest.approx(ring.T_CODE + ring.T_OBSERVE, rel=1e-9)
     assert ring.STEP_OPTIONS in lines
 

@@ -174,4 +174,5 @@ def test_deck_keeps_only_what_it_writes(monkeypatch):
     saved = [line.split()[1:] for line in lines if line.startswith("save ")]
     written = [line.split()[2:] for line in lines if line.startswith("wrdata ")]
     assert saved == written and len(saved[0]) == 13
+    assert sum(line.endswith(" clkbuf") for line in lines) == 4 * spacing.PHASES
     assert lines.index("save " + " ".join(saved[0])) < lines.index("tran 1e-11 2.4e-08")

@@ -63,43 +63,25 @@ C {lab_pin.sym} 580 -100 0 0 {name=l25 lab=o1}
 C {lab_pin.sym} 620 -130 0 1 {name=l26 lab=vdd}
 C {lab_pin.sym} 620 -70 0 1 {name=l27 lab=o2}
 C {lab_pin.sym} 620 -100 0 1 {name=l28 lab=vdd}
-T {restores o1 to CMOS levels, gated by on after the first stage so that the ring's load is the same off and on} 660 -120 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=M8 L=0.15 W=0.84 nf=1 mult=1
+T {restores o1 to CMOS levels and switches with on low too, so that o1, and through it the ring, sees one load off and on} 660 -120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=M8 L=0.15 W=0.64 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 100 0 0 {name=l29 lab=o1}
 C {lab_pin.sym} 620 70 0 1 {name=l30 lab=o2}
-C {lab_pin.sym} 620 130 0 1 {name=l31 lab=stack}
+C {lab_pin.sym} 620 130 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 620 100 0 1 {name=l32 lab=vss}
-T {twice the inverter's width, in series with M12} 660 80 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 250 0 0 {name=M12 L=0.15 W=0.84 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 250 0 0 {name=l41 lab=on}
-C {lab_pin.sym} 620 220 0 1 {name=l42 lab=stack}
-C {lab_pin.sym} 620 280 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 620 250 0 1 {name=l44 lab=vss}
-T {on low opens the stack} 660 230 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -250 0 0 {name=M11 L=0.15 W=0.42 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 -250 0 0 {name=l45 lab=on}
-C {lab_pin.sym} 620 -280 0 1 {name=l46 lab=vdd}
-C {lab_pin.sym} 620 -220 0 1 {name=l47 lab=o2}
-C {lab_pin.sym} 620 -250 0 1 {name=l48 lab=vdd}
-T {holds o2 high and out low when off, small for o2's load} 660 -270 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -100 0 0 {name=M9 L=0.15 W=2.0 nf=1 mult=1
+T {W=0.64 for the doubled gate of M9, which brings the duty near 50 %} 660 80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -100 0 0 {name=M9 L=0.15 W=4.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 -100 0 0 {name=l33 lab=o2}
-C {lab_pin.sym} 920 -130 0 1 {name=l34 lab=vdd}
+C {lab_pin.sym} 920 -130 0 1 {name=l34 lab=mid}
 C {lab_pin.sym} 920 -70 0 1 {name=l35 lab=out}
 C {lab_pin.sym} 920 -100 0 1 {name=l36 lab=vdd}
-T {W=2/1 for a 15 fF clock load} 960 -120 0 0 0.15 0.15 {}
+T {W=4 in series with M15 pulls up like 2 alone, for a 15 fF clock load} 960 -120 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=M10 L=0.15 W=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -108,6 +90,41 @@ C {lab_pin.sym} 880 100 0 0 {name=l37 lab=o2}
 C {lab_pin.sym} 920 70 0 1 {name=l38 lab=out}
 C {lab_pin.sym} 920 130 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 920 100 0 1 {name=l40 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -250 0 0 {name=M15 L=0.15 W=4.0 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 880 -250 0 0 {name=l41 lab=off}
+C {lab_pin.sym} 920 -280 0 1 {name=l42 lab=vdd}
+C {lab_pin.sym} 920 -220 0 1 {name=l43 lab=mid}
+C {lab_pin.sym} 920 -250 0 1 {name=l44 lab=vdd}
+T {on low cuts out's pull-up} 960 -270 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 250 0 0 {name=M16 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 880 250 0 0 {name=l45 lab=off}
+C {lab_pin.sym} 920 220 0 1 {name=l46 lab=out}
+C {lab_pin.sym} 920 280 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 920 250 0 1 {name=l48 lab=vss}
+T {holds out low when off} 960 230 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -100 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 -100 0 0 {name=l49 lab=on}
+C {lab_pin.sym} 1220 -130 0 1 {name=l50 lab=vdd}
+C {lab_pin.sym} 1220 -70 0 1 {name=l51 lab=off}
+C {lab_pin.sym} 1220 -100 0 1 {name=l52 lab=vdd}
+T {off, the complement of on} 1260 -120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 100 0 0 {name=l53 lab=on}
+C {lab_pin.sym} 1220 70 0 1 {name=l54 lab=off}
+C {lab_pin.sym} 1220 130 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 1220 100 0 1 {name=l56 lab=vss}
 C {ipin.sym} -400 20 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=inn}
 C {ipin.sym} -400 50 0 0 {name=p6 lab=on}

@@ -89,9 +89,10 @@ def parse_timing(text):
 
 
 # THE RING'S TOP CODE
-# The ring bench's highest frequency over all codes is 650.9 MHz at ss and 759.3 MHz at ff on
-# the extracted ring. Its ss corner runs at 1.71 V, and at 1.89 V the ring is about 1.9 % faster
-# (104 ppm/mV), so the slow library is timed at 667 MHz and the fast one at 769 MHz.
+# The ring bench's highest frequency over all codes is 626.7 MHz at ss and 762.1 MHz at ff on
+# the extracted ring with both lanes' clock buffers. Its ss corner runs at 1.71 V, and at 1.89 V
+# the ring is about 2.7 % faster (150 ppm/mV), so the slow library is timed at 667 MHz and the
+# fast one at 769 MHz.
 TOP_PERIOD_NS = {"slow": 1.50, "fast": 1.30}
 
 

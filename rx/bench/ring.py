@@ -121,12 +121,12 @@ def bias_text(cells):
             "ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0\n")
 
 
-# Outside CI, RING_WIRE_FF replaces the lane's port wire estimate (fF a phase) to size the range.
+# Outside CI, RING_WIRE_FF replaces both lanes' port wire estimate (fF a phase) to size the range.
 WIRE_OVERRIDE = "RING_WIRE_FF"
 
 
 def ring_wires_text():
-    """The wires from the ring's ports to its clock buffers as the lane has them, from spice/rx_clock.spice."""
+    """The wires from the ring's ports to both lanes' clock buffers, from spice/rx_clock.spice."""
     if os.environ.get(WIRE_OVERRIDE):
         value = float(os.environ[WIRE_OVERRIDE])
         nodes = " ".join(f"ph[{k}]" for k in range(PHASES - 1, -1, -1))
@@ -281,20 +281,27 @@ def dac_currents(folder, corner=None, vdd=None, temp=None, seed=None, bands=None
 
 
 # TRANSIENTS
-def clock_loads():
-    """Two clock buffers on phase k and its complement k + 5, each into LOAD_FF.
+# Name suffixes of lane a's and lane b's buffers
+LANES = ("", "_b")
 
-    Buffer c is the sampler's clock and buffer d stands for the retimer."""
+
+def clock_loads(enable="vbuf", enable_b="vbuf"):
+    """Two clock buffers a lane on phase k and its complement k + 5, each into LOAD_FF.
+
+    Buffer c is the sampler's clock and buffer d stands for the retimer. enable and enable_b are
+    the nodes on the on pins of lane a and lane b."""
     lines = []
-    for k in range(PHASES):
-        for name in ("c", "d"):
-            lines.append(f"x{name}{k} p{k} p{(k + 5) % PHASES} vbuf {name}{k} vbuf 0 clkbuf")
-            lines.append(f"cl{name}{k} {name}{k} 0 {LOAD_FF}f")
+    for lane, on in zip(LANES, (enable, enable_b)):
+        for k in range(PHASES):
+            for name in ("c", "d"):
+                out = f"{name}{k}{lane}"
+                lines.append(f"x{out} p{k} p{(k + 5) % PHASES} {on} {out} vbuf 0 clkbuf")
+                lines.append(f"cl{out} {out} 0 {LOAD_FF}f")
     return lines
 
 
 def deck(band, fine, corner=None, t_stop=T_STOP, step=T_STEP, vdd=None, temp=None, options=""):
-    """bias, ring_dac and ring, each phase loaded by two clkbufs and the lane's wire estimate.
+    """bias, ring_dac and ring, each phase loaded by both lanes' clkbufs and their wire estimate.
 
     options is a line of simulator options, such as the lane's."""
     cells = _cells("ring", "ring_dac", "clkbuf")
@@ -653,7 +660,7 @@ def characterise(folder, corner=None, seeds=MISMATCH_SEEDS, workers=3):
         "code_500_band": band, "code_500_fine": fine, "code_500_mhz": table[band, fine],
         "spacing_min_ps": low * 1e12, "spacing_max_ps": high * 1e12,
         "ring_dac_current_ua": average_current(time_s, ring_current, T_SETTLE) * 1e6,
-        "clkbuf_current_ua": average_current(time_s, buffer_current, T_SETTLE) * 1e6 / (2 * PHASES),
+        "clkbuf_current_ua": average_current(time_s, buffer_current, T_SETTLE) * 1e6 / (2 * PHASES * len(LANES)),
         "dac_current_min_ua": currents.min() * 1e6, "dac_current_max_ua": currents.max() * 1e6,
         "supply_ppm_per_mv": abs(slope),
         "step_excursion_ppm": max(step["excursion_ppm"] for step in steps.values()),
@@ -668,9 +675,9 @@ def characterise(folder, corner=None, seeds=MISMATCH_SEEDS, workers=3):
     return figures
 
 
-def short(folder, corner=None, vdd=None, temp=None):
+def short(folder, corner=None, vdd=None, temp=None, workers=3):
     """Code range and the 500 MHz code's spacing only (crossed corners)."""
-    table = frequency_table(folder, corner, vdd, temp)
+    table = frequency_table(folder, corner, vdd, temp, workers)
     band, fine = find_code(table)
     time_s, plus, minus, outputs, _, _ = simulate(folder, band, fine, corner, vdd, temp, T_SPACING_STOP)
     low, high = clock.spacing(time_s, outputs, _vdd(corner, vdd) / 2, clock.late_start(time_s, plus, minus))
@@ -694,7 +701,7 @@ def plot(path, folder, corners=("tt", "ss", "ff")):
     axis.set_xlabel("band + fine / 512")
     axis.set_ylabel("ring frequency (MHz)")
     view = "extracted" if spice.leaf_path("ring").parent.name == "extracted" else "schematic"
-    axis.set_title(f"ring frequency against code, {view} ring with the lane's loads", fontsize=9)
+    axis.set_title(f"ring frequency against code, {view} ring with both lanes' loads", fontsize=9)
     axis.set_xticks(range(0, BANDS + 1, 2))
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8)
@@ -716,10 +723,12 @@ if __name__ == "__main__":
     parser.add_argument("--temp", type=float)
     arguments = parser.parse_args()
     folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR") or "/tmp/rx_work/clock/bench")
+    # Outside CI, RING_WORKERS caps the ngspice runs at once on a shared machine
+    workers = int(os.environ.get("RING_WORKERS", "3"))
     if arguments.plot:
         plot(arguments.plot, folder)
     elif arguments.short:
-        for name, value in short(folder, arguments.corner, arguments.vdd, arguments.temp).items():
+        for name, value in short(folder, arguments.corner, arguments.vdd, arguments.temp, workers).items():
             print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     else:
-        characterise(folder, arguments.corner)
+        characterise(folder, arguments.corner, workers=workers)

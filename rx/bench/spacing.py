@@ -16,7 +16,7 @@ SPACING_PS = 1e6 / TARGET_MHZ / PHASES
 # SEARCH
 # The reference current starts near the drawn ring's tt current for 500 MHz and moves by a
 # power law fitted to the last two runs. Frequency goes about as current to the 0.9.
-START_UA = 58.0
+START_UA = 77.0
 EXPONENT = 0.9
 TOLERANCE = 1e-3
 MAX_RUNS = 7

@@ -75,33 +75,47 @@ the same corner. A run this short proves no low error rate.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| lowest frequency over all codes (MHz) | 324.5 | 327.2 | 330.6 | at most 450 |
-| highest frequency over all codes (MHz) | 699.4 | 650.9 | 759.3 | at least 550 |
-| largest gap from 450 to 550 MHz (ppm) | 210 | 191 | 233 | at most 400 |
-| largest fine step, worst of 8 mismatch samples (ppm) | 291 | 258 | 322 | at most 400 |
-| mean fine step near 500 MHz, no mismatch (ppm) | 212 | 191 | 228 | |
+| lowest frequency over all codes (MHz) | 331.3 | 330.0 | 339.8 | at most 450 |
+| highest frequency over all codes (MHz) | 692.0 | 626.7 | 762.1 | at least 550 |
+| largest gap from 450 to 550 MHz (ppm) | 209 | 177 | 228 | at most 400 |
+| largest fine step, worst of 8 mismatch samples (ppm) | 272 | 240 | 311 | at most 400 |
+| mean fine step near 500 MHz, no mismatch (ppm) | 202 | 178 | 221 | |
 | fine codes where the DAC current falls, top band and samples | 0 | 0 | 0 | |
-| largest band step (%) | 5.16 | 4.75 | 5.49 | |
-| 500 MHz code (band, fine) | 7, 487 | 10, 3 | 8, 59 | |
-| smallest and largest phase spacing at 500 MHz (ps) | 198.3, 204.2 | 198.3, 204.7 | 198.7, 203.5 | 175 to 225 |
-| largest excursion through a code change, averaged over 10 ns (ppm) | 2882 | 1796 | 4261 | at most 5000 (budget 1000) |
-| fine 31 to 32, 223 to 224, 255 to 256 (ppm) | 958, 1263, 463 | 554, 866, 210 | 1379, 1672, 1314 | |
-| band move at a fine rail (ppm) | 2882 | 1796 | 4261 | |
-| largest phase error after a change against the new code's clock (ps) | 64 | 32 | 104 | |
-| supply sensitivity at the 500 MHz code (ppm/mV) | +18.7 | +103.6 | -47.6 | budget 100 |
-| ring and DAC current at 500 MHz (uA) | 830 | 839 | 842 | |
-| CPU seconds | 1005 | 915 | 1031 | |
+| largest band step (%) | 5.02 | 4.57 | 5.41 | |
+| 500 MHz code (band, fine) | 9, 16 | 10, 62 | 7, 181 | |
+| smallest and largest phase spacing at 500 MHz (ps) | 198.5, 203.5 | 198.6, 203.7 | 198.9, 203.0 | 175 to 225 |
+| largest excursion through a code change, averaged over 10 ns (ppm) | 2962 | 2744 | 4092 | at most 5000 (budget 1000) |
+| fine 31 to 32, 223 to 224, 255 to 256 (ppm) | 596, 790, 584 | 655, 636, 881 | 1072, 1305, 1189 | |
+| band move at a fine rail (ppm) | 2962 | 2744 | 4092 | |
+| largest phase error after a change against the new code's clock (ps) | 73 | 61 | 103 | |
+| supply sensitivity at the 500 MHz code (ppm/mV) | +20.5 | +150.0 | -55.6 | budget 100 |
+| ring and DAC current at 500 MHz (uA) | 987 | 990 | 985 | |
+| clock buffer current, a buffer of forty (uA) | 29.0 | 28.4 | 29.8 | |
+| CPU seconds | 767 | 683 | 653 | |
 
 The mismatch samples are seeds 101 to 108, over every fine code of the bands that reach 500 MHz,
-each from a short sweep filled by segment shape. The ring bench simulates the ring's extraction
-with the lane's estimate of 2 fF a phase for the wires from its ports to the clock buffers, and
-ring_dac and the bias from their schematics.
+each from a short sweep filled by segment shape. The ring bench loads the ring's extraction with
+both lanes' forty clock buffers, on, and an estimate of 4 fF a phase for the wires from its ports
+to them (15 um of met2 to each lane). ring_dac and the bias come from their schematics. For the
+second lane's load ring_dac's full scale rose 25 % (36 units in its band reference diode, 45
+before). These figures are from `signoff sim signoff/rx.toml ring` at each corner on the
+two-lane tree, run outside CI.
+
+Each lane has its own twenty clock buffers, ten for the samplers and ten for the retimer. A
+buffer's on pin gates its third stage. With on low, out = nor(o2, off) holds out low while the
+first two stages keep switching, so the ring sees the same load with a lane off. At tt, at the
+500 MHz code, switching lane b's buffers off moves the ring by +3.3 ppm under lane a. A buffer
+draws 29.0 uA on and 8.9 uA off (4.5 uA in its first stage, 4.3 uA in its second), and lane a's
+outputs have a duty of 49.6 %. These figures come from a pair of 48 ns ring bench decks run once
+outside CI.
 
 The code changes run at the band that holds the 500 MHz code. The band move goes from fine 511 of
-the band below to the fine code of equal current that the loop sets (290 to 311 here). Most of
+the band below to the fine code of equal current that the loop sets (288 to 311 here). Most of
 its excursion is the fine units' current catching up with the band's after the move, through nf,
 whose units of L=16 take about 130 ns to move their gates. Over the last 10 ns of the 500 ns the
-DAC's control current is within 10 ppm of its settled value at every corner and change.
+DAC's control current is within 10 ppm of its settled value at tt and ff. At ss, with the raised
+full scale, it is still 215 to 800 ppm of frequency away, a tail whose cause we have not found
+(tail decks of the ss band move, run once outside CI, settled within 10 ppm with 45 units).
 
 ### Code changes and supply steps at tt (outside CI)
 
@@ -135,13 +149,13 @@ estimates. The inputs are those of the committed DAC at tt.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| largest deviation of an adjacent spacing from 200 ps (ps) | 4.34 | 4.92 | 3.43 | at most 25 |
-| smallest and largest spacing (ps) | 198.1, 204.3 | 198.1, 204.9 | 198.4, 203.4 | |
-| frequency (MHz) | 499.99 | 499.87 | 500.15 | |
-| mirror reference for 500 MHz, a quarter of a stage's current (uA) | 61.9 | 64.4 | 57.5 | |
+| largest deviation of an adjacent spacing from 200 ps (ps) | 3.56 | 3.96 | 2.97 | at most 25 |
+| smallest and largest spacing (ps) | 198.44, 203.56 | 198.54, 203.96 | 198.72, 202.97 | |
+| frequency (MHz) | 500.10 | 499.92 | 500.00 | |
+| mirror reference for 500 MHz, a quarter of a stage's current (uA) | 76.9 | 82.0 | 70.7 | |
 
-The spacing bench runs the extraction alone, biased by a mirror of kit devices and loaded by two
-clock buffers a phase, and searches the reference current for 500 MHz in two or three runs.
+The spacing bench runs the extraction alone, biased by a mirror of kit devices and loaded by both
+lanes' clock buffers, four a phase, and searches the reference current for 500 MHz in two or three runs.
 `signoff run signoff/ring.toml` ended in SIGNOFF PASS in the same CI run, with the layout fault
 (`tests/faults/ring_long_wire.patch`, one phase's track drawn along a long detour) caught at
 55.1 to 93.0 ps.
@@ -344,8 +358,8 @@ is listed in `signoff/pending`.
 
 | Block and figure | ss, 1.71 V, -40 °C, passives high | ff, 1.71 V, 125 °C, passives low | ss, 1.71 V, 125 °C, passives low | ff, 1.89 V, -40 °C, passives high | Budget |
 |---|---|---|---|---|---|
-| ring range (MHz) | 275.9 to 587.8 (miss) | 382.4 to 774.1 (miss) | 332.1 to 655.3 | 342.2 to 766.9 | 380 to 650 |
-| ring phase spacing (ps) | 195.5, 205.9 | 198.6, 203.1 | 198.0, 204.7 | 198.4, 203.3 | 175 to 225 |
+| ring range (MHz) | 297.5 to 610.6 (miss) | 377.1 to 742.5 | 330.1 to 626.7 (miss) | 339.8 to 762.1 | 380 to 650 |
+| ring phase spacing (ps) | 196.4, 204.1 | 198.9, 202.9 | 198.6, 203.7 | 198.8, 203.0 | 175 to 225 |
 | CTLE boost (dB) | 17.46 (miss) | 12.79 (miss) | 12.52 (miss) | 18.55 (miss) | 15 +-2 |
 | CTLE swing (mVppd) | 611 (miss) | 254 (miss) | 253 (miss) | 747 (miss) | 300 to 600 |
 | CTLE output common mode (V) | 1.459 | 1.446 | 1.450 | 1.585 | at least 1.2 |
@@ -354,11 +368,12 @@ is listed in `signoff/pending`.
 | sampler resolution time (ps) | 252.0 | 228.8 | 275.7 | 171.1 | 300 |
 | retime_ff clock to q, rising and falling (ps) | 128, 195 | 101, 142 | 134, 189 | 84, 124 | 250 |
 
-The ring has no kit resistor or capacitor in its path, so the passives do not move it. At ff and
-125 °C its lowest code is inside the 450 MHz limit but 2.4 MHz above the 380 MHz budget. At ss and
--40 °C its top code meets the 550 MHz limit but not the 650 MHz budget. The halves of the drawn
-ring lock at every crossing, where the schematic ring with its wire estimate drifted to 169.8 and
-235.1 ps at ss and -40 °C. The CTLE's boost rests on the degeneration's RC zero,
+The ring's rows were rerun on the two-lane load with ring_dac's raised full scale. The ring has no
+kit resistor or capacitor in its path, so the passives do not move it. At ss its top code meets
+the 550 MHz limit but not the 650 MHz budget, at 125 °C and at -40 °C, since a larger full scale
+would take the ff top code past the 769 MHz at which the flow times the loop's count path. The
+halves of the drawn ring lock at every crossing, where the schematic ring with its wire estimate
+drifted to 169.8 and 235.1 ps at ss and -40 °C. The CTLE's boost rests on the degeneration's RC zero,
 which moves with the passives independently of the process, so holding it needs a boost trim.
 
 ## Ports of rx_lane
