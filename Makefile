@@ -5,8 +5,8 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 RTL := $(wildcard rtl/*.sv)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all deps netlist rtl layout extract test lane signoff check plots estimate tolerance ramps flow clean \
-	codestep supplystep undone
+.PHONY: all deps netlist rtl layout extract test lane lanes powerdown signoff check plots estimate tolerance ramps flow \
+	clean codestep supplystep undone
 
 all: netlist rtl layout
 
@@ -67,6 +67,20 @@ test: deps netlist rtl
 # LANE
 lane: deps netlist rtl layout
 	signoff sim signoff/rx.toml lane --corner tt
+
+# TWO LANES AND POWER-DOWN
+# CI runs the two lanes at tt only, so this target runs ss and then ff, the second even when the
+# first fails.
+lanes: deps netlist rtl layout
+	status=0; \
+	signoff sim signoff/rx.toml lanes --corner ss || status=1; \
+	signoff sim signoff/rx.toml lanes --corner ff || status=1; \
+	exit $$status
+
+powerdown: deps netlist rtl layout
+	status=0; \
+	for corner in tt ss ff; do signoff sim signoff/rx.toml powerdown --corner $$corner || status=1; done; \
+	exit $$status
 
 # SIGN-OFF
 # Both configurations run even when the first fails, and either failing fails the target.

@@ -13,10 +13,12 @@ of five samples yields zero, one or two bits, so the lane needs no data lock tim
 FIFO. A frequency loop holds the ring at 500 MHz against a 125 MHz reference, and bring-up
 trains the loop and the samplers' offset trims without help from outside.
 
-The IP is two parts. rx_lane is the analog lane in transistors: termination, a two-stage CTLE,
-ten samplers with 6-bit offset trims, the ring with its DAC and twenty clock buffers, and a
-two-step retimer. rx_digital is the synthesisable logic: deserialiser, window rule, packer,
-frequency loop, offset calibration, bring-up, a PRBS checker and an APB-lite register block.
+The IP is two parts. rx_lane2 is the analog IP in transistors: one ring with its DAC and bias,
+and two lanes, each with its termination, a two-stage CTLE, ten samplers with 6-bit offset trims,
+twenty clock buffers and a two-step retimer. rx_digital is the synthesisable logic: for each lane
+a deserialiser, window rule, packer, offset calibration and PRBS checker, and for both one
+frequency loop, bring-up with power-down and an APB-lite register block. rx_lane is lane a
+alone.
 
 Features
 --------
@@ -26,6 +28,7 @@ Features
 - ring frequency and sampler offsets trained on chip from a 125 MHz reference
 - PRBS7 and PRBS31 checker, window error and PRBS error counters
 - APB-lite registers with overrides of every code
+- two lanes on one ring, power-down and lane b's power-down, with a warm wake-up
 
 Sources of the figures
 ----------------------
@@ -81,8 +84,11 @@ ff     ff      1.89 V -40 °C  low
 The channel stands for a 3.2 m, 50 ohm board trace with skin effect and a causal dielectric
 (loss tangent 0.02). It is the project's own model, and no compliance with a standard is claimed.
 
-Ports of rx_lane
-----------------
+Ports of rx_lane2 and rx_lane
+-----------------------------
+
+rx_lane2 is the two-lane analog IP, one rx_clock and two rx_datapath. rx_lane is lane a of it
+alone, with lane b's clock buffers held off on the ring so that the ring keeps its load.
 
 .. list-table::
    :header-rows: 1
@@ -91,37 +97,45 @@ Ports of rx_lane
    * - Port
      - Direction
      - Function
-   * - padp, padn
+   * - padp, padn, padp_b, padn_b
      - in
-     - differential input at the pads, terminated 2 x 50 ohm to an internal 1.25 V
+     - differential inputs of lanes a and b, each terminated 2 x 50 ohm to its own internal
+       1.25 V (rx_lane has padp and padn)
    * - iref
      - in
-     - 20 uA reference current from outside the IP
+     - 20 uA reference current from outside the IP. The bias opens its path while bias_en is
+       low, so a reference source outside runs out of headroom and stops
    * - band[3:0], fine[8:0]
      - in
-     - ring frequency codes
-   * - trim[59:0]
+     - ring frequency codes, shared by both lanes
+   * - trim[59:0], trim_b[59:0]
      - in
-     - sampler offset trims, six bits a sampler (sampler k in trim[6k+5:6k]), code 32 at
-       mid-range
+     - sampler offset trims of lanes a and b, six bits a sampler (sampler k in
+       trim[6k+5:6k]), code 32 at mid-range
    * - cal_en
      - in
-     - opens the first CTLE stage's tail, so that the samplers see zero differential
+     - opens both lanes' first CTLE stage tails, so that the samplers see zero differential
    * - bias_en
      - in
-     - turns on the bias, raised before the bias wait of bring-up
+     - turns on the bias and the reference path, raised before the bias wait of bring-up.
+       Low parks the ring's starving gates at their rails and releases its clamp
    * - en
      - in
      - releases the ring's start-up clamp once the bias has settled
-   * - d[9:0]
+   * - lane_on, lane_on_b
+     - in
+     - run lanes a and b. Low stops the lane's termination divider, CTLE tails and clock buffer
+       outputs, while the buffers' first stages stay on the ring
+   * - d[9:0], d_b[9:0]
      - out
-     - retimed samples, sample 0 earliest, changing on the falling edge of clk_r
+     - retimed samples of lanes a and b, sample 0 earliest, changing on the falling edge of
+       clk_r
    * - clk_r
      - out
-     - buffered ring phase 0 at 500 MHz
+     - lane a's buffered ring phase 0 at 500 MHz
    * - vdd, vss
      - supply
-     - 1.8 V +-5 %
+     - 1.8 V +-5 %, with 400 pF of MIM decoupling inside rx_lane2
 
 Ports of rx_digital
 -------------------

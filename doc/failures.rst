@@ -492,6 +492,32 @@ sized range is over three placement densities. dsw had 1,052 flip-flops before t
   with count_hold as a dfxtp_4, it drew 18.73 mW: dsw 7.73 (142), clock trees 5.41, deser 2.85
   (140), fll 0.83 (304). The row stays open (``logic_energy``).
 
+Second lane and power-down
+--------------------------
+
+Benches: the lanes and powerdown benches at tt (``signoff sim signoff/rx.toml lanes`` and
+``powerdown``), and operating points of the ring bench's deck in power-down, run outside CI.
+
+- The first power-down run drew 192.7 uA at tt in pd against the 10 uA limit. bias_en low stops
+  ring_dac's reference but left its outputs vbp_ring and vbn_ring floating on their decoupling
+  (1.31 and 0.24 V in an operating point), and an operating point with each block on its own
+  supply put 182.9 uA in the ring. Parking vbp_ring at vdd and vbn_ring at vss while bias_en is
+  low left 187.3 uA. The ring's start-up clamp, holding ph[0] low and ph[5] high, drives about
+  200 uA from its pfet on ph[5] through stage 1's pfets, which share vp1, into its nfet on
+  ph[0]. rx_clock now also releases the clamp while bias_en is low (ring_park). With both, an
+  operating point of the ring bench's deck in pd put 0.24 nA in the ring and 31 nA in the forty
+  clock buffers at tt. PD_RESULT
+- An operating point of the IP in pd read 0.50 mA a lane in the samplers and 54 uA in the
+  retimers, because it placed each SR latch and keeper at its metastable point. The powerdown
+  bench therefore runs the IP first and asserts pd in a transient.
+- With the user's pfet mirror as the 20 uA reference, the lanes bench ran the ring 4,107 ppm
+  slow, because the mirror delivered 19.91 uA at tt and the codes were trained for 20. The lanes
+  bench keeps the lane bench's ideal reference, and the pfet mirror (W=32 L=2, within 0.3 % at
+  every corner) stays in the powerdown bench, where its compliance is the point.
+- A switch at each end of the termination's divider made the model bench's CTLE transient stop
+  at ss on a time step too small. The divider now has its nfet switch at the bottom only, vcm
+  moves 3 to 5 mV against the divider without a switch, and in pd vcm floats up to vdd.
+
 Second lane in the logic
 ------------------------
 

@@ -7,6 +7,7 @@ E {}
 C {iopin.sym} -400 -40 0 0 {name=p1 lab=padp}
 C {iopin.sym} -400 -20 0 0 {name=p2 lab=padn}
 C {iopin.sym} -400 0 0 0 {name=p3 lab=vcm}
+C {ipin.sym} -400 10 0 0 {name=p6 lab=on}
 C {iopin.sym} -400 20 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p5 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=R1
@@ -45,7 +46,7 @@ model=res_xhigh_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 400 -30 0 0 {name=l15 lab=vcm}
-C {lab_pin.sym} 400 30 0 0 {name=l16 lab=vss}
+C {lab_pin.sym} 400 30 0 0 {name=l16 lab=bottom}
 C {lab_pin.sym} 380 0 0 0 {name=l17 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {lab_pin.sym} 400 170 0 0 {name=l18 lab=vcm}
@@ -84,3 +85,12 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1100 30 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} 1100 -30 0 0 {name=l27 lab=padn}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M2 L=0.15 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 0 0 0 {name=l32 lab=on}
+C {lab_pin.sym} 1420 -30 0 1 {name=l33 lab=bottom}
+C {lab_pin.sym} 1420 30 0 1 {name=l34 lab=vss}
+C {lab_pin.sym} 1420 0 0 1 {name=l35 lab=vss}
+T {W=4, a drop of about 14 mV that raises vcm about 4 mV. off, vcm floats to vdd with no current} 1510 -20 0 0 0.2 0.2 {}

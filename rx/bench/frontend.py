@@ -122,9 +122,9 @@ def front_end(corner, extra, load="auto", clocked=False, calibration=False):
              "* enables held by 1k to the rails, as a logic output holds them",
              "ren vdd en 1k", f"rcal cal_en {'vdd' if calibration else 'vss'} 1k",
              "* FRONT END",
-             "xterm padp padn vcm vdd vss rx_term",
+             "xterm padp padn vcm en vdd vss rx_term",
              "xbias iref vbn vbp_dac en vdd vss bias",
-             "xctle padp padn outp outn vbn cal_en vdd_ctle vss ctle"]
+             "xctle padp padn outp outn vbn cal_en en vdd_ctle vss ctle"]
     return "\n".join(lines) + "\n" + load + extra, kind
 
 
@@ -160,7 +160,7 @@ def calibration_deck(corner, load="auto"):
 def term_deck(corner):
     deck = (f"* rx termination, {corner}\n" + spice.header_text(corner) + spice.netlist_text() + "\n"
             + "vdd vdd 0 {vdd}\nvss vss 0 0\n"
-            + "xterm padp padn vcm vdd vss rx_term\n"
+            + "xterm padp padn vcm vdd vdd vss rx_term\n"
             + "vpad padp padn dc 10m ac 1\nrfloat padn 0 1g\n"
             + ".control\nop\nprint -0.01/i(vpad)\nprint v(vcm)\n"
             # each pad carries twice the capacitance seen across the pair
@@ -181,6 +181,7 @@ BIAS_POINTS = ["i(vunitn)", "i(vunitp)", "v(vbn)", "v(vbp_dac)"]
 def bias_deck(corner):
     """Unit mirrors from vbn and vbp_dac into mid-rail, then the same with en low."""
     vdd = spice.CORNERS[corner]["vdd"]
+    # The bias opens the reference's path when off, so the ideal 20 uA source stops with it.
     deck = (f"* rx bias, {corner}\n" + spice.header_text(corner) + spice.netlist_text() + "\n"
             + "vdd vdd 0 {vdd}\nvss vss 0 0\n"
             + f"iref vdd iref {IREF:g}\nven en 0 {{vdd}}\n"
@@ -189,7 +190,7 @@ def bias_deck(corner):
             + fet_line("xunitp", "pfet", "dp", "vbp_dac", "vdd", 4, 0.5)
             + f"vunitn mid dn 0\nvunitp dp mid 0\nvmid mid 0 {vdd / 2:g}\n"
             + ".control\nop\n" + "".join(f"print {name}\n" for name in BIAS_POINTS)
-            + "alter ven dc = 0\necho BIAS OFF\nop\n" + "".join(f"print {name}\n" for name in BIAS_POINTS)
+            + "alter ven dc = 0\nalter iref dc = 0\necho BIAS OFF\nop\n" + "".join(f"print {name}\n" for name in BIAS_POINTS)
             + ".endc\n.end\n")
     return deck
 

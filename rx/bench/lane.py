@@ -54,7 +54,8 @@ def run_folder():
 
 def parents():
     return "\n".join((ROOT / path).read_text() for path in
-                     ("spice/ctle.spice", "spice/rx_clock.spice", "spice/rx_lane.spice", "bench/channel.spice"))
+                     ("spice/ctle.spice", "spice/rx_clock.spice", "spice/rx_datapath.spice", "spice/rx_lane.spice",
+                      "bench/channel.spice"))
 
 
 # CODES
@@ -116,7 +117,8 @@ def lane_deck(codes, transmitter, stop, vdd, code_lines=None):
               "ren en_source en 100",
               "rcal cal_en 0 1",
               "* the bias wait of bring-up has passed",
-              "rbias_en bias_en code_high 1"]
+              "rbias_en bias_en code_high 1",
+              "rlane_on lane_on code_high 1"]
     if code_lines is None:
         lines += code_sources("band", band, BAND_BITS, "code_high")
         lines += code_sources("fine", fine, FINE_BITS, "code_high")
@@ -132,13 +134,13 @@ def lane_deck(codes, transmitter, stop, vdd, code_lines=None):
     trim_nodes = " ".join(f"trim{k}" for k in range(59, -1, -1))
     d_nodes = " ".join(f"d{k}" for k in range(9, -1, -1))
     lines += ["* LANE",
-              f"xlane padp padn iref {band_nodes} {fine_nodes}\n+ {trim_nodes}\n+ cal_en bias_en en {d_nodes} clk_r vdd 0 rx_lane",
+              f"xlane padp padn iref {band_nodes} {fine_nodes}\n+ {trim_nodes}\n+ cal_en bias_en en lane_on {d_nodes} clk_r vdd 0 rx_lane",
               "* the RTL's clock input",
               "cclk_load clk_r 0 10f"]
     if OPTIONS:
         lines.append(OPTIONS)
     vectors = ("v(clk_r) " + " ".join(f"v(d{k})" for k in range(10))
-               + " v(xlane.outp) v(xlane.outn) i(vsupply) i(vcodes)")
+               + " v(xlane.xlane.outp) v(xlane.xlane.outn) i(vsupply) i(vcodes)")
     lines += [".control",
               "set wr_singlescale",
               f"save {vectors}",

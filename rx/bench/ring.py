@@ -125,6 +125,16 @@ def bias_text(cells):
 WIRE_OVERRIDE = "RING_WIRE_FF"
 
 
+def ring_floor_text():
+    """The ring's power-down pull-downs, one nfet a phase, from spice/rx_clock.spice."""
+    text = (spice.ROOT / "spice" / "rx_clock.spice").read_text()
+    start = text.find(".subckt ring_floor")
+    end = text.find(".ends ring_floor", start)
+    if start < 0 or end < 0:
+        raise spice.SimulationError("spice/rx_clock.spice has no ring_floor subcircuit")
+    return text[start:end + len(".ends ring_floor")]
+
+
 def ring_wires_text():
     """The wires from the ring's ports to both lanes' clock buffers, from spice/rx_clock.spice."""
     if os.environ.get(WIRE_OVERRIDE):
@@ -315,7 +325,9 @@ def deck(band, fine, corner=None, t_stop=T_STOP, step=T_STEP, vdd=None, temp=Non
              f"xdac {_codes(band, fine)} vbp_dac vbp vbn vdd 0 ring_dac",
              f"xring vbp vbn en {phases} vdd 0 ring",
              ring_wires_text(),
-             f"xring_wires {phases} 0 ring_wires"]
+             f"xring_wires {phases} 0 ring_wires",
+             ring_floor_text(),
+             f"xring_floor 0 {phases} 0 ring_floor"]
     lines += clock_loads()
     lines.append(DAC_OPTIONS)
     if options:

@@ -131,6 +131,8 @@ def deck(cells, reference_ua, t_stop, vdd):
              f"xring vbp vbn en {phases} vdd 0 ring",
              ring.ring_wires_text(),
              f"xring_wires {phases} 0 ring_wires",
+             ring.ring_floor_text(),
+             f"xring_floor 0 {phases} 0 ring_floor",
              "* LOADS"]
     lines += ring.clock_loads()
     lines.append(OPTIONS)

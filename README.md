@@ -1,8 +1,8 @@
 # rx: 1 Gb/s blind 5x oversampling receiver
 
-rx is receiver IP for a 1 Gb/s NRZ link between chips on one board. It takes a lossy differential
-trace at its pads and delivers 16-bit words with a valid flag at 125 MHz. It is built in SKY130
-for 1.8 V +-5 % and -40 to 125 °C.
+rx is receiver IP for two 1 Gb/s NRZ lanes between chips on one board. It takes a lossy
+differential trace at each lane's pads and delivers each lane's 16-bit words with a valid flag at
+125 MHz. It is built in SKY130 for 1.8 V +-5 % and -40 to 125 °C.
 
 The receiver never locks a clock to the data. A free-running ring at 500 MHz gives ten phases
 200 ps apart, ten StrongARM samplers take five samples in every UI, and the logic picks one
@@ -10,16 +10,20 @@ sample a bit with the dynamic sampling window method ("The Design and Simulation
 Single-bit-data Blind Oversampling Data-recovery Circuit for USB2.0 Interface", section 3 and
 table 1). Each window of five samples yields zero, one or two bits, so the lane needs no lock
 time and no add/drop FIFO. A frequency loop holds the ring at 500 MHz against a 125 MHz
-reference, and bring-up trains the loop and the samplers' offset trims by itself.
+reference, and bring-up trains the loop and the samplers' offset trims by itself. Since no lane
+recovers a clock, one ring, its DAC and its loop clock both lanes, and the second lane costs
+only its front end, samplers, retimer and data path. Power-down stops every static current of
+the analog IP, and a warm wake-up keeps the codes and trims.
 
 ```
- bench                      rx_lane (transistors)                                    rx_digital (RTL)
+ bench                      rx_lane2 (transistors), lane a                                rx_digital (RTL), lane a
  PRBS7, 50 ohm -> channel -> rx_term -> ctle (2 stages) -> 10 x sampler -> retimer -> deser 1:2:2 -> dsw -> packer -> word[15:0], valid
  0.8 Vppd         14 dB     ESD, 2x50 ohm  about 15 dB       StrongARM, trim   2 steps     clk_r = phase 0, then clk_r / 2, clk_word = clk_r / 4
-                                                                 ^ 10 phases             fll (clk_word against ref_clk) -> band, fine
-                  bias (iref 20 uA) -> ring_dac (band 4 bits, fine 9 bits) -> ring (5 stages) -> 20 x clkbuf
-                                                                                          offset_cal -> trim[59:0], cal_en
-                                                                                          bringup, prbs_check, regs (APB on ref_clk)
+                                                                 ^ 10 phases, 20 x clkbuf a lane
+                  bias (iref 20 uA) -> ring_dac (band 4 bits, fine 9 bits) -> ring (5 stages)     fll (clk_word against ref_clk) -> band, fine
+                                                                 v 10 phases, 20 x clkbuf a lane  offset_cal x 2 -> trim, trim_b, cal_en
+ PRBS7 -> channel -> rx_term -> ctle -> 10 x sampler -> retimer (lane b) -> deser, dsw, packer (lane b, on lane a's clocks) -> word_b, valid_b
+                                                                                          bringup (pd, pd_b), prbs_check x 2, regs (APB on ref_clk)
 ```
 
 ## Results
@@ -376,20 +380,26 @@ halves of the drawn ring lock at every crossing, where the schematic ring with i
 drifted to 169.8 and 235.1 ps at ss and -40 °C. The CTLE's boost rests on the degeneration's RC zero,
 which moves with the passives independently of the process, so holding it needs a boost trim.
 
-## Ports of rx_lane
+## Ports of rx_lane and rx_lane2
+
+rx_lane2 is the two-lane IP: one rx_clock (bias, ring_dac, ring and their port wires) and two
+rx_datapath (rx_term, ctle, twenty clock buffers, ten samplers, the retimer and their wires).
+rx_lane is lane a of it alone, with lane b's twenty clock buffers held off on the ring, so that
+the ring runs on the load it has in rx_lane2 and the ring bench's tables hold for both.
 
 | Port | Direction | Function |
 |---|---|---|
-| padp, padn | in | differential input at the pads, terminated 2 x 50 ohm to an internal 1.25 V |
-| iref | in | 20 uA reference current from outside the IP |
-| band[3:0], fine[8:0] | in | ring frequency codes |
-| trim[59:0] | in | sampler offset trims, six bits a sampler, code 32 at mid-range |
-| cal_en | in | opens the first CTLE stage's tail so that the samplers see zero differential |
-| bias_en | in | turns on the bias, raised before the bias wait of bring-up |
+| padp, padn, padp_b, padn_b | in | lane a's and lane b's differential inputs, each terminated 2 x 50 ohm to its own internal 1.25 V (rx_lane has padp and padn) |
+| iref | in | 20 uA reference current from outside the IP. Its path opens while bias_en is low |
+| band[3:0], fine[8:0] | in | ring frequency codes, shared by both lanes |
+| trim[59:0], trim_b[59:0] | in | sampler offset trims of lanes a and b, six bits a sampler, code 32 at mid-range |
+| cal_en | in | opens both lanes' first CTLE stage tails so that the samplers see zero differential |
+| bias_en | in | turns on the bias and the reference path, raised before the bias wait of bring-up. Low parks the ring's starving gates and releases its clamp |
 | en | in | releases the ring's start-up clamp once the bias has settled |
-| d[9:0] | out | retimed samples, sample 0 earliest, changing on the falling edge of clk_r |
-| clk_r | out | buffered ring phase 0 at 500 MHz |
-| vdd, vss | supply | 1.8 V +-5 % |
+| lane_on, lane_on_b | in | run lane a and lane b. Low stops the lane's termination divider, CTLE tails and clock buffer outputs, while its buffers' first stages stay on the ring |
+| d[9:0], d_b[9:0] | out | retimed samples of lanes a and b, sample 0 earliest, changing on the falling edge of clk_r |
+| clk_r | out | lane a's buffered ring phase 0 at 500 MHz. Lane b's matching buffer drives a dummy of the same load |
+| vdd, vss | supply | 1.8 V +-5 %, with 400 pF of MIM decoupling inside rx_lane2 |
 
 bias_en is a port that the plan did not have. The plan's single enable released the ring before
 its starving DAC had settled (see "Design failures", section Lane).
