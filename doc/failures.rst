@@ -506,7 +506,16 @@ Benches: the lanes and powerdown benches at tt (``signoff sim signoff/rx.toml la
   200 uA from its pfet on ph[5] through stage 1's pfets, which share vp1, into its nfet on
   ph[0]. rx_clock now also releases the clamp while bias_en is low (ring_park). With both, an
   operating point of the ring bench's deck in pd put 0.24 nA in the ring and 31 nA in the forty
-  clock buffers at tt. PD_RESULT
+  clock buffers at tt, but there the released ring left its phases between the rails, where the
+  forty clock buffers' first stages conduct, and the IP drew 446 uA. rx_clock now also pulls
+  every phase low while bias_en is low (ring_floor, one minimum nfet a phase, which the ring
+  bench carries as load). The IP then drew 117.0 uA at tt and 143.5 uA at ff, still decaying by
+  about 1 % in 0.5 us at the end of the 3 us run (powerdown bench outside CI). We have not split
+  what remains by block. Two parts are likely. The termination's divider keeps its top on vdd
+  and, with the bench's transmitter coupled through 100 nF, charges those capacitors for about a
+  millisecond. The clock buffers' second stages see first-stage outputs that settle between the
+  rails with the phases low (29 uA in the forty buffers at 1 us in a ring bench deck taken into
+  pd). ``powerdown_current`` stays open.
 - An operating point of the IP in pd read 0.50 mA a lane in the samplers and 54 uA in the
   retimers, because it placed each SR latch and keeper at its metastable point. The powerdown
   bench therefore runs the IP first and asserts pd in a transient.
