@@ -359,7 +359,45 @@ Operating modes
 
 The IP has one ring and two lanes. CONTROL.pd and CONTROL.pd_b choose among three modes.
 
-MODES_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 14 14 14
+
+   * - Mode
+     - CONTROL and analog controls
+     - tt
+     - ss
+     - ff
+   * - run, both lanes
+     - pd and pd_b low, all controls high
+     - 9.57 mA
+     -
+     -
+   * - lane b off
+     - pd_b high, lane_on_b low
+     - 5.70 mA
+     -
+     -
+   * - power-down
+     - pd high, bias_en, en, cal_en, lane_on and lane_on_b low
+     - 117.0 uA
+     - 73.2 uA
+     - 143.5 uA
+
+The currents are the analog IP's, from the powerdown bench on transistors (schematic leaves and
+the extracted ring) in the clean-clone CI run of commit bcfa54c, supply and code inputs
+together. Run and lane b off are read at tt only, at band 9 fine 16 (496.0 MHz), each averaged
+over six clk_r periods. Lane b's share is 3.87 mA, 40.4 % of both lanes, or 6.96 pJ/bit at
+1 Gb/s. Power-down is read over 2.5 to 3 us after pd and misses the specification's 10 uA at
+every corner (``powerdown_current`` in ``signoff/pending``, the budget is 1 uA at tt). The logic
+keeps the codes and trims driven in power-down.
+
+In power-down the CTLE tails open, the termination's divider opens at its bottom, the clock
+buffers hold their outputs low, and the bias opens the reference's path, so the user's 20 uA
+reference runs out of headroom and stops, its pin carrying 0.01 nA at tt. ring_dac's outputs are
+parked at their off rails, the ring's start-up clamp is released and every ring phase is pulled
+low, so that the stopped ring neither fights its clamp nor leaves the clock buffers' inputs
+between the rails. vcm floats up to vdd through the divider's top.
 
 Power-down follows the stop sequence. valid and valid_b fall at once, and en, bias_en, cal_en,
 lane_on and lane_on_b fall 32 ns later. Bring-up then waits in its power-down state (STATUS
@@ -472,31 +510,32 @@ schematic" because the blocks other than the ring have no layout.
      - at least 127
    * - eye_width_slow
      - eye width at the sampler inputs (UI)
-     - 0.911
-     - 0.841
+     - 0.913
+     - 0.842
      - 0.954
      - at least 0.55 at ss
    * - energy
      - energy (pJ/bit)
-     - 9.34
-     - 8.05
-     - 11.04
+     - 10.09
+     - 8.76
+     - 11.84
      - at most 32 at tt
    * - energy_stretch
      - energy (pJ/bit), stretch row
-     - 9.34
+     - 10.09
      -
      -
      - at most 18 at tt
    * - eye_agreement
      - model eye width against the lane's (%)
-     - 0.41
-     - 1.13
-     - 0.03
+     - 0.54
+     - 0.94
+     - 0.55
      - at most 20
 
 The energy covers the CTLE, samplers and trim, ring and DAC, clock buffers, retimer and bias.
-The model's eye widths for the same stimulus are 0.915, 0.850 and 0.955 UI.
+The model's eye widths for the same stimulus are 0.918, 0.850 and 0.959 UI. The figures
+are from the clean-clone CI run of commit bcfa54c.
 
 Clock (ring bench, extracted ring, and the drawn ring's spacing bench)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -513,45 +552,45 @@ Clock (ring bench, extracted ring, and the drawn ring's spacing bench)
      - Limit
    * - phase_spacing_min
      - smallest adjacent phase spacing at 500 MHz (ps)
-     - 198.5
      - 198.6
+     - 198.5
      - 198.9
      - at least 175
    * - phase_spacing_max
      - largest adjacent phase spacing at 500 MHz (ps)
-     - 203.5
+     - 203.4
      - 203.7
-     - 203.0
+     - 202.9
      - at most 225
    * - tune_low
      - lowest frequency over all codes (MHz)
-     - 331.3
-     - 330.0
-     - 339.8
+     - 329.3
+     - 327.8
+     - 337.9
      - at most 450
    * - tune_high
      - highest frequency over all codes (MHz)
-     - 692.0
-     - 626.7
-     - 762.1
+     - 687.8
+     - 622.7
+     - 757.9
      - at least 550
    * - fine_step
      - largest fine step, worst of 8 DAC mismatch samples (ppm)
      - 272
-     - 240
+     - 229
      - 311
      - at most 400
    * - tune_gap
      - largest gap from 450 to 550 MHz (ppm)
-     - 209
+     - 207
      - 177
      - 228
      - at most 400
    * - code_step_excursion
      - largest excursion through a code change, averaged over 10 ns (ppm)
-     - 2962
-     - 2744
-     - 4092
+     - 2964
+     - 1987
+     - 3765
      - at most 5000
    * - phase_spacing (drawn ring)
      - largest deviation of an adjacent spacing from 200 ps (ps)
@@ -561,9 +600,8 @@ Clock (ring bench, extracted ring, and the drawn ring's spacing bench)
      - at most 25
 
 The ring bench simulates bias, ring_dac, the extracted ring and both lanes' forty clock buffers,
-with 4 fF a phase for the wires from the ring's ports to the clock buffers. These figures come
-from ``signoff sim signoff/rx.toml ring`` and ``signoff sim signoff/ring.toml spacing`` at each
-corner on the two-lane tree, run outside CI. The mismatch samples are seeds
+with 4 fF a phase for the wires from the ring's ports to the clock buffers and the power-down
+pull-down on each phase. These figures come from the clean-clone CI run of commit bcfa54c. The mismatch samples are seeds
 101 to 108 over the bands that reach 500 MHz, each a short sweep filled by segment shape. The phase_spacing row is the
 drawn ring's own configuration (``signoff run signoff/ring.toml``): the extraction alone,
 biased by a mirror of kit devices, loaded by both lanes' clock buffers, four a phase, and set to 500 MHz. Its
@@ -703,12 +741,9 @@ output that of its RTL bit, and OpenSTA carries it through the gates between. A 
 takes its activity from its gate's enable, so the registers behind a gate held off in the run
 are charged no clock. The samples of the run arrive five to a bit with no jitter.
 
-The logic's figures below come from the flow bench in the clean-clone CI run of commit e5ad680, on
-the final dsw, the ten clock gates and the repairs of valid, lost lock and en's fall. Run D of the
-attempts listed under logic_energy in ``signoff/pending``, outside CI and before count_hold became
-the library's four-times flip-flop, gave 18.74 mW. The lane's figure is from the clean-clone CI run
-of commit 6a284b6, whose lane gave the same eye and energy figures as this one. At 1 Gb/s one mW is
-one pJ/bit.
+The logic's figures below come from the flow bench in the clean-clone CI run of commit bcfa54c,
+on the two-lane logic, with both lanes running PRBS7 in the activity run. The analog IP's figure
+is from the lanes bench of the same run, over both lanes' bits. At 2 Gb/s one mW is 0.5 pJ/bit.
 
 .. list-table::
    :header-rows: 1
@@ -717,18 +752,19 @@ one pJ/bit.
    * - Part
      - Source
      - tt (pJ/bit)
-   * - lane: CTLE, samplers and trim, ring and DAC, clock buffers, retimer, bias
-     - lane bench, transistors (extracted ring), clean-clone CI run of commit 6a284b6
-     - 9.34
-   * - logic: rx_digital
-     - flow bench, routed netlist with activity from the PRBS run, the clean-clone CI run of commit e5ad680
-     - 18.73
+   * - analog IP, both lanes and the clock
+     - lanes bench, transistors (extracted ring), over both lanes' bits
+     - 8.81
+   * - logic: rx_digital, both lanes
+     - flow bench, routed netlist with activity from the PRBS run, over 2 Gb/s
+     - 17.26
    * - receiver
      - sum
-     - 28.1
+     - 26.1
 
-The logic misses logic_energy's 10 pJ/bit. Before the rework it drew 33.5 mW (clean-clone CI run
-of commit 6a284b6), 42.9 pJ/bit for the receiver.
+The logic misses logic_energy's 10 pJ/bit. The one-lane logic drew 33.5 mW before its rework
+(clean-clone CI run of commit 6a284b6) and 18.73 mW after it (run of commit e5ad680), both at
+1 Gb/s.
 
 The logic's power by clock domain and by block, in mW, in the same run. Each register goes to the
 block that holds it and the clock that drives it, each clock buffer to its clock's tree, each clock
@@ -743,144 +779,127 @@ nearest.
      - mW
      - share (%)
    * - clk_word, 125 MHz
-     - 11.89
-     - 63.5
-   * - ref_clk, 125 MHz
-     - 2.66
-     - 14.2
+     - 22.97
+     - 66.6
    * - clk_r, 500 MHz
-     - 2.32
-     - 12.4
+     - 4.32
+     - 12.5
    * - clk_half, 250 MHz
-     - 1.82
-     - 9.7
+     - 3.87
+     - 11.2
+   * - ref_clk, 125 MHz
+     - 3.28
+     - 9.5
    * - cells that drive only ports
-     - 0.03
+     - 0.08
      - 0.2
    * - all
-     - 18.73
+     - 34.52
      - 100
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 12 12 12 42
+   :widths: 26 10 10 12 42
 
    * - Block
      - mW
      - share (%)
      - flip-flops
      - by clock domain (mW)
-   * - dsw
-     - 7.73
-     - 41.3
+   * - dsw, lane a
+     - 7.44
+     - 21.6
      - 142
-     - clk_word 7.734
+     - clk_word 7.437
+   * - dsw, lane b
+     - 7.59
+     - 22.0
+     - 142
+     - clk_word 7.591
    * - clock trees
-     - 5.41
-     - 28.9
+     - 9.70
+     - 28.1
      -
-     - clk_word 2.270, ref_clk 1.525, clk_r 0.866, clk_half 0.751
-   * - deser
-     - 2.85
-     - 15.2
+     - clk_word 4.405, ref_clk 1.934, clk_half 1.722, clk_r 1.640
+   * - deser, lane a
+     - 2.87
+     - 8.3
      - 140
-     - clk_r 1.399, clk_half 1.073, clk_word 0.382
+     - clk_r 1.388, clk_half 1.127, clk_word 0.359
+   * - deser, lane b
+     - 2.62
+     - 7.6
+     - 134
+     - clk_r 1.232, clk_half 1.016, clk_word 0.376
    * - fll
-     - 0.83
-     - 4.4
+     - 0.87
+     - 2.5
      - 304
-     - ref_clk 0.638, clk_word 0.194
-   * - prbs_check
-     - 0.64
-     - 3.4
+     - ref_clk 0.670, clk_word 0.195
+   * - prbs_check, lanes a and b
+     - 1.29
+     - 3.7
+     - 144
+     - clk_word 0.638, 0.651
+   * - packer, lanes a and b
+     - 0.98
+     - 2.8
      - 72
-     - clk_word 0.636
-   * - packer
-     - 0.49
-     - 2.6
-     - 36
-     - clk_word 0.491
+     - clk_word 0.486, 0.498
    * - bringup
-     - 0.20
-     - 1.1
-     - 40
-     - ref_clk 0.203
+     - 0.35
+     - 1.0
+     - 70
+     - ref_clk 0.354
    * - regs
      - 0.17
-     - 0.9
-     - 113
-     - ref_clk 0.173
-   * - path
-     - 0.14
-     - 0.7
-     - 19
-     - clk_word 0.081, clk_r 0.059
-   * - synchronisers
-     - 0.071
+     - 0.5
+     - 178
+     - ref_clk 0.174
+   * - path, lanes a and b
+     - 0.22
+     - 0.6
+     - 35
+     - clk_word 0.162, clk_r 0.059
+   * - rx_digital, synchronisers and ports
+     - 0.33
+     - 1.0
+     -
+     -
+   * - error_counts, cal_status and offset_cal, both lanes
+     - 0.15
      - 0.4
-     - 14
-     -
-   * - rx_digital
-     - 0.066
-     - 0.4
-     - 13
-     -
-   * - error_counts
-     - 0.042
-     - 0.2
-     - 72
-     -
-   * - cal_status
-     - 0.032
-     - 0.2
-     - 154
-     -
-   * - offset_cal
-     - 0.009
-     - 0.0
-     - 132
-     -
-   * - ports
-     - 0.032
-     - 0.2
-     -
+     - 707
      -
    * - all
-     - 18.73
-     - 100
-     - 1,251
+     - 34.52
+     - 100.0
+     - 2,108
      -
 
-path and rx_digital are those modules' own registers, and cal_status and error_counts are the
-crossings of the calibration status and of the error counts. The synchronisers are cal_en,
-cal_start, prbs_control, valid_enable and the two reset synchronisers. Nine of the ten gates are
-held off in the PRBS run, with about 560 flip-flops behind them, and offset_cal, cal_status and
-error_counts draw almost nothing in run. The flow bench also writes the table by block and domain
-together, ``flow/power/breakdown.txt`` in its run folder. 95.9 % of the registers take the run's
-activity.
-
-By OpenSTA's groups, the flip-flops draw 5.48 mW, the clock trees 5.45 mW and the gates between
-registers 7.79 mW. What is left is mostly dsw's logic, about 6.3 mW of its 7.73, which works out
-every slot's decision for every start phase from the 40 samples each cycle, and deser with its
-clk_r and clk_half trees, about 4.5 mW. These two shares are read from the breakdown, and no
-change to either has been run.
+The flow bench also writes the table by block and domain together, ``flow/power/breakdown.txt``
+in its run folder. 95.2 % of the registers take the run's activity. Twelve of the fourteen clock
+gates are held off in the PRBS run. By OpenSTA's groups, the flip-flops draw 9.79 mW, the clock
+trees 9.76 mW and the gates between registers 14.97 mW. Each lane's data path costs about
+11.5 mW, most of it dsw's logic, which works out every slot's decision for every start phase
+from the 40 samples each cycle.
 
 Unmet rows
 ~~~~~~~~~~
 
-Every row is met at every corner where it is bound in the clean-clone CI run of commit e5ad680,
-apart from one row locked for the logic and the rows of parts not built yet (the second lane and
-power-down):
+Every row is met at every corner where it is bound in the clean-clone CI run of commit bcfa54c,
+apart from two:
 
-- logic_energy, 18.73 pJ/bit at tt against at most 10 (section Energy), so the receiver takes
-  28.1 pJ/bit
+- logic_energy, 17.26 pJ/bit at tt against at most 10 (section Energy), so the receiver takes
+  26.1 pJ/bit
+- powerdown_current, 117.0, 73.2 and 143.5 uA at tt, ss and ff against at most 10 (section
+  Operating modes)
 
 The open items of the sign-off also hold design budgets that are missed inside the
 specification's limits:
 
-- the ring's range at the crossed corners (275.9 to 587.8 MHz at ss, 1.71 V and -40 °C, and
-  382.4 to 774.1 MHz at ff, 1.71 V, 125 °C and low passives) against a budget of 380 to
-  650 MHz, extracted ring
+- the ring's top code at ss (622.7 MHz) and at the crossed corner ss, 1.71 V and -40 °C
+  (610.6 MHz before the power-down pull-downs) against a budget of 650 MHz, extracted ring
 - the CTLE's boost (12.5 to 18.6 dB) and swing (253 to 747 mVppd) with the passives crossed
   against the process, and its current of 2.87 mA at ff against 2.5 mA, schematic
 - the termination, 117.8 ohm at ss and 84.5 ohm at ff, schematic
@@ -888,12 +907,12 @@ specification's limits:
   in 5 of 24 samples, inside the 12 mV limit
 - the loop's ring error after a band move on a supply or temperature ramp (up to 857 ppm against
   600 ppm, model, before the ramps left the model bench for ``make ramps``)
-- the fine code's reach past the next band (0.45 to 0.54 % against 1.3 % planned), extracted ring
-- the ring's excursion through a code change (1,796 to 4,261 ppm against a budget of 1,000 ppm)
-  and its supply sensitivity at ss (103.6 ppm/mV against 100 ppm/mV), extracted ring with the
+- the fine code's reach past the next band (0.37 to 0.51 % against 1.3 % planned), extracted ring
+- the ring's excursion through a code change (1,987 to 3,765 ppm against a budget of 1,000 ppm)
+  and its supply sensitivity at ss (159.4 ppm/mV against 100 ppm/mV), extracted ring with the
   DAC's schematic
-- the transistor lane's cost of 2.90 to 3.54 CPU s a simulated bit, and CI's CPU sum of
-  258.8 minutes with the flow, over the 200 that fit a two-core machine
+- the transistor lane's cost of 2.80 to 3.50 CPU s a simulated bit, and CI's CPU sum with the
+  two-lane flow and benches, over the 200 minutes that fit a two-core machine
 - the logic bench runs the loop on stand-in ring curves, and one listed miss of the window tests
   (a lone bit that is the first edge after reset and lands at e3 is lost)
 

@@ -34,9 +34,9 @@ wires from the ring's ports to its clock buffers. Model figures are estimates. C
 (1.80 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low).
 
 The figures below come from the clean-clone runs of `.ci/run` recorded at the end of this page,
-whose `signoff run signoff/rx.toml` ran every bench at each corner. The run of commit 6a284b6
-ended in SIGNOFF PASS, and the run of commit e5ad680, after the logic's rework, in SIGNOFF OPEN
-with only the rows of `signoff/pending` failing. The
+whose `signoff run signoff/rx.toml` ran every bench at each corner, the latest that of commit
+bcfa54c with both lanes. It ended in SIGNOFF OPEN with only the rows of `signoff/pending`
+failing, logic_energy and powerdown_current. Each table names its run. The
 datasheet ("rx: 1 Gb/s blind oversampling receiver") gives the same figures with the tolerance
 curves.
 
@@ -51,20 +51,22 @@ the same corner. A run this short proves no low error rate.
 | errors in the PRBS7 block | 0 | 0 | 0 | 0 |
 | bits compared | 127 | 127 | 127 | at least 127 |
 | flagged windows | 0 | 0 | 0 | |
-| band and fine codes from the logic | 8, 266 | 9, 195 | 7, 269 | |
+| band and fine codes from the logic | 8, 256 | 9, 299 | 7, 207 | |
 | sampler trim codes from the logic | 31 on all ten | 31 on all ten | 31 on all ten | |
-| ring frequency in the lane (MHz) | 499.603 | 499.596 | 499.250 | |
-| ring error against 500 MHz (ppm) | 794 | 808 | 1500 | |
-| effective offset of the data (ppm) | +1795 | +1809 | +2504 | |
-| eye width at the sampler inputs (UI) | 0.911 | 0.841 | 0.954 | at least 0.55 at ss |
-| eye width of the model, same stimulus (UI) | 0.915 | 0.850 | 0.955 | |
-| eye agreement (%) | 0.41 | 1.13 | 0.03 | at most 20 |
-| energy (pJ/bit) | 9.34 | 8.05 | 11.04 | at most 32 at tt (stretch 18) |
-| CPU seconds a simulated bit | 3.16 | 2.90 | 3.54 | budget about 1 |
+| ring frequency in the lane (MHz) | 499.843 | 499.956 | 499.501 | |
+| ring error against 500 MHz (ppm) | 313 | 88 | 999 | |
+| effective offset of the data (ppm) | +1314 | +1088 | +2001 | |
+| eye width at the sampler inputs (UI) | 0.913 | 0.842 | 0.954 | at least 0.55 at ss |
+| eye width of the model, same stimulus (UI) | 0.918 | 0.850 | 0.959 | |
+| eye agreement (%) | 0.54 | 0.94 | 0.55 | at most 20 |
+| energy (pJ/bit) | 10.09 | 8.76 | 11.84 | at most 32 at tt (stretch 18) |
+| CPU seconds a simulated bit | 3.00 | 2.80 | 3.50 | budget about 1 |
 
 - The energy covers the CTLE, samplers and trim, ring and DAC, clock buffers, retimer and bias,
-  from the lane's supply and the 20 uA reference over the PRBS7 block.
-- The ring runs 800 to 1,500 ppm slower in the lane than the model's table puts it. After the
+  from the lane's supply and the 20 uA reference over the PRBS7 block. It includes lane b's
+  twenty clock buffers, which rx_lane keeps on the ring with their outputs held off.
+- The figures are from the clean-clone CI run of commit bcfa54c.
+- The ring runs 90 to 1,000 ppm slower in the lane than the model's table puts it. After the
   ring starts, the 16 pF on vbn lets it settle with a time constant near 35 ns: at a fixed code
   its frequency falls 1,160 ppm at tt and 1,800 ppm at ff from 8-16 ns to 100-120 ns after its
   enable (one run outside CI). The ring bench reads its curve from 8 to 24 ns, so the table is
@@ -75,35 +77,95 @@ the same corner. A run this short proves no low error rate.
 - The lane at every corner runs the extracted ring, and its codes come from the logic trained on
   the model, whose ring table the model bench measured on the same extraction.
 
+### Two lanes (lanes bench, transistors)
+
+Both lanes of rx_lane2 run on one extracted ring, each through its own channel. Lane a gets PRBS7
+at +1000 ppm and lane b PRBS7 from another seed at -1000 ppm, 430 ps later. The codes and both
+lanes' trims come from the logic trained on the model at the same corner. Both lanes and the
+clock draw from one board supply through 0.5 ohm and 1 nH of package and grid, with the IP's own
+400 pF of MIM decoupling inside rx_lane2, so that each lane's switching reaches the other and the
+ring. CI runs tt, and `make lanes` runs ss and ff outside CI. 127 bits a lane prove no low error
+rate.
+
+| Figure | tt (CI) | ss (make lanes) | Limit |
+|---|---|---|---|
+| errors, both lanes | 0 | 0 | 0 at tt |
+| bits compared, fewer of the two lanes | 127 | 127 | at least 127 at tt |
+| flagged windows, lanes a and b | 0, 0 | 2, 1 | |
+| band and fine codes from the logic | 8, 256 | 9, 299 | |
+| trims from the logic, both lanes | 31 on all twenty | 31 on all twenty | |
+| eye width at the sampler inputs, lanes a and b (UI) | 0.914, 0.916 | 0.839, 0.841 | |
+| effective offset of the data, lanes a and b (ppm) | +1389, -612 | +1705, -297 | |
+| ring frequency (MHz) | 499.806 | 499.650 | |
+| energy over both lanes' bits (pJ/bit) | 8.81 | 7.56 | |
+| supply ripple at the IP, peak to peak (mV) | 2.51 | 1.77 | |
+| mean supply drop at the IP (mV) | 4.89 | 4.41 | |
+| transient CPU (s), and a simulated bit of both lanes | 1066, 3.36 | 2553, 8.05 | |
+
+The tt column is from the clean-clone CI run of commit bcfa54c. The ss column is from
+`signoff sim signoff/rx.toml lanes --corner ss` on the same design, run outside CI on a machine
+loaded with that CI run, which is why its CPU is high. The ff run of `make lanes`,
+started beside the ss run on the same loaded machine, stopped at the bench's 80-minute time-out
+without a figure, and was not run again.
+
+### Power-down and wake-up
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| supply current in power-down, settled (uA) | 117.0 | 73.2 | 143.5 | at most 10 (missed, budget 1 at tt) |
+| current into the reference pin in power-down (nA) | 0.01 | | | |
+| both lanes running (mA) | 9.57 | | | |
+| lane a alone, lane b off (mA) | 5.70 | | | |
+| lane b's share (mA, %, pJ/bit at 1 Gb/s) | 3.87, 40.4, 6.96 | | | |
+| warm wake-up, pd falling to run (us, RTL, stand-in ring) | 43.1 | | | budget 60 |
+| cold acquisition, enable to lock (us, RTL, stand-in ring) | 289.0 | | | |
+| powerdown bench CPU (s) | 709 | 466 | 229 | |
+
+The currents come from the powerdown bench (`python3 -m rx.bench.powerdown`) on transistors in the
+clean-clone CI run of commit bcfa54c, the wake-up times from the logic bench in the same run. The
+bench runs the two-lane IP with data for 10 ns, takes it into power-down as the logic does, and
+reads the board supply over 2.5 to 3 us, whose mean must agree with that over 2 to 2.5 us within
+5 %. The user's 20 uA reference is a pfet mirror from the board supply. Lane b's share is read at
+tt only, at band 9 fine 16 (496.0 MHz with the power-down pull-downs), averaged over six clk_r
+periods with both lanes and with lane a alone.
+
+The row is missed. The attempts and what remains are under powerdown_current in
+`signoff/pending` and in "Design failures", section Second lane and power-down. In power-down the
+CTLE tails open, the termination's divider opens at its bottom, the clock buffers hold their
+outputs low, the bias opens the reference's path, ring_dac's outputs are parked, the ring's clamp
+is released and every phase is pulled low. The logic keeps band, fine and every trim, and wakes
+warm: bias wait, one tracking window on the kept codes, then run with no calibration, or a band
+search if the count is off by the lost-lock threshold or more.
+
 ### Ring (ring bench, extracted ring)
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| lowest frequency over all codes (MHz) | 331.3 | 330.0 | 339.8 | at most 450 |
-| highest frequency over all codes (MHz) | 692.0 | 626.7 | 762.1 | at least 550 |
-| largest gap from 450 to 550 MHz (ppm) | 209 | 177 | 228 | at most 400 |
-| largest fine step, worst of 8 mismatch samples (ppm) | 272 | 240 | 311 | at most 400 |
+| lowest frequency over all codes (MHz) | 329.3 | 327.8 | 337.9 | at most 450 |
+| highest frequency over all codes (MHz) | 687.8 | 622.7 | 757.9 | at least 550 |
+| largest gap from 450 to 550 MHz (ppm) | 207 | 177 | 228 | at most 400 |
+| largest fine step, worst of 8 mismatch samples (ppm) | 272 | 229 | 311 | at most 400 |
 | mean fine step near 500 MHz, no mismatch (ppm) | 202 | 178 | 221 | |
 | fine codes where the DAC current falls, top band and samples | 0 | 0 | 0 | |
 | largest band step (%) | 5.02 | 4.57 | 5.41 | |
-| 500 MHz code (band, fine) | 9, 16 | 10, 62 | 7, 181 | |
-| smallest and largest phase spacing at 500 MHz (ps) | 198.5, 203.5 | 198.6, 203.7 | 198.9, 203.0 | 175 to 225 |
-| largest excursion through a code change, averaged over 10 ns (ppm) | 2962 | 2744 | 4092 | at most 5000 (budget 1000) |
-| fine 31 to 32, 223 to 224, 255 to 256 (ppm) | 596, 790, 584 | 655, 636, 881 | 1072, 1305, 1189 | |
-| band move at a fine rail (ppm) | 2962 | 2744 | 4092 | |
-| largest phase error after a change against the new code's clock (ps) | 73 | 61 | 103 | |
-| supply sensitivity at the 500 MHz code (ppm/mV) | +20.5 | +150.0 | -55.6 | budget 100 |
-| ring and DAC current at 500 MHz (uA) | 987 | 990 | 985 | |
+| 500 MHz code (band, fine) | 9, 45 | 9, 299 | 6, 402 | |
+| smallest and largest phase spacing at 500 MHz (ps) | 198.6, 203.4 | 198.5, 203.7 | 198.9, 202.9 | 175 to 225 |
+| largest excursion through a code change, averaged over 10 ns (ppm) | 2964 | 1987 | 3765 | at most 5000 (budget 1000) |
+| fine 31 to 32, 223 to 224, 255 to 256 (ppm) | 592, 789, 581 | 879, 850, 1034 | 1162, 1353, 1171 | |
+| band move at a fine rail (ppm) | 2964 | 1987 | 3765 | |
+| largest phase error after a change against the new code's clock (ps) | 74 | 18 | 88 | |
+| supply sensitivity at the 500 MHz code (ppm/mV) | +24.4 | +159.4 | +51.3 | budget 100 |
+| ring and DAC current at 500 MHz (uA) | 992 | 989 | 984 | |
 | clock buffer current, a buffer of forty (uA) | 29.0 | 28.4 | 29.8 | |
-| CPU seconds | 767 | 683 | 653 | |
+| CPU seconds | 917 | 1009 | 894 | |
 
 The mismatch samples are seeds 101 to 108, over every fine code of the bands that reach 500 MHz,
 each from a short sweep filled by segment shape. The ring bench loads the ring's extraction with
-both lanes' forty clock buffers, on, and an estimate of 4 fF a phase for the wires from its ports
-to them (15 um of met2 to each lane). ring_dac and the bias come from their schematics. For the
-second lane's load ring_dac's full scale rose 25 % (36 units in its band reference diode, 45
-before). These figures are from `signoff sim signoff/rx.toml ring` at each corner on the
-two-lane tree, run outside CI.
+both lanes' forty clock buffers, on, an estimate of 4 fF a phase for the wires from its ports
+to them (15 um of met2 to each lane) and the power-down pull-down on each phase. ring_dac and the
+bias come from their schematics. For the second lane's load ring_dac's full scale rose 25 % (36
+units in its band reference diode, 45 before). These figures are from the clean-clone CI run of
+commit bcfa54c.
 
 Each lane has its own twenty clock buffers, ten for the samplers and ten for the retimer. A
 buffer's on pin gates its third stage. With on low, out = nor(o2, off) holds out low while the
@@ -153,10 +215,10 @@ estimates. The inputs are those of the committed DAC at tt.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| largest deviation of an adjacent spacing from 200 ps (ps) | 3.56 | 3.96 | 2.97 | at most 25 |
-| smallest and largest spacing (ps) | 198.44, 203.56 | 198.54, 203.96 | 198.72, 202.97 | |
-| frequency (MHz) | 500.10 | 499.92 | 500.00 | |
-| mirror reference for 500 MHz, a quarter of a stage's current (uA) | 76.9 | 82.0 | 70.7 | |
+| largest deviation of an adjacent spacing from 200 ps (ps) | 3.71 | 3.85 | 2.97 | at most 25 |
+| smallest and largest spacing (ps) | 198.65, 203.71 | 198.61, 203.85 | 198.72, 202.97 | |
+| frequency (MHz) | 499.65 | 499.89 | 499.99 | |
+| mirror reference for 500 MHz, a quarter of a stage's current (uA) | 77.4 | 82.8 | 71.2 | |
 
 The spacing bench runs the extraction alone, biased by a mirror of kit devices and loaded by both
 lanes' clock buffers, four a phase, and searches the reference current for 500 MHz in two or three runs.
@@ -266,23 +328,26 @@ lower (the whole DAC sweep's frequency at the same code, in place of the short s
 
 | Figure | Value | Limit |
 |---|---|---|
-| logic bench failures (`python3 -m rx.bench.logic`, 36 cocotb tests) | 0 | 0 |
+| logic bench failures (`python3 -m rx.bench.logic`, 52 cocotb tests) | 0 | 0 |
 | outputs unknown after reset (`python3 -m rx.bench.reset`) | 0 | 0 |
-| worst setup slack, routed, slow and fast corners (ns, flow bench) | +0.230 | at least 0 |
-| worst hold slack, routed, slow and fast corners (ns, flow bench) | +0.107 | at least 0 |
+| warm wake-up, pd falling to run (us, logic bench, stand-in ring) | 43.1 | budget 60 |
+| cold acquisition, enable to lock (us, logic bench, stand-in ring) | 289.0 | |
+| worst setup slack, routed, slow and fast corners (ns, flow bench) | +0.144 | at least 0 |
+| worst hold slack, routed, slow and fast corners (ns, flow bench) | +0.109 | at least 0 |
 | derate in the flow's timing (%) | 5 | at least 5 |
 | detailed-route violations | 0 | 0 |
-| worst slack at the ring's top code (ns, flow bench) | +0.110 | not negative |
-| logic's power at tt (mW, routed netlist with the PRBS run's activity) | 33.5 | |
-| logic's energy at tt after its rework (pJ/bit, routed netlist, flow bench, clean-clone CI run of commit e5ad680) | 18.73 | at most 10 (logic_energy, missed) |
-| receiver's energy at tt, the lane's 9.34 and the logic's 18.73 (pJ/bit) | 28.1 | |
-| worst setup and hold slack after the rework (ns, flow bench, clean-clone CI run of commit e5ad680) | +0.245, +0.115 | at least 0 |
-| worst slack at the ring's top code after the rework (ns, flow bench, clean-clone CI run of commit e5ad680) | +0.064 | at least 0 (flow_top_code) |
+| worst slack at the ring's top code (ns, flow bench) | +0.053 | at least 0 (flow_top_code) |
+| cells and flip-flops, both lanes | 15,985 and 2,108 | |
+| logic's power at tt (mW, routed netlist with both lanes' PRBS activity) | 34.52 | |
+| logic's energy at tt over both lanes' 2 Gb/s (pJ/bit) | 17.26 | at most 10 (logic_energy, missed) |
+| receiver's energy at tt, the two-lane analog IP's 8.81 and the logic's 17.26 (pJ/bit) | 26.1 | |
 
-The logic bench runs the loop on stand-in ring curves, not yet on the ring bench's tables. The
-last four rows are from the flow bench in the clean-clone CI run of commit e5ad680 on the reworked logic, with
-the lane's figure from the CI run of commit 6a284b6. The other rows are from that earlier CI run,
-before the logic's rework.
+Every row is from the clean-clone CI run of commit bcfa54c, the analog IP's energy from its lanes
+bench. The logic bench runs the loop on stand-in ring curves, not yet on the ring bench's tables.
+By block the logic draws dsw 7.44 and 7.59 mW in lanes a and b, the clock trees 9.70 (clk_word
+4.41, ref_clk 1.93, clk_half 1.72, clk_r 1.64), deser 2.87 and 2.62, prbs_check 0.64 and 0.65,
+packer 0.49 and 0.50, and the fll 0.87. The one-lane logic of commit e5ad680 drew 18.73 mW
+against 1 Gb/s.
 
 ![eye at the sampler inputs, tt](doc/eye_tt.png)
 
@@ -674,12 +739,18 @@ count_hold, the smallest flip-flop driving six loads (0.86 ns from clock to Q), 
 library's dfxtp_4 in synthesis, and run B by 0.219 ns through an OR into slow_rst, which is now
 stored low-true behind a NOR. The flow took 68.7 CPU minutes in 15.5 wall minutes on 8 threads.
 
+The two-lane logic went through the flow bench in the clean-clone CI run of commit bcfa54c:
+15,985 cells and 2,108 flip-flops at 48 % utilisation, a worst setup slack of +0.144 ns at
+ss_100C_1v60 and +0.650 ns at ff_n40C_1v95, a worst hold slack of +0.109 ns, no detailed-route
+violation and +0.053 ns at the top code. It took 139.7 CPU minutes in 33.1 wall minutes on 8
+threads.
+
 The flow bench also reads the logic's power at tt (the datasheet's section Energy gives the method
-and the breakdown). In the clean-clone CI run of commit 6a284b6 the logic drew 33.5 mW, 33.5
-pJ/bit at 1 Gb/s, beside the lane's 9.34 pJ/bit, so the receiver took 42.9 pJ/bit. In the
-clean-clone CI run of commit e5ad680 the reworked logic drew 18.73 mW, so the receiver takes 28.1 pJ/bit,
-and the logic misses the 10 pJ/bit of logic_energy. The word clock's domain takes 63 %, dsw 41 %
-(7.73 mW, mostly its logic) and the clock trees 29 %.
+and the breakdown). In the clean-clone CI run of commit 6a284b6 the one-lane logic drew 33.5 mW,
+33.5 pJ/bit at 1 Gb/s, and after its rework 18.73 mW (run of commit e5ad680). The two-lane logic
+draws 34.52 mW over 2 Gb/s, 17.26 pJ/bit, so with the two-lane analog IP's 8.81 pJ/bit the
+receiver takes 26.1 pJ/bit, and the logic misses the 10 pJ/bit of logic_energy. The word clock's
+domain takes 67 %, the two dsw 44 % (mostly their logic) and the clock trees 28 %.
 
 Before the flow's rows were first met, seven attempts at the slow corner were stopped at or after
 global route and timed on global-routing parasitics: -14.14 ns on the first run, then -2.354,
@@ -862,61 +933,37 @@ as lane_cpu.
 `.ci/run` checks the tools, installs the Python packages, makes `$HOME/.xschem` and calls
 `make check`. At its end it prints the wall time and the CPU time of every process it waited for.
 
-The last clean-clone run with an empty HOME (commit e5ad680, shared/ beside the clone, 8 cores,
-nothing else running) took 1559 s of wall time and 142.6 CPU minutes and exited 0. The unit tests
-passed (802 passed, 2 listed misses). `signoff run signoff/rx.toml` ended in SIGNOFF OPEN: 25 of
-29 rows met, the five flow rows among them, and the four that fail are all in `signoff/pending`
-(logic_energy at 18.727 pJ/bit, and the second lane's two rows and powerdown_current, whose parts
-are not built). Its three planted faults were caught (256 s). `signoff run signoff/ring.toml`
-ended in SIGNOFF PASS, its layout fault caught. The lane's, ring's and model's rows give the same
-figures as the run of commit 6a284b6 to their printed digits.
+The last clean-clone run with an empty HOME (commit bcfa54c, shared/ beside the clone, 8 cores)
+took 3966 s of wall time and 345.2 CPU minutes and exited 0. Two `make lanes` runs of ours ran
+beside it for its first 50 minutes, so its wall time is longer than an idle machine's. The unit
+tests passed (856 passed, 2 listed misses). `signoff run signoff/rx.toml` ended in SIGNOFF OPEN:
+27 of 29 rows met, and the two that fail are in `signoff/pending` (logic_energy at 17.26 pJ/bit
+and powerdown_current at 73.2 to 143.5 uA). Its three planted faults were caught (475 s).
+`signoff run signoff/ring.toml` ended in SIGNOFF PASS, its layout fault caught.
 
-The run before it, of commit 5dff0c7, routed the logic but its flow bench stopped in the power
-step, on the hand-placed count_hold flip-flop, which the attribution could not name (Design
-failures, section Logic's rework for energy). Its rx configuration ended in SIGNOFF FAIL.
+The run before, of commit e5ad680 with one lane, took 1559 s and 142.6 CPU minutes. The second
+lane more than doubled the sum: the two-lane flow, the lanes bench, the powerdown bench at three
+corners, lane b's clock buffers in every ring and lane transient, and a busier machine.
 
 signoff runs as many benches and corners at once as the machine has cores, in the order of
 `signoff/rx.toml`, and the faults after every bench. The flow bench is listed first and runs on
-every core the process may use, so it starts at once and takes the cores that the shorter benches
-leave idle. On a two-core machine it gets two threads. The benches' CPU in this run:
+every core the process may use. The benches' CPU in this run:
 
-| Bench | CPU a corner | Corners or runs |
-|---|---|---|
-| flow | 68.7 CPU minutes in 15.5 wall minutes on 8 threads | once |
-| ring | 323 to 351 s | tt, ss, ff |
-| model | 134 to 166 s | tt, ss, ff, and again under the CTLE fault |
-| lane | the model's steps and training, then the transistor lane in 235 to 298 s (1.49 to 1.89 CPU s a simulated bit) | tt, ss, ff |
-| logic | 149 s for 43 tests | once, and again under the window fault |
+| Bench | CPU a corner | Corners or runs | Time-out (minutes) |
+|---|---|---|---|
+| flow | 139.7 CPU minutes in 33.1 wall minutes on 8 threads | once | 120 |
+| ring | 894 to 1009 s | tt, ss, ff | 40 (30 in the run) |
+| model | 331 to 361 s | tt, ss, ff, and again under the CTLE fault | 16 |
+| lane | the model's steps and training, then the transistor lane in 442 to 552 s (2.80 to 3.50 CPU s a simulated bit) | tt, ss, ff | 40 |
+| lanes | the model's steps and training, then both lanes in 1066 s (3.36 CPU s a simulated bit of both lanes) | tt | 80 |
+| powerdown | 229 to 709 s, lane b's share at tt only | tt, ss, ff | 60 |
+| sampler | 14 to 16 s a sample | 24 samples at tt | 2 |
+| logic | 52 tests | once, and again under the window fault | 15 |
 
-The analog benches took about half the CPU of the run of commit 6a284b6 with the same figures.
-The decks changed only in what they save, which saved about 5 % of a ring transient outside CI,
-so most of the difference is the machine and its load, not the design. The earlier run's times
-(ring 804 to 900 s, model 347 to 421 s, lane 458 to 559 s a corner, flow 96.9 CPU minutes on two
-threads) are those that a machine twice as slow would see.
-
-Each bench's time-out (`minutes` in `signoff/rx.toml`, for a corner or a sample) is at least
-about twice its CPU a corner in the run of commit 6a284b6, so four times this run's.
-
-| Bench | Time-out before (minutes) | Time-out now (minutes) |
-|---|---|---|
-| flow | 120 | 120 |
-| ring | 20 | 30 |
-| sampler | 10 | 2 |
-| model | 30 | 16 |
-| lane | 60 | 40 |
-| logic | 15 | 10 |
-| reset | 5 | 3 |
-
-142.6 CPU minutes is well inside the 200 that let a two-core machine finish inside CI's 120
-minutes, and a machine twice as slow would need about 285 CPU minutes, about 143 minutes on two
-cores. The cuts that brought the sum down from 258.8 CPU minutes (commit 6a284b6) are the smaller
-logic, whose flow took 68.7 CPU minutes on 8 threads against 96.9 on two, and the flow listed
-first, which took the wall time from 4611 s to 1559 s. Earlier cuts: the lane bench no longer runs
-the model's link runs and phase transient, the spacing bench takes its last search run as its
-spacing run, the ring, sampler and spacing transients run with KLU, and the ring, spacing,
-sampler and model-response transients save only the vectors they write. Dropping the ring bench's
-supply transients, the sampler's resolution cycles or the model's sampling margin would each have
-lost a figure that an open item or a table here reads, and none was taken.
+345.2 CPU minutes is well over the 200 that let a two-core machine finish inside CI's 120
+minutes, and this is open as ci_cpu in `signoff/pending`. The flow alone is 140 of it. After
+the run the ring bench's time-out went from 30 to 40 minutes, a little over twice its 16.8 CPU
+minutes at ss. Every other time-out is at least twice its bench's CPU a corner in this run.
 
 ### Release
 
