@@ -11,7 +11,8 @@ say = spice.say
 LaneError = one_lane.LaneError
 
 # CODES
-# The ring bench's 500 MHz code at each corner, extracted ring with both lanes' buffers. The logic
+# The ring bench's 500 MHz code at each corner, extracted ring with both lanes' buffers, measured
+# before the power-down pull-downs, which slow the ring about 0.8 % (496.0 MHz at tt). The logic
 # keeps band, fine and every trim through pd, so the codes stay driven while the IP is down.
 CODE_500 = {"tt": (9, 16), "ss": (10, 62), "ff": (7, 181)}
 TRIM = 32
