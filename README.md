@@ -856,14 +856,14 @@ target that runs Python installs them first.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells: rx_term, bias, ctle_stage, sampler, ring, ring_dac, clkbuf, retime_ff |
-| `spice/` | hand-written parents, ctle and rx_lane, with their wire estimates |
-| `rtl/` | deser, dsw, packer, rx_digital_path, fll, offset_cal, bringup, prbs_check, regs, their synchronisers, the clock gate and the top rx_digital |
+| `spice/` | hand-written parents with their wire estimates: ctle, rx_clock (bias, ring_dac, ring and the ring's power-down parts), rx_datapath (one lane), rx_lane and rx_lane2 |
+| `rtl/` | deser, dsw, packer, rx_digital_path, lane b's follower_path and follower_deser, fll, offset_cal, bringup, prbs_check, regs, their synchronisers, the clock gate and the top rx_digital |
 | `bench/` | the channel, the stand-in CTLE of the behavioural lane, and the cocotb logic bench in `bench/logic/` |
 | `layout/` | the ring's Magic script and its plot |
 | `flow/` | the OpenROAD flow script, its constraints and hooks, and the unsized timing estimate |
 | `rx/bench/` | the benches that signoff and make run, the lane's among them |
 | `rx/model/` | the model's equations: channel, transmitter, link, window rule and the loop's bit-exact twin |
-| `rx/measure/` | waveform, clock-edge and bit-stream measurements |
+| `rx/measure/` | waveform, clock-edge, bit-stream and supply measurements |
 | `rx/` | the shared ngspice runner, the RTL build, the ring_dac schematic generator and the document plots |
 | `tests/` | unit tests, with our own inputs in `tests/cases/` |
 | `signoff/` | the sign-off configurations of the lane and the drawn ring, the locked limits and the open items |
@@ -874,10 +874,12 @@ target that runs Python installs them first.
 | Bench | Command | What it runs |
 |---|---|---|
 | ring | `python3 -m rx.bench.ring` | range, gap, fine step over mismatch samples, phase spacing, the excursion through four code changes and the supply sensitivity of bias, ring_dac, ring and clock buffers |
-| spacing (`signoff/ring.toml`) | `python3 -m rx.bench.spacing` | the extracted ring alone, biased by a mirror of kit devices and loaded by the 2 fF port wire estimate and two clock buffers a phase, set to 500 MHz by its reference current, then the largest deviation of an adjacent phase spacing from 200 ps |
+| spacing (`signoff/ring.toml`) | `python3 -m rx.bench.spacing` | the extracted ring alone, biased by a mirror of kit devices and loaded by the 4 fF port wire estimate, the power-down pull-downs and four clock buffers a phase, set to 500 MHz by its reference current, then the largest deviation of an adjacent phase spacing from 200 ps |
 | sampler | `python3 -m rx.bench.sampler bench` | one mismatch sample: offset calibration as offset_cal runs it at the calibration common mode, then the trip point after a 0 and after a 1, and the resolution time |
 | model | `python3 -m rx.bench.model` | the blocks that the model reads, then the loop from cold and 10^6 bits at +2000 and -2000 ppm (the supply and temperature ramps with `--ramps`) |
 | lane | `python3 -m rx.bench.lane lane` | the model's steps, the fll and offset_cal RTL trained on the model, then the whole transistor lane on those codes |
+| lanes | `python3 -m rx.bench.lanes` | the model's steps and training for both lanes, then rx_lane2 on transistors through two channels at +1000 and -1000 ppm, fed through the package and grid impedance |
+| powerdown | `python3 -m rx.bench.powerdown` | rx_lane2 taken into power-down as the logic does, its supply current settled, and at tt lane b's share of the running current |
 | logic | `python3 -m rx.bench.logic` | every cocotb module in `bench/logic/` around the model |
 | reset | `python3 -m rx.bench.reset` | rx_digital in Icarus after reset, with d unknown at first |
 | flow | `python3 -m rx.bench.flow` | rx_digital through flow/run.sh on every core the process may use, then OpenSTA on the routed database with its SPEF one corner at a time, at 500 MHz and at the ring's top code, and the power at tt with the switching of a PRBS run in run (`bench/logic/activity.py`) |
