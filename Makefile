@@ -20,14 +20,20 @@ build/deps.ok: requirements.txt
 	touch $@
 
 # NETLISTS
-# Several xschem runs at once need undo in memory, and a HOME with .xschem in it.
+# Several xschem runs at once need undo in memory, and a HOME with .xschem in it. ring_dac's own
+# cells come from xschem/ through the library path and land in ring_dac.spice. We fail the netlist
+# on xschem's comment for a missing symbol, since xschem writes nothing else for it.
 netlist: $(NETLISTS)
+
+build/netlist/ring_dac.spice: $(wildcard xschem/ring_dac_*.sch xschem/ring_dac_*.sym)
 
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+		--tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
 		-o $(CURDIR)/build/netlist/tmp_$* $<
 	@test -s build/netlist/tmp_$*/$*.spice || { echo "xschem wrote no netlist for $*"; exit 1; }
+	@! grep 'IS MISSING' build/netlist/tmp_$*/$*.spice || { echo "xschem lacks a symbol for $*"; exit 1; }
 	grep -v '^\.end$$' build/netlist/tmp_$*/$*.spice > $@
 	@rm -rf build/netlist/tmp_$*
 

@@ -4,7 +4,7 @@ import pytest
 from rx.bench import codestep, lane
 from rx.bench import model as model_bench
 from rx.model import fll, tx
-from rx.ring_dac_sch import band_units
+from rx.model.dac import band_units
 
 VDD = 1.8
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rx.model import fll
+from rx.model import dac, fll
 
 
 def table(band_of_500, offset_in_steps, spacing=0.055, step_ppm=270.0):
@@ -194,7 +194,7 @@ def dac_table(band_of_500, fine_of_500, exponent=0.8):
 
 
 def test_band_ladder_is_the_dac_ladder():
-    assert [fll.band_units(band) for band in range(16)] == UNITS
+    assert [dac.band_units(band) for band in range(16)] == UNITS
 
 
 def test_move_ratios_match_the_rtl_table():

@@ -1,3 +1,4 @@
+import shlex
 from pathlib import Path
 
 import numpy as np
@@ -5,6 +6,7 @@ import pytest
 
 from rx import spice
 from rx.bench import ring
+from rx.model import dac
 
 
 # FILES AND CODES
@@ -364,11 +366,86 @@ def test_curve_passes_the_short_sweep_and_options(monkeypatch, tmp_path):
 
 
 # SCHEMATIC
-def _on_units(devices, band, fine):
-    """Units of the band ladder and of the fine array steered to their summing diode.
+DAC_NETLIST = spice.ROOT / "build" / "netlist" / "ring_dac.spice"
+DAC_PORTS = ([f"band[{k}]" for k in range(3, -1, -1)] + [f"fine[{k}]" for k in range(8, -1, -1)]
+             + ["iref", "vbp", "vbn", "vdd", "vss"])
+KIT = "sky130_fd_pr__"
+
+
+def read_subcircuits(path):
+    """{cell: (ports, parameters, instances)} of a netlist, each instance (name, nodes, cell, parameters)."""
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    cells, current = {}, None
+    for line in lines:
+        words = shlex.split(line, posix=True) if line.strip() and not line.lstrip().startswith("*") else []
+        if "IS MISSING" in line:
+            raise ValueError(f"{path}: xschem found no symbol: {line.strip()}")
+        if not words:
+            continue
+        keyword = words[0].lower()
+        values = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        names = [word for word in words if "=" not in word]
+        if keyword == ".subckt" and current is None and len(names) >= 2:
+            current = names[1]
+            cells[current] = (names[2:], values, [])
+        elif keyword == ".ends" and current is not None:
+            current = None
+        elif keyword.startswith("x") and current is not None and len(names) >= 3:
+            cells[current][2].append((names[0].lower(), names[1:-1], names[-1], values))
+        else:
+            raise ValueError(f"{path}: unparsed line: {line.strip()}")
+    if current is not None:
+        raise ValueError(f"{path}: {current} has no .ends")
+    return cells
+
+
+def flatten(cells, cell, nodes=None, parameters=None, prefix=""):
+    """Kit devices of one cell with its subcircuits expanded, each (name, model, W, L, mult, nodes)."""
+    ports, defaults, instances = cells[cell]
+    nodes = dict(zip(ports, ports)) if nodes is None else nodes
+    scope = {**{key: float(value) for key, value in defaults.items()}, **(parameters or {})}
+
+    def number(text):
+        try:
+            return float(text)
+        except ValueError:
+            if text in scope:
+                return scope[text]
+            raise ValueError(f"{cell}: cannot evaluate {text}") from None
+
+    def net(node):
+        return nodes.get(node, prefix + node)
+
+    devices = []
+    for name, pins, child, values in instances:
+        if child.startswith(KIT):
+            mult = values.get("mult", values.get("mf", "1"))
+            devices.append((prefix + name, child[len(KIT):], number(values.get("w", "0")), number(values.get("l", "0")),
+                            number(mult), [net(pin) for pin in pins]))
+        elif child in cells:
+            if len(pins) != len(cells[child][0]):
+                raise ValueError(f"{cell}: {name} has {len(pins)} nodes for the {len(cells[child][0])} ports of {child}")
+            inner = {key: number(value) for key, value in values.items()}
+            devices += flatten(cells, child, dict(zip(cells[child][0], map(net, pins))), inner, f"{prefix}{name}.")
+        else:
+            raise ValueError(f"{cell}: {name} instances {child}, which is neither a cell nor a kit device")
+    return devices
+
+
+def dac_devices(path=DAC_NETLIST):
+    return flatten(read_subcircuits(path), "ring_dac")
+
+
+def steered_units(devices, band, fine, dumped=False):
+    """(units into pb, units into pf, faults) at one code, or into pb_dump and pf_dump when dumped.
 
     A unit's cascode drain must reach exactly one of the summing diode and its dump through the
-    switches that conduct at the code: nfets with their bit set, pfets with it clear."""
+    switches that conduct at the code, nfets with their bit set and pfets with it clear."""
     level = {f"band[{k}]": band >> k & 1 for k in range(4)}
     level.update({f"fine[{k}]": fine >> k & 1 for k in range(9)})
     parent = {}
@@ -379,43 +456,101 @@ def _on_units(devices, band, fine):
             node = parent[node]
         return node
 
-    for name, kind, w, l, mult, d, g, s, body, note in devices:
-        if g in level and level[g] == (kind.startswith("n")):
-            parent[find(d)] = find(s)
-    cascode_drain = {s: d for _, kind, _, _, _, d, g, s, _, _ in devices if g.startswith("vcas")}
-    counts = {}
-    for summing, gate in (("pb", "nr"), ("pf", "nf")):
-        units = 0
-        for _, kind, _, _, mult, d, g, s, _, _ in devices:
-            if g != gate or s != "vss" or d in ("nr_low", "nf_low"):
-                continue
-            node = find(cascode_drain[d])
-            to_sum, to_dump = node == find(summing), node == find(summing + "_dump")
-            assert to_sum != to_dump, f"unit at {d} steered to both or neither at band {band} fine {fine}"
-            units += mult if to_sum else 0
-        counts[summing] = units
-    return counts["pb"], counts["pf"]
+    for name, model, w, l, mult, (drain, gate, source, body) in (d for d in devices if not d[1].startswith("cap")):
+        if gate in level and level[gate] == model.startswith("nfet"):
+            parent[find(drain)] = find(source)
+    cascode = {pins[2]: pins[0] for _, model, _, _, _, pins in devices
+               if model.startswith("nfet") and pins[1].startswith("vcas")}
+    counts, faults = {"pb": 0, "pf": 0}, []
+    for summing in ("pb", "pf"):
+        if find(summing) == find(summing + "_dump"):
+            faults.append(f"{summing} joined to its dump")
+    for name, model, w, l, mult, pins in devices:
+        if model != "nfet_01v8" or pins[1] not in ("nr", "nf") or pins[2] != "vss":
+            continue
+        summing = "pb" if pins[1] == "nr" else "pf"
+        drain = cascode.get(pins[0])
+        if drain is None:
+            faults.append(f"{name} has no cascode")
+            continue
+        if drain == pins[1]:
+            continue
+        to_sum, to_dump = find(drain) == find(summing), find(drain) == find(summing + "_dump")
+        if to_sum == to_dump:
+            faults.append(f"{name} reaches {'both' if to_sum else 'neither'} of {summing} and its dump")
+        counts[summing] += mult if (to_dump if dumped else to_sum) else 0
+    return counts["pb"], counts["pf"], faults
 
 
-def test_dac_switch_networks_decode_every_code():
-    from rx import ring_dac_sch
-    devices = ring_dac_sch.devices()
-    for fine in range(ring.FINES):
-        assert _on_units(devices, 0, fine)[1] == fine
-    previous = 0
+def decode_faults(devices):
+    """Every band and fine code whose steered units or paths are wrong."""
+    faults = []
     for band in range(ring.BANDS):
-        units = _on_units(devices, band, 0)[0]
-        assert units == ring_dac_sch.band_units(band)
-        assert units > previous and (previous == 0 or units / previous - 1 <= 0.061)
-        previous = units
+        units, _, problems = steered_units(devices, band, 0)
+        if units != dac.band_units(band) or problems:
+            faults.append(f"band {band}: {units:g} units, {problems}")
+    for fine in range(ring.FINES):
+        _, units, problems = steered_units(devices, 15, fine)
+        if units != fine or problems:
+            faults.append(f"fine {fine}: {units:g} units, {problems}")
+    return faults
 
 
-def test_schematic_file_matches_its_generator_and_keeps_its_ports():
-    from rx import ring_dac_sch
-    text = (spice.ROOT / "xschem" / "ring_dac.sch").read_text()
-    assert text == ring_dac_sch.schematic()
-    ports = [line.split("lab=")[1].rstrip("}") for line in text.splitlines() if "pin.sym}" in line and "lab_pin" not in line]
-    assert ports == ["band[3:0]", "fine[8:0]", "iref", "vbp", "vbn", "vdd", "vss"]
+def test_dac_netlist_decodes_every_code():
+    devices = dac_devices()
+    assert decode_faults(devices) == []
+    steps = [dac.band_units(band + 1) / dac.band_units(band) - 1 for band in range(ring.BANDS - 1)]
+    assert min(steps) > 0 and max(steps) <= 0.061
+
+
+def test_dac_on_current_passes_nfets_only_and_dump_current_pfets_only():
+    devices = dac_devices()
+
+    def without(kind):
+        return [d for d in devices if not (d[1].startswith(kind) and d[5][1].startswith(("band[", "fine[")))]
+
+    on_side, off_side = without("pfet"), without("nfet")
+    band_total = sum(d[4] for d in devices if d[1] == "nfet_01v8" and d[5][1] == "nr" and d[5][0] != "nr_low")
+    for band in range(ring.BANDS):
+        assert steered_units(on_side, band, 0)[0] == dac.band_units(band)
+        assert steered_units(off_side, band, 0, dumped=True)[0] == band_total - dac.band_units(band)
+    for fine in range(ring.FINES):
+        assert steered_units(on_side, 15, fine)[1] == fine
+        assert steered_units(off_side, 15, fine, dumped=True)[1] == ring.FINES - 1 - fine
+
+
+def test_dac_netlist_keeps_its_ports_and_control_device():
+    cells = read_subcircuits(DAC_NETLIST)
+    assert cells["ring_dac"][0] == DAC_PORTS
+    diode = [pins for name, model, w, l, mult, pins in flatten(cells, "ring_dac") if name == ring.CONTROL_DEVICE]
+    assert diode == [["vbn", "vbn", "vss", "vss"]]
+
+
+def test_dac_decode_catches_a_swapped_bit_in_a_chain():
+    swap = {"fine[7]": "fine[6]", "fine[6]": "fine[7]"}
+    devices = [(name, model, w, l, mult, [pins[0], swap.get(pins[1], pins[1]), *pins[2:]])
+               if name.startswith(("xsegment13_2.", "xsegment13_3.")) else (name, model, w, l, mult, pins)
+               for name, model, w, l, mult, pins in dac_devices()]
+    faults = decode_faults(devices)
+    assert faults and all(fault.startswith("fine ") for fault in faults)
+
+
+def test_garbled_or_missing_dac_netlist_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        dac_devices(tmp_path / "ring_dac.spice")
+    text = DAC_NETLIST.read_text()
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(text.replace("xterm3_2 ", "term3_2 ", 1))
+    with pytest.raises(ValueError, match="unparsed line"):
+        dac_devices(garbled)
+    missing = tmp_path / "missing.spice"
+    missing.write_text(text.replace(".subckt ring_dac_steer", ".subckt ring_dac_pair", 1))
+    with pytest.raises(ValueError, match="neither a cell nor a kit device"):
+        dac_devices(missing)
+    symbol = tmp_path / "symbol.spice"
+    symbol.write_text(text.replace(".ends\n", "*  xterm1 -  ring_dac_unit  IS MISSING !!!!\n.ends\n", 1))
+    with pytest.raises(ValueError, match="no symbol"):
+        dac_devices(symbol)
 
 
 def test_fine_reach_both_ways():

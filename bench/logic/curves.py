@@ -1,6 +1,6 @@
 import numpy as np
 
-from rx.ring_dac_sch import band_units
+from rx.model.dac import band_units
 
 # Stand-in ring curves until the ring bench's measured tables exist. Bands are a constant ratio
 # apart, and fine steps are 270 ppm on average with a seeded DNL of +-30 % (largest 351 ppm).

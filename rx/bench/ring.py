@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rx import ring_dac_sch, spice
+from rx import spice
 from rx.model import fll
 from rx.measure import clock
 from rx.measure.clock import MeasurementError
@@ -20,8 +20,8 @@ LOAD_FF = 15
 TARGET_MHZ = 500.0
 GAP_LOW_MHZ, GAP_HIGH_MHZ = 450.0, 550.0
 
-# The ring's control current: the DAC's output nfet diode (vbn), one ring starve unit.
-CONTROL_DEVICE = "x" + ring_dac_sch.CONTROL_DEVICE.lower()
+# The ring's control current is that of the DAC's output nfet diode on vbn, one ring starve unit
+CONTROL_DEVICE = "xm22"
 CONTROL_SAVE = f"@m.xdac.{CONTROL_DEVICE}.msky130_fd_pr__nfet_01v8[id]"
 
 # Codes whose transients give the current-to-frequency curve, lowest to highest current.

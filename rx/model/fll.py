@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from rx.ring_dac_sch import band_units
+from rx.model.dac import band_units
 
 # BRING-UP CONSTANTS
 REF_MHZ = 125.0
