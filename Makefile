@@ -110,7 +110,7 @@ plots: deps netlist extract
 	$(PYTHON_EXE) layout/plot.py --gds build/layout/ring.gds --output doc/ring_layout.png
 
 # LONG RUNS
-# Not part of CI. Their output is kept in build/ and recorded in the README, failures too.
+# Not part of CI. Their output is kept in build/ and recorded in doc/, failures too.
 estimate: rtl
 	flow/estimate.sh dsw
 	flow/estimate.sh packer

@@ -18,7 +18,9 @@ and two lanes, each with its termination, a two-stage CTLE, ten samplers with 6-
 twenty clock buffers and a two-step retimer. rx_digital is the synthesisable logic: for each lane
 a deserialiser, window rule, packer, offset calibration and PRBS checker, and for both one
 frequency loop, bring-up with power-down and an APB-lite register block. rx_lane is lane a
-alone.
+alone. Since no lane recovers a clock, one ring, its DAC and its loop clock both lanes, and the
+second lane costs only its front end, samplers, retimer and data path. Power-down stops every
+static current of the analog IP, and a warm wake-up keeps the codes and trims.
 
 Features
 --------
@@ -47,13 +49,15 @@ Every figure below names its source and the run that made it.
   the kit's standard-cell corners.
 - *RTL* figures come from the logic's RTL in Icarus around the model or a stand-in ring curve.
 
-The specification's figures come from the last clean-clone CI run (``.ci/run`` on commit
-6a284b6, 4611 s of wall time, 258.8 CPU minutes), whose ``signoff run signoff/rx.toml`` ended in
-SIGNOFF PASS with all 24 rows met and its three planted faults caught, and whose
-``signoff run signoff/ring.toml`` ended in SIGNOFF PASS. Every row's figure outside the logic there
-is the one of the run before it (commit b6aa550) to its printed digits. The tolerance
-curves come from ``make tolerance``, run once outside CI on the design before ring_dac's rework,
-and were not rerun since.
+The specification's figures come from the release run of commit e9c9313, the design with
+ring_dac drawn by hand. It is ``signoff run signoff/rx.toml --release``, run once outside CI on a
+checkout of that commit, in 3125 s of wall time. It ran every bench at each of its corners and
+the three planted faults, and caught all three. The release bars leave no row open, so the run
+ended in SIGNOFF FAIL, with 27 of its 29 rows met and the two rows of ``signoff/pending``
+(logic_energy and powerdown_current) missed. It does not include the drawn ring's own
+configuration, ``signoff run signoff/ring.toml``, whose figures below are older and name their
+run, as do the figures of runs outside CI. The tolerance curves come from ``make tolerance``, run
+once outside CI on the design before ring_dac's rework, and were not rerun since.
 
 Operating conditions
 --------------------
@@ -132,10 +136,14 @@ alone, with lane b's clock buffers held off on the ring so that the ring keeps i
        clk_r
    * - clk_r
      - out
-     - lane a's buffered ring phase 0 at 500 MHz
+     - lane a's buffered ring phase 0 at 500 MHz. Lane b's matching buffer drives a dummy of
+       the same load
    * - vdd, vss
      - supply
      - 1.8 V +-5 %, with 400 pF of MIM decoupling inside rx_lane2
+
+bias_en is a port that the plan did not have. The plan's single enable released the ring before
+its starving DAC had settled ("Design failures", section Lane).
 
 Ports of rx_digital
 -------------------
@@ -168,7 +176,7 @@ Ports of rx_digital
    * - clk_r, d[9:0]
      - in
      - clk_r
-     - ring phase 0 and retimed samples from the lane
+     - ring phase 0 and retimed samples from the lane, d[k] from sampler k
    * - band[3:0], fine[8:0]
      - out
      - ref_clk
@@ -382,15 +390,18 @@ The IP has one ring and two lanes. CONTROL.pd and CONTROL.pd_b choose among thre
      - pd high, bias_en, en, cal_en, lane_on and lane_on_b low
      - 117.0 uA
      - 73.2 uA
-     - 143.5 uA
+     - 339.7 uA
 
-The currents are the analog IP's, from the powerdown bench on transistors (schematic leaves and
-the extracted ring) in the clean-clone CI run of commit bcfa54c, supply and code inputs
-together. Run and lane b off are read at tt only, at band 9 fine 16 (496.0 MHz), each averaged
-over six clk_r periods. Lane b's share is 3.87 mA, 40.4 % of both lanes, or 6.96 pJ/bit at
-1 Gb/s. Power-down is read over 2.5 to 3 us after pd and misses the specification's 10 uA at
-every corner (``powerdown_current`` in ``signoff/pending``, the budget is 1 uA at tt). The logic
-keeps the codes and trims driven in power-down.
+The currents are the analog IP's, from the powerdown bench on transistors (schematic leaves and the
+extracted ring) in the release run of commit e9c9313, supply and code inputs together. Run and lane
+b off are read at tt only, at band 9 fine 16 (496.0 MHz with the power-down pull-downs), each
+averaged over six clk_r periods. Lane b's share is 3.87 mA, 40.5 % of both lanes, or 6.97 pJ/bit at
+1 Gb/s. Power-down is read over 2.5 to 3 us after pd and misses the specification's 10 uA at every
+corner (``powerdown_current`` in ``signoff/pending``, the budget is 1 uA at tt). At ff it was 143.5
+uA in the clean-clone CI run of commit bcfa54c, before ring_dac was drawn by hand. The logic keeps
+the codes and trims driven in power-down. The attempts at the row and what remains are under
+powerdown_current in ``signoff/pending`` and in "Design failures", section Second lane and
+power-down. "Benches", section Power-down bench, gives how the bench reads the current.
 
 In power-down the CTLE tails open, the termination's divider opens at its bottom, the clock
 buffers hold their outputs low, and the bias opens the reference's path, so the user's 20 uA
@@ -430,36 +441,52 @@ free-running clock, set one edge ahead of the edges that need the gated clock.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 12 58
+   :widths: 28 12 44 16
 
    * - Gate
      - Clock
      - On while
+     - Flip-flops behind it
    * - u_offset_cal.u_gate
      - clk_word
      - from cal_en until calibration's done has been taken
+     - 131
    * - u_cal_status.u_source_gate, u_target_gate
      - clk_word, ref_clk
      - calibration, then one last sample of the status and its acknowledge
+     - 75, 74
    * - u_error_counts.u_source_gate, u_target_gate
      - clk_word, ref_clk
-     - from a read of WINDOW_ERRORS or PRBS_ERRORS until its count has arrived
+     - from a read of any error count until the counts have arrived
+     - 33, 32 in the one-lane logic
    * - u_prbs_check.u_gate
      - clk_word
      - while enabled, and the edges that clear the count and follow select
+     - 71
    * - u_regs.u_gate
      - ref_clk
      - from a write's setup phase to the edge after its access phase
+     - 80
    * - u_fll.u_search_gate
      - ref_clk
      - outside tracking, and for the decision that declares lock lost
+     - 57
    * - u_fll.u_rail_gate
      - ref_clk
      - in tracking with fine at a rail
+     - 9
    * - u_fll.u_window_gate
      - ref_clk
      - in tracking from six cycles before a window's end to the cycle after the decision,
        and always outside tracking
+     - 100
+   * - u_offset_cal_b.u_gate, u_cal_status_b gates, u_prbs_check_b.u_gate
+     - as lane a's
+     - as lane a's
+     - not counted in synthesis
+
+"The logic", section Clock gates and crossings, gives where the counts come from and what each
+gate holds.
 
 The first word after the checker is enabled goes unchecked, since its gate opens on the edge
 after the synchronised enable. While the word domain is held in reset, TRIM_LOW and TRIM_HIGH
@@ -469,8 +496,8 @@ Specification
 -------------
 
 Every row of the specification is below with its figure at each corner. Rows bound at one corner
-show the other corners' figures where the bench prints them. All figures are from the last
-clean-clone CI run named above unless the row says otherwise.
+show the other corners' figures where the bench prints them. All figures are from the
+release run named above unless the row says otherwise.
 
 Lane on transistors (lane bench, extracted ring, other blocks schematic)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -529,13 +556,103 @@ schematic" because the blocks other than the ring have no layout.
    * - eye_agreement
      - model eye width against the lane's (%)
      - 0.54
-     - 0.94
-     - 0.55
+     - 0.95
+     - 0.49
      - at most 20
 
-The energy covers the CTLE, samplers and trim, ring and DAC, clock buffers, retimer and bias.
-The model's eye widths for the same stimulus are 0.918, 0.850 and 0.959 UI. The figures
-are from the clean-clone CI run of commit bcfa54c.
+The energy covers the CTLE, samplers and trim, ring and DAC, clock buffers, retimer and bias,
+from the lane's supply and the 20 uA reference over the PRBS7 block. It includes lane b's twenty
+clock buffers, which rx_lane keeps on the ring with their outputs held off. The model's eye
+widths for the same stimulus are 0.918, 0.850 and 0.959 UI. The figures are from the release
+run.
+
+The lane bench also gave these figures in the same run.
+
+============================================= ============= ============= =============
+Figure                                        tt            ss            ff
+============================================= ============= ============= =============
+flagged windows                               2             0             0
+band and fine codes from the logic            8, 256        9, 299        7, 206
+sampler trim codes from the logic             31 on all ten 31 on all ten 31 on all ten
+ring frequency in the lane (MHz)              499.843       499.944       499.553
+ring error against 500 MHz (ppm)              313           111           895
+effective offset of the data (ppm)            +1313         +1111         +1897
+============================================= ============= ============= =============
+
+The lane at every corner runs the extracted ring. Its codes come from the logic trained on the
+model, whose ring table the model bench measured on the same extraction. signoff's notes list
+the leaves simulated from their netlists, and the ring is not among them.
+
+The ring runs 110 to 900 ppm slower in the lane than the model's table puts it. After the ring
+starts, the 16 pF on vbn lets it settle with a time constant near 35 ns. At a fixed code its
+frequency falls 1,160 ppm at tt and 1,800 ppm at ff from 8-16 ns to 100-120 ns after its enable
+(one run outside CI). The ring bench reads its curve from 8 to 24 ns, so the table is that much
+fast, while the lane's 158 ns see mostly the settled ring. This is open as ring_start_settling.
+
+Two lanes (lanes bench, extracted ring, other blocks schematic)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both lanes of rx_lane2 run on one extracted ring, each through its own channel, lane a at
++1000 ppm and lane b at -1000 ppm. They share one board supply through the package and grid
+("Benches", section Lanes bench). 127 bits a lane prove no low error rate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt (release run)
+     - ss (make lanes)
+     - Limit
+   * - errors, both lanes
+     - 0
+     - 0
+     - 0 at tt
+   * - bits compared, fewer of the two lanes
+     - 127
+     - 127
+     - at least 127 at tt
+   * - flagged windows, lanes a and b
+     - 0, 0
+     - 2, 1
+     -
+   * - band and fine codes from the logic
+     - 8, 256
+     - 9, 299
+     -
+   * - trims from the logic, both lanes
+     - 31 on all twenty
+     - 31 on all twenty
+     -
+   * - eye width at the sampler inputs, lanes a and b (UI)
+     - 0.914, 0.916
+     - 0.839, 0.841
+     -
+   * - effective offset of the data, lanes a and b (ppm)
+     - +1386, -615
+     - +1705, -297
+     -
+   * - ring frequency (MHz)
+     - 499.807
+     - 499.650
+     -
+   * - energy over both lanes' bits (pJ/bit)
+     - 8.81
+     - 7.56
+     -
+   * - supply ripple at the IP, peak to peak (mV)
+     - 2.51
+     - 1.77
+     -
+   * - mean supply drop at the IP (mV)
+     - 4.89
+     - 4.41
+     -
+
+The tt column is from the release run. The ss column is from
+``signoff sim signoff/rx.toml lanes --corner ss`` on commit bcfa54c, before ring_dac was drawn by
+hand, run once outside CI. The ff
+run stopped at the bench's time-out without a figure ("Benches", section Costs and time-outs).
 
 Clock (ring bench, extracted ring, and the drawn ring's spacing bench)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -554,13 +671,13 @@ Clock (ring bench, extracted ring, and the drawn ring's spacing bench)
      - smallest adjacent phase spacing at 500 MHz (ps)
      - 198.6
      - 198.5
-     - 198.9
+     - 198.8
      - at least 175
    * - phase_spacing_max
      - largest adjacent phase spacing at 500 MHz (ps)
      - 203.4
-     - 203.7
-     - 202.9
+     - 203.6
+     - 203.0
      - at most 225
    * - tune_low
      - lowest frequency over all codes (MHz)
@@ -571,26 +688,26 @@ Clock (ring bench, extracted ring, and the drawn ring's spacing bench)
    * - tune_high
      - highest frequency over all codes (MHz)
      - 687.8
-     - 622.7
-     - 757.9
+     - 622.6
+     - 758.2
      - at least 550
    * - fine_step
      - largest fine step, worst of 8 DAC mismatch samples (ppm)
-     - 272
+     - 273
      - 229
-     - 311
+     - 306
      - at most 400
    * - tune_gap
      - largest gap from 450 to 550 MHz (ppm)
      - 207
      - 177
-     - 228
+     - 229
      - at most 400
    * - code_step_excursion
      - largest excursion through a code change, averaged over 10 ns (ppm)
-     - 2964
-     - 1987
-     - 3765
+     - 2544
+     - 1736
+     - 3407
      - at most 5000
    * - phase_spacing (drawn ring)
      - largest deviation of an adjacent spacing from 200 ps (ps)
@@ -601,20 +718,106 @@ Clock (ring bench, extracted ring, and the drawn ring's spacing bench)
 
 The ring bench simulates bias, ring_dac, the extracted ring and both lanes' forty clock buffers,
 with 4 fF a phase for the wires from the ring's ports to the clock buffers and the power-down
-pull-down on each phase. These figures come from the clean-clone CI run of commit bcfa54c. The mismatch samples are seeds
-101 to 108 over the bands that reach 500 MHz, each a short sweep filled by segment shape. The phase_spacing row is the
-drawn ring's own configuration (``signoff run signoff/ring.toml``): the extraction alone,
-biased by a mirror of kit devices, loaded by both lanes' clock buffers, four a phase, and set to 500 MHz. Its
-layout has no DRC error in the KLayout deck or Magic's full rules, and Netgen matches it to the
-schematic uniquely, 15 ports. It is 34.31 x 26.14 um (897.0 um2).
+pull-down on each phase. These figures come from the release run, apart from the phase_spacing
+row. The mismatch samples are seeds 101 to 108 over the bands that reach 500 MHz, each a short
+sweep filled by segment shape. The phase_spacing row is the drawn ring's own configuration
+(``signoff run signoff/ring.toml``): the extraction alone, biased by a mirror of kit devices,
+loaded by both lanes' clock buffers, four a phase, and set to 500 MHz. In the clean-clone CI run
+of commit bcfa54c its layout had no DRC error in the KLayout deck or Magic's full rules, and
+Netgen matched it to the schematic uniquely, 15 ports. It is 34.31 x 26.14 um (897.0 um2).
 
 The code changes are fine 31 to 32, 223 to 224 and 255 to 256 at the band that holds 500 MHz, and
 the band move from fine 511 of the band below to the code of equal current, every code bit
 switching through a 100 ps edge at once. The ring runs with its DAC, bias and clock buffers for
 30 ns after a change, and the DAC and bias alone carry it on to 500 ns, their control current
 read as frequency through the ring's measured slope. The band move is the worst change at every
-corner. Beside the rows, the ring moves +18.7, +103.6 and -47.6 ppm/mV of supply at the 500 MHz
-code at tt, ss and ff (two transients 10 mV apart).
+corner. In the clean-clone CI run of commit 30af238, before the second lane's load and the raised
+full scale, the ring moved +18.7, +103.6 and -47.6 ppm/mV of supply at the 500 MHz code at tt, ss
+and ff (two transients 10 mV apart). The table below has the figures of the release
+run.
+
+The ring bench also gave these figures in the release run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Budget
+   * - mean fine step near 500 MHz, no mismatch (ppm)
+     - 202
+     - 178
+     - 221
+     -
+   * - fine codes where the DAC current falls, top band and samples
+     - 0
+     - 0
+     - 0
+     -
+   * - largest band step (%)
+     - 5.02
+     - 4.57
+     - 5.42
+     -
+   * - 500 MHz code (band, fine)
+     - 9, 45
+     - 9, 299
+     - 7, 205
+     -
+   * - excursion through fine 31 to 32, 223 to 224, 255 to 256 (ppm)
+     - 486, 599, 671
+     - 1094, 654, 532
+     - 637, 1103, 1161
+     -
+   * - excursion through the band move at a fine rail (ppm)
+     - 2544
+     - 1736
+     - 3407
+     -
+   * - largest phase error after a change against the new code's clock (ps)
+     - 58
+     - 28
+     - 76
+     -
+   * - supply sensitivity at the 500 MHz code (ppm/mV)
+     - +24.4
+     - +159.3
+     - -55.7
+     - 100
+   * - ring and DAC current at 500 MHz (uA)
+     - 992
+     - 989
+     - 989
+     -
+   * - clock buffer current, a buffer of forty (uA)
+     - 29.0
+     - 28.4
+     - 29.8
+     -
+
+"The clock", section Code changes, gives why the band move is the largest change.
+
+The drawn ring's spacing bench (``signoff run signoff/ring.toml``) gave these figures in the
+clean-clone CI run of commit bcfa54c, which ended in SIGNOFF PASS with its layout fault caught at
+55.1 to 93.0 ps.
+
+============================================================== =========== =========== ===========
+Figure                                                         tt          ss          ff
+============================================================== =========== =========== ===========
+largest deviation of an adjacent spacing from 200 ps (ps)      3.71        3.85        2.97
+smallest and largest spacing (ps)                              198.65,     198.61,     198.72,
+                                                               203.71      203.85      202.97
+frequency (MHz)                                                499.65      499.89      499.99
+mirror reference for 500 MHz, a quarter of a stage's current   77.4        82.8        71.2
+(uA)
+============================================================== =========== =========== ===========
+
+The phase_spacing row of the specification table above (3.56, 3.96 and 2.97 ps) entered this
+datasheet with commit 5eeed97, before the ring's power-down pull-downs, and was not updated for
+the run of commit bcfa54c.
 
 Sampler (sampler bench, schematic)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -636,6 +839,16 @@ The sampler bench runs its mismatch samples at tt only. Without mismatch the tri
 to +104 mV at tt, -88 to +90 mV at ss and -110 to +112 mV at ff, in mean steps of 3.26, 2.81
 and 3.45 mV (schematic, run once outside CI).
 
+Over the 24 samples the bench also gave these figures.
+
+================================= ======== ========
+Figure                            Least    Greatest
+================================= ======== ========
+hysteresis (mV)                   2.75     3.75
+trim code found                   26       36
+resolution time for 10 mV (ps)    210.6    213.1
+================================= ======== ========
+
 Model (model bench, estimates)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -651,8 +864,8 @@ Model (model bench, estimates)
      - Limit
    * - acquisition
      - time from cold until the ring stays within 600 ppm (us)
-     - 124.9
      - 157.7
+     - 124.9
      - 157.7
      - at most 500
    * - ber_plus
@@ -675,8 +888,9 @@ Model (model bench, estimates)
      - at least 1,000,000
 
 The model bench measures the front end's step response on the schematic and the ring on its
-extraction at each corner. Its smallest sampling margin in these runs is 0.158, 0.110 and 0.198
-UI at tt, ss and ff.
+extraction at each corner. Its smallest sampling margin in these runs is 0.137, 0.119 and 0.268
+UI at tt, ss and ff. It flagged 14 and 7 windows at +2000 and -2000 ppm at tt, 974 and 595 at
+ss, and none at ff.
 
 Logic
 ~~~~~
@@ -690,7 +904,7 @@ Logic
      - Value
      - Limit
    * - logic_bench
-     - failed tests of the cocotb bench around the model (36 tests)
+     - failed tests of the cocotb bench around the model (52 tests)
      - 0
      - 0
    * - reset_unknown
@@ -699,11 +913,11 @@ Logic
      - 0
    * - flow_setup
      - worst setup slack at the slow and fast corners, routed (ns)
-     - +0.230 at ss_100C_1v60, +0.566 at ff_n40C_1v95 (flow bench)
+     - +0.144 at ss_100C_1v60, +0.650 at ff_n40C_1v95 (flow bench)
      - at least 0
    * - flow_hold
      - worst hold slack at the slow and fast corners, routed (ns)
-     - +0.328 at ss_100C_1v60, +0.107 at ff_n40C_1v95 (flow bench)
+     - +0.2115 at ss_100C_1v60, +0.1085 at ff_n40C_1v95 (flow bench)
      - at least 0
    * - flow_derate
      - on-chip variation derate in the flow's timing (%)
@@ -713,19 +927,44 @@ Logic
      - detailed-route violations
      - 0 (flow bench)
      - 0
+   * - flow_top_code
+     - worst slack at the ring's top code, setup and hold at the slow and fast corners, routed (ns)
+     - +0.053 (flow bench)
+     - at least 0
 
 The flow bench also times the divider, its resets and the fll's word count with clk_r at the
 ring's top code, 1.50 ns with the slow library and 1.30 ns with the fast one (650.9 and 759.3 MHz
 on the extracted ring at ss and ff, the ss figure raised for the supply at 1.89 V). The worst
-slack there is +0.174 ns at the slow corner and +0.110 ns at the fast one. The data path
+slack there is +0.0534 ns at the slow corner and +0.1465 ns at the fast one. The data path
 is not built for that clock and is not timed there.
 
-These rows are from the logic before its rework for energy. On the reworked logic, in the
-clean-clone CI run of commit e5ad680, the worst setup slack was +0.245 ns at ss_100C_1v60 and
-+0.573 ns at ff_n40C_1v95, the worst hold slack +0.115 ns, with a 5 % derate and no detailed-route
-violation, in 9,653 cells. The top code gave +0.064 ns at the slow corner and +0.776 ns at the fast
-one. The flow took 68.7 CPU minutes in 15.5 wall minutes on 8 threads, against 96.9 in 53.8 on two
-threads for the old logic's 11,763 cells.
+These rows are from the release run, on the two-lane logic of 15,985 cells and 2,108 flip-flops,
+whose flow took 120.9 CPU minutes in 31.8 wall minutes on 8 threads. On the one-lane logic reworked
+for energy, in the clean-clone CI run of commit e5ad680, the worst setup slack was +0.245 ns at
+ss_100C_1v60 and +0.573 ns at ff_n40C_1v95, the worst hold slack +0.115 ns, with a 5 % derate and no
+detailed-route violation, in 9,653 cells. The top code gave +0.064 ns at the slow corner and +0.776
+ns at the fast one. The flow took 68.7 CPU minutes in 15.5 wall minutes on 8 threads, against 96.9
+in 53.8 on two threads for the old logic's 11,763 cells.
+
+On the two-lane logic, in the clean-clone CI run of commit bcfa54c, every row here was met. The
+release run gave every figure of the table below again, the worst hold slack as +0.1085 ns.
+
+================================================================ ==============================
+Figure                                                           Value
+================================================================ ==============================
+failed tests of the logic bench (52 cocotb tests)                0
+outputs unknown after reset                                      0
+worst setup slack, routed (ns)                                   +0.144 at ss_100C_1v60,
+                                                                 +0.650 at ff_n40C_1v95
+worst hold slack, routed, slow and fast corners (ns)             +0.109
+derate in the flow's timing (%)                                  5
+detailed-route violations                                        0
+worst slack at the ring's top code (ns)                          +0.053
+cells and flip-flops, both lanes                                 15,985 and 2,108
+================================================================ ==============================
+
+The top-code slack is bounded at 0 by flow_top_code. "The logic", section Through the flow,
+gives the runs between these.
 
 Energy
 ~~~~~~
@@ -741,9 +980,9 @@ output that of its RTL bit, and OpenSTA carries it through the gates between. A 
 takes its activity from its gate's enable, so the registers behind a gate held off in the run
 are charged no clock. The samples of the run arrive five to a bit with no jitter.
 
-The logic's figures below come from the flow bench in the clean-clone CI run of commit bcfa54c,
-on the two-lane logic, with both lanes running PRBS7 in the activity run. The analog IP's figure
-is from the lanes bench of the same run, over both lanes' bits. At 2 Gb/s one mW is 0.5 pJ/bit.
+The logic's figures below come from the flow bench in the release run, on the two-lane logic, with
+both lanes running PRBS7 in the activity run. The analog IP's figure is from the lanes bench of the
+same run, over both lanes' bits. At 2 Gb/s one mW is 0.5 pJ/bit.
 
 .. list-table::
    :header-rows: 1
@@ -887,31 +1126,30 @@ from the 40 samples each cycle.
 Unmet rows
 ~~~~~~~~~~
 
-Every row is met at every corner where it is bound in the clean-clone CI run of commit bcfa54c,
-apart from two:
+Every row is met at every corner where it is bound in the release run, apart from two:
 
 - logic_energy, 17.26 pJ/bit at tt against at most 10 (section Energy), so the receiver takes
   26.1 pJ/bit
-- powerdown_current, 117.0, 73.2 and 143.5 uA at tt, ss and ff against at most 10 (section
+- powerdown_current, 117.0, 73.2 and 339.7 uA at tt, ss and ff against at most 10 (section
   Operating modes)
 
 The open items of the sign-off also hold design budgets that are missed inside the
 specification's limits:
 
-- the ring's top code at ss (622.7 MHz) and at the crossed corner ss, 1.71 V and -40 °C
+- the ring's top code at ss (622.6 MHz) and at the crossed corner ss, 1.71 V and -40 °C
   (610.6 MHz before the power-down pull-downs) against a budget of 650 MHz, extracted ring
 - the CTLE's boost (12.5 to 18.6 dB) and swing (253 to 747 mVppd) with the passives crossed
   against the process, and its current of 2.87 mA at ff against 2.5 mA, schematic
 - the termination, 117.8 ohm at ss and 84.5 ohm at ff, schematic
-- the sampler's hysteresis (3.0 to 3.5 mV at tt) and a residual offset above the 5 mV budget
+- the sampler's hysteresis (2.75 to 3.75 mV at tt) and a residual offset above the 5 mV budget
   in 5 of 24 samples, inside the 12 mV limit
 - the loop's ring error after a band move on a supply or temperature ramp (up to 857 ppm against
   600 ppm, model, before the ramps left the model bench for ``make ramps``)
-- the fine code's reach past the next band (0.37 to 0.51 % against 1.3 % planned), extracted ring
-- the ring's excursion through a code change (1,987 to 3,765 ppm against a budget of 1,000 ppm)
-  and its supply sensitivity at ss (159.4 ppm/mV against 100 ppm/mV), extracted ring with the
+- the fine code's reach past the next band (0.36 to 0.51 % against 1.3 % planned), extracted ring
+- the ring's excursion through a code change (1,736 to 3,407 ppm against a budget of 1,000 ppm)
+  and its supply sensitivity at ss (159.3 ppm/mV against 100 ppm/mV), extracted ring with the
   DAC's schematic
-- the transistor lane's cost of 2.80 to 3.50 CPU s a simulated bit, and CI's CPU sum with the
+- the transistor lane's cost of 2.01 to 2.47 CPU s a simulated bit, and CI's CPU sum with the
   two-lane flow and benches, over the 200 minutes that fit a two-core machine
 - the logic bench runs the loop on stand-in ring curves, and one listed miss of the window tests
   (a lone bit that is the first edge after reset and lands at e3 is lost)
@@ -923,7 +1161,16 @@ The curves below are model estimates, made by ``make tolerance`` (once outside C
 the model's inputs measured at each corner by the model bench's own steps: the front end's step
 response on the schematic, the sampler's trimmed offset on the schematic and the ring's code
 table and phases on the extracted ring. Each point is a run of the link model with 0.03 UI rms
-random jitter on the data edges and channel ISI, no noise and no sampler mismatch.
+random jitter on the data edges and channel ISI, no noise and no sampler mismatch. Every curve
+here comes from one run of ``make tolerance``'s steps on commit e9c9313, ring_dac drawn by hand
+with both lanes' loads, outside CI.
+
+The ring's table is read from 8 to 24 ns after its enable, while its 16 pF on vbn still settles
+(open as ring_start_settling). The model's ring therefore sits at 500 MHz where the settled ring
+would run 300 to 1,000 ppm slower, which is the same as data that much faster. The edges of the
+frequency-offset ranges below may so lie up to 1,000 ppm further toward negative offsets, less
+than the sweep's 2,500 ppm step. The jitter and margin runs at +2000 and -2000 ppm are in effect
+at about +2300 to +3000 and -1700 to -1000 ppm.
 
 Command and cost
 ~~~~~~~~~~~~~~~~
@@ -933,18 +1180,18 @@ corner and draws the four plots below. Its reports are kept in ``build/tolerance
 (``measure.txt``, ``frequency.txt``, ``jitter.txt``, ``margin.txt``) and the eye widths in
 ``build/tolerance/eyes.txt``. A step that fails writes its error where its report would have
 been, and the target stops. Every point is a run of 10^6 bits with the model bench's seed
-(2024), so the points of one sweep share their bits and random jitter. The recorded run took
-1671 s of wall time and 47.7 CPU minutes with at most two processes at once, on the 8-core
-machine shared with other runs.
+(2024), so the points of one sweep share their bits and random jitter. The run of commit e9c9313
+took the three corners at once, 731 to 779 s of wall time a corner, beside the flow of a release
+run on the same 8-core machine. Its CPU was not summed.
 
 The model's inputs in that run:
 
 ====== ================================= ================ ===========================
 Corner Ring (MHz), band and fine         Sampler offset   Step at the sampler inputs
 ====== ================================= ================ ===========================
-tt     500.020 at band 9, fine 34        -1.38 mV         214.6 mV
-ss     499.992 at band 9, fine 135       -0.94 mV         224.0 mV
-ff     500.044 at band 7, fine 170       -1.58 mV         207.8 mV
+tt     500.035 at band 9, fine 45        -1.38 mV         214.8 mV
+ss     500.009 at band 9, fine 299       -0.94 mV         223.3 mV
+ff     499.990 at band 7, fine 205       -1.58 mV         207.8 mV
 ====== ================================= ================ ===========================
 
 Frequency-offset tolerance
@@ -952,7 +1199,7 @@ Frequency-offset tolerance
 
 The data's frequency offset is stepped away from 0 ppm in each direction until a run gives an
 error, and three offsets further. Positive offsets are data faster than 1 Gb/s. The ring's own
-error against 500 MHz (+40, -16 and +88 ppm at tt, ss and ff) comes off the offset shown.
+error against 500 MHz (+70, +18 and -20 ppm at tt, ss and ff) comes off the offset shown.
 
 .. figure:: frequency_tolerance.png
 
@@ -961,14 +1208,13 @@ error against 500 MHz (+40, -16 and +88 ppm at tt, ss and ff) comes off the offs
 ====== ===================================== ======================== =======================
 Corner Error-free range (ppm, 10^6 bits)     First failing offsets    Errors three steps on
 ====== ===================================== ======================== =======================
-tt     -20,000 to +15,000                    -22,500 (1), +20,000 (1) 25 at -30,000, 43 at +27,500
-ss     -20,000 to +10,000                    -22,500 (1), +15,000 (2) 18 at -30,000, 105 at +25,000
-ff     -15,000 to +22,500                    -20,000 (1), +25,000 (5) 15 at -27,500, 94 at +35,000
+tt     -20,000 to +15,000                    -22,500 (1), +20,000 (1) 20 at -30,000, 42 at +27,500
+ss     -22,500 to +10,000                    -25,000 (3), +15,000 (1) 81 at -35,000, 105 at +25,000
+ff     -20,000 to +20,000                    -22,500 (1), +22,500 (1) 33 at -30,000, 21 at +30,000
 ====== ===================================== ======================== =======================
 
 The specification's rows hold at +-2000 ppm, and every corner is error-free over at least
-+-10,000 ppm in these runs. The fast side is the narrower one at tt and ss, the slow side at
-ff. One error in 10^6 bits at the first failing offset is a single event, so the edge of the
++-10,000 ppm in these runs. The fast side is the narrower one at tt and ss, and ff is even. One error in 10^6 bits at the first failing offset is a single event, so the edge of the
 error-free range is known to one step only.
 
 Jitter tolerance
@@ -989,20 +1235,20 @@ or less above 20 MHz, where 0.8 / (pi f UI) keeps the edges in order. The step o
 Frequency (MHz) tt      ss      ff
 =============== ======= ======= =======
 0.1             none    none    none
-1               5.88    5.31    none
-3               2.25    1.75    2.63
-5               1.25    1.13    1.75
-10              0.75    0.56    0.88
-20              0.44    0.38    0.50
-50              0.28    0.20    0.32
-100             0.24    0.16    0.30
-200             0.20    0.18    0.25
+1               6.38    5.19    7.00
+3               2.25    1.63    2.63
+5               1.06    1.25    1.56
+10              0.69    0.56    0.88
+20              0.44    0.31    0.44
+50              0.24    0.20    0.32
+100             0.26    0.16    0.30
+200             0.25    0.18    0.26
 =============== ======= ======= =======
 
 Amplitudes are UI peak to peak. "none" means no error up to 8 UI. The receiver follows slow
 jitter, because every window starts from the edges it sees, and the tolerance falls with
 frequency. From 50 MHz up it stays between 0.16 and 0.32 UI, near the smallest sampling margins left
-after ISI and random jitter (0.10 to 0.28 UI below).
+after ISI and random jitter (0.12 to 0.27 UI below).
 
 Sampling margin
 ~~~~~~~~~~~~~~~
@@ -1020,17 +1266,15 @@ given shift, with the window decisions held, so it is a bathtub of the chosen sa
 ====== ====================== ====================== =========================
 Corner Early margin (UI)      Late margin (UI)       Errors at +2000, -2000 ppm
 ====== ====================== ====================== =========================
-tt     0.187, 0.193           0.172, 0.182           0, 0
-ss     0.143, 0.128           0.101, 0.130           0, 0
-ff     0.287, 0.276           0.279, 0.286           0, 0
+tt     0.202, 0.194           0.137, 0.152           0, 0
+ss     0.146, 0.119           0.131, 0.135           0, 0
+ff     0.274, 0.273           0.268, 0.277           0, 0
 ====== ====================== ====================== =========================
 
-Each pair gives the +2000 ppm run first. The smallest margins, 0.172, 0.101 and 0.276 UI at
-tt, ss and ff, matched the model bench's in the CI run of that design, which measured its inputs
-with the same short DAC sweep. On the reworked DAC the model bench reads 0.158, 0.110 and
-0.198 UI. At ss a ring 0.6 ppm lower (the whole sweep's frequency at the same code) gives
-0.111 UI, in one run outside the target from a script not kept in the repository, so the
-smallest margin of a single run of 10^6 bits is known to about 0.01 UI only.
+Each pair gives the +2000 ppm run first. The smallest margins, 0.137, 0.119 and 0.268 UI at
+tt, ss and ff, are those of the model bench in the release run of commit e9c9313, which
+measures its inputs with the same steps. The smallest margin of a single run of 10^6 bits is
+known to about 0.01 UI only, since a sub-ppm change of the ring moves it that much.
 
 Eye at each corner
 ~~~~~~~~~~~~~~~~~~
@@ -1042,17 +1286,17 @@ Eye at each corner
 
 The model's eye is drawn for the lane bench's stimulus (PRBS7 at +1000 ppm) from the step
 response of the channel, termination and CTLE loaded by the samplers, simulated on the
-schematic at each corner. Its widths are 0.915, 0.850 and 0.955 UI at tt, ss and ff, as in the
-model bench. ``python3 -m rx.plot eyes doc/eye_corners.png`` draws it from the inputs that
+schematic at each corner. Its widths are 0.918, 0.850 and 0.959 UI at tt, ss and ff. ``python3 -m rx.plot eyes doc/eye_corners.png`` draws it from the inputs that
 ``make tolerance`` measured.
 
 .. figure:: eye_tt.png
 
    Differential CTLE output over the PRBS7 block of the tt lane, transistors (extracted ring,
-   other blocks schematic), from the clean-clone CI run.
+   other blocks schematic), from the release run of commit e9c9313.
 
-The transistor lane's eye is 0.915, 0.842 and 0.954 UI wide at tt, ss and ff in that run. Only
-the tt eye is drawn, by ``python3 -m rx.plot eye`` from the run folder that ``make lane`` keeps.
+The transistor lane's eye widths at every corner are in the Specification section. Only the tt
+eye is drawn, by ``python3 -m rx.plot eye`` from the lane bench's run folder (``make lane`` keeps
+one).
 
 Training
 ~~~~~~~~
@@ -1062,8 +1306,9 @@ Training
    Ring frequency from bias_en at tt, the loop's bit-exact model on the ring table measured on
    the extracted ring (model).
 
-The trace comes from ``python3 -m rx.bench.model --training-plot doc/training.png``, run once
-outside CI. The ring stays within 600 ppm of 500 MHz from 157.7 us at tt, as in the CI run.
+The trace comes from the loop's bit-exact model (``rx/model/fll.py``) through
+``python3 -m rx.bench.model --training-plot doc/training.png``, run once outside CI on commit
+e9c9313. The ring stays within 600 ppm of 500 MHz from 157.7 us at tt, as in the release run.
 
 Channel
 ~~~~~~~
@@ -1075,6 +1320,22 @@ Channel
 
 The channel deck has 14 dB of loss at 500 MHz and is 50 ohm at both ends within 1 % up to
 2 GHz. The plot comes from ``python3 -m rx.model.channel --plot``.
+
+Its loss, with the delay taken out, is fitted by three constant-resistance bridged-T sections
+ahead of a 1 ns ideal line, 126 elements in all. The line's own 21 ns of delay is not simulated,
+because a blind receiver does not see it.
+
+Ring codes
+~~~~~~~~~~
+
+.. figure:: ring_codes.png
+
+   Ring frequency against code at tt, ss and ff (extracted ring, with the lane's loads and port
+   wire estimate).
+
+The curves come from ``python3 -m rx.bench.ring --plot``, run once outside CI on commit e9c9313
+after ``make extract``. They span 329.3 to 687.8, 327.8 to 622.6 and 337.9 to 758.2 MHz at tt, ss
+and ff, with 500 MHz at band 9 fine 45, band 9 fine 299 and band 7 fine 205.
 
 Layout
 ~~~~~~
@@ -1089,9 +1350,10 @@ length between grounded shields, which gives 11.62 to 11.88 fF of wire a phase.
 
 .. figure:: logic_layout.png
 
-   The routed logic, rx_digital, 551.5 um square, from the flow run outside CI.
+   The routed logic, rx_digital, from the flow bench of the release run of commit e9c9313.
 
-``make doc/logic_layout.png`` draws it from the flow's 6_final.gds.
+``make doc/logic_layout.png`` draws it from the flow's 6_final.gds. The channel loss and ring
+layout plots were drawn again on commit b514182 by ``make plots``'s commands and came out the same.
 
 Open points
 -----------

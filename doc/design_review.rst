@@ -60,7 +60,7 @@ First review
      - medium
      - The model bench characterises only what the model reads. Mismatch runs only in the
        sampler bench. Benches still share no results.
-     - CI wall time is recorded in the README.
+     - CI wall time is recorded in "Continuous integration and releases".
    * - 6
      - Twenty clock buffers at about 90 uA each add about 3 mW. The lock error after tracking is
        up to 490 ppm, not 450 ppm.
@@ -213,7 +213,7 @@ kept as a test or a bench figure.
      - The lane deck saves only what it writes, runs KLU with a node tolerance of 10 uV and
        sends 158 bits. The tt lane went from 12.2 to 3.1 CPU s a bit on one shared machine with
        no figure moved. Time-outs are at least twice the measured times.
-     - The CPU sum that ``.ci/run`` prints, recorded in the README.
+     - The CPU sum that ``.ci/run`` prints, recorded in "Continuous integration and releases".
    * - 19
      - The drawn ring carried 16.8 fF of wire a phase where ring_dac was sized for 10 fF. On
        that extraction the ring's top code at ss was 476.6 MHz, under the 550 MHz of tune_high.
@@ -403,8 +403,8 @@ it in a copy, and ``make undone`` runs the named tests there, which must fail.
      - The CPU sum that ``.ci/run`` printed in the clean-clone CI run of commit 6a284b6: 258.8
        CPU minutes with the flow's 96.9, still over the 200 that fit a two-core machine. With the
        reworked logic the clean-clone CI run of commit e5ad680 took 142.6 CPU minutes in 1559 s,
-       the flow 68.7 of them on 8 threads, and bench_cpu was closed (README, section Continuous
-       integration).
+       the flow 68.7 of them on 8 threads, and bench_cpu was closed ("Continuous integration and
+       releases").
    * - 23
      - deser was one shift register on clk_r, about 115 flip-flops at 500 MHz, not the 1:2:2
        deserialiser of the specification.
@@ -431,7 +431,7 @@ it in a copy, and ``make undone`` runs the named tests there, which must fail.
        of ps of each edge before it makes, since make-before-break drivers slowed the DAC's sweep
        tenfold, and the cascode drain carries the unit's current meanwhile. The mirrors from pb and pf are short, so both settle in about 1 ns,
        and vbn carries 16 pF. nr and the cascode biases carry MIM capacitors. nf follows the band
-       current and carries none (the README's section The clock gives the reason). All thirteen code
+       current and carries none ("The clock" gives the reason). All thirteen code
        bits come from one ref_clk register in rx_digital.
      - Row code_step_excursion, ``step_excursion_ppm`` of the ring bench at tt, ss and ff: fine
        31 to 32, 223 to 224 and 255 to 256, and the band move at a rail. The measure's tests
@@ -568,8 +568,16 @@ it in a copy, and ``python3 -m rx.bench.undone`` runs the named tests there, whi
      - medium
      - ring_dac drawn in xschem, its repeated units a symbol of their own instanced in arrays,
        the reasons beside the devices, and the program removed.
-     - Open. Left for the work on ring_dac's schematic, where reading it and the ring bench's
-       figures, unchanged, will cover it.
+     - ring_dac is drawn in xschem with the reasons beside its devices, its units a cell of their
+       own (ring_dac_unit) instanced with a multiplier and each further steering pair another
+       (ring_dac_steer), and the program is removed. Every unit's sizes differ, so the units are
+       instanced one by one with parameters rather than as arrays. Netgen matches the drawn and
+       the written netlists with the segments' switches taken out of both, and the segments'
+       decode is factored (README, section "ring_dac drawn by hand"). The ring bench at tt
+       gives the same range, gap, 500 MHz code, spacing, supply sensitivity and DAC current to
+       their digits. The mismatch-sampled fine step and the code-step excursions moved ("The
+       clock", section Drawing by hand). ``tests/test_ring.py`` decodes every code through the
+       flattened netlist against the model's band ladder.
    * - 31
      - The datasheet's tolerance curves and the table of the schematic against the drawn ring
        come from the design before ring_dac's rework, which changed the ring's curve and its
@@ -579,4 +587,8 @@ it in a copy, and ``python3 -m rx.bench.undone`` runs the named tests there, whi
        100 MHz at ff against 0.88 and 0.30, and 0.50 against 0.56 UI pp at 10 MHz at ss.
      - medium
      - ``make tolerance`` on the current design, each figure naming its run.
-     - Open. Left for the work on ring_dac's schematic, since the curves follow the DAC.
+     - ``make tolerance``'s steps ran on commit e9c9313, ring_dac drawn by hand, outside CI, and
+       every curve, plot and table of the datasheet's Curves section names that run or the
+       release run of the same commit. The schematic against drawn ring table in "Benches" was
+       run again on the same drawing. At ff the frequency-offset range is now -20,000 to
+       +20,000 ppm, and the jitter at the first error 0.88 and 0.30 UI pp at 10 and 100 MHz.

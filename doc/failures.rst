@@ -228,6 +228,29 @@ settled value, averaged over 10 ns. Every run here was made while designing, out
   of 1 fS, so the off devices' own leakage sets the inner nodes, near their neighbours. The
   same step then reads 19 ppm of control current at ff on the DAC alone.
 
+Ring DAC drawn by hand
+----------------------
+
+Bench: operating-point sweeps of the DAC alone over all sixteen bands (the ring bench's short
+sweep), and the ring bench at tt and ss, schematic DAC and extracted ring, outside CI.
+
+- The first drawing decoded every term as a chain of steering pairs, an nfet and a pfet on one
+  bit with their sources together, so that one cell served every stage. A segment whose number
+  has a clear bit then passed its on-current through an lvt pfet, whose gate drive is only pf's
+  level (about 0.75 V at band 15) with its body at vdd. With every chain pfet 4.8 um wide, band
+  15 fine 319 to 320 gave a fine step of 419 ppm at tt, and at ss the sweep reversed eleven times
+  (steps of 2,081 to -1,119 ppm of current). Pfets as wide as their current times the number in
+  series met tt and still reversed once at ss (825 and -177 ppm, band 15, fine 255 to 256).
+- The drawing now keeps the program's split, on-current through nfets only and dumped current
+  through pfets only, with each segment's networks factored to one nfet and one pfet a bit. A
+  test walks every code through the flattened netlist and fails a drawing whose on-current
+  passes a pfet.
+- Widening each shared series nfet by the branches it replaces overshot at codes where one
+  branch conducts (+62 ppm, smallest step 134 ppm at ss). We kept every nfet at 0.42 um.
+- The release run of commit e9c9313 read 339.7 uA in power-down at ff, against 143.5 uA with the
+  written DAC in the clean-clone CI run of commit bcfa54c (tt and ss unchanged at 117.0 and
+  73.2 uA). The cause is not traced. powerdown_current stays open.
+
 Ring layout
 -----------
 
