@@ -13,6 +13,16 @@ time-outs.
 Last run
 --------
 
+The last clean-clone run with an empty HOME, of commit 87cf3b3 (ring_dac drawn by hand) with
+shared/ beside the clone on 8 cores, took 2746 s of wall time and 257.8 CPU minutes and exited
+0. The unit tests passed (859 passed, 2 listed misses). ``signoff run signoff/rx.toml`` ended in
+SIGNOFF OPEN with 27 of 29 rows met, only logic_energy and powerdown_current failing, both in
+``signoff/pending``, and its three planted faults caught (357 s). ``signoff run
+signoff/ring.toml`` ended in SIGNOFF PASS. 257.8 CPU minutes is still over the 200 aimed at, so
+ci_cpu stays open.
+
+The run before it:
+
 The last clean-clone run with an empty HOME, of commit bcfa54c with shared/ beside the clone on
 8 cores, took 3966 s of wall time and 345.2 CPU minutes and exited 0. Two ``make lanes`` runs of
 ours ran beside it for its first 50 minutes, so its wall time is longer than an idle machine's.
