@@ -56,8 +56,8 @@ the three planted faults, and caught all three. The release bars leave no row op
 ended in SIGNOFF FAIL, with 27 of its 29 rows met and the two rows of ``signoff/pending``
 (logic_energy and powerdown_current) missed. It does not include the drawn ring's own
 configuration, ``signoff run signoff/ring.toml``, whose figures below are older and name their
-run, as do the figures of runs outside CI. The tolerance curves come from ``make tolerance``, run
-once outside CI on the design before ring_dac's rework, and were not rerun since.
+run, as do the figures of runs outside CI. The tolerance curves come from one run of ``make
+tolerance``'s steps on commit e9c9313, outside CI (section Curves).
 
 Operating conditions
 --------------------
