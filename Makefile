@@ -5,7 +5,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 RTL := $(wildcard rtl/*.sv)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all deps netlist rtl layout extract test lane lanes powerdown signoff check plots estimate tolerance ramps flow \
+.PHONY: all deps netlist rtl layout extract test lane lanes powerdown wake signoff check plots estimate tolerance ramps flow \
 	clean codestep supplystep undone
 
 all: netlist rtl layout
@@ -83,9 +83,22 @@ lanes: deps netlist rtl layout
 	signoff sim signoff/rx.toml lanes --corner ff || status=1; \
 	exit $$status
 
+# The pd current at each corner, then lane b's share of the running current at tt. The share is a
+# transient of about 1,000 CPU-s and no row, so it runs here and not in CI.
 powerdown: deps netlist rtl layout
 	status=0; \
 	for corner in tt ss ff; do signoff sim signoff/rx.toml powerdown --corner $$corner || status=1; done; \
+	SIGNOFF_CORNER=tt $(PYTHON) -m rx.bench.powerdown --share || status=1; \
+	exit $$status
+
+# The front end waking from pd at tt and ss, its CTLE input common mode against run at the end of
+# bring-up's bias wait. The report is written either way, and a miss or a failed run fails the target.
+wake: deps netlist
+	@mkdir -p build/wake
+	status=0; \
+	for corner in tt ss; do \
+		SIGNOFF_CORNER=$$corner $(PYTHON) -m rx.bench.wake --output build/wake/$$corner.txt || status=1; \
+	done; \
 	exit $$status
 
 # SIGN-OFF

@@ -108,11 +108,24 @@ where the ramps' last figures are.
 Power-down bench
 ~~~~~~~~~~~~~~~~
 
-The bench runs the two-lane IP with data for 10 ns, takes it into power-down as the logic does,
-and reads the board supply over 2.5 to 3 us, whose mean must agree with that over 2 to 2.5 us
-within 5 %. The user's 20 uA reference is a pfet mirror from the board supply. Lane b's share is
-read at tt only, at band 9 fine 16, averaged over six clk_r periods with both lanes and with lane
-a alone.
+The bench holds the two-lane IP in power-down as the logic does, with the codes and trims driven
+and the transmitters quiet on their 100 nF couplings. It starts from the operating point with
+every sampler latch and retimer flip-flop set into one of its states, runs 20 ns with the latches
+free and averages each current over the last 10 ns. The user's 20 uA reference is a pfet mirror
+from the board supply. A zero-volt source in each block's supply, put into the bench's own copy
+of rx_clock and rx_datapath, gives the current by block. The bench fails unless the blocks and
+the reference add up to the supply, every latch is still resolved and the two quarters of the
+window agree.
+
+Lane b's share of the running current is a transient of about 1,000 CPU-s that no row reads, so
+it runs only in ``make powerdown``, at tt and band 9 fine 16, averaged over six clk_r periods
+with both lanes and with lane a alone.
+
+``make wake`` runs one lane's front end (quiet transmitter with its couplings, rx_term, bias and
+CTLE) from its operating point in power-down, raises bias_en and lane_on together and reads the
+CTLE's input common mode against its run value at the end of bring-up's 10 us bias wait, at tt
+and ss. The channel is left out, because it held the solver at steps near 8 ps for the whole
+10 us, and at these frequencies it is a few ohms beside 100 nF.
 
 Spacing bench
 ~~~~~~~~~~~~~
@@ -126,91 +139,91 @@ the KLayout deck and Magic's full rules, LVS in Netgen and the area as ``ring.ar
 Costs and time-outs
 -------------------
 
-The CPU of each bench in the clean-clone CI run of commit bcfa54c and in the release run of
-commit e9c9313 (``signoff run signoff/rx.toml --release``, outside CI), with its time-out.
+We measured each bench alone at its worst corner with ``signoff sim signoff/rx.toml BENCH
+--corner C -j 1`` (``signoff/ring.toml`` for spacing) under ``taskset`` to one core, on the design
+of commit bb2e052 with the benches' inner runs as below. CPU is user and system time of the whole
+command. The figures of every row agreed with the release run of commit e9c9313 to the printed
+digit.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 28 28 20 14
+   :widths: 12 34 30 12 12
 
    * - Bench
-     - CPU a corner, CI run of commit bcfa54c
-     - CPU a corner, release run of commit e9c9313
-     - Corners or runs
+     - CPU, one core each (s)
+     - Before, 3 ring runs and 2 model runs at once (s)
+     - Runs in CI
      - Time-out (minutes)
-   * - flow
-     - 139.7 CPU minutes in 33.1 wall minutes on 8 threads
-     - 120.9 CPU minutes in 31.8 wall minutes on 8 threads
-     - once
-     - 120
    * - ring
-     - 894 to 1009 s
-     - 567 to 638 s
+     - 397 at tt, 540 at ss, 516 at ff
+     - 554 at tt beside the model bench, 567 to 638 in the release run
      - tt, ss, ff
-     - 40 (30 in the CI run)
+     - 40
    * - model
-     - 331 to 361 s
-     - 211 to 248 s, and 271 to 341 s under the CTLE fault
+     - 225 at tt, 236 at ss
+     - 246 at tt beside the ring bench, 211 to 248 in the release run, 271 to 341 under the CTLE
+       fault
      - tt, ss, ff, and again under the CTLE fault
      - 16
    * - lane
-     - the model's steps and training, then the transistor lane in 442 to 552 s (2.80 to 3.50
-       CPU s a simulated bit)
-     - the model's steps and training, then the transistor lane in 317 to 391 s (2.01 to 2.47
-       CPU s a simulated bit)
+     - 514 at ss, 549 at ff, of which the transistor lane 294 and 359
+     - the transistor lane 317 to 391 in the release run
      - tt, ss, ff
      - 40
    * - lanes
-     - the model's steps and training, then both lanes in 1066 s (3.36 CPU s a simulated bit of
-       both lanes)
-     - the model's steps and training, then both lanes in 846 s (2.67 CPU s a simulated bit of
-       both lanes)
+     - 984 at tt, of which both lanes 832
+     - both lanes 846 in the release run
      - tt
      - 80
-   * - powerdown
-     - 229 to 709 s, lane b's share at tt only
-     - 186 to 502 s, lane b's share at tt only
-     - tt, ss, ff
-     - 60
    * - sampler
-     - 14 to 16 s a sample
-     - 11.5 to 14.4 s a sample
-     - 24 samples at tt
+     - 10.9 to 17.2 a sample, 306 for the 24
+     - 11.5 to 14.4 a sample in the release run
+     - 24 samples at tt, and again under the trim fault
      - 2
    * - logic
-     - 52 tests
-     - 52 tests in 250.8 CPU s
+     - 234
+     - 250.8 in the release run
      - once, and again under the window fault
      - 15
+   * - reset
+     - 9
+     -
+     - once
+     - 3
+   * - spacing
+     - 61 at ss
+     -
+     - tt, ss, ff, and again under the wire fault
+     - 10
 
-After the run the ring bench's time-out went from 30 to 40 minutes, a little over twice its
-16.8 CPU minutes at ss. Every other time-out is at least twice its bench's CPU a corner in this
-run.
+Every time-out is at least twice its bench's CPU at the worst corner, so that a bench alone on
+one core of a machine twice as slow still finishes. The ring, lane and lanes benches keep more,
+since on two cores they share the machine with another bench and the flow's two threads. The flow's and the power-down bench's are
+set apart.
 
-The result tables of the benches give these costs at each corner.
+- The ring bench runs half the cores it may use as ngspice at once, at most three, and the
+  model's ring table at most two. On two cores, where signoff runs two benches at once, that is
+  one run at a time. Three runs at once on two cores shared each core and its caches: the ring
+  bench at tt took 554 CPU s beside the model bench, against 397 s one run at a time and about
+  380 s for its decks run one by one. An 8-core machine still runs three and two.
+- Nothing that these benches simulate is read by no row. The ring bench's time goes to the four
+  code-step transients (34 s each at tt), the six curve transients (16 to 19 s each), the 48 ns
+  spacing transient (34 s), the two supply transients (19 s each), the DAC sweep (20 s), the
+  eight mismatch sweeps (5 s each) and the four DAC tails (2 s each). Its other figures come
+  from these runs at no cost.
+- The model bench's time goes to the ring table (the DAC sweep and six curve transients, about
+  130 s), the phase transient (17 s), the step response (9 s) and the sampler (about 10 s). Each
+  run of 10^6 bits takes about 6 s. The lane and lanes benches repeat the block measurements
+  and the ring table, 150 to 220 s a corner with training, which takes 4 s. All of it feeds
+  the trained codes or the model's eye.
+- The faults rerun the logic bench once, the model bench at tt, ss and ff, and 24 sampler
+  samples. No shorter bench has a row that these faults move: the reset bench sees unknown
+  outputs only, and every row of the model is at all three corners. The model's own trim code
+  follows the sign of the step it measures, so a swapped trim should move none of its rows (not
+  run).
 
-=============================================== =========== =========== =========
-Bench and figure                                tt          ss          ff
-=============================================== =========== =========== =========
-ring, CPU seconds                               917         1009        894
-model, CPU seconds                              421         454         425
-lane, CPU seconds a simulated bit               3.00        2.80        3.50
-powerdown, CPU seconds                          709         466         229
-lanes, transient CPU (s)                        1066        2553
-lanes, CPU s a simulated bit of both lanes      3.36        8.05
-=============================================== =========== =========== =========
-
-- The ring, lane and powerdown rows are from the clean-clone CI run of commit bcfa54c.
-- The model row entered the record with the clean-clone CI run of commit 30af238 and has not
-  changed since, so it differs from the 331 to 361 s of the run of commit bcfa54c above.
-- The lanes tt column is from the CI run of commit bcfa54c. The ss column is from
-  ``signoff sim signoff/rx.toml lanes --corner ss`` on the same design, run outside CI on a
-  machine loaded with that CI run, which is why its CPU is high. The ff run of ``make lanes``,
-  started beside the ss run on the same loaded machine, stopped at the bench's 80-minute
-  time-out without a figure, and was not run again.
-
-The lane's budget is about one CPU second a simulated bit. Section Lane cost below gives why the
-lane does not reach it.
+The lane's budget is about one CPU second a simulated bit, and it took 1.86 and 2.27 at ss and
+ff in these runs. Section Lane cost below gives why the lane does not reach it.
 
 Block benches
 -------------
@@ -557,7 +570,11 @@ Every make target that runs Python installs the packages of ``requirements.txt``
    * - ``make lanes``
      - the lanes bench at ss and then ff through ``signoff sim``, which CI does not run
    * - ``make powerdown``
-     - the powerdown bench at tt, ss and ff through ``signoff sim``
+     - the powerdown bench at tt, ss and ff through ``signoff sim``, then lane b's share of the
+       running current at tt, which CI does not run
+   * - ``make wake``
+     - one lane's front end waking from power-down at tt and ss, its CTLE input common mode at the
+       end of the bias wait, written to ``build/wake/CORNER.txt``
    * - ``make netlist``
      - netlists every xschem leaf into ``build/netlist/``
    * - ``make layout``

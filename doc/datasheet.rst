@@ -388,27 +388,92 @@ The IP has one ring and two lanes. CONTROL.pd and CONTROL.pd_b choose among thre
      -
    * - power-down
      - pd high, bias_en, en, cal_en, lane_on and lane_on_b low
-     - 117.0 uA
-     - 73.2 uA
-     - 339.7 uA
+     - 2.09 uA
+     - 3.55 uA
+     - 2.50 uA
 
-The currents are the analog IP's, from the powerdown bench on transistors (schematic leaves and the
-extracted ring) in the release run of commit e9c9313, supply and code inputs together. Run and lane
-b off are read at tt only, at band 9 fine 16 (496.0 MHz with the power-down pull-downs), each
-averaged over six clk_r periods. Lane b's share is 3.87 mA, 40.5 % of both lanes, or 6.97 pJ/bit at
-1 Gb/s. Power-down is read over 2.5 to 3 us after pd and misses the specification's 10 uA at every
-corner (``powerdown_current`` in ``signoff/pending``, the budget is 1 uA at tt). At ff it was 143.5
-uA in the clean-clone CI run of commit bcfa54c, before ring_dac was drawn by hand. The logic keeps
-the codes and trims driven in power-down. The attempts at the row and what remains are under
-powerdown_current in ``signoff/pending`` and in "Design failures", section Second lane and
-power-down. "Benches", section Power-down bench, gives how the bench reads the current.
+Run and lane b off are the analog IP's currents from the powerdown bench on transistors
+(schematic leaves and the extracted ring) in the release run of commit e9c9313, supply and code
+inputs together, read at tt only, at band 9 fine 16 (496.0 MHz with the power-down pull-downs),
+each averaged over six clk_r periods. Lane b's share is 3.87 mA, 40.5 % of both lanes, or 6.97
+pJ/bit at 1 Gb/s. That transient now runs in ``make powerdown`` and not in CI.
 
-In power-down the CTLE tails open, the termination's divider opens at its bottom, the clock
+Power-down is the whole IP's draw from vdd with the reference pin's current, from
+``signoff sim signoff/rx.toml powerdown --corner CORNER`` at each corner on the schematic leaves
+as signoff netlists them, outside CI, and meets the specification's 10 uA at every corner. The
+bench starts the IP at its operating point in pd with the codes and trims held and each latch held
+in one of its states, frees the latches for 20 ns and averages every current over the last 10 ns.
+It reads each block on a zero-volt probe in its own copy of rx_clock and rx_datapath, and fails
+unless the probes and the reference add up to the supply, every latch is still resolved and the
+current has stopped moving. The run costs 42, 96 and 148 CPU-s at tt, ss and ff. "Benches",
+section Power-down bench, gives the method.
+
+.. list-table:: Current in power-down by block (uA), each lane's blocks a lane
+   :header-rows: 1
+   :widths: 28 18 18 18
+
+   * - Block
+     - tt
+     - ss
+     - ff
+   * - bias
+     - 0.0004
+     - 0.0077
+     - 0.0001
+   * - ring_dac
+     - 0.0005
+     - 0.0060
+     - 0.0005
+   * - ring with its park and floor
+     - 0.0010
+     - 0.0183
+     - 0.0003
+   * - rx_term, a lane
+     - 0.993
+     - 0.830
+     - 1.229
+   * - CTLE, a lane
+     - 0.0008
+     - 0.0181
+     - 0.0008
+   * - twenty clock buffers, a lane
+     - 0.0123
+     - 0.205
+     - 0.0126
+   * - ten samplers, a lane
+     - 0.0307
+     - 0.558
+     - 0.0059
+   * - retimer, a lane
+     - 0.0087
+     - 0.150
+     - 0.0019
+   * - reference pin
+     - 0.00000
+     - 0.00007
+     - 0.00000
+   * - whole IP
+     - 2.09
+     - 3.55
+     - 2.50
+
+Lanes a and b read alike to the digits shown. rx_term's share is its keeper, which holds vcm in pd.
+At ss the samplers, clock buffers and retimers leak at 125 °C. The 117.0, 73.2 and 339.7 uA of the
+release run of commit e9c9313 were read at the end of a 3 us transient into pd, while the
+termination's divider was still charging the transmitter's 100 nF couplings from vdd, about 121
+uA at tt and 145 uA at ff, and the rest at ff came from nodes still settling. No block holds more
+than 1.23 uA at ff once the state is settled.
+
+In power-down the CTLE tails open, the termination's divider opens at both ends, the clock
 buffers hold their outputs low, and the bias opens the reference's path, so the user's 20 uA
-reference runs out of headroom and stops, its pin carrying 0.01 nA at tt. ring_dac's outputs are
-parked at their off rails, the ring's start-up clamp is released and every ring phase is pulled
-low, so that the stopped ring neither fights its clamp nor leaves the clock buffers' inputs
-between the rails. vcm floats up to vdd through the divider's top.
+reference runs out of headroom and stops. ring_dac's outputs are parked at their off rails, the
+ring's start-up clamp is released and every ring phase is pulled low, so that the stopped ring
+neither fights its clamp nor leaves the clock buffers' inputs between the rails. With the divider
+open, vcm rests on the couplings at its run value, held there by the termination's keeper, two
+res_xhigh_po resistors of the divider's ratio that draw 1.0 uA a lane at tt. The operating point
+in pd puts vcm 0.8, 3.2 and 1.6 mV above its run value at tt, ss and ff. Without the keeper a
+floating vcm drifts with the pads' diode leakage, 1.55 nA in each pw2nd diode at ss in the kit's
+model, about 15 mV a second into a lane's 200 nF, so a long pd would leave it anywhere.
 
 Power-down follows the stop sequence. valid and valid_b fall at once, and en, bias_en, cal_en,
 lane_on and lane_on_b fall 32 ns later. Bring-up then waits in its power-down state (STATUS
@@ -429,6 +494,13 @@ moved 3 % while down, run returned 322 us after pd fell, through the band search
 calibration (RTL, logic bench, module test_power_down). A pd before the first run, during a
 calibration or after a failed one wakes as a start, with calibration. A reset during pd is a
 cold start.
+
+When the bias wait ends, the CTLE's input common mode is within 0.74 mV of its run value at tt and
+3.07 mV at ss (limit 20 mV), from a transient of one lane's front end (quiet transmitter with its
+100 nF couplings, rx_term, bias and CTLE) that starts at its operating point in pd and raises
+bias_en and lane_on together (``make wake``, schematic, outside CI, about 1 and 22 CPU-s). The
+operating point is the state any length of pd leaves, since the keeper holds vcm there, and a
+short pd starts from the run value itself.
 
 pd_b takes lane b's words invalid at once, and its data path into reset with lane_on_b low
 32 ns later. Lane a runs on. In the logic bench lane a gave 1,250 valid words under pd_b with

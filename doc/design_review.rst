@@ -592,3 +592,27 @@ it in a copy, and ``python3 -m rx.bench.undone`` runs the named tests there, whi
        release run of the same commit. The schematic against drawn ring table in "Benches" was
        run again on the same drawing. At ff the frequency-offset range is now -20,000 to
        +20,000 ppm, and the jitter at the first error 0.88 and 0.30 UI pp at 10 and 100 MHz.
+   * - 32
+     - powerdown_current read the termination charging the bench's coupling capacitors. The
+       divider's top (R3, about 8.42 kohm at tt) stayed on vdd in pd and charged each lane's two
+       100 nF couplings from vcm's run value toward vdd, 60.6 uA a lane with a time constant of
+       1.7 ms, which the bench's settled test could not see. At ff about 145 uA of 339.7 came
+       from R3 and the rest was not traced.
+     - high
+     - Open the divider at both ends in pd and read the pd current from a settled state with a
+       probe on each block.
+     - rx_term opens its divider at both ends, and a keeper at the divider's ratio (1.0 uA a lane
+       at tt) holds vcm. The powerdown bench reads the IP at its operating point in pd, latches
+       held in real states, with each block on its own probe: 2.09, 3.55 and 2.50 uA at tt, ss
+       and ff, no block above 1.23 uA at ff (``signoff sim signoff/rx.toml powerdown`` at each
+       corner, schematic, outside CI). Its tests are in ``tests/test_powerdown.py``.
+   * - 33
+     - A warm wake-up reached run with the CTLE's input common mode near vdd. After a long pd the
+       pads rested at vdd, and vcm returned through about 6.0 kohm into 200 nF (1.21 ms), so at
+       the warm run point (43.1 us) it was near 1.78 V against 1.29 V in run.
+     - medium
+     - Hold vcm on the couplings through pd, or have bring-up wait for it.
+     - The keeper holds vcm within 0.8 to 3.2 mV of its run value in pd at every corner. At the
+       end of the 10 us bias wait the common mode is 0.74 mV from run at tt and 3.07 mV at ss,
+       limit 20 mV, from a transient of the front end from its pd state (``make wake``,
+       schematic, outside CI, tests in ``tests/test_wake.py``). Bring-up needs no longer wait.

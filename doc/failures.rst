@@ -549,6 +549,49 @@ Benches: the lanes and powerdown benches at tt (``signoff sim signoff/rx.toml la
 - A switch at each end of the termination's divider made the model bench's CTLE transient stop
   at ss on a time step too small. The divider now has its nfet switch at the bottom only, vcm
   moves 3 to 5 mV against the divider without a switch, and in pd vcm floats up to vdd.
+- The 117.0 uA at tt was the termination's divider charging the transmitter's two 100 nF
+  couplings a lane from vdd, 60.6 uA a lane with a time constant of 1.7 ms, which the bench's
+  3 us transient took for a settled current. rx_term now opens its divider at both ends in pd, a
+  pfet (W=16) at the top of R3 beside the nfet at the bottom of R4, with an inverter inside the
+  cell so that its ports stay as they were. A keeper of two res_xhigh_po resistors at the
+  divider's ratio (W=1, L=244 and 612, 1.0 uA a lane at tt) holds vcm at its run value through
+  any pd. The powerdown bench now reads the IP at its operating point in pd, each block on its own
+  probe, and reads 2.09, 3.55 and 2.50 uA at tt, ss and ff.
+- The first operating point of rx_term in pd put vcm at 0.43 V at tt with the keeper, 0.23 V
+  with KLU, and 1.296 V once a zero-volt source stood beside any ESD diode. The kit's diodes carry
+  rs = 600e-12 against an instance area of 40, a series conductance near 7e10 S, and the solver
+  left microamperes unresolved at a pad that nothing else holds firmly. The powerdown and wake
+  benches put a zero-volt source between each pad and its diode in their copy of rx_term. In run
+  the same error reaches the benches that simulate rx_term unchanged: an operating point of the
+  front end at tt read vcm 1.244 V against 1.286 V with the sources in place.
+- An operating point of the whole IP in pd with KLU failed gmin and source stepping and ran past
+  15 minutes in ngspice's transient operating point. The sparse solver converged in under a
+  minute, and the powerdown bench uses it.
+- .nodeset did not keep the samplers' SR latches out of their balanced point, because ngspice
+  reached the operating point through gmin stepping (0.50 mA a lane in the samplers). The bench
+  holds each latch with .ic for the operating point and then runs 20 ns with them free.
+- Currents read at one time point of that run moved by 0.2 uA in rx_term, because the 100 nF
+  couplings turn the solver's smallest voltage steps into current. The bench averages over the
+  last 10 ns with steps of up to 1 ns.
+- The wake transient with the channel between the couplings and the pads held the solver near
+  8 ps steps after the wake (3 CPU-minutes for 0.5 us). The wake bench leaves the channel out; below
+  1 MHz it is a few ohms in series beside 100 nF. The earlier switch's "time step too small" in
+  the model bench's CTLE transient at ss did not return with this switch and keeper (model bench,
+  ``signoff sim signoff/rx.toml model --corner ss``).
+- The block probes first stood in rx_clock and rx_datapath themselves, a zero-volt source in each
+  block's supply. The lane bench then stopped at tt on a time step too small 89 ns into its
+  transient, at the ring's probe, and at ss at an ESD diode 94 ns in. At ff the same deck with the
+  old termination ran 793 CPU-s against 415 without the sources, its eye 0.880 UI against 0.954
+  (lane decks of ``signoff sim signoff/rx.toml lane`` rerun in ngspice alone). The parents carry
+  no probe now, and the powerdown bench puts them into its own copy of the parents' text.
+- With the divider's top switch and keeper, the lane's operating point at ff failed gmin and
+  source stepping and fell to a transient start, which left the CTLE's outputs equal and gave 44
+  errors in 103 bits, eye 0.005 UI. The same operating point converged as a plain op, so the
+  trouble is the path the solver takes. The lane and lanes decks give each termination a
+  .nodeset (vcm 1.3 V, the switch's gate at 0 and its drain at vdd), with which the ff lane gave
+  0 errors in 127 bits and an eye of 0.957 UI. The sparse solver in place of KLU also converged
+  (0.958 UI). A zero-volt source before each ESD diode in the lane's deck did not help there: the
+  tt and ff lanes stopped on a time step too small at an ESD diode 88 ns in.
 
 Second lane in the logic
 ------------------------

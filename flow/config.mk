@@ -40,3 +40,6 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(RX_ROOT)/flow/post_cts.tcl
 export HOLD_SLACK_MARGIN      = 0.1
 export SETUP_SLACK_MARGIN     = 0.05
+
+# ROUTING
+export PRE_GLOBAL_ROUTE_TCL = $(RX_ROOT)/flow/global_route.tcl

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -291,3 +292,9 @@ def test_power_with_a_gate_missing_from_the_report_fails(tmp_path, monkeypatch):
     lines = gate_lines(drop="u_regs").replace("rx clock_gates 3", "rx clock_gates 2")
     with pytest.raises(FlowError, match="u_regs.u_gate.u_cell"):
         power_session(tmp_path, monkeypatch, lines)
+
+
+def test_global_route_hook_is_there():
+    text = (flow.FLOW_DIR / "config.mk").read_text()
+    hooks = re.findall(r"^export\s+PRE_GLOBAL_ROUTE_TCL\s*=\s*\$\(RX_ROOT\)/(\S+)\s*$", text, re.M)
+    assert len(hooks) == 1 and (flow.ROOT / hooks[0]).is_file()

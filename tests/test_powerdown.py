@@ -91,15 +91,6 @@ def share_waveform(both=10e-3, alone=6e-3, mhz=500.0):
     return t, clock, -running * ripple, np.full(t.size, -20e-6)
 
 
-def down_waveform(down=0.4e-6, reference=0.1e-6):
-    """Supply current running until pd, then decaying to down; reference current into iref."""
-    t = np.arange(0.0, powerdown.DOWN_STOP + STEP / 2, STEP)
-    after = np.clip(t - powerdown.PD_AT, 0.0, None)
-    i_supply = -np.where(t < powerdown.PD_AT, 10e-3, down + 1e-3 * np.exp(-after / 5e-9))
-    i_reference = np.where(t < powerdown.PD_AT, 20e-6, reference)
-    return t, i_supply, i_reference
-
-
 def test_share_figures_from_a_known_waveform():
     t, clock, i_supply, i_codes = share_waveform()
     figures = powerdown.share_figures(t, clock, i_supply, i_codes, VDD)
@@ -117,88 +108,192 @@ def test_share_figures_fail_when_lane_a_draws_more_alone():
         powerdown.share_figures(t, clock, i_supply, i_codes, VDD)
 
 
-def test_down_figures_from_a_known_waveform():
-    t, i_supply, i_reference = down_waveform(down=0.4e-6, reference=0.1e-6)
-    figures = powerdown.down_figures(t, i_supply, i_reference)
-    assert figures["supply_current_ua"] == pytest.approx(0.4, rel=1e-6)
-    assert figures["reference_current_ua"] == pytest.approx(0.1, rel=1e-6)
-    assert figures["vdd_current_ua"] == pytest.approx(0.3, rel=1e-6)
+# POWER-DOWN POINT
+def pd_values(vdd=VDD, **changes):
+    """Printed values of a run in pd: known block currents, the reference, resolved latches."""
+    values = {name: 0.01e-6 * (k + 1) for k, (name, _) in enumerate(powerdown.probes())}
+    values["term"] = values["term_b"] = 1.0e-6
+    values["reference"] = 0.05e-6
+    total = sum(values.values())
+    values.update({"supply": -total, "supply_third": -total, "supply_fourth": -total,
+                   "vcm": 1.287, "vcm_b": 1.286})
+    values.update({f"latch{k}": (-vdd if k % 2 else vdd) for k in range(len(powerdown.latches()))})
+    values.update(changes)
+    return values
 
 
-def test_down_figures_refuse_a_run_that_ends_early():
-    t, i_supply, i_reference = down_waveform()
+def test_pd_figures_known_answer():
+    values = pd_values()
+    figures = powerdown.pd_figures(values, VDD)
+    blocks = sum(0.01 * (k + 1) for k in range(len(powerdown.probes())))
+    blocks += 2 * 1.0 - 0.01 * (1 + [name for name, _ in powerdown.probes()].index("term"))
+    blocks -= 0.01 * (1 + [name for name, _ in powerdown.probes()].index("term_b"))
+    assert figures["supply_current_ua"] == pytest.approx(blocks + 0.05, rel=1e-9)
+    assert figures["reference_current_ua"] == pytest.approx(0.05, rel=1e-9)
+    assert figures["vdd_current_ua"] == pytest.approx(blocks, rel=1e-9)
+    assert figures["term_ua"] == pytest.approx(1.0) and figures["term_b_ua"] == pytest.approx(1.0)
+    assert figures["bias_ua"] == pytest.approx(0.01)
+    assert figures["vcm_pd_v"] == pytest.approx(1.287) and figures["vcm_b_pd_v"] == pytest.approx(1.286)
+    table = powerdown.pd_table(figures)
+    assert "term" in table and "whole IP" in table and "lane b" in table
+
+
+def test_pd_figures_refuse_missing_and_garbled_values():
+    for name in ("term_b", "supply", "latch7", "vcm_b", "supply_fourth"):
+        values = pd_values()
+        del values[name]
+        with pytest.raises(MeasureError):
+            powerdown.pd_figures(values, VDD)
+    for bad in (float("nan"), None, True, float("inf")):
+        with pytest.raises(MeasureError):
+            powerdown.pd_figures(pd_values(ctle=bad), VDD)
+
+
+def test_pd_figures_refuse_a_missing_block_and_a_swapped_sign():
+    values = pd_values()
+    values["samplers_b"] = 0.0
+    with pytest.raises(MeasureError, match="add up"):
+        powerdown.pd_figures(values, VDD)
+    values = pd_values()
+    values["supply"] = -values["supply"]
     with pytest.raises(MeasureError):
-        powerdown.down_figures(t[:-1000], i_supply[:-1000], i_reference[:-1000])
+        powerdown.pd_figures(values, VDD)
 
 
-def test_down_figures_refuse_a_current_still_falling():
-    t, i_supply, i_reference = down_waveform()
-    i_supply = i_supply - 20e-6 * np.exp(-np.clip(t - powerdown.PD_AT, 0.0, None) / powerdown.DOWN_STOP)
-    with pytest.raises(MeasureError):
-        powerdown.down_figures(t, i_supply, i_reference)
+def test_pd_figures_refuse_a_balanced_latch():
+    with pytest.raises(MeasureError, match="latches"):
+        powerdown.pd_figures(pd_values(latch3=0.3), VDD)
 
 
-def canned_bench(monkeypatch, tmp_path, share, down):
-    monkeypatch.setattr(spice, "netlist_text", lambda: "\n".join(f".subckt {cell} a\n.ends" for cell in spice.LEAVES))
+@pytest.mark.parametrize("third, fourth", [(-2.0e-6, -2.5e-6), (-2.5e-6, -2.0e-6)])
+def test_pd_figures_refuse_a_moving_current_either_way(third, fourth):
+    with pytest.raises(MeasureError, match="moves"):
+        powerdown.pd_figures(pd_values(supply_third=third, supply_fourth=fourth), VDD)
+
+
+def test_isolate_esd_puts_a_source_before_each_diode():
+    netlist = ("* other cell\nXD9 padp vdd sky130_fd_pr__diode_pd2nw_05v5 area=1\n"
+               ".subckt rx_term padp padn vcm on vdd vss\n"
+               "XR1 vcm padp vss sky130_fd_pr__res_high_po W=5 L=1.8\n"
+               "XD1 padp vdd sky130_fd_pr__diode_pd2nw_05v5 area=40 perim=84\n"
+               "XD4 vss padn sky130_fd_pr__diode_pw2nd_05v5 area=40 perim=84\n.ends\n")
+    text = powerdown.isolate_esd(netlist)
+    assert "vesd_xd1 padp esd_xd1 0" in text and "XD1 esd_xd1 vdd sky130_fd_pr__diode_pd2nw_05v5" in text
+    assert "vesd_xd4 padn esd_xd4 0" in text and "XD4 vss esd_xd4 sky130_fd_pr__diode_pw2nd_05v5" in text
+    assert "XD9 padp vdd" in text and "XR1 vcm padp vss" in text
+    with pytest.raises(lane.LaneError):
+        powerdown.isolate_esd(netlist.replace("XD1", "XQ1").replace("XD4", "XQ4"))
+    with pytest.raises(lane.LaneError):
+        powerdown.isolate_esd(netlist.replace("XD1 padp vdd", "XD1 vcm vdd"))
+
+
+def test_probed_moves_each_block_onto_its_probe():
+    from rx.bench import lanes
+    text = powerdown.probed(lanes.parents())
+    assert text.count("vprobe_") == 8
+    assert "xterm padp padn vcm on vdd_term vss rx_term" in text
+    assert "xbias iref vbn vbp_dac bias_en vdd_bias vss bias" in text
+    assert len([line for line in text.splitlines() if line.startswith("xsampler") and " vdd_sampler " in line]) == 10
+    assert len([line for line in text.splitlines() if line.startswith(("xgroup", "xalign")) and " vdd_retime " in line]) == 20
+    assert "xoff_p off on vdd vdd" in text
+
+
+def test_probed_refuses_an_unlisted_block_and_a_missing_one():
+    parent = (".subckt rx_clock iref vdd vss\nxbias iref vbn vbp bias_en vdd vss bias\n"
+              "xdac b vbp vbp_ring vbn_ring\n+ vdd vss ring_dac\nxpark a b vdd vss ring_park\n"
+              "xring a b vdd vss ring\n.ends\n.subckt rx_datapath vdd vss\n"
+              + "".join(f"{name} a vdd vss cell\n" for name in ("xterm", "xctle", "xsample_clock0", "xretime_clock0",
+                                                                 "xsampler0", "xgroup_a0", "xalign0"))
+              + ".ends\n")
+    text = powerdown.probed(parent)
+    assert "xdac b vbp vbp_ring vbn_ring vdd_dac vss ring_dac" in text
+    with pytest.raises(lane.LaneError):
+        powerdown.probed(parent.replace("xring a b vdd vss ring", "xring a b vdd vss ring\nxextra a vdd vss cell"))
+    with pytest.raises(lane.LaneError):
+        powerdown.probed(parent.replace("xctle a vdd vss cell\n", ""))
+    with pytest.raises(lane.LaneError):
+        powerdown.probed(parent.replace("xterm a vdd vss", "xterm a vss vss"))
+
+
+def canned_bench(monkeypatch, tmp_path, share=None, log=""):
+    monkeypatch.setattr(spice, "netlist_text", lambda: "\n".join(f".subckt {cell} a\n.ends" for cell in spice.LEAVES)
+                        + "\n.subckt rx_term padp vdd\nXD1 padp vdd sky130_fd_pr__diode_pd2nw_05v5\n.ends")
     monkeypatch.setattr(spice, "header_text", lambda: "* header")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    ran = []
 
     def run(deck, folder, name, timeout):
-        table = {"share": share, "down": down}[name]
-        if isinstance(table, str):
-            (folder / f"{name}.txt").write_text(table)
-        else:
-            np.savetxt(folder / f"{name}.txt", np.column_stack(table))
-        return ""
+        ran.append(name)
+        if name == "share":
+            if isinstance(share, str):
+                (folder / "share.txt").write_text(share)
+            else:
+                np.savetxt(folder / "share.txt", np.column_stack(share))
+        return log
 
     monkeypatch.setattr(spice, "run", run)
+    return ran
 
 
-def test_bench_prints_its_figures(monkeypatch, tmp_path, capsys):
-    canned_bench(monkeypatch, tmp_path, share_waveform(), down_waveform())
-    assert powerdown.main() == 0
+def log_of(values):
+    return "\n".join(f"{name} = {value!r}" for name, value in values.items()) + "\n"
+
+
+def test_bench_prints_its_figures_and_table(monkeypatch, tmp_path, capsys):
+    ran = canned_bench(monkeypatch, tmp_path, log=log_of(pd_values()))
+    assert powerdown.main([]) == 0
     printed = "\n" + capsys.readouterr().out
-    assert "\nsupply_current_ua = 0.4\n" in printed
-    for name in ("lane_b_share_ma", "lane_b_share_pct", "reference_current_ua", "cpu_s"):
+    assert ran == ["down"]
+    assert "\nsupply_current_ua = " in printed and "whole IP" in printed
+    for name in ("term_ua", "term_b_ua", "samplers_b_ua", "ring_ua", "reference_current_ua", "cpu_s"):
         assert f"\n{name} = " in printed
-
-
-def test_bench_runs_the_share_at_the_typical_corner_only(monkeypatch, tmp_path, capsys):
-    canned_bench(monkeypatch, tmp_path, share_waveform(), down_waveform())
-    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
-    assert powerdown.main() == 0
-    printed = "\n" + capsys.readouterr().out
-    assert "\nsupply_current_ua = 0.4\n" in printed
     assert "lane_b_share_ma" not in printed
 
 
-def test_bench_fails_off_the_500_mhz_code(monkeypatch, tmp_path):
-    canned_bench(monkeypatch, tmp_path, share_waveform(mhz=560.0), down_waveform())
+def test_bench_fails_on_a_garbled_log(monkeypatch, tmp_path):
+    text = log_of(pd_values()).replace("term_b = ", "term_b = garbled ")
+    canned_bench(monkeypatch, tmp_path, log=text)
+    with pytest.raises(MeasureError):
+        powerdown.main([])
+
+
+def test_share_runs_on_request_at_the_typical_corner_only(monkeypatch, tmp_path, capsys):
+    ran = canned_bench(monkeypatch, tmp_path, share=share_waveform())
+    assert powerdown.main(["--share"]) == 0
+    printed = "\n" + capsys.readouterr().out
+    assert ran == ["share"] and "\nlane_b_share_ma = " in printed and "supply_current_ua" not in printed
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    with pytest.raises(lane.LaneError):
+        powerdown.main(["--share"])
+
+
+def test_share_fails_off_the_500_mhz_code(monkeypatch, tmp_path):
+    canned_bench(monkeypatch, tmp_path, share=share_waveform(mhz=560.0))
     with pytest.raises(lane.LaneError, match="560"):
-        powerdown.main()
+        powerdown.main(["--share"])
 
 
-@pytest.mark.parametrize("which", ["share", "down"])
-def test_bench_fails_on_a_garbled_table(monkeypatch, tmp_path, which):
-    tables = {"share": share_waveform(), "down": down_waveform()}
-    tables[which] = "0 1 2 3\n1e-9 1 nan 3\n"
-    canned_bench(monkeypatch, tmp_path, **tables)
+def test_share_fails_on_a_garbled_table(monkeypatch, tmp_path):
+    canned_bench(monkeypatch, tmp_path, share="0 1 2 3\n1e-9 1 nan 3\n")
     with pytest.raises(spice.SimulationError):
-        powerdown.main()
+        powerdown.main(["--share"])
 
 
-def test_decks_drive_pd_as_the_logic_does():
+def test_pd_deck_holds_every_control_low_and_seeds_every_latch():
     codes = powerdown.codes_at("tt")
-    down = powerdown.down_deck(codes, VDD)
-    assert "ven en_source 0 pwl(0 0 2n 0 2.1n 1.8 10n 1.8 10.1n 0)" in down
-    assert "ren en en_source 100" in down
-    for name in ("bias_en", "lane_on", "lane_on_b"):
-        assert f"v{name} {name}_source 0 pwl(0 1.8 10n 1.8 10.1n 0)" in down
-        assert f"r{name} {name} {name}_source 1" in down
-    assert "rcal cal_en 0 1" in down
-    assert "xreference_out reference_out reference_gate board board" in down
-    assert "ireference_master reference_gate 0 20u" in down and "vreference reference_out iref 0" in down
+    netlist = ".subckt rx_term padp vdd\nXD1 padp vdd sky130_fd_pr__diode_pd2nw_05v5\n.ends"
+    deck = powerdown.pd_deck(codes, VDD, netlist)
+    for name in ("cal_en", "bias_en", "en", "lane_on", "lane_on_b"):
+        assert f"\nr{name} {name} 0 1\n" in deck
+    assert deck.count("\n.ic ") == 2 * 3 * powerdown.SAMPLERS
+    assert '.ic v(xip.xlane_b.q[9])=0 v(xip.xlane_b.qb[9])=1.8' in deck
+    assert ".ic v(d_b0)=0 v(xip.xlane_b.xalign0.q_inv)=1.8" in deck
+    assert "klu" not in deck and "vesd_xd1 padp esd_xd1 0" in deck
+    assert "xreference_out reference_out reference_gate board board" in deck
+    for name, vector in powerdown.probes():
+        assert f"meas tran {name} avg {vector} from=1e-08 to=2e-08" in deck
+    assert "ctxp_b txp_drive_b txp_b 100n" in deck and "vtxn txn_source 0 0.9" in deck
     share = powerdown.share_deck(codes, VDD)
     assert "vlane_on_b lane_on_b_source 0 pwl(0 1.8 22n 1.8 22.1n 0)" in share
     assert "rlane_on_b lane_on_b lane_on_b_source 1" in share and "rlane_on lane_on code_high 1" in share
@@ -207,12 +302,14 @@ def test_decks_drive_pd_as_the_logic_does():
         powerdown.codes_at("sf")
 
 
-def test_transmitters_stop_before_the_settled_part():
-    text_a, text_b = powerdown.transmitters(powerdown.PD_AT)
+def test_transmitters_stop_at_their_time():
+    until = 10e-9
+    text_a = powerdown.transmitter(0.0, 2e-9, 0x7F, "", until)
+    text_b = powerdown.transmitter(0.0, 2.43e-9, 0x3F, "_b", until)
     for text in (text_a, text_b):
         times = [float(value) for line in text.splitlines() if line.startswith("+ ")
                  for value in line[2:].split()[0::2] if value != ")"]
-        assert max(times) < powerdown.PD_AT + 0.2e-9
+        assert max(times) < until + 0.2e-9
     assert "xchannel_b txp_b txn_b padp_b padn_b channel" in text_b
     names_a = {line.split()[0] for line in text_a.splitlines() if line[0] in "vrcx"}
     names_b = {line.split()[0] for line in text_b.splitlines() if line[0] in "vrcx"}

@@ -630,3 +630,11 @@ def test_crossed_headers_swap_rescap_temperature_and_supply():
     assert ring._vdd("ff_rc_high") == 1.89
     text = ring.crossed_header("ss_cold")
     assert "res_high__cap_high.spice" in text and ".temp -40" in text
+
+
+# INNER WORKERS
+@pytest.mark.parametrize("cores, limit, expected", [(1, 3, 1), (2, 3, 1), (3, 3, 1), (4, 3, 2), (8, 3, 3),
+                                                    (64, 3, 3), (2, 2, 1), (8, 2, 2)])
+def test_inner_workers_take_half_the_cores(monkeypatch, cores, limit, expected):
+    monkeypatch.setattr(ring.os, "sched_getaffinity", lambda pid: set(range(cores)))
+    assert ring.inner_workers(limit) == expected

@@ -35,10 +35,10 @@ L=4
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 400 -230 0 0 {name=l12 lab=vdd}
+C {lab_pin.sym} 400 -230 0 0 {name=l12 lab=top}
 C {lab_pin.sym} 400 -170 0 0 {name=l13 lab=vcm}
 C {lab_pin.sym} 380 -200 0 0 {name=l14 lab=vss}
-T {8.5k over 21.6k sets vcm 1.25 V at 65 uA} 510 -220 0 0 0.2 0.2 {}
+T {8.4k over 21.6k with M1 and M2 sets vcm 1.29 V at 60 uA} 510 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 400 0 0 0 {name=R4
 W=1
 L=10.2
@@ -93,4 +93,50 @@ C {lab_pin.sym} 1380 0 0 0 {name=l32 lab=on}
 C {lab_pin.sym} 1420 -30 0 1 {name=l33 lab=bottom}
 C {lab_pin.sym} 1420 30 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 1420 0 0 1 {name=l35 lab=vss}
-T {W=4, a drop of about 14 mV that raises vcm about 4 mV. off, vcm floats to vdd with no current} 1510 -20 0 0 0.2 0.2 {}
+T {W=4, a drop of about 14 mV that raises vcm about 4 mV. Off in pd, with M1} 1510 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=M1 L=0.15 W=16 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 -200 0 0 {name=l36 lab=off}
+C {lab_pin.sym} 1420 -230 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} 1420 -170 0 1 {name=l38 lab=top}
+C {lab_pin.sym} 1420 -200 0 1 {name=l39 lab=vdd}
+T {W=16, a drop of about 15 mV at 60 uA. Off in pd, so no path from vdd to vss remains and vcm rests on the couplings} 1510 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 200 0 0 {name=M3 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 200 0 0 {name=l40 lab=on}
+C {lab_pin.sym} 1420 170 0 1 {name=l41 lab=vdd}
+C {lab_pin.sym} 1420 230 0 1 {name=l42 lab=off}
+C {lab_pin.sym} 1420 200 0 1 {name=l43 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=M4 L=0.15 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 300 0 0 {name=l44 lab=on}
+C {lab_pin.sym} 1420 270 0 1 {name=l45 lab=off}
+C {lab_pin.sym} 1420 330 0 1 {name=l46 lab=vss}
+C {lab_pin.sym} 1420 300 0 1 {name=l47 lab=vss}
+T {inverter for M1's gate, near minimum: it drives 24 fF and switches only at pd} 1510 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 1900 -200 0 0 {name=R5
+W=1
+L=244
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1900 -230 0 0 {name=l48 lab=vdd}
+C {lab_pin.sym} 1900 -170 0 0 {name=l49 lab=vcm}
+C {lab_pin.sym} 1880 -200 0 0 {name=l50 lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 1900 0 0 0 {name=R6
+W=1
+L=612
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1900 -30 0 0 {name=l51 lab=vcm}
+C {lab_pin.sym} 1900 30 0 0 {name=l52 lab=vss}
+C {lab_pin.sym} 1880 0 0 0 {name=l53 lab=vss}
+T {keeper, always on: 517k over 1.30M, 1.0 uA at tt. W=1 like R3 and R4, lengths set so that vcm in pd lies 0.8, 3.2 and 1.6 mV above its run value at tt, ss and ff} 2010 -220 0 0 0.2 0.2 {}
+T {holds vcm through pd against the pads' diode and switch leakage, 370k into 200 nF} 2010 -20 0 0 0.2 0.2 {}

@@ -103,6 +103,19 @@ def check_eye(value, what):
 
 
 # LANE DECK
+# The operating point at ff failed gmin and source stepping with rx_term's divider behind its top
+# switch and fell to a transient start, so each lane's termination gets a first guess: vcm near
+# its run value, the switch's gate low and its drain at vdd. A .nodeset guides only the first
+# Newton steps and holds nothing.
+TERM_VCM = 1.3
+
+
+def term_nodesets(path, vdd):
+    """.nodeset for the rx_term instance at path (for example xlane.xlane.xterm)."""
+    parent = path.rsplit(".", 1)[0]
+    return f".nodeset v({parent}.vcm)={TERM_VCM} v({path}.off)=0 v({path}.top)={vdd:g}"
+
+
 def lane_deck(codes, transmitter, stop, vdd, code_lines=None):
     """The lane's deck; code_lines, when given, drive the band and fine bits in place of the static codes."""
     band, fine, trims = codes["band"], codes["fine"], codes["trims"]
@@ -137,6 +150,7 @@ def lane_deck(codes, transmitter, stop, vdd, code_lines=None):
               f"xlane padp padn iref {band_nodes} {fine_nodes}\n+ {trim_nodes}\n+ cal_en bias_en en lane_on {d_nodes} clk_r vdd 0 rx_lane",
               "* the RTL's clock input",
               "cclk_load clk_r 0 10f"]
+    lines.append(term_nodesets("xlane.xlane.xterm", vdd))
     if OPTIONS:
         lines.append(OPTIONS)
     vectors = ("v(clk_r) " + " ".join(f"v(d{k})" for k in range(10))

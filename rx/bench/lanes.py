@@ -114,6 +114,7 @@ def deck(codes_a, codes_b, sent_a, sent_b, stop, vdd):
                                   "iref code_high iref 20u"] + control_lines(vdd)
     lines += [sent_a.text, sent_b.text]
     lines += ip_lines(codes_a, codes_b)
+    lines += [one_lane.term_nodesets(f"xip.{lane}.xterm", vdd) for lane in ("xlane", "xlane_b")]
     lines.append(one_lane.OPTIONS)
     vectors = ("v(clk_r) " + " ".join(f"v(d{k})" for k in range(10)) + " " + " ".join(f"v(d_b{k})" for k in range(10))
                + " v(xip.xlane.outp) v(xip.xlane.outn) v(xip.xlane_b.outp) v(xip.xlane_b.outn)"

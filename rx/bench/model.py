@@ -13,8 +13,8 @@ from rx.model import link, loop
 from rx.model.loop import LOCK_PPM, TARGET_MHZ
 
 ROOT = spice.ROOT
-# ngspice runs at a time
-MAX_RUNS = 2
+# ngspice runs at a time, one on a machine of two cores
+MAX_RUNS = ring.inner_workers(2)
 
 # SOURCE
 # 0.8 Vppd launched into the matched channel, so the two sources swing twice that

@@ -1,4 +1,6 @@
+import argparse
 import os
+import re
 import sys
 
 from rx import spice
@@ -32,18 +34,42 @@ PERIODS = 6
 SHARE_CORNERS = ("tt",)
 
 # POWER-DOWN
-# The IP runs from the ring's start until PD_AT, so that every latch holds a decision, and pd then
-# falls on the whole IP with the pads quiet. The current is read over the second half of
-# SETTLED_FROM to DOWN_STOP, and the halves of that window must agree within SETTLED_UA plus
-# SETTLED_PART of the current. Nothing switches after pd, so a 10 ns largest step lets the settled
-# part cost little. The ring's starving nodes drift for microseconds after pd, hence the long run.
-PD_AT = 10e-9
-SETTLED_FROM = 2e-6
-DOWN_STOP = 3e-6
-SETTLED_UA = 0.1
-SETTLED_PART = 0.05
-DOWN_TRAN_MAX = 10e-9
+# The current in pd is read from the two-lane IP held in pd with the codes and trims kept, not from
+# a transient into pd: the termination and the 100 nF couplings settle over milliseconds. The run
+# starts at the operating point in pd with each latch held by .ic in one of its states, since an
+# operating point otherwise leaves a latch at its balanced point, and then runs PD_HOLD with the
+# latches free. Currents are averaged over the second half of the run, because a 100 nF coupling
+# turns the solver's smallest voltage steps into tenths of a microampere at any one time point. The
+# bench fails unless every latch is still resolved at the end and the supply current's averages
+# over the two quarters of that half agree.
+PD_HOLD = 20e-9
+PD_STEP = 10e-12
+PD_TRAN_MAX = 1e-9
+# KLU's operating point in pd failed both gmin and source stepping at tt, the sparse solver's did not
+PD_OPTIONS = ".option vntol=1e-5"
 TIMEOUT = 1800
+# The probes and the source must agree within this, in uA and as a part of the total
+BALANCE_UA = 0.02
+BALANCE_PART = 0.01
+# A latch is resolved when its two nodes differ by this part of vdd
+RESOLVED_PART = 0.8
+# Each lane's block probes in rx_datapath and the clock's in rx_clock, by the names the table prints
+CLOCK_PROBES = (("bias", "xclock.vprobe_bias"), ("ring_dac", "xclock.vprobe_dac"),
+                ("ring", "xclock.vprobe_ring"))
+LANE_PROBES = (("term", "vprobe_term"), ("ctle", "vprobe_ctle"), ("clock_buffers", "vprobe_clock"),
+               ("samplers", "vprobe_sampler"), ("retimer", "vprobe_retime"))
+# SUPPLY PROBES
+# The parents carry no probes. This bench puts a zero-volt source in each block's supply in its own
+# copy of the parents' text, because the same sources in the lane's transients doubled their CPU at
+# ff and stopped the run at tt on a time step too small. Instance names, as patterns, to probe nets.
+PROBED = {
+    "rx_clock": ((r"xbias", "bias"), (r"xdac", "dac"), (r"xpark", "ring"), (r"xring", "ring")),
+    "rx_datapath": ((r"xterm", "term"), (r"xctle", "ctle"), (r"xsample_clock\d+", "clock"),
+                    (r"xretime_clock\d+", "clock"), (r"xsampler\d+", "sampler"), (r"xgroup_[ab]\d+", "retime"),
+                    (r"xalign\d+", "retime")),
+}
+LANES = (("", "xlane"), ("_b", "xlane_b"))
+SAMPLERS = 10
 
 
 def run_folder():
@@ -129,35 +155,176 @@ def share_deck(codes, vdd):
     return "\n".join(lines) + "\n"
 
 
-def down_deck(codes, vdd):
-    """The IP running, then pd as the logic drives it: bias_en, en, cal_en, lane_on and lane_on_b
-    all low."""
-    lines = ["rx two lanes into power-down", spice.header_text(), spice.netlist_text(), two_lanes.parents()]
+# OPERATING POINT IN PD
+def probed(parents):
+    """The parents' text with each listed block's vdd pin moved onto a probe net behind a zero-volt
+    source. Fails when a listed block or its vdd pin is missing, or a block of a probed parent that
+    draws from vdd is not listed."""
+    logical = []
+    for line in parents.splitlines():
+        if line.startswith("+") and logical:
+            logical[-1] += "\n" + line
+        else:
+            logical.append(line)
+    out, parent, found = [], None, {name: set() for name in PROBED}
+    for line in logical:
+        words = line.split()
+        if words[:1] == [".subckt"] and len(words) > 1:
+            parent = words[1] if words[1] in PROBED else None
+            out.append(line)
+            if parent:
+                nets = sorted({net for _, net in PROBED[parent]})
+                out += ["* SUPPLY PROBES"] + [f"vprobe_{net} vdd vdd_{net} 0" for net in nets]
+            continue
+        if words[:1] == [".ends"]:
+            parent = None
+        elif parent and words and words[0].lower().startswith("x"):
+            pins = line.replace("\n+", " ").split()
+            net = next((net for pattern, net in PROBED[parent] if re.fullmatch(pattern, words[0])), None)
+            if "vdd" in pins[1:] and net is None:
+                raise LaneError(f"{parent}: {words[0]} draws from vdd and has no probe")
+            if net is not None:
+                if "vdd" not in pins[1:]:
+                    raise LaneError(f"{parent}: {words[0]} has no vdd pin to probe")
+                line = " ".join(f"vdd_{net}" if pin == "vdd" else pin for pin in pins)
+                found[parent].add(words[0])
+        out.append(line)
+    for parent, blocks in PROBED.items():
+        for pattern, _ in blocks:
+            if not any(re.fullmatch(pattern, name) for name in found[parent]):
+                raise LaneError(f"{parent}: no block {pattern} to probe")
+    return "\n".join(out) + "\n"
+
+
+def isolate_esd(netlist):
+    """rx_term with a zero-volt source between each pad and its ESD diode.
+
+    The kit's diodes carry rs = 600e-12 against an area given in um2, a series conductance near
+    1e11 S that leaves a lightly held pad's current uncertain by microamperes in the solver, so
+    that an operating point in pd put vcm anywhere from 0.2 to 0.45 V and moved with the solver.
+    The source's branch current removes the uncertainty and changes no circuit."""
+    lines, inside, count = [], False, 0
+    for line in netlist.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "rx_term"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0].upper().startswith("XD") and "diode" in line:
+            pads = [k for k in (1, 2) if words[k] in ("padp", "padn")]
+            if len(pads) != 1:
+                raise LaneError(f"rx_term diode {words[0]} is on no single pad: {line}")
+            node = f"esd_{words[0].lower()}"
+            lines.append(f"v{node} {words[pads[0]]} {node} 0")
+            words[pads[0]] = node
+            line = " ".join(words)
+            count += 1
+        lines.append(line)
+    if count == 0:
+        raise LaneError("no ESD diode found in rx_term")
+    return "\n".join(lines) + "\n"
+
+
+def quiet_transmitter(suffix):
+    """A transmitter at rest on its common mode, its couplings and the channel."""
+    lines = [f"* TRANSMITTER{suffix.upper()}, quiet"]
+    for name in ("p", "n"):
+        lines += [f"vtx{name}{suffix} tx{name}_source{suffix} 0 0.9",
+                  f"rtx{name}{suffix} tx{name}_source{suffix} tx{name}_drive{suffix} 50",
+                  f"ctx{name}{suffix} tx{name}_drive{suffix} tx{name}{suffix} 100n"]
+    lines.append(f"xchannel{suffix} txp{suffix} txn{suffix} padp{suffix} padn{suffix} channel")
+    return lines
+
+
+def probes():
+    """Figure name and ngspice vector of every block's supply probe."""
+    names = [(name, f"i(v.xip.{path})") for name, path in CLOCK_PROBES]
+    for suffix, lane in LANES:
+        names += [(name + suffix, f"i(v.xip.{lane}.{probe})") for name, probe in LANE_PROBES]
+    return names
+
+
+def latches():
+    """Each latch's two nodes: the samplers' SR latches and the retimer's flip-flops."""
+    pairs = []
+    for suffix, lane in LANES:
+        pairs += [(f"xip.{lane}.q[{k}]", f"xip.{lane}.qb[{k}]") for k in range(SAMPLERS)]
+        for k in range(SAMPLERS):
+            group = f"xgroup_a{k}" if k < SAMPLERS // 2 else f"xgroup_b{k}"
+            pairs.append((f"xip.{lane}.early[{k}]", f"xip.{lane}.{group}.q_inv"))
+            # the retimer's outputs are the IP's ports d and d_b
+            pairs.append((f"d{suffix}{k}", f"xip.{lane}.xalign{k}.q_inv"))
+    return pairs
+
+
+def pd_deck(codes, vdd, netlist):
+    """rx_lane2 in pd as the logic holds it: bias_en, en, cal_en, lane_on and lane_on_b low."""
+    lines = ["rx two lanes in power-down", spice.header_text(), isolate_esd(netlist), probed(two_lanes.parents())]
     lines += two_lanes.supply_lines(vdd) + reference_lines("board", "code_high")
-    lines += ["* CONTROLS", "rcal cal_en 0 1"] + step("en", vdd, PD_AT, rising_at=2e-9)
-    for name in ("bias_en", "lane_on", "lane_on_b"):
-        lines += step(name, vdd, PD_AT)
-    lines += transmitters(PD_AT) + two_lanes.ip_lines(codes, codes)
-    lines.append(one_lane.OPTIONS)
-    vectors = "i(vsupply) i(vreference)"
-    lines += [".control", "set wr_singlescale", f"save {vectors}",
-              f"tran {one_lane.TRAN_STEP:.4g} {DOWN_STOP:.4g} 0 {DOWN_TRAN_MAX:.4g}",
-              f"wrdata down.txt {vectors}", ".endc", ".end"]
+    lines += ["* CONTROLS"] + [f"r{name} {name} 0 1" for name in ("cal_en", "bias_en", "en", "lane_on", "lane_on_b")]
+    lines += quiet_transmitter("") + quiet_transmitter("_b") + two_lanes.ip_lines(codes, codes)
+    lines.append("* LATCHES, each held in one of its states for the operating point")
+    lines += [f".ic v({low})=0 v({high})={vdd:g}" for low, high in latches()]
+    lines.append(PD_OPTIONS)
+    end = "[last]"
+    half, quarter = PD_HOLD / 2, PD_HOLD * 3 / 4
+    means = [(name, vector) for name, vector in probes()]
+    means += [("supply", "i(vsupply)"), ("reference", "i(vreference)")]
+    lets = [f"meas tran {name} avg {vector} from={half:g} to={PD_HOLD:g}" for name, vector in means]
+    lets += [f"meas tran supply_third avg i(vsupply) from={half:g} to={quarter:g}",
+             f"meas tran supply_fourth avg i(vsupply) from={quarter:g} to={PD_HOLD:g}"]
+    lets += [f"let vcm{suffix} = v(xip.{lane}.vcm){end}" for suffix, lane in LANES]
+    lets += [f'let latch{k} = v("{low}"){end} - v("{high}"){end}' for k, (low, high) in enumerate(latches())]
+    lines += [".control", f"tran {PD_STEP:g} {PD_HOLD:g} 0 {PD_TRAN_MAX:g}", "let last = length(time) - 1"]
+    lines += lets + [f"print {line.split()[1]}" for line in lets if line.startswith("let")] + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 # FIGURES
-def down_figures(t, i_supply, i_reference):
-    """Settled supply current in pd. vsupply feeds the IP's vdd and the reference's output pfet,
-    whose current enters the IP at iref."""
-    end = float(t[-1])
-    if end < DOWN_STOP * (1 - 1e-6):
-        raise waveform.MeasureError(f"the run ends at {end} s, before {DOWN_STOP} s")
-    total = supply.settled(t, i_supply, SETTLED_FROM, end, SETTLED_UA * 1e-6, SETTLED_PART)
-    reference = supply.average(t, i_reference, (SETTLED_FROM + end) / 2, end)
-    return {"supply_current_ua": total * 1e6,
-            "vdd_current_ua": (total - reference) * 1e6,
-            "reference_current_ua": reference * 1e6}
+def pd_figures(values, vdd):
+    """Figures of the operating point in pd from the printed values (amperes and volts).
+
+    vsupply feeds the IP's vdd and the reference's output pfet, whose current enters the IP at iref,
+    so the block probes and the reference must add up to it."""
+    names = [name for name, _ in probes()] + ["supply", "supply_third", "supply_fourth", "reference"]
+    names += [f"vcm{suffix}" for suffix, _ in LANES]
+    latch_names = [f"latch{k}" for k in range(len(latches()))]
+    missing = [name for name in names + latch_names if name not in values]
+    if missing:
+        raise waveform.MeasureError(f"the run in pd lacks {', '.join(missing[:5])}")
+    for name in names + latch_names:
+        value = values[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value != value or abs(value) == float("inf"):
+            raise waveform.MeasureError(f"{name} is not a number: {value!r}")
+    total = -values["supply"]
+    if total <= 0:
+        raise waveform.MeasureError(f"vsupply absorbs {-total:.4g} A: current sign is not ngspice's")
+    if abs(values["supply_third"] - values["supply_fourth"]) > BALANCE_UA * 1e-6 + BALANCE_PART * total:
+        raise waveform.MeasureError(f"the supply current moves from {-values['supply_third']:.4g} A to "
+                                    f"{-values['supply_fourth']:.4g} A while the latches are free")
+    blocks = {name: values[name] for name, _ in probes()}
+    added = sum(blocks.values()) + values["reference"]
+    if abs(added - total) > BALANCE_UA * 1e-6 + BALANCE_PART * total:
+        raise waveform.MeasureError(f"the blocks and the reference add up to {added:.4g} A, the supply gives {total:.4g} A")
+    unresolved = [k for k in range(len(latch_names)) if abs(values[f"latch{k}"]) < RESOLVED_PART * vdd]
+    if unresolved:
+        raise waveform.MeasureError(f"{len(unresolved)} latches sit between their states, first {latches()[unresolved[0]]}")
+    figures = {"supply_current_ua": total * 1e6,
+               "vdd_current_ua": (total - values["reference"]) * 1e6,
+               "reference_current_ua": values["reference"] * 1e6}
+    figures.update({f"{name}_ua": value * 1e6 for name, value in blocks.items()})
+    figures.update({f"vcm{suffix}_pd_v": values[f"vcm{suffix}"] for suffix, _ in LANES})
+    return figures
+
+
+def pd_table(figures):
+    """The by-block table of the run log, in uA."""
+    rows = [f"{'block':<16}{'lane a':>12}{'lane b':>12}"]
+    rows += [f"{name:<16}{figures[name + '_ua']:>12.4g}{'':>12}" for name, _ in CLOCK_PROBES]
+    rows += [f"{name:<16}{figures[name + '_ua']:>12.4g}{figures[name + '_b_ua']:>12.4g}" for name, _ in LANE_PROBES]
+    rows += [f"{'reference pin':<16}{figures['reference_current_ua']:>12.4g}",
+             f"{'whole IP':<16}{figures['supply_current_ua']:>12.4g}"]
+    return "\n".join(rows)
 
 
 def share_figures(t, clock, i_supply, i_codes, vdd):
@@ -182,25 +349,40 @@ def share_figures(t, clock, i_supply, i_codes, vdd):
 
 
 # MAIN
-def main():
+def share(corner, folder, codes, vdd):
+    if corner not in SHARE_CORNERS:
+        raise LaneError(f"lane b's share runs at {', '.join(SHARE_CORNERS)} only, not {corner}")
+    spice.run(share_deck(codes, vdd), folder, "share", timeout=TIMEOUT)
+    t, (clock, i_supply, i_codes) = spice.read_table(folder / "share.txt", 3)
+    figures = share_figures(t, clock, i_supply, i_codes, vdd)
+    if abs(figures["share_ring_mhz"] - one_lane.RING_NOMINAL_MHZ) > RING_TOLERANCE_MHZ:
+        raise LaneError(f"ring at {figures['share_ring_mhz']:.1f} MHz on code {codes['band']}, {codes['fine']}, "
+                        "not the 500 MHz code")
+    return figures
+
+
+def down(folder, codes, vdd, netlist):
+    log = spice.run(pd_deck(codes, vdd, netlist), folder, "down", timeout=TIMEOUT)
+    figures = pd_figures(spice.measures(log), vdd)
+    print(pd_table(figures), flush=True)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="two-lane IP in power-down at one corner")
+    parser.add_argument("--share", action="store_true",
+                        help="lane b's share of the running current instead, a transient of about 1,000 CPU-s")
+    args = parser.parse_args(argv)
     corner = spice.corner_name()
     folder = run_folder()
     folder.mkdir(parents=True, exist_ok=True)
     vdd = spice.supply()
-    spice.check_leaves(spice.netlist_text())
+    netlist = spice.netlist_text()
+    spice.check_leaves(netlist)
     codes = codes_at(corner)
 
     before = os.times()
-    spice.run(down_deck(codes, vdd), folder, "down", timeout=TIMEOUT)
-    t, (i_supply, i_reference) = spice.read_table(folder / "down.txt", 2)
-    figures = down_figures(t, i_supply, i_reference)
-    if corner in SHARE_CORNERS:
-        spice.run(share_deck(codes, vdd), folder, "share", timeout=TIMEOUT)
-        t, (clock, i_supply, i_codes) = spice.read_table(folder / "share.txt", 3)
-        figures.update(share_figures(t, clock, i_supply, i_codes, vdd))
-        if abs(figures["share_ring_mhz"] - one_lane.RING_NOMINAL_MHZ) > RING_TOLERANCE_MHZ:
-            raise LaneError(f"ring at {figures['share_ring_mhz']:.1f} MHz on code {codes['band']}, {codes['fine']}, "
-                            "not the 500 MHz code")
+    figures = share(corner, folder, codes, vdd) if args.share else down(folder, codes, vdd, netlist)
     after = os.times()
     figures["band"], figures["fine"] = codes["band"], codes["fine"]
     figures["cpu_s"] = (after.children_user + after.children_system) - (before.children_user + before.children_system)
@@ -210,8 +392,6 @@ def main():
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 1:
-        sys.exit("usage: python3 -m rx.bench.powerdown")
     try:
         sys.exit(main())
     except (LaneError, spice.SimulationError, ValueError, RuntimeError) as error:

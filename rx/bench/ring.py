@@ -601,6 +601,15 @@ def code_step(folder, name, old, new, curve_current, curve_mhz, corner=None):
 
 
 # CHARACTERISATION
+def inner_workers(limit=3):
+    """ngspice runs at once inside one bench: half the cores that the process may use, at most limit.
+
+    signoff runs as many benches at once as there are cores, so a bench's share is one core. On two
+    cores three runs at once only shared that core and its caches: the bench at tt took 554 CPU s
+    beside the model bench against 397 s with one run at a time, the same figures to the digit."""
+    return max(1, min(limit, len(os.sched_getaffinity(0)) // 2))
+
+
 def _cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -735,8 +744,8 @@ if __name__ == "__main__":
     parser.add_argument("--temp", type=float)
     arguments = parser.parse_args()
     folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR") or "/tmp/rx_work/clock/bench")
-    # Outside CI, RING_WORKERS caps the ngspice runs at once on a shared machine
-    workers = int(os.environ.get("RING_WORKERS", "3"))
+    # Outside CI, RING_WORKERS sets the ngspice runs at once on a shared machine
+    workers = int(os.environ.get("RING_WORKERS") or inner_workers())
     if arguments.plot:
         plot(arguments.plot, folder)
     elif arguments.short:
