@@ -136,6 +136,64 @@ three runs. Besides ``spacing.error_ps`` it prints the extracted wire a phase, c
 as ``wiring_min_ff`` and ``wiring_max_ff``. ``signoff run signoff/ring.toml`` also reports DRC in
 the KLayout deck and Magic's full rules, LVS in Netgen and the area as ``ring.area_um2``.
 
+Flow settings
+-------------
+
+The platform holds back 20 % of every routing layer in global route, which then put nearly all
+wire on met1 and met2 beside the cells' pins (42.9 % of met1's derated capacity used, met3 8.4 %
+and met4 11.0 %). Detailed route's first pass found 12,257 violations, 7,069 of them met1
+shorts, and took 5,111 CPU-s to clear them on two threads. ``flow/global_route.tcl`` now holds
+back 70 % of met1 and 40 % of met2, which moves wire up to met3 and met4. We measured each
+setting on two threads from one synthesis and one placement, outside CI, on a machine whose
+other cores were busy, so the same step's CPU varied by up to 20 % between runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 22 14 16
+
+   * - Held back in global route
+     - Global route (CPU-s)
+     - Detailed route, violations by pass
+     - Detailed route (CPU-s)
+     - Result
+   * - 20 % on every layer (the platform's)
+     - 423
+     - 12,257 first
+     - 5,111 (CI run of commit bb2e052)
+     - 0 violations
+   * - placement density 0.45, layers as the platform's
+     - 437
+     - 12,146 first
+     - stopped in the first pass
+     - no gain
+   * - met1 50 %
+     - 440
+     - 8,984, 4,876, 4,713
+     - stopped
+     -
+   * - met1 60 %, met2 30 %
+     - 553
+     - 7,135 to 0
+     - 2,163 before antenna repair
+     - stopped in antenna repair
+   * - met1 70 %, met2 40 % (taken)
+     - 452
+     - 6,405 to 0, then antenna repair
+     - 2,752
+     - 0 violations, every flow row met
+   * - met1 85 %, met2 50 %
+     - failed
+     -
+     -
+     - global route stopped on a clock net (GRT-0183)
+
+The lower placement density gained nothing, because timing-driven placement raises the density
+near 0.55 again. After the route, antenna repair puts in about 10 diodes and routes again, about
+955 CPU-s, which we keep. Pin access runs once in global route and again in detailed route, about
+290 and 310 CPU-s, and no setting of the flow skips it. The fill, the GDS merge and the final
+report's IR-drop analysis cost about 5 CPU-s together and stay, since ``doc/logic_layout.png`` is
+drawn from the merged GDS.
+
 Costs and time-outs
 -------------------
 

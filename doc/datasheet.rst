@@ -388,8 +388,8 @@ The IP has one ring and two lanes. CONTROL.pd and CONTROL.pd_b choose among thre
      -
    * - power-down
      - pd high, bias_en, en, cal_en, lane_on and lane_on_b low
-     - 2.09 uA
-     - 3.55 uA
+     - 2.08 uA
+     - 3.54 uA
      - 2.50 uA
 
 Run and lane b off are the analog IP's currents from the powerdown bench on transistors
@@ -398,9 +398,12 @@ inputs together, read at tt only, at band 9 fine 16 (496.0 MHz with the power-do
 each averaged over six clk_r periods. Lane b's share is 3.87 mA, 40.5 % of both lanes, or 6.97
 pJ/bit at 1 Gb/s. That transient now runs in ``make powerdown`` and not in CI.
 
-Power-down is the whole IP's draw from vdd with the reference pin's current, from
-``signoff sim signoff/rx.toml powerdown --corner CORNER`` at each corner on the schematic leaves
-as signoff netlists them, outside CI, and meets the specification's 10 uA at every corner. The
+Power-down is the whole IP's draw from vdd with the reference pin's current, from the powerdown
+bench on the schematic leaves and the extracted ring in the clean-clone CI run of commit 0c01497
+on two cores, and meets the specification's 10 uA at every corner. The table by block below comes
+from ``signoff sim signoff/rx.toml powerdown --corner CORNER`` at each corner outside CI, on the
+same circuit with the probes then in the parents themselves, and its whole IP agrees with CI's
+within 0.01 uA. The
 bench starts the IP at its operating point in pd with the codes and trims held and each latch held
 in one of its states, frees the latches for 20 ns and averages every current over the last 10 ns.
 It reads each block on a zero-volt probe in its own copy of rx_clock and rx_datapath, and fails

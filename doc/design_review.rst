@@ -616,3 +616,21 @@ it in a copy, and ``python3 -m rx.bench.undone`` runs the named tests there, whi
        end of the 10 us bias wait the common mode is 0.74 mV from run at tt and 3.07 mV at ss,
        limit 20 mV, from a transient of the front end from its pd state (``make wake``,
        schematic, outside CI, tests in ``tests/test_wake.py``). Bring-up needs no longer wait.
+   * - 36
+     - CI could not finish on a two-core machine. The clean clone of commit bb2e052 under
+       ``taskset -c 0,1`` took 2 hours 5 minutes (7,503 s in ``make check``, 240.8 CPU
+       minutes): the spec benches 6,583 s, the flow started 54 minutes in and took 55 wall
+       minutes (detailed route 85 CPU minutes from 12,257 violations in its first pass), and the
+       faults 673 s after everything. The powerdown bench spent about 1,000 CPU-s a corner on
+       transients whose figure an operating point gives.
+     - high
+     - A clean-clone run restricted to two cores in at most 100 minutes, recorded with its CPU
+       sum, the flow's CPU cut by its own settings, and every bench trimmed to what its rows
+       read.
+     - The powerdown bench reads operating points (37 to 51 CPU-s a corner), global route holds
+       back more of met1 and met2 so that the flow takes 64.1 CPU minutes on two threads against
+       100.7, and the ring and model benches run one ngspice at a time on two cores. signoff
+       starts the flow after the corner benches whatever the configuration's order (flow_start
+       in ``signoff/pending``). The two-core clean-clone run of commit 0c01497 took 101.0
+       minutes and 191.0 CPU minutes ("Continuous integration and releases", section Last
+       run).
