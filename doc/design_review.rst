@@ -605,7 +605,11 @@ it in a copy, and ``python3 -m rx.bench.undone`` runs the named tests there, whi
        at tt) holds vcm. The powerdown bench reads the IP at its operating point in pd, latches
        held in real states, with each block on its own probe: 2.09, 3.55 and 2.50 uA at tt, ss
        and ff, no block above 1.23 uA at ff (``signoff sim signoff/rx.toml powerdown`` at each
-       corner, schematic, outside CI). Its tests are in ``tests/test_powerdown.py``.
+       corner, schematic, outside CI). Its tests are in ``tests/test_powerdown.py``. With the
+       top switch undone in the netlist, the powerdown bench still reads 2.86 uA at tt, because
+       an operating point leaves the couplings charged, and ``make wake`` at tt stops on a time
+       step too small rather than on its 20 mV figure. No check yet fails on the figure when the
+       fix is undone.
    * - 33
      - A warm wake-up reached run with the CTLE's input common mode near vdd. After a long pd the
        pads rested at vdd, and vcm returned through about 6.0 kohm into 200 nF (1.21 ms), so at
