@@ -18,6 +18,15 @@ The benches
      - ``python3 -m rx.bench.ring``
      - range, gap, fine step over mismatch samples, phase spacing, the excursion through four
        code changes and the supply sensitivity of bias, ring_dac, ring and clock buffers
+   * - reference
+     - ``python3 -m rx.bench.reference pin``
+     - the bias fed by the user's pfet mirror on the IP's supply, its operating point at each
+       crossing of 1.71 and 1.89 V with -40 and 125 °C, the current delivered and the pin's
+       voltage
+   * - reference_ring
+     - ``python3 -m rx.bench.reference ring``
+     - at ss, 1.71 V and -40 °C, the pin, the ring's top code, then the ring bench's short
+       sweep and curve for the range and the spacing at the 500 MHz code
    * - spacing (``signoff/ring.toml``)
      - ``python3 -m rx.bench.spacing``
      - the extracted ring alone, biased by a mirror of kit devices and loaded by the 4 fF port
@@ -359,7 +368,9 @@ Crossed corners
 
 Each block's shortest bench was run once outside CI at the crossings that the specification's
 ranges allow. The ring's figures come from ``python3 -m rx.bench.ring --short --corner NAME`` on
-the extracted ring (after ``make extract``), the others from schematics. The others come from a
+the extracted ring (after ``make extract``), fed by the user's pfet mirror on the IP's supply,
+run once outside CI on the working tree of the reference input's repair, and the others from
+schematics. The others come from a
 script, not kept in the repository, that called rx.bench.frontend's, rx.bench.sampler's and
 rx.bench.retime's measures at each crossing. The locked corners stay as they are, and each miss
 is listed in ``signoff/pending``.
@@ -375,16 +386,16 @@ is listed in ``signoff/pending``.
      - ff, 1.89 V, -40 °C, passives high
      - Budget
    * - ring range (MHz)
-     - 297.5 to 610.6 (miss)
-     - 377.1 to 742.5
-     - 330.1 to 626.7 (miss)
-     - 339.8 to 762.1
+     - 295.8 to 606.9 (miss)
+     - 374.8 to 738.4
+     - 327.4 to 622.1 (miss)
+     - 337.2 to 757.1
      - 380 to 650
    * - ring phase spacing (ps)
-     - 196.4, 204.1
-     - 198.9, 202.9
-     - 198.6, 203.7
-     - 198.8, 203.0
+     - 196.6, 204.0
+     - 199.0, 202.7
+     - 198.4, 203.7
+     - 198.8, 202.9
      - 175 to 225
    * - CTLE boost (dB)
      - 17.46 (miss)

@@ -57,6 +57,21 @@ cascode biases, capacitors and outputs are drawn once in ``xschem/ring_dac.sch``
 model and the tests read. All thirteen code bits come from one ref_clk register in
 rx_digital, behind the override multiplexers.
 
+Reference input
+---------------
+
+The user's 20 uA enters iref straight into the bias's reference diode, M12's low-threshold
+cascode on M1, so the pin sits at that diode's voltage. The switch that opens the path while
+bias_en is low, M14, is in M1's source with its gate at bias_en, where it has the whole supply
+for gate drive at every corner and drops about 2 mV at 20 uA. M15, half its size, sits under the
+DAC reference M4 and drops the same at 10 uA, so the mirror's ratio holds.
+
+The ring, model, lane, lanes, powerdown and reference benches feed iref from the user's source
+as a pfet mirror (W=32 L=2) on the IP's own supply.
+Over every crossing of 1.71 to 1.89 V and -40 to 125 °C at tt, ss and ff the pin sits at 0.72 to
+0.83 V and the mirror delivers 19.90 to 20.02 uA (reference bench, schematic bias). The highest
+pin voltage, 0.83 V, comes with slow transistors at -40 °C.
+
 Drawing by hand
 ---------------
 

@@ -69,7 +69,7 @@ supply (vdd)                    1.8 V +-5 % (1.71 to 1.89 V)
 temperature                     -40 to 125 °C
 data rate                       1 Gb/s NRZ, frequency offset as in the tolerance curves
 reference clock (ref_clk)       125 MHz
-reference current (iref)        20 uA into the lane
+reference current (iref)        20 uA into a pin at up to 0.83 V
 launch amplitude                0.8 Vppd from 50 ohm into the 50 ohm channel
 channel                         14 dB of loss at 500 MHz, 200 fF of pad and ESD capacitance at each end
 input termination               2 x 50 ohm to an internal 1.25 V, ESD diodes on each pad
@@ -107,8 +107,12 @@ alone, with lane b's clock buffers held off on the ring so that the ring keeps i
        1.25 V (rx_lane has padp and padn)
    * - iref
      - in
-     - 20 uA reference current from outside the IP. The bias opens its path while bias_en is
-       low, so a reference source outside runs out of headroom and stops
+     - 20 uA reference current from outside the IP, sunk by the bias's diode. With the bias on
+       the pin sits at 0.72 to 0.83 V over every crossing of supply and temperature at tt, ss
+       and ff, highest with slow transistors at -40 °C, so the source must hold 20 uA up to
+       0.83 V. A pfet mirror (W=32 L=2) on the IP's own supply delivers 19.90 to 20.02 uA there
+       (reference bench, schematic). The bias opens the path while bias_en is low, so the source
+       runs out of headroom and stops
    * - band[3:0], fine[8:0]
      - in
      - ring frequency codes, shared by both lanes
@@ -894,6 +898,45 @@ The phase_spacing row of the specification table above (3.56, 3.96 and 2.97 ps) 
 datasheet with commit 5eeed97, before the ring's power-down pull-downs, and was not updated for
 the run of commit bcfa54c.
 
+Reference input (reference and reference_ring benches)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These rows are the project's own, in ``signoff/rx.toml``. The user's 20 uA comes from a pfet
+mirror (W=32 L=2) on the IP's own supply, as in every transistor bench. The reference bench reads
+the bias's operating point at every crossing of 1.71 and 1.89 V with -40 and 125 °C. The
+reference_ring bench runs the ring bench's short sweep, curve and spacing transient at slow
+transistors, 1.71 V and -40 °C, where the pin sits highest and the ring is slowest for its
+current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 16 14
+
+   * - Row
+     - Figure
+     - Result
+     - Limit
+   * - reference_current
+     - current into iref, least of the four crossings (uA)
+     - 19.906, 19.898, 19.914 at tt, ss, ff
+     - at least 19.8
+   * - cold_slow_top_code
+     - ring at band 15 fine 511 (MHz)
+     - 606.9
+     - at least 550
+   * - cold_slow_tune_low
+     - lowest frequency over all codes (MHz)
+     - 295.8
+     - at most 450
+   * - cold_slow_spacing_min, cold_slow_spacing_max
+     - smallest and largest adjacent spacing at the 500 MHz code, band 10 fine 426 (ps)
+     - 196.6, 204.0
+     - 175 to 225
+
+The figures come from ``signoff sim signoff/rx.toml reference`` at each corner and
+``reference_ring`` at ss, run once outside CI on the working tree of this change, with the bias
+as a schematic and the extracted ring. The pin sits at 0.72 to 0.83 V.
+
 Sampler (sampler bench, schematic)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1211,8 +1254,9 @@ Every row is met at every corner where it is bound in the release run, apart fro
 The open items of the sign-off also hold design budgets that are missed inside the
 specification's limits:
 
-- the ring's top code at ss (622.6 MHz) and at the crossed corner ss, 1.71 V and -40 °C
-  (610.6 MHz before the power-down pull-downs) against a budget of 650 MHz, extracted ring
+- the ring's top code at ss (622.1 MHz) and at the crossed corner ss, 1.71 V and -40 °C
+  (606.9 MHz, reference_ring bench) against a budget of 650 MHz, extracted ring fed by the
+  user's pfet mirror
 - the CTLE's boost (12.5 to 18.6 dB) and swing (253 to 747 mVppd) with the passives crossed
   against the process, and its current of 2.87 mA at ff against 2.5 mA, schematic
 - the termination, 117.8 ohm at ss and 84.5 ohm at ff, schematic

@@ -638,3 +638,9 @@ it in a copy, and ``python3 -m rx.bench.undone`` runs the named tests there, whi
        in ``signoff/pending``). The two-core clean-clone run of commit 0c01497 took 101.0
        minutes and 191.0 CPU minutes ("Continuous integration and releases", section Last
        run).
+   * - 37
+     - The bias's switch above its diode starved iref at ss, 1.71 V, -40 °C, where a mirror on
+       the supply gave 12.5 uA and the ring 437 MHz.
+     - high
+     - The switch sits in M1's source.
+     - Rows reference_current and cold_slow_*, fed by a pfet mirror.

@@ -162,8 +162,8 @@ Bench: ``python3 -m rx.bench.ring`` at tt, ss and ff.
 - ``set ngbehavior=hsa`` made each operating point take about 28 Newton steps. The ring bench
   writes its own .spiceinit without it, and results agree within 4 ppm.
 - Phase spacing read from 8 ns caught a ring still settling at ss and -40 C. It is now read at
-  the end of a 48 ns run. The ring's halves never lock at that crossed corner
-  (``ring_cold_slow`` in ``signoff/pending``).
+  the end of a 48 ns run, since the ring's halves pull into antiphase slowly at that crossed
+  corner.
 - A ``.option`` line placed before a deck's title line is ignored.
 - Both lanes' clock buffers and their wires slowed the ring by about 15 % at one code, which
   left 500 MHz in the top bands at ss (554.6 MHz at the top code). ring_dac's band reference
@@ -623,3 +623,29 @@ Bench: ``make tolerance`` (``python3 -m rx.bench.tolerance``) at tt, ss and ff.
 - The measure step left the last run's inputs in place while it ran, so a sweep could have read
   stale inputs after a failure. It now deletes them first and writes its error where its report
   would have been, so that the plot fails on it too.
+
+Reference input
+---------------
+
+Bench: ``python3 -m rx.bench.reference`` (``signoff sim signoff/rx.toml reference`` and
+``reference_ring``), schematic bias, extracted ring.
+
+- The ring, lane and lanes benches fed iref from an ideal 20 uA source, which lifted the pin as
+  high as the bias needed. In the bias the path's switch, an nfet of W=2 gated by bias_en, sat
+  above the M12 and M1 diode stack at about 0.82 V. At ss, 1.71 V and -40 °C it had 0.89 V of
+  gate drive less its raised threshold, and passed 20 uA only with the pin at 3.28 V. A pfet
+  mirror of W=32 L=2 on the IP's supply, the user's source of the powerdown bench, then
+  delivered 12.53 uA with the pin at 1.64 V, and the ring's top code gave 436.9 MHz against at
+  least 550 MHz. Its lowest codes ran too slowly for the curve's 24 ns transients, so the range
+  and the 500 MHz code's spacing could not be read. The crossed-corner figure of 610.6 MHz had
+  come from the ideal source.
+- The switch now sits in M1's source, where its gate has the whole supply at every corner, and
+  the pin is the stack's own diode. It drops about 2 mV at 20 uA, and M15, a switch of half its
+  size under the DAC reference M4, drops the same at 10 uA, so vbp_dac is unchanged to five
+  digits with an ideal source at tt, ss and ff. The pin now sits at 0.72 to 0.83 V over every
+  crossing of 1.71 to 1.89 V and -40 to 125 °C at tt, ss and ff, where the mirror delivers 19.90
+  to 20.02 uA. At ss, 1.71 V and -40 °C the ring spans 295.8 to 606.9 MHz with 500 MHz at band
+  10 fine 426 and spacing 196.6 to 204.0 ps there.
+- The benches feed iref from that mirror now. Its output conductance moves the reference with the
+  supply, which raised the ring's supply sensitivity at tt from 24.4 to 41.1 ppm/mV (ring bench
+  at tt, run once outside CI).

@@ -131,6 +131,15 @@ def test_deck_carries_the_codes(monkeypatch):
     assert sum(line.startswith("rtrim") for line in lines) == 60
 
 
+def test_deck_feeds_iref_from_the_users_mirror(monkeypatch):
+    monkeypatch.setattr(lane.spice, "header_text", lambda: "* header")
+    monkeypatch.setattr(lane.spice, "netlist_text", lambda: "* leaves")
+    deck = lane.lane_deck({"band": 12, "fine": 199, "trims": [32] * 10}, "* transmitter", 50e-9, 1.8)
+    assert "xreference_out reference_out reference_gate vdd vdd" in deck
+    assert "vreference reference_out iref 0" in deck
+    assert not any(line.split()[:1] == ["iref"] for line in deck.splitlines())
+
+
 def test_failing_step_is_named(logic):
     _, model, _ = logic
 

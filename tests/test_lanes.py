@@ -87,7 +87,9 @@ def test_deck_feeds_the_ip_through_the_package():
     assert "clk_r vdd_ip 0 rx_lane2" in deck
     assert "rtrim_b0 trim_b0 0 1" in deck and "rtrim_b5 trim_b5 0 1" in deck
     assert "rtrim0 trim0 code_high 1" in deck
-    assert "iref code_high iref 20u" in deck
+    assert "xreference_out reference_out reference_gate board board" in deck
+    assert "vreference reference_out iref 0" in deck
+    assert not any(line.split()[:1] == ["iref"] for line in deck.splitlines())
 
 
 @pytest.fixture

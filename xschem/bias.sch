@@ -15,16 +15,16 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l7 lab=ref_mid}
-C {lab_pin.sym} -20 0 0 0 {name=l8 lab=reference}
-C {lab_pin.sym} 20 30 0 1 {name=l9 lab=vss}
+C {lab_pin.sym} -20 0 0 0 {name=l8 lab=iref}
+C {lab_pin.sym} 20 30 0 1 {name=l9 lab=ref_foot}
 C {lab_pin.sym} 20 0 0 1 {name=l10 lab=vss}
 T {two units take the 20 uA, vref sets the DAC reference only} 110 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=M12 L=0.5 W=16 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 -230 0 1 {name=l43 lab=reference}
-C {lab_pin.sym} -20 -200 0 0 {name=l44 lab=reference}
+C {lab_pin.sym} 20 -230 0 1 {name=l43 lab=iref}
+C {lab_pin.sym} -20 -200 0 0 {name=l44 lab=iref}
 C {lab_pin.sym} 20 -170 0 1 {name=l45 lab=ref_mid}
 C {lab_pin.sym} 20 -200 0 1 {name=l46 lab=vss}
 T {lvt cascode of M1, wide so that M1 keeps the drain voltage M4 has under M13} 110 -220 0 0 0.2 0.2 {}
@@ -32,7 +32,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=M2 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -130 0 1 {name=l11 lab=reference}
+C {lab_pin.sym} 220 -130 0 1 {name=l11 lab=iref}
 C {lab_pin.sym} 180 -100 0 0 {name=l12 lab=en}
 C {lab_pin.sym} 220 -70 0 1 {name=l13 lab=vref}
 C {lab_pin.sym} 220 -100 0 1 {name=l14 lab=vss}
@@ -56,7 +56,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 70 0 1 {name=l21 lab=dac_mid}
 C {lab_pin.sym} 680 100 0 0 {name=l22 lab=vref}
-C {lab_pin.sym} 720 130 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 720 130 0 1 {name=l23 lab=dac_foot}
 C {lab_pin.sym} 720 100 0 1 {name=l24 lab=vss}
 T {unit, 10 uA, its drain held by M13 instead of following vdd} 810 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 100 0 0 {name=M13 L=0.5 W=16 nf=1 mult=1
@@ -149,12 +149,21 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1050 0 0 {name=C3 model=cap_mim_m3_1 W=20 
 C {lab_pin.sym} 600 1020 0 0 {name=lc3a lab=vbn}
 C {lab_pin.sym} 600 1080 0 0 {name=lc3b lab=vss}
 T {0.8 pF against the tails' kickback} 710 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 -200 0 0 {name=M14 L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=M14 L=0.15 W=2 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -320 -200 0 0 {name=l60 lab=en}
-C {lab_pin.sym} -280 -230 0 1 {name=l61 lab=iref}
-C {lab_pin.sym} -280 -170 0 1 {name=l62 lab=reference}
-C {lab_pin.sym} -280 -200 0 1 {name=l63 lab=vss}
-T {Opens the reference's path when off, so the 20 uA source outside stops conducting. W=2 drops 20 to 90 mV at 20 uA, taken from the source's headroom} -500 -280 0 0 0.2 0.2 {}
+C {lab_pin.sym} -20 150 0 0 {name=l6g lab=en}
+C {lab_pin.sym} 20 120 0 1 {name=l6d lab=ref_foot}
+C {lab_pin.sym} 20 180 0 1 {name=l6s lab=vss}
+C {lab_pin.sym} 20 150 0 1 {name=l6b lab=vss}
+T {opens the reference's path when off, with its gate at vdd so that it conducts at every corner. 2 mV at 20 uA, matched by M15} 110 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 250 0 0 {name=M15 L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 250 0 0 {name=l5g lab=en}
+C {lab_pin.sym} 720 220 0 1 {name=l5d lab=dac_foot}
+C {lab_pin.sym} 720 280 0 1 {name=l5s lab=vss}
+C {lab_pin.sym} 720 250 0 1 {name=l5b lab=vss}
+T {half of M14 at half its current, so that M4 sees the drop M1 sees} 810 230 0 0 0.2 0.2 {}

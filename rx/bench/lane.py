@@ -9,6 +9,7 @@ import numpy as np
 
 from rx import rtl, spice
 from rx.bench import model as model_bench
+from rx.bench import reference
 from rx.bench import train as training
 from rx.measure import compare, waveform
 from rx.model import tx
@@ -123,8 +124,7 @@ def lane_deck(codes, transmitter, stop, vdd, code_lines=None):
     lines += ["* SUPPLIES",
               f"vsupply vdd 0 {vdd}",
               f"vcodes code_high 0 {vdd}",
-              "* 20 uA from outside the IP",
-              "iref code_high iref 20u",
+              *reference.source_lines("vdd", "code_high"),
               "* ring enable through a real edge",
               f"ven en_source 0 pwl(0 0 2n 0 2.1n {vdd})",
               "ren en_source en 100",

@@ -7,6 +7,7 @@ from pathlib import Path
 from rx import rtl, spice
 from rx.bench import lane as one_lane
 from rx.bench import model as model_bench
+from rx.bench import reference
 from rx.bench import train as training
 from rx.measure import compare, supply, waveform
 from rx.model import tx
@@ -110,8 +111,7 @@ def control_lines(vdd, lane_on_b="code_high"):
 
 def deck(codes_a, codes_b, sent_a, sent_b, stop, vdd):
     lines = ["rx two lanes at one corner", spice.header_text(), spice.netlist_text(), parents()]
-    lines += supply_lines(vdd) + ["* 20 uA from outside the IP, from the logic's supply as in the lane bench",
-                                  "iref code_high iref 20u"] + control_lines(vdd)
+    lines += supply_lines(vdd) + reference.source_lines("board", "code_high") + control_lines(vdd)
     lines += [sent_a.text, sent_b.text]
     lines += ip_lines(codes_a, codes_b)
     lines += [one_lane.term_nodesets(f"xip.{lane}.xterm", vdd) for lane in ("xlane", "xlane_b")]

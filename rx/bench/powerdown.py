@@ -6,6 +6,7 @@ import sys
 from rx import spice
 from rx.bench import lane as one_lane
 from rx.bench import lanes as two_lanes
+from rx.bench import reference
 from rx.measure import supply, waveform
 from rx.model import tx
 
@@ -83,25 +84,6 @@ def codes_at(corner):
     return one_lane.check_codes({"band": band, "fine": fine, "trims": [TRIM] * one_lane.SAMPLERS})
 
 
-# REFERENCE
-def reference_lines(supply_node, master_supply):
-    """The 20 uA reference as the IP's user builds it: a pfet mirror from the board supply.
-
-    Its output pfet stops conducting when the bias opens the reference's path, which an ideal
-    current source could not do."""
-    geometry = ("nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' "
-                "pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' "
-                "nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1")
-    return ["* REFERENCE",
-            "* W=32 L=2 holds the pin's current within 0.3 % of the master's at every corner",
-            f"xreference_master reference_gate reference_gate {master_supply} {master_supply} "
-            f"sky130_fd_pr__pfet_01v8 L=2 W=32 {geometry}",
-            "ireference_master reference_gate 0 20u",
-            f"xreference_out reference_out reference_gate {supply_node} {supply_node} "
-            f"sky130_fd_pr__pfet_01v8 L=2 W=32 {geometry}",
-            "vreference reference_out iref 0"]
-
-
 # TRANSMITTERS
 def transmitter(ppm, start, seed, suffix, until):
     """One lane's transmitter and channel as in the lanes bench, its data cut at until so that the
@@ -144,7 +126,7 @@ def step(name, vdd, at, rising_at=None):
 def share_deck(codes, vdd):
     """Both lanes running with data, then lane b switched off alone at LANE_B_OFF."""
     lines = ["rx two lanes, lane b switched off", spice.header_text(), spice.netlist_text(), two_lanes.parents()]
-    lines += two_lanes.supply_lines(vdd) + reference_lines("board", "code_high")
+    lines += two_lanes.supply_lines(vdd) + reference.source_lines("board", "code_high")
     lines += step("lane_on_b", vdd, LANE_B_OFF)[:1] + two_lanes.control_lines(vdd, lane_on_b="lane_on_b_source")
     lines += transmitters(SHARE_STOP) + two_lanes.ip_lines(codes, codes)
     lines.append(one_lane.OPTIONS)
@@ -260,7 +242,7 @@ def latches():
 def pd_deck(codes, vdd, netlist):
     """rx_lane2 in pd as the logic holds it: bias_en, en, cal_en, lane_on and lane_on_b low."""
     lines = ["rx two lanes in power-down", spice.header_text(), isolate_esd(netlist), probed(two_lanes.parents())]
-    lines += two_lanes.supply_lines(vdd) + reference_lines("board", "code_high")
+    lines += two_lanes.supply_lines(vdd) + reference.source_lines("board", "code_high")
     lines += ["* CONTROLS"] + [f"r{name} {name} 0 1" for name in ("cal_en", "bias_en", "en", "lane_on", "lane_on_b")]
     lines += quiet_transmitter("") + quiet_transmitter("_b") + two_lanes.ip_lines(codes, codes)
     lines.append("* LATCHES, each held in one of its states for the operating point")

@@ -110,10 +110,11 @@ def crossed_header(name):
 
 
 def bias_text(cells):
-    """vbp_dac from the bias leaf when it is netlisted, else from one diode unit at 10 uA."""
+    """vbp_dac from the bias leaf, fed by the user's reference, when it is netlisted, else from one
+    diode unit at 10 uA."""
     if _has_cell(cells, "bias"):
-        return ("vbias vbias 0 {vsup}\n"
-                "iref vbias iref 20u\n"
+        from rx.bench import reference  # reference imports this module
+        return ("vbias vbias 0 {vsup}\n" + "\n".join(reference.source_lines("vbias", "vbias")) + "\n"
                 "xbias iref vbn_bias vbp_dac vbias vbias 0 bias\n")
     return ("vbias vbias 0 {vsup}\n"
             "iunit vbp_dac 0 10u\n"

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from rx import spice
-from rx.bench import powerdown
+from rx.bench import powerdown, reference
 from rx.measure import waveform
 
 ROOT = spice.ROOT
@@ -50,7 +50,7 @@ def front_end(vdd, netlist, wake):
         raise WakeError(f"{CTLE} is missing")
     lines = ["rx front end waking from pd", spice.header_text(), powerdown.isolate_esd(netlist), CTLE.read_text(),
              "* SUPPLIES", f"vsupply vdd 0 {vdd}"]
-    lines += powerdown.reference_lines("vdd", "vdd")
+    lines += reference.source_lines("vdd", "vdd")
     lines += ["* CONTROLS", f"vwake wake 0 {wake}", "rcal cal_en 0 1"]
     # The channel is left out. Its RLGC sections held the solver near 8 ps steps after the wake, three
     # CPU-minutes for 0.5 us, and below 1 MHz it is a few ohms in series beside the couplings' 100 nF.

@@ -111,7 +111,7 @@ both. rx_digital is the logic of both lanes.
 | Port of rx_lane2 | Direction | Function |
 |---|---|---|
 | padp, padn, padp_b, padn_b | in | lanes a and b, each terminated 2 x 50 ohm |
-| iref | in | 20 uA reference current |
+| iref | in | 20 uA reference current, into a pin at up to 0.83 V |
 | band[3:0], fine[8:0] | in | ring codes, shared by both lanes |
 | trim[59:0], trim_b[59:0] | in | sampler offset trims of lanes a and b |
 | cal_en, bias_en, en, lane_on, lane_on_b | in | bring-up and power-down controls from rx_digital |
