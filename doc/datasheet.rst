@@ -352,8 +352,13 @@ In run the loop keeps tracking. Three events send it back to its search.
   words of the four tracking windows before the loss is declared still are. On the stand-in ring
   3 % slow, the loop searches again 151 us after the change (RTL,
   model_matches_rtl_through_lost_lock) and run resumes 282 us after the loss (RTL, logic bench,
-  lost_lock_on_slow_ring). A supply step from 1.71 to 1.80 V at ss, 9,324 ppm or 38 counts,
-  keeps lock (RTL against the loop's model, model_matches_rtl_through_supply_step).
+  lost_lock_on_slow_ring). A supply step from 1.71 to 1.80 V at ss loses lock too. The ring
+  moves 165.5 ppm/mV at ss with the user's reference on the supply (ring bench, extracted ring,
+  run once outside CI), so the step moves it about 14,900 ppm, 61 counts of the 4096-cycle
+  window. The loop clears locked after four windows, and bring-up searches and calibrates again
+  with valid low. The threshold of 49 counts holds for supply steps of up to about 70 mV at ss.
+  The logic bench shows lock held through a step of the ring by 9,324 ppm, 38 counts (RTL
+  against the loop's model, model_matches_rtl_through_supply_step).
 - A code override. While band or fine override is set the loop holds its codes, decides
   nothing and reads locked 0, and bring-up runs the lane on the override's codes. On release
   the loop searches again from band 8, and bring-up goes through its loop state and

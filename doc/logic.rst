@@ -37,8 +37,10 @@ In run the loop keeps tracking, and three things send it back to its search.
   at once. Bring-up goes back to its loop state with the 600 us time-out, then calibrates again
   and returns to run. lost_lock clears when bring-up starts again from idle. The threshold is
   the window rule's tolerance of about 15,000 ppm less a margin of 3,000 ppm. A supply step
-  from 1.71 to 1.80 V at ss moves the ring 9,324 ppm (38 counts) and keeps lock, and a ring
-  3 % slow (123 counts) loses it.
+  from 1.71 to 1.80 V at ss moves the ring about 14,900 ppm at its 165.5 ppm/mV (61 counts) and
+  loses lock, as does a ring 3 % slow (123 counts). The threshold holds for supply steps of up
+  to about 70 mV at ss. The logic bench holds lock through a step of the ring by 9,324 ppm (38
+  counts).
 - A code override. While band or fine override is set the loop decides nothing, its codes hold
   and locked reads 0. Bring-up takes the override's codes as the loop's result, so it goes on
   to calibration and run, or stays in run. When the override is released the loop searches

@@ -32,8 +32,9 @@ module fll (
   localparam logic [12:0] FINE_FULL_SCALE  = 13'd3584;   // fine LSB is 1/3584 of the band current
   // Lock is lost after four tracking windows running with the count LOSS_ERROR or more off. The
   // window rule carries about 15,000 ppm, and 3,000 ppm below it, 12,000 ppm, is 49 counts at
-  // N = 4096. A supply step inside the range at ss (90 mV at 103.6 ppm/mV, 9,324 ppm, 38 counts)
-  // keeps lock, and a ring 3 % slow (123 counts) loses it.
+  // N = 4096. A supply step from 1.71 to 1.80 V at ss (165.5 ppm/mV, about 14,900 ppm, 61
+  // counts) loses lock, steps of up to about 70 mV there keep it, and so does a step of the ring
+  // by 9,324 ppm (38 counts). A ring 3 % slow (123 counts) loses it.
   localparam logic [16:0] LOSS_ERROR       = 17'd49;
   localparam logic [2:0]  LOSS_WINDOWS     = 3'd4;
   // A check starts its window 32 cycles after enable, once the word count runs.

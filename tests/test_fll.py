@@ -156,7 +156,7 @@ def test_loss_threshold_sits_below_the_window_rule():
     # 12,000 ppm, the window rule's 15,000 ppm less 3,000 ppm, at N = 4096
     ppm = fll.LOSS_ERROR / fll.FINE_LOW_WINDOW * 1e6
     assert 11_900 < ppm <= 12_000
-    # 90 mV at 103.6 ppm/mV, a supply step inside the range at ss
+    # a step of the ring by 9,324 ppm, inside the threshold
     assert round(90 * 103.6 * 1e-6 * fll.FINE_LOW_WINDOW) == 38 < fll.LOSS_ERROR
 
 

@@ -13,7 +13,7 @@ LOCK_PPM = 600
 TARGET_MHZ = 500.0
 SUPPLY_DRIFT = 0.02         # assumed ring drift from 1.71 V to 1.89 V
 TEMPERATURE_DRIFT = -0.03   # assumed ring drift from -40 C to 125 C
-SUPPLY_STEP = 90 * 103.6e-6  # 1.71 V to 1.80 V at ss, 9,324 ppm
+SUPPLY_STEP = 90 * 103.6e-6  # 9,324 ppm, 38 counts, inside the lost-lock threshold
 OLD_LOSS_ERROR = 32         # the threshold before the window rule's tolerance set it
 WINDOW_US = fll.FINE_LOW_WINDOW / fll.REF_MHZ
 
@@ -128,7 +128,7 @@ async def model_matches_rtl_through_lost_lock(dut):
 
 @cocotb.test()
 async def model_matches_rtl_through_supply_step(dut):
-    """The ring 9,324 ppm fast after lock, a supply step inside the range at ss: both keep lock
+    """The ring 9,324 ppm fast after lock, a step inside the lost-lock threshold: both keep lock
     through more windows beyond 32 counts than the loss rule counts, and track the step back."""
     base = curves.lookup(curves.table(**curves.CORNERS["tt"]))
     step_us = 300.0
