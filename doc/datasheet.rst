@@ -208,9 +208,9 @@ Ports of rx_digital
      - out
      - clk_word
      - clk_r / 4 at 125 MHz, and the recovered bits with the first in word[0]. valid only while
-       bring-up is in run with the loop locked, or in run under a code override. On a stop or
-       restart valid falls 32 ns before en, and clk_word parks low while en is low. Its level
-       before the ring's first edge is undefined
+       bring-up is in run with the loop locked, or in run under a code override, and never
+       within 1.128 us of cal_en's fall. On a stop or restart valid falls 32 ns before en, and
+       clk_word parks low while en is low. Its level before the ring's first edge is undefined
    * - word_b[15:0], valid_b
      - out
      - clk_word
@@ -311,7 +311,7 @@ nearest 500 MHz with fine at mid-code 256 (1024 reference cycles a count), then 
 search (2048 cycles for the upper five bits, 4096 for the lower four), and then tracks by single
 fine steps when a count of 4096 cycles is off by 2 or more. At a fine rail it moves one band.
 Calibration then raises cal_en and searches each sampler's trim on the majority of 16 decisions.
-Bring-up then enters run, and words flow.
+Bring-up then drops cal_en and enters run, and valid rises about 1.15 us later.
 
 ================================ =========== ==========
 Step                             Windows     Time (us)
@@ -341,6 +341,18 @@ valid marks only words that the receiving logic may take. It is raised while bri
 with the loop locked, or in run under a code override, whose codes the lane then runs on. Bring-up
 gives that state as a ref_clk level, which reaches clk_word through two flip-flops and gates the
 data path's valid. The PRBS checker counts on the gated valid.
+
+After a calibration valid also waits 141 ref_clk cycles (1.128 us) from cal_en's fall, so that
+every sample in a word flagged valid was taken after the CTLE's first stage had started again.
+The wait is the 1 us that bring-up gives the CTLE to settle into calibration, plus 128 ns for
+the data path's 60 ns. The CTLE's output came within 2 mV of its data response 42, 67 and 96 ns
+after cal_en fell at ff, tt and ss, so the wait holds about ten times the slowest restart. These
+come from a transient of the front end with PRBS7 through the channel, compared with the same
+deck with cal_en held low (schematic, the samplers as capacitors at ss and ff, run once outside
+CI). In the logic bench valid rose 1,159 ns after cal_en fell at bring-up and 1,150 ns after it
+at the recalibration that followed a lost lock, and every valid word held PRBS7 (RTL,
+first_valid_words_after_calibration). Lock, run and the warm wake-up, which has no
+calibration, keep their times.
 
 In run the loop keeps tracking. Three events send it back to its search.
 

@@ -644,3 +644,9 @@ it in a copy, and ``python3 -m rx.bench.undone`` runs the named tests there, whi
      - high
      - The switch sits in M1's source.
      - Rows reference_current and cold_slow_*, fed by a pfet mirror.
+   * - 38
+     - valid rose 24 ns after cal_en fell, so the first valid words held calibration decisions
+       (PRBS_ERRORS 661).
+     - low
+     - valid waits 1.128 us after cal_en falls.
+     - ``test_lane.first_valid_words_after_calibration``, which fails undone (restart_wait).

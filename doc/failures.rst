@@ -606,6 +606,35 @@ Bench: the flow bench on a snapshot of the two-lane logic, outside CI.
   when quad holds samples taken after it. The rerun met every timing row with +0.144 ns of setup
   slack at the slow corner.
 
+Valid after calibration
+-----------------------
+
+Bench: the logic bench (``python3 -m rx.bench.logic``, RTL in Icarus on the stand-in tt ring
+curve) and a front-end transient run once outside CI.
+
+- Bring-up dropped cal_en and entered run on one ref_clk edge, and valid_enable followed an edge
+  later and reached clk_word through two flip-flops. valid therefore rose about 32 ns after
+  cal_en fell, against the data path's 60 ns from d to word, so the first words flagged valid
+  held the samplers' decisions on their own offsets. No case saw it, because the bench turned its
+  stream on and enabled the checker only after 4 us of run.
+- first_valid_words_after_calibration enables the checker with enable and checks every valid
+  word against PRBS7 from the first on, through bring-up and through the recalibration after a
+  lost lock. The bench's samplers decide on their offsets for 1 us after cal_en falls. On the
+  old RTL, with the stream on from reset in a first version of the case, valid rose 24 and 39 ns
+  after cal_en fell, PRBS_ERRORS read 661, and 661 and 634 bits of the valid words broke PRBS7
+  after the two calibrations. The case as kept gave 25 and 32 ns and 663 errors with the fix
+  undone (restart_wait).
+- The CTLE restarts more slowly than its stages' time constants suggest. Its output came within
+  2 mV of the same deck with cal_en held low 42, 67 and 96 ns after cal_en fell at ff, tt and
+  ss. Two ss runs with a 0.1 ns fall of cal_en stopped on a time step too small, so the ss
+  figure is from a 1 ns fall, counted from its end.
+- valid now waits 141 ref_clk cycles (1.128 us) after cal_en falls, which is the 1 us that
+  bring-up gives the CTLE to settle into calibration plus 128 ns for the path. The case then
+  gave valid 1,159 and 1,150 ns after the fall and no wrong bit. The wait costs eight
+  flip-flops on ref_clk, about 80 uW with their share of the clock tree by the Liberty's
+  clock-pin energy (0.04 pJ/bit over 2 Gb/s), and the flow was not run on it.
+  enable_dropped_mid_word now waits for valid before it drops enable.
+
 Tolerance sweeps
 ----------------
 

@@ -60,6 +60,12 @@ that, so no word of the search or of the recalibration is flagged. After an over
 no word is valid until run again. The words of the four tracking windows before a loss is
 declared are still flagged valid.
 
+After a calibration bring-up also holds valid_enable low for 141 ref_clk cycles (1.128 us) from
+cal_en's fall. Words in the data path still carry the samplers' decisions on their own offsets
+until the CTLE's first stage has started again and the path has filled with samples taken after
+that. The wait allows 1 us for the CTLE, as bring-up does before calibration, and 128 ns for
+the path's 60 ns. The datasheet, section Operation, gives the CTLE's restart at each corner.
+
 A change of the synchronised prbs_select restarts the PRBS checker and clears its count, so
 enable and select written together count no error on a clean stream.
 
@@ -262,7 +268,8 @@ deser_count, deser_repair, divider_set and stop_order ran again after the last c
 data path's reset and to bring-up. Each failed its named cases. ``make undone`` itself, four at
 once, was not run on this RTL. warm_check, the twelfth, came with the warm wake-up.
 ``python3 -m rx.bench.undone warm_check`` ran once outside CI on the two-lane RTL, and its named
-cases failed.
+cases failed. restart_wait, the thirteenth, came with the wait after calibration, and
+``python3 -m rx.bench.undone restart_wait`` failed its named case once outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -307,3 +314,7 @@ cases failed.
      - the fll's search-state clock gate
      - acquisition_tt, _ss and _ff and the nearest_band cases, 5,000 search clock edges in
        40 us of tracking
+   * - restart_wait
+     - valid's wait of 1.128 us after cal_en falls
+     - first_valid_words_after_calibration, valid 25 and 32 ns after cal_en fell and 663 PRBS
+       errors

@@ -3,7 +3,8 @@ module bringup #(
   parameter int BIAS_CYCLES   = 1250,   // 10 us at 125 MHz
   parameter int FLL_CYCLES    = 75000,  // 600 us
   parameter int CAL_CYCLES    = 6250,   // 50 us
-  parameter int SETTLE_CYCLES = 125,    // 1 us for the CTLE to settle in calibration mode
+  parameter int SETTLE_CYCLES = 125,    // 1 us for the CTLE to enter or leave calibration mode
+  parameter int PATH_CYCLES   = 16,     // 128 ns for the data path's 60 ns from d to word
   parameter int LANE_CYCLES   = 1250    // 10 us for lane b's front end after pd_b falls
 ) (
   input  logic       ref_clk,
@@ -264,9 +265,23 @@ module bringup #(
   // Words are flagged valid only in run with the loop locked, or with a code override set, under
   // which bring-up runs the lane on the override's codes. Lost lock and an override's release
   // take bring-up out of run, and no word is valid until it is back.
-  logic run_valid;
+  //
+  // After cal_en falls, valid also waits for the CTLE's first stage to start again and for the
+  // data path to fill with samples taken after that, because the words in the path still carry
+  // the samplers' decisions on their own offsets.
+  localparam int RESTART_CYCLES = SETTLE_CYCLES + PATH_CYCLES;
+  localparam int RESTART_WIDTH  = $clog2(RESTART_CYCLES);
 
-  assign run_valid = enable && !restart && !pd && !stopping && state == RUN && (locked || hold);
+  logic [RESTART_WIDTH-1:0] restart_timer;
+  logic                     run_valid;
+
+  always_ff @(posedge ref_clk or posedge rst)
+    if (rst)                      restart_timer <= '0;
+    else if (cal_en)              restart_timer <= RESTART_WIDTH'(RESTART_CYCLES - 1);
+    else if (restart_timer != '0) restart_timer <= restart_timer - 1'b1;
+
+  assign run_valid = enable && !restart && !pd && !stopping && state == RUN && (locked || hold)
+                     && restart_timer == '0;
 
   always_ff @(posedge ref_clk or posedge rst)
     if (rst) begin

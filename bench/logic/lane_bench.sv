@@ -53,7 +53,8 @@ module lane_bench;
   end
 
   // SAMPLERS
-  // In calibration a decision is 1 when offset - step * (trim - 32) plus noise of 1 mV rms is above 0.
+  // In calibration, and for restart_fs after cal_en falls while the CTLE's first stage starts
+  // again, a decision is 1 when offset - step * (trim - 32) plus noise of 1 mV rms is above 0.
   // Otherwise, with data_on, every bit of a PRBS7 stream is five samples, and inject flips the next bit.
   // Lane b has its own offsets, noise and stream, and its samplers give 0 while lane_on_b is low.
   logic [319:0] offsets_uv   = '0;        // ten signed 32-bit offsets in uV
@@ -68,6 +69,18 @@ module lane_bench;
   logic [6:0]   prbs_b       = 7'h35;
   int           injected     = 0;
   int           injected_b   = 0;
+  logic [63:0]  restart_fs   = '0;
+  logic         restarting   = 1'b0;
+  logic         front_off;                // the samplers see zero differential
+
+  always @(negedge cal_en)
+    if (restart_fs != 0) begin
+      restarting = 1'b1;
+      #(restart_fs);
+      restarting = 1'b0;
+    end
+
+  assign front_off = cal_en || restarting;
 
   function automatic logic next_bit();
     logic value;
@@ -95,7 +108,7 @@ module lane_bench;
 
   always @(negedge clk_r) begin
     if (!lane_on_b) d_b <= '0;
-    else if (cal_en) begin
+    else if (front_off) begin
       for (int k = 0; k < 10; k++) begin
         int level;
         level = $signed(offsets_b_uv[32 * k +: 32]) - $signed(step_uv) * (int'(trim_b[6 * k +: 6]) - 32)
@@ -111,7 +124,7 @@ module lane_bench;
   end
 
   always @(negedge clk_r) begin
-    if (cal_en) begin
+    if (front_off) begin
       for (int k = 0; k < 10; k++) begin
         int level;
         level = $signed(offsets_uv[32 * k +: 32]) - $signed(step_uv) * (int'(trim[6 * k +: 6]) - 32)

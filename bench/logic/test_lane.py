@@ -292,6 +292,8 @@ async def enable_dropped_mid_word(dut):
     result = await bring_up(dut, tt_ring(), OFFSETS_MV, TRIM_STEP_MV, seed=7)
     assert result["state"] == RUN, result
     dut.data_on.value = 1
+    if dut.u_rx.valid_enable_word.value != 1:
+        await RisingEdge(dut.u_rx.valid_enable_word)
     await RisingEdge(dut.clk_word)
     for _ in range(3):
         await RisingEdge(dut.clk_r)
@@ -424,6 +426,99 @@ async def no_valid_word_until_run_again(dut):
     assert watch.valid_out_of_run == 0
     errors, words = await checked_words(dut)
     assert words >= MIN_WORDS and errors == 0
+
+
+# VALID AFTER CALIBRATION
+# The samplers decide on their offsets for the whole of bring-up's allowance for the CTLE's restart
+# after cal_en falls, so a valid that rises before that allowance and the path's latency have
+# passed flags a word with a calibration decision in it.
+CTLE_RESTART_NS = 1000
+
+
+def prbs7_bit_errors(words):
+    """Bits of a run of words, first bit in bit 0, that break x^7 + x^6 + 1 from the eighth on
+    or close seven zeros, which PRBS7 never sends."""
+    bits = [(word >> k) & 1 for word in words for k in range(16)]
+    return sum(bits[n] != bits[n - 6] ^ bits[n - 7] or not any(bits[n - 6:n + 1])
+               for n in range(7, len(bits)))
+
+
+class ValidWords:
+    """Every word flagged valid, as a run for each rise of valid_enable in clk_word after the
+    watch starts, and the time from each fall of cal_en to the first valid word after it."""
+
+    def __init__(self, dut):
+        self.runs = []
+        self.waits_ns = []
+        self.fall_fs = None
+        self.tasks = [cocotb.start_soon(self.watch(dut)), cocotb.start_soon(self.falls(dut))]
+
+    async def watch(self, dut):
+        enabled = dut.u_rx.valid_enable_word
+        was_enabled = True
+        while True:
+            await RisingEdge(dut.clk_word)
+            if int(enabled.value == 1) and not was_enabled:
+                self.runs.append([])
+            was_enabled = int(enabled.value == 1)
+            if self.runs and int(dut.valid.value == 1):
+                self.runs[-1].append(int(dut.word.value))
+                if self.fall_fs is not None:
+                    self.waits_ns.append((get_sim_time("fs") - self.fall_fs) / 1e6)
+                    self.fall_fs = None
+
+    async def falls(self, dut):
+        while True:
+            await FallingEdge(dut.cal_en)
+            self.fall_fs = get_sim_time("fs")
+
+    def stop(self):
+        for task in self.tasks:
+            task.cancel()
+
+
+async def stream_through_calibration(dut):
+    """The stream on from each rise of cal_en until valid next falls. The searches run without
+    it, which makes the case about four times faster."""
+    while True:
+        await RisingEdge(dut.cal_en)
+        dut.data_on.value = 1
+        await FallingEdge(dut.u_rx.valid_enable_word)
+        dut.data_on.value = 0
+
+
+@cocotb.test()
+async def first_valid_words_after_calibration(dut):
+    """The checker is enabled with enable. Every word flagged valid holds PRBS7 from the first
+    one on, after bring-up's calibration and after the recalibration that follows a lost lock,
+    and PRBS_ERRORS reads 0 after the first."""
+    base = tt_ring()
+    scale = [1.0]
+    dut.restart_fs.value = CTLE_RESTART_NS * 1_000_000
+    watch = ValidWords(dut)
+    stream = cocotb.start_soon(stream_through_calibration(dut))
+    try:
+        result = await bring_up(dut, lambda band, fine, t_us: base(band, fine, t_us) * scale[0],
+                                OFFSETS_MV, TRIM_STEP_MV, seed=13, drift=True, control=ENABLE | PRBS_ON)
+        assert result["state"] == RUN and result["locked"] == 1, result
+        await Timer(6, unit="us")
+        counted, _ = await apb_read(dut, PRBS_ERRORS)
+        scale[0] = 0.97
+        waited = await back_in_run(dut, ACQUISITION_US + 400)
+        assert waited is not None and dut.u_rx.u_fll.lost.value == 1
+        await Timer(8, unit="us")
+    finally:
+        watch.stop()
+        stream.cancel()
+        dut.restart_fs.value = 0
+        dut.data_on.value = 0
+    errors = [prbs7_bit_errors(words) for words in watch.runs]
+    first = [f"{words[0]:#06x} {words[1]:#06x}" for words in watch.runs if len(words) > 1]
+    dut._log.info(f"valid {', '.join(f'{wait:.0f}' for wait in watch.waits_ns)} ns after cal_en fell, "
+                  f"first words {first}, PRBS_ERRORS {counted} after run, bits against PRBS7 wrong "
+                  f"{errors} in {[len(words) for words in watch.runs]} words")
+    assert len(watch.runs) == 2 and min(len(words) for words in watch.runs) >= MIN_WORDS
+    assert errors == [0, 0] and counted == 0
 
 
 # OVERRIDE

@@ -160,9 +160,10 @@ async def apb_read(dut, address):
 
 
 async def bring_up(dut, frequency, offsets_mv, trim_step_mv, seed=1, stop_us=STOP_US, drift=False,
-                   offsets_b_mv=None):
-    """Reset, enable over APB and wait for run or error. Returns the bring-up's results, lane b's
-    trims and fail bits with the suffix _b. Lane b's offsets are lane a's unless given."""
+                   offsets_b_mv=None, control=1):
+    """Reset, write control (enable) over APB and wait for run or error. Returns the bring-up's
+    results, lane b's trims and fail bits with the suffix _b. Lane b's offsets are lane a's unless
+    given."""
     import cocotb
     from cocotb.triggers import First, RisingEdge, Timer
     from cocotb.utils import get_sim_time
@@ -180,7 +181,7 @@ async def bring_up(dut, frequency, offsets_mv, trim_step_mv, seed=1, stop_us=STO
     await Timer(50, unit="ns")
     dut.reset.value = 0
     await Timer(50, unit="ns")
-    await apb_write(dut, CONTROL, 1)
+    await apb_write(dut, CONTROL, control)
     enable_fs = get_sim_time("fs")
 
     fll_unit = dut.u_rx.u_fll
