@@ -178,3 +178,15 @@ def test_deck_settings_and_length(monkeypatch):
     # 13 preamble bits, the 127-bit block and 18 tail bits, and the deck stops as the tail ends
     assert len(sent.bits) == 158 and sent.block == (13, 140)
     assert (stop - lane.PREAMBLE_START) / sent.period == pytest.approx(158, abs=1e-9)
+
+
+def test_operating_point_from_gmin_stepping_passes():
+    lane.check_operating_point("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    lane.check_operating_point("")
+
+
+def test_operating_point_from_a_transient_start_fails():
+    log = ("Warning: source stepping failed\nNote: Transient op started\n"
+           "Note: Transient op finished successfully\n")
+    with pytest.raises(lane.LaneError):
+        lane.check_operating_point(log)

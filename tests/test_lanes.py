@@ -89,6 +89,7 @@ def test_deck_feeds_the_ip_through_the_package():
     assert "rtrim0 trim0 code_high 1" in deck
     assert "xreference_out reference_out reference_gate board board" in deck
     assert "vreference reference_out iref 0" in deck
+    assert ".option klu vntol=1e-5 rshunt=1e12" in deck
     assert not any(line.split()[:1] == ["iref"] for line in deck.splitlines())
 
 
@@ -138,6 +139,18 @@ def test_lanes_figures_from_a_known_waveform(canned, tmp_path, capsys):
                  "supply_ripple_mv", "cpu_s"):
         assert f"\n{name} = " in printed
     assert canned[0][1] == lanes.LANES_TIMEOUT
+
+
+def test_lanes_refuse_a_transient_start(canned, monkeypatch, tmp_path):
+    canned_run = spice.run
+
+    def run(deck, folder, name, timeout):
+        canned_run(deck, folder, name, timeout)
+        return "Warning: source stepping failed\nNote: Transient op started\n"
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(lane.LaneError):
+        lanes.lanes(tmp_path, CODES, CODES_B)
 
 
 def test_lanes_refuse_bad_trims_before_simulating(canned, tmp_path):

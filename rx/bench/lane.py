@@ -117,6 +117,15 @@ def term_nodesets(path, vdd):
     return f".nodeset v({parent}.vcm)={TERM_VCM} v({path}.off)=0 v({path}.top)={vdd:g}"
 
 
+def check_operating_point(log):
+    """Fail a lane run whose operating point fell back to ngspice's transient start.
+
+    That start leaves the 100 nF input couplings uncharged, so vcm sits hundreds of mV off its
+    value and settles only over milliseconds, and the run's currents are not the lane's."""
+    if "transient op started" in log.lower():
+        raise LaneError("the operating point failed gmin and source stepping and fell back to a transient start")
+
+
 def lane_deck(codes, transmitter, stop, vdd, code_lines=None):
     """The lane's deck; code_lines, when given, drive the band and fine bits in place of the static codes."""
     band, fine, trims = codes["band"], codes["fine"], codes["trims"]
@@ -186,7 +195,7 @@ def lane(folder, codes, model_eye_ui):
     sent, stop = transmission()
     ui = sent.period
     before = os.times()
-    spice.run(lane_deck(codes, sent.text, stop, vdd), folder, "lane", timeout=LANE_TIMEOUT)
+    check_operating_point(spice.run(lane_deck(codes, sent.text, stop, vdd), folder, "lane", timeout=LANE_TIMEOUT))
     after = os.times()
     cpu = (after.children_user + after.children_system) - (before.children_user + before.children_system)
 

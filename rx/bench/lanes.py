@@ -32,6 +32,10 @@ PACKAGE_NH = 1.0
 
 # The two-lane transient costs about twice the lane's, so its limit is twice the lane bench's.
 LANES_TIMEOUT = 2 * one_lane.LANE_TIMEOUT
+# With iref fed by the user's mirror the two-lane deck's operating point failed every stepping
+# under KLU at tt, and the transient start that followed left the input couplings uncharged. A
+# 1 Tohm shunt on every node lets dynamic gmin stepping finish, and carries under 20 nA in all.
+OPTIONS = one_lane.OPTIONS + " rshunt=1e12"
 TRAIN_FIGURES = one_lane.TRAIN_FIGURES + ("trims_b", "cal_fail_b")
 TRIM_BITS = one_lane.TRIM_BITS
 
@@ -115,7 +119,7 @@ def deck(codes_a, codes_b, sent_a, sent_b, stop, vdd):
     lines += [sent_a.text, sent_b.text]
     lines += ip_lines(codes_a, codes_b)
     lines += [one_lane.term_nodesets(f"xip.{lane}.xterm", vdd) for lane in ("xlane", "xlane_b")]
-    lines.append(one_lane.OPTIONS)
+    lines.append(OPTIONS)
     vectors = ("v(clk_r) " + " ".join(f"v(d{k})" for k in range(10)) + " " + " ".join(f"v(d_b{k})" for k in range(10))
                + " v(xip.xlane.outp) v(xip.xlane.outn) v(xip.xlane_b.outp) v(xip.xlane_b.outn)"
                + " v(vdd_ip) i(vsupply) i(vcodes)")
@@ -159,7 +163,8 @@ def lanes(folder, codes_a, codes_b):
     (sent_a, stop_a), (sent_b, stop_b) = transmissions()
     stop = max(stop_a, stop_b)
     before = os.times()
-    spice.run(deck(codes_a, codes_b, sent_a, sent_b, stop, vdd), folder, "lanes", timeout=LANES_TIMEOUT)
+    log = spice.run(deck(codes_a, codes_b, sent_a, sent_b, stop, vdd), folder, "lanes", timeout=LANES_TIMEOUT)
+    one_lane.check_operating_point(log)
     after = os.times()
     cpu = (after.children_user + after.children_system) - (before.children_user + before.children_system)
 
