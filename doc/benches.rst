@@ -257,6 +257,16 @@ digit.
      -
      - once
      - 3
+   * - reference
+     - 0.5 a crossing
+     -
+     - four crossings at each of tt, ss, ff
+     - 2
+   * - reference_ring
+     - 186 at ss, -40 °C, two runs at once, outside CI
+     -
+     - ss at -40 °C
+     - 15
    * - spacing
      - 61 at ss
      -

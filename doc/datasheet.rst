@@ -59,6 +59,14 @@ configuration, ``signoff run signoff/ring.toml``, whose figures below are older 
 run, as do the figures of runs outside CI. The tolerance curves come from one run of ``make
 tolerance``'s steps on commit e9c9313, outside CI (section Curves).
 
+The rows of the clock, the reference input, the model and the logic come from the clean-clone CI
+run of commit 578e544 on two cores, in which every transistor bench fed iref from the user's
+pfet mirror on the IP's own supply and the bias opened its reference path in M1's source. That
+run ended in SIGNOFF OPEN with only logic_energy and supply_sensitivity failing, both in
+``signoff/pending``. The lane's rows below are from the release run. That CI run gave the
+lane 0 errors at every corner, eyes of 0.912, 0.841 and 0.957 UI and 10.12, 8.79 and 11.88
+pJ/bit at tt, ss and ff.
+
 Operating conditions
 --------------------
 
@@ -366,7 +374,7 @@ In run the loop keeps tracking. Three events send it back to its search.
   model_matches_rtl_through_lost_lock) and run resumes 282 us after the loss (RTL, logic bench,
   lost_lock_on_slow_ring). A supply step from 1.71 to 1.80 V at ss loses lock too. The ring
   moves 165.5 ppm/mV at ss with the user's reference on the supply (ring bench, extracted ring,
-  run once outside CI), so the step moves it about 14,900 ppm, 61 counts of the 4096-cycle
+  clean-clone CI run of commit 578e544), so the step moves it about 14,900 ppm, 61 counts of the 4096-cycle
   window. The loop clears locked after four windows, and bring-up searches and calibrates again
   with valid low. The threshold of 49 counts holds for supply steps of up to about 70 mV at ss.
   The logic bench shows lock held through a step of the ring by 9,324 ppm, 38 counts (RTL
@@ -765,33 +773,33 @@ Clock (ring bench, extracted ring, and the drawn ring's spacing bench)
      - Limit
    * - phase_spacing_min
      - smallest adjacent phase spacing at 500 MHz (ps)
-     - 198.6
      - 198.5
-     - 198.8
+     - 198.5
+     - 198.9
      - at least 175
    * - phase_spacing_max
      - largest adjacent phase spacing at 500 MHz (ps)
-     - 203.4
-     - 203.6
-     - 203.0
+     - 203.5
+     - 203.7
+     - 202.9
      - at most 225
    * - tune_low
      - lowest frequency over all codes (MHz)
-     - 329.3
-     - 327.8
-     - 337.9
+     - 328.7
+     - 327.3
+     - 337.3
      - at most 450
    * - tune_high
      - highest frequency over all codes (MHz)
-     - 687.8
-     - 622.6
-     - 758.2
+     - 686.8
+     - 622.1
+     - 757.1
      - at least 550
    * - fine_step
      - largest fine step, worst of 8 DAC mismatch samples (ppm)
-     - 273
-     - 229
-     - 306
+     - 280
+     - 231
+     - 329
      - at most 400
    * - tune_gap
      - largest gap from 450 to 550 MHz (ppm)
@@ -801,21 +809,21 @@ Clock (ring bench, extracted ring, and the drawn ring's spacing bench)
      - at most 400
    * - code_step_excursion
      - largest excursion through a code change, averaged over 10 ns (ppm)
-     - 2544
-     - 1736
-     - 3407
+     - 2387
+     - 1771
+     - 3408
      - at most 5000
    * - phase_spacing (drawn ring)
      - largest deviation of an adjacent spacing from 200 ps (ps)
-     - 3.56
-     - 3.96
+     - 3.71
+     - 3.85
      - 2.97
      - at most 25
 
 The ring bench simulates bias, ring_dac, the extracted ring and both lanes' forty clock buffers,
 with 4 fF a phase for the wires from the ring's ports to the clock buffers and the power-down
-pull-down on each phase. These figures come from the release run, apart from the phase_spacing
-row. The mismatch samples are seeds 101 to 108 over the bands that reach 500 MHz, each a short
+pull-down on each phase, and the bias takes its 20 uA from the user's pfet mirror on the IP's
+supply. These figures come from the clean-clone CI run of commit 578e544 on two cores. The mismatch samples are seeds 101 to 108 over the bands that reach 500 MHz, each a short
 sweep filled by segment shape. The phase_spacing row is the drawn ring's own configuration
 (``signoff run signoff/ring.toml``): the extraction alone, biased by a mirror of kit devices,
 loaded by both lanes' clock buffers, four a phase, and set to 500 MHz. In the clean-clone CI run
@@ -829,10 +837,11 @@ switching through a 100 ps edge at once. The ring runs with its DAC, bias and cl
 read as frequency through the ring's measured slope. The band move is the worst change at every
 corner. In the clean-clone CI run of commit 30af238, before the second lane's load and the raised
 full scale, the ring moved +18.7, +103.6 and -47.6 ppm/mV of supply at the 500 MHz code at tt, ss
-and ff (two transients 10 mV apart). The table below has the figures of the release
-run.
+and ff (two transients 10 mV apart). With an ideal 20 uA source in place of the mirror, the
+release run of commit e9c9313 read +24.4, +159.3 and -55.7 ppm/mV, so the mirror's output
+conductance adds about +17, +6 and +10 ppm/mV.
 
-The ring bench also gave these figures in the release run.
+The ring bench also gave these figures in the clean-clone CI run of commit 578e544.
 
 .. list-table::
    :header-rows: 1
@@ -844,7 +853,7 @@ The ring bench also gave these figures in the release run.
      - ff
      - Budget
    * - mean fine step near 500 MHz, no mismatch (ppm)
-     - 202
+     - 203
      - 178
      - 221
      -
@@ -859,34 +868,34 @@ The ring bench also gave these figures in the release run.
      - 5.42
      -
    * - 500 MHz code (band, fine)
-     - 9, 45
-     - 9, 299
-     - 7, 205
+     - 7, 486
+     - 10, 107
+     - 7, 213
      -
    * - excursion through fine 31 to 32, 223 to 224, 255 to 256 (ppm)
-     - 486, 599, 671
-     - 1094, 654, 532
-     - 637, 1103, 1161
+     - 564, 727, 832
+     - 770, 651, 1182
+     - 639, 1105, 1168
      -
    * - excursion through the band move at a fine rail (ppm)
-     - 2544
-     - 1736
-     - 3407
+     - 2387
+     - 1771
+     - 3408
      -
    * - largest phase error after a change against the new code's clock (ps)
-     - 58
-     - 28
+     - 50
+     - 33
      - 76
      -
    * - supply sensitivity at the 500 MHz code (ppm/mV)
-     - +24.4
-     - +159.3
-     - -55.7
+     - +41.1
+     - +165.5
+     - -45.6
      - 100
    * - ring and DAC current at 500 MHz (uA)
-     - 992
-     - 989
-     - 989
+     - 979
+     - 995
+     - 988
      -
    * - clock buffer current, a buffer of forty (uA)
      - 29.0
@@ -898,7 +907,7 @@ The ring bench also gave these figures in the release run.
 
 The drawn ring's spacing bench (``signoff run signoff/ring.toml``) gave these figures in the
 clean-clone CI run of commit bcfa54c, which ended in SIGNOFF PASS with its layout fault caught at
-55.1 to 93.0 ps.
+55.1 to 93.0 ps. The CI run of commit 578e544 gave the same deviations to the printed digit.
 
 ============================================================== =========== =========== ===========
 Figure                                                         tt          ss          ff
@@ -910,10 +919,6 @@ frequency (MHz)                                                499.65      499.8
 mirror reference for 500 MHz, a quarter of a stage's current   77.4        82.8        71.2
 (uA)
 ============================================================== =========== =========== ===========
-
-The phase_spacing row of the specification table above (3.56, 3.96 and 2.97 ps) entered this
-datasheet with commit 5eeed97, before the ring's power-down pull-downs, and was not updated for
-the run of commit bcfa54c.
 
 Reference input (reference and reference_ring benches)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -950,9 +955,8 @@ current.
      - 196.6, 204.0
      - 175 to 225
 
-The figures come from ``signoff sim signoff/rx.toml reference`` at each corner and
-``reference_ring`` at ss, run once outside CI on the working tree of this change, with the bias
-as a schematic and the extracted ring. The pin sits at 0.72 to 0.83 V.
+The figures come from the clean-clone CI run of commit 578e544 on two cores, with the bias as a
+schematic and the extracted ring. The pin sits at 0.72 to 0.83 V.
 
 Sampler (sampler bench, schematic)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -999,8 +1003,8 @@ Model (model bench, estimates)
      - Limit
    * - acquisition
      - time from cold until the ring stays within 600 ppm (us)
-     - 157.7
      - 124.9
+     - 157.7
      - 157.7
      - at most 500
    * - ber_plus
@@ -1023,9 +1027,10 @@ Model (model bench, estimates)
      - at least 1,000,000
 
 The model bench measures the front end's step response on the schematic and the ring on its
-extraction at each corner. Its smallest sampling margin in these runs is 0.137, 0.119 and 0.268
-UI at tt, ss and ff. It flagged 14 and 7 windows at +2000 and -2000 ppm at tt, 974 and 595 at
-ss, and none at ff.
+extraction at each corner, with iref from the user's mirror. These figures come from the
+clean-clone CI run of commit 578e544. Its smallest sampling margin there is 0.164, 0.119 and
+0.186 UI at tt, ss and ff. It flagged 14 and 5 windows at +2000 and -2000 ppm at tt, 958 and 597
+at ss, and 2 and 0 at ff.
 
 Logic
 ~~~~~
@@ -1039,7 +1044,7 @@ Logic
      - Value
      - Limit
    * - logic_bench
-     - failed tests of the cocotb bench around the model (52 tests)
+     - failed tests of the cocotb bench around the model (53 tests)
      - 0
      - 0
    * - reset_unknown
@@ -1048,11 +1053,11 @@ Logic
      - 0
    * - flow_setup
      - worst setup slack at the slow and fast corners, routed (ns)
-     - +0.144 at ss_100C_1v60, +0.650 at ff_n40C_1v95 (flow bench)
+     - +0.112 at ss_100C_1v60, +0.652 at ff_n40C_1v95 (flow bench)
      - at least 0
    * - flow_hold
      - worst hold slack at the slow and fast corners, routed (ns)
-     - +0.2115 at ss_100C_1v60, +0.1085 at ff_n40C_1v95 (flow bench)
+     - +0.156 at ss_100C_1v60, +0.076 at ff_n40C_1v95 (flow bench)
      - at least 0
    * - flow_derate
      - on-chip variation derate in the flow's timing (%)
@@ -1064,17 +1069,19 @@ Logic
      - 0
    * - flow_top_code
      - worst slack at the ring's top code, setup and hold at the slow and fast corners, routed (ns)
-     - +0.053 (flow bench)
+     - +0.070 (flow bench)
      - at least 0
 
 The flow bench also times the divider, its resets and the fll's word count with clk_r at the
 ring's top code, 1.50 ns with the slow library and 1.30 ns with the fast one (650.9 and 759.3 MHz
 on the extracted ring at ss and ff, the ss figure raised for the supply at 1.89 V). The worst
-slack there is +0.0534 ns at the slow corner and +0.1465 ns at the fast one. The data path
+slack there is +0.070 ns at the slow corner and +0.117 ns at the fast one. The data path
 is not built for that clock and is not timed there.
 
-These rows are from the release run, on the two-lane logic of 15,985 cells and 2,108 flip-flops,
-whose flow took 120.9 CPU minutes in 31.8 wall minutes on 8 threads. On the one-lane logic reworked
+These rows are from the clean-clone CI run of commit 578e544, on the two-lane logic of 16,024
+cells and 2,116 flip-flops, whose flow took 56.9 CPU minutes in 32.7 wall minutes on two
+threads. The release run of commit e9c9313 had 15,985 cells and 2,108 flip-flops, before valid's
+wait after calibration. On the one-lane logic reworked
 for energy, in the clean-clone CI run of commit e5ad680, the worst setup slack was +0.245 ns at
 ss_100C_1v60 and +0.573 ns at ff_n40C_1v95, the worst hold slack +0.115 ns, with a 5 % derate and no
 detailed-route violation, in 9,653 cells. The top code gave +0.064 ns at the slow corner and +0.776
@@ -1115,9 +1122,11 @@ output that of its RTL bit, and OpenSTA carries it through the gates between. A 
 takes its activity from its gate's enable, so the registers behind a gate held off in the run
 are charged no clock. The samples of the run arrive five to a bit with no jitter.
 
-The logic's figures below come from the flow bench in the release run, on the two-lane logic, with
-both lanes running PRBS7 in the activity run. The analog IP's figure is from the lanes bench of the
-same run, over both lanes' bits. At 2 Gb/s one mW is 0.5 pJ/bit.
+The logic's figure below comes from the flow bench in the clean-clone CI run of commit 578e544,
+on the two-lane logic, with both lanes running PRBS7 in the activity run (34.91 mW). The analog
+IP's figure is from the lanes bench at tt with iref from the user's mirror, over both lanes'
+bits (``signoff sim signoff/rx.toml lanes --corner tt``, run once outside CI on the tree that
+followed that commit, whose deck's operating point converges). At 2 Gb/s one mW is 0.5 pJ/bit.
 
 .. list-table::
    :header-rows: 1
@@ -1128,19 +1137,20 @@ same run, over both lanes' bits. At 2 Gb/s one mW is 0.5 pJ/bit.
      - tt (pJ/bit)
    * - analog IP, both lanes and the clock
      - lanes bench, transistors (extracted ring), over both lanes' bits
-     - 8.81
+     - 8.83
    * - logic: rx_digital, both lanes
      - flow bench, routed netlist with activity from the PRBS run, over 2 Gb/s
-     - 17.26
+     - 17.46
    * - receiver
      - sum
-     - 26.1
+     - 26.3
 
 The logic misses logic_energy's 10 pJ/bit. The one-lane logic drew 33.5 mW before its rework
 (clean-clone CI run of commit 6a284b6) and 18.73 mW after it (run of commit e5ad680), both at
 1 Gb/s.
 
-The logic's power by clock domain and by block, in mW, in the same run. Each register goes to the
+The logic's power by clock domain and by block, in mW, in the release run of commit e9c9313
+(34.52 mW in all, 17.26 pJ/bit). Each register goes to the
 block that holds it and the clock that drives it, each clock buffer to its clock's tree, each clock
 gate to the block whose registers it clocks, and every other cell to the register that it feeds
 nearest.
@@ -1261,12 +1271,12 @@ from the 40 samples each cycle.
 Unmet rows
 ~~~~~~~~~~
 
-Every row is met at every corner where it is bound in the release run, apart from two:
+Every row is met at every corner where it is bound in the clean-clone CI run of commit 578e544,
+apart from two:
 
-- logic_energy, 17.26 pJ/bit at tt against at most 10 (section Energy), so the receiver takes
-  26.1 pJ/bit
-- powerdown_current, 117.0, 73.2 and 339.7 uA at tt, ss and ff against at most 10 (section
-  Operating modes)
+- logic_energy, 17.46 pJ/bit at tt against at most 10 (section Energy), so the receiver takes
+  26.3 pJ/bit
+- supply_sensitivity, 165.5 ppm/mV at ss against at most 100 (section Clock)
 
 The open items of the sign-off also hold design budgets that are missed inside the
 specification's limits:
@@ -1281,12 +1291,11 @@ specification's limits:
   in 5 of 24 samples, inside the 12 mV limit
 - the loop's ring error after a band move on a supply or temperature ramp (up to 857 ppm against
   600 ppm, model, before the ramps left the model bench for ``make ramps``)
-- the fine code's reach past the next band (0.36 to 0.51 % against 1.3 % planned), extracted ring
-- the ring's excursion through a code change (1,736 to 3,407 ppm against a budget of 1,000 ppm)
-  and its supply sensitivity at ss (159.3 ppm/mV against 100 ppm/mV), extracted ring with the
+- the fine code's reach past the next band (0.37 to 0.51 % against 1.3 % planned), extracted ring
+- the ring's excursion through a code change (1,771 to 3,408 ppm against a budget of 1,000 ppm)
+  and its supply sensitivity at ss (165.5 ppm/mV against 100 ppm/mV), extracted ring with the
   DAC's schematic
-- the transistor lane's cost of 2.01 to 2.47 CPU s a simulated bit, and CI's CPU sum with the
-  two-lane flow and benches, over the 200 minutes that fit a two-core machine
+- the transistor lane's cost of 1.20 to 1.31 CPU s a simulated bit, against a budget of about 1
 - the logic bench runs the loop on stand-in ring curves, and one listed miss of the window tests
   (a lone bit that is the first edge after reset and lands at e3 is lost)
 

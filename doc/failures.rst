@@ -632,7 +632,8 @@ curve) and a front-end transient run once outside CI.
   bring-up gives the CTLE to settle into calibration plus 128 ns for the path. The case then
   gave valid 1,159 and 1,150 ns after the fall and no wrong bit. The wait costs eight
   flip-flops on ref_clk, about 80 uW with their share of the clock tree by the Liberty's
-  clock-pin energy (0.04 pJ/bit over 2 Gb/s), and the flow was not run on it.
+  clock-pin energy (0.04 pJ/bit over 2 Gb/s). In the clean-clone CI run of commit 578e544 the
+  routed logic had 2,116 flip-flops and drew 17.455 pJ/bit, against 2,108 and 17.26 before.
   enable_dropped_mid_word now waits for valid before it drops enable.
 
 Tolerance sweeps
@@ -676,5 +677,18 @@ Bench: ``python3 -m rx.bench.reference`` (``signoff sim signoff/rx.toml referenc
   to 20.02 uA. At ss, 1.71 V and -40 °C the ring spans 295.8 to 606.9 MHz with 500 MHz at band
   10 fine 426 and spacing 196.6 to 204.0 ps there.
 - The benches feed iref from that mirror now. Its output conductance moves the reference with the
-  supply, which raised the ring's supply sensitivity at tt from 24.4 to 41.1 ppm/mV (ring bench
-  at tt, run once outside CI).
+  supply, which raised the ring's supply sensitivity from 24.4, 159.3 and 55.7 ppm/mV at tt, ss
+  and ff to 41.1, 165.5 and 45.6 (clean-clone CI run of commit 578e544).
+- With the mirror the two-lane deck's operating point at tt failed dynamic and true gmin
+  stepping and source stepping under KLU, and ngspice fell back to a transient start. That left
+  each lane's vcm at 0.60 and 0.48 V against 1.30 V, on couplings that settle over
+  milliseconds. The lanes still gave 0 errors, but the supply carried 0.67 mA less than the same
+  deck with an ideal source, and the bench read 8.22 pJ/bit against 8.82 (CI run of commit
+  578e544 and its deck rerun with the ideal source, outside CI). Nodesets on the reference's
+  nodes and the pads, more iterations, more gmin or source steps and a larger gmin did not help.
+  The sparse solver converged, but its transient had not finished after 15 minutes, against 8.3
+  CPU minutes under KLU, and was stopped. A 1 Tohm shunt on
+  every node (rshunt) lets dynamic gmin stepping finish with vcm at 1.299 V, and the lanes bench
+  at tt then gave 0 errors, eyes of 0.911 and 0.915 UI and 8.83 pJ/bit in 734 CPU s of transient
+  (``signoff sim``, outside CI). The lane and lanes benches now fail when the log shows a
+  transient start.

@@ -249,9 +249,9 @@ Power
 The flow bench also reads the logic's power at tt. The datasheet, section Specification,
 subsection Energy, gives the method and the breakdown. In the clean-clone CI run of commit
 6a284b6 the one-lane logic drew 33.5 mW, 33.5 pJ/bit at 1 Gb/s, and after its rework 18.73 mW
-(run of commit e5ad680). The two-lane logic draws 34.52 mW over 2 Gb/s, 17.26 pJ/bit, so with
-the two-lane analog IP's 8.81 pJ/bit the receiver takes 26.1 pJ/bit, and the logic misses the
-10 pJ/bit of logic_energy. The word clock's domain takes 67 %, the two dsw 44 % (mostly their
+(run of commit e5ad680). The two-lane logic draws 34.91 mW over 2 Gb/s, 17.46 pJ/bit
+(clean-clone CI run of commit 578e544), so with the two-lane analog IP's 8.83 pJ/bit the receiver
+takes 26.3 pJ/bit, and the logic misses the 10 pJ/bit of logic_energy. The word clock's domain takes 67 %, the two dsw 44 % (mostly their
 logic) and the clock trees 28 %.
 
 Repairs and their undo patches

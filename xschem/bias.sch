@@ -157,7 +157,7 @@ C {lab_pin.sym} -20 150 0 0 {name=l6g lab=en}
 C {lab_pin.sym} 20 120 0 1 {name=l6d lab=ref_foot}
 C {lab_pin.sym} 20 180 0 1 {name=l6s lab=vss}
 C {lab_pin.sym} 20 150 0 1 {name=l6b lab=vss}
-T {opens the reference's path when off, with its gate at vdd so that it conducts at every corner. 2 mV at 20 uA, matched by M15} 110 130 0 0 0.2 0.2 {}
+T {opens the reference's path when off. In M1's source its gate has the whole supply at every corner, 2 mV at 20 uA, matched by M15} 110 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 250 0 0 {name=M15 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

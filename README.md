@@ -29,10 +29,10 @@ other blocks are schematic netlists with junction areas and estimated wire loads
 wires from the ring's ports to its clock buffers. Model figures are estimates. Corners are tt
 (1.80 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low).
 
-Unless a row says otherwise, the figures come from the clean-clone CI run of commit 0c01497 on
-two cores, `taskset -c 6,7 bash .ci/run` with an empty HOME and shared/ beside the clone, which
-ran every bench at each corner and the three planted faults in 6,058 s of wall time and 191.0
-CPU minutes. It ended in SIGNOFF OPEN, with only logic_energy and supply_sensitivity failing,
+Unless a row says otherwise, the figures come from the clean-clone CI run of commit 578e544 on
+two cores, `taskset -c 0,1 bash .ci/run` with an empty HOME and shared/ beside the clone, which
+ran every bench at each corner and the three planted faults in 4,858 s of wall time and 154.3
+CPU minutes. Every transistor bench feeds iref from a pfet mirror on the IP's own supply. It ended in SIGNOFF OPEN, with only logic_energy and supply_sensitivity failing,
 both in `signoff/pending`, and `signoff/ring.toml` in SIGNOFF PASS. Three figures in a row are
 tt, ss and ff. The datasheet ("rx: 1 Gb/s blind oversampling receiver") gives every row with
 its method, and the tolerance curves.
@@ -40,26 +40,28 @@ its method, and the tolerance curves.
 | Figure | Bench and source | Result | Limit |
 |---|---|---|---|
 | PRBS7 errors at +1000 ppm, 127 bits | lane, transistors | 0, 0, 0 | 0 |
-| eye width at the sampler inputs (UI) | lane, transistors | 0.913, 0.842, 0.954 | at least 0.55 at ss |
-| lane energy (pJ/bit) | lane, transistors | 10.09, 8.76, 11.84 | at most 32 at tt (stretch 18) |
+| eye width at the sampler inputs (UI) | lane, transistors | 0.912, 0.841, 0.957 | at least 0.55 at ss |
+| lane energy (pJ/bit) | lane, transistors | 10.12, 8.79, 11.88 | at most 32 at tt (stretch 18) |
 | errors, two lanes on one ring | lanes, transistors | 0 at tt, 0 at ss (`make lanes` on commit bcfa54c, outside CI) | 0 at tt |
-| analog IP's energy over both lanes' bits (pJ/bit) | lanes, transistors | 8.81 at tt | |
-| supply current in power-down (uA) | powerdown, transistors, operating point | 2.08, 3.54, 2.50 | at most 10 |
-| CTLE input common mode from its run value at the end of the bias wait after pd (mV) | wake, transistors, front end (`make wake`, outside CI) | 0.74 at tt, 3.07 at ss | at most 20 |
+| analog IP's energy over both lanes' bits (pJ/bit) | lanes, transistors (`signoff sim` at tt after commit 578e544, outside CI) | 8.83 at tt | |
+| supply current in power-down (uA) | powerdown, transistors, operating point | 2.08, 3.55, 2.50 | at most 10 |
+| CTLE input common mode from its run value at the end of the bias wait after pd (mV) | wake, transistors, front end (`make wake` on commit 578e544, outside CI) | 0.74 at tt, 3.10 at ss | at most 20 |
 | warm wake-up, pd falling to run (us) | logic, RTL, stand-in ring | 43.1 | budget 60 |
-| ring frequency over all codes (MHz) | ring, extracted | 329.3 to 687.8, 327.8 to 622.6, 337.9 to 758.2 | at most 450 and at least 550 |
-| phase spacing at 500 MHz (ps) | ring, extracted | 198.6 to 203.4, 198.5 to 203.6, 198.8 to 203.0 | 175 to 225 |
-| largest fine step, worst of 8 mismatch samples (ppm) | ring, extracted | 273, 229, 306 | at most 400 |
-| largest excursion through a code change (ppm) | ring, extracted | 2544, 1736, 3407 | at most 5000 (budget 1000) |
-| ring's supply sensitivity at its 500 MHz code (ppm/mV) | ring, extracted | 24.4, 159.3, 55.7 | at most 100 (missed at ss) |
+| ring frequency over all codes (MHz) | ring, extracted | 328.7 to 686.8, 327.3 to 622.1, 337.3 to 757.1 | at most 450 and at least 550 |
+| phase spacing at 500 MHz (ps) | ring, extracted | 198.5 to 203.5, 198.5 to 203.7, 198.9 to 202.9 | 175 to 225 |
+| largest fine step, worst of 8 mismatch samples (ppm) | ring, extracted | 280, 231, 329 | at most 400 |
+| largest excursion through a code change (ppm) | ring, extracted | 2387, 1771, 3408 | at most 5000 (budget 1000) |
+| ring's supply sensitivity at its 500 MHz code (ppm/mV) | ring, extracted | 41.1, 165.5, 45.6 | at most 100 (missed at ss) |
 | drawn ring's largest spacing deviation from 200 ps (ps) | spacing, extracted | 3.71, 3.85, 2.97 | at most 25 |
+| current into iref from the user's mirror, least of four crossings of supply and temperature (uA) | reference, schematic bias | 19.906, 19.898, 19.914 | at least 19.8 |
+| ring at ss, 1.71 V, -40 °C: top code (MHz), spacing at 500 MHz (ps) | reference_ring, extracted | 606.9, 196.6 to 204.0 | at least 550, 175 to 225 |
 | residual sampler offset after trim, 24 samples at tt (mV) | sampler, schematic | 1.875 to 6.625 | at most 12 |
-| acquisition from cold (us) | model | 157.7, 124.9, 157.7 | at most 500 |
+| acquisition from cold (us) | model | 124.9, 157.7, 157.7 | at most 500 |
 | errors at +2000 and -2000 ppm in 1,000,060 bits | model | 0 at every corner | 0 |
-| logic bench failures, 52 cocotb tests | logic, RTL | 0 | 0 |
-| worst setup slack, routed (ns) | flow | +0.201 at ss_100C_1v60, +0.641 at ff_n40C_1v95 | at least 0 |
-| logic's energy over both lanes' 2 Gb/s (pJ/bit) | flow, routed | 17.26 at tt | at most 10 (missed) |
-| receiver's energy, analog IP and logic (pJ/bit) | lanes and flow | 26.1 at tt | |
+| logic bench failures, 53 cocotb tests | logic, RTL | 0 | 0 |
+| worst setup slack, routed (ns) | flow | +0.112 at ss_100C_1v60, +0.652 at ff_n40C_1v95 | at least 0 |
+| logic's energy over both lanes' 2 Gb/s (pJ/bit) | flow, routed | 17.46 at tt | at most 10 (missed) |
+| receiver's energy, analog IP and logic (pJ/bit) | lanes and flow | 26.3 at tt | |
 
 127 bits a lane and 10^6 bits of the model prove no low error rate.
 
@@ -178,8 +180,8 @@ signed off)`, exit 1, with lock passed, 27 of 29 spec rows met and its 3 planted
 took the termination charging the transmitter's couplings for a settled current. It is met now
 (2.08, 3.54 and 2.50 uA), and the release was not run again. What blocks a release:
 
-- logic_energy, 17.26 pJ/bit at tt against at most 10
-- supply_sensitivity, 159.3 ppm/mV at ss against at most 100
+- logic_energy, 17.46 pJ/bit at tt against at most 10
+- supply_sensitivity, 165.5 ppm/mV at ss against at most 100
 - every other item of `signoff/pending`, which the release bars count as open, among them the
   drawn sampler, clock buffer and retimer, the CI's CPU and the design budgets inside the limits
 
