@@ -757,6 +757,9 @@ The tt column is from the release run. The ss column is from
 ``signoff sim signoff/rx.toml lanes --corner ss`` on commit bcfa54c, before ring_dac was drawn by
 hand, run once outside CI. The ff
 run stopped at the bench's time-out without a figure ("Benches", section Costs and time-outs).
+With iref from the user's mirror, ``make lanes`` on commit 65bb680 gave no figure at either
+corner (``lanes_corners`` in ``signoff/pending``). The clean-clone CI run of that commit gave 0
+errors at tt with eyes of 0.911 and 0.915 UI and 8.83 pJ/bit.
 
 Clock (ring bench, extracted ring, and the drawn ring's spacing bench)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1125,8 +1128,7 @@ are charged no clock. The samples of the run arrive five to a bit with no jitter
 The logic's figure below comes from the flow bench in the clean-clone CI run of commit 578e544,
 on the two-lane logic, with both lanes running PRBS7 in the activity run (34.91 mW). The analog
 IP's figure is from the lanes bench at tt with iref from the user's mirror, over both lanes'
-bits (``signoff sim signoff/rx.toml lanes --corner tt``, run once outside CI on the tree that
-followed that commit, whose deck's operating point converges). At 2 Gb/s one mW is 0.5 pJ/bit.
+bits, in the clean-clone CI run of commit 65bb680, whose deck's operating point converges. At 2 Gb/s one mW is 0.5 pJ/bit.
 
 .. list-table::
    :header-rows: 1

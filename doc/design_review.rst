@@ -636,8 +636,8 @@ it in a copy, and ``python3 -m rx.bench.undone`` runs the named tests there, whi
        100.7, and the ring and model benches run one ngspice at a time on two cores. signoff
        starts the flow after the corner benches whatever the configuration's order (flow_start
        in ``signoff/pending``). The two-core clean-clone run of commit 0c01497 took 101.0
-       minutes and 191.0 CPU minutes ("Continuous integration and releases", section Last
-       run).
+       minutes and 191.0 CPU minutes, and that of commit 65bb680 81.1 minutes and 156.3 CPU
+       minutes ("Continuous integration and releases", section Last run).
    * - 37
      - The bias's switch above its diode starved iref at ss, 1.71 V, -40 °C, where a mirror on
        the supply gave 12.5 uA and the ring 437 MHz.

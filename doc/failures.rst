@@ -692,3 +692,6 @@ Bench: ``python3 -m rx.bench.reference`` (``signoff sim signoff/rx.toml referenc
   at tt then gave 0 errors, eyes of 0.911 and 0.915 UI and 8.83 pJ/bit in 734 CPU s of transient
   (``signoff sim``, outside CI). The lane and lanes benches now fail when the log shows a
   transient start.
+- ``make lanes`` on commit 65bb680 gave no figure. At ss the transient had not finished within
+  the bench's 80-minute time-out, and at ff the operating point failed every stepping with the
+  shunt and the transient start stopped on a time step too small. Both stay open.

@@ -22,7 +22,7 @@ GEOMETRY = ("nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.
 def source_lines(supply_node, master_supply):
     """The user's 20 uA reference into iref, its output pfet on supply_node."""
     return ["* REFERENCE",
-            "* W=32 L=2 holds the pin's current within 0.5 % of the master's at every corner",
+            "* W=32 L=2 holds the pin's current within 0.6 % of the master's at every crossing",
             f"xreference_master reference_gate reference_gate {master_supply} {master_supply} "
             f"sky130_fd_pr__pfet_01v8 L=2 W=32 {GEOMETRY}",
             f"ireference_master reference_gate 0 {REFERENCE_UA:g}u",

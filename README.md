@@ -32,7 +32,9 @@ wires from the ring's ports to its clock buffers. Model figures are estimates. C
 Unless a row says otherwise, the figures come from the clean-clone CI run of commit 578e544 on
 two cores, `taskset -c 0,1 bash .ci/run` with an empty HOME and shared/ beside the clone, which
 ran every bench at each corner and the three planted faults in 4,858 s of wall time and 154.3
-CPU minutes. Every transistor bench feeds iref from a pfet mirror on the IP's own supply. It ended in SIGNOFF OPEN, with only logic_energy and supply_sensitivity failing,
+CPU minutes. The run of commit 65bb680 repeated them to the printed digit in 4,868 s and 156.3
+CPU minutes, with the lanes bench's operating point converged. Every transistor bench feeds iref
+from a pfet mirror on the IP's own supply. It ended in SIGNOFF OPEN, with only logic_energy and supply_sensitivity failing,
 both in `signoff/pending`, and `signoff/ring.toml` in SIGNOFF PASS. Three figures in a row are
 tt, ss and ff. The datasheet ("rx: 1 Gb/s blind oversampling receiver") gives every row with
 its method, and the tolerance curves.
@@ -42,8 +44,8 @@ its method, and the tolerance curves.
 | PRBS7 errors at +1000 ppm, 127 bits | lane, transistors | 0, 0, 0 | 0 |
 | eye width at the sampler inputs (UI) | lane, transistors | 0.912, 0.841, 0.957 | at least 0.55 at ss |
 | lane energy (pJ/bit) | lane, transistors | 10.12, 8.79, 11.88 | at most 32 at tt (stretch 18) |
-| errors, two lanes on one ring | lanes, transistors | 0 at tt, 0 at ss (`make lanes` on commit bcfa54c, outside CI) | 0 at tt |
-| analog IP's energy over both lanes' bits (pJ/bit) | lanes, transistors (`signoff sim` at tt after commit 578e544, outside CI) | 8.83 at tt | |
+| errors, two lanes on one ring | lanes, transistors | 0 at tt (ss and ff give no figure, `lanes_corners`) | 0 at tt |
+| analog IP's energy over both lanes' bits (pJ/bit) | lanes, transistors (CI run of commit 65bb680) | 8.83 at tt | |
 | supply current in power-down (uA) | powerdown, transistors, operating point | 2.08, 3.55, 2.50 | at most 10 |
 | CTLE input common mode from its run value at the end of the bias wait after pd (mV) | wake, transistors, front end (`make wake` on commit 578e544, outside CI) | 0.74 at tt, 3.10 at ss | at most 20 |
 | warm wake-up, pd falling to run (us) | logic, RTL, stand-in ring | 43.1 | budget 60 |
@@ -183,6 +185,7 @@ took the termination charging the transmitter's couplings for a settled current.
 - logic_energy, 17.46 pJ/bit at tt against at most 10
 - supply_sensitivity, 165.5 ppm/mV at ss against at most 100
 - every other item of `signoff/pending`, which the release bars count as open, among them the
-  drawn sampler, clock buffer and retimer, the CI's CPU and the design budgets inside the limits
+  drawn sampler, clock buffer and retimer, the two-lane corners outside CI and the design
+  budgets inside the limits
 
 Earlier release runs are in "Continuous integration and releases", section Release history.
