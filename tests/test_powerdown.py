@@ -268,6 +268,12 @@ def test_share_runs_on_request_at_the_typical_corner_only(monkeypatch, tmp_path,
         powerdown.main(["--share"])
 
 
+def test_share_refuses_a_transient_start(monkeypatch, tmp_path):
+    canned_bench(monkeypatch, tmp_path, share=share_waveform(), log="Note: Transient op started\n")
+    with pytest.raises(lane.LaneError):
+        powerdown.main(["--share"])
+
+
 def test_share_fails_off_the_500_mhz_code(monkeypatch, tmp_path):
     canned_bench(monkeypatch, tmp_path, share=share_waveform(mhz=560.0))
     with pytest.raises(lane.LaneError, match="560"):
@@ -298,6 +304,7 @@ def test_pd_deck_holds_every_control_low_and_seeds_every_latch():
     assert "vlane_on_b lane_on_b_source 0 pwl(0 1.8 22n 1.8 22.1n 0)" in share
     assert "rlane_on_b lane_on_b lane_on_b_source 1" in share and "rlane_on lane_on code_high 1" in share
     assert share.count("rlane_on_b ") == 1
+    assert powerdown.two_lanes.OPTIONS in share and ".nodeset v(xip.xlane_b.vcm)=1.3" in share
     with pytest.raises(lane.LaneError):
         powerdown.codes_at("sf")
 

@@ -129,7 +129,8 @@ def share_deck(codes, vdd):
     lines += two_lanes.supply_lines(vdd) + reference.source_lines("board", "code_high")
     lines += step("lane_on_b", vdd, LANE_B_OFF)[:1] + two_lanes.control_lines(vdd, lane_on_b="lane_on_b_source")
     lines += transmitters(SHARE_STOP) + two_lanes.ip_lines(codes, codes)
-    lines.append(one_lane.OPTIONS)
+    lines += [one_lane.term_nodesets(f"xip.{lane}.xterm", vdd) for lane in ("xlane", "xlane_b")]
+    lines.append(two_lanes.OPTIONS)
     vectors = "v(clk_r) i(vsupply) i(vcodes)"
     lines += [".control", "set wr_singlescale", f"save {vectors}",
               f"tran {one_lane.TRAN_STEP:.4g} {SHARE_STOP:.4g} 0 {one_lane.TRAN_MAX:.4g}",
@@ -334,7 +335,7 @@ def share_figures(t, clock, i_supply, i_codes, vdd):
 def share(corner, folder, codes, vdd):
     if corner not in SHARE_CORNERS:
         raise LaneError(f"lane b's share runs at {', '.join(SHARE_CORNERS)} only, not {corner}")
-    spice.run(share_deck(codes, vdd), folder, "share", timeout=TIMEOUT)
+    one_lane.check_operating_point(spice.run(share_deck(codes, vdd), folder, "share", timeout=TIMEOUT))
     t, (clock, i_supply, i_codes) = spice.read_table(folder / "share.txt", 3)
     figures = share_figures(t, clock, i_supply, i_codes, vdd)
     if abs(figures["share_ring_mhz"] - one_lane.RING_NOMINAL_MHZ) > RING_TOLERANCE_MHZ:
